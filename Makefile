@@ -1,0 +1,46 @@
+PYTHON_SYS ?= python3
+VENV ?= .venv
+PYTHON = $(VENV)/bin/python
+JOBS ?= $(shell nproc)
+CORNER ?=
+
+corner_arg = $(if $(CORNER),--corner $(CORNER))
+
+# The venv holds only the pinned packages. The project runs from its own folder, so a patched
+# copy of it (a signoff fault) never imports the original sources.
+define REQUIREMENTS
+import tomllib
+project = tomllib.load(open("pyproject.toml", "rb"))["project"]
+print(" ".join(project["dependencies"] + project["optional-dependencies"]["test"]))
+endef
+export REQUIREMENTS
+
+.PHONY: venv tables solve lib lib-update proof test clean
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON_SYS) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet $$($(PYTHON) -c "$$REQUIREMENTS")
+	touch $@
+
+tables: venv
+	$(PYTHON) -m stackleak.cli tables $(corner_arg) -j $(JOBS)
+
+solve: venv
+	$(PYTHON) -m stackleak.cli solve $(corner_arg) -j $(JOBS)
+
+lib: venv
+	$(PYTHON) -m stackleak.cli lib $(corner_arg) -j $(JOBS)
+
+lib-update: lib
+	$(PYTHON) -m stackleak.cli lib-update $(corner_arg)
+
+proof: venv
+	$(PYTHON) -m stackleak.cli proof $(corner_arg) -j $(JOBS)
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,36 @@
+* stackleak device sweep: @KEY@ at @CORNER@
+
+* MODELS
+.lib cornerMOSlv.lib @MODELS@
+.temp @TEMP@
+.options gmin=1e-15 abstol=1e-16 reltol=1e-7 vntol=1e-10
+
+* INDEX SOURCES
+* ngspice steps a dc sweep only uniformly, so the sweep runs over point indices and each
+* B-source maps its index onto the non-uniform voltage axis.
+vxd xd 0 0
+vxs xs 0 0
+bd dd 0 v=pwl(v(xd), @DRAIN_PWL@)
+bs ss 0 v=pwl(v(xs), @SOURCE_PWL@)
+
+* TERMINALS
+* Each zero-volt source carries the current into its device terminal.
+vd dd d 0
+vs ss s 0
+vg gg g 0
+vgate gg 0 @GATE_START@
+vb bb b 0
+vbody bb 0 @BODY@
+
+* DEVICE
+XD d g s b @MODEL@ @PARAMS@
+
+.control
+set num_threads=1
+set filetype=binary
+save @SAVE@
+@GATE_STEPS@
+quit
+.endc
+
+.end

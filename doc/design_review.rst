@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before any design work, in three passes that had only the requirements and the plan. A second review read the plan and the specification without simulating, and its cases were then each run in ngspice. This table keeps every finding with the test or run that covers it. A finding whose part is not built yet names that part and its row in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 24
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - PSP reports ``ids`` without sign and its drain and source values in its own frame
+     - nand3 111 at tt: XN2 at Vds = 0.2 uV needs +193 pA, the plain quotient is 0/0 on the diagonal, and net3 lands at 3.3 mV against a 50 uV bound
+     - high
+     - signed terminal currents feed KCL, values are put back on their real terminals by ``sdint``, and the channel current is interpolated as I / (1 - exp(-Vds/Vt)) with the diagonal filled by its limit
+     - ``tests/test_tables.py``: rebuilt terminal currents against ngspice at Vds of 0.2 uV and +/-2.5 mV, one on and one off device of each polarity; the rebuild check at every grid point in the table step
+   * - 2
+     - gate components counted twice, and the ratio check compared the sum with itself
+     - nand3 111 at tt: gate sum 121 pA against 64.3 pA from the input sources
+     - high
+     - device gate current is ``igs + igd + igb``, the channel part is taken through one cut, and the ratio reference is each device's ``ige`` from ngspice
+     - not built yet (``scope:components``); see also case S2 below
+   * - 3
+     - the gate axis stopped at the rails
+     - xor2 net1 reaches VDD + 106 mV on a B edge at tt, and mux2 queries fall outside the table on 8 of 24 transitions
+     - high
+     - the gate axis spans -0.3 V to VDD + 0.3 V, and a query outside any axis is an error naming device, net and voltage
+     - the axis is built (``tests/test_tables.py`` checks the axes and the out-of-axis error); the xor2 00 to 01 edge at ss comes with ``scope:settling``
+   * - 4
+     - ngspice runs two threads whatever ``OMP_NUM_THREADS`` says
+     - one sweep took 9.6 s CPU in 5.2 s wall
+     - high
+     - every deck sets ``num_threads=1``
+     - ``tests/test_tables.py``: one sweep uses at most 1.1 times its wall time in CPU time
+   * - 5
+     - the reference self-check tightened only reltol
+     - nand3 111 to 000 at tt: t90 reads 41.0 us at default abstol and vntol against 43.8 us converged
+     - high
+     - reference decks run at the tight set, and the self-check tightens reltol, abstol and vntol ten times
+     - the operating-point self-check runs in every ``make proof`` (``reports/proof_tt_1p20V_27C.md``); the transient half comes with ``scope:settling``
+   * - 6
+     - a missed proof could turn into a pending row and leave CI green
+     - nand3 with XN1 at 260 nm: ``!A&B&C`` rises from 92 to 179 pW and the cell was dropped quietly
+     - high
+     - the proof exits non-zero on any miss, the characterised set is the committed list in ``stackleak.toml``, and no build step writes ``signoff/pending``
+     - the ``nand3_long_device`` fault in ``signoff/stackleak.toml``, whose own command is the state proof
+   * - 7
+     - the kit comparison matched ``when`` strings that name the output
+     - only 16 of 52 states paired
+     - medium
+     - states are paired by evaluating each kit ``when`` on each vector with the output resolved
+     - not built yet (``scope:kit-comparison``)
+   * - 8
+     - the node-voltage bound cannot carry the settling bound
+     - nand3 000 to 100 at tt: 6.5 mV at net2 moves t90 by 26 %
+     - medium
+     - nodes with a settling figure are solved to 0.5 mV and each t90 carries its slope
+     - not built yet (``scope:settling``)
+   * - 9
+     - the interpolators were in no budget
+     - one cubic ``RegularGridInterpolator`` per quantity took 0.5 to 1 s and left 0.68 % error at the grid points
+     - medium
+     - splines are built once in the table step by direct banded solves, stored with the table, and every stored array must be finite
+     - ``tests/test_tables.py``: build and load times, grid values reached to 1e-12, finiteness
+   * - 10
+     - the search limit could never be reached on cmp4
+     - 8 inputs give at most 511 nodes against a limit of 10^6
+     - medium
+     - the node limit is an argument, with a gap reported one node short
+     - not built yet (``scope:cmp4``)
+   * - 11
+     - the tight transient tolerances do not serve block operating points
+     - flat cmp4 at tt: 12 of the first 16 vectors failed to converge at reltol 1e-7
+     - medium
+     - operating-point decks use reltol 1e-5, abstol 1e-15 and vntol 1e-9
+     - ``decks/cell_states.sp`` runs at the operating-point set; the block runs come with ``scope:cmp4``
+
+Second review
+-------------
+
+Both cases were run in ngspice at tt_1p20V_27C on the kit netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 34 10 30
+
+   * - #
+     - finding
+     - run
+     - result
+     - where it stands
+   * - S1
+     - a stack node that is kicked away and returns to the same DC value gets no settling figure under the 10 mV excursion rule
+     - a21oi_1 with B1 = 1 and A1 = 0, A2 falling in 50 ps (tight transient set): net1 goes to -217.6 mV at 1.05 ns, while its DC value is about 0 V before and after the edge
+     - holds
+     - not built yet. The rule that a figure is due where the peak departure from the final DC value reaches 10 mV, measured to 10 % of the peak in model and reference, is in the ``scope:settling`` row. The same run stopped at 3.84 us with ``Timestep too small`` on the VSS branch, so the settling reference deck must be checked on this edge
+   * - S2
+     - the leakage components count gate current twice, so they cannot add up to the total
+     - nand3_1 111: total 213.6 pA, gate current 3 x 20.47 pA (NMOS) and 3 x 0.98 pA (PMOS), XN2 channel current 203.4 pA
+     - holds, by 25 % rather than the 2 % the case estimated
+     - not built yet. The rule that the channel share at the VSS cut is reduced by the gate current that reaches VSS through those channels, with the 0.1 % check against the independently computed total, is in the ``scope:components`` row

@@ -1,0 +1,84 @@
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "stackleak.toml"
+
+
+class ConfigError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    models: str        # section of cornerMOSlv.lib
+    vdd: float
+    temp: float
+    kit_table: str     # kit Liberty corner compared against
+
+
+def load(path=CONFIG):
+    path = Path(path)
+    if not path.is_file():
+        raise ConfigError(f"{path}: configuration is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as exc:
+        raise ConfigError(f"{path}: {exc}") from exc
+    return data
+
+
+def kit_name(data=None):
+    data = load() if data is None else data
+    return data["kit"]
+
+
+def kit_root(kit=None):
+    """Folder of the kit under PDK_ROOT; an unset PDK_ROOT or an absent kit is an error."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ConfigError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    kit = kit_name() if kit is None else kit
+    path = Path(root) / kit
+    if not path.is_dir():
+        raise ConfigError(f"kit {kit} not found: {path} is not a folder")
+    return path
+
+
+def corners(data=None):
+    data = load() if data is None else data
+    found = {}
+    for entry in data.get("corner", []):
+        corner = Corner(entry["name"], entry["models"], float(entry["vdd"]), float(entry["temp"]), entry["kit_table"])
+        found[corner.name] = corner
+    return found
+
+
+def corner(name, data=None):
+    table = corners(data)
+    if name not in table:
+        raise ConfigError(f"unknown corner {name}; known corners: {', '.join(table)}")
+    return table[name]
+
+
+def characterised(data=None):
+    """Committed list of cells per corner: {corner name: [cell, ...]}."""
+    data = load() if data is None else data
+    listed = data.get("characterised", {})
+    known = corners(data)
+    for name in listed:
+        if name not in known:
+            raise ConfigError(f"{CONFIG.name}: characterised corner {name} is not defined")
+    return {name: list(cells) for name, cells in listed.items()}
+
+
+def default_corner(data=None):
+    data = load() if data is None else data
+    return data["default_corner"]
+
+
+def build_dir():
+    return Path(os.environ.get("STACKLEAK_BUILD", ROOT / "build"))

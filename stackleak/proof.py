@@ -1,0 +1,737 @@
+import argparse
+import json
+import math
+import os
+import re
+import shlex
+import subprocess
+import sys
+import traceback
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from itertools import product
+from pathlib import Path
+
+from . import config
+from .config import ConfigError
+from .ngspice import SpiceError, error_lines, read_raw, run_deck
+
+TEMPLATE = config.ROOT / "decks" / "cell_states.sp"
+RAILS = ("VDD", "VSS")
+INSTANCE = "xcell"          # must match the instance name in the template
+GMIN = 1e-15                # fixed in the template
+INPUT_OFFSET = 1e-9         # V, largest allowed offset of an applied input from its state value
+
+
+class ProofError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Tolerances:
+    reltol: float
+    abstol: float
+    vntol: float
+
+
+@dataclass(frozen=True)
+class Bounds:
+    leakage_rel: float
+    leakage_abs: float       # A
+    node_rel: float          # of the distance to the nearest rail
+    node_abs: float          # V, used where that distance is under near_rail
+    near_rail: float         # V
+
+
+OP_TOLERANCES = Tolerances(reltol=1e-5, abstol=1e-15, vntol=1e-9)
+TIGHT_TOLERANCES = Tolerances(reltol=1e-6, abstol=1e-16, vntol=1e-10)
+
+STATE_BOUNDS = Bounds(leakage_rel=0.05, leakage_abs=10e-12, node_rel=0.05, node_abs=50e-6, near_rail=1e-3)
+SELFCHECK_BOUNDS = Bounds(leakage_rel=0.01, leakage_abs=0.0, node_rel=0.01, node_abs=10e-6, near_rail=1e-3)
+
+
+@dataclass(frozen=True)
+class Ports:
+    cell: str
+    pins: list               # subcircuit order
+    inputs: list
+    outputs: list
+
+
+# KIT FILES
+
+def cell_netlist_path():
+    path = config.kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise ProofError(f"{path}: kit cell netlist is missing")
+    return path
+
+
+def cell_lef_path():
+    path = config.kit_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+    if not path.is_file():
+        raise ProofError(f"{path}: kit cell LEF is missing")
+    return path
+
+
+def subckt_pins(cell, path):
+    """Pins of the .subckt card of one cell, read from the card alone."""
+    lines = Path(path).read_text().splitlines()
+    found = []
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) < 2 or fields[0].lower() != ".subckt" or fields[1].lower() != cell.lower():
+            continue
+        pins = fields[2:]
+        following = index + 1
+        while following < len(lines) and lines[following].startswith("+"):
+            pins += lines[following][1:].split()
+            following += 1
+        found.append((index + 1, pins))
+    if not found:
+        raise ProofError(f"{path}: no .subckt card for cell {cell}")
+    if len(found) > 1:
+        raise ProofError(f"{path}: cell {cell} has {len(found)} .subckt cards (lines "
+                         f"{', '.join(str(number) for number, _ in found)})")
+    number, pins = found[0]
+    if not pins:
+        raise ProofError(f"{path}:{number}: .subckt card of {cell} has no pins")
+    parameters = [pin for pin in pins if "=" in pin]
+    if parameters:
+        raise ProofError(f"{path}:{number}: .subckt card of {cell} carries parameters {' '.join(parameters)}")
+    return pins
+
+
+def pin_directions(cell, path):
+    """DIRECTION of every PIN in the LEF MACRO of one cell."""
+    directions = {}
+    inside = found = False
+    pin = None
+    for line in Path(path).read_text().splitlines():
+        fields = line.replace(";", " ; ").split()
+        if not fields:
+            continue
+        if fields[0] == "MACRO" and len(fields) > 1:
+            inside = fields[1] == cell
+            found = found or inside
+            pin = None
+            continue
+        if not inside:
+            continue
+        if fields[0] == "END" and len(fields) > 1 and fields[1] == cell:
+            inside = False
+        elif fields[0] == "PIN" and len(fields) > 1:
+            pin = fields[1]
+        elif fields[0] == "END" and pin is not None and len(fields) > 1 and fields[1] == pin:
+            pin = None
+        elif fields[0] == "DIRECTION" and pin is not None and len(fields) > 1:
+            directions[pin] = fields[1]
+    if not found:
+        raise ProofError(f"{path}: no MACRO {cell}")
+    return directions
+
+
+def cell_ports(cell, netlist=None, lef=None):
+    netlist = Path(netlist) if netlist is not None else cell_netlist_path()
+    lef = Path(lef) if lef is not None else cell_lef_path()
+    pins = subckt_pins(cell, netlist)
+    directions = pin_directions(cell, lef)
+    for rail in RAILS:
+        if rail not in pins:
+            raise ProofError(f"{netlist}: .subckt card of {cell} has no {rail} pin")
+    inputs, outputs = [], []
+    for pin in pins:
+        if pin in RAILS:
+            continue
+        direction = directions.get(pin)
+        if direction == "INPUT":
+            inputs.append(pin)
+        elif direction == "OUTPUT":
+            outputs.append(pin)
+        elif direction is None:
+            raise ProofError(f"{lef}: MACRO {cell} gives no DIRECTION for pin {pin}")
+        else:
+            raise ProofError(f"{lef}: pin {pin} of {cell} has DIRECTION {direction}, expected INPUT or OUTPUT")
+    if not inputs or not outputs:
+        raise ProofError(f"{lef}: {cell} needs at least one input and one output pin, "
+                         f"found inputs {inputs} and outputs {outputs}")
+    return Ports(cell, pins, inputs, outputs)
+
+
+# STATES
+
+def state_labels(inputs):
+    return ["".join(bits) for bits in product("01", repeat=len(inputs))]
+
+
+def when(label, inputs):
+    return "&".join(name if bit == "1" else "!" + name for name, bit in zip(inputs, label))
+
+
+def selfcheck_labels(inputs):
+    labels = state_labels(inputs)
+    return list(dict.fromkeys([labels[0], labels[len(labels) // 2], labels[-1]]))
+
+
+def total_leakage(i_vdd, i_inputs, input_bits):
+    """Current reaching ground: the VDD current plus the currents into inputs held high."""
+    return i_vdd + sum(i_inputs[pin] for pin, bit in input_bits.items() if bit == 1)
+
+
+# DECK
+
+FIELD = re.compile(r"@([A-Z_]+)@")
+
+
+def render(template, fields, where):
+    used = set()
+
+    def fill(match):
+        name = match.group(1)
+        if name not in fields:
+            raise ProofError(f"{where}: field @{name}@ has no value")
+        used.add(name)
+        return str(fields[name])
+
+    text = FIELD.sub(fill, template)
+    unused = sorted(set(fields) - used)
+    if unused:
+        raise ProofError(f"{where}: template has no field {', '.join(unused)}")
+    return text
+
+
+def spice_number(value):
+    return f"{value:.12g}"
+
+
+def source_name(pin):
+    return f"Vin_{pin}"
+
+
+def raw_name(label):
+    return f"state_{label}.raw"
+
+
+def render_deck(ports, corner, tolerances, labels, template=TEMPLATE):
+    template = Path(template)
+    if not template.is_file():
+        raise ProofError(f"{template}: deck template is missing")
+    first = labels[0]
+    sources = [f"{source_name(pin)} {pin} 0 dc {spice_number(corner.vdd if bit == '1' else 0.0)}"
+               for pin, bit in zip(ports.inputs, first)]
+    steps = []
+    for label in labels:
+        steps.append(f"* state {label}")
+        for pin, bit in zip(ports.inputs, label):
+            steps.append(f"alter {source_name(pin)} dc={spice_number(corner.vdd if bit == '1' else 0.0)}")
+        steps += ["op", f"write {raw_name(label)}", ""]
+    fields = {
+        "CELL": ports.cell,
+        "CORNER": corner.name,
+        "MODELS": corner.models,
+        "CELL_NETLIST": str(cell_netlist_path()),
+        "TEMP": spice_number(corner.temp),
+        "RELTOL": spice_number(tolerances.reltol),
+        "ABSTOL": spice_number(tolerances.abstol),
+        "VNTOL": spice_number(tolerances.vntol),
+        "VDD": spice_number(corner.vdd),
+        "INPUT_SOURCES": "\n".join(sources),
+        "PINS": " ".join(ports.pins),
+        "STATES": "\n".join(steps),
+    }
+    return render(template.read_text(), fields, template)
+
+
+# RUN OUTPUT
+
+def read_state(path, ports, label, vdd, where):
+    try:
+        vectors = read_raw(path)
+    except (SpiceError, OSError, ValueError) as exc:
+        raise ProofError(f"{where}: cannot read {path}: {exc}") from exc
+
+    pins = {pin.lower(): pin for pin in ports.pins}
+    sources = {source_name(pin).lower(): pin for pin in ports.inputs}
+    sources.update({f"vsupply_{rail}".lower(): rail for rail in RAILS})
+    prefix = INSTANCE + "."
+    applied, nodes, delivered = {}, {}, {}
+    for name, values in vectors.items():
+        if len(values) != 1:
+            raise ProofError(f"{where}: {path} holds {len(values)} points of {name}, expected one operating point")
+        value = float(values[0])
+        if not math.isfinite(value):
+            raise ProofError(f"{where}: {name} is {value} in {path}")
+        voltage = re.fullmatch(r"v\((.+)\)", name)
+        current = re.fullmatch(r"i\((.+)\)", name)
+        if voltage:
+            node = voltage.group(1)
+            if node in pins:
+                pin = pins[node]
+                if pin in ports.outputs:
+                    nodes[pin] = value
+                else:
+                    applied[pin] = value
+            elif node.startswith(prefix) and "." not in node[len(prefix):]:
+                nodes[node[len(prefix):]] = value
+            elif node.startswith(prefix) or node.startswith("n." + prefix):
+                continue     # inside a device model
+            else:
+                raise ProofError(f"{where}: unexpected node {name} in {path}")
+        elif current and current.group(1) in sources:
+            delivered[sources[current.group(1)]] = -value
+        else:
+            raise ProofError(f"{where}: unexpected vector {name} in {path}")
+
+    # Check the applied voltages against the label, so that the raw file of another state (a write
+    # after a failed op, or a misnamed file) cannot pass as this one.
+    expected = {"VDD": vdd, "VSS": 0.0}
+    expected.update({pin: vdd if bit == "1" else 0.0 for pin, bit in zip(ports.inputs, label)})
+    for pin, target in expected.items():
+        if pin not in applied:
+            raise ProofError(f"{where}: {path} has no voltage of pin {pin}")
+        if abs(applied[pin] - target) > INPUT_OFFSET:
+            raise ProofError(f"{where}: pin {pin} is at {applied[pin]:.9g} V in {path}, expected {target:.9g} V")
+        if pin not in delivered:
+            raise ProofError(f"{where}: {path} has no current of the source on {pin}")
+    for pin in ports.outputs:
+        if pin not in nodes:
+            raise ProofError(f"{where}: {path} has no voltage of output {pin}")
+
+    bits = {pin: int(bit) for pin, bit in zip(ports.inputs, label)}
+    i_inputs = {pin: delivered[pin] for pin in ports.inputs}
+    leakage = total_leakage(delivered["VDD"], i_inputs, bits)
+    return {
+        "label": label,
+        "inputs": bits,
+        "nodes": nodes,
+        "i_vdd": delivered["VDD"],
+        "i_vss": delivered["VSS"],
+        "i_inputs": i_inputs,
+        "leakage_a": leakage,
+        "leakage_w": vdd * leakage,
+    }
+
+
+def read_run(run_dir, ports, labels, vdd):
+    """Parse one finished reference run: its log and one raw file per state."""
+    run_dir = Path(run_dir)
+    log = run_dir / "ngspice.log"
+    if not log.is_file():
+        raise ProofError(f"{ports.cell}: {log} is missing")
+    errors = error_lines(log.read_text(errors="replace"))
+    if errors:
+        raise ProofError(f"{ports.cell}: ngspice printed an error in {log}: {errors[0]}")
+
+    states = []
+    for label in labels:
+        where = f"{ports.cell} state {label} ({when(label, ports.inputs)})"
+        path = run_dir / raw_name(label)
+        if not path.is_file():
+            raise ProofError(f"{where}: {path} is missing")
+        states.append(read_state(path, ports, label, vdd, where))
+
+    nets = list(states[0]["nodes"])
+    for state in states[1:]:
+        if sorted(state["nodes"]) != sorted(nets):
+            raise ProofError(f"{ports.cell} state {state['label']}: nodes {sorted(state['nodes'])} differ from "
+                             f"state {states[0]['label']} ({sorted(nets)}) in {run_dir}")
+    internal = list(ports.outputs) + sorted(net for net in nets if net not in ports.outputs)
+    return internal, states
+
+
+def run_reference(cell_name, corner, run_root, tolerances=OP_TOLERANCES, labels=None, tag="op"):
+    """ngspice operating points of one cell at one corner, in the schema of the model results."""
+    corner = config.corner(corner) if isinstance(corner, str) else corner
+    ports = cell_ports(cell_name)
+    every = state_labels(ports.inputs)
+    labels = every if labels is None else list(labels)
+    unknown = [label for label in labels if label not in every]
+    if unknown or not labels:
+        raise ProofError(f"{cell_name}: no such state {', '.join(unknown) or '(empty list)'} "
+                         f"for inputs {' '.join(ports.inputs)}")
+
+    deck = render_deck(ports, corner, tolerances, labels)
+    run_dir = Path(run_root) / corner.name / cell_name / tag
+    run_deck(deck, run_dir, outputs=[raw_name(label) for label in labels],
+             label=f"reference {cell_name} at {corner.name}")
+    internal, states = read_run(run_dir, ports, labels, corner.vdd)
+    reference = {
+        "cell": cell_name,
+        "corner": corner.name,
+        "vdd": corner.vdd,
+        "temp": corner.temp,
+        "inputs": list(ports.inputs),
+        "outputs": list(ports.outputs),
+        "internal_nets": internal,
+        "states": states,
+        "source": "ngspice",
+        "options": {"reltol": tolerances.reltol, "abstol": tolerances.abstol, "vntol": tolerances.vntol,
+                    "gmin": GMIN},
+        "run_dir": str(run_dir),
+    }
+    (run_dir / "reference.json").write_text(json.dumps(reference, indent=1) + "\n")
+    return reference
+
+
+# RESULT FILES
+
+def _finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def check_result(data, where):
+    if not isinstance(data, dict):
+        raise ProofError(f"{where}: expected a JSON object")
+    missing = [key for key in ("cell", "corner", "vdd", "inputs", "outputs", "internal_nets", "states")
+               if key not in data]
+    if missing:
+        raise ProofError(f"{where}: lacks {', '.join(missing)}")
+    if not _finite(data["vdd"]):
+        raise ProofError(f"{where}: vdd is {data['vdd']!r}")
+    for key in ("inputs", "outputs", "internal_nets"):
+        if not isinstance(data[key], list) or not all(isinstance(name, str) for name in data[key]):
+            raise ProofError(f"{where}: {key} is not a list of names")
+    if not isinstance(data["states"], list) or not data["states"]:
+        raise ProofError(f"{where}: states is empty or not a list")
+
+    inputs = data["inputs"]
+    seen = set()
+    for index, state in enumerate(data["states"]):
+        label = state.get("label") if isinstance(state, dict) else None
+        if not isinstance(label, str) or len(label) != len(inputs) or set(label) - {"0", "1"}:
+            raise ProofError(f"{where}: state {index} has label {label!r}, expected {len(inputs)} bits "
+                             f"for {' '.join(inputs)}")
+        place = f"{where}: state {label} ({when(label, inputs)})"
+        if label in seen:
+            raise ProofError(f"{place} appears twice")
+        seen.add(label)
+        bits = {pin: int(bit) for pin, bit in zip(inputs, label)}
+        if state.get("inputs") != bits:
+            raise ProofError(f"{place}: inputs {state.get('inputs')!r} do not match the label")
+        if not _finite(state.get("leakage_a")):
+            raise ProofError(f"{place}: leakage_a is {state.get('leakage_a')!r}")
+        nodes = state.get("nodes")
+        if not isinstance(nodes, dict):
+            raise ProofError(f"{place}: nodes is not an object")
+        for net in data["internal_nets"]:
+            if not _finite(nodes.get(net)):
+                raise ProofError(f"{place}: node {net} is {nodes.get(net)!r}")
+    return data
+
+
+def load_result(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ProofError(f"{path}: result file is missing")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as exc:
+        raise ProofError(f"{path}: garbled JSON ({exc})") from exc
+    return check_result(data, str(path))
+
+
+# COMPARISON
+
+def rail_distance(voltage, vdd):
+    return min(abs(voltage), abs(vdd - voltage))
+
+
+def leakage_bound(reference, bounds=STATE_BOUNDS):
+    return max(bounds.leakage_rel * abs(reference), bounds.leakage_abs)
+
+
+def node_bound(reference, vdd, bounds=STATE_BOUNDS):
+    distance = rail_distance(reference, vdd)
+    return bounds.node_abs if distance < bounds.near_rail else bounds.node_rel * distance
+
+
+def figure_row(cell, label, condition, figure, net, model, reference, bound):
+    error = model - reference
+    if bound > 0:
+        ratio = abs(error) / bound
+    else:
+        ratio = 0.0 if error == 0 else math.inf
+    return {"cell": cell, "state": label, "when": condition, "figure": figure, "net": net,
+            "model": model, "reference": reference, "error": error, "bound": bound,
+            "ratio": ratio, "passed": abs(error) <= bound}
+
+
+def _net_map(data, side):
+    mapping = {}
+    for net in data["internal_nets"]:
+        key = net.lower()
+        if key in mapping:
+            raise ProofError(f"{data['cell']}: {side} nets {mapping[key]} and {net} differ only in case")
+        mapping[key] = net
+    return mapping
+
+
+def compare(model, reference, bounds=STATE_BOUNDS, labels=None):
+    """One row per state and figure: total leakage, then every internal node."""
+    cell = reference["cell"]
+    for key in ("cell", "corner", "inputs", "outputs"):
+        if model[key] != reference[key]:
+            raise ProofError(f"{cell}: model {key} {model[key]!r} differs from reference {reference[key]!r}")
+    if abs(model["vdd"] - reference["vdd"]) > 1e-9:
+        raise ProofError(f"{cell}: model VDD {model['vdd']} V differs from reference {reference['vdd']} V")
+
+    # SPICE folds net names to lower case, so nets are paired without case
+    model_nets = _net_map(model, "model")
+    reference_nets = _net_map(reference, "reference")
+    if set(model_nets) != set(reference_nets):
+        only_model = sorted(model_nets[key] for key in set(model_nets) - set(reference_nets))
+        only_reference = sorted(reference_nets[key] for key in set(reference_nets) - set(model_nets))
+        raise ProofError(f"{cell}: internal nets differ, model only {only_model}, reference only {only_reference}")
+
+    model_states = {state["label"]: state for state in model["states"]}
+    reference_states = {state["label"]: state for state in reference["states"]}
+    if labels is None:
+        if set(model_states) != set(reference_states):
+            raise ProofError(f"{cell}: states differ, model only {sorted(set(model_states) - set(reference_states))}, "
+                             f"reference only {sorted(set(reference_states) - set(model_states))}")
+        labels = [state["label"] for state in reference["states"]]
+    for label in labels:
+        for side, states in (("model", model_states), ("reference", reference_states)):
+            if label not in states:
+                raise ProofError(f"{cell} state {label}: missing from the {side}")
+
+    vdd = reference["vdd"]
+    rows = []
+    for label in labels:
+        condition = when(label, reference["inputs"])
+        ours, theirs = model_states[label], reference_states[label]
+        rows.append(figure_row(cell, label, condition, "leakage", None, ours["leakage_a"], theirs["leakage_a"],
+                               leakage_bound(theirs["leakage_a"], bounds)))
+        for key, net in model_nets.items():
+            value = theirs["nodes"][reference_nets[key]]
+            rows.append(figure_row(cell, label, condition, "node", net, ours["nodes"][net], value,
+                                   node_bound(value, vdd, bounds)))
+    return rows
+
+
+def worst(rows, figure):
+    chosen = None
+    for row in rows:
+        if row["figure"] == figure and (chosen is None or row["ratio"] > chosen["ratio"]):
+            chosen = row
+    return chosen
+
+
+def state_counts(rows):
+    missed = {row["state"] for row in rows if not row["passed"]}
+    states = list(dict.fromkeys(row["state"] for row in rows))
+    return len(states), len(states) - len(missed), len(missed)
+
+
+# REPORTING
+
+def figure_text(row, first="model", second="reference"):
+    if row["figure"] == "leakage":
+        return (f"leakage {first} {row['model'] * 1e12:.4g} pA {second} {row['reference'] * 1e12:.4g} pA "
+                f"bound {row['bound'] * 1e12:.4g} pA")
+    return (f"node {row['net']} {first} {row['model'] * 1e3:.7g} mV {second} {row['reference'] * 1e3:.7g} mV "
+            f"bound {row['bound'] * 1e3:.4g} mV")
+
+
+def miss_line(row):
+    return f"MISS {row['cell']} state {row['state']} ({row['when']}) {figure_text(row)}"
+
+
+def selfcheck_line(row):
+    return f"SELFCHECK FAIL {row['cell']} state {row['state']} ({row['when']}) {figure_text(row, 'nominal', 'tight')}"
+
+
+def kit_table_note(corner):
+    match = re.search(r"_(-?\d+)C$", corner.kit_table)
+    if not match:
+        raise ProofError(f"corner {corner.name}: cannot read a temperature from kit table {corner.kit_table}")
+    table_temp = float(match.group(1))
+    if table_temp == corner.temp:
+        return None
+    return (f"The kit table {corner.kit_table} is at {table_temp:g} °C, "
+            f"{abs(corner.temp - table_temp):g} °C from this corner.")
+
+
+def provenance(root, report):
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    except FileNotFoundError:
+        return "outside git (git is not installed)"
+    if head.returncode != 0:
+        return "outside any git commit"
+    path = ["--"]
+    try:
+        path += [".", f":(exclude){Path(report).resolve().relative_to(Path(root).resolve())}"]
+    except ValueError:
+        pass
+    status = subprocess.run(["git", "status", "--porcelain", *path], cwd=root, capture_output=True, text=True)
+    if status.returncode != 0:
+        raise ProofError(f"git status failed in {root}: {status.stderr.strip()}")
+    commit = f"at commit {head.stdout.strip()}"
+    return commit + (" with uncommitted changes" if status.stdout.strip() else "")
+
+
+def _describe(row):
+    if row is None:
+        return "none"
+    if row["figure"] == "leakage":
+        relative = row["error"] / row["reference"] * 100 if row["reference"] else math.inf
+        return f"{row['ratio']:.2f} at {row['state']} ({relative:+.2f} %)"
+    if abs(row["error"]) < 1e-3:
+        return f"{row['ratio']:.2f} at {row['state']}, {row['net']} ({row['error'] * 1e6:+.3g} µV)"
+    return f"{row['ratio']:.2f} at {row['state']}, {row['net']} ({row['error'] * 1e3:+.3g} mV)"
+
+
+def report_text(corner, results, selfcheck_rows, command, origin, results_dir):
+    bounds, check = STATE_BOUNDS, SELFCHECK_BOUNDS
+    lines = [
+        f"# State proof at {corner.name}",
+        "",
+        f"The model results in `{results_dir}` were compared with ngspice operating points of "
+        f"`decks/cell_states.sp` ({corner.models}, {corner.vdd:g} V, {corner.temp:g} °C, "
+        f"reltol {OP_TOLERANCES.reltol:g}, abstol {OP_TOLERANCES.abstol:g}, vntol {OP_TOLERANCES.vntol:g}, "
+        f"gmin {GMIN:g}). Total leakage must agree within {bounds.leakage_rel * 100:g} % or "
+        f"{bounds.leakage_abs * 1e12:g} pA, whichever is larger. Every internal node must agree within "
+        f"{bounds.node_rel * 100:g} % of its distance to the nearest rail, or {bounds.node_abs * 1e6:g} µV "
+        f"where that distance is under {bounds.near_rail * 1e3:g} mV. Errors are given as a fraction of "
+        f"their bound, so 1.00 is the limit.",
+        "",
+    ]
+    note = kit_table_note(corner)
+    if note:
+        lines += [note, ""]
+    lines += ["| cell | states | pass | miss | worst leakage error | worst node error |",
+              "|---|---|---|---|---|---|"]
+    misses = []
+    for cell, rows in results:
+        states, passed, missed = state_counts(rows)
+        lines.append(f"| {cell} | {states} | {passed} | {missed} | {_describe(worst(rows, 'leakage'))} "
+                     f"| {_describe(worst(rows, 'node'))} |")
+        misses += [miss_line(row) for row in rows if not row["passed"]]
+    if misses:
+        lines += ["", "## Misses", "", "```", *misses, "```"]
+
+    sample = {(row["cell"], row["state"]) for row in selfcheck_rows}
+    failed = [row for row in selfcheck_rows if not row["passed"]]
+    top = max(selfcheck_rows, key=lambda row: row["ratio"], default=None)
+    lines += [
+        "",
+        "## Reference self-check",
+        "",
+        f"The first, middle and last state of every cell ({len(sample)} states) were rerun with reltol "
+        f"{TIGHT_TOLERANCES.reltol:g}, abstol {TIGHT_TOLERANCES.abstol:g} and vntol {TIGHT_TOLERANCES.vntol:g}. "
+        f"Leakage must agree within {check.leakage_rel * 100:g} % and nodes within {check.node_rel * 100:g} % "
+        f"of their distance to the nearest rail, or {check.node_abs * 1e6:g} µV under "
+        f"{check.near_rail * 1e3:g} mV.",
+        "",
+    ]
+    if top is None:
+        lines.append("No state was rerun.")
+    else:
+        lines.append(f"The worst agreement is {top['ratio']:.3f} of its bound, at {top['cell']} state {top['state']} "
+                     f"({figure_text(top, 'nominal', 'tight')}). {len(failed)} of {len(selfcheck_rows)} "
+                     f"figures missed.")
+    if failed:
+        lines += ["", "```", *[selfcheck_line(row) for row in failed], "```"]
+    lines += ["", f"Written by `{command}` {origin}.", ""]
+    return "\n".join(lines)
+
+
+# COMMAND
+
+def parse_args(argv):
+    parser = argparse.ArgumentParser(prog="python -m stackleak.proof",
+                                     description="Prove the model state results against ngspice operating points.")
+    parser.add_argument("--corner", help="corner name (default from stackleak.toml)")
+    parser.add_argument("--cell", action="append",
+                        help="prove this cell only, repeatable (default every characterised cell of the corner)")
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="ngspice sessions at once")
+    parser.add_argument("--results", help="folder of model results (default build/results/CORNER)")
+    parser.add_argument("--report", help="report path (default reports/proof_CORNER.md, or build/proof/ with --cell)")
+    parser.add_argument("--runs", help="root of the ngspice run folders (default build/runs/proof)")
+    return parser.parse_args(argv)
+
+
+def prove(args, argv):
+    corner = config.corner(args.corner or config.default_corner())
+    if args.jobs is None or args.jobs < 1:
+        raise ProofError(f"-j must be at least 1, got {args.jobs}")
+    if args.cell:
+        cells = list(dict.fromkeys(args.cell))
+    else:
+        cells = config.characterised().get(corner.name)
+        if not cells:
+            raise ProofError(f"{config.CONFIG}: no characterised cells for corner {corner.name}")
+
+    results_dir = Path(args.results) if args.results else config.build_dir() / "results" / corner.name
+    models = {}
+    for cell in cells:
+        path = results_dir / f"{cell}.json"
+        models[cell] = load_result(path)
+        if models[cell]["cell"] != cell or models[cell]["corner"] != corner.name:
+            raise ProofError(f"{path}: holds {models[cell]['cell']} at {models[cell]['corner']}, "
+                             f"expected {cell} at {corner.name}")
+    samples = {cell: selfcheck_labels(cell_ports(cell).inputs) for cell in cells}
+
+    run_root = Path(args.runs) if args.runs else config.build_dir() / "runs" / "proof"
+    with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+        nominal = {cell: pool.submit(run_reference, cell, corner.name, run_root) for cell in cells}
+        tight = {cell: pool.submit(run_reference, cell, corner.name, run_root, TIGHT_TOLERANCES, samples[cell],
+                                   "tight") for cell in cells}
+        references = {cell: future.result() for cell, future in nominal.items()}
+        tight_references = {cell: future.result() for cell, future in tight.items()}
+
+    results, selfcheck_rows, missed = [], [], False
+    for cell in cells:
+        rows = compare(models[cell], references[cell])
+        results.append((cell, rows))
+        for row in rows:
+            if not row["passed"]:
+                missed = True
+                print(miss_line(row))
+        states, passed, failed = state_counts(rows)
+        print(f"{cell}: {states} states, {passed} pass, {failed} miss, worst leakage "
+              f"{_describe(worst(rows, 'leakage'))}, worst node {_describe(worst(rows, 'node'))}")
+        checks = compare(references[cell], tight_references[cell], SELFCHECK_BOUNDS, samples[cell])
+        for row in checks:
+            if not row["passed"]:
+                missed = True
+                print(selfcheck_line(row))
+        selfcheck_rows += checks
+
+    if args.report:
+        report = Path(args.report)
+    elif args.cell:
+        report = config.build_dir() / "proof" / f"proof_{corner.name}.md"
+    else:
+        report = config.ROOT / "reports" / f"proof_{corner.name}.md"
+    command = " ".join(["python -m stackleak.proof", *map(shlex.quote, argv)])
+    try:
+        shown = results_dir.resolve().relative_to(config.ROOT)
+    except ValueError:
+        shown = results_dir
+    text = report_text(corner, results, selfcheck_rows, command, provenance(config.ROOT, report), shown)
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(text)
+
+    print(f"proof {corner.name}: {'MISS' if missed else 'PASS'}, report {report}")
+    return 1 if missed else 0
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    args = parse_args(argv)
+    try:
+        return prove(args, argv)
+    except (ProofError, SpiceError, ConfigError) as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 2
+    except Exception:
+        traceback.print_exc()
+        return 2
+
+
+if __name__ == "__main__":
+    # Import by package name so that worker processes and this process share one copy of the classes.
+    from stackleak.proof import main as package_main
+    sys.exit(package_main())

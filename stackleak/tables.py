@@ -1,0 +1,674 @@
+import bisect
+import hashlib
+import math
+import os
+import re
+import resource
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import BSpline, make_interp_spline
+
+from .config import ROOT, build_dir
+from .ngspice import SpiceError, check_run, read_raw, run_deck
+
+TEMPLATE = ROOT / "decks" / "device_sweep.sp"
+FORMAT = 1                          # bump when the stored arrays change meaning
+
+BOLTZMANN = 8.617333262e-5          # k/q, V/K
+FEMTOAMP = 1e-15
+SPLINE_TOLERANCE = 1e-12            # grid values against their quantity's largest magnitude
+THREAD_RATIO = 1.1                  # CPU over wall time of one sweep
+
+# PSP places a fixed 1e-15 S between drain and source. The sources see it, PSP's own currents
+# do not, and it stays 1e-15 S whatever .options gmin says (ngspice 45, gmin 1e-15 and 1e-11).
+CHANNEL_SHUNT = 1e-15
+
+# The gate source current carries rounding noise of up to 1.6e-16 A at 1.5 V (PSP's gate
+# resistor sits in series with it), so the rebuild check has an absolute floor above that.
+REBUILD_RTOL = 1e-6
+REBUILD_ATOL = 5e-16
+
+# AXES
+OVERSHOOT = 0.6                     # drain and source beyond each rail, V
+RAIL_BAND = 0.15
+FINE_STEP = 0.005
+MID_STEP = 0.025
+OUTER_STEP = 0.05
+GATE_OVERSHOOT = 0.3
+GATE_STEP = 0.05
+
+# QUANTITIES
+TERMINALS = ("drain", "gate", "source", "body")
+SOURCES = ("i(vd)", "i(vg)", "i(vs)", "i(vb)")
+NODES = ("v(d)", "v(g)", "v(s)")
+CAPS = ("cgg", "cgd", "cgs", "cgb", "cdg", "cdd", "cds", "cdb", "csg", "csd", "css", "csb",
+        "cbg", "cbd", "cbs", "cbb", "cgsol", "cgdol", "cjs", "cjd")
+PSP_VALUES = ("ids", "igs", "igd", "igcs", "igcd", "igb", "ijs", "ijd", "igisl", "igidl", "iavl",
+              "sdint") + CAPS
+# Interpolated parts, on the real terminals. The gate-source and gate-drain currents are split into
+# their channel and overlap parts, because each of those keeps one sign over wide ranges while
+# their sum changes sign mid-axis, where no spline on asinh(I) follows it.
+PARTS = ("channel", "igcs", "igcd", "igovs", "igovd", "igb", "ijs", "ijd", "igisl", "igidl", "iavld", "iavls")
+REPORTED = ("channel", "igs", "igd", "igcs", "igcd", "igb", "ijs", "ijd", "igisl", "igidl", "iavld", "iavls")
+
+# PSP works in its own frame, with drain and source exchanged when sdint is -1.
+SWAPPED_CURRENTS = (("igs", "igd"), ("igcs", "igcd"), ("ijs", "ijd"), ("igisl", "igidl"))
+SWAPPED_CAPS = (("cgs", "cgd"), ("css", "cdd"), ("csg", "cdg"), ("csd", "cds"), ("csb", "cdb"),
+                ("cbs", "cbd"), ("cgsol", "cgdol"), ("cjs", "cjd"))
+
+
+def _combine():
+    rows = {
+        "drain": {"channel": 1, "igcd": -1, "igovd": -1, "ijd": -1, "igidl": 1, "iavld": 1},
+        "gate": {"igcs": 1, "igcd": 1, "igovs": 1, "igovd": 1, "igb": 1},
+        "source": {"channel": -1, "igcs": -1, "igovs": -1, "ijs": -1, "igisl": 1, "iavls": 1},
+        "body": {"ijd": 1, "ijs": 1, "igidl": -1, "igisl": -1, "iavld": -1, "iavls": -1, "igb": -1},
+    }
+    matrix = np.zeros((len(TERMINALS), len(PARTS)))
+    for row, terminal in enumerate(TERMINALS):
+        for name, sign in rows[terminal].items():
+            matrix[row, PARTS.index(name)] = sign
+    return matrix
+
+
+COMBINE = _combine()
+SHUNT_SIGN = np.array([1.0, 0.0, -1.0, 0.0])
+
+FIELD = re.compile(r"@([A-Z_]+)@")
+
+
+class TableError(RuntimeError):
+    pass
+
+
+class TableRangeError(TableError):
+    pass
+
+
+# AXES
+
+def _segment(start, stop, step):
+    count = max(1, math.ceil(round((stop - start) / step, 9)))
+    return [round(start + (stop - start) * k / count, 12) for k in range(count)]
+
+
+def channel_axis(vdd):
+    """Drain and source voltages: fine near each rail, coarse between and beyond."""
+    if vdd <= 2 * RAIL_BAND:
+        raise TableError(f"VDD {vdd} V leaves no room between the two {RAIL_BAND} V rail bands")
+    segments = ((-OVERSHOOT, 0.0, OUTER_STEP), (0.0, RAIL_BAND, FINE_STEP),
+                (RAIL_BAND, vdd - RAIL_BAND, MID_STEP), (vdd - RAIL_BAND, vdd, FINE_STEP),
+                (vdd, vdd + OVERSHOOT, OUTER_STEP))
+    points = []
+    for start, stop, step in segments:
+        points += _segment(start, stop, step)
+    points.append(round(vdd + OVERSHOOT, 12))
+    return np.array(points)
+
+
+def gate_axis(vdd):
+    points = []
+    for start, stop in ((-GATE_OVERSHOOT, 0.0), (0.0, vdd), (vdd, vdd + GATE_OVERSHOOT)):
+        points += _segment(start, stop, GATE_STEP)
+    points.append(round(vdd + GATE_OVERSHOOT, 12))
+    return np.array(points)
+
+
+def corner_axes(corner):
+    channel = channel_axis(corner.vdd)
+    return channel, gate_axis(corner.vdd), channel.copy()
+
+
+def thermal_voltage(corner):
+    return BOLTZMANN * (corner.temp + 273.15)
+
+
+# DECK
+
+def render(template, fields, where):
+    used = set()
+
+    def fill(match):
+        name = match.group(1)
+        if name not in fields:
+            raise TableError(f"{where}: field @{name}@ has no value")
+        used.add(name)
+        return str(fields[name])
+
+    text = FIELD.sub(fill, template)
+    unused = sorted(set(fields) - used)
+    if unused:
+        raise TableError(f"{where}: template has no field {', '.join(unused)}")
+    return text
+
+
+def instance_name(dtype):
+    # the kit subcircuit wraps one PSP instance named N<model>
+    return f"n.xd.n{dtype.model}"
+
+
+def _pwl(values):
+    return ", ".join(f"{k}, {float(v)!r}" for k, v in enumerate(values))
+
+
+def raw_name(index):
+    return f"out{index}.raw"
+
+
+def _gate_step(index, voltage, last):
+    # one literal per step, because the control language reads "-0.3 -0.25" as a difference
+    return (f"alter vgate dc = {float(voltage)!r}\n"
+            f"dc vxd 0 {last} 1 vxs 0 {last} 1\n"
+            f"write {raw_name(index)}")
+
+
+def render_sweep(dtype, corner, axes, template_path=TEMPLATE):
+    if not template_path.is_file():
+        raise TableError(f"{template_path}: sweep template is missing")
+    drain, gate, source = axes
+    if len(drain) != len(source):
+        raise TableError(f"{dtype.key}: drain and source axes differ in length")
+    instance = instance_name(dtype)
+    save = list(NODES) + list(SOURCES) + [f"@{instance}[{name}]" for name in PSP_VALUES]
+    fields = {
+        "KEY": dtype.key,
+        "CORNER": corner.name,
+        "MODELS": corner.models,
+        "TEMP": f"{corner.temp:g}",
+        "DRAIN_PWL": _pwl(drain),
+        "SOURCE_PWL": _pwl(source),
+        "GATE_START": f"{float(gate[0])!r}",
+        "BODY": "0" if dtype.polarity > 0 else f"{corner.vdd!r}",
+        "MODEL": dtype.model,
+        "PARAMS": dtype.instance_params(),
+        "SAVE": " ".join(save),
+        "GATE_STEPS": "\n".join(_gate_step(k, v, len(drain) - 1) for k, v in enumerate(gate)),
+    }
+    return render(template_path.read_text(), fields, template_path)
+
+
+def table_hash(dtype, corner, axes, template_path=TEMPLATE):
+    if not template_path.is_file():
+        raise TableError(f"{template_path}: sweep template is missing")
+    digest = hashlib.sha256()
+    digest.update(f"format {FORMAT}\n".encode())
+    digest.update(template_path.read_bytes())
+    digest.update(f"{dtype.key} {dtype.instance_params()}\n".encode())
+    digest.update(f"{corner.name} {corner.models} {corner.vdd!r} {corner.temp!r}\n".encode())
+    for axis in axes:
+        digest.update(np.ascontiguousarray(axis, dtype="<f8").tobytes())
+    return digest.hexdigest()[:20]
+
+
+def table_path(dtype, corner):
+    digest = table_hash(dtype, corner, corner_axes(corner))
+    return build_dir() / "tables" / corner.name / f"{digest}.npz"
+
+
+# SWEEP
+
+def run_sweep(dtype, corner, axes, run_dir, label=None):
+    """One ngspice session over the grid. Returns the grid arrays and the run's times."""
+    label = label or f"sweep of {dtype.key} at {corner.name}"
+    deck = render_sweep(dtype, corner, axes)
+    outputs = [raw_name(k) for k in range(len(axes[1]))]
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.perf_counter()
+    run_deck(deck, run_dir, outputs, label)
+    wall = time.perf_counter() - start
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    check_threads(cpu, wall, label)
+
+    grid = collect_sweep(run_dir, dtype, axes, label)
+    return grid, {"wall": wall, "cpu": cpu, "points": len(axes[0]) * len(axes[1]) * len(axes[2])}
+
+
+def check_threads(cpu, wall, label):
+    if wall <= 0 or cpu > THREAD_RATIO * wall:
+        raise TableError(f"{label}: ngspice used {cpu:.2f} s CPU in {wall:.2f} s wall, more than "
+                         f"{THREAD_RATIO} times, so it ran more than one thread")
+
+
+def collect_sweep(run_dir, dtype, axes, label):
+    """Read the raw files of a finished sweep into {vector: array (drain, gate, source)}."""
+    run_dir = Path(run_dir)
+    log = run_dir / "ngspice.log"
+    if not log.is_file():
+        raise TableError(f"{label}: {log} is missing")
+    drain, gate, source = axes
+    outputs = [raw_name(k) for k in range(len(gate))]
+    check_run(label, run_dir, 0, log.read_text(errors="replace"), outputs)
+
+    pattern = re.compile(r"@" + re.escape(instance_name(dtype)) + r"\[(\w+)\]")
+    wanted = NODES + SOURCES + PSP_VALUES
+    shape = (len(source), len(drain))
+    grid = {name: np.empty((len(drain), len(gate), len(source))) for name in wanted}
+    for k in range(len(gate)):
+        path = run_dir / raw_name(k)
+        try:
+            raw = read_raw(path)
+        except (SpiceError, ValueError, KeyError, IndexError) as exc:
+            raise TableError(f"{label}: {path} cannot be read: {exc}") from exc
+        vectors = {}
+        for name, values in raw.items():
+            match = pattern.search(name)
+            vectors[match.group(1) if match else name] = values
+        missing = [name for name in wanted if name not in vectors]
+        if missing:
+            raise TableError(f"{label}: {path} lacks {', '.join(missing)}")
+        for name in wanted:
+            values = vectors[name]
+            if values.size != shape[0] * shape[1]:
+                raise TableError(f"{label}: {path} holds {values.size} points of {name}, "
+                                 f"expected {shape[0] * shape[1]}")
+            grid[name][:, k, :] = values.reshape(shape).T
+
+    # the B-source mapping must land exactly on the axes
+    expected = {"v(d)": drain[:, None, None], "v(g)": gate[None, :, None], "v(s)": source[None, None, :]}
+    for name, axis in expected.items():
+        error = np.abs(grid[name] - axis)
+        if not np.all(error <= 1e-9):
+            where = np.unravel_index(np.nanargmax(np.where(np.isfinite(error), error, np.inf)), error.shape)
+            raise TableError(f"{label}: {name} is {grid[name][where]!r} V at grid point {where}, "
+                             f"off its axis")
+    return grid
+
+
+# FRAME
+
+def real_frame(grid, polarity, label):
+    """Put PSP's values back on the real drain and source, with real current signs."""
+    sigma = grid["sdint"]
+    if not np.all((sigma == 1) | (sigma == -1)):
+        bad = np.unravel_index(np.argmax((sigma != 1) & (sigma != -1)), sigma.shape)
+        raise TableError(f"{label}: sdint is {sigma[bad]!r} at grid point {bad}, not +1 or -1")
+    swap = sigma < 0
+
+    parts = {"channel": polarity * sigma * grid["ids"], "igb": polarity * grid["igb"]}
+    for source_name, drain_name in SWAPPED_CURRENTS:
+        parts[source_name] = polarity * np.where(swap, grid[drain_name], grid[source_name])
+        parts[drain_name] = polarity * np.where(swap, grid[source_name], grid[drain_name])
+
+    # avalanche current leaves PSP's drain, which is the real source when swapped
+    parts["iavld"] = polarity * np.where(swap, 0.0, grid["iavl"])
+    parts["iavls"] = polarity * np.where(swap, grid["iavl"], 0.0)
+    parts["igovs"] = parts["igs"] - parts["igcs"]
+    parts["igovd"] = parts["igd"] - parts["igcd"]
+
+    caps = {name: grid[name] for name in CAPS}
+    for source_name, drain_name in SWAPPED_CAPS:
+        caps[source_name] = np.where(swap, grid[drain_name], grid[source_name])
+        caps[drain_name] = np.where(swap, grid[source_name], grid[drain_name])
+
+    terminals = np.stack([grid[name] for name in SOURCES], axis=-1)
+    return (np.stack([parts[name] for name in PARTS], axis=-1),
+            np.stack([caps[name] for name in CAPS], axis=-1),
+            terminals)
+
+
+def rebuild_terminals(parts, vds):
+    """Currents into drain, gate, source and body from the parts, last axis in PARTS order."""
+    return parts @ COMBINE.T + CHANNEL_SHUNT * np.asarray(vds)[..., None] * SHUNT_SIGN
+
+
+def check_rebuild(measured, rebuilt, axes, label):
+    """Worst rebuild error over the grid; an error past the tolerance stops the build."""
+    error = np.abs(rebuilt - measured)
+    excess = error / (REBUILD_RTOL * np.abs(measured) + REBUILD_ATOL)
+    if not np.all(np.isfinite(excess)):
+        raise TableError(f"{label}: the rebuilt terminal currents are not finite")
+    worst = np.unravel_index(np.argmax(excess), excess.shape)
+    i, j, k, terminal = worst
+    where = (f"{TERMINALS[terminal]} current at Vd {axes[0][i]:g} V, Vg {axes[1][j]:g} V, "
+             f"Vs {axes[2][k]:g} V")
+    if excess[worst] > 1:
+        raise TableError(f"{label}: rebuilt {where} is {rebuilt[worst]:.6e} A, ngspice gives "
+                         f"{measured[worst]:.6e} A")
+    return {"error": float(error[worst]), "ratio": float(excess[worst]), "where": where}
+
+
+# FORMS
+
+def channel_quotient(channel, axes, polarity, vt):
+    """I / (1 - exp(-Vds/Vt)) in the NMOS sense, NaN on the diagonal Vd = Vs."""
+    vds = axes[0][:, None, None] - axes[2][None, None, :]
+    x = np.broadcast_to(polarity * vds / vt, channel.shape)
+    quotient = np.full(channel.shape, np.nan)
+    off = x != 0
+    quotient[off] = polarity * channel[off] / -np.expm1(-x[off])
+    return quotient
+
+
+def _lagrange_weights(nodes, target):
+    weights = []
+    for j, node in enumerate(nodes):
+        weight = 1.0
+        for m, other in enumerate(nodes):
+            if m != j:
+                weight *= (target - other) / (node - other)
+        weights.append(weight)
+    return np.array(weights)
+
+
+def diagonal_neighbours(index, count):
+    """Two drain-axis neighbours on each side of the diagonal, or four on one side at an end."""
+    below = [index - 2, index - 1]
+    above = [index + 1, index + 2]
+    picked = [n for n in below + above if 0 <= n < count]
+    extra = index + 3 if index < 2 else index - 3
+    while len(picked) < 4:
+        picked.append(extra)
+        extra = extra + 1 if index < 2 else extra - 1
+    return sorted(picked)
+
+
+def channel_form(channel, axes, polarity, vt, label):
+    """log of the channel quotient, with the diagonal filled by its limit from the neighbours."""
+    quotient = channel_quotient(channel, axes, polarity, vt)
+    off = np.isfinite(quotient)
+    if np.any(quotient[off] <= 0):
+        bad = np.unravel_index(np.argmax(off & (quotient <= 0)), quotient.shape)
+        raise TableError(f"{label}: channel current {channel[bad]:.3e} A flows against Vds at grid point "
+                         f"Vd {axes[0][bad[0]]:g} V, Vg {axes[1][bad[1]]:g} V, Vs {axes[2][bad[2]]:g} V")
+    form = np.full(quotient.shape, np.nan)
+    form[off] = np.log(quotient[off])
+
+    drain = axes[0]
+    if not np.array_equal(drain, axes[2]):
+        raise TableError(f"{label}: the diagonal needs equal drain and source axes")
+    for i in range(len(drain)):
+        rows = diagonal_neighbours(i, len(drain))
+        weights = _lagrange_weights(drain[rows], drain[i])
+        form[i, :, i] = weights @ form[rows, :, i]
+    if not np.all(np.isfinite(form)):
+        raise TableError(f"{label}: the channel form is not finite")
+    return form
+
+
+def current_form(current):
+    return np.arcsinh(current / FEMTOAMP)
+
+
+# SPLINES
+
+def fit_splines(axes, values):
+    """Cubic not-a-knot coefficients of a tensor spline through values (drain, gate, source, quantity)."""
+    coefs = np.asarray(values, dtype=float)
+    knots = []
+    for index, axis in enumerate(axes):
+        spline = make_interp_spline(axis, np.moveaxis(coefs, index, 0), k=3, axis=0)
+        coefs = np.moveaxis(spline.c, 0, index)
+        knots.append(np.asarray(spline.t))
+    return knots, np.ascontiguousarray(coefs)
+
+
+def evaluate_on_grid(axes, knots, coefs):
+    result = coefs
+    for index, (axis, knot) in enumerate(zip(axes, knots)):
+        matrix = BSpline.design_matrix(axis, knot, 3).toarray()
+        result = np.moveaxis(np.tensordot(matrix, result, axes=(1, index)), 0, index)
+    return result
+
+
+def check_grid_fit(values, rebuilt, names, label):
+    """Largest grid error of each quantity over its largest magnitude; past the tolerance is an error."""
+    worst_name, worst = None, -1.0
+    for q, name in enumerate(names):
+        scale = np.max(np.abs(values[..., q]))
+        error = np.max(np.abs(rebuilt[..., q] - values[..., q]))
+        relative = error / scale if scale > 0 else error
+        if not np.isfinite(relative) or relative > SPLINE_TOLERANCE:
+            raise TableError(f"{label}: spline of {name} misses its grid values by {relative:.2e} "
+                             f"of its scale (limit {SPLINE_TOLERANCE:g})")
+        if relative > worst:
+            worst_name, worst = name, relative
+    return worst_name, worst
+
+
+def check_finite(arrays, label):
+    for name, array in arrays.items():
+        array = np.asarray(array)
+        if array.dtype.kind == "f" and not np.all(np.isfinite(array)):
+            raise TableError(f"{label}: stored array {name} is not finite")
+
+
+# TABLE STEP
+
+def fit_table(parts, caps, axes, polarity, vt, label):
+    """Spline coefficients of the part forms and the capacitances, checked against the grid."""
+    forms = np.empty(parts.shape)
+    forms[..., 0] = channel_form(parts[..., 0], axes, polarity, vt, label)
+    forms[..., 1:] = current_form(parts[..., 1:])
+    knots, current_coefs = fit_splines(axes, forms)
+    _, cap_coefs = fit_splines(axes, caps)
+    fit_current = check_grid_fit(forms, evaluate_on_grid(axes, knots, current_coefs), PARTS, label)
+    fit_cap = check_grid_fit(caps, evaluate_on_grid(axes, knots, cap_coefs), CAPS, label)
+    return knots, current_coefs, cap_coefs, max(fit_current, fit_cap, key=lambda item: item[1])
+
+
+def build_table(dtype, corner):
+    """Sweep one device type, check it, fit its splines and store it. Returns (path, report)."""
+    label = f"table {dtype.key} at {corner.name}"
+    axes = corner_axes(corner)
+    path = table_path(dtype, corner)
+    vt = thermal_voltage(corner)
+    run_dir = build_dir() / "runs" / "tables" / corner.name / path.stem
+
+    grid, timing = run_sweep(dtype, corner, axes, run_dir, label)
+    start = time.perf_counter()
+    parts, caps, terminals = real_frame(grid, dtype.polarity, label)
+    vds = axes[0][:, None, None] - axes[2][None, None, :]
+    rebuild = check_rebuild(terminals, rebuild_terminals(parts, np.broadcast_to(vds, parts.shape[:3])),
+                            axes, label)
+
+    knots, current_coefs, cap_coefs, fit = fit_table(parts, caps, axes, dtype.polarity, vt, label)
+    spline_time = time.perf_counter() - start
+
+    arrays = {
+        "drain_axis": axes[0], "gate_axis": axes[1], "source_axis": axes[2],
+        "drain_knots": knots[0], "gate_knots": knots[1], "source_knots": knots[2],
+        "current_coefs": current_coefs, "cap_coefs": cap_coefs,
+        "grid_parts": parts, "grid_caps": caps, "grid_terminals": terminals,
+        "vt": np.array(vt), "polarity": np.array(dtype.polarity),
+    }
+    check_finite(arrays, label)
+    meta = {
+        "key": np.array(dtype.key), "corner": np.array(corner.name), "hash": np.array(path.stem),
+        "parts": np.array(PARTS), "caps": np.array(CAPS),
+        "sweep_wall": np.array(timing["wall"]), "sweep_cpu": np.array(timing["cpu"]),
+        "spline_seconds": np.array(spline_time), "rebuild_error": np.array(rebuild["error"]),
+        "rebuild_ratio": np.array(rebuild["ratio"]), "grid_fit": np.array(fit[1]),
+    }
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.stem + ".partial.npz")
+    np.savez(partial, **arrays, **meta)
+    os.replace(partial, path)
+
+    report = (f"{label}: {timing['points']} points in {timing['wall']:.1f} s "
+              f"({timing['points'] / timing['wall']:.0f} points/s, CPU {timing['cpu']:.1f} s), "
+              f"splines and checks {spline_time:.1f} s, rebuild worst {rebuild['error']:.1e} A "
+              f"({rebuild['ratio']:.2f} of tolerance), grid fit {fit[1]:.1e} of scale ({fit[0]}), "
+              f"stored {path}")
+    return path, report
+
+
+def build_tables(dtypes, corner, jobs=None, report=print):
+    """Build every missing table of the given types, one ngspice session per worker."""
+    jobs = jobs or os.cpu_count()
+    unique = []
+    for dtype in dtypes:
+        if dtype not in unique:
+            unique.append(dtype)
+    paths = [table_path(dtype, corner) for dtype in unique]
+    todo = [dtype for dtype, path in zip(unique, paths) if not path.is_file()]
+    for dtype, path in zip(unique, paths):
+        if dtype not in todo:
+            report(f"table {dtype.key} at {corner.name}: up to date ({path})")
+    if not todo:
+        return paths
+
+    if jobs == 1 or len(todo) == 1:
+        for dtype in todo:
+            report(build_table(dtype, corner)[1])
+        return paths
+    with ProcessPoolExecutor(max_workers=min(jobs, len(todo))) as pool:
+        futures = [pool.submit(build_table, dtype, corner) for dtype in todo]
+        for future in as_completed(futures):
+            report(future.result()[1])
+    return paths
+
+
+# EVALUATION
+
+def _cubic_basis(knots, m, x):
+    """Values and slopes of the four cubic B-splines that are non-zero on [knots[m], knots[m+1]]."""
+    left = [0.0, 0.0, 0.0, 0.0]
+    right = [0.0, 0.0, 0.0, 0.0]
+    basis = [1.0, 0.0, 0.0, 0.0]
+    quadratic = None
+    for j in range(1, 4):
+        left[j] = x - knots[m + 1 - j]
+        right[j] = knots[m + j] - x
+        saved = 0.0
+        for r in range(j):
+            temp = basis[r] / (right[r + 1] + left[j - r])
+            basis[r] = saved + right[r + 1] * temp
+            saved = left[j - r] * temp
+        basis[j] = saved
+        if j == 2:
+            quadratic = basis[:3]
+    slope = [
+        -3.0 * quadratic[0] / (knots[m + 1] - knots[m - 2]),
+        3.0 * (quadratic[0] / (knots[m + 1] - knots[m - 2]) - quadratic[1] / (knots[m + 2] - knots[m - 1])),
+        3.0 * (quadratic[1] / (knots[m + 2] - knots[m - 1]) - quadratic[2] / (knots[m + 3] - knots[m])),
+        3.0 * quadratic[2] / (knots[m + 3] - knots[m]),
+    ]
+    return basis, slope
+
+
+class TensorSpline:
+    """Cubic tensor spline over (drain, gate, source) with any number of quantities."""
+
+    AXES = ("drain", "gate", "source")
+
+    def __init__(self, axes, knots, coefs, label):
+        self.label = label
+        self.axes = [np.asarray(axis, dtype=float) for axis in axes]
+        self.knots = [[float(v) for v in knot] for knot in knots]
+        self.coefs = np.ascontiguousarray(coefs)
+        self.limits = [(float(axis[0]), float(axis[-1])) for axis in self.axes]
+        for axis, knot, size in zip(self.axes, self.knots, self.coefs.shape[:3]):
+            if len(knot) != len(axis) + 4 or size != len(axis):
+                raise TableError(f"{label}: spline coefficients do not match the axes")
+
+    def locate(self, point, device=None, nets=None):
+        """Spline weights at one point: rows are value and d/dVd, d/dVg, d/dVs."""
+        values, slopes, starts = [], [], []
+        for index, value in enumerate(point):
+            value = float(value)
+            low, high = self.limits[index]
+            if not low <= value <= high:
+                terminal = self.AXES[index]
+                net = nets[index] if nets else terminal
+                raise TableRangeError(f"{device or self.label}: {terminal} net {net} at {value:.6g} V "
+                                      f"is outside the {terminal} axis [{low:g}, {high:g}] V of {self.label}")
+            knots = self.knots[index]
+            count = len(knots) - 4
+            m = min(max(bisect.bisect_right(knots, value) - 1, 3), count - 1)
+            basis, slope = _cubic_basis(knots, m, value)
+            values.append(basis)
+            slopes.append(slope)
+            starts.append(m - 3)
+        drain = np.array((values[0], slopes[0], values[0], values[0]))
+        gate = np.array((values[1], values[1], slopes[1], values[1]))
+        source = np.array((values[2], values[2], values[2], slopes[2]))
+        weights = drain[:, :, None, None] * gate[:, None, :, None] * source[:, None, None, :]
+        return weights.reshape(4, 64), tuple(starts)
+
+    def evaluate(self, point, device=None, nets=None):
+        """Array (4, quantities): values, then the slopes along drain, gate and source."""
+        weights, (a, b, c) = self.locate(point, device, nets)
+        block = self.coefs[a:a + 4, b:b + 4, c:c + 4].reshape(64, -1)
+        return weights @ block
+
+
+class DeviceTable:
+    """Interpolated currents and capacitances of one device type at one corner."""
+
+    def __init__(self, key, corner, polarity, vt, axes, knots, current_coefs, cap_coefs):
+        self.key = key
+        self.corner = corner
+        self.polarity = int(polarity)
+        self.vt = float(vt)
+        self.axes = axes
+        label = f"table {key} at {corner}"
+        self.label = label
+        self.current_spline = TensorSpline(axes, knots, current_coefs, label)
+        self.cap_spline = TensorSpline(axes, knots, cap_coefs, label)
+        if current_coefs.shape[3] != len(PARTS) or cap_coefs.shape[3] != len(CAPS):
+            raise TableError(f"{label}: stored quantities do not match this version of stackleak")
+
+    def _parts(self, vd, vg, vs, device, nets):
+        result = self.current_spline.evaluate((vd, vg, vs), device, nets)
+        forms, slopes = result[0], result[1:].T
+        values = np.empty(len(PARTS))
+        gradients = np.empty((len(PARTS), 3))
+
+        t = self.polarity
+        quotient = math.exp(forms[0])
+        x = t * (vd - vs) / self.vt
+        decay = math.exp(-x)
+        factor = -math.expm1(-x)
+        dfactor = np.array((t * decay / self.vt, 0.0, -t * decay / self.vt))
+        values[0] = t * quotient * factor
+        gradients[0] = t * quotient * (slopes[0] * factor + dfactor)
+
+        values[1:] = FEMTOAMP * np.sinh(forms[1:])
+        gradients[1:] = (FEMTOAMP * np.cosh(forms[1:]))[:, None] * slopes[1:]
+        return values, gradients
+
+    def currents(self, vd, vg, vs, device=None, nets=None):
+        """Currents into drain, gate, source and body (A), and their 4x3 Jacobian on (Vd, Vg, Vs)."""
+        values, gradients = self._parts(vd, vg, vs, device, nets)
+        shunt = CHANNEL_SHUNT * SHUNT_SIGN
+        current = COMBINE @ values + shunt * (vd - vs)
+        jac = COMBINE @ gradients
+        jac[:, 0] += shunt
+        jac[:, 2] -= shunt
+        return current, jac
+
+    def parts(self, vd, vg, vs, device=None, nets=None):
+        """Signed parts on the real terminals (A); igs and igd hold igcs and igcd."""
+        values, _ = self._parts(vd, vg, vs, device, nets)
+        found = dict(zip(PARTS, values.tolist()))
+        found["igs"] = found["igcs"] + found.pop("igovs")
+        found["igd"] = found["igcd"] + found.pop("igovd")
+        return {name: found[name] for name in REPORTED}
+
+    def caps(self, vd, vg, vs, device=None, nets=None):
+        values = self.cap_spline.evaluate((vd, vg, vs), device, nets)[0]
+        return dict(zip(CAPS, values.tolist()))
+
+
+def load_table(dtype, corner):
+    path = table_path(dtype, corner)
+    if not path.is_file():
+        raise TableError(f"no table for {dtype.key} at {corner.name}: {path} is missing "
+                         f"(build it with make tables)")
+    with np.load(path) as data:
+        if str(data["key"]) != dtype.key or str(data["corner"]) != corner.name:
+            raise TableError(f"{path}: holds {data['key']} at {data['corner']}, "
+                             f"expected {dtype.key} at {corner.name}")
+        arrays = {name: data[name] for name in ("drain_axis", "gate_axis", "source_axis", "drain_knots",
+                                                "gate_knots", "source_knots", "current_coefs", "cap_coefs")}
+        vt = float(data["vt"])
+    check_finite(arrays, f"{path} ({dtype.key} at {corner.name})")
+    axes = (arrays["drain_axis"], arrays["gate_axis"], arrays["source_axis"])
+    knots = (arrays["drain_knots"], arrays["gate_knots"], arrays["source_knots"])
+    return DeviceTable(dtype.key, corner.name, dtype.polarity, vt, axes, knots,
+                       arrays["current_coefs"], arrays["cap_coefs"])

@@ -1,0 +1,422 @@
+import copy
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from stackleak import config, proof
+from stackleak.ngspice import read_raw, run_deck
+
+CASES = Path(__file__).parent / "cases"
+RUNS = config.build_dir() / "runs" / "test_proof"
+TT = "tt_1p20V_27C"
+NAND3 = "sg13g2_nand3_1"
+
+
+@pytest.fixture(scope="module")
+def nand3():
+    return proof.run_reference(NAND3, TT, RUNS / "fixture")
+
+
+@pytest.fixture()
+def nand3_ports():
+    return proof.cell_ports(NAND3)
+
+
+def result(states, vdd=1.2, nets=("Y", "net2"), inputs=("A", "B")):
+    """A two-input result with the given {label: (leakage, {net: volts})}."""
+    return {
+        "cell": "cell_x", "corner": TT, "vdd": vdd, "inputs": list(inputs), "outputs": ["Y"],
+        "internal_nets": list(nets),
+        "states": [{"label": label, "inputs": {pin: int(bit) for pin, bit in zip(inputs, label)},
+                    "leakage_a": leakage, "nodes": dict(nodes)} for label, (leakage, nodes) in states.items()],
+    }
+
+
+def one_figure(model, reference, figure, bounds=proof.STATE_BOUNDS, vdd=1.2):
+    """Compare a single leakage or net2 value; the other figures are equal on both sides."""
+    if figure == "leakage":
+        ours = result({"00": (model, {"Y": 1.2, "net2": 0.5})}, vdd)
+        theirs = result({"00": (reference, {"Y": 1.2, "net2": 0.5})}, vdd)
+    else:
+        ours = result({"00": (1e-10, {"Y": 1.2, "net2": model})}, vdd)
+        theirs = result({"00": (1e-10, {"Y": 1.2, "net2": reference})}, vdd)
+    rows = proof.compare(ours, theirs, bounds)
+    (row,) = [row for row in rows if row["figure"] == figure and row["net"] in (None, "net2")]
+    return row
+
+
+# LEAKAGE DEFINITION
+
+def test_leakage_is_vdd_current_plus_high_inputs():
+    kit = config.kit_root()
+    deck = "\n".join([
+        "* nand3 state 011 by hand",
+        ".lib cornerMOSlv.lib mos_tt",
+        f".include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        ".temp 27",
+        ".options reltol=1e-5 abstol=1e-15 vntol=1e-9 gmin=1e-15",
+        "vdd vdd 0 dc 1.2",
+        "vss vss 0 dc 0",
+        "va a 0 dc 0",
+        "vb b 0 dc 1.2",
+        "vc c 0 dc 1.2",
+        "x1 y a b c vdd vss sg13g2_nand3_1",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        "op",
+        "write hand.raw",
+        ".endc",
+        ".end",
+        "",
+    ])
+    run = run_deck(deck, RUNS / "hand_sum", outputs=["hand.raw"], label="hand sum")
+    vectors = read_raw(run / "hand.raw")
+
+    # ngspice gives a source current flowing into its positive node, so delivered current is its negative
+    delivered = {name: -vectors[f"i({name})"][0] for name in ("vdd", "vss", "va", "vb", "vc")}
+    volts = {"vdd": 1.2, "vss": 0.0, "va": 0.0, "vb": 1.2, "vc": 1.2}
+    by_hand = delivered["vdd"] + delivered["vb"] + delivered["vc"]
+    power_by_hand = sum(volts[name] * delivered[name] for name in delivered)
+
+    reference = proof.run_reference(NAND3, TT, RUNS / "hand_sum_reference", labels=["011"])
+    (state,) = reference["states"]
+    assert state["label"] == "011"
+    assert state["leakage_a"] == pytest.approx(by_hand, rel=1e-3)
+    assert state["leakage_w"] == pytest.approx(power_by_hand, rel=1e-3)
+    assert state["i_inputs"]["A"] == pytest.approx(delivered["va"], rel=1e-3)
+    assert 60e-12 < state["leakage_a"] < 100e-12
+
+
+def test_total_leakage_skips_inputs_held_low():
+    currents = {"A": -3e-12, "B": 5e-12, "C": 7e-12}
+    assert proof.total_leakage(1e-10, currents, {"A": 0, "B": 1, "C": 1}) == pytest.approx(1.12e-10)
+    assert proof.total_leakage(1e-10, currents, {"A": 1, "B": 0, "C": 0}) == pytest.approx(0.97e-10)
+
+
+# REFERENCE RUNS
+
+def test_reference_holds_every_state_and_node(nand3):
+    assert [state["label"] for state in nand3["states"]] == ["000", "001", "010", "011", "100", "101", "110", "111"]
+    assert nand3["inputs"] == ["A", "B", "C"] and nand3["outputs"] == ["Y"]
+    assert nand3["internal_nets"] == ["Y", "net2", "net3"]
+    assert nand3["source"] == "ngspice"
+    for state in nand3["states"]:
+        assert set(state["nodes"]) == {"Y", "net2", "net3"}
+        assert state["leakage_w"] == pytest.approx(1.2 * state["leakage_a"])
+    high = {state["label"]: state["nodes"]["Y"] for state in nand3["states"]}
+    assert all(value > 1.19 for label, value in high.items() if label != "111")
+    assert high["111"] < 0.01
+
+
+def test_deck_sets_one_thread_before_the_first_analysis(nand3, nand3_ports):
+    deck = proof.render_deck(nand3_ports, config.corner(TT), proof.OP_TOLERANCES, ["011", "111"])
+    lines = deck.splitlines()
+    assert lines[0].startswith("*")
+    assert lines.index("set num_threads=1") < lines.index("op")
+    assert any(line.startswith(".include") and line.endswith("sg13g2_stdcell.spice") for line in lines)
+    assert ".lib cornerMOSlv.lib mos_tt" in lines
+    assert "@" not in deck
+
+
+def test_render_rejects_missing_and_unused_fields():
+    with pytest.raises(proof.ProofError, match="@VDD@"):
+        proof.render("V1 a 0 dc @VDD@\n", {}, "deck.sp")
+    with pytest.raises(proof.ProofError, match="TEMP"):
+        proof.render("V1 a 0 dc @VDD@\n", {"VDD": 1.2, "TEMP": 27}, "deck.sp")
+
+
+def copy_run(nand3, tmp_path):
+    target = tmp_path / "run"
+    shutil.copytree(nand3["run_dir"], target)
+    return target
+
+
+def test_error_line_in_log_fails(nand3, nand3_ports, tmp_path):
+    run = copy_run(nand3, tmp_path)
+    shutil.copy(CASES / "proof_error.txt", run / "ngspice.log")
+    with pytest.raises(proof.ProofError, match="sg13g2_nand3_1: ngspice printed an error"):
+        proof.read_run(run, nand3_ports, proof.state_labels(nand3_ports.inputs), 1.2)
+
+
+def test_missing_log_fails(nand3, nand3_ports, tmp_path):
+    run = copy_run(nand3, tmp_path)
+    (run / "ngspice.log").unlink()
+    with pytest.raises(proof.ProofError, match="ngspice.log is missing"):
+        proof.read_run(run, nand3_ports, proof.state_labels(nand3_ports.inputs), 1.2)
+
+
+def test_missing_state_fails(nand3, nand3_ports, tmp_path):
+    run = copy_run(nand3, tmp_path)
+    (run / "state_011.raw").unlink()
+    with pytest.raises(proof.ProofError, match=r"sg13g2_nand3_1 state 011 \(!A&B&C\).*missing"):
+        proof.read_run(run, nand3_ports, proof.state_labels(nand3_ports.inputs), 1.2)
+
+
+def test_truncated_raw_fails(nand3, nand3_ports, tmp_path):
+    run = copy_run(nand3, tmp_path)
+    path = run / "state_101.raw"
+    path.write_bytes(path.read_bytes()[:-40])
+    with pytest.raises(proof.ProofError, match="state 101"):
+        proof.read_run(run, nand3_ports, proof.state_labels(nand3_ports.inputs), 1.2)
+
+
+def test_state_with_wrong_inputs_fails(nand3, nand3_ports, tmp_path):
+    run = copy_run(nand3, tmp_path)
+    shutil.copy(run / "state_011.raw", run / "state_010.raw")
+    with pytest.raises(proof.ProofError, match="state 010.*pin C is at 1.2 V"):
+        proof.read_run(run, nand3_ports, proof.state_labels(nand3_ports.inputs), 1.2)
+
+
+def test_unknown_state_is_refused():
+    with pytest.raises(proof.ProofError, match="no such state 0111"):
+        proof.run_reference(NAND3, TT, RUNS / "unknown_state", labels=["0111"])
+
+
+# PORTS
+
+def test_ports_come_from_card_and_lef():
+    ports = proof.cell_ports("good_nand2", CASES / "proof_cells.spice", CASES / "proof_cells.lef")
+    assert ports.pins == ["Y", "A", "B", "VDD", "VSS"]
+    assert ports.inputs == ["A", "B"] and ports.outputs == ["Y"]
+    wrapped = proof.cell_ports("wrapped_nand2", CASES / "proof_cells.spice", CASES / "proof_cells.lef")
+    assert wrapped.pins == ["Y", "A", "B", "VDD", "VSS"]
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("no_direction", "no DIRECTION for pin B"),
+    ("no_ground", "no VSS pin"),
+    ("twice", "2 .subckt cards"),
+    ("absent_cell", "no .subckt card for cell absent_cell"),
+])
+def test_bad_ports_fail(cell, message):
+    with pytest.raises(proof.ProofError, match=message):
+        proof.cell_ports(cell, CASES / "proof_cells.spice", CASES / "proof_cells.lef")
+
+
+def test_missing_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(config.ConfigError, match="not found"):
+        proof.cell_ports(NAND3)
+
+
+# RESULT FILES
+
+def test_missing_model_result_fails(tmp_path):
+    path = tmp_path / "sg13g2_nand3_1.json"
+    with pytest.raises(proof.ProofError, match=f"{path}: result file is missing"):
+        proof.load_result(path)
+
+
+def test_garbled_model_result_fails():
+    with pytest.raises(proof.ProofError, match="proof_model_garbled.json: garbled JSON"):
+        proof.load_result(CASES / "proof_model_garbled.json")
+
+
+def test_model_result_without_a_node_fails():
+    with pytest.raises(proof.ProofError, match=r"proof_model_bad_node.json: state 001 \(!A&!B&C\): node net3"):
+        proof.load_result(CASES / "proof_model_bad_node.json")
+
+
+def test_reference_passes_the_result_check(nand3):
+    proof.check_result(nand3, "reference")
+
+
+# BOUNDS
+
+@pytest.mark.parametrize("reference", [1e-9, 300e-12])
+def test_leakage_five_percent(reference):
+    bound = 0.05 * reference
+    assert one_figure(reference + 0.999 * bound, reference, "leakage")["passed"]
+    assert not one_figure(reference + 1.001 * bound, reference, "leakage")["passed"]
+    assert one_figure(reference - 0.999 * bound, reference, "leakage")["passed"]
+    assert not one_figure(reference - 1.001 * bound, reference, "leakage")["passed"]
+
+
+@pytest.mark.parametrize("reference", [100e-12, 199e-12])
+def test_leakage_ten_picoamp_floor(reference):
+    assert one_figure(reference + 9.99e-12, reference, "leakage")["passed"]
+    assert not one_figure(reference + 10.01e-12, reference, "leakage")["passed"]
+    assert one_figure(reference - 9.99e-12, reference, "leakage")["passed"]
+    assert not one_figure(reference - 10.01e-12, reference, "leakage")["passed"]
+
+
+def test_leakage_bound_switches_at_two_hundred_picoamp():
+    assert proof.leakage_bound(199e-12) == pytest.approx(10e-12)
+    assert proof.leakage_bound(201e-12) == pytest.approx(10.05e-12)
+
+
+@pytest.mark.parametrize("reference", [0.1, 1.1])
+def test_node_five_percent_of_rail_distance(reference):
+    bound = 0.05 * 0.1
+    assert one_figure(reference + 0.999 * bound, reference, "node")["passed"]
+    assert not one_figure(reference + 1.001 * bound, reference, "node")["passed"]
+    assert one_figure(reference - 0.999 * bound, reference, "node")["passed"]
+    assert not one_figure(reference - 1.001 * bound, reference, "node")["passed"]
+
+
+@pytest.mark.parametrize("reference", [0.5e-3, 1.2 - 0.5e-3])
+def test_node_fifty_microvolt_near_rail(reference):
+    assert one_figure(reference + 49.9e-6, reference, "node")["passed"]
+    assert not one_figure(reference + 50.1e-6, reference, "node")["passed"]
+    assert one_figure(reference - 49.9e-6, reference, "node")["passed"]
+    assert not one_figure(reference - 50.1e-6, reference, "node")["passed"]
+
+
+@pytest.mark.parametrize("rail", [0.0, 1.2])
+def test_node_one_millivolt_threshold(rail):
+    side = 1 if rail == 0.0 else -1
+    error = 50.3e-6
+    inside = rail + side * 0.999e-3           # bound 50 uV
+    outside = rail + side * 1.01e-3           # bound 50.5 uV
+    assert not one_figure(inside + error, inside, "node")["passed"]
+    assert one_figure(outside + error, outside, "node")["passed"]
+
+
+def test_selfcheck_bounds():
+    bounds = proof.SELFCHECK_BOUNDS
+    assert one_figure(100e-12 * 1.00999, 100e-12, "leakage", bounds)["passed"]
+    assert not one_figure(100e-12 * 1.01001, 100e-12, "leakage", bounds)["passed"]
+    assert one_figure(0.2 - 1.999e-3, 0.2, "node", bounds)["passed"]
+    assert not one_figure(0.2 - 2.001e-3, 0.2, "node", bounds)["passed"]
+    assert one_figure(0.5e-3 + 9.9e-6, 0.5e-3, "node", bounds)["passed"]
+    assert not one_figure(0.5e-3 + 10.1e-6, 0.5e-3, "node", bounds)["passed"]
+
+
+def test_rail_distance_takes_the_nearer_rail():
+    assert proof.rail_distance(0.3, 1.2) == pytest.approx(0.3)
+    assert proof.rail_distance(0.9, 1.2) == pytest.approx(0.3)
+
+
+# WORST PICKS
+
+def test_worst_leakage_either_order():
+    first = result({"00": (1.06e-9, {"Y": 1.2, "net2": 0.5}), "01": (1.02e-9, {"Y": 1.2, "net2": 0.5})})
+    second = result({"00": (1.02e-9, {"Y": 1.2, "net2": 0.5}), "01": (1.06e-9, {"Y": 1.2, "net2": 0.5})})
+    reference = result({"00": (1e-9, {"Y": 1.2, "net2": 0.5}), "01": (1e-9, {"Y": 1.2, "net2": 0.5})})
+    assert proof.worst(proof.compare(first, reference), "leakage")["state"] == "00"
+    assert proof.worst(proof.compare(second, reference), "leakage")["state"] == "01"
+
+
+def test_worst_node_either_order():
+    reference = result({"00": (1e-10, {"Y": 1.2, "net2": 0.3}), "01": (1e-10, {"Y": 1.2, "net2": 0.3})})
+    first = result({"00": (1e-10, {"Y": 1.2, "net2": 0.31}), "01": (1e-10, {"Y": 1.2, "net2": 0.302})})
+    second = result({"00": (1e-10, {"Y": 1.2, "net2": 0.302}), "01": (1e-10, {"Y": 1.2, "net2": 0.31})})
+    assert proof.worst(proof.compare(first, reference), "node")["state"] == "00"
+    assert proof.worst(proof.compare(second, reference), "node")["state"] == "01"
+
+
+def test_worst_node_either_net():
+    reference = result({"00": (1e-10, {"Y": 0.6, "net2": 0.6})})
+    first = result({"00": (1e-10, {"Y": 0.62, "net2": 0.601})})
+    second = result({"00": (1e-10, {"Y": 0.601, "net2": 0.62})})
+    assert proof.worst(proof.compare(first, reference), "node")["net"] == "Y"
+    assert proof.worst(proof.compare(second, reference), "node")["net"] == "net2"
+
+
+def test_state_counts():
+    reference = result({"00": (1e-9, {"Y": 1.2, "net2": 0.5}), "01": (1e-9, {"Y": 1.2, "net2": 0.5})})
+    model = result({"00": (1e-9, {"Y": 1.2, "net2": 0.6}), "01": (1e-9, {"Y": 1.2, "net2": 0.5})})
+    assert proof.state_counts(proof.compare(model, reference)) == (2, 1, 1)
+
+
+# STRUCTURE
+
+def test_nets_pair_without_case():
+    model = result({"00": (1e-10, {"Y": 1.2, "Sb": 0.5})}, nets=("Y", "Sb"))
+    reference = result({"00": (1e-10, {"Y": 1.2, "sb": 0.5})}, nets=("Y", "sb"))
+    rows = proof.compare(model, reference)
+    assert [row["net"] for row in rows if row["figure"] == "node"] == ["Y", "Sb"]
+    assert all(row["passed"] for row in rows)
+
+
+def test_missing_state_in_model_fails():
+    model = result({"00": (1e-10, {"Y": 1.2, "net2": 0.5})})
+    reference = result({"00": (1e-10, {"Y": 1.2, "net2": 0.5}), "01": (1e-10, {"Y": 1.2, "net2": 0.5})})
+    with pytest.raises(proof.ProofError, match=r"reference only \['01'\]"):
+        proof.compare(model, reference)
+
+
+def test_missing_net_in_model_fails():
+    model = result({"00": (1e-10, {"Y": 1.2})}, nets=("Y",))
+    reference = result({"00": (1e-10, {"Y": 1.2, "net2": 0.5})})
+    with pytest.raises(proof.ProofError, match=r"reference only \['net2'\]"):
+        proof.compare(model, reference)
+
+
+def test_input_order_must_agree():
+    model = result({"00": (1e-10, {"Y": 1.2, "net2": 0.5})}, inputs=("B", "A"))
+    reference = result({"00": (1e-10, {"Y": 1.2, "net2": 0.5})})
+    with pytest.raises(proof.ProofError, match="inputs"):
+        proof.compare(model, reference)
+
+
+# REPORT
+
+def test_miss_line_form():
+    row = proof.figure_row(NAND3, "011", "!A&B&C", "leakage", None, 149.1e-12, 76.71e-12, 10e-12)
+    assert proof.miss_line(row) == ("MISS sg13g2_nand3_1 state 011 (!A&B&C) leakage model 149.1 pA "
+                                    "reference 76.71 pA bound 10 pA")
+    row = proof.figure_row(NAND3, "010", "!A&B&!C", "node", "net2", 0.40891, 0.20822, 0.010411)
+    assert proof.miss_line(row) == ("MISS sg13g2_nand3_1 state 010 (!A&B&!C) node net2 model 408.91 mV "
+                                    "reference 208.22 mV bound 10.41 mV")
+
+
+def test_kit_table_note():
+    assert "2 °C" in proof.kit_table_note(config.corner(TT))
+    assert proof.kit_table_note(config.corner("ss_1p08V_125C")) is None
+    odd = config.Corner("tt_odd", "mos_tt", 1.2, 27, "typ_1p20V")
+    with pytest.raises(proof.ProofError, match="typ_1p20V"):
+        proof.kit_table_note(odd)
+
+
+# COMMAND
+
+def write_model(reference, folder, change=None):
+    model = copy.deepcopy(reference)
+    if change:
+        change(model)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{NAND3}.json").write_text(json.dumps(model))
+
+
+def raise_011(model):
+    state = next(state for state in model["states"] if state["label"] == "011")
+    state["leakage_a"] = 179e-12 / 1.2
+
+
+def test_command_names_the_missed_state(nand3, tmp_path, capsys):
+    write_model(nand3, tmp_path / "results", raise_011)
+    code = proof.main(["--corner", TT, "--cell", NAND3, "-j", "1", "--results", str(tmp_path / "results"),
+                       "--report", str(tmp_path / "proof.md"), "--runs", str(RUNS / "command_miss")])
+    out = capsys.readouterr().out
+    assert code == 1
+    assert "MISS sg13g2_nand3_1 state 011 (!A&B&C) leakage model 149.2 pA reference" in out
+    assert out.count("MISS ") == 1
+    report = (tmp_path / "proof.md").read_text()
+    assert "| sg13g2_nand3_1 | 8 | 7 | 1 |" in report
+    assert "2 °C" in report
+
+
+def test_command_passes_on_agreement(nand3, tmp_path, capsys):
+    write_model(nand3, tmp_path / "results")
+    code = proof.main(["--corner", TT, "--cell", NAND3, "-j", "1", "--results", str(tmp_path / "results"),
+                       "--report", str(tmp_path / "proof.md"), "--runs", str(RUNS / "command_pass")])
+    assert code == 0
+    assert "MISS" not in capsys.readouterr().out
+    assert "0 of 12 figures missed" in (tmp_path / "proof.md").read_text()
+
+
+def test_command_without_model_result_stops(tmp_path, capsys):
+    code = proof.main(["--corner", TT, "--cell", NAND3, "--results", str(tmp_path), "--report",
+                       str(tmp_path / "proof.md"), "--runs", str(RUNS / "command_error")])
+    assert code == 2
+    assert f"{tmp_path / NAND3}.json: result file is missing" in capsys.readouterr().err
+    assert not (tmp_path / "proof.md").exists()
+
+
+def test_command_with_unknown_corner_stops(capsys):
+    assert proof.main(["--corner", "nocorner"]) == 2
+    assert "unknown corner nocorner" in capsys.readouterr().err

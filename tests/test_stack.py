@@ -1,0 +1,77 @@
+import math
+
+import numpy as np
+import pytest
+
+from stackleak import stack
+from stackleak.netlist import Cell, Device, DeviceType
+
+VT = 0.025852        # kT/q at 27 C
+
+
+class SubthresholdLaw:
+    """I = I0 exp((Vg - Vs) / Vt) (1 - exp(-Vds / Vt)) with no gate, junction or body current."""
+
+    def __init__(self, i0):
+        self.i0 = i0
+
+    def currents(self, vd, vg, vs, device=None, nets=None):
+        a = math.exp((vg - vs) / VT)
+        b = 1 - math.exp(-(vd - vs) / VT)
+        i = self.i0 * a * b
+        di_dvd = self.i0 * a * math.exp(-(vd - vs) / VT) / VT
+        di_dvg = i / VT
+        di_dvs = -i / VT - di_dvd
+        current = np.array([i, 0.0, -i, 0.0])
+        jac = np.array([[di_dvd, di_dvg, di_dvs], [0, 0, 0], [-di_dvd, -di_dvg, -di_dvs], [0, 0, 0]])
+        return current, jac
+
+
+def two_stack(i0_top, i0_bottom):
+    top = DeviceType("sg13_lv_nmos", 740e-9, 130e-9, 1, 2.5e-13, 2.5e-13, 2.2e-6, 2.2e-6, 1)
+    bottom = DeviceType("sg13_lv_nmos", 550e-9, 130e-9, 1, 1.9e-13, 1.9e-13, 1.8e-6, 1.8e-6, 1)
+    cell = Cell("two_stack", ["A", "B", "VDD", "VSS"],
+                [Device("XN0", "VDD", "A", "mid", "VSS", top), Device("XN1", "mid", "B", "VSS", "VSS", bottom)])
+    cell.inputs = ["A", "B"]
+    return cell, {top: SubthresholdLaw(i0_top), bottom: SubthresholdLaw(i0_bottom)}
+
+
+@pytest.mark.parametrize("i0_top, i0_bottom", [(3e-12, 1e-12), (1e-12, 3e-12)])
+def test_two_stack_closed_form(i0_top, i0_bottom):
+    # With both gates at 0 V the stack node obeys y I0top - I0top e^(-VDD/Vt) = I0bottom (1 - y),
+    # y = exp(-Vx / Vt), so Vx and the current have a closed form.
+    vdd = 1.2
+    cell, tables = two_stack(i0_top, i0_bottom)
+    edge = math.exp(-vdd / VT)
+    y = (i0_bottom + i0_top * edge) / (i0_top + i0_bottom)
+    vx = -VT * math.log(y)
+    current = i0_bottom * (1 - y)
+
+    result = stack.solve_state(cell, tables, vdd, {"A": 0, "B": 0})
+    assert result.nodes["mid"] == pytest.approx(vx, abs=1e-9)
+    assert result.leakage_a == pytest.approx(current, rel=1e-9)
+    assert result.i_vdd == pytest.approx(current, rel=1e-9)
+    assert result.residual_a <= stack.RESIDUAL_LIMIT
+
+
+def test_stack_node_starts_near_off_rail():
+    cell, _ = two_stack(1e-12, 1e-12)
+    assert stack.start_point(cell, {"A": 0, "B": 0}, 1.2)["mid"] == pytest.approx(stack.FLOAT_OFFSET)
+    assert stack.start_point(cell, {"A": 0, "B": 1}, 1.2)["mid"] == 0.0
+    assert stack.start_point(cell, {"A": 1, "B": 0}, 1.2)["mid"] == 1.2
+
+
+def test_unsolvable_state_names_cell_state_and_node():
+    class Source:
+        def __init__(self, current):
+            self.current = current
+
+        def currents(self, vd, vg, vs, device=None, nets=None):
+            return np.array([self.current, 0, -self.current, 0.0]), np.zeros((4, 3))
+
+    # the top device pushes 1 nA into the stack node and nothing takes it away
+    cell, tables = two_stack(1e-12, 1e-12)
+    top, bottom = tables
+    tables = {top: Source(1e-9), bottom: Source(0.0)}
+    with pytest.raises(stack.SolveError, match=r"two_stack state 01: no solution.*node mid"):
+        stack.solve_state(cell, tables, 1.2, {"A": 0, "B": 1})

@@ -1,0 +1,473 @@
+import math
+import resource
+import time
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.interpolate import NdBSpline
+
+from stackleak import config, netlist, tables
+from stackleak.ngspice import run_deck
+
+CASES = Path(__file__).parent / "cases"
+VT = 0.025865        # kT/q at 27 C
+
+# small non-uniform axes whose corners all differ
+DRAIN = np.array([-0.2, 0.0, 0.01, 0.05, 0.2, 0.6, 1.0, 1.2, 1.4])
+GATE = np.array([-0.1, 0.0, 0.3, 0.6, 0.9, 1.2, 1.3])
+AXES = (DRAIN, GATE, DRAIN.copy())
+
+
+def cubic(values, coefficients):
+    a, b, c, d = coefficients
+    return a + b * values + c * values ** 2 + d * values ** 3
+
+
+def dcubic(values, coefficients):
+    _, b, c, d = coefficients
+    return b + 2 * c * values + 3 * d * values ** 2
+
+
+POLY = ((0.3, -1.1, 0.7, 0.45), (1.2, 0.4, -0.9, 0.25), (-0.5, 0.8, 0.35, -0.6))
+
+
+def poly(vd, vg, vs):
+    return cubic(vd, POLY[0]) * cubic(vg, POLY[1]) * cubic(vs, POLY[2])
+
+
+def poly_gradient(vd, vg, vs):
+    a, b, c = cubic(vd, POLY[0]), cubic(vg, POLY[1]), cubic(vs, POLY[2])
+    return np.array([dcubic(vd, POLY[0]) * b * c, a * dcubic(vg, POLY[1]) * c, a * b * dcubic(vs, POLY[2])])
+
+
+def mesh(axes):
+    return np.meshgrid(*axes, indexing="ij")
+
+
+# Off the grid in every axis, in the last interval of every axis, and on the last grid point
+POINTS = [(0.33, 0.47, 0.81), (1.31, 1.27, 1.37), (-0.17, -0.05, 0.004), (1.4, 1.3, 1.4), (0.005, 1.25, 1.1)]
+
+
+# AXES
+
+def test_channel_axis_holds_121_points_and_both_rails():
+    axis = tables.channel_axis(1.2)
+    assert len(axis) == 121
+    assert axis[0] == -0.6 and axis[-1] == 1.8
+    assert 0.0 in axis and 1.2 in axis
+    steps = np.round(np.diff(axis), 9)
+    middle = (axis[:-1] >= 0.15) & (axis[1:] <= 1.05)
+    fine = ((axis[:-1] >= 0.0) & (axis[1:] <= 0.15)) | ((axis[:-1] >= 1.05) & (axis[1:] <= 1.2))
+    outer = (axis[1:] <= 0.0) | (axis[:-1] >= 1.2)
+    assert np.all(steps[fine] == 0.005) and fine.sum() == 60
+    assert np.all(steps[middle] == 0.025) and middle.sum() == 36
+    assert np.all(steps[outer] == 0.05) and outer.sum() == 24
+
+
+def test_channel_axis_at_ss_keeps_steps_within_limits():
+    axis = tables.channel_axis(1.08)
+    assert 0.0 in axis and 1.08 in axis and axis[-1] == 1.68
+    assert np.max(np.diff(axis)[(axis[:-1] >= 0.15) & (axis[1:] <= 0.93)]) <= 0.025 + 1e-12
+
+
+def test_gate_axis_steps_50_mv_through_both_rails():
+    axis = tables.gate_axis(1.2)
+    assert len(axis) == 37 and axis[0] == -0.3 and axis[-1] == 1.5
+    assert 0.0 in axis and 1.2 in axis
+    assert np.allclose(np.diff(axis), 0.05)
+
+
+def test_axis_needs_room_between_rail_bands():
+    with pytest.raises(tables.TableError, match="VDD 0.3"):
+        tables.channel_axis(0.3)
+
+
+# SPLINES
+
+def test_spline_reproduces_a_cubic_off_grid_and_in_the_last_interval():
+    values = poly(*mesh(AXES))[..., None]
+    knots, coefs = tables.fit_splines(AXES, values)
+    spline = tables.TensorSpline(AXES, knots, coefs, "synthetic")
+    for point in POINTS:
+        result = spline.evaluate(point)
+        assert result[0, 0] == pytest.approx(poly(*point), rel=1e-12, abs=1e-12)
+        assert np.allclose(result[1:, 0], poly_gradient(*point), rtol=1e-10, atol=1e-10)
+
+
+def test_spline_error_on_smooth_data_is_bounded():
+    def smooth(vd, vg, vs):
+        return np.exp(0.7 * vd) * np.sin(1.3 * vg + 0.2) / (1 + vs ** 2)
+
+    values = smooth(*mesh(AXES))[..., None]
+    knots, coefs = tables.fit_splines(AXES, values)
+    spline = tables.TensorSpline(AXES, knots, coefs, "synthetic")
+    worst = max(abs(spline.evaluate(point)[0, 0] - smooth(*point)) for point in POINTS)
+    assert worst < 2e-2
+
+
+def test_fast_evaluator_matches_scipy():
+    rng = np.random.default_rng(7)
+    values = rng.normal(size=(len(DRAIN), len(GATE), len(DRAIN), 2))
+    knots, coefs = tables.fit_splines(AXES, values)
+    spline = tables.TensorSpline(AXES, knots, coefs, "synthetic")
+    reference = NdBSpline(tuple(knots), coefs, 3)
+    points = np.column_stack([rng.uniform(axis[0], axis[-1], 50) for axis in AXES])
+    for point in points:
+        result = spline.evaluate(point)
+        assert np.allclose(result[0], reference(point), rtol=1e-12, atol=1e-12)
+        for axis in range(3):
+            nu = [0, 0, 0]
+            nu[axis] = 1
+            assert np.allclose(result[1 + axis], reference(point, nu=nu), rtol=1e-9, atol=1e-9)
+
+
+def test_spline_reaches_grid_values():
+    rng = np.random.default_rng(3)
+    values = rng.normal(size=(len(DRAIN), len(GATE), len(DRAIN), 3))
+    knots, coefs = tables.fit_splines(AXES, values)
+    name, worst = tables.check_grid_fit(values, tables.evaluate_on_grid(AXES, knots, coefs), "abc", "synthetic")
+    assert worst <= tables.SPLINE_TOLERANCE
+
+
+@pytest.mark.parametrize("scale, fails", [(0.9e-12, False), (1.1e-12, True)])
+def test_grid_fit_limit(scale, fails):
+    values = np.ones((2, 2, 2, 1)) * 4.0
+    rebuilt = values.copy()
+    rebuilt[1, 0, 1, 0] += 4.0 * scale
+    if fails:
+        with pytest.raises(tables.TableError, match="spline of q misses"):
+            tables.check_grid_fit(values, rebuilt, ["q"], "synthetic")
+    else:
+        assert tables.check_grid_fit(values, rebuilt, ["q"], "synthetic")[0] == "q"
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_grid_fit_names_the_worst_quantity(order):
+    values = np.ones((2, 2, 2, 2))
+    rebuilt = values.copy()
+    errors = (2e-13, 5e-13)
+    rebuilt[0, 0, 0, order[0]] += errors[0]
+    rebuilt[0, 0, 0, order[1]] += errors[1]
+    name, worst = tables.check_grid_fit(values, rebuilt, ["a", "b"], "synthetic")
+    assert name == "ab"[order[1]] and worst == pytest.approx(5e-13)
+
+
+def test_grid_fit_fails_on_nan():
+    values = np.ones((2, 2, 2, 1))
+    rebuilt = values.copy()
+    rebuilt[0, 1, 0, 0] = np.nan
+    with pytest.raises(tables.TableError, match="spline of cjd"):
+        tables.check_grid_fit(values, rebuilt, ["cjd"], "synthetic")
+
+
+# SYNTHETIC DEVICE
+
+def law_parts(vd, vg, vs, polarity):
+    """A device whose part forms are cubic in each axis, so the table must reproduce it."""
+    vds = vd - vs
+    quotient = 2e-12 * np.exp(cubic(vg, (0.0, 9.0, 2.0, -1.5)) - 0.8 * vs + 0.3 * vd)
+    channel = polarity * quotient * -np.expm1(-polarity * vds / VT)
+    forms = [cubic(vg - vs, (1.0, 3.0 + k, 0.5, 0.2 * k)) + 0.1 * k * vd for k in range(1, len(tables.PARTS))]
+    parts = [channel] + [tables.FEMTOAMP * np.sinh(form) for form in forms]
+    return np.stack(parts, axis=-1)
+
+
+def law_caps(vd, vg, vs):
+    return np.stack([1e-16 * (k + 1) * (1 + 0.1 * vd + 0.2 * vg ** 2 - 0.05 * k * vs)
+                     for k in range(len(tables.CAPS))], axis=-1)
+
+
+def synthetic_table(polarity):
+    grid = mesh(AXES)
+    parts = law_parts(*grid, polarity)
+    caps = law_caps(*grid)
+    knots, current_coefs, cap_coefs, _ = tables.fit_table(parts, caps, AXES, polarity, VT, "synthetic")
+    return tables.DeviceTable("synthetic", "tt", polarity, VT, AXES, knots, current_coefs, cap_coefs)
+
+
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_table_reproduces_the_law_off_grid(polarity):
+    table = synthetic_table(polarity)
+    for point in POINTS:
+        expected = law_parts(*point, polarity)
+        current, _ = table.currents(*point)
+        shunt = tables.CHANNEL_SHUNT * (point[0] - point[2]) * tables.SHUNT_SIGN
+        assert np.allclose(current, tables.COMBINE @ expected + shunt, rtol=1e-9, atol=1e-27)
+        parts = table.parts(*point)
+        assert parts["channel"] == pytest.approx(expected[0], rel=1e-9)
+        assert parts["igs"] == pytest.approx(expected[1] + expected[3], rel=1e-9)
+        assert np.allclose(list(table.caps(*point).values()), law_caps(*point), rtol=1e-9)
+
+
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_jacobian_matches_finite_differences(polarity):
+    table = synthetic_table(polarity)
+    step = 1e-6
+    for point in [(0.33, 0.47, 0.81), (0.5, 1.1, 0.5 + 2e-7), (1.2, 0.05, 0.0)]:
+        _, jac = table.currents(*point)
+        for axis in range(3):
+            high, low = list(point), list(point)
+            high[axis] += step
+            low[axis] -= step
+            slope = (table.currents(*high)[0] - table.currents(*low)[0]) / (2 * step)
+            assert np.allclose(jac[:, axis], slope, rtol=1e-5, atol=1e-20)
+
+
+def test_diagonal_takes_the_limit_of_its_neighbours():
+    grid = mesh(AXES)
+    parts = law_parts(*grid, 1)
+    form = tables.channel_form(parts[..., 0], AXES, 1, VT, "synthetic")
+    expected = np.log(2e-12) + cubic(grid[1], (0.0, 9.0, 2.0, -1.5)) - 0.8 * grid[2] + 0.3 * grid[0]
+    assert np.allclose(form, expected, rtol=0, atol=1e-9)
+
+
+def test_channel_against_vds_fails():
+    grid = mesh(AXES)
+    channel = law_parts(*grid, 1)[..., 0]
+    channel[5, 2, 3] *= -1
+    with pytest.raises(tables.TableError, match="Vd 0.6 V, Vg 0.3 V, Vs 0.05 V"):
+        tables.channel_form(channel, AXES, 1, VT, "synthetic")
+
+
+@pytest.mark.parametrize("point, terminal, net", [
+    ((1.4 + 1e-9, 0.5, 0.5), "drain", "net2"),
+    ((-0.2 - 1e-9, 0.5, 0.5), "drain", "net2"),
+    ((0.5, 1.3 + 1e-9, 0.5), "gate", "B"),
+    ((0.5, -0.1 - 1e-9, 0.5), "gate", "B"),
+    ((0.5, 0.5, 1.4 + 1e-9), "source", "net3"),
+    ((0.5, 0.5, float("nan")), "source", "net3"),
+])
+def test_query_outside_an_axis_names_device_net_and_voltage(point, terminal, net):
+    table = synthetic_table(1)
+    with pytest.raises(tables.TableRangeError) as info:
+        table.currents(*point, device="XN1 of sg13g2_nand3_1", nets=("net2", "B", "net3"))
+    message = str(info.value)
+    assert "XN1 of sg13g2_nand3_1" in message and f"{terminal} net {net}" in message
+    assert f"{point[('drain', 'gate', 'source').index(terminal)]:.6g} V" in message
+
+
+def test_query_on_the_axis_ends_passes():
+    table = synthetic_table(1)
+    table.currents(1.4, 1.3, -0.2, device="XN1", nets=("a", "b", "c"))
+    table.currents(-0.2, -0.1, 1.4, device="XN1", nets=("a", "b", "c"))
+
+
+# FRAME
+
+def psp_grid(sdint):
+    """PSP values on a 1x1x2 grid: the first point in PSP's frame as is, the second swapped."""
+    grid = {name: np.array([[[1.0 + k, 2.0 + k]]]) for k, name in enumerate(tables.PSP_VALUES)}
+    grid["sdint"] = np.array([[[1.0, sdint]]])
+    for name in tables.SOURCES:
+        grid[name] = np.zeros((1, 1, 2))
+    return grid
+
+
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_swapped_points_go_back_to_their_terminals(polarity):
+    grid = psp_grid(-1.0)
+    parts, caps, _ = tables.real_frame(grid, polarity, "synthetic")
+    part = dict(zip(tables.PARTS, np.moveaxis(parts, -1, 0)))
+    cap = dict(zip(tables.CAPS, np.moveaxis(caps, -1, 0)))
+    assert part["channel"][0, 0].tolist() == [polarity * grid["ids"][0, 0, 0], -polarity * grid["ids"][0, 0, 1]]
+    assert part["ijd"][0, 0].tolist() == [polarity * grid["ijd"][0, 0, 0], polarity * grid["ijs"][0, 0, 1]]
+    assert part["igcs"][0, 0].tolist() == [polarity * grid["igcs"][0, 0, 0], polarity * grid["igcd"][0, 0, 1]]
+    assert part["igidl"][0, 0].tolist() == [polarity * grid["igidl"][0, 0, 0], polarity * grid["igisl"][0, 0, 1]]
+    assert part["iavld"][0, 0].tolist() == [polarity * grid["iavl"][0, 0, 0], 0.0]
+    assert part["iavls"][0, 0].tolist() == [0.0, polarity * grid["iavl"][0, 0, 1]]
+    assert part["igovd"][0, 0, 1] == polarity * (grid["igs"][0, 0, 1] - grid["igcs"][0, 0, 1])
+    assert cap["cjd"][0, 0].tolist() == [grid["cjd"][0, 0, 0], grid["cjs"][0, 0, 1]]
+    assert cap["cds"][0, 0].tolist() == [grid["cds"][0, 0, 0], grid["csd"][0, 0, 1]]
+    assert cap["cgg"][0, 0].tolist() == grid["cgg"][0, 0].tolist()
+
+
+def test_sdint_other_than_one_fails():
+    with pytest.raises(tables.TableError, match="sdint is 0.0"):
+        tables.real_frame(psp_grid(0.0), 1, "synthetic")
+
+
+# REBUILD CHECK
+
+AXES_2 = (np.array([0.0, 0.5]), np.array([0.0, 1.2]), np.array([0.0, 0.5]))
+
+
+@pytest.mark.parametrize("factor, fails", [(0.99, False), (1.01, True)])
+def test_rebuild_limit(factor, fails):
+    measured = np.full((2, 2, 2, 4), 1e-9)
+    rebuilt = measured.copy()
+    rebuilt[1, 1, 0, 2] += factor * (tables.REBUILD_RTOL * 1e-9 + tables.REBUILD_ATOL)
+    if fails:
+        with pytest.raises(tables.TableError, match="source current at Vd 0.5 V, Vg 1.2 V, Vs 0 V"):
+            tables.check_rebuild(measured, rebuilt, AXES_2, "synthetic")
+    else:
+        assert tables.check_rebuild(measured, rebuilt, AXES_2, "synthetic")["ratio"] < 1
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_rebuild_reports_the_worst_point(order):
+    measured = np.zeros((2, 2, 2, 4))
+    rebuilt = measured.copy()
+    errors = (1e-16, 3e-16)
+    spots = ((0, 0, 0, 1), (1, 1, 1, 3))
+    rebuilt[spots[order[0]]] = errors[0]
+    rebuilt[spots[order[1]]] = errors[1]
+    worst = tables.check_rebuild(measured, rebuilt, AXES_2, "synthetic")
+    assert worst["error"] == 3e-16
+    assert worst["where"].startswith(("gate", "body")[order[1]])
+
+
+def test_rebuild_of_nan_fails():
+    measured = np.zeros((2, 2, 2, 4))
+    rebuilt = measured.copy()
+    rebuilt[0, 0, 0, 0] = np.nan
+    with pytest.raises(tables.TableError, match="not finite"):
+        tables.check_rebuild(measured, rebuilt, AXES_2, "synthetic")
+
+
+# THREADS AND FINITE ARRAYS
+
+@pytest.mark.parametrize("cpu, wall, fails", [(1.1, 1.0, False), (1.1001, 1.0, True), (0.0, 0.0, True)])
+def test_thread_ratio_limit(cpu, wall, fails):
+    if fails:
+        with pytest.raises(tables.TableError, match="more than one thread"):
+            tables.check_threads(cpu, wall, "sweep")
+    else:
+        tables.check_threads(cpu, wall, "sweep")
+
+
+def test_stored_arrays_must_be_finite():
+    tables.check_finite({"cap_coefs": np.ones(3)}, "table x")
+    with pytest.raises(tables.TableError, match="table x: stored array cap_coefs"):
+        tables.check_finite({"drain_axis": np.ones(3), "cap_coefs": np.array([1.0, np.inf])}, "table x")
+
+
+# DECK
+
+def nand3_types():
+    cell = netlist.read_cell("sg13g2_nand3_1")
+    return {dtype.polarity: dtype for dtype in cell.device_types()}
+
+
+def test_sweep_deck_is_complete():
+    corner = config.corner("tt_1p20V_27C")
+    dtype = nand3_types()[1]
+    deck = tables.render_sweep(dtype, corner, tables.corner_axes(corner))
+    lines = deck.splitlines()
+    assert lines[0].startswith("* stackleak device sweep")
+    assert ".options gmin=1e-15 abstol=1e-16 reltol=1e-7 vntol=1e-10" in lines
+    assert lines.index("set num_threads=1") < min(k for k, line in enumerate(lines) if line.startswith("dc "))
+    assert sum(line.startswith("dc vxd 0 120 1 vxs 0 120 1") for line in lines) == 37
+    assert "@" not in deck.replace("@n.xd.nsg13_lv_nmos[", "")
+
+
+def test_render_rejects_unknown_and_unused_fields():
+    with pytest.raises(tables.TableError, match="@MISSING@ has no value"):
+        tables.render("x @MISSING@", {}, "deck.sp")
+    with pytest.raises(tables.TableError, match="no field EXTRA"):
+        tables.render("x", {"EXTRA": 1}, "deck.sp")
+
+
+def test_table_path_follows_type_and_corner():
+    types = nand3_types()
+    tt, ss = config.corner("tt_1p20V_27C"), config.corner("ss_1p08V_125C")
+    paths = {tables.table_path(types[1], tt), tables.table_path(types[-1], tt), tables.table_path(types[1], ss)}
+    assert len(paths) == 3
+    assert tables.table_path(types[1], tt) == tables.table_path(types[1], tt)
+    assert tables.table_path(types[1], tt).parent.name == "tt_1p20V_27C"
+
+
+def test_missing_table_names_the_type(tmp_path, monkeypatch):
+    monkeypatch.setenv("STACKLEAK_BUILD", str(tmp_path))
+    dtype = nand3_types()[-1]
+    with pytest.raises(tables.TableError, match=f"no table for {dtype.key} at tt_1p20V_27C"):
+        tables.load_table(dtype, config.corner("tt_1p20V_27C"))
+
+
+# RAW FILES
+
+SMALL = (np.array([0.0, 0.6, 1.2]), np.array([0.0, 1.2]), np.array([0.0, 0.6, 1.2]))
+
+
+def write_raw(path, vectors):
+    names = list(vectors)
+    count = len(next(iter(vectors.values())))
+    header = ["Title: * synthetic", "Date: none", "Plotname: DC transfer characteristic", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {count}", "Variables:"]
+    header += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    header.append("Binary:")
+    data = np.column_stack([vectors[name] for name in names]).astype("<f8")
+    path.write_bytes(("\n".join(header) + "\n").encode() + data.tobytes())
+
+
+def write_sweep(folder, dtype, axes=SMALL):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "ngspice.log").write_text("Note: No compatibility mode selected!\n")
+    drain, gate, source = axes
+    instance = tables.instance_name(dtype)
+    for k, voltage in enumerate(gate):
+        vd = np.tile(drain, len(source))
+        vs = np.repeat(source, len(drain))
+        vectors = {"v(v-sweep)": np.arange(len(vd), dtype=float), "v(d)": vd, "v(g)": np.full(len(vd), voltage),
+                   "v(s)": vs}
+        for name in tables.SOURCES:
+            vectors[name] = np.zeros(len(vd))
+        for name in tables.PSP_VALUES:
+            vectors[f"@{instance}[{name}]"] = np.ones(len(vd))
+        write_raw(folder / tables.raw_name(k), vectors)
+    return folder
+
+
+def test_collect_reads_a_good_sweep(tmp_path):
+    dtype = nand3_types()[1]
+    grid = tables.collect_sweep(write_sweep(tmp_path / "run", dtype), dtype, SMALL, "synthetic")
+    assert grid["v(d)"].shape == (3, 2, 3)
+    assert grid["v(s)"][0, 1, 2] == 1.2 and grid["v(d)"][2, 0, 1] == 1.2
+
+
+def test_error_line_in_log_fails(tmp_path):
+    dtype = nand3_types()[1]
+    folder = write_sweep(tmp_path / "run", dtype)
+    (folder / "ngspice.log").write_text((CASES / "tables_error.log").read_text())
+    with pytest.raises(Exception, match="ngspice printed an error"):
+        tables.collect_sweep(folder, dtype, SMALL, "synthetic")
+
+
+def test_short_raw_fails(tmp_path):
+    dtype = nand3_types()[1]
+    folder = write_sweep(tmp_path / "run", dtype)
+    raw = folder / tables.raw_name(1)
+    raw.write_bytes(raw.read_bytes()[:-40])
+    with pytest.raises(tables.TableError, match="out1.raw cannot be read: .*short raw file"):
+        tables.collect_sweep(folder, dtype, SMALL, "synthetic")
+
+
+def test_garbled_raw_fails(tmp_path):
+    dtype = nand3_types()[1]
+    folder = write_sweep(tmp_path / "run", dtype)
+    (folder / tables.raw_name(0)).write_bytes((CASES / "tables_garbled.raw").read_bytes())
+    with pytest.raises(tables.TableError, match="out0.raw cannot be read"):
+        tables.collect_sweep(folder, dtype, SMALL, "synthetic")
+
+
+def test_missing_raw_fails(tmp_path):
+    dtype = nand3_types()[1]
+    folder = write_sweep(tmp_path / "run", dtype)
+    (folder / tables.raw_name(1)).unlink()
+    with pytest.raises(Exception, match="out1.raw is missing"):
+        tables.collect_sweep(folder, dtype, SMALL, "synthetic")
+
+
+def test_raw_of_another_grid_fails(tmp_path):
+    dtype = nand3_types()[1]
+    shifted = (SMALL[0] + 0.01, SMALL[1], SMALL[2])
+    folder = write_sweep(tmp_path / "run", dtype, shifted)
+    with pytest.raises(tables.TableError, match="v\\(d\\) is 0.01 V"):
+        tables.collect_sweep(folder, dtype, SMALL, "synthetic")
+
+
+def test_raw_without_a_psp_value_fails(tmp_path):
+    dtype = nand3_types()[-1]
+    folder = write_sweep(tmp_path / "run", nand3_types()[1])
+    with pytest.raises(tables.TableError, match="lacks ids"):
+        tables.collect_sweep(folder, dtype, SMALL, "synthetic")
