@@ -15,7 +15,7 @@ print(" ".join(project["dependencies"] + project["optional-dependencies"]["test"
 endef
 export REQUIREMENTS
 
-.PHONY: venv tables solve lib lib-update proof test clean
+.PHONY: venv tables solve lib lib-update proof proof-states test clean
 
 venv: $(VENV)/.installed
 
@@ -38,6 +38,9 @@ lib-update: lib
 
 proof: venv
 	$(PYTHON) -m stackleak.cli proof $(corner_arg) -j $(JOBS)
+
+proof-states: venv
+	$(PYTHON) -m stackleak.cli proof-states $(corner_arg) -j $(JOBS)
 
 test: venv
 	$(PYTHON) -m pytest -q tests

@@ -47,14 +47,24 @@ def cmd_solve(args):
         print(f"solve {corner.name}: {time.monotonic() - start:.1f} s")
 
 
+def state_proof(corner, jobs):
+    from . import proof
+
+    # This proof reports under build/, so only make proof writes the committed report.
+    report = config.build_dir() / "proof" / f"proof_{corner.name}.md"
+    return proof.main(["--corner", corner.name, "-j", str(jobs), "--report", str(report)])
+
+
+def cmd_proof_states(args):
+    return max(state_proof(corner, args.jobs) for corner, _ in _corners(args))
+
+
 def cmd_lib(args):
-    from . import liberty, proof
+    from . import liberty
 
     cmd_solve(args)
     for corner, names in _corners(args):
-        # The state proof here reports under build/, so only make proof writes the committed report.
-        report = config.build_dir() / "proof" / f"proof_{corner.name}.md"
-        status = proof.main(["--corner", corner.name, "-j", str(args.jobs), "--report", str(report)])
+        status = state_proof(corner, args.jobs)
         if status:
             print(f"lib {corner.name}: the state proof did not pass (exit {status}); no library written")
             return status
@@ -88,7 +98,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="stackleak")
     sub = parser.add_subparsers(dest="command", required=True)
     for name, func in (("tables", cmd_tables), ("solve", cmd_solve), ("lib", cmd_lib),
-                       ("lib-update", cmd_lib_update), ("proof", cmd_proof)):
+                       ("lib-update", cmd_lib_update), ("proof", cmd_proof), ("proof-states", cmd_proof_states)):
         p = sub.add_parser(name)
         p.add_argument("--corner", help="one corner of stackleak.toml (default: every characterised corner)")
         p.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="ngspice sessions at once")

@@ -79,9 +79,10 @@ def run_deck(deck_text, run_dir, outputs=(), label="ngspice run", min_bytes=1):
 
 def check_run(label, run_dir, returncode, log_text, outputs=(), min_bytes=1):
     run_dir = Path(run_dir)
-    if returncode != 0:
-        raise SpiceError(f"{label}: ngspice exited with {returncode} in {run_dir} (see ngspice.log)")
     errors = error_lines(log_text)
+    if returncode != 0:
+        first = f": {errors[0]}" if errors else " (see ngspice.log)"
+        raise SpiceError(f"{label}: ngspice exited with {returncode} in {run_dir}{first}")
     if errors:
         raise SpiceError(f"{label}: ngspice printed an error in {run_dir}: {errors[0]}")
     for name in outputs:
@@ -110,7 +111,10 @@ def read_raw(path):
         key, _, value = line.partition(":")
         key = key.strip()
         if key == "Variables":
-            count = int(header["No. Variables"])
+            try:
+                count = int(header["No. Variables"])
+            except (KeyError, ValueError) as exc:
+                raise SpiceError(f"{path}: garbled raw header ({exc})") from exc
             for _ in range(count):
                 end = data.find(b"\n", pos)
                 fields = data[pos:end].decode("latin-1").split()

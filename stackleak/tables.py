@@ -15,7 +15,7 @@ from .config import ROOT, build_dir
 from .ngspice import SpiceError, check_run, read_raw, run_deck
 
 TEMPLATE = ROOT / "decks" / "device_sweep.sp"
-FORMAT = 1                          # bump when the stored arrays change meaning
+FORMAT = 2                          # bump when the stored arrays change meaning
 
 BOLTZMANN = 8.617333262e-5          # k/q, V/K
 FEMTOAMP = 1e-15
@@ -26,10 +26,11 @@ THREAD_RATIO = 1.1                  # CPU over wall time of one sweep
 # do not, and it stays 1e-15 S whatever .options gmin says (ngspice 45, gmin 1e-15 and 1e-11).
 CHANNEL_SHUNT = 1e-15
 
-# The gate source current carries rounding noise of up to 1.6e-16 A at 1.5 V (PSP's gate
-# resistor sits in series with it), so the rebuild check has an absolute floor above that.
+# The source currents settle only to the deck's abstol of 5e-16 A, so the rebuild check against
+# them has a floor above that. Against PSP's own terminal currents only rounding is allowed.
 REBUILD_RTOL = 1e-6
-REBUILD_ATOL = 5e-16
+REBUILD_ATOL = 1e-15
+FRAME_RTOL = 1e-12
 
 # AXES
 OVERSHOOT = 0.6                     # drain and source beyond each rail, V
@@ -46,8 +47,9 @@ SOURCES = ("i(vd)", "i(vg)", "i(vs)", "i(vb)")
 NODES = ("v(d)", "v(g)", "v(s)")
 CAPS = ("cgg", "cgd", "cgs", "cgb", "cdg", "cdd", "cds", "cdb", "csg", "csd", "css", "csb",
         "cbg", "cbd", "cbs", "cbb", "cgsol", "cgdol", "cjs", "cjd")
+PSP_TERMINALS = ("ide", "ige", "ise", "ibe")
 PSP_VALUES = ("ids", "igs", "igd", "igcs", "igcd", "igb", "ijs", "ijd", "igisl", "igidl", "iavl",
-              "sdint") + CAPS
+              "sdint") + PSP_TERMINALS + CAPS
 # Interpolated parts, on the real terminals. The gate-source and gate-drain currents are split into
 # their channel and overlap parts, because each of those keeps one sign over wide ranges while
 # their sum changes sign mid-axis, where no spline on asinh(I) follows it.
@@ -76,6 +78,11 @@ def _combine():
 
 COMBINE = _combine()
 SHUNT_SIGN = np.array([1.0, 0.0, -1.0, 0.0])
+
+# Parts other than the channel are splined as asinh(I / scale). The overlap currents pass zero at
+# Vgd = 0 with a slope of about 5e-13 A/V in the PMOS, and at 1 fA their kink there is sharper than
+# the 50 mV gate step (1.9e-14 A error at tt, against 6e-16 A at 1e-13 A).
+FORM_SCALES = np.array([1e-13 if name in ("igovs", "igovd") else FEMTOAMP for name in PARTS[1:]])
 
 FIELD = re.compile(r"@([A-Z_]+)@")
 
@@ -210,6 +217,10 @@ def table_path(dtype, corner):
 
 # SWEEP
 
+def _point(flat, shape):
+    return tuple(int(k) for k in np.unravel_index(flat, shape))
+
+
 def run_sweep(dtype, corner, axes, run_dir, label=None):
     """One ngspice session over the grid. Returns the grid arrays and the run's times."""
     label = label or f"sweep of {dtype.key} at {corner.name}"
@@ -273,20 +284,25 @@ def collect_sweep(run_dir, dtype, axes, label):
     for name, axis in expected.items():
         error = np.abs(grid[name] - axis)
         if not np.all(error <= 1e-9):
-            where = np.unravel_index(np.nanargmax(np.where(np.isfinite(error), error, np.inf)), error.shape)
-            raise TableError(f"{label}: {name} is {grid[name][where]!r} V at grid point {where}, "
-                             f"off its axis")
+            where = _point(np.argmax(~(error <= 1e-9)), error.shape)
+            expected = np.broadcast_to(axis, error.shape)[where]
+            raise TableError(f"{label}: {name} is {float(grid[name][where]):.6g} V at grid point {where}, "
+                             f"where the axis holds {float(expected):.6g} V")
     return grid
 
 
 # FRAME
 
 def real_frame(grid, polarity, label):
-    """Put PSP's values back on the real drain and source, with real current signs."""
+    """Put PSP's values back on the real drain and source, with real current signs.
+
+    Returns the parts, the capacitances, the source currents and PSP's own terminal currents,
+    each with its quantities on the last axis.
+    """
     sigma = grid["sdint"]
     if not np.all((sigma == 1) | (sigma == -1)):
-        bad = np.unravel_index(np.argmax((sigma != 1) & (sigma != -1)), sigma.shape)
-        raise TableError(f"{label}: sdint is {sigma[bad]!r} at grid point {bad}, not +1 or -1")
+        bad = _point(np.argmax((sigma != 1) & (sigma != -1)), sigma.shape)
+        raise TableError(f"{label}: sdint is {float(sigma[bad]):g} at grid point {bad}, not +1 or -1")
     swap = sigma < 0
 
     parts = {"channel": polarity * sigma * grid["ids"], "igb": polarity * grid["igb"]}
@@ -305,10 +321,12 @@ def real_frame(grid, polarity, label):
         caps[source_name] = np.where(swap, grid[drain_name], grid[source_name])
         caps[drain_name] = np.where(swap, grid[source_name], grid[drain_name])
 
-    terminals = np.stack([grid[name] for name in SOURCES], axis=-1)
+    psp = [np.where(swap, grid["ise"], grid["ide"]), grid["ige"], np.where(swap, grid["ide"], grid["ise"]),
+           grid["ibe"]]
     return (np.stack([parts[name] for name in PARTS], axis=-1),
             np.stack([caps[name] for name in CAPS], axis=-1),
-            terminals)
+            np.stack([grid[name] for name in SOURCES], axis=-1),
+            polarity * np.stack(psp, axis=-1))
 
 
 def rebuild_terminals(parts, vds):
@@ -316,18 +334,18 @@ def rebuild_terminals(parts, vds):
     return parts @ COMBINE.T + CHANNEL_SHUNT * np.asarray(vds)[..., None] * SHUNT_SIGN
 
 
-def check_rebuild(measured, rebuilt, axes, label):
+def check_rebuild(measured, rebuilt, axes, label, reference="ngspice", rtol=REBUILD_RTOL, atol=REBUILD_ATOL):
     """Worst rebuild error over the grid; an error past the tolerance stops the build."""
     error = np.abs(rebuilt - measured)
-    excess = error / (REBUILD_RTOL * np.abs(measured) + REBUILD_ATOL)
+    excess = error / (rtol * np.abs(measured) + atol)
     if not np.all(np.isfinite(excess)):
         raise TableError(f"{label}: the rebuilt terminal currents are not finite")
-    worst = np.unravel_index(np.argmax(excess), excess.shape)
+    worst = _point(np.argmax(excess), excess.shape)
     i, j, k, terminal = worst
     where = (f"{TERMINALS[terminal]} current at Vd {axes[0][i]:g} V, Vg {axes[1][j]:g} V, "
              f"Vs {axes[2][k]:g} V")
     if excess[worst] > 1:
-        raise TableError(f"{label}: rebuilt {where} is {rebuilt[worst]:.6e} A, ngspice gives "
+        raise TableError(f"{label}: rebuilt {where} is {rebuilt[worst]:.6e} A, {reference} gives "
                          f"{measured[worst]:.6e} A")
     return {"error": float(error[worst]), "ratio": float(excess[worst]), "where": where}
 
@@ -372,7 +390,7 @@ def channel_form(channel, axes, polarity, vt, label):
     quotient = channel_quotient(channel, axes, polarity, vt)
     off = np.isfinite(quotient)
     if np.any(quotient[off] <= 0):
-        bad = np.unravel_index(np.argmax(off & (quotient <= 0)), quotient.shape)
+        bad = _point(np.argmax(off & (quotient <= 0)), quotient.shape)
         raise TableError(f"{label}: channel current {channel[bad]:.3e} A flows against Vds at grid point "
                          f"Vd {axes[0][bad[0]]:g} V, Vg {axes[1][bad[1]]:g} V, Vs {axes[2][bad[2]]:g} V")
     form = np.full(quotient.shape, np.nan)
@@ -390,8 +408,8 @@ def channel_form(channel, axes, polarity, vt, label):
     return form
 
 
-def current_form(current):
-    return np.arcsinh(current / FEMTOAMP)
+def current_form(currents):
+    return np.arcsinh(currents / FORM_SCALES)
 
 
 # SPLINES
@@ -461,10 +479,11 @@ def build_table(dtype, corner):
 
     grid, timing = run_sweep(dtype, corner, axes, run_dir, label)
     start = time.perf_counter()
-    parts, caps, terminals = real_frame(grid, dtype.polarity, label)
-    vds = axes[0][:, None, None] - axes[2][None, None, :]
-    rebuild = check_rebuild(terminals, rebuild_terminals(parts, np.broadcast_to(vds, parts.shape[:3])),
-                            axes, label)
+    parts, caps, terminals, psp_terminals = real_frame(grid, dtype.polarity, label)
+    scale = np.abs(parts) @ np.abs(COMBINE).T
+    check_rebuild(psp_terminals, parts @ COMBINE.T, axes, label, "PSP", rtol=0.0, atol=FRAME_RTOL * scale + 1e-30)
+    vds = np.broadcast_to(axes[0][:, None, None] - axes[2][None, None, :], parts.shape[:3])
+    rebuild = check_rebuild(terminals, rebuild_terminals(parts, vds), axes, label)
 
     knots, current_coefs, cap_coefs, fit = fit_table(parts, caps, axes, dtype.polarity, vt, label)
     spline_time = time.perf_counter() - start
@@ -488,6 +507,8 @@ def build_table(dtype, corner):
     partial = path.with_name(path.stem + ".partial.npz")
     np.savez(partial, **arrays, **meta)
     os.replace(partial, path)
+    for k in range(len(axes[1])):
+        (run_dir / raw_name(k)).unlink()
 
     report = (f"{label}: {timing['points']} points in {timing['wall']:.1f} s "
               f"({timing['points'] / timing['wall']:.0f} points/s, CPU {timing['cpu']:.1f} s), "
@@ -628,8 +649,8 @@ class DeviceTable:
         values[0] = t * quotient * factor
         gradients[0] = t * quotient * (slopes[0] * factor + dfactor)
 
-        values[1:] = FEMTOAMP * np.sinh(forms[1:])
-        gradients[1:] = (FEMTOAMP * np.cosh(forms[1:]))[:, None] * slopes[1:]
+        values[1:] = FORM_SCALES * np.sinh(forms[1:])
+        gradients[1:] = (FORM_SCALES * np.cosh(forms[1:]))[:, None] * slopes[1:]
         return values, gradients
 
     def currents(self, vd, vg, vs, device=None, nets=None):

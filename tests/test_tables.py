@@ -8,7 +8,7 @@ import pytest
 from scipy.interpolate import NdBSpline
 
 from stackleak import config, netlist, tables
-from stackleak.ngspice import run_deck
+from stackleak.ngspice import read_raw, run_deck
 
 CASES = Path(__file__).parent / "cases"
 VT = 0.025865        # kT/q at 27 C
@@ -169,7 +169,7 @@ def law_parts(vd, vg, vs, polarity):
     quotient = 2e-12 * np.exp(cubic(vg, (0.0, 9.0, 2.0, -1.5)) - 0.8 * vs + 0.3 * vd)
     channel = polarity * quotient * -np.expm1(-polarity * vds / VT)
     forms = [cubic(vg - vs, (1.0, 3.0 + k, 0.5, 0.2 * k)) + 0.1 * k * vd for k in range(1, len(tables.PARTS))]
-    parts = [channel] + [tables.FEMTOAMP * np.sinh(form) for form in forms]
+    parts = [channel] + [scale * np.sinh(form) for scale, form in zip(tables.FORM_SCALES, forms)]
     return np.stack(parts, axis=-1)
 
 
@@ -267,7 +267,7 @@ def psp_grid(sdint):
 @pytest.mark.parametrize("polarity", [1, -1])
 def test_swapped_points_go_back_to_their_terminals(polarity):
     grid = psp_grid(-1.0)
-    parts, caps, _ = tables.real_frame(grid, polarity, "synthetic")
+    parts, caps, _, psp = tables.real_frame(grid, polarity, "synthetic")
     part = dict(zip(tables.PARTS, np.moveaxis(parts, -1, 0)))
     cap = dict(zip(tables.CAPS, np.moveaxis(caps, -1, 0)))
     assert part["channel"][0, 0].tolist() == [polarity * grid["ids"][0, 0, 0], -polarity * grid["ids"][0, 0, 1]]
@@ -280,10 +280,12 @@ def test_swapped_points_go_back_to_their_terminals(polarity):
     assert cap["cjd"][0, 0].tolist() == [grid["cjd"][0, 0, 0], grid["cjs"][0, 0, 1]]
     assert cap["cds"][0, 0].tolist() == [grid["cds"][0, 0, 0], grid["csd"][0, 0, 1]]
     assert cap["cgg"][0, 0].tolist() == grid["cgg"][0, 0].tolist()
+    assert psp[0, 0, :, 0].tolist() == [polarity * grid["ide"][0, 0, 0], polarity * grid["ise"][0, 0, 1]]
+    assert psp[0, 0, :, 2].tolist() == [polarity * grid["ise"][0, 0, 0], polarity * grid["ide"][0, 0, 1]]
 
 
 def test_sdint_other_than_one_fails():
-    with pytest.raises(tables.TableError, match="sdint is 0.0"):
+    with pytest.raises(tables.TableError, match="sdint is 0 at grid point \\(0, 0, 1\\)"):
         tables.real_frame(psp_grid(0.0), 1, "synthetic")
 
 
@@ -355,7 +357,7 @@ def test_sweep_deck_is_complete():
     deck = tables.render_sweep(dtype, corner, tables.corner_axes(corner))
     lines = deck.splitlines()
     assert lines[0].startswith("* stackleak device sweep")
-    assert ".options gmin=1e-15 abstol=1e-16 reltol=1e-7 vntol=1e-10" in lines
+    assert ".options gmin=1e-15 abstol=5e-16 reltol=1e-7 vntol=1e-10" in lines
     assert lines.index("set num_threads=1") < min(k for k, line in enumerate(lines) if line.startswith("dc "))
     assert sum(line.startswith("dc vxd 0 120 1 vxs 0 120 1") for line in lines) == 37
     assert "@" not in deck.replace("@n.xd.nsg13_lv_nmos[", "")
@@ -462,7 +464,7 @@ def test_raw_of_another_grid_fails(tmp_path):
     dtype = nand3_types()[1]
     shifted = (SMALL[0] + 0.01, SMALL[1], SMALL[2])
     folder = write_sweep(tmp_path / "run", dtype, shifted)
-    with pytest.raises(tables.TableError, match="v\\(d\\) is 0.01 V"):
+    with pytest.raises(tables.TableError, match="v\\(d\\) is 0.01 V at grid point \\(0, 0, 0\\), where the axis holds 0 V"):
         tables.collect_sweep(folder, dtype, SMALL, "synthetic")
 
 
@@ -471,3 +473,211 @@ def test_raw_without_a_psp_value_fails(tmp_path):
     folder = write_sweep(tmp_path / "run", nand3_types()[1])
     with pytest.raises(tables.TableError, match="lacks ids"):
         tables.collect_sweep(folder, dtype, SMALL, "synthetic")
+
+
+# NGSPICE SWEEPS AND BUILT TABLES
+
+TT = "tt_1p20V_27C"
+
+
+def run_folder(name):
+    return config.build_dir() / "runs" / "test_tables" / name
+
+
+def test_sweep_runs_on_one_thread_and_rebuilds_its_terminal_currents():
+    corner = config.corner(TT)
+    dtype = nand3_types()[1]
+    drain, _, source = tables.corner_axes(corner)
+    axes = (drain, np.array([0.0, 1.2]), source)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.perf_counter()
+    grid, timing = tables.run_sweep(dtype, corner, axes, run_folder("one_thread"))
+    wall = time.perf_counter() - start
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    print(f"sweep of {timing['points']} points: CPU {cpu:.2f} s in {wall:.2f} s wall")
+    assert cpu <= tables.THREAD_RATIO * wall
+
+    parts, _, sources, psp = tables.real_frame(grid, dtype.polarity, "sweep")
+    scale = np.abs(parts) @ np.abs(tables.COMBINE).T
+    tables.check_rebuild(psp, parts @ tables.COMBINE.T, axes, "sweep", "PSP", 0.0, tables.FRAME_RTOL * scale + 1e-30)
+    vds = np.broadcast_to(drain[:, None, None] - source[None, None, :], parts.shape[:3])
+    worst = tables.check_rebuild(sources, tables.rebuild_terminals(parts, vds), axes, "sweep")
+    print(f"rebuild against the sources: worst {worst['error']:.1e} A at {worst['where']}")
+
+
+@pytest.fixture(scope="module")
+def built():
+    """The four tt tables of sg13g2_nand3_1 and sg13g2_nor4_2, built when missing, keyed by cell and polarity."""
+    corner = config.corner(TT)
+    cells = netlist.read_cells(names=["sg13g2_nand3_1", "sg13g2_nor4_2"])
+    types = {(name, dtype.polarity): dtype for name, cell in cells.items() for dtype in cell.device_types()}
+    start = time.perf_counter()
+    tables.build_tables(list(types.values()), corner, jobs=2)
+    print(f"tables ready in {time.perf_counter() - start:.1f} s")
+    loaded = {}
+    for key, dtype in types.items():
+        start = time.perf_counter()
+        loaded[key] = tables.load_table(dtype, corner)
+        print(f"{dtype.key}: loaded in {time.perf_counter() - start:.2f} s")
+    return types, loaded
+
+
+@pytest.mark.slow
+def test_stored_tables_are_finite_and_reach_their_grid(built):
+    types, _ = built
+    corner = config.corner(TT)
+    for dtype in types.values():
+        with np.load(tables.table_path(dtype, corner)) as data:
+            for name in data.files:
+                if data[name].dtype.kind == "f":
+                    assert np.all(np.isfinite(data[name])), f"{dtype.key}: {name}"
+            assert float(data["grid_fit"]) <= tables.SPLINE_TOLERANCE
+            assert float(data["rebuild_ratio"]) <= 1.0
+            print(f"{dtype.key}: sweep {float(data['sweep_wall']):.1f} s (CPU {float(data['sweep_cpu']):.1f} s), "
+                  f"splines and checks {float(data['spline_seconds']):.1f} s, grid fit {float(data['grid_fit']):.1e}, "
+                  f"rebuild {float(data['rebuild_error']):.1e} A")
+            assert float(data["sweep_cpu"]) <= tables.THREAD_RATIO * float(data["sweep_wall"])
+
+
+@pytest.mark.slow
+def test_grid_points_return_the_swept_currents(built):
+    types, loaded = built
+    corner = config.corner(TT)
+    rng = np.random.default_rng(11)
+    for key, dtype in types.items():
+        table = loaded[key]
+        with np.load(tables.table_path(dtype, corner)) as data:
+            parts, caps, sources = data["grid_parts"], data["grid_caps"], data["grid_terminals"]
+        for i, j, k in zip(*(rng.integers(0, n, 100) for n in parts.shape[:3])):
+            point = (table.axes[0][i], table.axes[1][j], table.axes[2][k])
+            current, _ = table.currents(*point)
+            expected = tables.rebuild_terminals(parts[i, j, k], point[0] - point[2])
+            scale = np.abs(tables.COMBINE) @ np.abs(parts[i, j, k])
+            assert np.all(np.abs(current - expected) <= 1e-9 * scale + 1e-27), (dtype.key, point)
+            assert np.all(np.abs(current - sources[i, j, k])
+                          <= tables.REBUILD_RTOL * np.abs(sources[i, j, k]) + tables.REBUILD_ATOL + 1e-9 * scale)
+            assert np.allclose(list(table.caps(*point).values()), caps[i, j, k], rtol=1e-9, atol=1e-30)
+
+
+@pytest.mark.slow
+def test_junction_values_stay_on_their_own_terminal(built):
+    """With ad != as, a value left in PSP's frame would follow Vs where it must follow Vd."""
+    types, _ = built
+    corner = config.corner(TT)
+    for polarity in (1, -1):
+        with np.load(tables.table_path(types[("sg13g2_nor4_2", polarity)], corner)) as data:
+            parts, caps = data["grid_parts"], data["grid_caps"]
+        for values, drain_name, source_name in ((parts, "ijd", "ijs"), (caps, "cjd", "cjs")):
+            names = tables.PARTS if values is parts else tables.CAPS
+            drain = values[..., names.index(drain_name)]
+            source = values[..., names.index(source_name)]
+            assert np.max(np.abs(drain - drain[:, :1, :1])) <= 1e-12 * np.max(np.abs(drain))
+            assert np.max(np.abs(source - source[:1, :1, :])) <= 1e-12 * np.max(np.abs(source))
+            if drain_name == "cjd":
+                assert abs(drain[30, 0, 0] / source[0, 0, 30] - 1) > 0.05
+
+
+def direct_operating_points(dtype, corner, points, name):
+    body = 0.0 if dtype.polarity > 0 else corner.vdd
+    steps = []
+    for k, (vd, vg, vs) in enumerate(points):
+        steps += [f"alter vd dc = {vd!r}", f"alter vg dc = {vg!r}", f"alter vs dc = {vs!r}", "op", f"write op{k}.raw"]
+    deck = "\n".join([
+        f"* direct operating points of {dtype.key}",
+        f".lib cornerMOSlv.lib {corner.models}", f".temp {corner.temp:g}",
+        ".options gmin=1e-15 abstol=1e-16 reltol=1e-7 vntol=1e-10",
+        "vd d 0 0", "vg g 0 0", "vs s 0 0", f"vb b 0 {body!r}",
+        f"XD d g s b {dtype.model} {dtype.instance_params()}",
+        ".control", "set num_threads=1", "set filetype=binary", *steps, "quit", ".endc", ".end", ""])
+    folder = run_deck(deck, run_folder(name), [f"op{k}.raw" for k in range(len(points))], name)
+    currents = []
+    for k in range(len(points)):
+        raw = read_raw(folder / f"op{k}.raw")
+        currents.append([-raw[source][0] for source in ("i(vd)", "i(vg)", "i(vs)", "i(vb)")])
+    return np.array(currents)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("cell", ["sg13g2_nand3_1", "sg13g2_nor4_2"])
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_rebuilt_currents_match_ngspice_next_to_the_diagonal(built, cell, polarity):
+    types, loaded = built
+    corner = config.corner(TT)
+    table = loaded[(cell, polarity)]
+    states = {1: {"on": (1.2, 0.0), "off": (0.0, 0.1013)}, -1: {"on": (0.0, 1.2), "off": (1.2, 1.0987)}}[polarity]
+    points, labels = [], []
+    for state, (vg, vs) in states.items():
+        for offset in (0.2e-6, 2.5e-3, -2.5e-3):
+            points.append((vs + offset, vg, vs))
+            labels.append(f"{state} Vds {offset:+.1e} V")
+    reference = direct_operating_points(types[(cell, polarity)], corner, points, f"diagonal_{cell}_{polarity}")
+    for label, point, expected in zip(labels, points, reference):
+        current, _ = table.currents(*point)
+        error = np.abs(current - expected)
+        print(f"{cell} {label}: ngspice {np.array2string(expected, precision=4)} A, error "
+              f"{np.array2string(error, precision=1)} A")
+        assert np.all(error <= 1e-3 * np.abs(expected) + 5e-16), label
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_interpolation_against_a_denser_sweep(built, polarity):
+    types, loaded = built
+    corner = config.corner(TT)
+    dtype = types[("sg13g2_nand3_1", polarity)]
+    table = loaded[("sg13g2_nand3_1", polarity)]
+    drain, gate, source = tables.corner_axes(corner)
+    middle = lambda axis: np.round((axis[1:] + axis[:-1]) / 2, 12)
+    axes = (middle(drain), np.array([0.025, 0.475, 0.875, 1.175]), middle(source))
+    grid, _ = tables.run_sweep(dtype, corner, axes, run_folder(f"dense_{polarity}"))
+    _, _, sources, _ = tables.real_frame(grid, polarity, "dense sweep")
+
+    worst = {}
+    for i, vd in enumerate(axes[0]):
+        for k, vs in enumerate(axes[2]):
+            if not (0 <= vd <= corner.vdd and 0 <= vs <= corner.vdd):
+                continue
+            for j, vg in enumerate(axes[1]):
+                current, _ = table.currents(vd, vg, vs)
+                expected = sources[i, j, k]
+                error = np.abs(current - expected)
+                ratio = error / (5e-3 * np.abs(expected) + 5e-15)
+                for t, name in enumerate(tables.TERMINALS):
+                    if ratio[t] > worst.get(name, (0,))[0]:
+                        worst[name] = (ratio[t], error[t], expected[t], (vd, vg, vs))
+    for name, (ratio, error, expected, point) in worst.items():
+        print(f"{dtype.key} {name}: worst error {error:.2e} A on {expected:.3e} A at {point} "
+              f"({ratio:.2f} of the bound)")
+    assert max(item[0] for item in worst.values()) <= 1.0
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_jacobian_of_a_real_table(built, polarity):
+    _, loaded = built
+    table = loaded[("sg13g2_nand3_1", polarity)]
+    step = 1e-7
+    points = [(0.1013, 0.0, 0.0507), (0.2e-6, 1.2, 0.0), (1.1987, 0.3, 1.2), (0.6, 0.61, 0.6 + 3e-6)]
+    for point in points:
+        _, jac = table.currents(*point)
+        for axis in range(3):
+            high, low = list(point), list(point)
+            high[axis] += step
+            low[axis] -= step
+            slope = (table.currents(*high)[0] - table.currents(*low)[0]) / (2 * step)
+            assert np.allclose(jac[:, axis], slope, rtol=1e-4, atol=1e-18), (point, axis)
+
+
+@pytest.mark.slow
+def test_evaluation_is_fast(built):
+    _, loaded = built
+    table = loaded[("sg13g2_nand3_1", 1)]
+    rng = np.random.default_rng(5)
+    points = rng.uniform(0.0, 1.2, size=(2000, 3))
+    start = time.perf_counter()
+    for point in points:
+        table.currents(*point, device="XN1 of sg13g2_nand3_1", nets=("net2", "B", "net3"))
+    per_call = (time.perf_counter() - start) / len(points)
+    print(f"currents(): {per_call * 1e6:.0f} us per call")
+    assert per_call < 5e-4
