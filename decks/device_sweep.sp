@@ -3,9 +3,10 @@
 * MODELS
 .lib cornerMOSlv.lib @MODELS@
 .temp @TEMP@
-* abstol stays above the 1e-16 A rounding noise of the gate current through PSP's gate
-* resistor. At 1e-16 A the PMOS sweeps fell into gmin and source stepping and returned
-* gate currents off by nanoamperes (ngspice 45, sg13g2_nor4_2 and sg13g2_nand3_1).
+* abstol sits above the rounding noise (up to about 3e-16 A) of the gate current through
+* PSP's gate resistor. With abstol at 1e-16 to 3e-16 A the PMOS sweeps of sg13g2_nand3_1 and
+* sg13g2_nor4_2 fell into gmin and source stepping, and some points returned gate currents
+* off by nanoamperes (ngspice 45).
 .options gmin=1e-15 abstol=5e-16 reltol=1e-7 vntol=1e-10
 
 * INDEX SOURCES

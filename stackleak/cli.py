@@ -3,7 +3,8 @@ import os
 import sys
 import time
 
-from . import config, netlist, stack, tables
+from . import config, liberty, netlist, proof, stack, tables
+from .ngspice import SpiceError
 
 
 def _corners(args):
@@ -48,8 +49,6 @@ def cmd_solve(args):
 
 
 def state_proof(corner, jobs):
-    from . import proof
-
     # This proof reports under build/, so only make proof writes the committed report.
     report = config.build_dir() / "proof" / f"proof_{corner.name}.md"
     return proof.main(["--corner", corner.name, "-j", str(jobs), "--report", str(report)])
@@ -60,8 +59,6 @@ def cmd_proof_states(args):
 
 
 def cmd_lib(args):
-    from . import liberty
-
     cmd_solve(args)
     for corner, names in _corners(args):
         status = state_proof(corner, args.jobs)
@@ -74,8 +71,6 @@ def cmd_lib(args):
 
 
 def cmd_lib_update(args):
-    from . import liberty
-
     for corner, names in _corners(args):
         path = liberty.update_library(corner.name)
         print(f"lib-update {corner.name}: refreshed {path}")
@@ -83,8 +78,6 @@ def cmd_lib_update(args):
 
 
 def cmd_proof(args):
-    from . import proof
-
     status = 0
     for corner, _ in _corners(args):
         argv = ["--corner", corner.name]
@@ -106,7 +99,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.func(args) or 0
-    except (config.ConfigError, netlist.NetlistError, stack.SolveError) as exc:
+    except (config.ConfigError, netlist.NetlistError, stack.SolveError, tables.TableError, SpiceError,
+            liberty.LibertyError, proof.ProofError) as exc:
         print(f"stackleak {args.command}: {exc}", file=sys.stderr)
         return 2
 

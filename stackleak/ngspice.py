@@ -21,6 +21,29 @@ ERROR_LINE = re.compile(
 )
 
 
+# DECK TEMPLATES
+
+FIELD = re.compile(r"@([A-Z_]+)@")
+
+
+def render(template, fields, where):
+    """Fill @NAME@ fields of a deck template; a field without a value or a value without a field is an error."""
+    used = set()
+
+    def fill(match):
+        name = match.group(1)
+        if name not in fields:
+            raise SpiceError(f"{where}: field @{name}@ has no value")
+        used.add(name)
+        return str(fields[name])
+
+    text = FIELD.sub(fill, template)
+    unused = sorted(set(fields) - used)
+    if unused:
+        raise SpiceError(f"{where}: template has no field {', '.join(unused)}")
+    return text
+
+
 def spiceinit_path():
     path = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
     if not path.is_file():
@@ -98,7 +121,15 @@ def check_run(label, run_dir, returncode, log_text, outputs=(), min_bytes=1):
 def read_raw(path):
     """Read a binary or ASCII ngspice raw file with one real plot. Returns {name: array}."""
     path = Path(path)
-    data = path.read_bytes()
+    if not path.is_file():
+        raise SpiceError(f"{path}: raw file is missing")
+    try:
+        return _read_raw(path, path.read_bytes())
+    except (ValueError, IndexError, KeyError, UnicodeDecodeError) as exc:
+        raise SpiceError(f"{path}: garbled raw file ({exc})") from exc
+
+
+def _read_raw(path, data):
     header = {}
     names = []
     pos = 0

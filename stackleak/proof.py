@@ -14,7 +14,7 @@ from pathlib import Path
 
 from . import config
 from .config import ConfigError
-from .ngspice import SpiceError, error_lines, read_raw, run_deck
+from .ngspice import SpiceError, error_lines, read_raw, render, run_deck
 
 TEMPLATE = config.ROOT / "decks" / "cell_states.sp"
 RAILS = ("VDD", "VSS")
@@ -180,24 +180,6 @@ def total_leakage(i_vdd, i_inputs, input_bits):
 
 # DECK
 
-FIELD = re.compile(r"@([A-Z_]+)@")
-
-
-def render(template, fields, where):
-    used = set()
-
-    def fill(match):
-        name = match.group(1)
-        if name not in fields:
-            raise ProofError(f"{where}: field @{name}@ has no value")
-        used.add(name)
-        return str(fields[name])
-
-    text = FIELD.sub(fill, template)
-    unused = sorted(set(fields) - used)
-    if unused:
-        raise ProofError(f"{where}: template has no field {', '.join(unused)}")
-    return text
 
 
 def spice_number(value):
@@ -576,10 +558,10 @@ def _describe(row):
         return "none"
     if row["figure"] == "leakage":
         relative = row["error"] / row["reference"] * 100 if row["reference"] else math.inf
-        return f"{row['ratio']:.2f} at {row['state']} ({relative:+.2f} %)"
+        return f"{row['ratio']:.3g} at {row['state']} ({relative:+.3g} %, {row['error'] * 1e12:+.3g} pA)"
     if abs(row["error"]) < 1e-3:
-        return f"{row['ratio']:.2f} at {row['state']}, {row['net']} ({row['error'] * 1e6:+.3g} µV)"
-    return f"{row['ratio']:.2f} at {row['state']}, {row['net']} ({row['error'] * 1e3:+.3g} mV)"
+        return f"{row['ratio']:.3g} at {row['state']}, {row['net']} ({row['error'] * 1e6:+.3g} µV)"
+    return f"{row['ratio']:.3g} at {row['state']}, {row['net']} ({row['error'] * 1e3:+.3g} mV)"
 
 
 def report_text(corner, results, selfcheck_rows, command, origin, results_dir):

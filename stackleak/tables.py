@@ -12,7 +12,7 @@ import numpy as np
 from scipy.interpolate import BSpline, make_interp_spline
 
 from .config import ROOT, build_dir
-from .ngspice import SpiceError, check_run, read_raw, run_deck
+from .ngspice import SpiceError, check_run, read_raw, render, run_deck
 
 TEMPLATE = ROOT / "decks" / "device_sweep.sp"
 FORMAT = 2                          # bump when the stored arrays change meaning
@@ -79,12 +79,12 @@ def _combine():
 COMBINE = _combine()
 SHUNT_SIGN = np.array([1.0, 0.0, -1.0, 0.0])
 
-# Parts other than the channel are splined as asinh(I / scale). The overlap currents pass zero at
-# Vgd = 0 with a slope of about 5e-13 A/V in the PMOS, and at 1 fA their kink there is sharper than
-# the 50 mV gate step (1.9e-14 A error at tt, against 6e-16 A at 1e-13 A).
+# Parts other than the channel are splined as asinh(I / scale). The PMOS overlap currents pass
+# zero at Vgd = 0 with a slope near 5e-13 A/V, so at a 1 fA scale the kink is far sharper than the
+# 50 mV gate step. Against a denser tt sweep the nand3 PMOS overlap current was off by 1.9e-14 A
+# at 1 fA and by 6e-16 A at 1e-13 A.
 FORM_SCALES = np.array([1e-13 if name in ("igovs", "igovd") else FEMTOAMP for name in PARTS[1:]])
 
-FIELD = re.compile(r"@([A-Z_]+)@")
 
 
 class TableError(RuntimeError):
@@ -134,23 +134,6 @@ def thermal_voltage(corner):
 
 
 # DECK
-
-def render(template, fields, where):
-    used = set()
-
-    def fill(match):
-        name = match.group(1)
-        if name not in fields:
-            raise TableError(f"{where}: field @{name}@ has no value")
-        used.add(name)
-        return str(fields[name])
-
-    text = FIELD.sub(fill, template)
-    unused = sorted(set(fields) - used)
-    if unused:
-        raise TableError(f"{where}: template has no field {', '.join(unused)}")
-    return text
-
 
 def instance_name(dtype):
     # the kit subcircuit wraps one PSP instance named N<model>
@@ -280,14 +263,14 @@ def collect_sweep(run_dir, dtype, axes, label):
             grid[name][:, k, :] = values.reshape(shape).T
 
     # the B-source mapping must land exactly on the axes
-    expected = {"v(d)": drain[:, None, None], "v(g)": gate[None, :, None], "v(s)": source[None, None, :]}
-    for name, axis in expected.items():
+    held = {"v(d)": drain[:, None, None], "v(g)": gate[None, :, None], "v(s)": source[None, None, :]}
+    for name, axis in held.items():
         error = np.abs(grid[name] - axis)
         if not np.all(error <= 1e-9):
             where = _point(np.argmax(~(error <= 1e-9)), error.shape)
-            expected = np.broadcast_to(axis, error.shape)[where]
+            value = np.broadcast_to(axis, error.shape)[where]
             raise TableError(f"{label}: {name} is {float(grid[name][where]):.6g} V at grid point {where}, "
-                             f"where the axis holds {float(expected):.6g} V")
+                             f"where the axis holds {float(value):.6g} V")
     return grid
 
 
@@ -448,11 +431,20 @@ def check_grid_fit(values, rebuilt, names, label):
     return worst_name, worst
 
 
+STORED_QUANTITIES = {"current_coefs": PARTS, "grid_parts": PARTS, "cap_coefs": CAPS, "grid_caps": CAPS,
+                     "grid_terminals": TERMINALS}
+
+
 def check_finite(arrays, label):
     for name, array in arrays.items():
         array = np.asarray(array)
-        if array.dtype.kind == "f" and not np.all(np.isfinite(array)):
-            raise TableError(f"{label}: stored array {name} is not finite")
+        if array.dtype.kind != "f" or np.all(np.isfinite(array)):
+            continue
+        quantities = STORED_QUANTITIES.get(name)
+        if quantities and array.shape[-1] == len(quantities):
+            bad = np.flatnonzero(~np.all(np.isfinite(array), axis=tuple(range(array.ndim - 1))))[0]
+            raise TableError(f"{label}: stored array {name} is not finite for {quantities[bad]}")
+        raise TableError(f"{label}: stored array {name} is not finite")
 
 
 # TABLE STEP
@@ -539,8 +531,13 @@ def build_tables(dtypes, corner, jobs=None, report=print):
         return paths
     with ProcessPoolExecutor(max_workers=min(jobs, len(todo))) as pool:
         futures = [pool.submit(build_table, dtype, corner) for dtype in todo]
-        for future in as_completed(futures):
-            report(future.result()[1])
+        try:
+            for future in as_completed(futures):
+                report(future.result()[1])
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
     return paths
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from stackleak import config, proof
-from stackleak.ngspice import read_raw, run_deck
+from stackleak.ngspice import SpiceError, read_raw, render, run_deck
 
 CASES = Path(__file__).parent / "cases"
 RUNS = config.build_dir() / "runs" / "test_proof"
@@ -122,10 +122,10 @@ def test_deck_sets_one_thread_before_the_first_analysis(nand3, nand3_ports):
 
 
 def test_render_rejects_missing_and_unused_fields():
-    with pytest.raises(proof.ProofError, match="@VDD@"):
-        proof.render("V1 a 0 dc @VDD@\n", {}, "deck.sp")
-    with pytest.raises(proof.ProofError, match="TEMP"):
-        proof.render("V1 a 0 dc @VDD@\n", {"VDD": 1.2, "TEMP": 27}, "deck.sp")
+    with pytest.raises(SpiceError, match="@VDD@"):
+        render("V1 a 0 dc @VDD@\n", {}, "deck.sp")
+    with pytest.raises(SpiceError, match="TEMP"):
+        render("V1 a 0 dc @VDD@\n", {"VDD": 1.2, "TEMP": 27}, "deck.sp")
 
 
 def copy_run(nand3, tmp_path):

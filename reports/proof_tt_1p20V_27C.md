@@ -6,8 +6,8 @@ The kit table typ_1p20V_25C is at 25 °C, 2 °C from this corner.
 
 | cell | states | pass | miss | worst leakage error | worst node error |
 |---|---|---|---|---|---|
-| sg13g2_nand3_1 | 8 | 8 | 0 | 0.00 at 110 (+0.00 %) | 0.00 at 110, net3 (+5.82 µV) |
-| sg13g2_nor4_2 | 16 | 16 | 0 | 0.00 at 1000 (-0.00 %) | 0.00 at 1000, net3 (+19.1 µV) |
+| sg13g2_nand3_1 | 8 | 8 | 0 | 1e-05 at 110 (+0.0003 %, +0.0001 pA) | 0.000593 at 110, net3 (+5.82 µV) |
+| sg13g2_nor4_2 | 16 | 16 | 0 | 0.000141 at 1000 (-0.00114 %, -0.00141 pA) | 0.00168 at 1000, net3 (+19.1 µV) |
 
 ## Reference self-check
 
@@ -15,4 +15,4 @@ The first, middle and last state of every cell (6 states) were rerun with reltol
 
 The worst agreement is 0.000 of its bound, at sg13g2_nand3_1 state 000 (leakage nominal 56.35 pA tight 56.35 pA bound 0.5635 pA). 0 of 27 figures missed.
 
-Written by `python -m stackleak.proof --corner tt_1p20V_27C -j 2` at commit b731886 with uncommitted changes.
+Written by `python -m stackleak.proof --corner tt_1p20V_27C -j 2` at commit a85472f with uncommitted changes.
