@@ -518,19 +518,19 @@ def build_tables(dtypes, corner, jobs=None, report=print):
         if dtype not in unique:
             unique.append(dtype)
     paths = [table_path(dtype, corner) for dtype in unique]
-    todo = [dtype for dtype, path in zip(unique, paths) if not path.is_file()]
+    missing = [dtype for dtype, path in zip(unique, paths) if not path.is_file()]
     for dtype, path in zip(unique, paths):
-        if dtype not in todo:
+        if dtype not in missing:
             report(f"table {dtype.key} at {corner.name}: up to date ({path})")
-    if not todo:
+    if not missing:
         return paths
 
-    if jobs == 1 or len(todo) == 1:
-        for dtype in todo:
+    if jobs == 1 or len(missing) == 1:
+        for dtype in missing:
             report(build_table(dtype, corner)[1])
         return paths
-    with ProcessPoolExecutor(max_workers=min(jobs, len(todo))) as pool:
-        futures = [pool.submit(build_table, dtype, corner) for dtype in todo]
+    with ProcessPoolExecutor(max_workers=min(jobs, len(missing))) as pool:
+        futures = [pool.submit(build_table, dtype, corner) for dtype in missing]
         try:
             for future in as_completed(futures):
                 report(future.result()[1])

@@ -52,7 +52,7 @@ def one_figure(model, reference, figure, bounds=proof.STATE_BOUNDS, vdd=1.2):
 def test_leakage_is_vdd_current_plus_high_inputs():
     kit = config.kit_root()
     deck = "\n".join([
-        "* nand3 state 011 by hand",
+        "* nand3 state 011 for the leakage definition",
         ".lib cornerMOSlv.lib mos_tt",
         f".include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
         ".temp 27",
