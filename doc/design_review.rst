@@ -83,6 +83,52 @@ First review
      - operating-point decks use reltol 1e-5, abstol 1e-15 and vntol 1e-9
      - ``decks/cell_states.sp`` runs at the operating-point set; the block runs come with ``scope:cmp4``
 
+Found while building
+--------------------
+
+These came up while the device tables were built at tt_1p20V_27C and ss_1p08V_125C, and each changed the plan as stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 34 8 30 22
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - at the plan's abstol of 1e-16 the PMOS sweeps fall into gmin and source stepping
+     - the gate current measured through its source carries about 3e-16 A of rounding noise from PSP's gate resistor. The nor4_2 PMOS did not finish one gate step in 300 s, and the nand3_1 PMOS returned -2.4 nA at a point where PSP gives 3.7 pA
+     - high
+     - the sweep deck runs at abstol 5e-16. Every terminal voltage is forced by a source, so the tolerance only decides when Newton stops
+     - the rebuild check at every grid point in the table step, against the source currents and against PSP's own terminal currents
+   * - B2
+     - the channel quotient spans too many decades for a cubic on its own scale
+     - against a dense midpoint sweep of the nand3 types, the worst relative error from 0 to VDD was 0.61 for q, 0.18 for asinh(q / 1 fA) and 1.8e-3 for log q
+     - high
+     - the channel quotient is splined as log q
+     - ``tests/test_tables.py``, dense sweep at off-grid points
+   * - B3
+     - the gate-source and gate-drain currents change sign mid-axis
+     - splined whole on asinh(I / 1 fA), igs and igd were off by up to 19 times near the sign change
+     - medium
+     - they are split into their channel parts (``igcs``, ``igcd``) and overlap parts, and the overlap parts are splined on asinh(I / 1e-13 A), where the nand3 PMOS overlap error fell from 1.9e-14 A to 6e-16 A
+     - ``tests/test_tables.py``, dense sweep at off-grid points
+   * - B4
+     - ``compose`` in the ngspice control language reads a list of numbers as arithmetic
+     - ``compose gates values -0.3 -0.25 ...`` gave a first gate step of -1.05 V
+     - medium
+     - each gate step is written into the deck as a literal ``alter``
+     - the sweep reads the gate voltage back from ``v(g)`` and the table step checks it against the axis
+   * - B5
+     - PSP places a fixed 1e-15 S between drain and source that its own terminal currents leave out
+     - the source currents differ from ``ide`` by 1e-15 S times Vds whatever ``gmin`` is set to
+     - low
+     - the rebuild of the terminal currents adds it
+     - the rebuild check at every grid point
+
 Second review
 -------------
 

@@ -75,3 +75,49 @@ def test_unsolvable_state_names_cell_state_and_node():
     tables = {top: Source(1e-9), bottom: Source(0.0)}
     with pytest.raises(stack.SolveError, match=r"two_stack state 01: no solution.*node mid"):
         stack.solve_state(cell, tables, 1.2, {"A": 0, "B": 1})
+
+
+class Linear:
+    """A conductance from drain to source plus a fixed current, no gate or body current."""
+
+    def __init__(self, conductance, offset):
+        self.conductance = conductance
+        self.offset = offset
+
+    def currents(self, vd, vg, vs, device=None, nets=None):
+        i = self.conductance * (vd - vs) + self.offset
+        jac = np.array([[self.conductance, 0, -self.conductance], [0, 0, 0],
+                        [-self.conductance, 0, self.conductance], [0, 0, 0]])
+        return np.array([i, 0.0, -i, 0.0]), jac
+
+
+@pytest.mark.parametrize("excess, fails", [(0.9e-15, False), (1.1e-15, True)])
+def test_residual_limit(excess, fails):
+    # The top device drives 1 fS from VDD and the bottom one sinks 1 fS to VSS, but the top
+    # one also pushes a fixed current that would need the node above VDD + 0.3 V, where the
+    # solve stops. What is left at that clip is the excess over the limit of 1 fA.
+    vdd = 1.2
+    cell, tables = two_stack(1e-12, 1e-12)
+    top, bottom = tables
+    g = 1e-15
+    ceiling = vdd + 0.3
+    # at the ceiling: top gives g (vdd - ceiling) + c, bottom takes g ceiling; c makes the excess
+    offset = g * ceiling - g * (vdd - ceiling) + excess
+    tables = {top: Linear(g, offset), bottom: Linear(g, 0.0)}
+    if fails:
+        with pytest.raises(stack.SolveError, match=r"two_stack state 00: no solution, residual .* at node mid"):
+            stack.solve_state(cell, tables, vdd, {"A": 0, "B": 0})
+    else:
+        result = stack.solve_state(cell, tables, vdd, {"A": 0, "B": 0})
+        assert result.residual_a <= stack.RESIDUAL_LIMIT
+        assert result.nodes["mid"] == pytest.approx(ceiling)
+
+
+def test_newton_limit_falls_back_to_continuation(monkeypatch):
+    cell, tables = two_stack(3e-12, 1e-12)
+    monkeypatch.setattr(stack, "NEWTON_ITERATIONS", 1)
+    result = stack.solve_state(cell, tables, 1.2, {"A": 0, "B": 0})
+    assert result.method == "continuation"
+    monkeypatch.setattr(stack, "CONTINUATION_STEPS", 1)
+    with pytest.raises(stack.SolveError, match="after 1 continuation steps"):
+        stack.solve_state(cell, tables, 1.2, {"A": 0, "B": 0})
