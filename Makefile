@@ -43,7 +43,7 @@ proof-states: venv
 	$(PYTHON) -m stackleak.cli proof-states $(corner_arg) -j $(JOBS)
 
 test: venv
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 clean:
 	rm -rf build

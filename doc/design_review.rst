@@ -129,6 +129,41 @@ These came up while the device tables were built at tt_1p20V_27C and ss_1p08V_12
      - the rebuild of the terminal currents adds it
      - the rebuild check at every grid point
 
+Review of the table changes
+---------------------------
+
+Changes B1 to B3 and the split of ``make lib-update`` from ``make lib`` were built before they were reviewed. One reviewer, with only the requirements, the plan and the built tables, then worked concrete cases in ngspice at tt_1p20V_27C. It found no fault in the abstol of 5e-16 (re-sweeps at 1e-16 moved no PSP value that the solver uses by more than 2e-8 relative, and the channel by at most 7e-5 on currents below 26 fA), in the overlap scale, or in log q meeting q <= 0 (none in 1.05 million dense points per nand3 type). It showed these faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 8 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B6
+     - the diagonal of log q is extrapolated from neighbours 5 to 50 mV away. At Vds = 0.1 mV between grid points the drain current is off by 1.14 % (nand3 PMOS, 0.3125 V, gate at 0 V) inside the rails and by 3.62 % (nand3 NMOS at -0.425 V, gate at 0 V) beyond them. The DC states are not touched (worst channel error 3.6e-3 at the 176 device operating points of the solved states), but XN1 in nand3 111 to 000 sits at about -0.4 V on both ends
+     - medium
+     - not fixed yet. A 25 mV step beyond the rails with a measured diagonal at Vds = 1 uV gave 0.21 % (NMOS) and 0.19 % (PMOS) on sub-blocks, at 44 % more table points. It must be in place before the transient solver relies on the tables, and stands in the ``scope:settling`` row
+     - ``test_channel_next_to_the_diagonal_in_every_band`` in ``tests/test_tables.py``, a listed miss (xfail) with a 1 % bound
+   * - B7
+     - a failed state proof left the previous ``build/lib`` in place, where ``lib-update`` would copy it to ``lib/``
+     - low
+     - ``stackleak lib`` deletes the corner's built library before it solves, and the Liberty command no longer copies to ``lib/`` on its own
+     - ``tests/test_liberty.py``, command line test
+   * - B8
+     - the rebuilt check of signoff accepts Liberty figures within 1 %, so a change that moves the figures by less than that passes with a stale ``lib/``
+     - low
+     - none in the project, because the check and its bound are signoff's. After any change to the tables or the solver, ``make lib-update`` is run and its diff read
+     - the closing note of each change
+   * - B9
+     - the table hash did not cover the fitted forms, so a table built with other form scales was read as current (on-PMOS ``igs`` of -5.48 pA against -8.92 pA)
+     - low
+     - the code of the form functions, the part list and the scales enter the hash
+     - every table was rebuilt under the new hash and the proof rerun
+
 Second review
 -------------
 

@@ -59,6 +59,10 @@ def cmd_proof_states(args):
 
 
 def cmd_lib(args):
+    # A library left from an earlier run must not outlive a failed solve or proof, where
+    # lib-update would copy it.
+    for corner, _ in _corners(args):
+        liberty.build_path(corner.name).unlink(missing_ok=True)
     cmd_solve(args)
     for corner, names in _corners(args):
         status = state_proof(corner, args.jobs)

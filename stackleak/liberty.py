@@ -583,7 +583,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m stackleak.liberty",
                                      description="Write the leakage library of one corner from the solved states.")
     parser.add_argument("--corner", help="corner name (default from stackleak.toml)")
-    parser.add_argument("--update", action="store_true", help="also copy the library to lib/")
     parser.add_argument("--check", metavar="LIB", help="only read an existing library with OpenSTA and Yosys")
     args = parser.parse_args(argv)
     try:
@@ -594,8 +593,6 @@ def main(argv=None):
         corner_name = args.corner or config.default_corner()
         written = build_library(corner_name)
         print(f"wrote {written}")
-        if args.update:
-            print(f"copied to {update_library(corner_name)}")
     except (LibertyError, NetlistError, config.ConfigError) as exc:
         print(f"stackleak.liberty: {exc}", file=sys.stderr)
         return 1

@@ -1,5 +1,6 @@
 import bisect
 import hashlib
+import inspect
 import math
 import os
 import re
@@ -186,6 +187,11 @@ def table_hash(dtype, corner, axes, template_path=TEMPLATE):
     digest = hashlib.sha256()
     digest.update(f"format {FORMAT}\n".encode())
     digest.update(template_path.read_bytes())
+    # The fitted forms are part of what a table means, so their code and scales enter the hash.
+    for form in (channel_quotient, _lagrange_weights, diagonal_neighbours, channel_form, current_form, fit_splines):
+        digest.update(inspect.getsource(form).encode())
+    digest.update(f"{PARTS}\n".encode())
+    digest.update(np.ascontiguousarray(FORM_SCALES, dtype="<f8").tobytes())
     digest.update(f"{dtype.key} {dtype.instance_params()}\n".encode())
     digest.update(f"{corner.name} {corner.models} {corner.vdd!r} {corner.temp!r}\n".encode())
     for axis in axes:

@@ -300,8 +300,9 @@ def test_command_line_builds_and_updates(tmp_path, monkeypatch, capsys):
         data = fake_results(cell, kit.inputs, kit.outputs[0], logic)
         (results / f"{cell}.json").write_text(json.dumps(data))
 
-    assert liberty.main(["--corner", CORNER, "--update"]) == 0
+    assert liberty.main(["--corner", CORNER]) == 0
     built = tmp_path / "build" / "lib" / f"stackleak_sg13g2_{CORNER}.lib"
+    assert liberty.update_library(CORNER) == committed
     assert built.read_text() == committed.read_text()
 
     (results / "sg13g2_nor4_2.json").unlink()

@@ -712,3 +712,28 @@ def test_evaluation_time(built):
         table.currents(*point, device="XN1 of sg13g2_nand3_1", nets=("net2", "B", "net3"))
     per_call = (time.perf_counter() - start) / len(points)
     print(f"currents(): {per_call * 1e6:.0f} us per call")
+
+
+# Listed miss, found by the design review of the table forms: the diagonal of the channel
+# quotient is taken from neighbours 5 to 50 mV away, so a device with Vds near 0 away from the
+# 5 mV bands is off by up to 1.2 % inside the rails and 3.7 % beyond them. DC states do not sit
+# there, but stack nodes kicked past a rail do, and the settling model's share of its bound is 4 %.
+@pytest.mark.slow
+@pytest.mark.xfail(reason="listed miss: drain current at Vds = 0.1 mV is off by more than 1 % between grid "
+                          "points outside the 5 mV bands (design review B6)", strict=False)
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_channel_next_to_the_diagonal_in_every_band(built, polarity):
+    types, loaded = built
+    corner = config.corner(TT)
+    table = loaded[("sg13g2_nand3_1", polarity)]
+    off, on = (0.0, 1.2) if polarity > 0 else (1.2, 0.0)
+    points = [(vs + 1e-4, vg, vs) for vs in (-0.425, 0.0525, 0.3125, 1.1475, 1.625) for vg in (off, on)]
+    reference = direct_operating_points(types[("sg13g2_nand3_1", polarity)], corner, points,
+                                        f"diagonal_bands_{polarity}")
+    worst = 0.0
+    for point, expected in zip(points, reference):
+        current, _ = table.currents(*point)
+        ratio = abs(current[0] - expected[0]) / (1e-2 * abs(expected[0]) + 5e-16)
+        print(f"{point}: drain {expected[0]:.4e} A, error {ratio:.2f} of 1 %")
+        worst = max(worst, ratio)
+    assert worst <= 1.0
