@@ -202,18 +202,21 @@ def test_table_reproduces_the_law_off_grid(polarity):
         assert np.allclose(list(table.caps(*point).values()), law_caps(*point), rtol=1e-9)
 
 
-@pytest.mark.parametrize("polarity", [1, -1])
-def test_jacobian_matches_finite_differences(polarity):
-    table = synthetic_table(polarity)
-    step = 1e-6
-    for point in [(0.33, 0.47, 0.81), (0.5, 1.1, 0.5 + 2e-7), (1.2, 0.05, 0.0)]:
+def check_jacobian(table, points, step, rtol, atol):
+    for point in points:
         _, jac = table.currents(*point)
         for axis in range(3):
             high, low = list(point), list(point)
             high[axis] += step
             low[axis] -= step
             slope = (table.currents(*high)[0] - table.currents(*low)[0]) / (2 * step)
-            assert np.allclose(jac[:, axis], slope, rtol=1e-5, atol=1e-20)
+            assert np.allclose(jac[:, axis], slope, rtol=rtol, atol=atol), (point, axis)
+
+
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_jacobian_matches_finite_differences(polarity):
+    check_jacobian(synthetic_table(polarity), [(0.33, 0.47, 0.81), (0.5, 1.1, 0.5 + 2e-7), (1.2, 0.05, 0.0)],
+                   step=1e-6, rtol=1e-5, atol=1e-20)
 
 
 def test_diagonal_takes_the_limit_of_its_neighbours():
@@ -688,17 +691,8 @@ def test_interpolation_against_a_denser_sweep(built, polarity):
 @pytest.mark.parametrize("polarity", [1, -1])
 def test_jacobian_of_a_real_table(built, polarity):
     _, loaded = built
-    table = loaded[("sg13g2_nand3_1", polarity)]
-    step = 1e-7
     points = [(0.1013, 0.0, 0.0507), (0.2e-6, 1.2, 0.0), (1.1987, 0.3, 1.2), (0.6, 0.61, 0.6 + 3e-6)]
-    for point in points:
-        _, jac = table.currents(*point)
-        for axis in range(3):
-            high, low = list(point), list(point)
-            high[axis] += step
-            low[axis] -= step
-            slope = (table.currents(*high)[0] - table.currents(*low)[0]) / (2 * step)
-            assert np.allclose(jac[:, axis], slope, rtol=1e-4, atol=1e-18), (point, axis)
+    check_jacobian(loaded[("sg13g2_nand3_1", polarity)], points, step=1e-7, rtol=1e-4, atol=1e-18)
 
 
 @pytest.mark.slow
