@@ -180,7 +180,7 @@ Both cases were run in ngspice at tt_1p20V_27C on the kit netlists.
      - where it stands
    * - S1
      - a stack node that is kicked away and returns to the same DC value gets no settling figure under the 10 mV excursion rule
-     - a21oi_1 with B1 = 1 and A1 = 0, A2 falling in 50 ps (tight transient set): net1 goes to -217.6 mV at 1.05 ns, while its DC value is about 0 V before and after the edge
+     - a21oi_1 with B1 = 1 and A1 = 0, A2 falling in 50 ps (tight transient set): net1 goes to -217.6 mV at 1.05 ns, while its DC value is 9.9 nV before the edge and 29.6 nV after it (operating point of the final state)
      - holds
      - not built yet. The rule that a figure is due where the peak departure from the final DC value reaches 10 mV, measured to 10 % of the peak in model and reference, is in the ``scope:settling`` row. The same run stopped at 3.84 us with ``Timestep too small`` on the VSS branch, so the settling reference deck must be checked on this edge
    * - S2
