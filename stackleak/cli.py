@@ -48,10 +48,16 @@ def cmd_solve(args):
         print(f"solve {corner.name}: {time.monotonic() - start:.1f} s")
 
 
+def run_proof(corner, jobs, report=None):
+    argv = ["--corner", corner.name, "-j", str(jobs)]
+    if report:
+        argv += ["--report", str(report)]
+    return proof.main(argv)
+
+
 def state_proof(corner, jobs):
     # This proof reports under build/, so only make proof writes the committed report.
-    report = config.build_dir() / "proof" / f"proof_{corner.name}.md"
-    return proof.main(["--corner", corner.name, "-j", str(jobs), "--report", str(report)])
+    return run_proof(corner, jobs, config.build_dir() / "proof" / f"proof_{corner.name}.md")
 
 
 def cmd_proof_states(args):
@@ -82,13 +88,7 @@ def cmd_lib_update(args):
 
 
 def cmd_proof(args):
-    status = 0
-    for corner, _ in _corners(args):
-        argv = ["--corner", corner.name]
-        if args.jobs:
-            argv += ["-j", str(args.jobs)]
-        status = max(status, proof.main(argv))
-    return status
+    return max(run_proof(corner, args.jobs) for corner, _ in _corners(args))
 
 
 def main(argv=None):

@@ -180,8 +180,6 @@ def total_leakage(i_vdd, i_inputs, input_bits):
 
 # DECK
 
-
-
 def spice_number(value):
     return f"{value:.12g}"
 

@@ -87,7 +87,6 @@ SHUNT_SIGN = np.array([1.0, 0.0, -1.0, 0.0])
 FORM_SCALES = np.array([1e-13 if name in ("igovs", "igovd") else FEMTOAMP for name in PARTS[1:]])
 
 
-
 class TableError(RuntimeError):
     pass
 
