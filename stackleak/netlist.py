@@ -43,6 +43,12 @@ class DeviceType:
         return " ".join(f"{k}={_spice_number(p[k])}" for k in TYPE_PARAMS)
 
     @property
+    def label(self):
+        """Short name for progress lines; the key stays the full identity."""
+        label = f"{self.model.removeprefix('sg13_')} w{self.w * 1e6:g}u l{self.l * 1e6:g}u ng{self.ng}"
+        return label if self.m == 1 else f"{label} m{self.m}"
+
+    @property
     def key(self):
         return f"{self.model}_w{self.w * 1e9:g}n_l{self.l * 1e9:g}n_ng{self.ng}_ad{self.ad:.4g}_as{self.as_:.4g}" \
                f"_pd{self.pd:.4g}_ps{self.ps:.4g}_m{self.m}"

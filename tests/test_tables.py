@@ -541,23 +541,6 @@ def test_sweep_runs_on_one_thread_and_rebuilds_its_terminal_currents():
     print(f"rebuild against the sources: worst {worst['error']:.1e} A at {worst['where']}")
 
 
-@pytest.fixture(scope="module")
-def built():
-    """The four tt tables of sg13g2_nand3_1 and sg13g2_nor4_2, built when missing, keyed by cell and polarity."""
-    corner = config.corner(TT)
-    cells = netlist.read_cells(names=["sg13g2_nand3_1", "sg13g2_nor4_2"])
-    types = {(name, dtype.polarity): dtype for name, cell in cells.items() for dtype in cell.device_types()}
-    start = time.perf_counter()
-    tables.build_tables(list(types.values()), corner, jobs=2)
-    print(f"tables ready in {time.perf_counter() - start:.1f} s")
-    loaded = {}
-    for key, dtype in types.items():
-        start = time.perf_counter()
-        loaded[key] = tables.load_table(dtype, corner)
-        print(f"{dtype.key}: loaded in {time.perf_counter() - start:.2f} s")
-    return types, loaded
-
-
 @pytest.mark.slow
 def test_stored_tables_are_finite_and_reach_their_grid(built):
     types, _ = built
