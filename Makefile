@@ -6,6 +6,9 @@ CORNER ?=
 
 corner_arg = $(if $(CORNER),--corner $(CORNER))
 
+# Progress lines must reach a pipe (CI, tee) as they are printed.
+export PYTHONUNBUFFERED = 1
+
 # The venv holds only the pinned packages. The project runs from its own folder, so a patched
 # copy of it (a signoff fault) never imports the original sources.
 define REQUIREMENTS
@@ -15,7 +18,7 @@ print(" ".join(project["dependencies"] + project["optional-dependencies"]["test"
 endef
 export REQUIREMENTS
 
-.PHONY: venv tables solve lib lib-update proof proof-states test clean
+.PHONY: venv tables solve lib lib-update proof proof-states report-update test clean
 
 venv: $(VENV)/.installed
 
@@ -39,10 +42,15 @@ lib-update: lib
 proof: venv
 	$(PYTHON) -m stackleak.cli proof $(corner_arg) -j $(JOBS)
 
+report-update: proof
+	$(PYTHON) -m stackleak.cli report-update $(corner_arg)
+
 proof-states: venv
 	$(PYTHON) -m stackleak.cli proof-states $(corner_arg) -j $(JOBS)
 
+# The tables are built first, with their progress lines, because pytest holds its output back.
 test: venv
+	$(PYTHON) -m stackleak.cli tables -j $(JOBS)
 	$(PYTHON) -m pytest -q -rx tests
 
 clean:

@@ -466,14 +466,21 @@ def fit_table(parts, caps, axes, polarity, vt, label):
     return knots, current_coefs, cap_coefs, max(fit_current, fit_cap, key=lambda item: item[1])
 
 
-def build_table(dtype, corner):
-    """Sweep one device type, check it, fit its splines and store it. Returns (path, report)."""
+def progress(text):
+    print(text, flush=True)
+
+
+def build_table(dtype, corner, position="1/1", report=progress):
+    """Sweep one device type, check it, fit its splines and store it. Returns (path, summary line)."""
     label = f"table {dtype.key} at {corner.name}"
+    short = f"table {position} {corner.name} {dtype.label}"
     axes = corner_axes(corner)
     path = table_path(dtype, corner)
     vt = thermal_voltage(corner)
     run_dir = build_dir() / "runs" / "tables" / corner.name / path.stem
 
+    points = len(axes[0]) * len(axes[1]) * len(axes[2])
+    report(f"{short}: sweeping {points:,} points")
     grid, timing = run_sweep(dtype, corner, axes, run_dir, label)
     start = time.perf_counter()
     parts, caps, terminals, psp_terminals = real_frame(grid, dtype.polarity, label)
@@ -507,15 +514,12 @@ def build_table(dtype, corner):
     for k in range(len(axes[1])):
         (run_dir / raw_name(k)).unlink()
 
-    report = (f"{label}: {timing['points']} points in {timing['wall']:.1f} s "
-              f"({timing['points'] / timing['wall']:.0f} points/s, CPU {timing['cpu']:.1f} s), "
-              f"splines and checks {spline_time:.1f} s, rebuild worst {rebuild['error']:.1e} A "
-              f"({rebuild['ratio']:.2f} of tolerance), grid fit {fit[1]:.1e} of scale ({fit[0]}), "
-              f"stored {path}")
-    return path, report
+    summary = (f"{short}: {timing['points']:,} points in {timing['wall']:.0f} s, fit {spline_time:.0f} s, "
+               f"rebuild {rebuild['ratio']:.2f} of tolerance, {path.stat().st_size / 2 ** 20:.1f} MiB")
+    return path, summary
 
 
-def build_tables(dtypes, corner, jobs=None, report=print):
+def build_tables(dtypes, corner, jobs=None, report=progress):
     """Build every missing table of the given types, one ngspice session per worker."""
     jobs = jobs or os.cpu_count()
     unique = []
@@ -523,19 +527,21 @@ def build_tables(dtypes, corner, jobs=None, report=print):
         if dtype not in unique:
             unique.append(dtype)
     paths = [table_path(dtype, corner) for dtype in unique]
+    positions = {dtype: f"{k}/{len(unique)}" for k, dtype in enumerate(unique, 1)}
     missing = [dtype for dtype, path in zip(unique, paths) if not path.is_file()]
-    for dtype, path in zip(unique, paths):
+    for dtype in unique:
         if dtype not in missing:
-            report(f"table {dtype.key} at {corner.name}: up to date ({path})")
+            report(f"table {positions[dtype]} {corner.name} {dtype.label}: up to date")
     if not missing:
         return paths
 
     if jobs == 1 or len(missing) == 1:
         for dtype in missing:
-            report(build_table(dtype, corner)[1])
+            report(build_table(dtype, corner, positions[dtype], report)[1])
         return paths
+    # Workers print their own start lines, so each shows when its sweep really begins.
     with ProcessPoolExecutor(max_workers=min(jobs, len(missing))) as pool:
-        futures = [pool.submit(build_table, dtype, corner) for dtype in missing]
+        futures = [pool.submit(build_table, dtype, corner, positions[dtype]) for dtype in missing]
         try:
             for future in as_completed(futures):
                 report(future.result()[1])
