@@ -31,7 +31,13 @@ def test_unparsed_number_names_file_line_and_device():
 
 
 def test_unknown_model_is_refused():
-    with pytest.raises(netlist.NetlistError, match=r"XD1 in diode has 2 nodes, expected 4 and a model"):
+    with pytest.raises(netlist.NetlistError,
+                       match=r"netlist_cells.spice:\d+: XN0 in hv_pulldown uses model sg13_hv_nmos, which is not characterised"):
+        netlist.read_cell("hv_pulldown", GOOD)
+
+
+def test_device_without_four_nodes_is_refused():
+    with pytest.raises(netlist.NetlistError, match=r"netlist_cells.spice:\d+: XD1 in diode has 2 nodes, expected 4 and a model"):
         netlist.read_cell("diode", GOOD)
 
 
