@@ -3,10 +3,12 @@ import math
 import numpy as np
 import pytest
 
-from stackleak import stack
+from stackleak import config, stack
 from stackleak.netlist import Cell, Device, DeviceType
+from stackleak.tables import thermal_voltage
 
-VT = 0.025852        # kT/q at 27 C
+TT = config.corner("tt_1p20V_27C")
+VT = thermal_voltage(TT)
 
 
 class SubthresholdLaw:
