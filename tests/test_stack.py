@@ -49,10 +49,13 @@ def test_two_stack_closed_form(i0_top, i0_bottom):
     vx = -VT * math.log(y)
     current = i0_bottom * (1 - y)
 
+    # The solver stops once the node current is below its residual limit, so Vx is held only
+    # to that limit over the node conductance and the current only to the limit itself.
+    conductance = (i0_top + i0_bottom) * y / VT
     result = stack.solve_state(cell, tables, vdd, {"A": 0, "B": 0})
-    assert result.nodes["mid"] == pytest.approx(vx, abs=1e-9)
-    assert result.leakage_a == pytest.approx(current, rel=1e-9)
-    assert result.i_vdd == pytest.approx(current, rel=1e-9)
+    assert result.nodes["mid"] == pytest.approx(vx, abs=stack.RESIDUAL_LIMIT / conductance)
+    assert result.leakage_a == pytest.approx(current, abs=stack.RESIDUAL_LIMIT)
+    assert result.i_vdd == pytest.approx(current, abs=stack.RESIDUAL_LIMIT)
     assert result.residual_a <= stack.RESIDUAL_LIMIT
 
 
