@@ -118,11 +118,69 @@ def test_residual_limit(excess, fails):
         assert result.nodes["mid"] == pytest.approx(ceiling)
 
 
-def test_newton_limit_falls_back_to_continuation(monkeypatch):
+@pytest.fixture
+def continuation(monkeypatch):
+    """Solve the two-device stack by continuation alone under a given step limit.
+
+    Each continuation step solves one linear system, so the systems are counted as a check
+    that does not come from the solver's own report.
+    """
     cell, tables = two_stack(3e-12, 1e-12)
-    monkeypatch.setattr(stack, "NEWTON_ITERATIONS", 1)
-    result = stack.solve_state(cell, tables, 1.2, {"A": 0, "B": 0})
+    monkeypatch.setattr(stack, "NEWTON_ITERATIONS", 0)
+    systems = []
+    solve = np.linalg.solve
+
+    def counted(matrix, rhs):
+        systems.append(len(rhs))
+        return solve(matrix, rhs)
+
+    monkeypatch.setattr(np.linalg, "solve", counted)
+
+    def run(limit):
+        monkeypatch.setattr(stack, "CONTINUATION_STEPS", limit)
+        systems.clear()
+        return stack.solve_state(cell, tables, 1.2, {"A": 0, "B": 0})
+
+    return run, systems
+
+
+def smallest_limit(run):
+    for limit in range(1, 500):
+        try:
+            return limit, run(limit)
+        except stack.SolveError:
+            continue
+    pytest.fail("no step limit below 500 lets the continuation converge")
+
+
+def test_continuation_reports_the_steps_it_took(continuation):
+    run, systems = continuation
+
+    # smallest limit that converges
+    smallest, result = smallest_limit(run)
+    assert smallest > 1
     assert result.method == "continuation"
-    monkeypatch.setattr(stack, "CONTINUATION_STEPS", 1)
-    with pytest.raises(stack.SolveError, match="after 1 continuation steps"):
-        stack.solve_state(cell, tables, 1.2, {"A": 0, "B": 0})
+    assert result.iterations == smallest
+    assert len(systems) == smallest
+    assert result.residual_a <= stack.RESIDUAL_LIMIT
+
+    # loose limit
+    result = run(100 * smallest)
+    assert result.method == "continuation"
+    assert result.iterations == len(systems)
+    assert result.iterations >= smallest
+
+    # one step short
+    with pytest.raises(stack.SolveError,
+                       match=rf"two_stack state 00: no solution, .* at node mid after {smallest - 1} continuation steps$"):
+        run(smallest - 1)
+    assert len(systems) == smallest - 1
+
+
+@pytest.mark.xfail(strict=True, reason="continuation returns from its loop only below RESIDUAL_LIMIT * 1e-3 but accepts "
+                   "RESIDUAL_LIMIT when the step limit runs out, so the step count depends on the limit (14 steps at "
+                   "the smallest limit, 16 under a loose one)")
+def test_continuation_count_does_not_depend_on_the_limit(continuation):
+    run, systems = continuation
+    smallest, _ = smallest_limit(run)
+    assert run(100 * smallest).iterations == smallest
