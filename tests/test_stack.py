@@ -184,3 +184,24 @@ def test_continuation_count_does_not_depend_on_the_limit(continuation):
     run, systems = continuation
     smallest, _ = smallest_limit(run)
     assert run(100 * smallest).iterations == smallest
+
+
+def test_floating_net_between_both_polarities_starts_at_mid_rail(built):
+    types, loaded = built
+    nmos, pmos = types["sg13g2_nand3_1", 1], types["sg13g2_nand3_1", -1]
+    cell = Cell("tristate", ["Z", "A", "B", "VDD", "VSS"],
+                [Device("XN0", "Z", "A", "VSS", "VSS", nmos), Device("XP0", "Z", "B", "VDD", "VDD", pmos)])
+    cell.inputs, cell.outputs = ["A", "B"], ["Z"]
+    tables = {nmos: loaded["sg13g2_nand3_1", 1], pmos: loaded["sg13g2_nand3_1", -1]}
+    vdd = TT.vdd
+    state = {"A": 0, "B": 1}
+
+    # both devices off
+    assert "Z" not in stack.logic_levels(cell, state)
+    assert stack.start_point(cell, state, vdd) == {"Z": vdd / 2}
+
+    result = stack.solve_state(cell, tables, vdd, state)
+    assert result.residual_a < stack.RESIDUAL_LIMIT
+    assert 0 < result.nodes["Z"] < vdd
+    assert result.i_vdd > 0
+    assert abs(result.i_vdd + result.i_vss + sum(result.i_inputs.values())) < stack.RESIDUAL_LIMIT
