@@ -181,7 +181,7 @@ def test_continuation_reports_the_steps_it_took(continuation):
                    "RESIDUAL_LIMIT when the step limit runs out, so the step count depends on the limit (14 steps at "
                    "the smallest limit, 16 under a loose one)")
 def test_continuation_count_does_not_depend_on_the_limit(continuation):
-    run, systems = continuation
+    run, _ = continuation
     smallest, _ = smallest_limit(run)
     assert run(100 * smallest).iterations == smallest
 
