@@ -3,10 +3,12 @@ import math
 import numpy as np
 import pytest
 
-from stackleak import stack
+from stackleak import config, stack
 from stackleak.netlist import Cell, Device, DeviceType
+from stackleak.tables import thermal_voltage
 
-VT = 0.025852        # kT/q at 27 C
+TT = config.corner("tt_1p20V_27C")
+VT = thermal_voltage(TT)
 
 
 class SubthresholdLaw:
@@ -47,10 +49,13 @@ def test_two_stack_closed_form(i0_top, i0_bottom):
     vx = -VT * math.log(y)
     current = i0_bottom * (1 - y)
 
+    # The solver stops once the node current is below its residual limit, so Vx is held only
+    # to that limit over the node conductance and the current only to the limit itself.
+    conductance = (i0_top + i0_bottom) * y / VT
     result = stack.solve_state(cell, tables, vdd, {"A": 0, "B": 0})
-    assert result.nodes["mid"] == pytest.approx(vx, abs=1e-9)
-    assert result.leakage_a == pytest.approx(current, rel=1e-9)
-    assert result.i_vdd == pytest.approx(current, rel=1e-9)
+    assert result.nodes["mid"] == pytest.approx(vx, abs=stack.RESIDUAL_LIMIT / conductance)
+    assert result.leakage_a == pytest.approx(current, abs=stack.RESIDUAL_LIMIT)
+    assert result.i_vdd == pytest.approx(current, abs=stack.RESIDUAL_LIMIT)
     assert result.residual_a <= stack.RESIDUAL_LIMIT
 
 
@@ -113,11 +118,90 @@ def test_residual_limit(excess, fails):
         assert result.nodes["mid"] == pytest.approx(ceiling)
 
 
-def test_newton_limit_falls_back_to_continuation(monkeypatch):
+@pytest.fixture
+def continuation(monkeypatch):
+    """Solve the two-device stack by continuation alone under a given step limit.
+
+    Each continuation step solves one linear system, so the systems are counted as a check
+    that does not come from the solver's own report.
+    """
     cell, tables = two_stack(3e-12, 1e-12)
-    monkeypatch.setattr(stack, "NEWTON_ITERATIONS", 1)
-    result = stack.solve_state(cell, tables, 1.2, {"A": 0, "B": 0})
+    monkeypatch.setattr(stack, "NEWTON_ITERATIONS", 0)
+    systems = []
+    solve = np.linalg.solve
+
+    def counted(matrix, rhs):
+        systems.append(len(rhs))
+        return solve(matrix, rhs)
+
+    monkeypatch.setattr(np.linalg, "solve", counted)
+
+    def run(limit):
+        monkeypatch.setattr(stack, "CONTINUATION_STEPS", limit)
+        systems.clear()
+        return stack.solve_state(cell, tables, 1.2, {"A": 0, "B": 0})
+
+    return run, systems
+
+
+def smallest_limit(run):
+    for limit in range(1, 500):
+        try:
+            return limit, run(limit)
+        except stack.SolveError:
+            continue
+    pytest.fail("no step limit below 500 lets the continuation converge")
+
+
+def test_continuation_reports_the_steps_it_took(continuation):
+    run, systems = continuation
+
+    # smallest limit that converges
+    smallest, result = smallest_limit(run)
+    assert smallest > 1
     assert result.method == "continuation"
-    monkeypatch.setattr(stack, "CONTINUATION_STEPS", 1)
-    with pytest.raises(stack.SolveError, match="after 1 continuation steps"):
-        stack.solve_state(cell, tables, 1.2, {"A": 0, "B": 0})
+    assert result.iterations == smallest
+    assert len(systems) == smallest
+    assert result.residual_a <= stack.RESIDUAL_LIMIT
+
+    # loose limit
+    result = run(100 * smallest)
+    assert result.method == "continuation"
+    assert result.iterations == len(systems)
+    assert result.iterations >= smallest
+
+    # one step short
+    with pytest.raises(stack.SolveError,
+                       match=rf"two_stack state 00: no solution, .* at node mid after {smallest - 1} continuation steps$"):
+        run(smallest - 1)
+    assert len(systems) == smallest - 1
+
+
+@pytest.mark.xfail(strict=True, reason="continuation returns from its loop only below RESIDUAL_LIMIT * 1e-3 but accepts "
+                   "RESIDUAL_LIMIT when the step limit runs out, so the step count depends on the limit (14 steps at "
+                   "the smallest limit, 16 under a loose one)")
+def test_continuation_count_does_not_depend_on_the_limit(continuation):
+    run, _ = continuation
+    smallest, _ = smallest_limit(run)
+    assert run(100 * smallest).iterations == smallest
+
+
+def test_floating_net_between_both_polarities_starts_at_mid_rail(built):
+    types, loaded = built
+    nmos, pmos = types["sg13g2_nand3_1", 1], types["sg13g2_nand3_1", -1]
+    cell = Cell("tristate", ["Z", "A", "B", "VDD", "VSS"],
+                [Device("XN0", "Z", "A", "VSS", "VSS", nmos), Device("XP0", "Z", "B", "VDD", "VDD", pmos)])
+    cell.inputs, cell.outputs = ["A", "B"], ["Z"]
+    tables = {nmos: loaded["sg13g2_nand3_1", 1], pmos: loaded["sg13g2_nand3_1", -1]}
+    vdd = TT.vdd
+    state = {"A": 0, "B": 1}
+
+    # both devices off
+    assert "Z" not in stack.logic_levels(cell, state)
+    assert stack.start_point(cell, state, vdd) == {"Z": vdd / 2}
+
+    result = stack.solve_state(cell, tables, vdd, state)
+    assert result.residual_a < stack.RESIDUAL_LIMIT
+    assert 0 < result.nodes["Z"] < vdd
+    assert result.i_vdd > 0
+    assert abs(result.i_vdd + result.i_vss + sum(result.i_inputs.values())) < stack.RESIDUAL_LIMIT
