@@ -5,7 +5,10 @@ import math
 import os
 import re
 import resource
+import shutil
 import time
+import zipfile
+import zlib
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
@@ -16,7 +19,7 @@ from .config import ROOT, build_dir
 from .ngspice import SpiceError, check_run, read_raw, render, run_deck
 
 TEMPLATE = ROOT / "decks" / "device_sweep.sp"
-FORMAT = 2                          # bump when the stored arrays change meaning
+FORMAT = 3                          # bump when the stored arrays change meaning
 
 BOLTZMANN = 8.617333262e-5          # k/q, V/K
 FEMTOAMP = 1e-15
@@ -32,6 +35,16 @@ CHANNEL_SHUNT = 1e-15
 REBUILD_RTOL = 1e-6
 REBUILD_ATOL = 1e-15
 FRAME_RTOL = 1e-12
+
+# STORE
+# Each table keeps the raw parts and source currents of a fixed draw of grid points, so that a
+# load can prove the decoded splines against the sweep that made them. The build proves every
+# grid point to the same bounds.
+SAMPLE_POINTS = 512
+SAMPLE_SEED = 6
+POINT_RTOL = 1e-9                   # of a part, or of a terminal's summed part magnitudes
+POINT_ATOL = 1e-27
+PACK_LEVEL = 6
 
 # AXES
 OVERSHOOT = 0.6                     # drain and source beyond each rail, V
@@ -55,6 +68,9 @@ PSP_VALUES = ("ids", "igs", "igd", "igcs", "igcd", "igb", "ijs", "ijd", "igisl",
 # their channel and overlap parts, because each of those keeps one sign over wide ranges while
 # their sum changes sign mid-axis, where no spline on asinh(I) follows it.
 PARTS = ("channel", "igcs", "igcd", "igovs", "igovd", "igb", "ijs", "ijd", "igisl", "igidl", "iavld", "iavls")
+# Avalanche current leaves PSP's drain, which is the real drain where the device's own Vds is
+# positive and the real source where it is negative, so one spline holds both sides.
+STORED = PARTS[:-2] + ("iavl",)
 REPORTED = ("channel", "igs", "igd", "igcs", "igcd", "igb", "ijs", "ijd", "igisl", "igidl", "iavld", "iavls")
 
 # PSP works in its own frame, with drain and source exchanged when sdint is -1.
@@ -84,7 +100,7 @@ SHUNT_SIGN = np.array([1.0, 0.0, -1.0, 0.0])
 # zero at Vgd = 0 with a slope near 5e-13 A/V, so at a 1 fA scale the kink is far sharper than the
 # 50 mV gate step. Against a denser tt sweep the nand3 PMOS overlap current was off by 1.9e-14 A
 # at 1 fA and by 6e-16 A at 1e-13 A.
-FORM_SCALES = np.array([1e-13 if name in ("igovs", "igovd") else FEMTOAMP for name in PARTS[1:]])
+FORM_SCALES = np.array([1e-13 if name in ("igovs", "igovd") else FEMTOAMP for name in STORED[1:]])
 
 
 class TableError(RuntimeError):
@@ -180,27 +196,52 @@ def render_sweep(dtype, corner, axes, template_path=TEMPLATE):
     return render(template_path.read_text(), fields, template_path)
 
 
-def table_hash(dtype, corner, axes, template_path=TEMPLATE):
+def code_hash(corner, axes, template_path=TEMPLATE):
+    """What every table of a corner shares: format, deck, fitted forms and axes."""
     if not template_path.is_file():
         raise TableError(f"{template_path}: sweep template is missing")
     digest = hashlib.sha256()
     digest.update(f"format {FORMAT}\n".encode())
     digest.update(template_path.read_bytes())
     # The fitted forms are part of what a table means, so their code and scales enter the hash.
-    for form in (channel_quotient, _lagrange_weights, diagonal_neighbours, channel_form, current_form, fit_splines):
+    for form in (channel_quotient, _lagrange_weights, diagonal_neighbours, channel_form, current_form, fit_splines,
+                 stored_parts, part_currents, pack):
         digest.update(inspect.getsource(form).encode())
-    digest.update(f"{PARTS}\n".encode())
+    digest.update(f"{PARTS} {STORED}\n".encode())
     digest.update(np.ascontiguousarray(FORM_SCALES, dtype="<f8").tobytes())
-    digest.update(f"{dtype.key} {dtype.instance_params()}\n".encode())
     digest.update(f"{corner.name} {corner.models} {corner.vdd!r} {corner.temp!r}\n".encode())
     for axis in axes:
         digest.update(np.ascontiguousarray(axis, dtype="<f8").tobytes())
-    return digest.hexdigest()[:20]
+    return digest.hexdigest()[:16]
+
+
+def type_hash(dtype):
+    return hashlib.sha256(f"{dtype.key} {dtype.instance_params()}\n".encode()).hexdigest()[:16]
+
+
+def corner_folder(corner):
+    return build_dir() / "tables" / corner.name
 
 
 def table_path(dtype, corner):
-    digest = table_hash(dtype, corner, corner_axes(corner))
-    return build_dir() / "tables" / corner.name / f"{digest}.npz"
+    return corner_folder(corner) / code_hash(corner, corner_axes(corner)) / f"{type_hash(dtype)}.npz"
+
+
+def remove_stale(corner, report=None):
+    """Drop what older code left in a corner's folder; tables of the current code all stay."""
+    folder = corner_folder(corner)
+    if not folder.is_dir():
+        return []
+    current = code_hash(corner, corner_axes(corner))
+    stale = [entry for entry in folder.iterdir() if entry.name != current]
+    for entry in stale:
+        if entry.is_dir():
+            shutil.rmtree(entry)
+        else:
+            entry.unlink()
+    if stale and report:
+        report(f"tables {corner.name}: removed {len(stale)} tables or folders left by older code")
+    return stale
 
 
 # SWEEP
@@ -400,6 +441,29 @@ def current_form(currents):
     return np.arcsinh(currents / FORM_SCALES)
 
 
+def stored_parts(parts, vds, polarity, label):
+    """PARTS to STORED: the two avalanche parts become one, which is checked to lose nothing."""
+    side = np.broadcast_to(polarity * np.asarray(vds) >= 0, parts.shape[:-1])
+    drain, source = parts[..., PARTS.index("iavld")], parts[..., PARTS.index("iavls")]
+    # On the diagonal PSP may take either frame, where both values are below 1e-190 A.
+    lost = np.where(side, source, drain)
+    if np.any(np.abs(lost) > POINT_ATOL):
+        raise TableError(f"{label}: avalanche current flows on the side that the own Vds does not give it "
+                         f"({np.max(np.abs(lost)):.3e} A)")
+    return np.concatenate([parts[..., :-2], (drain + source)[..., None]], axis=-1)
+
+
+def part_currents(forms, vds, polarity, vt):
+    """Forms in STORED order to currents in PARTS order, for any leading shape."""
+    x = polarity * np.asarray(vds) / vt
+    channel = polarity * np.exp(forms[..., 0]) * -np.expm1(-x)
+    others = FORM_SCALES * np.sinh(forms[..., 1:])
+    avalanche = others[..., -1]
+    side = np.broadcast_to(x >= 0, avalanche.shape)
+    return np.concatenate([channel[..., None], others[..., :-1], np.where(side, avalanche, 0.0)[..., None],
+                           np.where(side, 0.0, avalanche)[..., None]], axis=-1)
+
+
 # SPLINES
 
 def fit_splines(axes, values):
@@ -436,8 +500,7 @@ def check_grid_fit(values, rebuilt, names, label):
     return worst_name, worst
 
 
-STORED_QUANTITIES = {"current_coefs": PARTS, "grid_parts": PARTS, "cap_coefs": CAPS, "grid_caps": CAPS,
-                     "grid_terminals": TERMINALS}
+STORED_QUANTITIES = {"coefs": STORED, "caps": CAPS, "sample_parts": PARTS, "sample_terminals": TERMINALS}
 
 
 def check_finite(arrays, label):
@@ -454,16 +517,106 @@ def check_finite(arrays, label):
 
 # TABLE STEP
 
-def fit_table(parts, caps, axes, polarity, vt, label):
-    """Spline coefficients of the part forms and the capacitances, checked against the grid."""
-    forms = np.empty(parts.shape)
-    forms[..., 0] = channel_form(parts[..., 0], axes, polarity, vt, label)
-    forms[..., 1:] = current_form(parts[..., 1:])
-    knots, current_coefs = fit_splines(axes, forms)
-    _, cap_coefs = fit_splines(axes, caps)
-    fit_current = check_grid_fit(forms, evaluate_on_grid(axes, knots, current_coefs), PARTS, label)
-    fit_cap = check_grid_fit(caps, evaluate_on_grid(axes, knots, cap_coefs), CAPS, label)
-    return knots, current_coefs, cap_coefs, max(fit_current, fit_cap, key=lambda item: item[1])
+def grid_vds(axes):
+    return axes[0][:, None, None] - axes[2][None, None, :]
+
+
+def fit_table(parts, axes, polarity, vt, label):
+    """Spline coefficients of the stored forms, checked against the grid."""
+    merged = stored_parts(parts, grid_vds(axes), polarity, label)
+    forms = np.empty(merged.shape)
+    forms[..., 0] = channel_form(merged[..., 0], axes, polarity, vt, label)
+    forms[..., 1:] = current_form(merged[..., 1:])
+    knots, coefs = fit_splines(axes, forms)
+    return knots, coefs, check_grid_fit(forms, evaluate_on_grid(axes, knots, coefs), STORED, label)
+
+
+# PACKING
+
+def pack(array):
+    """Lossless store of a float64 array: each word XORed with its neighbour on the last axis,
+    byte planes apart, then deflated. Smooth coefficients share their high bytes, which then
+    compress where raw doubles hardly do."""
+    words = np.ascontiguousarray(array, dtype="<f8").view("<u8")
+    delta = words.copy()
+    delta[..., 1:] ^= words[..., :-1]
+    planes = np.ascontiguousarray(delta.view(np.uint8).reshape(-1, 8).T)
+    return np.frombuffer(zlib.compress(planes.tobytes(), PACK_LEVEL), dtype=np.uint8)
+
+
+def unpack(packed, shape, label):
+    shape = tuple(int(n) for n in shape)
+    count = math.prod(shape)
+    try:
+        data = zlib.decompress(np.asarray(packed, dtype=np.uint8).tobytes())
+    except zlib.error as exc:
+        raise TableError(f"{label}: packed coefficients cannot be read ({exc})") from exc
+    if len(data) != 8 * count:
+        raise TableError(f"{label}: packed coefficients hold {len(data)} bytes, expected {8 * count} "
+                         f"for shape {shape}")
+    planes = np.frombuffer(data, dtype=np.uint8).reshape(8, count)
+    delta = np.ascontiguousarray(planes.T).view("<u8").reshape(shape)
+    return np.bitwise_xor.accumulate(delta, axis=-1).view("<f8").astype(float)
+
+
+def pack_coefs(coefs):
+    """Quantity-major, so the XOR runs along the source axis of one quantity."""
+    return pack(np.moveaxis(coefs, -1, 0))
+
+
+def unpack_coefs(packed, shape, label):
+    count, *grid = shape[-1:] + shape[:-1]
+    return np.ascontiguousarray(np.moveaxis(unpack(packed, (count, *grid), label), 0, -1))
+
+
+# SAMPLE
+
+def sample_index(shape):
+    """The eight grid corners and a seeded draw of grid points, as (drain, gate, source) indices."""
+    corners = [(i, j, k) for i in (0, shape[0] - 1) for j in (0, shape[1] - 1) for k in (0, shape[2] - 1)]
+    drawn = np.random.default_rng(SAMPLE_SEED).integers(0, shape, size=(SAMPLE_POINTS - len(corners), 3))
+    return np.vstack([np.array(corners), drawn])
+
+
+def check_points(table_parts, raw_parts, points, label):
+    """Table against sweep at grid points: every part, then every terminal, within POINT_RTOL.
+
+    Parts whose terminal rows are equal (igidl and iavld) are told apart only part by part. A
+    part on asinh(I / scale) holds its scale to POINT_RTOL as well, because below that scale its
+    spline is exact in absolute terms only.
+    """
+    floors = np.concatenate([[POINT_ATOL], FORM_SCALES[:-1], FORM_SCALES[-1:], FORM_SCALES[-1:]])
+    vds = points[:, 0] - points[:, 2]
+    checks = (
+        ("", PARTS, table_parts, raw_parts, POINT_RTOL * (np.abs(raw_parts) + floors) + POINT_ATOL),
+        (" current", TERMINALS, rebuild_terminals(table_parts, vds), rebuild_terminals(raw_parts, vds),
+         POINT_RTOL * (np.abs(raw_parts) @ np.abs(COMBINE).T) + POINT_ATOL),
+    )
+    worst = 0.0
+    for suffix, names, ours, theirs, bound in checks:
+        ratio = np.abs(ours - theirs) / bound
+        ratio = np.where(np.isfinite(ratio), ratio, np.inf)
+        row, column = np.unravel_index(np.argmax(ratio), ratio.shape)
+        if ratio[row, column] > 1:
+            vd, vg, vs = points[row]
+            raise TableError(f"{label}: {names[column]}{suffix} at Vd {vd:g} V, Vg {vg:g} V, Vs {vs:g} V is "
+                             f"{ours[row, column]:.6e} A where the sweep gave {theirs[row, column]:.6e} A")
+        worst = max(worst, float(ratio[row, column]))
+    return worst
+
+
+def check_sample(table, index, parts, label):
+    points = np.array([[table.axes[axis][i] for axis, i in enumerate(row)] for row in index])
+    ours = np.array([table.part_values(*point) for point in points]).reshape(len(points), len(PARTS))
+    return check_points(ours, parts, points, label)
+
+
+def check_grid(axes, knots, coefs, parts, polarity, vt, label):
+    """Every grid point of the stored splines against the sweep, in the sample's bounds."""
+    forms = evaluate_on_grid(axes, knots, coefs)
+    ours = part_currents(forms, grid_vds(axes), polarity, vt)
+    mesh = np.stack(np.meshgrid(*axes, indexing="ij"), axis=-1).reshape(-1, 3)
+    return check_points(ours.reshape(-1, len(PARTS)), parts.reshape(-1, len(PARTS)), mesh, label)
 
 
 def progress(text):
@@ -489,20 +642,30 @@ def build_table(dtype, corner, position="1/1", report=progress):
     vds = np.broadcast_to(axes[0][:, None, None] - axes[2][None, None, :], parts.shape[:3])
     rebuild = check_rebuild(terminals, rebuild_terminals(parts, vds), axes, label)
 
-    knots, current_coefs, cap_coefs, fit = fit_table(parts, caps, axes, dtype.polarity, vt, label)
+    knots, coefs, fit = fit_table(parts, axes, dtype.polarity, vt, label)
+    packed = pack_coefs(coefs)
+    stored = unpack_coefs(packed, coefs.shape, label)
+    if not np.array_equal(stored.view(np.uint64), coefs.view(np.uint64)):
+        raise TableError(f"{label}: the packed coefficients do not unpack to themselves")
+    grid_ratio = check_grid(axes, knots, stored, parts, dtype.polarity, vt, label)
+    index = sample_index(parts.shape[:3])
+    sample_parts = parts[tuple(index.T)]
+    table = DeviceTable(dtype.key, corner.name, dtype.polarity, vt, axes, knots, stored)
+    check_sample(table, index, sample_parts, label)
     spline_time = time.perf_counter() - start
 
     arrays = {
         "drain_axis": axes[0], "gate_axis": axes[1], "source_axis": axes[2],
         "drain_knots": knots[0], "gate_knots": knots[1], "source_knots": knots[2],
-        "current_coefs": current_coefs, "cap_coefs": cap_coefs,
-        "grid_parts": parts, "grid_caps": caps, "grid_terminals": terminals,
+        "sample_parts": sample_parts, "sample_terminals": terminals[tuple(index.T)],
         "vt": np.array(vt), "polarity": np.array(dtype.polarity),
     }
-    check_finite(arrays, label)
+    check_finite({**arrays, "coefs": coefs, "caps": caps}, label)
     meta = {
         "key": np.array(dtype.key), "corner": np.array(corner.name), "hash": np.array(path.stem),
-        "parts": np.array(PARTS), "caps": np.array(CAPS),
+        "parts": np.array(STORED), "coefs_shape": np.array(coefs.shape), "packed_coefs": packed,
+        "coefs_crc": np.array(zlib.crc32(stored.tobytes())), "grid_ratio": np.array(grid_ratio),
+        "sample_index": index,
         "sweep_wall": np.array(timing["wall"]), "sweep_cpu": np.array(timing["cpu"]),
         "spline_seconds": np.array(spline_time), "rebuild_error": np.array(rebuild["error"]),
         "rebuild_ratio": np.array(rebuild["ratio"]), "grid_fit": np.array(fit[1]),
@@ -522,6 +685,7 @@ def build_table(dtype, corner, position="1/1", report=progress):
 def build_tables(dtypes, corner, jobs=None, report=progress):
     """Build every missing table of the given types, one ngspice session per worker."""
     jobs = jobs or os.cpu_count()
+    remove_stale(corner, report)
     unique = []
     for dtype in dtypes:
         if dtype not in unique:
@@ -627,9 +791,9 @@ class TensorSpline:
 
 
 class DeviceTable:
-    """Interpolated currents and capacitances of one device type at one corner."""
+    """Interpolated currents of one device type at one corner."""
 
-    def __init__(self, key, corner, polarity, vt, axes, knots, current_coefs, cap_coefs):
+    def __init__(self, key, corner, polarity, vt, axes, knots, coefs):
         self.key = key
         self.corner = corner
         self.polarity = int(polarity)
@@ -637,16 +801,16 @@ class DeviceTable:
         self.axes = axes
         label = f"table {key} at {corner}"
         self.label = label
-        self.current_spline = TensorSpline(axes, knots, current_coefs, label)
-        self.cap_spline = TensorSpline(axes, knots, cap_coefs, label)
-        if current_coefs.shape[3] != len(PARTS) or cap_coefs.shape[3] != len(CAPS):
+        self.current_spline = TensorSpline(axes, knots, coefs, label)
+        if coefs.shape[3] != len(STORED):
             raise TableError(f"{label}: stored quantities do not match this version of stackleak")
 
     def _parts(self, vd, vg, vs, device, nets):
+        """Parts in PARTS order and their gradients on (Vd, Vg, Vs)."""
         result = self.current_spline.evaluate((vd, vg, vs), device, nets)
         forms, slopes = result[0], result[1:].T
-        values = np.empty(len(PARTS))
-        gradients = np.empty((len(PARTS), 3))
+        values = part_currents(forms, vd - vs, self.polarity, self.vt)
+        stored = np.empty((len(STORED), 3))
 
         t = self.polarity
         quotient = math.exp(forms[0])
@@ -654,12 +818,16 @@ class DeviceTable:
         decay = math.exp(-x)
         factor = -math.expm1(-x)
         dfactor = np.array((t * decay / self.vt, 0.0, -t * decay / self.vt))
-        values[0] = t * quotient * factor
-        gradients[0] = t * quotient * (slopes[0] * factor + dfactor)
+        stored[0] = t * quotient * (slopes[0] * factor + dfactor)
+        stored[1:] = (FORM_SCALES * np.cosh(forms[1:]))[:, None] * slopes[1:]
 
-        values[1:] = FORM_SCALES * np.sinh(forms[1:])
-        gradients[1:] = (FORM_SCALES * np.cosh(forms[1:]))[:, None] * slopes[1:]
+        gradients = np.zeros((len(PARTS), 3))
+        gradients[:-2] = stored[:-1]
+        gradients[-2 if x >= 0 else -1] = stored[-1]
         return values, gradients
+
+    def part_values(self, vd, vg, vs, device=None, nets=None):
+        return self._parts(vd, vg, vs, device, nets)[0]
 
     def currents(self, vd, vg, vs, device=None, nets=None):
         """Currents into drain, gate, source and body (A), and their 4x3 Jacobian on (Vd, Vg, Vs)."""
@@ -679,25 +847,36 @@ class DeviceTable:
         found["igd"] = found["igcd"] + found.pop("igovd")
         return {name: found[name] for name in REPORTED}
 
-    def caps(self, vd, vg, vs, device=None, nets=None):
-        values = self.cap_spline.evaluate((vd, vg, vs), device, nets)[0]
-        return dict(zip(CAPS, values.tolist()))
-
 
 def load_table(dtype, corner):
     path = table_path(dtype, corner)
     if not path.is_file():
         raise TableError(f"no table for {dtype.key} at {corner.name}: {path} is missing "
                          f"(build it with make tables)")
-    with np.load(path) as data:
-        if str(data["key"]) != dtype.key or str(data["corner"]) != corner.name:
-            raise TableError(f"{path}: holds {data['key']} at {data['corner']}, "
-                             f"expected {dtype.key} at {corner.name}")
-        arrays = {name: data[name] for name in ("drain_axis", "gate_axis", "source_axis", "drain_knots",
-                                                "gate_knots", "source_knots", "current_coefs", "cap_coefs")}
-        vt = float(data["vt"])
-    check_finite(arrays, f"{path} ({dtype.key} at {corner.name})")
+    label = f"{path} ({dtype.key} at {corner.name})"
+    names = ("drain_axis", "gate_axis", "source_axis", "drain_knots", "gate_knots", "source_knots",
+             "sample_parts", "sample_index", "packed_coefs", "coefs_shape", "coefs_crc", "parts", "vt", "key",
+             "corner")
+    try:
+        with np.load(path) as data:
+            missing = [name for name in names if name not in data.files]
+            if missing:
+                raise TableError(f"{label}: lacks {', '.join(missing)}; rebuild it with make tables")
+            arrays = {name: data[name] for name in names}
+    except (OSError, ValueError, EOFError, zipfile.BadZipFile) as exc:
+        raise TableError(f"{label}: cannot be read ({exc})") from exc
+    if str(arrays["key"]) != dtype.key or str(arrays["corner"]) != corner.name:
+        raise TableError(f"{path}: holds {arrays['key']} at {arrays['corner']}, "
+                         f"expected {dtype.key} at {corner.name}")
+    if tuple(str(name) for name in arrays["parts"]) != STORED:
+        raise TableError(f"{label}: stores {' '.join(map(str, arrays['parts']))}, where this version of "
+                         f"stackleak reads {' '.join(STORED)}; rebuild it with make tables")
+    coefs = unpack_coefs(arrays["packed_coefs"], tuple(arrays["coefs_shape"]), label)
+    if zlib.crc32(coefs.tobytes()) != int(arrays["coefs_crc"]):
+        raise TableError(f"{label}: the unpacked coefficients fail their CRC")
+    check_finite({**{name: arrays[name] for name in names[:7]}, "coefs": coefs}, label)
     axes = (arrays["drain_axis"], arrays["gate_axis"], arrays["source_axis"])
     knots = (arrays["drain_knots"], arrays["gate_knots"], arrays["source_knots"])
-    return DeviceTable(dtype.key, corner.name, dtype.polarity, vt, axes, knots,
-                       arrays["current_coefs"], arrays["cap_coefs"])
+    table = DeviceTable(dtype.key, corner.name, dtype.polarity, float(arrays["vt"]), axes, knots, coefs)
+    check_sample(table, arrays["sample_index"], arrays["sample_parts"], label)
+    return table

@@ -1,6 +1,7 @@
 import math
 import resource
 import time
+import zlib
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +12,7 @@ from stackleak import config, netlist, tables
 from stackleak.ngspice import SpiceError, read_raw, render, run_deck
 
 CASES = Path(__file__).parent / "cases"
-VT = 0.025865        # kT/q at 27 C
+VT = tables.thermal_voltage(config.corner("tt_1p20V_27C"))
 
 # small non-uniform axes whose corners all differ
 DRAIN = np.array([-0.2, 0.0, 0.01, 0.05, 0.2, 0.6, 1.0, 1.2, 1.4])
@@ -166,26 +167,23 @@ def test_grid_fit_fails_on_nan():
 # SYNTHETIC DEVICE
 
 def law_parts(vd, vg, vs, polarity):
-    """A device whose part forms are cubic in each axis, so the table must reproduce it."""
+    """A device whose stored forms are cubic in each axis, so the table must reproduce it."""
     vds = vd - vs
     quotient = 2e-12 * np.exp(cubic(vg, (0.0, 9.0, 2.0, -1.5)) - 0.8 * vs + 0.3 * vd)
     channel = polarity * quotient * -np.expm1(-polarity * vds / VT)
-    forms = [cubic(vg - vs, (1.0, 3.0 + k, 0.5, 0.2 * k)) + 0.1 * k * vd for k in range(1, len(tables.PARTS))]
-    parts = [channel] + [scale * np.sinh(form) for scale, form in zip(tables.FORM_SCALES, forms)]
-    return np.stack(parts, axis=-1)
-
-
-def law_caps(vd, vg, vs):
-    return np.stack([1e-16 * (k + 1) * (1 + 0.1 * vd + 0.2 * vg ** 2 - 0.05 * k * vs)
-                     for k in range(len(tables.CAPS))], axis=-1)
+    forms = [cubic(vg - vs, (1.0, 3.0 + k, 0.5, 0.2 * k)) + 0.1 * k * vd for k in range(1, len(tables.STORED) - 1)]
+    # avalanche vanishes with zero slope at Vds = 0, as in PSP, where it changes side
+    forms.append(cubic(vg, (2.0, 1.0, 0.0, 0.0)) * vds ** 2)
+    stored = [scale * np.sinh(form) for scale, form in zip(tables.FORM_SCALES, forms)]
+    side = polarity * vds >= 0
+    avalanche = [np.where(side, stored[-1], 0.0), np.where(side, 0.0, stored[-1])]
+    return np.stack([channel] + stored[:-1] + avalanche, axis=-1)
 
 
 def synthetic_table(polarity):
-    grid = mesh(AXES)
-    parts = law_parts(*grid, polarity)
-    caps = law_caps(*grid)
-    knots, current_coefs, cap_coefs, _ = tables.fit_table(parts, caps, AXES, polarity, VT, "synthetic")
-    return tables.DeviceTable("synthetic", "tt", polarity, VT, AXES, knots, current_coefs, cap_coefs)
+    parts = law_parts(*mesh(AXES), polarity)
+    knots, coefs, _ = tables.fit_table(parts, AXES, polarity, VT, "synthetic")
+    return tables.DeviceTable("synthetic", "tt", polarity, VT, AXES, knots, coefs)
 
 
 @pytest.mark.parametrize("polarity", [1, -1])
@@ -199,7 +197,6 @@ def test_table_reproduces_the_law_off_grid(polarity):
         parts = table.parts(*point)
         assert parts["channel"] == pytest.approx(expected[0], rel=1e-9)
         assert parts["igs"] == pytest.approx(expected[1] + expected[3], rel=1e-9)
-        assert np.allclose(list(table.caps(*point).values()), law_caps(*point), rtol=1e-9)
 
 
 def check_jacobian(table, points, step, rtol, atol):
@@ -344,13 +341,131 @@ def test_thread_ratio_limit(cpu, wall, fails):
 
 
 def test_stored_arrays_must_be_finite():
-    coefs = np.ones((2, 2, 2, len(tables.CAPS)))
-    tables.check_finite({"cap_coefs": coefs}, "table x")
-    coefs[1, 0, 1, tables.CAPS.index("cjd")] = np.inf
-    with pytest.raises(tables.TableError, match="table x: stored array cap_coefs is not finite for cjd"):
-        tables.check_finite({"drain_axis": np.ones(3), "cap_coefs": coefs}, "table x")
+    coefs = np.ones((2, 2, 2, len(tables.STORED)))
+    tables.check_finite({"coefs": coefs}, "table x")
+    coefs[1, 0, 1, tables.STORED.index("ijd")] = np.inf
+    with pytest.raises(tables.TableError, match="table x: stored array coefs is not finite for ijd"):
+        tables.check_finite({"drain_axis": np.ones(3), "coefs": coefs}, "table x")
     with pytest.raises(tables.TableError, match="stored array vt is not finite"):
         tables.check_finite({"vt": np.array(np.nan)}, "table x")
+
+
+# PACKING
+
+def test_pack_is_exact_for_every_bit_pattern():
+    rng = np.random.default_rng(17)
+    values = rng.normal(size=(3, 4, 5, 2)) * 10.0 ** rng.integers(-300, 300, size=(3, 4, 5, 2))
+    special = [0.0, -0.0, np.inf, -np.inf, 5e-324, -2.2250738585072014e-308, np.finfo(float).max]
+    values.flat[:len(special)] = special
+    words = values.view(np.uint64)
+    words.flat[len(special)] = 0x7FF8DEADBEEF0001          # NaN with a payload
+    strided = np.asfortranarray(values)[:, :, ::-1]
+    for array in (values, strided, values.astype(">f8")):
+        back = tables.unpack(tables.pack(array), array.shape, "synthetic")
+        assert back.dtype == np.float64 and back.shape == array.shape
+        assert np.array_equal(back.view(np.uint64), np.ascontiguousarray(array, dtype="<f8").view("<u8"))
+
+
+def test_coefficients_come_back_in_their_layout():
+    coefs = np.random.default_rng(19).normal(size=(4, 3, 5, len(tables.PARTS)))
+    back = tables.unpack_coefs(tables.pack_coefs(coefs), coefs.shape, "synthetic")
+    assert back.flags.c_contiguous and np.array_equal(back, coefs)
+
+
+def test_garbled_or_short_pack_fails():
+    packed = tables.pack(np.arange(60.0).reshape(3, 4, 5))
+    with pytest.raises(tables.TableError, match="table x: packed coefficients cannot be read"):
+        tables.unpack(packed[:-9], (3, 4, 5), "table x")
+    flipped = packed.copy()
+    flipped[len(flipped) // 2] ^= 0x10
+    with pytest.raises(tables.TableError, match="table x: packed coefficients"):
+        tables.unpack(flipped, (3, 4, 5), "table x")
+    with pytest.raises(tables.TableError, match="hold 480 bytes, expected 488 for shape \\(61,\\)"):
+        tables.unpack(packed, (61,), "table x")
+
+
+# SAMPLE CHECK
+
+def sample_of(table, polarity):
+    """Sample indices of the small axes and the law's raw parts there."""
+    index = tables.sample_index((len(DRAIN), len(GATE), len(DRAIN)))
+    grid = law_parts(*mesh(AXES), polarity)
+    return index, grid[tuple(index.T)]
+
+
+def test_sample_holds_the_corners_and_a_fixed_draw():
+    index = tables.sample_index((121, 37, 121))
+    assert index.shape == (512, 3)
+    assert {(0, 0, 0), (120, 36, 120), (0, 36, 120), (120, 0, 0)} <= set(map(tuple, index.tolist()))
+    assert np.array_equal(index, tables.sample_index((121, 37, 121)))
+    assert np.all(index >= 0) and np.all(index < [121, 37, 121])
+
+
+POINTS_3 = np.array([[0.2, 0.3, 0.05], [1.0, 0.6, 1.2], [0.01, 1.3, 0.6]])
+
+
+@pytest.mark.parametrize("factor, fails", [(0.9, False), (1.1, True)])
+def test_point_check_part_limit(factor, fails):
+    raw = np.full((3, len(tables.PARTS)), 1e-12)
+    ours = raw.copy()
+    column = tables.PARTS.index("igcd")
+    ours[1, column] += factor * (tables.POINT_RTOL * (1e-12 + tables.FEMTOAMP) + tables.POINT_ATOL)
+    if fails:
+        with pytest.raises(tables.TableError, match="synthetic: igcd at Vd 1 V, Vg 0.6 V, Vs 1.2 V is"):
+            tables.check_points(ours, raw, POINTS_3, "synthetic")
+    else:
+        assert tables.check_points(ours, raw, POINTS_3, "synthetic") == pytest.approx(factor, rel=1e-6)
+
+
+@pytest.mark.parametrize("factor, fails", [(0.9, False), (1.1, True)])
+def test_point_check_terminal_limit(factor, fails):
+    # With every part at zero, a part may be off by its asinh floor, but its terminal may not.
+    raw = np.zeros((3, len(tables.PARTS)))
+    ours = raw.copy()
+    ours[2, tables.PARTS.index("igb")] = factor * tables.POINT_ATOL
+    if fails:
+        with pytest.raises(tables.TableError, match="synthetic: (gate|body) current at Vd 0.01 V, Vg 1.3 V, Vs 0.6 V"):
+            tables.check_points(ours, raw, POINTS_3, "synthetic")
+    else:
+        assert tables.check_points(ours, raw, POINTS_3, "synthetic") < 1
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_point_check_names_the_worst(order):
+    raw = np.full((3, len(tables.PARTS)), 1e-12)
+    ours = raw.copy()
+    names = ("ijs", "igisl")
+    errors = (3e-20, 5e-20)
+    ours[0, tables.PARTS.index(names[order[0]])] += errors[0]
+    ours[2, tables.PARTS.index(names[order[1]])] += errors[1]
+    with pytest.raises(tables.TableError, match=f"{names[order[1]]} at Vd 0.01 V"):
+        tables.check_points(ours, raw, POINTS_3, "synthetic")
+
+
+def test_point_check_fails_on_nan():
+    raw = np.full((3, len(tables.PARTS)), 1e-12)
+    ours = raw.copy()
+    ours[0, 0] = np.nan
+    with pytest.raises(tables.TableError, match="channel at Vd 0.2 V"):
+        tables.check_points(ours, raw, POINTS_3, "synthetic")
+
+
+def test_sample_check_passes_on_the_sweep():
+    table = synthetic_table(-1)
+    index, parts = sample_of(table, -1)
+    assert tables.check_sample(table, index, parts, "synthetic") < 1e-2
+
+
+@pytest.mark.parametrize("first, second", [("ijs", "ijd"), ("igidl", "iavld")])
+def test_sample_check_fails_on_swapped_parts(first, second):
+    # igidl and iavld have equal terminal rows, so only the part check tells them apart
+    table = synthetic_table(-1)
+    index, parts = sample_of(table, -1)
+    order = list(range(len(tables.PARTS)))
+    a, b = tables.PARTS.index(first), tables.PARTS.index(second)
+    order[a], order[b] = b, a
+    with pytest.raises(tables.TableError, match=f"synthetic: ({first}|{second}) at Vd"):
+        tables.check_sample(table, index, parts[:, order], "synthetic")
 
 
 # DECK
@@ -385,7 +500,27 @@ def test_table_path_follows_type_and_corner():
     paths = {tables.table_path(types[1], tt), tables.table_path(types[-1], tt), tables.table_path(types[1], ss)}
     assert len(paths) == 3
     assert tables.table_path(types[1], tt) == tables.table_path(types[1], tt)
-    assert tables.table_path(types[1], tt).parent.name == "tt_1p20V_27C"
+    assert tables.table_path(types[1], tt).parent.parent.name == "tt_1p20V_27C"
+    assert tables.table_path(types[1], tt).parent == tables.table_path(types[-1], tt).parent
+
+
+def test_tables_of_older_code_are_removed(tmp_path, monkeypatch):
+    monkeypatch.setenv("STACKLEAK_BUILD", str(tmp_path))
+    tt = config.corner("tt_1p20V_27C")
+    current = tables.table_path(nand3_types()[1], tt)
+    current.parent.mkdir(parents=True)
+    current.write_bytes(b"current")
+    folder = tables.corner_folder(tt)
+    (folder / "0e3b51935f3f6aae60a6.npz").write_bytes(b"format 2")
+    (folder / "0123456789abcdef").mkdir()
+    (folder / "0123456789abcdef" / "x.npz").write_bytes(b"older code")
+    lines = []
+    removed = tables.remove_stale(tt, lines.append)
+    assert sorted(entry.name for entry in removed) == ["0123456789abcdef", "0e3b51935f3f6aae60a6.npz"]
+    assert [entry.name for entry in folder.iterdir()] == [current.parent.name]
+    assert current.read_bytes() == b"current"
+    assert lines == ["tables tt_1p20V_27C: removed 2 tables or folders left by older code"]
+    assert tables.remove_stale(tt, lines.append) == [] and len(lines) == 1
 
 
 def test_missing_table_names_the_type(tmp_path, monkeypatch):
@@ -558,42 +693,97 @@ def test_stored_tables_are_finite_and_reach_their_grid(built):
             assert float(data["sweep_cpu"]) <= tables.THREAD_RATIO * float(data["sweep_wall"])
 
 
+TABLE_BUDGET = 40 * 2 ** 20
+CORNER_BUDGET = 400 * 2 ** 20
+
+
+@pytest.mark.slow
+def test_tables_fit_the_store_budget(built):
+    types, _ = built
+    corner = config.corner(TT)
+    sizes = {dtype.label: tables.table_path(dtype, corner).stat().st_size for dtype in types.values()}
+    print("table sizes (MiB): " + ", ".join(f"{label} {size / 2 ** 20:.1f}" for label, size in sizes.items()))
+    assert max(sizes.values()) <= TABLE_BUDGET
+    assert sum(sizes.values()) <= CORNER_BUDGET
+
+
+DAMAGE = {
+    "crc": "the unpacked coefficients fail their CRC",
+    "shifted": "at Vd .* where the sweep gave",
+    "scaled": "igcd.* at Vd .* where the sweep gave",
+    "stale": "lacks sample_parts; rebuild it with make tables",
+    "renamed": "stores .* iavld .* rebuild it with make tables",
+    "garbled": "cannot be read",
+}
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("damage", list(DAMAGE))
+def test_damaged_table_does_not_load(built, tmp_path, monkeypatch, damage):
+    types, _ = built
+    corner = config.corner(TT)
+    dtype = types[("sg13g2_nand3_1", -1)]
+    with np.load(tables.table_path(dtype, corner)) as data:
+        arrays = {name: data[name] for name in data.files}
+    coefs = tables.unpack_coefs(arrays["packed_coefs"], tuple(arrays["coefs_shape"]), "copy")
+    if damage in ("crc", "shifted"):
+        coefs = np.roll(coefs, 1, axis=2)
+    elif damage == "scaled":
+        coefs[..., tables.STORED.index("igcd")] *= 1 + 1e-6
+    elif damage == "stale":
+        del arrays["sample_parts"]
+    elif damage == "renamed":
+        arrays["parts"] = np.array(tables.PARTS)
+    arrays["packed_coefs"] = tables.pack_coefs(coefs)
+    if damage != "crc":
+        arrays["coefs_crc"] = np.array(zlib.crc32(coefs.tobytes()))
+    monkeypatch.setenv("STACKLEAK_BUILD", str(tmp_path))
+    path = tables.table_path(dtype, corner)
+    path.parent.mkdir(parents=True)
+    np.savez(path, **arrays)
+    if damage == "garbled":
+        data = bytearray(path.read_bytes())
+        data[len(data) // 2] ^= 0xFF
+        path.write_bytes(bytes(data))
+    with pytest.raises(tables.TableError, match=DAMAGE[damage]) as caught:
+        tables.load_table(dtype, corner)
+    assert str(path) in str(caught.value)
+
+
 @pytest.mark.slow
 def test_grid_points_return_the_swept_currents(built):
+    """The raw points kept with each table come from its own sweep, so they hold it to rounding."""
     types, loaded = built
     corner = config.corner(TT)
-    rng = np.random.default_rng(11)
     for key, dtype in types.items():
         table = loaded[key]
         with np.load(tables.table_path(dtype, corner)) as data:
-            parts, caps, sources = data["grid_parts"], data["grid_caps"], data["grid_terminals"]
-        for i, j, k in zip(*(rng.integers(0, n, 100) for n in parts.shape[:3])):
+            index, parts, sources = data["sample_index"], data["sample_parts"], data["sample_terminals"]
+        assert len(index) == tables.SAMPLE_POINTS == 512
+        for (i, j, k), raw, measured in zip(index, parts, sources):
             point = (table.axes[0][i], table.axes[1][j], table.axes[2][k])
             current, _ = table.currents(*point)
-            expected = tables.rebuild_terminals(parts[i, j, k], point[0] - point[2])
-            scale = np.abs(tables.COMBINE) @ np.abs(parts[i, j, k])
+            expected = tables.rebuild_terminals(raw, point[0] - point[2])
+            scale = np.abs(tables.COMBINE) @ np.abs(raw)
             assert np.all(np.abs(current - expected) <= 1e-9 * scale + 1e-27), (dtype.key, point)
-            assert np.all(np.abs(current - sources[i, j, k])
-                          <= tables.REBUILD_RTOL * np.abs(sources[i, j, k]) + tables.REBUILD_ATOL + 1e-9 * scale)
-            assert np.allclose(list(table.caps(*point).values()), caps[i, j, k], rtol=1e-9, atol=1e-30)
+            assert np.all(np.abs(current - measured)
+                          <= tables.REBUILD_RTOL * np.abs(measured) + tables.REBUILD_ATOL + 1e-9 * scale)
 
 
 @pytest.mark.slow
 def test_junction_values_stay_on_their_own_terminal(built):
-    """With ad != as, a value left in PSP's frame would follow Vs where it must follow Vd."""
-    types, _ = built
-    corner = config.corner(TT)
+    """A junction value left in PSP's frame would follow Vs where Vds < 0, where it must follow Vd."""
+    _, loaded = built
+    rng = np.random.default_rng(13)
     for polarity in (1, -1):
-        with np.load(tables.table_path(types[("sg13g2_nor4_2", polarity)], corner)) as data:
-            parts, caps = data["grid_parts"], data["grid_caps"]
-        for values, drain_name, source_name in ((parts, "ijd", "ijs"), (caps, "cjd", "cjs")):
-            names = tables.PARTS if values is parts else tables.CAPS
-            drain = values[..., names.index(drain_name)]
-            source = values[..., names.index(source_name)]
-            assert np.max(np.abs(drain - drain[:, :1, :1])) <= 1e-12 * np.max(np.abs(drain))
-            assert np.max(np.abs(source - source[:1, :1, :])) <= 1e-12 * np.max(np.abs(source))
-            if drain_name == "cjd":
-                assert abs(drain[30, 0, 0] / source[0, 0, 30] - 1) > 0.05
+        table = loaded[("sg13g2_nor4_2", polarity)]
+        for volts in (-0.4, 0.03, 0.6, 1.17, 1.6):
+            drain = [table.parts(volts, vg, vs)["ijd"] for vg, vs in zip(rng.uniform(-0.3, 1.5, 20),
+                                                                         rng.uniform(-0.6, 1.8, 20))]
+            source = [table.parts(vd, vg, volts)["ijs"] for vd, vg in zip(rng.uniform(-0.6, 1.8, 20),
+                                                                          rng.uniform(-0.3, 1.5, 20))]
+            assert np.ptp(drain) <= 1e-12 * np.max(np.abs(drain)), (polarity, volts)
+            assert np.ptp(source) <= 1e-12 * np.max(np.abs(source)), (polarity, volts)
 
 
 def direct_operating_points(dtype, corner, points, name):
@@ -678,17 +868,28 @@ def test_jacobian_of_a_real_table(built, polarity):
     check_jacobian(loaded[("sg13g2_nand3_1", polarity)], points, step=1e-7, rtol=1e-4, atol=1e-18)
 
 
+# CPU time, not wall time, so that other work on the machine does not move the figures. The
+# bounds are about five times what one loaded core gave (190 us a call, 0.8 s a load).
+EVALUATION_CPU = 1e-3               # s per currents() call
+LOAD_CPU = 5.0                      # s per table load, with its sample check
+
+
 @pytest.mark.slow
-def test_evaluation_time(built):
-    _, loaded = built
+def test_evaluation_and_load_time(built):
+    types, loaded = built
     table = loaded[("sg13g2_nand3_1", 1)]
     rng = np.random.default_rng(5)
     points = rng.uniform(0.0, 1.2, size=(2000, 3))
-    start = time.perf_counter()
+    start = time.process_time()
     for point in points:
         table.currents(*point, device="XN1 of sg13g2_nand3_1", nets=("net2", "B", "net3"))
-    per_call = (time.perf_counter() - start) / len(points)
-    print(f"currents(): {per_call * 1e6:.0f} us per call")
+    per_call = (time.process_time() - start) / len(points)
+    start = time.process_time()
+    tables.load_table(types[("sg13g2_nand3_1", 1)], config.corner(TT))
+    load = time.process_time() - start
+    print(f"currents(): {per_call * 1e6:.0f} us CPU per call, load {load:.2f} s CPU")
+    assert per_call <= EVALUATION_CPU
+    assert load <= LOAD_CPU
 
 
 # Listed miss, found by the design review of the table forms: the diagonal of the channel
@@ -697,7 +898,7 @@ def test_evaluation_time(built):
 # there, but stack nodes kicked past a rail do, and the settling model's share of its bound is 4 %.
 @pytest.mark.slow
 @pytest.mark.xfail(reason="listed miss: drain current at Vds = 0.1 mV is off by more than 1 % between grid "
-                          "points outside the 5 mV bands (design review B6)", strict=False)
+                          "points outside the 5 mV bands (design review B6)", strict=True)
 @pytest.mark.parametrize("polarity", [1, -1])
 def test_channel_next_to_the_diagonal_in_every_band(built, polarity):
     types, loaded = built
