@@ -14,7 +14,7 @@ from pathlib import Path
 
 from . import config
 from .config import ConfigError
-from .ngspice import SpiceError, error_lines, read_raw, render, run_deck
+from .ngspice import SpiceError, check_log, read_raw, render, run_deck
 
 TEMPLATE = config.ROOT / "decks" / "cell_states.sp"
 RAILS = ("VDD", "VSS")
@@ -295,12 +295,10 @@ def read_state(path, ports, label, vdd, where):
 def read_run(run_dir, ports, labels, vdd):
     """Parse one finished reference run: its log and one raw file per state."""
     run_dir = Path(run_dir)
-    log = run_dir / "ngspice.log"
-    if not log.is_file():
-        raise ProofError(f"{ports.cell}: {log} is missing")
-    errors = error_lines(log.read_text(errors="replace"))
-    if errors:
-        raise ProofError(f"{ports.cell}: ngspice printed an error in {log}: {errors[0]}")
+    try:
+        check_log(run_dir, ports.cell)
+    except SpiceError as exc:
+        raise ProofError(str(exc)) from exc
 
     states = []
     for label in labels:

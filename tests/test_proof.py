@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from stackleak import config, proof
-from stackleak.ngspice import SpiceError, read_raw, render, run_deck
+from stackleak.ngspice import SpiceError, check_log, read_raw, render, run_deck
 
 CASES = Path(__file__).parent / "cases"
 RUNS = config.build_dir() / "runs" / "test_proof"
@@ -146,6 +146,27 @@ def test_missing_log_fails(nand3, nand3_ports, tmp_path):
     (run / "ngspice.log").unlink()
     with pytest.raises(proof.ProofError, match="ngspice.log is missing"):
         proof.read_run(run, nand3_ports, proof.state_labels(nand3_ports.inputs), 1.2)
+
+
+def test_run_folder_check_names_short_and_missing_outputs(nand3, tmp_path):
+    run = copy_run(nand3, tmp_path)
+    check_log(run, "nand3 run", outputs=["state_000.raw"])
+    (run / "state_000.raw").write_bytes(b"")
+    with pytest.raises(SpiceError, match=r"nand3 run: output .*state_000.raw is short \(0 bytes\)"):
+        check_log(run, "nand3 run", outputs=["state_000.raw"])
+    with pytest.raises(SpiceError, match=r"nand3 run: output .*state_999.raw is missing"):
+        check_log(run, "nand3 run", outputs=["state_999.raw"])
+    with pytest.raises(SpiceError, match=r"nand3 run: ngspice exited with 1 in .* \(see ngspice.log\)"):
+        check_log(run, "nand3 run", returncode=1)
+
+
+def test_run_folder_check_takes_the_first_error_line(nand3, tmp_path):
+    run = copy_run(nand3, tmp_path)
+    shutil.copy(CASES / "proof_error.txt", run / "ngspice.log")
+    with pytest.raises(SpiceError, match="printed an error in .*: doAnalyses: iteration limit reached$"):
+        check_log(run, "nand3 run")
+    with pytest.raises(SpiceError, match="exited with 1 in .*: doAnalyses"):
+        check_log(run, "nand3 run", returncode=1)
 
 
 def test_missing_state_fails(nand3, nand3_ports, tmp_path):
