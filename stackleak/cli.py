@@ -1,10 +1,18 @@
 import argparse
 import os
+import shlex
 import sys
 import time
+import traceback
 
-from . import config, liberty, netlist, proof, stack, tables
+from . import config, liberty, netlist, proof, results, stack, tables
 from .ngspice import SpiceError
+
+PASS, MISS, ERROR = 0, 1, 2
+
+# Errors that name their input or tool. Anything else is a crash and prints its traceback.
+KNOWN_ERRORS = (config.ConfigError, netlist.NetlistError, stack.SolveError, tables.TableError, SpiceError,
+                liberty.LibertyError, proof.ProofError, results.ResultsError)
 
 
 def _corners(args):
@@ -23,6 +31,8 @@ def _cells(names):
     return netlist.read_cells(names=names)
 
 
+# STEPS
+
 def cmd_tables(args):
     for corner, names in _corners(args):
         cells = _cells(names)
@@ -36,77 +46,111 @@ def cmd_tables(args):
 
 def cmd_solve(args):
     cmd_tables(args)
-    build = config.build_dir()
     for corner, names in _corners(args):
         start = time.monotonic()
         for cell in _cells(names).values():
             loaded = {t: tables.load_table(t, corner) for t in cell.device_types()}
             data = stack.solve_cell(cell, loaded, corner)
-            stack.write_results(data, stack.results_path(build, corner.name, cell.name))
+            results.write(data, results.path(corner.name, cell.name))
             worst = max(s["residual_a"] for s in data["states"])
             print(f"solve {corner.name} {cell.name}: {len(data['states'])} states, worst residual {worst:.1e} A")
         print(f"solve {corner.name}: {time.monotonic() - start:.1f} s")
 
 
-def run_proof(corner, jobs, report=None):
-    argv = ["--corner", corner.name, "-j", str(jobs)]
-    if report:
-        argv += ["--report", str(report)]
-    return proof.main(argv)
-
-
-def state_proof(corner, jobs):
-    # This proof reports under build/, so only make proof writes the committed report.
-    return run_proof(corner, jobs, config.build_dir() / "proof" / f"proof_{corner.name}.md")
+def _prove(args, corner, selfcheck):
+    return proof.prove(corner, args.command_line, cells=getattr(args, "cell", None), jobs=args.jobs,
+                       results_dir=getattr(args, "results", None), report=getattr(args, "report", None),
+                       runs=getattr(args, "runs", None), selfcheck=selfcheck)
 
 
 def cmd_proof_states(args):
-    return max(state_proof(corner, args.jobs) for corner, _ in _corners(args))
+    return max(_prove(args, corner, selfcheck=False) for corner, _ in _corners(args))
 
 
 def cmd_lib(args):
     # A library left from an earlier run must not outlive a failed solve or proof, where
     # lib-update would copy it.
-    for corner, _ in _corners(args):
+    corners = _corners(args)
+    for corner, _ in corners:
         liberty.build_path(corner.name).unlink(missing_ok=True)
     cmd_solve(args)
-    for corner, names in _corners(args):
-        status = state_proof(corner, args.jobs)
+    for corner, _ in corners:
+        status = _prove(args, corner, selfcheck=False)
         if status:
-            print(f"lib {corner.name}: the state proof did not pass (exit {status}); no library written")
+            print(f"lib {corner.name}: the state proof missed; no library written")
             return status
         path = liberty.build_library(corner.name)
         print(f"lib {corner.name}: wrote {path}")
-    return 0
+    return PASS
 
 
 def cmd_lib_update(args):
-    for corner, names in _corners(args):
+    for corner, _ in _corners(args):
         path = liberty.update_library(corner.name)
         print(f"lib-update {corner.name}: refreshed {path}")
-    return 0
+    return PASS
 
 
 def cmd_proof(args):
-    return max(run_proof(corner, args.jobs) for corner, _ in _corners(args))
+    return max(_prove(args, corner, selfcheck=True) for corner, _ in _corners(args))
+
+
+def cmd_report_update(args):
+    names = [corner.name for corner, _ in _corners(args)]
+    for name, path in zip(names, proof.update_report(names)):
+        print(f"report-update {name}: refreshed {path}")
+    return PASS
+
+
+# COMMAND LINE
+
+def _jobs(text):
+    try:
+        value = int(text)
+    except ValueError:
+        value = 0
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"-j must be a whole number of at least 1, got {text}")
+    return value
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python -m stackleak.cli",
+                                  description="Standby leakage of IHP SG13G2 standard cells. Exit codes: "
+                                              "0 pass, 1 a proof miss, 2 an input or tool error or a crash.")
+    sub = top.add_subparsers(dest="command", required=True)
+    steps = (("tables", cmd_tables), ("solve", cmd_solve), ("lib", cmd_lib), ("lib-update", cmd_lib_update),
+             ("proof", cmd_proof), ("proof-states", cmd_proof_states), ("report-update", cmd_report_update))
+    for name, func in steps:
+        step = sub.add_parser(name)
+        step.add_argument("--corner", help="one corner of stackleak.toml (default: every characterised corner)")
+        step.add_argument("-j", "--jobs", type=_jobs, default=os.cpu_count(), help="ngspice sessions at once")
+        if name in ("proof", "proof-states"):
+            step.add_argument("--cell", action="append",
+                              help="prove this cell only, repeatable (default: every characterised cell)")
+            step.add_argument("--results", help="folder of model results (default build/results/CORNER)")
+            step.add_argument("--report", help="report path (default under build/)")
+            step.add_argument("--runs", help="root of the ngspice run folders (default build/runs/proof)")
+        step.set_defaults(func=func)
+    return top
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="stackleak")
-    sub = parser.add_subparsers(dest="command", required=True)
-    for name, func in (("tables", cmd_tables), ("solve", cmd_solve), ("lib", cmd_lib),
-                       ("lib-update", cmd_lib_update), ("proof", cmd_proof), ("proof-states", cmd_proof_states)):
-        p = sub.add_parser(name)
-        p.add_argument("--corner", help="one corner of stackleak.toml (default: every characterised corner)")
-        p.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="ngspice sessions at once")
-        p.set_defaults(func=func)
-    args = parser.parse_args(argv)
+    argv = list(sys.argv[1:] if argv is None else argv)
     try:
-        return args.func(args) or 0
-    except (config.ConfigError, netlist.NetlistError, stack.SolveError, tables.TableError, SpiceError,
-            liberty.LibertyError, proof.ProofError) as exc:
+        args = parser().parse_args(argv)
+    except SystemExit as exc:          # argparse has printed its usage or help
+        return PASS if exc.code in (0, None) else ERROR
+    args.command_line = shlex.join(["python", "-m", "stackleak.cli", *argv])
+    try:
+        return args.func(args) or PASS
+    except KNOWN_ERRORS as exc:
         print(f"stackleak {args.command}: {exc}", file=sys.stderr)
-        return 2
+        return ERROR
+    except Exception:
+        traceback.print_exc()
+        print(f"stackleak {args.command}: crashed (traceback above)", file=sys.stderr)
+        return ERROR
 
 
 if __name__ == "__main__":

@@ -1,18 +1,12 @@
-import argparse
 import itertools
-import json
-import math
 import os
 import re
 import shutil
 import subprocess
-import sys
-import tempfile
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from . import config
-from .netlist import NetlistError, read_cell
+from . import config, results
 
 ROOT = config.ROOT
 READ_SCRIPT = ROOT / "sta" / "read_lib.tcl"
@@ -20,6 +14,7 @@ MOST_INPUTS = 8
 MOST_COVER_NODES = 1_000_000
 MID_RAIL_BAND = 0.1          # share of VDD either side of VDD/2 that no output level may sit in
 LEAKAGE_DIGITS = 6
+COMMAND = "python -m stackleak.cli lib"     # no -j or other per-run arguments, as lib/ is diffed against a build
 
 
 class LibertyError(RuntimeError):
@@ -36,10 +31,6 @@ def build_path(corner_name):
 
 def committed_path(corner_name):
     return ROOT / "lib" / f"{library_name(corner_name)}.lib"
-
-
-def results_path(corner_name, cell):
-    return config.build_dir() / "results" / corner_name / f"{cell}.json"
 
 
 # BOOLEAN EXPRESSIONS
@@ -208,109 +199,7 @@ def when_of(inputs, label):
     return "&".join(name if bit == "1" else f"!{name}" for name, bit in zip(inputs, label))
 
 
-# RESULTS
-
-def _finite(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
-def _check_numbers(value, where):
-    if isinstance(value, dict):
-        for key, part in value.items():
-            _check_numbers(part, f"{where} {key}")
-    elif isinstance(value, list):
-        for index, part in enumerate(value):
-            _check_numbers(part, f"{where}[{index}]")
-    elif isinstance(value, (int, float)) and not isinstance(value, bool) and not math.isfinite(value):
-        raise LibertyError(f"{where} is {value}")
-
-
-def _need(data, key, kind, where):
-    if key not in data:
-        raise LibertyError(f"{where} lacks '{key}'")
-    value = data[key]
-    if kind is float:
-        if not _finite(value):
-            raise LibertyError(f"{where}: '{key}' is {value!r}, not a finite number")
-        return float(value)
-    if not isinstance(value, kind):
-        raise LibertyError(f"{where}: '{key}' is {type(value).__name__}, expected {kind.__name__}")
-    return value
-
-
-def read_results(path, cell):
-    path = Path(path)
-    if not path.is_file():
-        raise LibertyError(f"{path}: results of {cell} are missing")
-    try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as exc:
-        raise LibertyError(f"{path}: results of {cell} are not JSON ({exc})") from exc
-    if not isinstance(data, dict):
-        raise LibertyError(f"{path}: results of {cell} are not a JSON object")
-    return data
-
-
-def check_results(data, corner, cell, source):
-    """Check one cell's results against its corner and netlist; returns them unchanged."""
-    where = f"{source} ({cell})"
-    if not isinstance(data, dict):
-        raise LibertyError(f"{where}: results are not a mapping")
-    if _need(data, "cell", str, where) != cell:
-        raise LibertyError(f"{where}: holds cell {data['cell']}")
-    if _need(data, "corner", str, where) != corner.name:
-        raise LibertyError(f"{where}: holds corner {data['corner']}, expected {corner.name}")
-    vdd = _need(data, "vdd", float, where)
-    if abs(vdd - corner.vdd) > 1e-9:
-        raise LibertyError(f"{where}: vdd is {vdd} V, corner {corner.name} has {corner.vdd} V")
-    temp = _need(data, "temp", float, where)
-    if abs(temp - corner.temp) > 1e-9:
-        raise LibertyError(f"{where}: temp is {temp} C, corner {corner.name} has {corner.temp} C")
-
-    inputs = _need(data, "inputs", list, where)
-    outputs = _need(data, "outputs", list, where)
-    if not inputs or not outputs or len(set(inputs + outputs)) != len(inputs) + len(outputs):
-        raise LibertyError(f"{where}: inputs {inputs} and outputs {outputs} must be distinct and not empty")
-    kit = read_cell(cell)
-    if sorted(inputs) != sorted(kit.inputs) or sorted(outputs) != sorted(kit.outputs):
-        raise LibertyError(f"{where}: pins {inputs} -> {outputs} differ from the kit netlist, "
-                           f"{kit.inputs} -> {kit.outputs} ({kit.source})")
-    if len(inputs) > MOST_INPUTS:
-        raise LibertyError(f"{where}: {len(inputs)} inputs, more than the {MOST_INPUTS} that are minimised exactly")
-
-    states = _need(data, "states", list, where)
-    labels = ["".join(bits) for bits in itertools.product("01", repeat=len(inputs))]
-    seen = {}
-    for index, state in enumerate(states):
-        if not isinstance(state, dict):
-            raise LibertyError(f"{where}: state {index} is not a mapping")
-        label = _need(state, "label", str, f"{where} state {index}")
-        here = f"{where} state {label}"
-        if label not in labels:
-            raise LibertyError(f"{here}: label is not {len(inputs)} bits of {' '.join(inputs)}")
-        if label in seen:
-            raise LibertyError(f"{here}: state is listed twice")
-        seen[label] = state
-        _check_numbers(state, here)
-        levels = _need(state, "inputs", dict, here)
-        wanted = {name: int(bit) for name, bit in zip(inputs, label)}
-        if levels != wanted:
-            raise LibertyError(f"{here}: input levels {levels} do not match the label")
-        nodes = _need(state, "nodes", dict, here)
-        for name in outputs:
-            _need(nodes, name, float, f"{here} nodes")
-        power = _need(state, "leakage_w", float, here)
-        current = _need(state, "leakage_a", float, here)
-        if power <= 0:
-            raise LibertyError(f"{here}: leakage_w is {power} W; leakage must be positive")
-        if abs(power - vdd * current) > 1e-6 * abs(power):
-            raise LibertyError(f"{here}: leakage_w {power} W is not vdd times leakage_a ({vdd * current} W)")
-    missing = [label for label in labels if label not in seen]
-    if missing or len(states) != 2 ** len(inputs):
-        raise LibertyError(f"{where}: {len(states)} states where {len(inputs)} inputs need {2 ** len(inputs)}; "
-                           f"missing {' '.join(missing) or 'none'}")
-    return data
-
+# OUTPUT FUNCTIONS
 
 def output_levels(data, source):
     """{output: {label: 0 or 1}} from the solved output voltages."""
@@ -437,7 +326,7 @@ def render_library(corner, cells):
     """cells: [(results, area, functions)] in library order."""
     name = library_name(corner.name)
     lines = [
-        "/* Generated by stackleak (python -m stackleak.liberty) from its own ngspice runs; do not edit.",
+        f"/* Generated by stackleak ({COMMAND}) from its own ngspice runs; do not edit.",
         "   The copy in lib/ is refreshed by make lib-update. */",
         f"library ({name}) {{",
         "  delay_model : table_lookup;",
@@ -483,8 +372,8 @@ def _as_corner(corner):
 def write_library(corner, cells_results, path, readers=True, lef=None):
     """Write one corner's library from {cell: results mapping or JSON path} and return its path.
 
-    The text goes to a temporary file beside path and replaces path only after every cell has
-    been checked and, with readers set, OpenSTA and Yosys have read it.
+    The library replaces path only after every cell has been checked and, with readers set,
+    OpenSTA and Yosys have read it.
     """
     corner = _as_corner(corner)
     path = Path(path)
@@ -495,25 +384,16 @@ def write_library(corner, cells_results, path, readers=True, lef=None):
     cells = []
     for cell, given in cells_results.items():
         if isinstance(given, (str, Path)):
-            source, data = str(given), read_results(given, cell)
+            source, data = str(given), results.read(given, cell, corner, "stack")
         else:
-            source, data = f"results of {cell}", given
-        check_results(data, corner, cell, source)
+            source = f"results of {cell}"
+            data = results.check(given, source, cell, corner, "stack")
+        if len(data["inputs"]) > MOST_INPUTS:
+            raise LibertyError(f"{source} ({cell}): {len(data['inputs'])} inputs, more than the {MOST_INPUTS} "
+                               f"that are minimised exactly")
         cells.append((data, cell_area(cell, sizes, str(source_lef)), functions_of(data, source)))
     text = render_library(corner, cells)
-
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        if readers:
-            check_readers(temporary)
-        os.replace(temporary, path)
-    finally:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-    return path
+    return results.write_output(path, text, check_readers if readers else None)
 
 
 # READERS
@@ -554,7 +434,7 @@ def check_readers(path):
                            + ("; ".join(complaints) or said or "no output"))
 
 
-# COMMAND LINE
+# BUILD AND UPDATE
 
 def build_library(corner_name):
     corner = config.corner(corner_name)
@@ -563,41 +443,13 @@ def build_library(corner_name):
         raise LibertyError(f"{config.CONFIG}: no characterised cells for corner {corner.name}")
     target = build_path(corner.name)
     # Remove the previous build first, so a failed run leaves no older library that looks current.
-    if target.exists():
-        target.unlink()
-    results = {cell: results_path(corner.name, cell) for cell in listed[corner.name]}
-    return write_library(corner, results, target)
+    target.unlink(missing_ok=True)
+    found = {cell: results.path(corner.name, cell) for cell in listed[corner.name]}
+    return write_library(corner, found, target)
 
 
 def update_library(corner_name):
     built = build_path(corner_name)
     if not built.is_file():
-        raise LibertyError(f"{built}: no built library to copy for corner {corner_name}")
-    target = committed_path(corner_name)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(built, target)
-    return target
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m stackleak.liberty",
-                                     description="Write the leakage library of one corner from the solved states.")
-    parser.add_argument("--corner", help="corner name (default from stackleak.toml)")
-    parser.add_argument("--check", metavar="LIB", help="only read an existing library with OpenSTA and Yosys")
-    args = parser.parse_args(argv)
-    try:
-        if args.check:
-            check_readers(args.check)
-            print(f"{args.check}: read by OpenSTA and Yosys")
-            return 0
-        corner_name = args.corner or config.default_corner()
-        written = build_library(corner_name)
-        print(f"wrote {written}")
-    except (LibertyError, NetlistError, config.ConfigError) as exc:
-        print(f"stackleak.liberty: {exc}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+        raise LibertyError(f"{built}: no built library to copy for corner {corner_name}; run make lib")
+    return results.write_output(committed_path(corner_name), built.read_text())

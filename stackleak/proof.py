@@ -1,19 +1,12 @@
-import argparse
-import json
 import math
-import os
 import re
-import shlex
 import subprocess
-import sys
-import traceback
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
 
-from . import config
-from .config import ConfigError
+from . import config, results
 from .ngspice import SpiceError, check_log, read_raw, render, run_deck
 
 TEMPLATE = config.ROOT / "decks" / "cell_states.sp"
@@ -334,6 +327,7 @@ def run_reference(cell_name, corner, run_root, tolerances=OP_TOLERANCES, labels=
              label=f"reference {cell_name} at {corner.name}")
     internal, states = read_run(run_dir, ports, labels, corner.vdd)
     reference = {
+        "schema": results.SCHEMA,
         "cell": cell_name,
         "corner": corner.name,
         "vdd": corner.vdd,
@@ -347,65 +341,8 @@ def run_reference(cell_name, corner, run_root, tolerances=OP_TOLERANCES, labels=
                     "gmin": GMIN},
         "run_dir": str(run_dir),
     }
-    (run_dir / "reference.json").write_text(json.dumps(reference, indent=1) + "\n")
+    results.write(reference, run_dir / "reference.json", partial=len(labels) < len(every))
     return reference
-
-
-# RESULT FILES
-
-def _finite(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
-def check_result(data, where):
-    if not isinstance(data, dict):
-        raise ProofError(f"{where}: expected a JSON object")
-    missing = [key for key in ("cell", "corner", "vdd", "inputs", "outputs", "internal_nets", "states")
-               if key not in data]
-    if missing:
-        raise ProofError(f"{where}: lacks {', '.join(missing)}")
-    if not _finite(data["vdd"]):
-        raise ProofError(f"{where}: vdd is {data['vdd']!r}")
-    for key in ("inputs", "outputs", "internal_nets"):
-        if not isinstance(data[key], list) or not all(isinstance(name, str) for name in data[key]):
-            raise ProofError(f"{where}: {key} is not a list of names")
-    if not isinstance(data["states"], list) or not data["states"]:
-        raise ProofError(f"{where}: states is empty or not a list")
-
-    inputs = data["inputs"]
-    seen = set()
-    for index, state in enumerate(data["states"]):
-        label = state.get("label") if isinstance(state, dict) else None
-        if not isinstance(label, str) or len(label) != len(inputs) or set(label) - {"0", "1"}:
-            raise ProofError(f"{where}: state {index} has label {label!r}, expected {len(inputs)} bits "
-                             f"for {' '.join(inputs)}")
-        place = f"{where}: state {label} ({when(label, inputs)})"
-        if label in seen:
-            raise ProofError(f"{place} appears twice")
-        seen.add(label)
-        bits = {pin: int(bit) for pin, bit in zip(inputs, label)}
-        if state.get("inputs") != bits:
-            raise ProofError(f"{place}: inputs {state.get('inputs')!r} do not match the label")
-        if not _finite(state.get("leakage_a")):
-            raise ProofError(f"{place}: leakage_a is {state.get('leakage_a')!r}")
-        nodes = state.get("nodes")
-        if not isinstance(nodes, dict):
-            raise ProofError(f"{place}: nodes is not an object")
-        for net in data["internal_nets"]:
-            if not _finite(nodes.get(net)):
-                raise ProofError(f"{place}: node {net} is {nodes.get(net)!r}")
-    return data
-
-
-def load_result(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ProofError(f"{path}: result file is missing")
-    try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as exc:
-        raise ProofError(f"{path}: garbled JSON ({exc})") from exc
-    return check_result(data, str(path))
 
 
 # COMPARISON
@@ -530,19 +467,21 @@ def kit_table_note(corner):
             f"{abs(corner.temp - table_temp):g} °C from this corner.")
 
 
-def provenance(root, report):
+def provenance(root, outputs):
+    """Commit of the tree at root, and whether anything but the given outputs differs from it."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
     except FileNotFoundError:
         return "outside git (git is not installed)"
     if head.returncode != 0:
         return "outside any git commit"
-    path = ["--"]
-    try:
-        path += [".", f":(exclude){Path(report).resolve().relative_to(Path(root).resolve())}"]
-    except ValueError:
-        pass
-    status = subprocess.run(["git", "status", "--porcelain", *path], cwd=root, capture_output=True, text=True)
+    paths = ["--", "."]
+    for output in outputs:
+        try:
+            paths.append(f":(exclude){Path(output).resolve().relative_to(Path(root).resolve())}")
+        except ValueError:
+            pass
+    status = subprocess.run(["git", "status", "--porcelain", *paths], cwd=root, capture_output=True, text=True)
     if status.returncode != 0:
         raise ProofError(f"git status failed in {root}: {status.stderr.strip()}")
     commit = f"at commit {head.stdout.strip()}"
@@ -560,7 +499,8 @@ def _describe(row):
     return f"{row['ratio']:.3g} at {row['state']}, {row['net']} ({row['error'] * 1e3:+.3g} mV)"
 
 
-def report_text(corner, results, selfcheck_rows, command, origin, results_dir):
+def report_text(corner, rows_by_cell, selfcheck_rows, command, origin, results_dir):
+    """Markdown report; selfcheck_rows is None where the reference self-check did not run."""
     bounds, check = STATE_BOUNDS, SELFCHECK_BOUNDS
     lines = [
         f"# State proof at {corner.name}",
@@ -581,7 +521,7 @@ def report_text(corner, results, selfcheck_rows, command, origin, results_dir):
     lines += ["| cell | states | pass | miss | worst leakage error | worst node error |",
               "|---|---|---|---|---|---|"]
     misses = []
-    for cell, rows in results:
+    for cell, rows in rows_by_cell:
         states, passed, missed = state_counts(rows)
         lines.append(f"| {cell} | {states} | {passed} | {missed} | {_describe(worst(rows, 'leakage'))} "
                      f"| {_describe(worst(rows, 'node'))} |")
@@ -589,80 +529,105 @@ def report_text(corner, results, selfcheck_rows, command, origin, results_dir):
     if misses:
         lines += ["", "## Misses", "", "```", *misses, "```"]
 
-    sample = {(row["cell"], row["state"]) for row in selfcheck_rows}
-    failed = [row for row in selfcheck_rows if not row["passed"]]
-    top = max(selfcheck_rows, key=lambda row: row["ratio"], default=None)
-    lines += [
-        "",
-        "## Reference self-check",
-        "",
-        f"The first, middle and last state of every cell ({len(sample)} states) were rerun with reltol "
-        f"{TIGHT_TOLERANCES.reltol:g}, abstol {TIGHT_TOLERANCES.abstol:g} and vntol {TIGHT_TOLERANCES.vntol:g}. "
-        f"Leakage must agree within {check.leakage_rel * 100:g} % and nodes within {check.node_rel * 100:g} % "
-        f"of their distance to the nearest rail, or {check.node_abs * 1e6:g} µV under "
-        f"{check.near_rail * 1e3:g} mV.",
-        "",
-    ]
-    if top is None:
-        lines.append("No state was rerun.")
+    lines += ["", "## Reference self-check", ""]
+    if selfcheck_rows is None:
+        lines.append("The reference self-check was not run. It runs in `stackleak proof` only.")
     else:
-        lines.append(f"The worst agreement is {top['ratio']:.3f} of its bound, at {top['cell']} state {top['state']} "
-                     f"({figure_text(top, 'nominal', 'tight')}). {len(failed)} of {len(selfcheck_rows)} "
-                     f"figures missed.")
-    if failed:
-        lines += ["", "```", *[selfcheck_line(row) for row in failed], "```"]
+        sample = {(row["cell"], row["state"]) for row in selfcheck_rows}
+        failed = [row for row in selfcheck_rows if not row["passed"]]
+        top = max(selfcheck_rows, key=lambda row: row["ratio"], default=None)
+        lines += [
+            f"The first, middle and last state of every cell ({len(sample)} states) were rerun with reltol "
+            f"{TIGHT_TOLERANCES.reltol:g}, abstol {TIGHT_TOLERANCES.abstol:g} and vntol "
+            f"{TIGHT_TOLERANCES.vntol:g}. Leakage must agree within {check.leakage_rel * 100:g} % and nodes "
+            f"within {check.node_rel * 100:g} % of their distance to the nearest rail, or "
+            f"{check.node_abs * 1e6:g} µV under {check.near_rail * 1e3:g} mV.",
+            "",
+        ]
+        if top is None:
+            lines.append("No state was rerun.")
+        else:
+            lines.append(f"The worst agreement is {top['ratio']:.3f} of its bound, at {top['cell']} state "
+                         f"{top['state']} ({figure_text(top, 'nominal', 'tight')}). {len(failed)} of "
+                         f"{len(selfcheck_rows)} figures missed.")
+        if failed:
+            lines += ["", "```", *[selfcheck_line(row) for row in failed], "```"]
     lines += ["", f"Written by `{command}` {origin}.", ""]
     return "\n".join(lines)
 
 
-# COMMAND
+# REPORT FILES
 
-def parse_args(argv):
-    parser = argparse.ArgumentParser(prog="python -m stackleak.proof",
-                                     description="Prove the model state results against ngspice operating points.")
-    parser.add_argument("--corner", help="corner name (default from stackleak.toml)")
-    parser.add_argument("--cell", action="append",
-                        help="prove this cell only, repeatable (default every characterised cell of the corner)")
-    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="ngspice sessions at once")
-    parser.add_argument("--results", help="folder of model results (default build/results/CORNER)")
-    parser.add_argument("--report", help="report path (default reports/proof_CORNER.md, or build/proof/ with --cell)")
-    parser.add_argument("--runs", help="root of the ngspice run folders (default build/runs/proof)")
-    return parser.parse_args(argv)
+def report_path(corner_name):
+    """The full proof's report, the one that report-update copies."""
+    return config.build_dir() / "reports" / f"proof_{corner_name}.md"
 
 
-def prove(args, argv):
-    corner = config.corner(args.corner or config.default_corner())
-    if args.jobs is None or args.jobs < 1:
-        raise ProofError(f"-j must be at least 1, got {args.jobs}")
-    if args.cell:
-        cells = list(dict.fromkeys(args.cell))
+def committed_report(corner_name):
+    return config.ROOT / "reports" / f"proof_{corner_name}.md"
+
+
+def default_report(corner_name, selfcheck, some_cells):
+    # A proof of some cells only is kept away from report_path, so report-update never copies it.
+    if not selfcheck:
+        return config.build_dir() / "proof" / f"states_{corner_name}.md"
+    if some_cells:
+        return config.build_dir() / "proof" / f"proof_{corner_name}.md"
+    return report_path(corner_name)
+
+
+def update_report(corner_names):
+    """Copy the built report of every corner named to reports/; all must exist before any is copied."""
+    missing = [report_path(name) for name in corner_names if not report_path(name).is_file()]
+    if missing:
+        raise ProofError(f"{', '.join(map(str, missing))}: no built proof report; run make proof")
+    return [results.write_output(committed_report(name), report_path(name).read_text()) for name in corner_names]
+
+
+# PROOF
+
+def prove(corner, command, cells=None, jobs=1, results_dir=None, report=None, runs=None, selfcheck=True):
+    """Prove the model results of one corner against ngspice; 0 when every figure passes, 1 on a miss.
+
+    command is the command line shown in the report. Errors raise, so a failed run has no exit
+    code of its own here.
+    """
+    corner = config.corner(corner) if isinstance(corner, str) else corner
+    if jobs < 1:
+        raise ProofError(f"-j must be at least 1, got {jobs}")
+    some_cells = bool(cells)
+    if cells:
+        cells = list(dict.fromkeys(cells))
     else:
         cells = config.characterised().get(corner.name)
         if not cells:
             raise ProofError(f"{config.CONFIG}: no characterised cells for corner {corner.name}")
+    report = Path(report) if report else default_report(corner.name, selfcheck, some_cells)
 
-    results_dir = Path(args.results) if args.results else config.build_dir() / "results" / corner.name
-    models = {}
-    for cell in cells:
-        path = results_dir / f"{cell}.json"
-        models[cell] = load_result(path)
-        if models[cell]["cell"] != cell or models[cell]["corner"] != corner.name:
-            raise ProofError(f"{path}: holds {models[cell]['cell']} at {models[cell]['corner']}, "
-                             f"expected {cell} at {corner.name}")
-    samples = {cell: selfcheck_labels(cell_ports(cell).inputs) for cell in cells}
+    # An older report must not outlive a run that stops on an error.
+    report.unlink(missing_ok=True)
 
-    run_root = Path(args.runs) if args.runs else config.build_dir() / "runs" / "proof"
-    with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+    # INPUTS
+    results_dir = results.folder(corner.name, results_dir)
+    models = {cell: results.read(results.path(corner.name, cell, results_dir), cell, corner, "stack")
+              for cell in cells}
+    samples = {cell: selfcheck_labels(cell_ports(cell).inputs) for cell in cells} if selfcheck else {}
+
+    # REFERENCE RUNS
+    run_root = Path(runs) if runs else config.build_dir() / "runs" / "proof"
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
         nominal = {cell: pool.submit(run_reference, cell, corner.name, run_root) for cell in cells}
-        tight = {cell: pool.submit(run_reference, cell, corner.name, run_root, TIGHT_TOLERANCES, samples[cell],
-                                   "tight") for cell in cells}
+        tight = {cell: pool.submit(run_reference, cell, corner.name, run_root, TIGHT_TOLERANCES, labels, "tight")
+                 for cell, labels in samples.items()}
         references = {cell: future.result() for cell, future in nominal.items()}
         tight_references = {cell: future.result() for cell, future in tight.items()}
 
-    results, selfcheck_rows, missed = [], [], False
+    # COMPARISON
+    rows_by_cell, missed = [], False
+    selfcheck_rows = [] if selfcheck else None
     for cell in cells:
         rows = compare(models[cell], references[cell])
-        results.append((cell, rows))
+        rows_by_cell.append((cell, rows))
         for row in rows:
             if not row["passed"]:
                 missed = True
@@ -670,46 +635,21 @@ def prove(args, argv):
         states, passed, failed = state_counts(rows)
         print(f"{cell}: {states} states, {passed} pass, {failed} miss, worst leakage "
               f"{_describe(worst(rows, 'leakage'))}, worst node {_describe(worst(rows, 'node'))}")
-        checks = compare(references[cell], tight_references[cell], SELFCHECK_BOUNDS, samples[cell])
-        for row in checks:
-            if not row["passed"]:
-                missed = True
-                print(selfcheck_line(row))
-        selfcheck_rows += checks
+        if selfcheck:
+            checks = compare(references[cell], tight_references[cell], SELFCHECK_BOUNDS, samples[cell])
+            for row in checks:
+                if not row["passed"]:
+                    missed = True
+                    print(selfcheck_line(row))
+            selfcheck_rows += checks
 
-    if args.report:
-        report = Path(args.report)
-    elif args.cell:
-        report = config.build_dir() / "proof" / f"proof_{corner.name}.md"
-    else:
-        report = config.ROOT / "reports" / f"proof_{corner.name}.md"
-    command = " ".join(["python -m stackleak.proof", *map(shlex.quote, argv)])
+    # REPORT
     try:
         shown = results_dir.resolve().relative_to(config.ROOT)
     except ValueError:
         shown = results_dir
-    text = report_text(corner, results, selfcheck_rows, command, provenance(config.ROOT, report), shown)
-    report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(text)
-
+    origin = provenance(config.ROOT, [report, committed_report(corner.name)])
+    text = report_text(corner, rows_by_cell, selfcheck_rows, command, origin, shown)
+    results.write_output(report, text)
     print(f"proof {corner.name}: {'MISS' if missed else 'PASS'}, report {report}")
     return 1 if missed else 0
-
-
-def main(argv=None):
-    argv = list(sys.argv[1:] if argv is None else argv)
-    args = parse_args(argv)
-    try:
-        return prove(args, argv)
-    except (ProofError, SpiceError, ConfigError) as exc:
-        print(f"error: {exc}", file=sys.stderr)
-        return 2
-    except Exception:
-        traceback.print_exc()
-        return 2
-
-
-if __name__ == "__main__":
-    # Import by package name so that worker processes and this process share one copy of the classes.
-    from stackleak.proof import main as package_main
-    sys.exit(package_main())

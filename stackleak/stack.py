@@ -1,12 +1,10 @@
 import itertools
-import json
-import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from .netlist import RAILS
+from .results import SCHEMA
 
 RESIDUAL_LIMIT = 1e-15          # A at every solved node
 NEWTON_ITERATIONS = 50
@@ -290,21 +288,7 @@ def solve_cell(cell, tables, corner):
         "outputs": list(cell.outputs),
         "internal_nets": list(cell.internal_nets),
         "source": "stack",
+        "schema": SCHEMA,
         "states": [r.as_json() for r in results],
     }
 
-
-def results_path(build, corner_name, cell_name):
-    return Path(build) / "results" / corner_name / f"{cell_name}.json"
-
-
-def write_results(data, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    for state in data["states"]:
-        values = [state["leakage_a"], state["i_vdd"], *state["nodes"].values(), *state["i_inputs"].values()]
-        if not all(math.isfinite(v) for v in values):
-            raise SolveError(f"{data['cell']} state {state['label']}: a non-finite figure")
-    tmp = path.with_suffix(".tmp")
-    tmp.write_text(json.dumps(data, indent=1) + "\n")
-    tmp.replace(path)

@@ -1,11 +1,10 @@
-import copy
 import json
 import shutil
 from pathlib import Path
 
 import pytest
 
-from stackleak import config, proof
+from stackleak import config, proof, results
 from stackleak.ngspice import SpiceError, check_log, read_raw, render, run_deck
 
 CASES = Path(__file__).parent / "cases"
@@ -225,24 +224,18 @@ def test_missing_kit_fails(monkeypatch, tmp_path):
 
 # RESULT FILES
 
-def test_missing_model_result_fails(tmp_path):
-    path = tmp_path / "sg13g2_nand3_1.json"
-    with pytest.raises(proof.ProofError, match=f"{path}: result file is missing"):
-        proof.load_result(path)
-
-
-def test_garbled_model_result_fails():
-    with pytest.raises(proof.ProofError, match="proof_model_garbled.json: garbled JSON"):
-        proof.load_result(CASES / "proof_model_garbled.json")
-
-
-def test_model_result_without_a_node_fails():
-    with pytest.raises(proof.ProofError, match=r"proof_model_bad_node.json: state 001 \(!A&!B&C\): node net3"):
-        proof.load_result(CASES / "proof_model_bad_node.json")
-
-
 def test_reference_passes_the_result_check(nand3):
-    proof.check_result(nand3, "reference")
+    results.check(nand3, "reference", NAND3, config.corner(TT), "ngspice")
+
+
+def test_partial_reference_is_written_and_checked(tmp_path):
+    reference = proof.run_reference(NAND3, TT, RUNS / "partial", proof.TIGHT_TOLERANCES, ["000", "111"], "tight")
+    assert [state["label"] for state in reference["states"]] == ["000", "111"]
+    written = json.loads((Path(reference["run_dir"]) / "reference.json").read_text())
+    assert written == reference
+    results.check(written, "tight", NAND3, config.corner(TT), "ngspice", partial=True)
+    with pytest.raises(results.ResultsError, match="2 states where 3 inputs need 8"):
+        results.check(written, "tight", NAND3, config.corner(TT), "ngspice")
 
 
 # BOUNDS
@@ -391,53 +384,3 @@ def test_kit_table_note():
     odd = config.Corner("tt_odd", "mos_tt", 1.2, 27, "typ_1p20V")
     with pytest.raises(proof.ProofError, match="typ_1p20V"):
         proof.kit_table_note(odd)
-
-
-# COMMAND
-
-def write_model(reference, folder, change=None):
-    model = copy.deepcopy(reference)
-    if change:
-        change(model)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{NAND3}.json").write_text(json.dumps(model))
-
-
-def raise_011(model):
-    state = next(state for state in model["states"] if state["label"] == "011")
-    state["leakage_a"] = 179e-12 / 1.2
-
-
-def test_command_names_the_missed_state(nand3, tmp_path, capsys):
-    write_model(nand3, tmp_path / "results", raise_011)
-    code = proof.main(["--corner", TT, "--cell", NAND3, "-j", "1", "--results", str(tmp_path / "results"),
-                       "--report", str(tmp_path / "proof.md"), "--runs", str(RUNS / "command_miss")])
-    out = capsys.readouterr().out
-    assert code == 1
-    assert "MISS sg13g2_nand3_1 state 011 (!A&B&C) leakage model 149.2 pA reference" in out
-    assert out.count("MISS ") == 1
-    report = (tmp_path / "proof.md").read_text()
-    assert "| sg13g2_nand3_1 | 8 | 7 | 1 |" in report
-    assert "2 °C" in report
-
-
-def test_command_passes_on_agreement(nand3, tmp_path, capsys):
-    write_model(nand3, tmp_path / "results")
-    code = proof.main(["--corner", TT, "--cell", NAND3, "-j", "1", "--results", str(tmp_path / "results"),
-                       "--report", str(tmp_path / "proof.md"), "--runs", str(RUNS / "command_pass")])
-    assert code == 0
-    assert "MISS" not in capsys.readouterr().out
-    assert "0 of 12 figures missed" in (tmp_path / "proof.md").read_text()
-
-
-def test_command_without_model_result_stops(tmp_path, capsys):
-    code = proof.main(["--corner", TT, "--cell", NAND3, "--results", str(tmp_path), "--report",
-                       str(tmp_path / "proof.md"), "--runs", str(RUNS / "command_error")])
-    assert code == 2
-    assert f"{tmp_path / NAND3}.json: result file is missing" in capsys.readouterr().err
-    assert not (tmp_path / "proof.md").exists()
-
-
-def test_command_with_unknown_corner_stops(capsys):
-    assert proof.main(["--corner", "nocorner"]) == 2
-    assert "unknown corner nocorner" in capsys.readouterr().err

@@ -1,0 +1,263 @@
+import json
+import math
+import os
+from itertools import product
+from pathlib import Path
+
+from . import config
+
+SCHEMA = 1                  # raise on any change to the fields below
+SOURCES = ("stack", "ngspice")
+
+
+class ResultsError(RuntimeError):
+    pass
+
+
+# FIELD KINDS
+# Each kind returns None for a good value, else the words that say what is wrong with it.
+
+def _finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def number(value, data, label):
+    return None if _finite(value) else f"is {value!r}, not a finite number"
+
+
+def count(value, data, label):
+    if isinstance(value, int) and not isinstance(value, bool) and value >= 0:
+        return None
+    return f"is {value!r}, not a count"
+
+
+def text(value, data, label):
+    return None if isinstance(value, str) and value else f"is {value!r}, not a name"
+
+
+def names(value, data, label):
+    if not isinstance(value, list) or not value or not all(isinstance(name, str) and name for name in value):
+        return f"is {value!r}, not a list of names"
+    twice = sorted({name for name in value if value.count(name) > 1})
+    if twice:
+        return f"names {', '.join(twice)} twice"
+    return None
+
+
+def settings(value, data, label):
+    if not isinstance(value, dict) or not value:
+        return f"is {value!r}, not a mapping of settings"
+    for key, part in value.items():
+        if not _finite(part):
+            return f"{key} is {part!r}, not a finite number"
+    return None
+
+
+def _per_name(value, wanted):
+    if not isinstance(value, dict):
+        return f"is {value!r}, not a mapping"
+    for name in wanted:
+        if name not in value:
+            return f"{name} is missing"
+        if not _finite(value[name]):
+            return f"{name} is {value[name]!r}"
+    extra = sorted(set(value) - set(wanted))
+    if extra:
+        return f"holds {', '.join(extra)}, which the cell does not list"
+    return None
+
+
+def per_net(value, data, label):
+    return _per_name(value, data["internal_nets"])
+
+
+def per_input(value, data, label):
+    return _per_name(value, data["inputs"])
+
+
+def levels(value, data, label):
+    wanted = {pin: int(bit) for pin, bit in zip(data["inputs"], label)}
+    return None if value == wanted else f"{value!r} do not match the label"
+
+
+# SCHEMA
+
+FIELDS = {
+    "schema": count,
+    "source": text,
+    "cell": text,
+    "corner": text,
+    "vdd": number,
+    "temp": number,
+    "inputs": names,
+    "outputs": names,
+    "internal_nets": names,
+    "states": None,                             # checked state by state
+}
+SOURCE_FIELDS = {
+    "stack": {},
+    "ngspice": {"options": settings, "run_dir": text},
+}
+
+STATE_FIELDS = {
+    "label": text,
+    "inputs": levels,
+    "nodes": per_net,
+    "i_vdd": number,
+    "i_vss": number,
+    "i_inputs": per_input,
+    "leakage_a": number,
+    "leakage_w": number,
+}
+SOURCE_STATE_FIELDS = {
+    "stack": {"iterations": count, "method": text, "residual_a": number},
+    "ngspice": {},
+}
+
+
+# PATHS
+
+def folder(corner_name, given=None):
+    return Path(given) if given is not None else config.build_dir() / "results" / corner_name
+
+
+def path(corner_name, cell, given=None):
+    return folder(corner_name, given) / f"{cell}.json"
+
+
+# VALIDATOR
+
+def _fields(mapping, wanted, where):
+    missing = [key for key in wanted if key not in mapping]
+    if missing:
+        raise ResultsError(f"{where} lacks {', '.join(missing)}")
+    unknown = sorted(set(mapping) - set(wanted))
+    if unknown:
+        raise ResultsError(f"{where} has unknown fields {', '.join(unknown)}")
+
+
+def labels(inputs):
+    return ["".join(bits) for bits in product("01", repeat=len(inputs))]
+
+
+def check(data, where, cell=None, corner=None, source=None, partial=False):
+    """Check one cell's results, model or reference, and return them unchanged.
+
+    cell, corner and source, where given, must match the data. With partial set the states
+    may be any subset of the input vectors, as in a reference rerun of a few states.
+    """
+    named = cell or (data.get("cell") if isinstance(data, dict) and isinstance(data.get("cell"), str) else None)
+    where = f"{where} ({named or 'no cell named'})"
+    if not isinstance(data, dict):
+        raise ResultsError(f"{where}: results are not a mapping")
+
+    # VERSION AND SOURCE
+    if data.get("schema") != SCHEMA:
+        found = f"schema version {data['schema']!r}" if "schema" in data else "no schema version"
+        raise ResultsError(f"{where}: {found}, where this stackleak reads version {SCHEMA}; run make solve")
+    kind = data.get("source")
+    if kind not in SOURCES:
+        raise ResultsError(f"{where}: source is {kind!r}, expected one of {', '.join(SOURCES)}")
+    if source is not None and kind != source:
+        raise ResultsError(f"{where}: source is {kind}, expected {source}")
+
+    # CELL AND CORNER
+    wanted = dict(FIELDS, **SOURCE_FIELDS[kind])
+    _fields(data, wanted, where)
+    for key, rule in wanted.items():
+        problem = rule and rule(data[key], data, None)
+        if problem:
+            raise ResultsError(f"{where} {key} {problem}")
+    if cell is not None and data["cell"] != cell:
+        raise ResultsError(f"{where}: holds cell {data['cell']}, expected {cell}")
+    if corner is not None:
+        if data["corner"] != corner.name:
+            raise ResultsError(f"{where}: holds corner {data['corner']}, expected {corner.name}")
+        if abs(data["vdd"] - corner.vdd) > 1e-9:
+            raise ResultsError(f"{where}: vdd is {data['vdd']} V, corner {corner.name} has {corner.vdd} V")
+        if abs(data["temp"] - corner.temp) > 1e-9:
+            raise ResultsError(f"{where}: temp is {data['temp']} C, corner {corner.name} has {corner.temp} C")
+
+    # PINS AND NETS
+    inputs, outputs, nets = data["inputs"], data["outputs"], data["internal_nets"]
+    if set(inputs) & set(outputs):
+        raise ResultsError(f"{where}: inputs {inputs} and outputs {outputs} share a pin")
+    if set(inputs) & set(nets):
+        raise ResultsError(f"{where}: inputs {inputs} appear among the internal nets {nets}")
+    absent = [name for name in outputs if name not in nets]
+    if absent:
+        raise ResultsError(f"{where}: outputs {', '.join(absent)} are not among the internal nets {nets}")
+
+    # STATES
+    states = data["states"]
+    if not isinstance(states, list) or not states:
+        raise ResultsError(f"{where}: states is {states!r}, not a list of states")
+    every = labels(inputs)
+    state_fields = dict(STATE_FIELDS, **SOURCE_STATE_FIELDS[kind])
+    seen = set()
+    for index, state in enumerate(states):
+        if not isinstance(state, dict):
+            raise ResultsError(f"{where} state {index} is not a mapping")
+        label = state.get("label")
+        if label not in every:
+            raise ResultsError(f"{where} state {index}: label {label!r} is not {len(inputs)} bits "
+                               f"of {' '.join(inputs)}")
+        here = f"{where} state {label}"
+        if label in seen:
+            raise ResultsError(f"{here}: state is listed twice")
+        seen.add(label)
+        _fields(state, state_fields, here)
+        for key, rule in state_fields.items():
+            problem = rule(state[key], data, label)
+            if problem:
+                raise ResultsError(f"{here} {key} {problem}")
+        if state["leakage_w"] <= 0:
+            raise ResultsError(f"{here}: leakage_w is {state['leakage_w']} W; leakage must be positive")
+        expected = data["vdd"] * state["leakage_a"]
+        if abs(state["leakage_w"] - expected) > 1e-6 * abs(state["leakage_w"]):
+            raise ResultsError(f"{here}: leakage_w {state['leakage_w']} W is not vdd times leakage_a ({expected} W)")
+
+    missing = [label for label in every if label not in seen]
+    if missing and not partial:
+        raise ResultsError(f"{where}: {len(states)} states where {len(inputs)} inputs need {len(every)}; "
+                           f"missing {' '.join(missing)}")
+    return data
+
+
+# READER AND WRITER
+
+def read(file, cell, corner=None, source=None):
+    file = Path(file)
+    if not file.is_file():
+        raise ResultsError(f"{file}: result file is missing (results of {cell} are missing, run make solve)")
+    try:
+        data = json.loads(file.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as exc:
+        raise ResultsError(f"{file}: garbled JSON (results of {cell} are not JSON: {exc})") from exc
+    return check(data, str(file), cell, corner, source)
+
+
+def write(data, file, partial=False):
+    check(data, str(file), partial=partial)
+    return write_output(file, json.dumps(data, indent=1) + "\n")
+
+
+def write_output(file, content, check_first=None):
+    """Write a build output whole, or leave the file as it was.
+
+    The text goes to a hidden file beside the target, which it replaces once written and once
+    check_first, where given, passes on it. The hidden file is made by open() rather than
+    mkstemp, so the output gets the mode of a normal file under the umask and not 600.
+    """
+    file = Path(file)
+    file.parent.mkdir(parents=True, exist_ok=True)
+    hidden = file.with_name(f".{file.name}.{os.getpid()}.tmp")
+    try:
+        with open(hidden, "w") as stream:
+            stream.write(content)
+        if check_first is not None:
+            check_first(hidden)
+        os.replace(hidden, file)
+    finally:
+        hidden.unlink(missing_ok=True)
+    return file

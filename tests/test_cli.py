@@ -1,0 +1,255 @@
+import copy
+import os
+import shlex
+import stat
+import subprocess
+import sys
+
+import pytest
+
+from stackleak import cli, config, liberty, proof, results
+
+RUNS = config.build_dir() / "runs" / "test_cli"
+TT = "tt_1p20V_27C"
+NAND3 = "sg13g2_nand3_1"
+NOR4 = "sg13g2_nor4_2"
+
+
+@pytest.fixture(scope="module")
+def references():
+    return {cell: proof.run_reference(cell, TT, RUNS / "fixture") for cell in (NAND3, NOR4)}
+
+
+@pytest.fixture()
+def build(tmp_path, monkeypatch):
+    """A build folder of its own, with the committed copies redirected under tmp_path too."""
+    monkeypatch.setenv("STACKLEAK_BUILD", str(tmp_path / "build"))
+    monkeypatch.setattr(liberty, "committed_path", lambda corner: tmp_path / "lib" / f"{corner}.lib")
+    monkeypatch.setattr(proof, "committed_report", lambda corner: tmp_path / "reports" / f"proof_{corner}.md")
+    previous = os.umask(0o022)
+    yield tmp_path / "build"
+    os.umask(previous)
+
+
+def as_model(reference, change=None):
+    """The reference recast as model results, with one change where given."""
+    model = copy.deepcopy(reference)
+    model["source"] = "stack"
+    del model["options"], model["run_dir"]
+    for state in model["states"]:
+        state.update(iterations=1, method="newton", residual_a=0.0)
+    if change:
+        change(model)
+    return model
+
+
+def raise_011(model):
+    state = next(state for state in model["states"] if state["label"] == "011")
+    state["leakage_a"] = 179e-12 / 1.2
+    state["leakage_w"] = 179e-12
+
+
+def write_models(references, folder, change=None, cells=(NAND3, NOR4)):
+    for cell in cells:
+        results.write(as_model(references[cell], change if cell == NAND3 else None), results.path(TT, cell, folder))
+
+
+def solve_with(monkeypatch, references, change=None, cells=(NAND3, NOR4)):
+    """Replace the solve step of lib by writing the given model results."""
+    monkeypatch.setattr(cli, "cmd_solve", lambda args: write_models(references, None, change, cells))
+
+
+def proof_args(tmp_path, *extra):
+    return ["proof", "--corner", TT, "--cell", NAND3, "-j", "1", "--results", str(tmp_path / "results"),
+            *extra]
+
+
+def mode(path):
+    return stat.S_IMODE(path.stat().st_mode)
+
+
+# PROOF
+
+def test_proof_miss_is_one_and_names_the_state(references, tmp_path, capsys):
+    write_models(references, tmp_path / "results", raise_011, cells=[NAND3])
+    argv = proof_args(tmp_path, "--report", str(tmp_path / "proof.md"), "--runs", str(RUNS / "command_miss"))
+    assert cli.main(argv) == 1
+    out = capsys.readouterr().out
+    assert "MISS sg13g2_nand3_1 state 011 (!A&B&C) leakage model 149.2 pA reference" in out
+    assert out.count("MISS ") == 1
+    report = (tmp_path / "proof.md").read_text()
+    assert "| sg13g2_nand3_1 | 8 | 7 | 1 |" in report
+    assert "2 °C" in report
+
+
+def test_proof_pass_is_zero_and_the_footer_names_the_command(references, tmp_path, capsys):
+    write_models(references, tmp_path / "results", cells=[NAND3])
+    argv = proof_args(tmp_path, "--report", str(tmp_path / "proof.md"), "--runs", str(RUNS / "command_pass"))
+    assert cli.main(argv) == 0
+    assert "MISS" not in capsys.readouterr().out
+    report = (tmp_path / "proof.md").read_text()
+    assert "0 of 12 figures missed" in report
+    assert f"Written by `{shlex.join(['python', '-m', 'stackleak.cli', *argv])}` at commit " in report
+
+
+def test_proof_of_some_cells_reports_under_build_proof(references, tmp_path, build):
+    write_models(references, tmp_path / "results", cells=[NAND3])
+    assert cli.main(proof_args(tmp_path, "--runs", str(RUNS / "some_cells"))) == 0
+    report = build / "proof" / f"proof_{TT}.md"
+    assert report.read_text().startswith(f"# State proof at {TT}\n")
+    assert "| sg13g2_nand3_1 | 8 | 8 | 0 |" in report.read_text()
+    assert not (build / "reports").exists()
+
+
+def test_proof_without_model_result_is_two(tmp_path, capsys):
+    argv = ["proof", "--corner", TT, "--cell", NAND3, "--results", str(tmp_path), "--report",
+            str(tmp_path / "proof.md"), "--runs", str(RUNS / "command_error")]
+    assert cli.main(argv) == 2
+    err = capsys.readouterr().err
+    assert f"{tmp_path / NAND3}.json: result file is missing" in err
+    assert "Traceback" not in err
+    assert not (tmp_path / "proof.md").exists()
+
+
+def test_proof_with_unknown_corner_is_two(capsys):
+    assert cli.main(["proof", "--corner", "nocorner"]) == 2
+    assert "unknown corner nocorner" in capsys.readouterr().err
+
+
+def test_full_proof_report_and_update(references, build, tmp_path, capsys):
+    assert cli.main(["report-update", "--corner", TT]) == 2
+    assert f"proof_{TT}.md: no built proof report; run make proof" in capsys.readouterr().err
+    assert not (tmp_path / "reports").exists()
+
+    write_models(references, None)
+    argv = ["proof", "--corner", TT, "-j", "2", "--runs", str(RUNS / "full")]
+    assert cli.main(argv) == 0
+    built = build / "reports" / f"proof_{TT}.md"
+    text = built.read_text()
+    assert "| sg13g2_nand3_1 | 8 | 8 | 0 |" in text and "| sg13g2_nor4_2 | 16 | 16 | 0 |" in text
+    assert "0 of 27 figures missed" in text
+    assert f"Written by `python -m stackleak.cli proof --corner {TT} -j 2 --runs {RUNS / 'full'}` at commit" in text
+    assert mode(built) == 0o644
+
+    assert cli.main(["report-update", "--corner", TT]) == 0
+    copied = tmp_path / "reports" / f"proof_{TT}.md"
+    assert copied.read_text() == text
+    assert mode(copied) == 0o644
+
+
+def test_crash_is_two_with_its_traceback(references, tmp_path, build, monkeypatch, capsys):
+    write_models(references, tmp_path / "results", cells=[NAND3])
+    report = build / "proof" / f"proof_{TT}.md"
+    report.parent.mkdir(parents=True)
+    report.write_text("older report\n")
+
+    def broken(model, reference, *rest, **given):
+        return {}["net2"]
+
+    monkeypatch.setattr(proof, "compare", broken)
+    assert cli.main(proof_args(tmp_path, "--runs", str(RUNS / "crash"))) == 2
+    err = capsys.readouterr().err
+    assert "Traceback (most recent call last)" in err and "KeyError: 'net2'" in err
+    assert "stackleak proof: crashed (traceback above)" in err
+    assert not report.exists()
+
+
+def test_crash_in_a_reference_worker_is_two(tmp_path, references, monkeypatch, capsys):
+    write_models(references, tmp_path / "results", cells=[NAND3])
+
+    def broken(*args, **given):
+        raise ZeroDivisionError("worker fault")
+
+    monkeypatch.setattr(proof, "read_run", broken)
+    argv = proof_args(tmp_path, "--report", str(tmp_path / "proof.md"), "--runs", str(RUNS / "worker_crash"))
+    assert cli.main(argv) == 2
+    err = capsys.readouterr().err
+    assert "ZeroDivisionError: worker fault" in err and "Traceback" in err
+    assert not (tmp_path / "proof.md").exists()
+
+
+# STATE PROOF AND LIBRARY
+
+def test_proof_states_has_no_selfcheck(references, tmp_path, build, capsys):
+    write_models(references, None, raise_011)
+    runs = RUNS / "states"
+    assert cli.main(["proof-states", "--corner", TT, "-j", "2", "--runs", str(runs)]) == 1
+    assert "MISS sg13g2_nand3_1 state 011 (!A&B&C) leakage" in capsys.readouterr().out
+    report = (build / "proof" / f"states_{TT}.md").read_text()
+    assert "The reference self-check was not run. It runs in `stackleak proof` only." in report
+    assert "figures missed" not in report
+    assert sorted(path.name for path in (runs / TT / NAND3).iterdir()) == ["op"]
+    assert not (build / "reports").exists()
+
+
+def test_lib_writes_updates_and_stops(references, build, tmp_path, monkeypatch, capsys):
+    solve_with(monkeypatch, references)
+    assert cli.main(["lib", "--corner", TT, "-j", "2"]) == 0
+    built = build / "lib" / f"stackleak_sg13g2_{TT}.lib"
+    assert built.read_text().startswith("/* Generated by stackleak (python -m stackleak.cli lib) ")
+    assert mode(built) == 0o644
+    states = (build / "proof" / f"states_{TT}.md").read_text()
+    assert f"Written by `python -m stackleak.cli lib --corner {TT} -j 2` at commit" in states
+    assert "was not run" in states
+    assert not (build / "reports").exists()
+
+    assert cli.main(["lib-update", "--corner", TT]) == 0
+    committed = tmp_path / "lib" / f"{TT}.lib"
+    assert committed.read_text() == built.read_text()
+    assert mode(committed) == 0o644
+
+    solve_with(monkeypatch, references, cells=[NAND3])
+    (build / "results" / TT / f"{NOR4}.json").unlink()
+    capsys.readouterr()
+    assert cli.main(["lib", "--corner", TT, "-j", "2"]) == 2
+    assert ("sg13g2_nor4_2.json: result file is missing (results of sg13g2_nor4_2 are missing"
+            in capsys.readouterr().err)
+    assert not built.exists()
+
+
+def test_lib_miss_is_one_and_writes_no_library(references, build, monkeypatch, capsys):
+    solve_with(monkeypatch, references, raise_011)
+    assert cli.main(["lib", "--corner", TT, "-j", "2"]) == 1
+    out = capsys.readouterr().out
+    assert "MISS sg13g2_nand3_1 state 011 (!A&B&C) leakage" in out
+    assert f"lib {TT}: the state proof missed; no library written" in out
+    assert not (build / "lib").exists()
+
+
+def test_lib_update_without_a_build_is_two(build, capsys):
+    assert cli.main(["lib-update", "--corner", TT]) == 2
+    assert "no built library to copy for corner tt_1p20V_27C; run make lib" in capsys.readouterr().err
+
+
+# COMMAND LINE
+
+@pytest.mark.parametrize("argv", [["proof", "-j", "0"], ["proof", "-j", "two"], ["nocommand"], [],
+                                  ["lib", "--cell", NAND3]])
+def test_usage_errors_are_two(argv, capsys):
+    assert cli.main(argv) == 2
+    assert "usage:" in capsys.readouterr().err
+
+
+def test_help_is_zero(capsys):
+    assert cli.main(["proof", "--help"]) == 0
+    assert "--results" in capsys.readouterr().out
+
+
+def test_unknown_corner_is_two_for_every_step(capsys):
+    for step in ("tables", "solve", "lib", "lib-update", "proof", "proof-states", "report-update"):
+        assert cli.main([step, "--corner", "nocorner"]) == 2
+        assert "unknown corner nocorner" in capsys.readouterr().err
+
+
+def test_module_exit_code(references, tmp_path):
+    write_models(references, tmp_path / "results", raise_011, cells=[NAND3])
+    command = [sys.executable, "-m", "stackleak.cli", "proof-states", "--corner", TT, "--cell", NAND3, "-j", "1",
+               "--results", str(tmp_path / "results"), "--report", str(tmp_path / "states.md"),
+               "--runs", str(RUNS / "module")]
+    run = subprocess.run(command, cwd=config.ROOT, capture_output=True, text=True)
+    assert run.returncode == 1, run.stderr
+    assert "MISS sg13g2_nand3_1 state 011 (!A&B&C) leakage" in run.stdout
+    run = subprocess.run([sys.executable, "-m", "stackleak.cli", "proof", "--corner", "nocorner"],
+                         cwd=config.ROOT, capture_output=True, text=True)
+    assert run.returncode == 2
+    assert "unknown corner nocorner" in run.stderr
