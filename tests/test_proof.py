@@ -1,3 +1,4 @@
+import ast
 import json
 import shutil
 from pathlib import Path
@@ -8,6 +9,7 @@ from stackleak import config, proof, results
 from stackleak.ngspice import SpiceError, check_log, read_raw, render, run_deck
 
 CASES = Path(__file__).parent / "cases"
+PACKAGE = Path(proof.__file__).parent
 RUNS = config.build_dir() / "runs" / "test_proof"
 TT = "tt_1p20V_27C"
 NAND3 = "sg13g2_nand3_1"
@@ -384,3 +386,105 @@ def test_kit_table_note():
     odd = config.Corner("tt_odd", "mos_tt", 1.2, 27, "typ_1p20V")
     with pytest.raises(proof.ProofError, match="typ_1p20V"):
         proof.kit_table_note(odd)
+
+
+# REFERENCE INDEPENDENCE
+
+MODEL_PATH = {"stack", "tables", "liberty", "netlist"}
+
+
+def import_graph(package):
+    """{module: package modules it imports}, read with ast from every file of the package folder."""
+    modules = {path.stem for path in package.glob("*.py")}
+    graph = {}
+    for path in sorted(package.glob("*.py")):
+        found = set()
+        for node in ast.walk(ast.parse(path.read_text(), filename=str(path))):
+            if isinstance(node, ast.Call) and getattr(node.func, "attr", getattr(node.func, "id", None)) in (
+                    "import_module", "__import__"):
+                raise AssertionError(f"{path}:{node.lineno}: a dynamic import hides the import graph")
+            if isinstance(node, ast.Import):
+                for alias in node.names:
+                    parts = alias.name.split(".")
+                    if parts[0] == package.name:
+                        if len(parts) < 2:
+                            raise AssertionError(f"{path}:{node.lineno}: import {alias.name} names no module")
+                        found.add(parts[1])
+            elif isinstance(node, ast.ImportFrom):
+                parts = (node.module or "").split(".")
+                if node.level > 1:
+                    raise AssertionError(f"{path}:{node.lineno}: import from outside the package")
+                if node.level == 0 and parts[0] != package.name:
+                    continue
+                inner = parts[1:] if node.level == 0 else [part for part in parts if part]
+                found |= {inner[0]} if inner else {alias.name for alias in node.names}
+        unknown = found - modules
+        if unknown:
+            raise AssertionError(f"{path}: imports {', '.join(sorted(unknown))}, which are not modules of "
+                                 f"{package.name}")
+        # Python runs __init__ before any module of the package
+        graph[path.stem] = found | ({"__init__"} if path.stem != "__init__" else set())
+    return graph
+
+
+def reached(graph, start):
+    seen, todo = set(), [start]
+    while todo:
+        for module in graph[todo.pop()]:
+            if module not in seen:
+                seen.add(module)
+                todo.append(module)
+    return seen
+
+
+def test_proof_reaches_no_model_module():
+    graph = import_graph(PACKAGE)
+    assert {"proof", "results", "ngspice", "config", "stack", "tables", "liberty", "netlist"} <= set(graph)
+    assert reached(graph, "proof") & MODEL_PATH == set()
+    assert reached(graph, "results") & MODEL_PATH == set()
+    assert reached(graph, "proof") == {"__init__", "config", "ngspice", "results"}
+
+
+def test_liberty_reaches_neither_netlist_nor_tables():
+    assert reached(import_graph(PACKAGE), "liberty") & {"netlist", "tables", "stack"} == set()
+
+
+def fake_package(tmp_path, files):
+    package = tmp_path / "pkg"
+    package.mkdir()
+    (package / "__init__.py").write_text("")
+    for name, text in files.items():
+        (package / f"{name}.py").write_text(text)
+    return package
+
+
+@pytest.mark.parametrize("proof_text, middle_text", [
+    ("from . import stack\n", ""),
+    ("from .stack import solve\n", ""),
+    ("import pkg.stack\n", ""),
+    ("from pkg import stack\n", ""),
+    ("from . import middle\n", "from .stack import solve\n"),
+    ("def late():\n    from .middle import thing\n", "import pkg.stack as hidden\n"),
+])
+def test_import_graph_finds_a_path_to_the_model(tmp_path, proof_text, middle_text):
+    package = fake_package(tmp_path, {"proof": proof_text, "middle": middle_text, "stack": ""})
+    assert "stack" in reached(import_graph(package), "proof")
+
+
+def test_import_graph_passes_a_clean_package(tmp_path):
+    package = fake_package(tmp_path, {"proof": "import json\nfrom . import middle\n", "middle": "", "stack": ""})
+    assert reached(import_graph(package), "proof") == {"__init__", "middle"}
+
+
+@pytest.mark.parametrize("text, words", [
+    ("def broken(:\n", "invalid syntax"),
+    ("import importlib\nimportlib.import_module('pkg.stack')\n", "dynamic import"),
+    ("stack = __import__('pkg.stack')\n", "dynamic import"),
+    ("from . import nothing\n", "nothing, which are not modules"),
+    ("from .. import other\n", "outside the package"),
+    ("import pkg\n", "names no module"),
+])
+def test_import_graph_refuses_what_it_cannot_read(tmp_path, text, words):
+    package = fake_package(tmp_path, {"proof": text, "stack": ""})
+    with pytest.raises((AssertionError, SyntaxError), match=words):
+        import_graph(package)
