@@ -1,5 +1,6 @@
 import copy
 import os
+import re
 import shlex
 import stat
 import subprocess
@@ -99,6 +100,21 @@ def test_proof_of_some_cells_reports_under_build_proof(references, tmp_path, bui
     assert report.read_text().startswith(f"# State proof at {TT}\n")
     assert "| sg13g2_nand3_1 | 8 | 8 | 0 |" in report.read_text()
     assert not (build / "reports").exists()
+
+
+def test_node_error_of_millivolts_is_shown_in_summary_and_report(references, tmp_path, capsys):
+    def shift_net2(model):
+        state = next(state for state in model["states"] if state["label"] == "000")
+        state["nodes"]["net2"] += 2e-3
+
+    write_models(references, tmp_path / "results", shift_net2, cells=[NAND3])
+    argv = proof_args(tmp_path, "--report", str(tmp_path / "proof.md"), "--runs", str(RUNS / "millivolt"))
+    assert cli.main(argv) == 0
+    out = capsys.readouterr().out
+    assert re.search(r"sg13g2_nand3_1: 8 states, 8 pass, 0 miss, worst leakage .*, worst node 0\.\d+ at 000, "
+                     r"net2 \(\+2 mV\)$", out, re.M)
+    report = (tmp_path / "proof.md").read_text()
+    assert re.search(r"^\| sg13g2_nand3_1 \| 8 \| 8 \| 0 \| .* \| 0\.\d+ at 000, net2 \(\+2 mV\) \|$", report, re.M)
 
 
 def test_proof_without_model_result_is_two(tmp_path, capsys):

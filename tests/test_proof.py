@@ -380,6 +380,40 @@ def test_miss_line_form():
                                     "reference 208.22 mV bound 10.41 mV")
 
 
+@pytest.mark.parametrize("error, text", [
+    (10e-3, "0.667 at 00, net2 (+10 mV)"),
+    (-10e-3, "0.667 at 00, net2 (-10 mV)"),
+    (1.001e-3, "0.0667 at 00, net2 (+1 mV)"),
+    (0.999e-3, "0.0666 at 00, net2 (+999 µV)"),
+    (-0.999e-3, "0.0666 at 00, net2 (-999 µV)"),
+])
+def test_node_error_is_described_in_millivolt_or_microvolt(error, text):
+    row = one_figure(0.3 + error, 0.3, "node")
+    assert proof._describe(row) == text
+
+
+def test_report_columns_name_the_worst_figures():
+    reference = result({"00": (1e-9, {"Y": 1.2, "net2": 0.3}), "01": (1e-9, {"Y": 1.2, "net2": 0.3})})
+    model = result({"00": (1.045e-9, {"Y": 1.2, "net2": 0.302}), "01": (1.04e-9, {"Y": 1.2, "net2": 0.32})})
+    rows = proof.compare(model, reference)
+    text = proof.report_text(config.corner(TT), [("cell_x", rows)], None, "python -m stackleak.cli proof",
+                             "at commit 0000000", "build/results/tt_1p20V_27C")
+    assert "| cell_x | 2 | 1 | 1 | 0.9 at 00 (+4.5 %, +45 pA) | 1.33 at 01, net2 (+20 mV) |" in text
+    assert "MISS cell_x state 01 (!A&B) node net2 model 320 mV reference 300 mV bound 15 mV" in text
+    assert "The reference self-check was not run." in text
+    assert text.endswith("Written by `python -m stackleak.cli proof` at commit 0000000.\n")
+
+
+def test_default_report_paths(monkeypatch, tmp_path):
+    monkeypatch.setenv("STACKLEAK_BUILD", str(tmp_path))
+    assert proof.default_report(TT, selfcheck=True, some_cells=False) == tmp_path / "reports" / f"proof_{TT}.md"
+    assert proof.default_report(TT, selfcheck=True, some_cells=True) == tmp_path / "proof" / f"proof_{TT}.md"
+    assert proof.default_report(TT, selfcheck=False, some_cells=False) == tmp_path / "proof" / f"states_{TT}.md"
+    assert proof.default_report(TT, selfcheck=False, some_cells=True) == tmp_path / "proof" / f"states_{TT}.md"
+    assert proof.report_path(TT) == tmp_path / "reports" / f"proof_{TT}.md"
+    assert proof.committed_report(TT) == config.ROOT / "reports" / f"proof_{TT}.md"
+
+
 def test_kit_table_note():
     assert "2 °C" in proof.kit_table_note(config.corner(TT))
     assert proof.kit_table_note(config.corner("ss_1p08V_125C")) is None
