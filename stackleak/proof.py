@@ -1,5 +1,6 @@
 import math
 import re
+import shutil
 import subprocess
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
@@ -469,10 +470,9 @@ def kit_table_note(corner):
 
 def provenance(root, outputs):
     """Commit of the tree at root, and whether anything but the given outputs differs from it."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
-    except FileNotFoundError:
+    if shutil.which("git") is None:
         return "outside git (git is not installed)"
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
     if head.returncode != 0:
         return "outside any git commit"
     paths = ["--", "."]

@@ -14,6 +14,7 @@ RUNS = config.build_dir() / "runs" / "test_cli"
 TT = "tt_1p20V_27C"
 NAND3 = "sg13g2_nand3_1"
 NOR4 = "sg13g2_nor4_2"
+SS = "ss_1p08V_125C"
 
 
 @pytest.fixture(scope="module")
@@ -182,6 +183,36 @@ def test_crash_in_a_reference_worker_is_two(tmp_path, references, monkeypatch, c
     err = capsys.readouterr().err
     assert "ZeroDivisionError: worker fault" in err and "Traceback" in err
     assert not (tmp_path / "proof.md").exists()
+
+
+def test_report_update_copies_nothing_when_one_corner_is_missing(build, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(config, "characterised", lambda: {TT: [NAND3], SS: [NAND3]})
+    built = proof.report_path(TT)
+    built.parent.mkdir(parents=True)
+    built.write_text("tt report\n")
+    assert cli.main(["report-update"]) == 2
+    assert f"proof_{SS}.md: no built proof report; run make proof" in capsys.readouterr().err
+    assert not (tmp_path / "reports").exists()
+
+    proof.report_path(SS).write_text("ss report\n")
+    assert cli.main(["report-update"]) == 0
+    assert (tmp_path / "reports" / f"proof_{TT}.md").read_text() == "tt report\n"
+    assert (tmp_path / "reports" / f"proof_{SS}.md").read_text() == "ss report\n"
+
+
+@pytest.mark.parametrize("step", ["proof", "proof-states"])
+@pytest.mark.parametrize("missed", [TT, SS])
+def test_a_miss_at_either_corner_is_one(monkeypatch, step, missed):
+    monkeypatch.setattr(config, "characterised", lambda: {TT: [NAND3], SS: [NAND3]})
+    seen = []
+
+    def fake_prove(corner, command, selfcheck, **given):
+        seen.append((corner.name, selfcheck))
+        return 1 if corner.name == missed else 0
+
+    monkeypatch.setattr(proof, "prove", fake_prove)
+    assert cli.main([step, "-j", "1"]) == 1
+    assert seen == [(TT, step == "proof"), (SS, step == "proof")]
 
 
 # STATE PROOF AND LIBRARY

@@ -1,6 +1,7 @@
 import ast
 import json
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -402,6 +403,38 @@ def test_report_columns_name_the_worst_figures():
     assert "MISS cell_x state 01 (!A&B) node net2 model 320 mV reference 300 mV bound 15 mV" in text
     assert "The reference self-check was not run." in text
     assert text.endswith("Written by `python -m stackleak.cli proof` at commit 0000000.\n")
+
+
+def git(folder, *args):
+    subprocess.run(["git", "-c", "user.name=stackleak", "-c", "user.email=stackleak@localhost", *args],
+                   cwd=folder, check=True, capture_output=True)
+
+
+def test_provenance_leaves_out_the_reports_alone(tmp_path):
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "proof_tt.md").write_text("committed\n")
+    (tmp_path / "model.py").write_text("value = 1\n")
+    git(tmp_path, "init", "-q")
+    git(tmp_path, "add", ".")
+    git(tmp_path, "commit", "-q", "-m", "start")
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tmp_path, capture_output=True,
+                          text=True).stdout.strip()
+    outputs = [tmp_path / "build" / "proof_tt.md", tmp_path / "reports" / "proof_tt.md"]
+
+    (tmp_path / "reports" / "proof_tt.md").write_text("refreshed\n")
+    assert proof.provenance(tmp_path, outputs) == f"at commit {head}"
+    (tmp_path / "model.py").write_text("value = 2\n")
+    assert proof.provenance(tmp_path, outputs) == f"at commit {head} with uncommitted changes"
+    git(tmp_path, "checkout", "model.py")
+    assert proof.provenance(tmp_path, outputs[:1]) == f"at commit {head} with uncommitted changes"
+    (tmp_path / "plain").mkdir()
+    (tmp_path / "plain" / ".git").write_text("gitdir: nowhere\n")
+    assert proof.provenance(tmp_path / "plain", outputs) == "outside any git commit"
+
+
+def test_provenance_without_git(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert proof.provenance(config.ROOT, []) == "outside git (git is not installed)"
 
 
 def test_default_report_paths(monkeypatch, tmp_path):
