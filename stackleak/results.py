@@ -77,7 +77,8 @@ def per_input(value, data, label):
 
 def levels(value, data, label):
     wanted = {pin: int(bit) for pin, bit in zip(data["inputs"], label)}
-    return None if value == wanted else f"{value!r} do not match the label"
+    exact = isinstance(value, dict) and not any(isinstance(level, bool) for level in value.values())
+    return None if exact and value == wanted else f"{value!r} do not match the label"
 
 
 # SCHEMA

@@ -206,6 +206,8 @@ def test_smallest_positive_leakage_passes_and_zero_fails():
     ("i_inputs", lambda currents: currents.pop("B"), "state 010 i_inputs B is missing"),
     ("i_inputs", lambda currents: currents.update(B="5e-12"), "state 010 i_inputs B is '5e-12'"),
     ("inputs", lambda levels: levels.update(C=1), "state 010 inputs .* do not match the label"),
+    ("inputs", lambda levels: levels.update(B=True), "state 010 inputs .* do not match the label"),
+    ("inputs", lambda levels: levels.pop("A"), "state 010 inputs .* do not match the label"),
 ])
 def test_per_name_fields_are_complete(field, change, words):
     data = nand3()
