@@ -1,14 +1,16 @@
-import copy
+import ast
 import json
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from stackleak import config, proof
-from stackleak.ngspice import SpiceError, read_raw, render, run_deck
+from stackleak import config, proof, results
+from stackleak.ngspice import SpiceError, check_log, read_raw, render, run_deck
 
 CASES = Path(__file__).parent / "cases"
+PACKAGE = Path(proof.__file__).parent
 RUNS = config.build_dir() / "runs" / "test_proof"
 TT = "tt_1p20V_27C"
 NAND3 = "sg13g2_nand3_1"
@@ -148,6 +150,27 @@ def test_missing_log_fails(nand3, nand3_ports, tmp_path):
         proof.read_run(run, nand3_ports, proof.state_labels(nand3_ports.inputs), 1.2)
 
 
+def test_run_folder_check_names_short_and_missing_outputs(nand3, tmp_path):
+    run = copy_run(nand3, tmp_path)
+    check_log(run, "nand3 run", outputs=["state_000.raw"])
+    (run / "state_000.raw").write_bytes(b"")
+    with pytest.raises(SpiceError, match=r"nand3 run: output .*state_000.raw is short \(0 bytes\)"):
+        check_log(run, "nand3 run", outputs=["state_000.raw"])
+    with pytest.raises(SpiceError, match=r"nand3 run: output .*state_999.raw is missing"):
+        check_log(run, "nand3 run", outputs=["state_999.raw"])
+    with pytest.raises(SpiceError, match=r"nand3 run: ngspice exited with 1 in .* \(see ngspice.log\)"):
+        check_log(run, "nand3 run", returncode=1)
+
+
+def test_run_folder_check_takes_the_first_error_line(nand3, tmp_path):
+    run = copy_run(nand3, tmp_path)
+    shutil.copy(CASES / "proof_error.txt", run / "ngspice.log")
+    with pytest.raises(SpiceError, match="printed an error in .*: doAnalyses: iteration limit reached$"):
+        check_log(run, "nand3 run")
+    with pytest.raises(SpiceError, match="exited with 1 in .*: doAnalyses"):
+        check_log(run, "nand3 run", returncode=1)
+
+
 def test_missing_state_fails(nand3, nand3_ports, tmp_path):
     run = copy_run(nand3, tmp_path)
     (run / "state_011.raw").unlink()
@@ -204,24 +227,18 @@ def test_missing_kit_fails(monkeypatch, tmp_path):
 
 # RESULT FILES
 
-def test_missing_model_result_fails(tmp_path):
-    path = tmp_path / "sg13g2_nand3_1.json"
-    with pytest.raises(proof.ProofError, match=f"{path}: result file is missing"):
-        proof.load_result(path)
-
-
-def test_garbled_model_result_fails():
-    with pytest.raises(proof.ProofError, match="proof_model_garbled.json: garbled JSON"):
-        proof.load_result(CASES / "proof_model_garbled.json")
-
-
-def test_model_result_without_a_node_fails():
-    with pytest.raises(proof.ProofError, match=r"proof_model_bad_node.json: state 001 \(!A&!B&C\): node net3"):
-        proof.load_result(CASES / "proof_model_bad_node.json")
-
-
 def test_reference_passes_the_result_check(nand3):
-    proof.check_result(nand3, "reference")
+    results.check(nand3, "reference", NAND3, config.corner(TT), "ngspice")
+
+
+def test_partial_reference_is_written_and_checked(tmp_path):
+    reference = proof.run_reference(NAND3, TT, RUNS / "partial", proof.TIGHT_TOLERANCES, ["000", "111"], "tight")
+    assert [state["label"] for state in reference["states"]] == ["000", "111"]
+    written = json.loads((Path(reference["run_dir"]) / "reference.json").read_text())
+    assert written == reference
+    results.check(written, "tight", NAND3, config.corner(TT), "ngspice", partial=True)
+    with pytest.raises(results.ResultsError, match="2 states where 3 inputs need 8"):
+        results.check(written, "tight", NAND3, config.corner(TT), "ngspice")
 
 
 # BOUNDS
@@ -364,6 +381,72 @@ def test_miss_line_form():
                                     "reference 208.22 mV bound 10.41 mV")
 
 
+@pytest.mark.parametrize("error, text", [
+    (10e-3, "0.667 at 00, net2 (+10 mV)"),
+    (-10e-3, "0.667 at 00, net2 (-10 mV)"),
+    (1.001e-3, "0.0667 at 00, net2 (+1 mV)"),
+    (0.999e-3, "0.0666 at 00, net2 (+999 µV)"),
+    (-0.999e-3, "0.0666 at 00, net2 (-999 µV)"),
+])
+def test_node_error_is_described_in_millivolt_or_microvolt(error, text):
+    row = one_figure(0.3 + error, 0.3, "node")
+    assert proof._describe(row) == text
+
+
+def test_report_columns_name_the_worst_figures():
+    reference = result({"00": (1e-9, {"Y": 1.2, "net2": 0.3}), "01": (1e-9, {"Y": 1.2, "net2": 0.3})})
+    model = result({"00": (1.045e-9, {"Y": 1.2, "net2": 0.302}), "01": (1.04e-9, {"Y": 1.2, "net2": 0.32})})
+    rows = proof.compare(model, reference)
+    text = proof.report_text(config.corner(TT), [("cell_x", rows)], None, "python -m stackleak.cli proof",
+                             "at commit 0000000", "build/results/tt_1p20V_27C")
+    assert "| cell_x | 2 | 1 | 1 | 0.9 at 00 (+4.5 %, +45 pA) | 1.33 at 01, net2 (+20 mV) |" in text
+    assert "MISS cell_x state 01 (!A&B) node net2 model 320 mV reference 300 mV bound 15 mV" in text
+    assert "The reference self-check was not run." in text
+    assert text.endswith("Written by `python -m stackleak.cli proof` at commit 0000000.\n")
+
+
+def git(folder, *args):
+    subprocess.run(["git", "-c", "user.name=stackleak", "-c", "user.email=stackleak@localhost", *args],
+                   cwd=folder, check=True, capture_output=True)
+
+
+def test_provenance_leaves_out_the_reports_alone(tmp_path):
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "proof_tt.md").write_text("committed\n")
+    (tmp_path / "model.py").write_text("value = 1\n")
+    git(tmp_path, "init", "-q")
+    git(tmp_path, "add", ".")
+    git(tmp_path, "commit", "-q", "-m", "start")
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tmp_path, capture_output=True,
+                          text=True).stdout.strip()
+    outputs = [tmp_path / "build" / "proof_tt.md", tmp_path / "reports" / "proof_tt.md"]
+
+    (tmp_path / "reports" / "proof_tt.md").write_text("refreshed\n")
+    assert proof.provenance(tmp_path, outputs) == f"at commit {head}"
+    (tmp_path / "model.py").write_text("value = 2\n")
+    assert proof.provenance(tmp_path, outputs) == f"at commit {head} with uncommitted changes"
+    git(tmp_path, "checkout", "model.py")
+    assert proof.provenance(tmp_path, outputs[:1]) == f"at commit {head} with uncommitted changes"
+    (tmp_path / "plain").mkdir()
+    (tmp_path / "plain" / ".git").write_text("gitdir: nowhere\n")
+    assert proof.provenance(tmp_path / "plain", outputs) == "outside any git commit"
+
+
+def test_provenance_without_git(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert proof.provenance(config.ROOT, []) == "outside git (git is not installed)"
+
+
+def test_default_report_paths(monkeypatch, tmp_path):
+    monkeypatch.setenv("STACKLEAK_BUILD", str(tmp_path))
+    assert proof.default_report(TT, selfcheck=True, some_cells=False) == tmp_path / "reports" / f"proof_{TT}.md"
+    assert proof.default_report(TT, selfcheck=True, some_cells=True) == tmp_path / "proof" / f"proof_{TT}.md"
+    assert proof.default_report(TT, selfcheck=False, some_cells=False) == tmp_path / "proof" / f"states_{TT}.md"
+    assert proof.default_report(TT, selfcheck=False, some_cells=True) == tmp_path / "proof" / f"states_{TT}.md"
+    assert proof.report_path(TT) == tmp_path / "reports" / f"proof_{TT}.md"
+    assert proof.committed_report(TT) == config.ROOT / "reports" / f"proof_{TT}.md"
+
+
 def test_kit_table_note():
     assert "2 °C" in proof.kit_table_note(config.corner(TT))
     assert proof.kit_table_note(config.corner("ss_1p08V_125C")) is None
@@ -372,51 +455,103 @@ def test_kit_table_note():
         proof.kit_table_note(odd)
 
 
-# COMMAND
+# REFERENCE INDEPENDENCE
 
-def write_model(reference, folder, change=None):
-    model = copy.deepcopy(reference)
-    if change:
-        change(model)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{NAND3}.json").write_text(json.dumps(model))
+MODEL_PATH = {"stack", "tables", "liberty", "netlist"}
 
 
-def raise_011(model):
-    state = next(state for state in model["states"] if state["label"] == "011")
-    state["leakage_a"] = 179e-12 / 1.2
+def import_graph(package):
+    """{module: package modules it imports}, read with ast from every file of the package folder."""
+    modules = {path.stem for path in package.glob("*.py")}
+    graph = {}
+    for path in sorted(package.glob("*.py")):
+        found = set()
+        for node in ast.walk(ast.parse(path.read_text(), filename=str(path))):
+            if isinstance(node, ast.Call) and getattr(node.func, "attr", getattr(node.func, "id", None)) in (
+                    "import_module", "__import__"):
+                raise AssertionError(f"{path}:{node.lineno}: a dynamic import hides the import graph")
+            if isinstance(node, ast.Import):
+                for alias in node.names:
+                    parts = alias.name.split(".")
+                    if parts[0] == package.name:
+                        if len(parts) < 2:
+                            raise AssertionError(f"{path}:{node.lineno}: import {alias.name} names no module")
+                        found.add(parts[1])
+            elif isinstance(node, ast.ImportFrom):
+                parts = (node.module or "").split(".")
+                if node.level > 1:
+                    raise AssertionError(f"{path}:{node.lineno}: import from outside the package")
+                if node.level == 0 and parts[0] != package.name:
+                    continue
+                inner = parts[1:] if node.level == 0 else [part for part in parts if part]
+                found |= {inner[0]} if inner else {alias.name for alias in node.names}
+        unknown = found - modules
+        if unknown:
+            raise AssertionError(f"{path}: imports {', '.join(sorted(unknown))}, which are not modules of "
+                                 f"{package.name}")
+        # Python runs __init__ before any module of the package
+        graph[path.stem] = found | ({"__init__"} if path.stem != "__init__" else set())
+    return graph
 
 
-def test_command_names_the_missed_state(nand3, tmp_path, capsys):
-    write_model(nand3, tmp_path / "results", raise_011)
-    code = proof.main(["--corner", TT, "--cell", NAND3, "-j", "1", "--results", str(tmp_path / "results"),
-                       "--report", str(tmp_path / "proof.md"), "--runs", str(RUNS / "command_miss")])
-    out = capsys.readouterr().out
-    assert code == 1
-    assert "MISS sg13g2_nand3_1 state 011 (!A&B&C) leakage model 149.2 pA reference" in out
-    assert out.count("MISS ") == 1
-    report = (tmp_path / "proof.md").read_text()
-    assert "| sg13g2_nand3_1 | 8 | 7 | 1 |" in report
-    assert "2 °C" in report
+def reached(graph, start):
+    seen, todo = set(), [start]
+    while todo:
+        for module in graph[todo.pop()]:
+            if module not in seen:
+                seen.add(module)
+                todo.append(module)
+    return seen
 
 
-def test_command_passes_on_agreement(nand3, tmp_path, capsys):
-    write_model(nand3, tmp_path / "results")
-    code = proof.main(["--corner", TT, "--cell", NAND3, "-j", "1", "--results", str(tmp_path / "results"),
-                       "--report", str(tmp_path / "proof.md"), "--runs", str(RUNS / "command_pass")])
-    assert code == 0
-    assert "MISS" not in capsys.readouterr().out
-    assert "0 of 12 figures missed" in (tmp_path / "proof.md").read_text()
+def test_proof_reaches_no_model_module():
+    graph = import_graph(PACKAGE)
+    assert {"proof", "results", "ngspice", "config", "stack", "tables", "liberty", "netlist"} <= set(graph)
+    assert reached(graph, "proof") & MODEL_PATH == set()
+    assert reached(graph, "results") & MODEL_PATH == set()
+    assert reached(graph, "proof") == {"__init__", "config", "ngspice", "results"}
 
 
-def test_command_without_model_result_stops(tmp_path, capsys):
-    code = proof.main(["--corner", TT, "--cell", NAND3, "--results", str(tmp_path), "--report",
-                       str(tmp_path / "proof.md"), "--runs", str(RUNS / "command_error")])
-    assert code == 2
-    assert f"{tmp_path / NAND3}.json: result file is missing" in capsys.readouterr().err
-    assert not (tmp_path / "proof.md").exists()
+def test_liberty_reaches_neither_netlist_nor_tables():
+    assert reached(import_graph(PACKAGE), "liberty") & {"netlist", "tables", "stack"} == set()
 
 
-def test_command_with_unknown_corner_stops(capsys):
-    assert proof.main(["--corner", "nocorner"]) == 2
-    assert "unknown corner nocorner" in capsys.readouterr().err
+def fake_package(tmp_path, files):
+    package = tmp_path / "pkg"
+    package.mkdir()
+    (package / "__init__.py").write_text("")
+    for name, text in files.items():
+        (package / f"{name}.py").write_text(text)
+    return package
+
+
+@pytest.mark.parametrize("proof_text, middle_text", [
+    ("from . import stack\n", ""),
+    ("from .stack import solve\n", ""),
+    ("import pkg.stack\n", ""),
+    ("from pkg import stack\n", ""),
+    ("from . import middle\n", "from .stack import solve\n"),
+    ("def late():\n    from .middle import thing\n", "import pkg.stack as hidden\n"),
+])
+def test_import_graph_finds_a_path_to_the_model(tmp_path, proof_text, middle_text):
+    package = fake_package(tmp_path, {"proof": proof_text, "middle": middle_text, "stack": ""})
+    assert "stack" in reached(import_graph(package), "proof")
+
+
+def test_import_graph_passes_a_clean_package(tmp_path):
+    package = fake_package(tmp_path, {"proof": "import json\nfrom . import middle\n", "middle": "", "stack": ""})
+    assert reached(import_graph(package), "proof") == {"__init__", "middle"}
+
+
+@pytest.mark.parametrize("text, words", [
+    ("def broken(:\n", "invalid syntax"),
+    ("import importlib\nimportlib.import_module('pkg.stack')\n", "dynamic import"),
+    ("stack = __import__('pkg.stack')\n", "dynamic import"),
+    ("from . import nothing\n", "nothing, which are not modules"),
+    ("from .. import other\n", "outside the package"),
+    ("import pkg\n", "names no module"),
+])
+def test_import_graph_refuses_what_it_cannot_read(tmp_path, text, words):
+    package = fake_package(tmp_path, {"proof": text, "stack": ""})
+    with pytest.raises((AssertionError, SyntaxError), match=words):
+        import_graph(package)
