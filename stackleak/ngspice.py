@@ -105,15 +105,7 @@ def check_log(run_dir, label, outputs=(), min_bytes=1, returncode=0):
     log = run_dir / "ngspice.log"
     if not log.is_file():
         raise SpiceError(f"{label}: {log} is missing")
-    _check(label, run_dir, returncode, error_lines(log.read_text(errors="replace")), outputs, min_bytes)
-
-
-def check_run(label, run_dir, returncode, log_text, outputs=(), min_bytes=1):
-    # Same check on log text already read, the form tables.collect_sweep calls.
-    _check(label, Path(run_dir), returncode, error_lines(log_text), outputs, min_bytes)
-
-
-def _check(label, run_dir, returncode, errors, outputs, min_bytes):
+    errors = error_lines(log.read_text(errors="replace"))
     if returncode != 0:
         first = f": {errors[0]}" if errors else " (see ngspice.log)"
         raise SpiceError(f"{label}: ngspice exited with {returncode} in {run_dir}{first}")

@@ -16,7 +16,7 @@ import numpy as np
 from scipy.interpolate import BSpline, make_interp_spline
 
 from .config import ROOT, build_dir
-from .ngspice import SpiceError, check_run, read_raw, render, run_deck
+from .ngspice import SpiceError, check_log, read_raw, render, run_deck
 
 TEMPLATE = ROOT / "decks" / "device_sweep.sp"
 FORMAT = 3                          # bump when the stored arrays change meaning
@@ -277,12 +277,11 @@ def check_threads(cpu, wall, label):
 def collect_sweep(run_dir, dtype, axes, label):
     """Read the raw files of a finished sweep into {vector: array (drain, gate, source)}."""
     run_dir = Path(run_dir)
-    log = run_dir / "ngspice.log"
-    if not log.is_file():
-        raise TableError(f"{label}: {log} is missing")
     drain, gate, source = axes
-    outputs = [raw_name(k) for k in range(len(gate))]
-    check_run(label, run_dir, 0, log.read_text(errors="replace"), outputs)
+    try:
+        check_log(run_dir, label, [raw_name(k) for k in range(len(gate))])
+    except SpiceError as exc:
+        raise TableError(str(exc)) from exc
 
     pattern = re.compile(r"@" + re.escape(instance_name(dtype)) + r"\[(\w+)\]")
     wanted = NODES + SOURCES + PSP_VALUES
