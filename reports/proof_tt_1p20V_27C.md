@@ -15,4 +15,4 @@ The first, middle and last state of every cell (6 states) were rerun with reltol
 
 The worst agreement is 0.000 of its bound, at sg13g2_nand3_1 state 000 (leakage nominal 56.35 pA tight 56.35 pA bound 0.5635 pA). 0 of 27 figures missed.
 
-Written by `python -m stackleak.proof --corner tt_1p20V_27C -j 4` at commit c3dcc5e.
+Written by `python -m stackleak.cli proof -j 8` at commit 12de96a.
