@@ -69,7 +69,7 @@ First review
      - one cubic ``RegularGridInterpolator`` per quantity took 0.5 to 1 s and left 0.68 % error at the grid points
      - medium
      - splines are built once in the table step by direct banded solves, stored with the table, and every stored array must be finite
-     - ``tests/test_tables.py``: build and load times, grid values reached to 1e-12, finiteness
+     - ``tests/test_tables.py``: ``test_evaluation_and_load_time`` bounds the CPU time of 2,000 ``currents()`` calls (1 ms a call) and of one table load with its sample check (5 s). The build time of the splines is printed by each table step and not bounded by any test. Grid values are reached to 1e-12 and every stored array is finite
    * - 10
      - the search limit could never be reached on cmp4
      - 8 inputs give at most 511 nodes against a limit of 10^6
@@ -147,7 +147,7 @@ Changes B1 to B3 and the split of ``make lib-update`` from ``make lib`` were bui
      - the diagonal of log q is extrapolated from neighbours 5 to 50 mV away. At Vds = 0.1 mV between grid points the drain current is off by 1.14 % (nand3 PMOS, 0.3125 V, gate at 0 V) inside the rails and by 3.62 % (nand3 NMOS at -0.425 V, gate at 0 V) beyond them. The DC states are not touched (worst channel error 3.6e-3 at the 176 device operating points of the solved states), but XN1 in nand3 111 to 000 sits at about -0.4 V on both ends
      - medium
      - not fixed yet. A 25 mV step beyond the rails with a measured diagonal at Vds = 1 uV gave 0.21 % (NMOS) and 0.19 % (PMOS) on sub-blocks, at 44 % more table points. It must be in place before the transient solver relies on the tables, and stands in the ``scope:settling`` row
-     - ``test_channel_next_to_the_diagonal_in_every_band`` in ``tests/test_tables.py``, a listed miss (xfail) with a 1 % bound
+     - ``test_channel_next_to_the_diagonal_in_every_band`` in ``tests/test_tables.py``, a listed miss (strict xfail, so a fix shows as a failure to be turned into a pass) with a 1 % bound
    * - B7
      - a failed state proof left the previous ``build/lib`` in place, where ``lib-update`` would copy it to ``lib/``
      - low
@@ -188,3 +188,119 @@ Both cases were run in ngspice at tt_1p20V_27C on the kit netlists.
      - nand3_1 111: total 213.6 pA, gate current 3 x 20.47 pA (NMOS) and 3 x 0.98 pA (PMOS), XN2 channel current 203.4 pA
      - holds, by 25 % rather than the 2 % the case estimated
      - not built yet. The rule that the channel share at the VSS cut is reduced by the gate current that reaches VSS through those channels, with the 0.1 % check against the independently computed total, is in the ``scope:components`` row
+
+Review of the table store
+-------------------------
+
+The repair of the first landing brought the table store under 40 MiB a table. The new store (format 3) was reviewed before it was built, by one reviewer with only the requirement, the plan and the proposal, who worked cases on the four tt tables of the nand3_1 and nor4_2 types and on new sweeps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 8 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - the capacitances of the transient solver and the 44 % more points of the B6 fix do not fit in 40 MiB. On a 145-point drain and source axis the twelve current parts alone packed to 34.7 and 35.8 MiB, and thirteen capacitances took 30.8 MiB on today's grid
+     - high
+     - partly. ``iavld`` and ``iavls`` are stored as one spline, which the reviewer measured at 3.2 to 3.4 MiB a table. Where the capacitances go, on coarser axes or with fewer bits, is left to the transient solver and written in the ``scope:settling`` row
+     - ``test_tables_fit_the_store_budget`` for today's tables; the rest stands in ``scope:settling``
+   * - R2
+     - the 512-point sample does not replace the full-grid test. Coefficients rounded to 40 bits passed the grid fit (2.9e-13) and the sample (0.012) and failed 25 diagonal grid points by up to 6.2 times, and a flipped byte in one coefficient was seen by the sample in 1 to 5 of 200 draws
+     - medium
+     - the table step unpacks its own coefficients, requires them bit for bit, and checks every part and terminal at every grid point. A CRC-32 of the coefficients is checked at every load
+     - ``test_damaged_table_does_not_load`` (crc, shifted, scaled); ``grid_ratio`` of each built table, 0.014 to 0.039 of the bound
+   * - R3
+     - tables of older code stayed in the corner folder, 1.2 GiB at the time of the review
+     - medium
+     - tables live in one folder per code hash, and the others are removed when the corner's tables are next built
+     - ``test_tables_of_older_code_are_removed``
+   * - R4
+     - the sweeps ran at 10.7k points a second against the plan's 18,000, on a machine loaded by other runs
+     - medium
+     - none in the code. The CI run gives the measured table time on two cores in its closing note
+     - the table step's own progress line (points and seconds per table)
+   * - R5
+     - ``igidl`` and ``iavld`` have the same terminal rows, so exchanged they were invisible to a terminal check (2e-5 of the bound on the sample)
+     - low
+     - the point check compares every part as well as every terminal, and a load compares the stored quantity names with the code's
+     - ``test_sample_check_fails_on_swapped_parts``, ``test_damaged_table_does_not_load`` (renamed)
+   * - R6
+     - a corrupt member of a table file raised ``BadZipFile`` without the table's path
+     - low
+     - a load turns it into a table error that names the file
+     - ``test_damaged_table_does_not_load`` (garbled)
+   * - R7
+     - a packing that reads the bytes of big-endian input as native words changes 96 % of them
+     - low
+     - the packing converts to little-endian doubles first
+     - ``test_pack_is_exact_for_every_bit_pattern``
+
+The reviewer found the packing exact for every bit pattern tried, the sample's 1e-9 bound met on all four tables, and nothing lost that the stack solver or the leakage split reads. A separate sub-grid sweep was also run and differs from the full sweep by up to 1.4e-18 A, which is why the sample is kept from the table's own sweep.
+
+Repairs from the first landing
+------------------------------
+
+A review of the first landing, done as a new user would try it and by reading the code, and a mutation draw over the product code, gave these findings. Each is fixed as stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 34 32
+
+   * - #
+     - finding
+     - fix
+     - covered by
+   * - F1
+     - ``make lib`` printed nothing for 73 s, and ``make test`` built the tables silently
+     - one short line as each table starts and ends (``table 3/4 tt_1p20V_27C lv_pmos w2.24u l0.13u ng2: ...``), Python output unbuffered under make, and ``make test`` builds the tables before pytest
+     - the CI log of a fresh clone
+   * - F2
+     - 281 MiB a table, 1.1 GiB for two cells at one corner
+     - the store of format 3 (``doc/tables.rst``); the raw grids and the capacitances are no longer stored
+     - ``test_tables_fit_the_store_budget``; 138 MiB of ``build/`` after ``make test lib proof``
+   * - F3
+     - the signoff verdict sat in the middle of the CI log
+     - ``.ci/run`` prints the pending list first and ends on the verdict line, then on its own reason if it fails
+     - the CI log
+   * - F4
+     - CI rewrote the committed proof report
+     - reports are written under ``build/reports/`` and copied by ``make report-update``. CI fails when the build changes a tracked file
+     - ``test_full_proof_report_and_update``, ``test_proof_states_has_no_selfcheck``; the ``git status`` step of ``.ci/run``
+   * - F5
+     - without ``PDK_ROOT`` the tests printed the same message 124 times
+     - a pytest session stops once with one line, and the CLI's table step stops first under ``make test``
+     - ``test_no_pdk_root`` and a run of pytest without ``PDK_ROOT`` (exit 2, one line)
+   * - F6
+     - the Liberty was written with mode 600
+     - every output is written with the mode the umask gives
+     - ``test_library_mode_follows_the_umask``, ``test_output_mode_follows_the_umask``
+   * - F7
+     - results were written in one place and validated twice, differently
+     - ``stackleak/results.py`` owns the path, the schema version, the writer, the reader and the one validator. The Liberty writer reads results only
+     - ``tests/test_results.py``, ``test_pins_come_from_results_alone``
+   * - F8
+     - the independence of the reference path was written nowhere
+     - ``doc/proof.rst``, and an import-graph test
+     - ``test_proof_reaches_no_model_module``, ``test_import_graph_finds_a_path_to_the_model``
+   * - F9
+     - exit 1 meant an error in one command and a miss in another
+     - one command line (``python -m stackleak.cli``) with 0 pass, 1 miss, 2 error or crash. The self-check runs in ``make proof`` only
+     - ``tests/test_cli.py``, one test a code
+   * - F10
+     - claims that could not fail: no time bound, a lenient B6 xfail, an unknown-model test that matched another error, and two thermal voltages
+     - CPU time bounds, a strict xfail, a test case with an uncharacterised model of the kit, and one thermal voltage from ``tables.thermal_voltage``
+     - ``test_evaluation_and_load_time``, ``test_unknown_model_is_refused``, ``test_device_without_four_nodes_is_refused``
+   * - F11
+     - the ngspice log check was written twice
+     - ``ngspice.check_log`` serves the runner, the table sweep and the proof
+     - ``test_run_folder_check_names_short_and_missing_outputs``, ``test_missing_log_fails``
+   * - F12
+     - mutants survived in the proof's report path and millivolt text, the continuation count and limit, the mixed-polarity start point and a closed-form test tighter than the solver's stop
+     - tests that check the values
+     - ``test_default_report_paths``, ``test_node_error_is_described_in_millivolt_or_microvolt``, ``test_continuation_reports_the_steps_it_took``, ``test_floating_net_between_both_polarities_starts_at_mid_rail``, ``test_two_stack_closed_form``. Each mutant was applied to a copy and failed its test
+
+One case found while counting the continuation steps stays a listed miss. The continuation stops early only once the residual is below 1e-3 of its limit, and accepts the limit itself when its steps run out, so the reported count follows the step limit (14 steps at the smallest limit that converges, 16 under a loose one). ``test_continuation_count_does_not_depend_on_the_limit`` is a strict xfail until one stopping rule serves both places.

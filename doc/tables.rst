@@ -1,0 +1,75 @@
+Device tables
+=============
+
+A device table holds the currents of one device type at one corner as cubic tensor splines over the absolute drain, gate and source voltages, with the body on its rail. One ngspice session sweeps the type (``decks/device_sweep.sp``), the values are put back on their real terminals, and the splines are fitted, checked and stored as one ``.npz`` file. The stack solver reads nothing else.
+
+Stored forms
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - stored
+     - form
+     - parts it gives
+   * - ``channel``
+     - log of I / (1 - exp(-Vds/Vt)), the diagonal filled by its limit
+     - ``channel``
+   * - ``igcs``, ``igcd``, ``igb``, ``ijs``, ``ijd``, ``igisl``, ``igidl``
+     - asinh(I / 1 fA)
+     - the same
+   * - ``igovs``, ``igovd``
+     - asinh(I / 1e-13 A)
+     - the same
+   * - ``iavl``
+     - asinh(I / 1 fA)
+     - ``iavld`` where the device's own Vds is zero or positive, ``iavls`` where it is negative
+
+Avalanche current leaves PSP's drain, which is the real source wherever PSP has swapped its frame. The two avalanche parts are therefore never both present, and one spline holds them. On the diagonal PSP may take either frame, where both values are below 1e-190 A. The table step refuses a sweep in which the avalanche current stands on the other side by more than 1e-27 A.
+
+The capacitances are swept and put on their real terminals, and the table step requires them to be finite, but they are not fitted or stored. The transient solver will add what it reads.
+
+Packing
+-------
+
+The coefficient array (121 x 37 x 121 x 11 float64 at tt, 47 MB) is stored quantity by quantity. Each 64-bit word is XORed with its neighbour along the source axis, the eight byte planes are separated, and the result is deflated at zlib level 6. Neighbouring coefficients of a smooth form share their sign, exponent and leading mantissa bytes, so those planes compress well where raw doubles compress by about a quarter only. The packing is exact for every bit pattern, and a CRC-32 of the unpacked coefficients is stored beside them.
+
+Checks
+------
+
+The table step stops with an error that names the device type, the grid point and the quantity when any of these fails:
+
+- the rebuilt terminal currents against PSP's own terminal currents (to rounding) and against the source currents (1e-6 relative plus 1e-15 A) at every grid point,
+- every stored form against its spline at every grid point (1e-12 of the form's largest magnitude),
+- the packed coefficients unpacking to themselves, bit for bit,
+- every part and every terminal current from the unpacked splines against the sweep at every grid point.
+
+The last check holds a part within 1e-9 of its value plus 1e-9 of its asinh scale, and a terminal current within 1e-9 of the summed magnitudes of its parts, each plus 1e-27 A. Both are needed. ``igidl`` and ``iavld`` have the same terminal rows, so only the part check sees the two exchanged, while the terminal check is the tighter one where every part is near zero. On the four tt tables of the nand3_1 and nor4_2 types the worst grid point used 0.014 to 0.039 of these bounds (``grid_ratio`` in each table, written by ``make test`` at the commit of this note).
+
+Each table keeps the raw parts and source currents of 512 grid points of its own sweep: the eight corners of the grid and a draw with a fixed seed. A load decodes the coefficients, checks their CRC and then repeats the part and terminal check at those points. A table written by other code, a file that does not unzip, or one that lacks a field is refused with its path. A separate sweep cannot serve as this sample, because each dc point starts Newton from the previous one. A sub-grid sweep of the nand3 types gave parts that differ from the full sweep by up to 1.7e-18 A.
+
+Folders and budget
+------------------
+
+Tables are stored as ``build/tables/CORNER/CODE/TYPE.npz``. ``CODE`` is a hash of the format number, the sweep template, the source of the form and packing functions, the form scales, the corner and its axes. ``TYPE`` is a hash of the device key and its instance parameters. A folder of older code in a corner's folder, and any loose file there, is removed when the tables of that corner are next built, so a stale table never outlives a change and never takes disk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - measured at tt (four types)
+   * - one table
+     - 40 MiB
+     - 21.1 to 22.0 MiB
+   * - the tables of one corner
+     - 400 MiB
+     - 87 MiB for four types, so about 195 MiB for the nine of the plan
+   * - decoding and the sample check
+     - 5 s CPU per load (test bound)
+     - 0.6 s
+   * - one ``currents()`` call
+     - 1 ms CPU (test bound)
+     - 136 us
+
+The transient solver needs nine intrinsic capacitances (gate, drain and source rows and columns) and the overlap and junction capacitances, and the fix of design review B6 adds about 44 % more grid points. A design review of this store measured 34.7 to 35.8 MiB for the twelve current parts alone on a 145-point drain and source axis (before the avalanche parts were merged, which saved about 3 MiB) and 31 MiB for thirteen capacitances packed in the same way on today's grid, so the 40 MiB limit will not hold both unless the capacitances get their own coarser axes or fewer bits. That choice belongs with the transient solver.

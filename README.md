@@ -7,12 +7,12 @@ stackleak characterises the standby leakage of IHP SG13G2 standard cells with th
 | step | module | output |
 |---|---|---|
 | read the kit cell netlist | `stackleak/netlist.py` | cells, devices, device types |
-| sweep each device type (`decks/device_sweep.sp`) | `stackleak/tables.py` | `build/tables/CORNER/*.npz` |
-| solve KCL per state | `stackleak/stack.py` | `build/results/CORNER/CELL.json` |
-| run each state in ngspice (`decks/cell_states.sp`) and compare | `stackleak/proof.py` | `reports/proof_CORNER.md` |
+| sweep each device type (`decks/device_sweep.sp`) | `stackleak/tables.py` | `build/tables/CORNER/CODE/TYPE.npz` |
+| solve KCL per state | `stackleak/stack.py` | `build/results/CORNER/CELL.json` (schema in `stackleak/results.py`) |
+| run each state in ngspice (`decks/cell_states.sp`) and compare | `stackleak/proof.py` | `build/reports/proof_CORNER.md` |
 | write Liberty | `stackleak/liberty.py` | `build/lib/stackleak_sg13g2_CORNER.lib` |
 
-The characterised cells and corners are the committed list in `stackleak.toml`. At present that is sg13g2_nand3_1 and sg13g2_nor4_2 at tt_1p20V_27C (mos_tt, 1.20 V, 27 °C). Everything else the specification asks for is listed in `signoff/pending`.
+The characterised cells and corners are the committed list in `stackleak.toml`. At present that is sg13g2_nand3_1 and sg13g2_nor4_2 at tt_1p20V_27C (mos_tt, 1.20 V, 27 °C). Everything else the specification asks for is listed in `signoff/pending`. The table store is described in `doc/tables.rst` and the proof in `doc/proof.rst`.
 
 ## Set-up
 
@@ -20,14 +20,29 @@ The machine needs ngspice 45 with the kit's PSP 103 OSDI models, the ihp-sg13g2 
 
 ```
 make lib      # tables, state solve, state proof and Liberty for the characterised corners
-make test     # pytest
+make test     # tables first, then pytest
 ```
 
-Both create `.venv` with the pinned packages of `pyproject.toml` on first use. `make proof` runs the full proof with the reference self-check and writes `reports/proof_CORNER.md`. `make lib-update` refreshes the committed Liberty under `lib/` from a new build. `-j` defaults to the number of cores, and each ngspice session runs one thread.
+Both create `.venv` with the pinned packages of `pyproject.toml` on first use. Without `PDK_ROOT`, or with no ihp-sg13g2 under it, each stops at once with one line that names it.
+
+| target | what it does |
+|---|---|
+| `make tables` | sweeps every missing device table, with one progress line as each table starts and ends |
+| `make solve` | tables, then the stack solve of every state |
+| `make lib` | solve, the state proof without the reference self-check, and Liberty under `build/lib/` |
+| `make proof` | the state proof with the reference self-check, report under `build/reports/` |
+| `make proof-states` | the state proof without the self-check, the command of the `nand3_long_device` fault |
+| `make lib-update` | `make lib`, then copies the Liberty to `lib/` |
+| `make report-update` | `make proof`, then copies the report to `reports/` |
+| `make test` | tables, then pytest |
+
+Only the two update targets write outside `build/`, so a build leaves `git status` clean. `-j` defaults to the number of cores, and each ngspice session runs one thread. Every command exits with 0 when all passed, 1 on a proof miss and 2 on an input or tool error or a crash.
+
+A fresh build of the two cells at tt_1p20V_27C, tests included, takes 138 MiB under `build/` (87 MiB of it the four device tables, 21 to 22 MiB each), measured after `make test lib proof` on this machine. Each table is 541,717 points. A table left by older code is removed when the tables of its corner are next built.
 
 ## Sign-off
 
-The project is signed off by the `signoff` command, which must be on the machine:
+The project needs the `signoff` command on the machine. It is the project's sign-off:
 
 ```
 signoff run signoff/stackleak.toml
@@ -37,4 +52,4 @@ It re-simulates the written library, compares the committed `lib/` copy with a f
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test`, `make lib proof` and `signoff run signoff/stackleak.toml`, and prints `signoff/pending`.
+`.ci/run` installs what it uses, then runs `make venv`, `make test`, `make lib`, `make proof` and `signoff run signoff/stackleak.toml`. It prints `signoff/pending`, and ends on the signoff verdict line, followed by its own reason where it fails: a failed step, a tracked file changed by the build, an accuracy check in `signoff/pending`, or a signoff FAIL or ERROR.
