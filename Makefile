@@ -24,6 +24,7 @@ venv: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON_SYS) -m venv $(VENV)
+	@echo "venv: installing $$($(PYTHON) -c "$$REQUIREMENTS")"
 	$(PYTHON) -m pip install --quiet $$($(PYTHON) -c "$$REQUIREMENTS")
 	touch $@
 
