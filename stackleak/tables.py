@@ -521,13 +521,18 @@ def grid_vds(axes):
 
 
 def fit_table(parts, axes, polarity, vt, label):
-    """Spline coefficients of the stored forms, checked against the grid."""
+    """Spline coefficients of the stored forms, checked against the grid.
+
+    Returns the knots, the coefficients, the worst grid fit and the forms the splines give at
+    the grid points.
+    """
     merged = stored_parts(parts, grid_vds(axes), polarity, label)
     forms = np.empty(merged.shape)
     forms[..., 0] = channel_form(merged[..., 0], axes, polarity, vt, label)
     forms[..., 1:] = current_form(merged[..., 1:])
     knots, coefs = fit_splines(axes, forms)
-    return knots, coefs, check_grid_fit(forms, evaluate_on_grid(axes, knots, coefs), STORED, label)
+    on_grid = evaluate_on_grid(axes, knots, coefs)
+    return knots, coefs, check_grid_fit(forms, on_grid, STORED, label), on_grid
 
 
 # PACKING
@@ -610,9 +615,8 @@ def check_sample(table, index, parts, label):
     return check_points(ours, parts, points, label)
 
 
-def check_grid(axes, knots, coefs, parts, polarity, vt, label):
-    """Every grid point of the stored splines against the sweep, in the sample's bounds."""
-    forms = evaluate_on_grid(axes, knots, coefs)
+def check_grid(forms, axes, parts, polarity, vt, label):
+    """Every grid point of the splines (their forms there) against the sweep, in the sample's bounds."""
     ours = part_currents(forms, grid_vds(axes), polarity, vt)
     mesh = np.stack(np.meshgrid(*axes, indexing="ij"), axis=-1).reshape(-1, 3)
     return check_points(ours.reshape(-1, len(PARTS)), parts.reshape(-1, len(PARTS)), mesh, label)
@@ -638,15 +642,16 @@ def build_table(dtype, corner, position="1/1", report=progress):
     parts, caps, terminals, psp_terminals = real_frame(grid, dtype.polarity, label)
     scale = np.abs(parts) @ np.abs(COMBINE).T
     check_rebuild(psp_terminals, parts @ COMBINE.T, axes, label, "PSP", rtol=0.0, atol=FRAME_RTOL * scale + 1e-30)
-    vds = np.broadcast_to(axes[0][:, None, None] - axes[2][None, None, :], parts.shape[:3])
-    rebuild = check_rebuild(terminals, rebuild_terminals(parts, vds), axes, label)
+    rebuild = check_rebuild(terminals, rebuild_terminals(parts, grid_vds(axes)), axes, label)
 
-    knots, coefs, fit = fit_table(parts, axes, dtype.polarity, vt, label)
+    knots, coefs, fit, on_grid = fit_table(parts, axes, dtype.polarity, vt, label)
     packed = pack_coefs(coefs)
     stored = unpack_coefs(packed, coefs.shape, label)
+    # bit for bit, so the grid forms of the fit are those of the stored splines
     if not np.array_equal(stored.view(np.uint64), coefs.view(np.uint64)):
         raise TableError(f"{label}: the packed coefficients do not unpack to themselves")
-    grid_ratio = check_grid(axes, knots, stored, parts, dtype.polarity, vt, label)
+    grid_ratio = check_grid(on_grid, axes, parts, dtype.polarity, vt, label)
+    # The sample goes through the point evaluator that every load uses, not the grid one.
     index = sample_index(parts.shape[:3])
     sample_parts = parts[tuple(index.T)]
     table = DeviceTable(dtype.key, corner.name, dtype.polarity, vt, axes, knots, stored)

@@ -182,7 +182,7 @@ def law_parts(vd, vg, vs, polarity):
 
 def synthetic_table(polarity):
     parts = law_parts(*mesh(AXES), polarity)
-    knots, coefs, _ = tables.fit_table(parts, AXES, polarity, VT, "synthetic")
+    knots, coefs, _, _ = tables.fit_table(parts, AXES, polarity, VT, "synthetic")
     return tables.DeviceTable("synthetic", "tt", polarity, VT, AXES, knots, coefs)
 
 
@@ -454,6 +454,18 @@ def test_sample_check_passes_on_the_sweep():
     table = synthetic_table(-1)
     index, parts = sample_of(table, -1)
     assert tables.check_sample(table, index, parts, "synthetic") < 1e-2
+
+
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_grid_check_passes_on_the_sweep_and_fails_on_a_swap(polarity):
+    parts = law_parts(*mesh(AXES), polarity)
+    _, _, _, on_grid = tables.fit_table(parts, AXES, polarity, VT, "synthetic")
+    assert tables.check_grid(on_grid, AXES, parts, polarity, VT, "synthetic") < 1e-2
+    swapped = parts.copy()
+    swapped[..., [tables.PARTS.index("igcs"), tables.PARTS.index("igcd")]] = \
+        parts[..., [tables.PARTS.index("igcd"), tables.PARTS.index("igcs")]]
+    with pytest.raises(tables.TableError, match="synthetic: igc[sd] at Vd"):
+        tables.check_grid(on_grid, AXES, swapped, polarity, VT, "synthetic")
 
 
 @pytest.mark.parametrize("first, second", [("ijs", "ijd"), ("igidl", "iavld")])
