@@ -1,3 +1,4 @@
+import os
 import time
 
 import pytest
@@ -31,3 +32,11 @@ def built():
         loaded[key] = tables.load_table(dtype, tt)
         print(f"{dtype.key}: loaded in {time.perf_counter() - start:.2f} s")
     return types, loaded
+
+
+@pytest.fixture()
+def umask():
+    """022 for one test, restored afterwards; the test may set another through the value."""
+    previous = os.umask(0o022)
+    yield os.umask
+    os.umask(previous)

@@ -1,6 +1,5 @@
 import itertools
 import json
-import os
 import re
 import stat
 from pathlib import Path
@@ -40,14 +39,6 @@ def fake_results(cell, inputs, output, logic, corner=CORNER, vdd=1.2, temp=27):
 def vectors(names):
     for bits in itertools.product((0, 1), repeat=len(names)):
         yield dict(zip(names, bits))
-
-
-@pytest.fixture()
-def umask():
-    """Sets the umask for one test and restores it afterwards."""
-    previous = os.umask(0o022)
-    yield os.umask
-    os.umask(previous)
 
 
 def mode(path):

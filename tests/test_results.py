@@ -1,6 +1,5 @@
 import copy
 import json
-import os
 import stat
 from pathlib import Path
 
@@ -33,13 +32,6 @@ def reference():
 
 def check(data, **given):
     return results.check(data, "case", CELL, config.corner(CORNER), **given)
-
-
-@pytest.fixture()
-def umask():
-    previous = os.umask(0o022)
-    yield os.umask
-    os.umask(previous)
 
 
 # SCHEMA
