@@ -17,6 +17,7 @@ Xcell @PINS@ @CELL@
 .control
 set num_threads=1
 set filetype=binary
+save @SAVES@
 
 @STATES@
 quit

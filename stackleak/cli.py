@@ -5,14 +5,14 @@ import sys
 import time
 import traceback
 
-from . import config, liberty, netlist, proof, results, stack, tables
+from . import config, liberty, netlist, proof, results, split, stack, tables
 from .ngspice import SpiceError
 
 PASS, MISS, ERROR = 0, 1, 2
 
 # Errors that name their input or tool. Anything else is a crash and prints its traceback.
 KNOWN_ERRORS = (config.ConfigError, netlist.NetlistError, stack.SolveError, tables.TableError, SpiceError,
-                liberty.LibertyError, proof.ProofError, results.ResultsError)
+                liberty.LibertyError, proof.ProofError, results.ResultsError, split.SplitError)
 
 
 def _corners(args):

@@ -50,6 +50,7 @@ class Ports:
     pins: list               # subcircuit order
     inputs: list
     outputs: list
+    devices: list            # (instance, model) in netlist order
 
 
 # KIT FILES
@@ -94,6 +95,50 @@ def subckt_pins(cell, path):
     if parameters:
         raise ProofError(f"{path}:{number}: .subckt card of {cell} carries parameters {' '.join(parameters)}")
     return pins
+
+
+def subckt_devices(cell, path):
+    """(instance, model) of every element line in the body of one cell's .subckt."""
+    lines = Path(path).read_text().splitlines()
+    devices, inside, card = [], False, None
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == cell.lower()
+            card = number if inside else card
+            continue
+        if not inside:
+            continue
+        if keyword == ".ends":
+            break
+        if keyword.startswith("+"):
+            if devices and devices[-1][2] is not None:
+                devices[-1] = (devices[-1][0], devices[-1][1], devices[-1][2] + line.strip()[1:].split())
+            continue
+        if keyword.startswith("x"):
+            devices.append((number, fields[0], fields[1:]))
+        else:
+            devices.append((number, fields[0], None))
+    if card is None:
+        raise ProofError(f"{path}: no .subckt card for cell {cell}")
+    found = []
+    for number, name, rest in devices:
+        if rest is None:
+            raise ProofError(f"{path}:{number}: element {name} of {cell} is not a subcircuit instance")
+        nodes = [field for field in rest if "=" not in field]
+        if len(nodes) != 5:
+            raise ProofError(f"{path}:{number}: {name} of {cell} has {len(nodes) - 1} nodes, expected 4 and a model")
+        found.append((name, nodes[-1]))
+    if not found:
+        raise ProofError(f"{path}: cell {cell} has no devices")
+    names = [name.lower() for name, _ in found]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise ProofError(f"{path}: cell {cell} names {', '.join(twice)} twice")
+    return found
 
 
 def pin_directions(cell, path):
@@ -149,7 +194,7 @@ def cell_ports(cell, netlist=None, lef=None):
     if not inputs or not outputs:
         raise ProofError(f"{lef}: {cell} needs at least one input and one output pin, "
                          f"found inputs {inputs} and outputs {outputs}")
-    return Ports(cell, pins, inputs, outputs)
+    return Ports(cell, pins, inputs, outputs, subckt_devices(cell, netlist))
 
 
 # STATES
@@ -186,6 +231,11 @@ def raw_name(label):
     return f"state_{label}.raw"
 
 
+def gate_vector(device, model):
+    # the kit subcircuit wraps one PSP instance named n<model>, whose ige is the gate terminal current
+    return f"@n.{INSTANCE}.{device}.n{model}[ige]".lower()
+
+
 def render_deck(ports, corner, tolerances, labels, template=TEMPLATE):
     template = Path(template)
     if not template.is_file():
@@ -211,6 +261,7 @@ def render_deck(ports, corner, tolerances, labels, template=TEMPLATE):
         "VDD": spice_number(corner.vdd),
         "INPUT_SOURCES": "\n".join(sources),
         "PINS": " ".join(ports.pins),
+        "SAVES": " ".join(["all"] + [gate_vector(name, model) for name, model in ports.devices]),
         "STATES": "\n".join(steps),
     }
     return render(template.read_text(), fields, template)
@@ -227,8 +278,9 @@ def read_state(path, ports, label, vdd, where):
     pins = {pin.lower(): pin for pin in ports.pins}
     sources = {source_name(pin).lower(): pin for pin in ports.inputs}
     sources.update({f"vsupply_{rail}".lower(): rail for rail in RAILS})
+    gates = {gate_vector(name, model): name for name, model in ports.devices}
     prefix = INSTANCE + "."
-    applied, nodes, delivered = {}, {}, {}
+    applied, nodes, delivered, gate_currents = {}, {}, {}, {}
     for name, values in vectors.items():
         if len(values) != 1:
             raise ProofError(f"{where}: {path} holds {len(values)} points of {name}, expected one operating point")
@@ -253,6 +305,8 @@ def read_state(path, ports, label, vdd, where):
                 raise ProofError(f"{where}: unexpected node {name} in {path}")
         elif current and current.group(1) in sources:
             delivered[sources[current.group(1)]] = -value
+        elif current and current.group(1) in gates:
+            gate_currents[gates[current.group(1)]] = value
         else:
             raise ProofError(f"{where}: unexpected vector {name} in {path}")
 
@@ -270,6 +324,9 @@ def read_state(path, ports, label, vdd, where):
     for pin in ports.outputs:
         if pin not in nodes:
             raise ProofError(f"{where}: {path} has no voltage of output {pin}")
+    for name, model in ports.devices:
+        if name not in gate_currents:
+            raise ProofError(f"{where}: {path} has no gate current of {name} ({gate_vector(name, model)})")
 
     bits = {pin: int(bit) for pin, bit in zip(ports.inputs, label)}
     i_inputs = {pin: delivered[pin] for pin in ports.inputs}
@@ -283,6 +340,7 @@ def read_state(path, ports, label, vdd, where):
         "i_inputs": i_inputs,
         "leakage_a": leakage,
         "leakage_w": vdd * leakage,
+        "gate_currents": {name: gate_currents[name] for name, _ in ports.devices},
     }
 
 
@@ -336,6 +394,7 @@ def run_reference(cell_name, corner, run_root, tolerances=OP_TOLERANCES, labels=
         "inputs": list(ports.inputs),
         "outputs": list(ports.outputs),
         "internal_nets": internal,
+        "devices": [name for name, _ in ports.devices],
         "states": states,
         "source": "ngspice",
         "options": {"reltol": tolerances.reltol, "abstol": tolerances.abstol, "vntol": tolerances.vntol,
@@ -390,6 +449,9 @@ def compare(model, reference, bounds=STATE_BOUNDS, labels=None):
             raise ProofError(f"{cell}: model {key} {model[key]!r} differs from reference {reference[key]!r}")
     if abs(model["vdd"] - reference["vdd"]) > 1e-9:
         raise ProofError(f"{cell}: model VDD {model['vdd']} V differs from reference {reference['vdd']} V")
+    if sorted(model["devices"]) != sorted(reference["devices"]):
+        raise ProofError(f"{cell}: model devices {sorted(model['devices'])} differ from the kit netlist's "
+                         f"{sorted(reference['devices'])}")
 
     # SPICE folds net names to lower case, so nets are paired without case
     model_nets = _net_map(model, "model")

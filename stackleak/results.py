@@ -6,8 +6,15 @@ from pathlib import Path
 
 from . import config
 
-SCHEMA = 1                  # raise on any change to the fields below
+SCHEMA = 2                  # raise on any change to the fields below
 SOURCES = ("stack", "ngspice")
+
+# Signed currents of one device by mechanism, on its real terminals (A). igs and igd hold igcs and
+# igcd, and channel holds the solver's shunt.
+MECHANISMS = ("channel", "igs", "igd", "igcs", "igcd", "igb", "ijs", "ijd", "igisl", "igidl", "iavld", "iavls")
+# Leakage of one state by what reaches a sink, each part positive as it flows to VSS or a low input (A)
+COMPONENTS = ("channel", "igs", "igd", "igb", "junction")
+GATE_COMPONENTS = ("igs", "igd", "igb")
 
 
 class ResultsError(RuntimeError):
@@ -75,6 +82,33 @@ def per_input(value, data, label):
     return _per_name(value, data["inputs"])
 
 
+def per_device(value, data, label):
+    return _per_name(value, data["devices"])
+
+
+def per_component(value, data, label):
+    return _per_name(value, COMPONENTS)
+
+
+def mechanisms(value, data, label):
+    if not isinstance(value, dict):
+        return f"is {value!r}, not a mapping"
+    for device in data["devices"]:
+        if device not in value:
+            return f"{device} is missing"
+        problem = _per_name(value[device], MECHANISMS)
+        if problem:
+            return f"of {device} {problem}"
+    extra = sorted(set(value) - set(data["devices"]))
+    if extra:
+        return f"holds {', '.join(extra)}, which the cell does not list"
+    return None
+
+
+def share(value, data, label):
+    return None if _finite(value) and value >= 0 else f"is {value!r}, not a share of the total"
+
+
 def levels(value, data, label):
     wanted = {pin: int(bit) for pin, bit in zip(data["inputs"], label)}
     exact = isinstance(value, dict) and not any(isinstance(level, bool) for level in value.values())
@@ -93,6 +127,7 @@ FIELDS = {
     "inputs": names,
     "outputs": names,
     "internal_nets": names,
+    "devices": names,
     "states": None,                             # checked state by state
 }
 SOURCE_FIELDS = {
@@ -111,8 +146,9 @@ STATE_FIELDS = {
     "leakage_w": number,
 }
 SOURCE_STATE_FIELDS = {
-    "stack": {"iterations": count, "method": text, "residual_a": number},
-    "ngspice": {},
+    "stack": {"iterations": count, "method": text, "residual_a": number, "currents": mechanisms,
+              "components": per_component, "gate_ratio": share},
+    "ngspice": {"gate_currents": per_device},
 }
 
 
@@ -217,6 +253,11 @@ def check(data, where, cell=None, corner=None, source=None, partial=False):
         expected = data["vdd"] * state["leakage_a"]
         if abs(state["leakage_w"] - expected) > 1e-6 * abs(state["leakage_w"]):
             raise ResultsError(f"{here}: leakage_w {state['leakage_w']} W is not vdd times leakage_a ({expected} W)")
+        if "gate_ratio" in state_fields:
+            gate = sum(state["components"][name] for name in GATE_COMPONENTS) / state["leakage_a"]
+            if abs(state["gate_ratio"] - gate) > 1e-9 * max(abs(gate), 1e-12):
+                raise ResultsError(f"{here}: gate_ratio {state['gate_ratio']} is not the gate components over "
+                                   f"leakage_a ({gate})")
 
     missing = [label for label in every if label not in seen]
     if missing and not partial:

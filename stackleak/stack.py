@@ -3,8 +3,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import split
 from .netlist import RAILS
-from .results import SCHEMA
+from .results import GATE_COMPONENTS, SCHEMA
 
 RESIDUAL_LIMIT = 1e-15          # A at every solved node
 NEWTON_ITERATIONS = 50
@@ -30,6 +31,9 @@ class StateResult:
     iterations: int
     method: str
     residual_a: float
+    currents: dict
+    components: dict
+    gate_ratio: float
 
     def as_json(self):
         return {
@@ -44,6 +48,9 @@ class StateResult:
             "iterations": self.iterations,
             "method": self.method,
             "residual_a": self.residual_a,
+            "currents": self.currents,
+            "components": self.components,
+            "gate_ratio": self.gate_ratio,
         }
 
 
@@ -146,6 +153,15 @@ class Network:
             return x[self.index[net]]
         return self.fixed[net]
 
+    def mechanisms(self, x):
+        """{device: {mechanism: A}} at x."""
+        found = {}
+        for dev in self.cell.devices:
+            vd, vg, vs = (self.voltage(net, x) for net in (dev.drain, dev.gate, dev.source))
+            found[dev.name] = self.tables[dev.type].parts(vd, vg, vs, device=f"{dev.name} of {self.cell.name}",
+                                                          nets=(dev.drain, dev.gate, dev.source))
+        return found
+
     def evaluate(self, x):
         """Residual (current out of each node into the devices), its Jacobian and the rail currents."""
         n = len(self.unknowns)
@@ -197,6 +213,12 @@ def solve_state(cell, tables, vdd, state):
     i_vss = into.get("VSS", 0.0)
     i_inputs = {pin: into.get(pin, 0.0) for pin in cell.inputs}
     total = i_vdd + sum(i_inputs[pin] for pin in cell.inputs if state[pin])
+
+    # COMPONENTS
+    currents = network.mechanisms(x)
+    sinks = ["VSS"] + [pin for pin in cell.inputs if not state[pin]]
+    components = split.trace(split.branches(cell.devices, currents), network.fixed, sinks, where)
+    gate = sum(components[name] for name in GATE_COMPONENTS)
     return StateResult(
         label=label(cell, state),
         inputs=dict(state),
@@ -209,6 +231,9 @@ def solve_state(cell, tables, vdd, state):
         iterations=iterations,
         method=method,
         residual_a=float(np.max(np.abs(residual))) if len(residual) else 0.0,
+        currents=currents,
+        components=components,
+        gate_ratio=gate / total,
     )
 
 
@@ -287,6 +312,7 @@ def solve_cell(cell, tables, corner):
         "inputs": list(cell.inputs),
         "outputs": list(cell.outputs),
         "internal_nets": list(cell.internal_nets),
+        "devices": [dev.name for dev in cell.devices],
         "source": "stack",
         "schema": SCHEMA,
         "states": [r.as_json() for r in results],

@@ -17,6 +17,7 @@ from scipy.interpolate import BSpline, make_interp_spline
 
 from .config import ROOT, build_dir
 from .ngspice import SpiceError, check_log, read_raw, render, run_deck
+from .results import MECHANISMS
 
 TEMPLATE = ROOT / "decks" / "device_sweep.sp"
 FORMAT = 3                          # bump when the stored arrays change meaning
@@ -71,7 +72,7 @@ PARTS = ("channel", "igcs", "igcd", "igovs", "igovd", "igb", "ijs", "ijd", "igis
 # Avalanche current leaves PSP's drain, which is the real drain where the device's own Vds is
 # positive and the real source where it is negative, so one spline holds both sides.
 STORED = PARTS[:-2] + ("iavl",)
-REPORTED = ("channel", "igs", "igd", "igcs", "igcd", "igb", "ijs", "ijd", "igisl", "igidl", "iavld", "iavls")
+REPORTED = MECHANISMS
 
 # PSP works in its own frame, with drain and source exchanged when sdint is -1.
 SWAPPED_CURRENTS = (("igs", "igd"), ("igcs", "igcd"), ("ijs", "ijd"), ("igisl", "igidl"))
@@ -844,9 +845,13 @@ class DeviceTable:
         return current, jac
 
     def parts(self, vd, vg, vs, device=None, nets=None):
-        """Signed parts on the real terminals (A); igs and igd hold igcs and igcd."""
+        """Signed parts on the real terminals (A), which add up to the currents that KCL uses.
+
+        igs and igd hold igcs and igcd, and the channel holds the solver's shunt.
+        """
         values, _ = self._parts(vd, vg, vs, device, nets)
         found = dict(zip(PARTS, values.tolist()))
+        found["channel"] += CHANNEL_SHUNT * (vd - vs)
         found["igs"] = found["igcs"] + found.pop("igovs")
         found["igd"] = found["igcd"] + found.pop("igovd")
         return {name: found[name] for name in REPORTED}

@@ -24,8 +24,12 @@ def references():
 
 @pytest.fixture()
 def build(tmp_path, monkeypatch):
-    """A build folder of its own, with the committed copies redirected under tmp_path too."""
+    """A build folder of its own, with the committed copies redirected under tmp_path too.
+
+    The characterised list is cut to the two cells that the reference fixture runs.
+    """
     monkeypatch.setenv("STACKLEAK_BUILD", str(tmp_path / "build"))
+    monkeypatch.setattr(config, "characterised", lambda data=None: {TT: [NAND3, NOR4]})
     monkeypatch.setattr(liberty, "committed_path", lambda corner: tmp_path / "lib" / f"{corner}.lib")
     monkeypatch.setattr(proof, "committed_report", lambda corner: tmp_path / "reports" / f"proof_{corner}.md")
     previous = os.umask(0o022)
@@ -39,7 +43,14 @@ def as_model(reference, change=None):
     model["source"] = "stack"
     del model["options"], model["run_dir"]
     for state in model["states"]:
+        gate = {device: abs(current) for device, current in state.pop("gate_currents").items()}
         state.update(iterations=1, method="newton", residual_a=0.0)
+        state["currents"] = {device: {**dict.fromkeys(results.MECHANISMS, 0.0), "igs": current}
+                             for device, current in gate.items()}
+        total = sum(gate.values())
+        state["components"] = {**dict.fromkeys(results.COMPONENTS, 0.0), "igs": total,
+                               "channel": state["leakage_a"] - total}
+        state["gate_ratio"] = total / state["leakage_a"]
     if change:
         change(model)
     return model
@@ -49,6 +60,8 @@ def raise_011(model):
     state = next(state for state in model["states"] if state["label"] == "011")
     state["leakage_a"] = 179e-12 / 1.2
     state["leakage_w"] = 179e-12
+    state["components"]["channel"] = state["leakage_a"] - state["components"]["igs"]
+    state["gate_ratio"] = state["components"]["igs"] / state["leakage_a"]
 
 
 def write_models(references, folder, change=None, cells=(NAND3, NOR4)):

@@ -31,9 +31,12 @@ def fake_results(cell, inputs, output, logic, corner=CORNER, vdd=1.2, temp=27):
             "i_vdd": current, "i_vss": -current, "i_inputs": {name: 0.0 for name in inputs},
             "leakage_a": current, "leakage_w": vdd * current,
             "iterations": 4, "method": "newton", "residual_a": 1e-19,
+            "currents": {"XN0": {**dict.fromkeys(results.MECHANISMS, 0.0), "channel": current}},
+            "components": {**dict.fromkeys(results.COMPONENTS, 0.0), "channel": current}, "gate_ratio": 0.0,
         })
     return {"schema": results.SCHEMA, "source": "stack", "cell": cell, "corner": corner, "vdd": vdd, "temp": temp,
-            "inputs": list(inputs), "outputs": [output], "internal_nets": [output], "states": states}
+            "inputs": list(inputs), "outputs": [output], "internal_nets": [output], "devices": ["XN0"],
+            "states": states}
 
 
 def vectors(names):
@@ -210,8 +213,9 @@ def test_reference_results_are_refused(tmp_path):
     data["options"] = {"reltol": 1e-5}
     data["run_dir"] = "build/runs/proof"
     for state in data["states"]:
-        for key in ("iterations", "method", "residual_a"):
+        for key in ("iterations", "method", "residual_a", "currents", "components", "gate_ratio"):
             del state[key]
+        state["gate_currents"] = dict.fromkeys(data["devices"], 0.0)
     with pytest.raises(ResultsError, match=r"results of sg13g2_nand3_1 \(sg13g2_nand3_1\): source is ngspice, "
                                            r"expected stack"):
         liberty.write_library(CORNER, {"sg13g2_nand3_1": data}, tmp_path / "reference.lib", readers=False)
@@ -263,6 +267,7 @@ def test_leakage_value_keeps_six_digits(tmp_path):
     data = nand3()
     data["states"][0]["leakage_a"] = 123.456789e-12 / 1.2
     data["states"][0]["leakage_w"] = 123.456789e-12
+    data["states"][0]["gate_ratio"] = 4e-12 / data["states"][0]["leakage_a"]
     path = liberty.write_library(CORNER, {"sg13g2_nand3_1": data}, tmp_path / "digits.lib", readers=False)
     assert "value : 123.457;" in path.read_text()
 

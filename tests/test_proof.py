@@ -1,5 +1,6 @@
 import ast
 import json
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -30,7 +31,7 @@ def result(states, vdd=1.2, nets=("Y", "net2"), inputs=("A", "B")):
     """A two-input result with the given {label: (leakage, {net: volts})}."""
     return {
         "cell": "cell_x", "corner": TT, "vdd": vdd, "inputs": list(inputs), "outputs": ["Y"],
-        "internal_nets": list(nets),
+        "internal_nets": list(nets), "devices": ["XN0"],
         "states": [{"label": label, "inputs": {pin: int(bit) for pin, bit in zip(inputs, label)},
                     "leakage_a": leakage, "nodes": dict(nodes)} for label, (leakage, nodes) in states.items()],
     }
@@ -120,7 +121,13 @@ def test_deck_sets_one_thread_before_the_first_analysis(nand3, nand3_ports):
     assert lines.index("set num_threads=1") < lines.index("op")
     assert any(line.startswith(".include") and line.endswith("sg13g2_stdcell.spice") for line in lines)
     assert ".lib cornerMOSlv.lib mos_tt" in lines
-    assert "@" not in deck
+    assert not re.search(r"@[A-Z_]+@", deck)
+    saves = next(line for line in lines if line.startswith("save "))
+    assert lines.index(saves) < lines.index("op")
+    assert saves.split()[1] == "all"
+    assert saves.split()[2:] == [f"@n.xcell.{name}.n{model}[ige]" for name, model in
+                                 (("xp0", "sg13_lv_pmos"), ("xp1", "sg13_lv_pmos"), ("xp2", "sg13_lv_pmos"),
+                                  ("xn1", "sg13_lv_nmos"), ("xn2", "sg13_lv_nmos"), ("xn0", "sg13_lv_nmos"))]
 
 
 def test_render_rejects_missing_and_unused_fields():

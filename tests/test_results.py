@@ -25,8 +25,9 @@ def reference():
     data["options"] = {"reltol": 1e-5, "abstol": 1e-15, "vntol": 1e-9, "gmin": 1e-15}
     data["run_dir"] = "build/runs/proof/tt_1p20V_27C/sg13g2_nand3_1/op"
     for state in data["states"]:
-        for key in ("iterations", "method", "residual_a"):
+        for key in ("iterations", "method", "residual_a", "currents", "components", "gate_ratio"):
             del state[key]
+        state["gate_currents"] = {device: -1e-12 for device in data["devices"]}
     return data
 
 
@@ -41,14 +42,14 @@ def test_model_and_reference_pass():
     check(reference(), source="ngspice")
 
 
-@pytest.mark.parametrize("version", [0, 2, "1", None])
+@pytest.mark.parametrize("version", [0, 1, 3, "2", None])
 def test_other_schema_version_fails(tmp_path, version):
     data = nand3()
     data["schema"] = version
     path = tmp_path / f"{CELL}.json"
     path.write_text(json.dumps(data))
     with pytest.raises(ResultsError, match=f"{path} \\(sg13g2_nand3_1\\): schema version {version!r}, where this "
-                                           f"stackleak reads version 1; run make solve"):
+                                           f"stackleak reads version 2; run make solve"):
         results.read(path, CELL)
 
 
@@ -61,7 +62,7 @@ def test_file_without_schema_version_fails(tmp_path):
         results.read(path, CELL)
 
 
-@pytest.mark.parametrize("key", ["iterations", "method", "residual_a"])
+@pytest.mark.parametrize("key", ["iterations", "method", "residual_a", "currents", "components", "gate_ratio"])
 def test_model_fields_needed_for_stack_only(key):
     data = nand3()
     del data["states"][4][key]
@@ -185,6 +186,8 @@ def test_smallest_positive_leakage_passes_and_zero_fails():
     data = nand3()
     data["states"][0]["leakage_a"] = 1e-300
     data["states"][0]["leakage_w"] = 1.2e-300
+    data["states"][0]["components"] = {"channel": 1e-300, "igs": 0.0, "igd": 0.0, "igb": 0.0, "junction": 0.0}
+    data["states"][0]["gate_ratio"] = 0.0
     check(data)
     data["states"][0]["leakage_a"] = 0.0
     data["states"][0]["leakage_w"] = 0.0
@@ -205,6 +208,58 @@ def test_per_name_fields_are_complete(field, change, words):
     data = nand3()
     change(data["states"][2][field])
     with pytest.raises(ResultsError, match=f"case \\(sg13g2_nand3_1\\) {words}"):
+        check(data)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda devices: devices.pop("XN2"), "currents XN2 is missing"),
+    (lambda devices: devices.update(XN9=devices["XN2"]), "currents holds XN9, which the cell does not list"),
+    (lambda devices: devices["XN1"].pop("igidl"), "currents of XN1 igidl is missing"),
+    (lambda devices: devices["XN1"].update(igd=float("nan")), "currents of XN1 igd is nan"),
+    (lambda devices: devices["XP0"].update(igx=0.0), "currents of XP0 holds igx, which the cell does not list"),
+])
+def test_device_currents_are_complete(change, words):
+    data = nand3()
+    change(data["states"][5]["currents"])
+    with pytest.raises(ResultsError, match=f"state 101 {words}"):
+        check(data)
+
+
+def test_reference_gate_currents_name_every_device():
+    data = reference()
+    del data["states"][7]["gate_currents"]["XP2"]
+    with pytest.raises(ResultsError, match="state 111 gate_currents XP2 is missing"):
+        check(data, source="ngspice")
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda parts: parts.pop("junction"), "components junction is missing"),
+    (lambda parts: parts.update(igcs=0.0), "components holds igcs"),
+])
+def test_components_are_the_five_parts(change, words):
+    data = nand3()
+    change(data["states"][3]["components"])
+    with pytest.raises(ResultsError, match=f"state 011 {words}"):
+        check(data)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_gate_ratio_is_the_gate_components_over_the_total(sign):
+    data = nand3()
+    state = data["states"][6]
+    exact = (state["components"]["igs"] + state["components"]["igd"]) / state["leakage_a"]
+    assert exact != pytest.approx(0.0)
+    state["gate_ratio"] = exact * (1 + sign * 0.9e-9)
+    check(data)
+    state["gate_ratio"] = exact * (1 + sign * 1.1e-9)
+    with pytest.raises(ResultsError, match="state 110: gate_ratio .* is not the gate components over leakage_a"):
+        check(data)
+
+
+def test_negative_gate_ratio_fails():
+    data = nand3()
+    data["states"][2]["gate_ratio"] = -0.1
+    with pytest.raises(ResultsError, match="state 010 gate_ratio is -0.1, not a share of the total"):
         check(data)
 
 

@@ -5,13 +5,23 @@ import pytest
 
 from stackleak import config, stack
 from stackleak.netlist import Cell, Device, DeviceType
+from stackleak.results import MECHANISMS
 from stackleak.tables import thermal_voltage
 
 TT = config.corner("tt_1p20V_27C")
 VT = thermal_voltage(TT)
 
 
-class SubthresholdLaw:
+class ChannelOnly:
+    """A law whose terminal currents are its channel current alone."""
+
+    def parts(self, vd, vg, vs, device=None, nets=None):
+        found = dict.fromkeys(MECHANISMS, 0.0)
+        found["channel"] = float(self.currents(vd, vg, vs)[0][0])
+        return found
+
+
+class SubthresholdLaw(ChannelOnly):
     """I = I0 exp((Vg - Vs) / Vt) (1 - exp(-Vds / Vt)) with no gate, junction or body current."""
 
     def __init__(self, i0):
@@ -67,7 +77,7 @@ def test_stack_node_starts_near_off_rail():
 
 
 def test_unsolvable_state_names_cell_state_and_node():
-    class Source:
+    class Source(ChannelOnly):
         def __init__(self, current):
             self.current = current
 
@@ -82,7 +92,7 @@ def test_unsolvable_state_names_cell_state_and_node():
         stack.solve_state(cell, tables, 1.2, {"A": 0, "B": 1})
 
 
-class Linear:
+class Linear(ChannelOnly):
     """A conductance from drain to source plus a fixed current, no gate or body current."""
 
     def __init__(self, conductance, offset):
@@ -131,7 +141,9 @@ def continuation(monkeypatch):
     solve = np.linalg.solve
 
     def counted(matrix, rhs):
-        systems.append(len(rhs))
+        # the trace of the leakage components solves one system with a column per component
+        if np.ndim(rhs) == 1:
+            systems.append(len(rhs))
         return solve(matrix, rhs)
 
     monkeypatch.setattr(np.linalg, "solve", counted)

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from scipy.interpolate import NdBSpline
 
-from stackleak import config, netlist, tables
+from stackleak import config, netlist, split, tables
 from stackleak.ngspice import SpiceError, read_raw, render, run_deck
 
 CASES = Path(__file__).parent / "cases"
@@ -195,8 +195,22 @@ def test_table_reproduces_the_law_off_grid(polarity):
         shunt = tables.CHANNEL_SHUNT * (point[0] - point[2]) * tables.SHUNT_SIGN
         assert np.allclose(current, tables.COMBINE @ expected + shunt, rtol=1e-9, atol=1e-27)
         parts = table.parts(*point)
-        assert parts["channel"] == pytest.approx(expected[0], rel=1e-9)
+        assert parts["channel"] == pytest.approx(expected[0] + shunt[0], rel=1e-9)
         assert parts["igs"] == pytest.approx(expected[1] + expected[3], rel=1e-9)
+
+
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_mechanisms_add_up_to_the_terminal_currents(polarity):
+    table = synthetic_table(polarity)
+    for point in POINTS:
+        parts = table.parts(*point)
+        rebuilt = dict.fromkeys(tables.TERMINALS, 0.0)
+        for name, (start, end, _) in split.BRANCHES.items():
+            rebuilt[start] += parts[name]
+            rebuilt[end] -= parts[name]
+        current, _ = table.currents(*point)
+        scale = sum(abs(value) for value in parts.values())
+        assert np.allclose([rebuilt[name] for name in tables.TERMINALS], current, rtol=0, atol=1e-12 * scale)
 
 
 def check_jacobian(table, points, step, rtol, atol):
