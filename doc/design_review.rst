@@ -27,7 +27,7 @@ First review
      - nand3 111 at tt: gate sum 121 pA against 64.3 pA from the input sources
      - high
      - device gate current is ``igs + igd + igb``, the channel part is taken through one cut, and the ratio reference is each device's ``ige`` from ngspice
-     - not built yet (``scope:components``); see also case S2 below
+     - the trace of ``doc/components.rst`` counts each current once. The gate ratio is proved against each device's ``ige`` in every state (``test_ratio_figure_limits``, the proof report), the input-source hand check in ``test_nand3_gate_part_matches_the_input_sources``, and the parts against the independent total in the 0.1 % sum figure of every state. See also cases S2, T1 and T2
    * - 3
      - the gate axis stopped at the rails
      - xor2 net1 reaches VDD + 106 mV on a B edge at tt, and mux2 queries fall outside the table on 8 of 24 transitions
@@ -187,7 +187,7 @@ Both cases were run in ngspice at tt_1p20V_27C on the kit netlists.
      - the leakage components count gate current twice, so they cannot add up to the total
      - nand3_1 111: total 213.6 pA, gate current 3 x 20.47 pA (NMOS) and 3 x 0.98 pA (PMOS), XN2 channel current 203.4 pA
      - holds, by 25 % rather than the 2 % the case estimated
-     - not built yet. The rule that the channel share at the VSS cut is reduced by the gate current that reaches VSS through those channels, with the 0.1 % check against the independently computed total, is in the ``scope:components`` row
+     - built as the trace of ``doc/components.rst``. ``test_nand3_111_gate_current_through_the_bottom_channel_is_gate`` holds the model to the run's figures within 5 % and requires the channel part to stay below the XN2 channel current less the gate current
 
 Review of the table store
 -------------------------
@@ -304,3 +304,33 @@ A review of the first landing, done as a new user would try it and by reading th
      - ``test_default_report_paths``, ``test_node_error_is_described_in_millivolt_or_microvolt``, ``test_continuation_reports_the_steps_it_took``, ``test_floating_net_between_both_polarities_starts_at_mid_rail``, ``test_two_stack_closed_form``. Each mutant was applied to a copy and failed its test
 
 One case found while counting the continuation steps stays a listed miss. The continuation stops early only once the residual is below 1e-3 of its limit, and accepts the limit itself when its steps run out, so the reported count follows the step limit (14 steps at the smallest limit that converges, 16 under a loose one). ``test_continuation_count_does_not_depend_on_the_limit`` is a strict xfail until one stopping rule serves both places.
+
+Third review
+------------
+
+One reviewer worked the plan's rules for the leakage split and for the settling figure in ngspice on all nine cells at both corners, before either part was built. The split rules are built and tested in ``tests/test_split.py`` against the reviewer's figures, each within 5 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 30 36
+
+   * - #
+     - finding
+     - case
+     - covered by
+   * - T1
+     - current that crosses two non-channel elements was counted twice, and the low inputs were not sinks
+     - nor4_2 1001 at ss_1p08V_125C: 68.1 pA of n-well junction current enters the PMOS stack nets and 3.8 pA of it leaves through the XP1 and XP2 oxides into B and C, so the parts exceed the total by 0.77 %
+     - ``test_nor4_2_1001_at_ss_counts_junction_current_through_an_oxide_once`` (68.1 pA, the 3.8 pA that tagging every crossing would count twice, and the parts within 1e-6 of the total), ``test_junction_current_leaving_through_an_oxide_is_counted_once_as_gate``
+   * - T2
+     - tracing from the sources cannot separate current that VDD feeds through a channel into an oxide or a junction
+     - buf_1 with A high: 18.8 pA (20.9 % of the total) of output-stage gate current reaches VSS through XN0; mux2 and xor2 gate current on inner nets; nand3 111 at ss_1p08V_125C, 338 pA of junction current (25.6 %)
+     - ``test_buf_1_output_stage_gate_current_is_gate``, ``test_gate_current_of_devices_on_inner_nets_is_gate``, ``test_nand3_111_at_ss_keeps_its_junction_part``, and the two hand calculations ``test_gate_current_into_an_on_nmos_is_gate_leakage_by_hand`` and ``test_gate_current_out_of_an_on_pmos_is_gate_leakage_by_hand``
+   * - T3
+     - the t90 band switched basis at a 10 mV excursion, inside the DC hold
+     - nor4_2 0111 to 1111 at ss_1p08V_125C, net3
+     - not built yet (``scope:settling``)
+   * - T4
+     - the transient reference tolerances abort on nor4_2
+     - abstol 1e-16: 48 of 360 single-input changes stop
+     - not built yet (``scope:settling``)
