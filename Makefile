@@ -43,7 +43,7 @@ lib-update: lib
 proof: venv
 	$(PYTHON) -m stackleak.cli proof $(corner_arg) -j $(JOBS)
 
-report-update: proof
+report-update: lib proof
 	$(PYTHON) -m stackleak.cli report-update $(corner_arg)
 
 proof-states: venv

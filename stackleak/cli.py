@@ -5,14 +5,15 @@ import sys
 import time
 import traceback
 
-from . import config, liberty, netlist, proof, results, split, stack, tables
+from . import config, leakage, liberty, netlist, proof, results, split, stack, tables
 from .ngspice import SpiceError
 
 PASS, MISS, ERROR = 0, 1, 2
 
 # Errors that name their input or tool. Anything else is a crash and prints its traceback.
 KNOWN_ERRORS = (config.ConfigError, netlist.NetlistError, stack.SolveError, tables.TableError, SpiceError,
-                liberty.LibertyError, proof.ProofError, results.ResultsError, split.SplitError)
+                liberty.LibertyError, proof.ProofError, results.ResultsError, split.SplitError,
+                leakage.LeakageError)
 
 
 def _corners(args):
@@ -68,11 +69,13 @@ def cmd_proof_states(args):
 
 
 def cmd_lib(args):
-    # A library left from an earlier run must not outlive a failed solve or proof, where
-    # lib-update would copy it.
+    # A library or leakage report left from an earlier run must not outlive a failed solve or
+    # proof, where lib-update or report-update would copy it.
     corners = _corners(args)
     for corner, _ in corners:
         liberty.build_path(corner.name).unlink(missing_ok=True)
+        for path in leakage.report_paths(corner.name):
+            path.unlink(missing_ok=True)
     cmd_solve(args)
     for corner, _ in corners:
         status = _prove(args, corner, selfcheck=False)
@@ -81,6 +84,8 @@ def cmd_lib(args):
             return status
         path = liberty.build_library(corner.name)
         print(f"lib {corner.name}: wrote {path}")
+        markdown, table = leakage.build_report(corner.name, args.command_line)
+        print(f"lib {corner.name}: wrote {markdown} and {table}")
     return PASS
 
 
@@ -97,7 +102,7 @@ def cmd_proof(args):
 
 def cmd_report_update(args):
     names = [corner.name for corner, _ in _corners(args)]
-    for name, path in zip(names, proof.update_report(names)):
+    for name, path in leakage.update_reports(names):
         print(f"report-update {name}: refreshed {path}")
     return PASS
 

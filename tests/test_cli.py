@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from stackleak import cli, config, liberty, proof, results
+from stackleak import cli, config, leakage, liberty, proof, results
 
 RUNS = config.build_dir() / "runs" / "test_cli"
 TT = "tt_1p20V_27C"
@@ -32,6 +32,8 @@ def build(tmp_path, monkeypatch):
     monkeypatch.setattr(config, "characterised", lambda data=None: {TT: [NAND3, NOR4]})
     monkeypatch.setattr(liberty, "committed_path", lambda corner: tmp_path / "lib" / f"{corner}.lib")
     monkeypatch.setattr(proof, "committed_report", lambda corner: tmp_path / "reports" / f"proof_{corner}.md")
+    monkeypatch.setattr(leakage, "committed_paths", lambda corner: (tmp_path / "reports" / f"leakage_{corner}.md",
+                                                                   tmp_path / "reports" / f"leakage_{corner}.csv"))
     previous = os.umask(0o022)
     yield tmp_path / "build"
     os.umask(previous)
@@ -161,10 +163,13 @@ def test_full_proof_report_and_update(references, build, tmp_path, capsys):
     assert f"Written by `python -m stackleak.cli proof --corner {TT} -j 2 --runs {RUNS / 'full'}` at commit" in text
     assert mode(built) == 0o644
 
+    leakage.build_report(TT, "python -m stackleak.cli lib")
     assert cli.main(["report-update", "--corner", TT]) == 0
     copied = tmp_path / "reports" / f"proof_{TT}.md"
     assert copied.read_text() == text
     assert mode(copied) == 0o644
+    for built_leakage in leakage.report_paths(TT):
+        assert (tmp_path / "reports" / built_leakage.name).read_text() == built_leakage.read_text()
 
 
 def test_crash_is_two_with_its_traceback(references, tmp_path, build, monkeypatch, capsys):
@@ -203,6 +208,8 @@ def test_report_update_copies_nothing_when_one_corner_is_missing(build, tmp_path
     built = proof.report_path(TT)
     built.parent.mkdir(parents=True)
     built.write_text("tt report\n")
+    for path in leakage.report_paths(TT) + leakage.report_paths(SS):
+        path.write_text(f"{path.name}\n")
     assert cli.main(["report-update"]) == 2
     assert f"proof_{SS}.md: no built proof report; run make proof" in capsys.readouterr().err
     assert not (tmp_path / "reports").exists()
@@ -211,6 +218,7 @@ def test_report_update_copies_nothing_when_one_corner_is_missing(build, tmp_path
     assert cli.main(["report-update"]) == 0
     assert (tmp_path / "reports" / f"proof_{TT}.md").read_text() == "tt report\n"
     assert (tmp_path / "reports" / f"proof_{SS}.md").read_text() == "ss report\n"
+    assert (tmp_path / "reports" / f"leakage_{SS}.csv").read_text() == f"leakage_{SS}.csv\n"
 
 
 @pytest.mark.parametrize("step", ["proof", "proof-states"])
@@ -251,7 +259,10 @@ def test_lib_writes_updates_and_stops(references, build, tmp_path, monkeypatch, 
     states = (build / "proof" / f"states_{TT}.md").read_text()
     assert f"Written by `python -m stackleak.cli lib --corner {TT} -j 2` at commit" in states
     assert "was not run" in states
-    assert not (build / "reports").exists()
+    assert not proof.report_path(TT).exists()
+    markdown, table = leakage.report_paths(TT)
+    assert f"Written by `python -m stackleak.cli lib --corner {TT} -j 2` at commit" in markdown.read_text()
+    assert table.read_text().startswith("cell,when,total_pW,")
 
     assert cli.main(["lib-update", "--corner", TT]) == 0
     committed = tmp_path / "lib" / f"{TT}.lib"
@@ -265,6 +276,7 @@ def test_lib_writes_updates_and_stops(references, build, tmp_path, monkeypatch, 
     assert ("sg13g2_nor4_2.json: result file is missing (results of sg13g2_nor4_2 are missing"
             in capsys.readouterr().err)
     assert not built.exists()
+    assert not markdown.exists() and not table.exists()
 
 
 def test_lib_miss_is_one_and_writes_no_library(references, build, monkeypatch, capsys):
@@ -274,6 +286,7 @@ def test_lib_miss_is_one_and_writes_no_library(references, build, monkeypatch, c
     assert "MISS sg13g2_nand3_1 state 011 (!A&B&C) leakage" in out
     assert f"lib {TT}: the state proof missed; no library written" in out
     assert not (build / "lib").exists()
+    assert not (build / "reports").exists()
 
 
 def test_lib_update_without_a_build_is_two(build, capsys):
