@@ -43,6 +43,9 @@ lib-update: lib
 proof: venv
 	$(PYTHON) -m stackleak.cli proof $(corner_arg) -j $(JOBS)
 
+# The leakage report comes from lib and the proof report from proof, which reads the results
+# that lib writes, so the two run in turn under make -j as well.
+.NOTPARALLEL: report-update
 report-update: lib proof
 	$(PYTHON) -m stackleak.cli report-update $(corner_arg)
 

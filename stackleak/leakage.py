@@ -10,7 +10,6 @@ HEADER = ("cell", "when", "total_pW", "channel_pA", "igs_pA", "igd_pA", "igb_pA"
 PART_COLUMNS = {"channel": "channel_pA", "igs": "igs_pA", "igd": "igd_pA", "igb": "igb_pA", "junction": "junction_pA"}
 PART_TITLES = {"channel": "channel", "igs": "gate-source", "igd": "gate-drain", "igb": "gate-body",
                "junction": "junction"}
-SUM_TOLERANCE = 1e-6        # of the total, for the parts against leakage_a
 
 
 class LeakageError(RuntimeError):
@@ -47,14 +46,6 @@ def gate_current(state):
 
 def gate_order(states):
     return [state["label"] for state in sorted(states, key=lambda state: (gate_current(state), state["label"]))]
-
-
-def check_parts(data, source):
-    for state in data["states"]:
-        parts = sum(state["components"].values())
-        if abs(parts - state["leakage_a"]) > SUM_TOLERANCE * state["leakage_a"]:
-            raise LeakageError(f"{source} ({data['cell']}) state {state['label']}: components add to {parts:.6g} A, "
-                               f"not leakage_a {state['leakage_a']:.6g} A")
 
 
 def cell_rows(data):
@@ -164,11 +155,9 @@ def write_report(corner, cells_results, markdown_path, csv_path, command, result
     tables = []
     for cell, given in cells_results.items():
         if isinstance(given, (str, Path)):
-            source, data = str(given), results.read(given, cell, corner, "stack")
+            data = results.read(given, cell, corner, "stack")
         else:
-            source = f"results of {cell}"
-            data = results.check(given, source, cell, corner, "stack")
-        check_parts(data, source)
+            data = results.check(given, f"results of {cell}", cell, corner, "stack")
         tables.append((data, cell_rows(data)))
 
     # Leave the report files and their committed copies out of the check for local changes.

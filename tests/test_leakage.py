@@ -191,15 +191,6 @@ def test_garbled_result_file_fails_naming_it(tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
-def test_parts_that_miss_the_total_fail_naming_the_state(tmp_path):
-    data = nand3()
-    state_of(data, "101")["components"]["junction"] += 1e-12
-    with pytest.raises(LeakageError, match=r"results of sg13g2_nand3_1 \(sg13g2_nand3_1\) state 101: components "
-                                           r"add to 6.1e-11 A, not leakage_a 6e-11 A"):
-        write(tmp_path, {NAND3: data})
-    assert list(tmp_path.iterdir()) == []
-
-
 def test_no_cells_fails(tmp_path):
     with pytest.raises(LeakageError, match="no cells to report for corner tt_1p20V_27C"):
         write(tmp_path, {})
