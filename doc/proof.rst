@@ -24,13 +24,43 @@ Every state of every characterised cell is compared figure by figure. Nets are p
      - 5 % of the reference or 10 pA, whichever is larger
    * - every internal node and output
      - 5 % of the node's distance to the nearest rail, or 50 µV where that distance is under 1 mV
+   * - gate ratio
+     - 5 % of the reference ratio, or 0.005 where the reference ratio is under 0.1
+   * - sum of the model's leakage components
+     - 0.1 % of the model's own total leakage
 
 A figure outside its bound is a miss. The proof prints one ``MISS`` line for it with the cell, state, ``when`` condition, model value, reference value and bound.
+
+Gate ratio
+----------
+
+The gate ratio is the gate current of a state over its total leakage. On the model side it is the gate part of the leakage components (``igs``, ``igd`` and ``igb``) over the model's total. On the reference side it is taken from PSP's own operating point. The deck saves ``ige``, the gate terminal current, of the PSP instance inside every device (``@n.xcell.DEVICE.nMODEL[ige]``), and the device list is the proof's own reading of the kit ``.subckt`` body. The reference ratio is the sum of the magnitudes of these currents over the reference total.
+
+Magnitudes are summed because PSP reports the ``ige`` of a PMOS with the opposite sign to the real current. In inv_1 with A low, XP0 gives +17.84 pA while the input source delivers -18.66 pA into the cell, and the magnitudes of XN0 and XP0 add up to 18.66 pA. A raw file that lacks the gate current of any device is refused, and so are model and reference device lists that differ.
+
+The two sides count slightly different currents. The model tags each unit of leakage by the last oxide or junction it crossed, while the reference sums each device's gate terminal current. They differ only by current that crosses an oxide and then a junction, which the model counts as junction current. A design review in ngspice measured this at 0.23 % of the total in nor4_2 at ss_1p08V_125C.
+
+In nand3_1 every gate is an input, so the input sources carry the whole gate current. The tests check in every nand3_1 state that the model's gate part equals the summed magnitudes of the input-source currents within 1 %, and work the reference ratio of state 111 by hand (64.3 pA of 213.6 pA, a ratio of 0.30).
+
+Component sum
+-------------
+
+The leakage components of a model state (channel, igs, igd, igb and junction) must add up to the model's own total. The check compares the stored components with the stored total. The split traces every component through the cell on its own and the total comes from the solved source currents, so the sum is not met by construction. A component written as the remainder of the others would make this check empty.
+
+Ranking
+-------
+
+Every cell is also checked for the order of its states, with the leakage bound of the table above as the unit.
+
+* The model's least-leakage state must be the reference's least, or its reference leakage must lie within the leakage bound of the reference's least.
+* Every pair of states whose reference leakages differ by more than the sum of their two leakage bounds must be in the same order in the model. Closer pairs count as ties and are not checked.
+
+The report gives the least-leakage state of each side, the number of pairs checked and the number misordered. A wrong least-leakage state and every misordered pair each print a ``MISS`` line and count as a miss. A cell whose model or reference lacks a state is an error that names the state.
 
 Reference self-check
 --------------------
 
-The first, middle and last state of every cell are rerun with reltol, abstol and vntol ten times tighter (1e-6, 1e-16 and 1e-10). Both runs must agree within 1 % for leakage, and within 1 % of the rail distance or 10 µV under 1 mV for nodes. A failed self-check counts as a miss. It runs in ``stackleak proof`` only, because it tests the reference settings rather than the model, and these are checked once per corner.
+The first, middle and last state of every cell are rerun with reltol, abstol and vntol ten times tighter (1e-6, 1e-16 and 1e-10). Both runs must agree within 1 % for leakage and for the gate ratio, and within 1 % of the rail distance or 10 µV under 1 mV for nodes. A failed self-check counts as a miss. It runs in ``stackleak proof`` only, because it tests the reference settings rather than the model, and these are checked once per corner.
 
 Commands and reports
 --------------------
@@ -76,7 +106,7 @@ Every command returns one of three exit codes.
 Results files
 -------------
 
-Model results are stored as ``build/results/CORNER/CELL.json``. The module ``stackleak/results.py`` owns their path, schema version, writer, reader and validator. The same validator checks the ngspice reference, with ``source`` set to ``ngspice`` instead of ``stack``. The solver's own fields (``iterations``, ``method``, ``residual_a``) are required for the model only, and a reference of a few states is accepted only when the caller says that it is partial. A file of another schema version is refused, and must be rewritten with ``make solve``.
+Model results are stored as ``build/results/CORNER/CELL.json``. The module ``stackleak/results.py`` owns their path, schema version, writer, reader and validator. The same validator checks the ngspice reference, with ``source`` set to ``ngspice`` instead of ``stack``. The solver's own fields (``iterations``, ``method``, ``residual_a``) and the leakage components are required for the model only, and the gate current of every device (``gate_currents``) for the reference only. A reference of a few states is accepted only when the caller says that it is partial. A file of another schema version is refused, and must be rewritten with ``make solve``.
 
 The Liberty writer reads results files and the kit LEF (for the area) and nothing else. The pins in the library are those of the results, which the proof has already compared with the kit's ``.subckt`` card and LEF.
 
@@ -85,4 +115,4 @@ Independence of the reference
 
 The reference path (its decks, its parsing, its own leakage sum and its own ``when`` text) shares no code with the model path beyond deck rendering and the ngspice runner. A fault in shared code would move the model and the reference together, and the proof would then pass on a wrong figure. The ``nand3_long_device`` fault shows the case that matters: a netlist reader that reads XN1 at twice its length must change the model and leave the reference alone, so that the proof misses at ``!A&B&C``.
 
-The proof module therefore must not import ``stack``, ``tables``, ``liberty`` or ``netlist``, directly or through another module. The results module is shared by both paths, and for that reason it imports none of them and computes no figure. A test builds the import graph of the package from its source and fails on any such path, on a dynamic import, and on a file that does not parse.
+The proof module therefore must not import ``stack``, ``tables``, ``liberty``, ``netlist`` or ``split``, directly or through another module. The results module is shared by both paths, and for that reason it imports none of them and computes no figure. A test builds the import graph of the package from its source and fails on any such path, on a dynamic import, and on a file that does not parse.

@@ -4,7 +4,7 @@ import shutil
 import subprocess
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
-from itertools import product
+from itertools import combinations, product
 from pathlib import Path
 
 from . import config, results
@@ -35,13 +35,20 @@ class Bounds:
     node_rel: float          # of the distance to the nearest rail
     node_abs: float          # V, used where that distance is under near_rail
     near_rail: float         # V
+    ratio_rel: float         # of the reference gate ratio
+    ratio_abs: float         # used where the reference gate ratio is under small_ratio
+    small_ratio: float
 
 
 OP_TOLERANCES = Tolerances(reltol=1e-5, abstol=1e-15, vntol=1e-9)
 TIGHT_TOLERANCES = Tolerances(reltol=1e-6, abstol=1e-16, vntol=1e-10)
 
-STATE_BOUNDS = Bounds(leakage_rel=0.05, leakage_abs=10e-12, node_rel=0.05, node_abs=50e-6, near_rail=1e-3)
-SELFCHECK_BOUNDS = Bounds(leakage_rel=0.01, leakage_abs=0.0, node_rel=0.01, node_abs=10e-6, near_rail=1e-3)
+STATE_BOUNDS = Bounds(leakage_rel=0.05, leakage_abs=10e-12, node_rel=0.05, node_abs=50e-6, near_rail=1e-3,
+                      ratio_rel=0.05, ratio_abs=0.005, small_ratio=0.1)
+SELFCHECK_BOUNDS = Bounds(leakage_rel=0.01, leakage_abs=0.0, node_rel=0.01, node_abs=10e-6, near_rail=1e-3,
+                          ratio_rel=0.01, ratio_abs=0.0, small_ratio=0.0)
+SUM_REL = 1e-3              # of the model's own total leakage
+FIGURES = ("leakage", "node", "ratio", "sum")
 
 
 @dataclass(frozen=True)
@@ -420,6 +427,27 @@ def node_bound(reference, vdd, bounds=STATE_BOUNDS):
     return bounds.node_abs if distance < bounds.near_rail else bounds.node_rel * distance
 
 
+def ratio_bound(reference, bounds=STATE_BOUNDS):
+    return bounds.ratio_abs if reference < bounds.small_ratio else bounds.ratio_rel * reference
+
+
+def reference_ratio(state):
+    # PSP reports the ige of a PMOS with the opposite sign to its real current, so magnitudes are summed.
+    return sum(abs(current) for current in state["gate_currents"].values()) / state["leakage_a"]
+
+
+def gate_ratio(data, state):
+    if data["source"] == "stack":
+        return state["gate_ratio"]
+    if data["source"] == "ngspice":
+        return reference_ratio(state)
+    raise ProofError(f"{data['cell']}: results of source {data['source']!r} carry no gate ratio")
+
+
+def component_sum(state):
+    return sum(state["components"][name] for name in results.COMPONENTS)
+
+
 def figure_row(cell, label, condition, figure, net, model, reference, bound):
     error = model - reference
     if bound > 0:
@@ -442,7 +470,8 @@ def _net_map(data, side):
 
 
 def compare(model, reference, bounds=STATE_BOUNDS, labels=None):
-    """One row per state and figure: total leakage, then every internal node."""
+    """One row per state and figure: total leakage, every internal node, the gate ratio and, for model
+    results, the sum of the leakage components."""
     cell = reference["cell"]
     for key in ("cell", "corner", "inputs", "outputs"):
         if model[key] != reference[key]:
@@ -484,7 +513,54 @@ def compare(model, reference, bounds=STATE_BOUNDS, labels=None):
             value = theirs["nodes"][reference_nets[key]]
             rows.append(figure_row(cell, label, condition, "node", net, ours["nodes"][net], value,
                                    node_bound(value, vdd, bounds)))
+        ratio = gate_ratio(reference, theirs)
+        rows.append(figure_row(cell, label, condition, "ratio", None, gate_ratio(model, ours), ratio,
+                               ratio_bound(ratio, bounds)))
+        if model["source"] == "stack":
+            rows.append(figure_row(cell, label, condition, "sum", None, component_sum(ours), ours["leakage_a"],
+                                   SUM_REL * abs(ours["leakage_a"])))
     return rows
+
+
+def rank(model, reference, bounds=STATE_BOUNDS):
+    """Least-leakage state of each side, and every pair of states the reference sets clearly apart.
+
+    A pair counts where the reference leakages differ by more than the sum of their two state
+    bounds, and the model must order it the same way.
+    """
+    cell, inputs = reference["cell"], reference["inputs"]
+    every = state_labels(inputs)
+    leakages = {}
+    for side, data in (("model", model), ("reference", reference)):
+        found = {state["label"]: state["leakage_a"] for state in data["states"]}
+        for label in every:
+            if label not in found:
+                raise ProofError(f"{cell} state {label} ({when(label, inputs)}): missing from the {side}, "
+                                 f"so the states cannot be ranked")
+        leakages[side] = found
+    ours, theirs = leakages["model"], leakages["reference"]
+
+    # LEAST-LEAKAGE STATE
+    model_least = min(every, key=lambda label: ours[label])
+    reference_least = min(every, key=lambda label: theirs[label])
+    least_bound = leakage_bound(theirs[reference_least], bounds)
+    least_passed = theirs[model_least] - theirs[reference_least] <= least_bound
+
+    # ORDER OF CLEARLY SEPARATED PAIRS
+    pairs, misordered = 0, []
+    for first, second in combinations(every, 2):
+        apart = theirs[first] - theirs[second]
+        bound = leakage_bound(theirs[first], bounds) + leakage_bound(theirs[second], bounds)
+        if abs(apart) <= bound:
+            continue
+        pairs += 1
+        if (ours[first] - ours[second]) * apart <= 0:
+            misordered.append({"states": (first, second), "model": (ours[first], ours[second]),
+                               "reference": (theirs[first], theirs[second]), "bound": bound})
+    return {"cell": cell, "model_least": model_least, "reference_least": reference_least,
+            "least_leakages": (theirs[model_least], theirs[reference_least]), "least_bound": least_bound,
+            "least_passed": least_passed, "pairs": pairs, "misordered": misordered,
+            "passed": least_passed and not misordered}
 
 
 def worst(rows, figure):
@@ -507,12 +583,43 @@ def figure_text(row, first="model", second="reference"):
     if row["figure"] == "leakage":
         return (f"leakage {first} {row['model'] * 1e12:.4g} pA {second} {row['reference'] * 1e12:.4g} pA "
                 f"bound {row['bound'] * 1e12:.4g} pA")
+    if row["figure"] == "ratio":
+        return f"gate ratio {first} {row['model']:.5g} {second} {row['reference']:.5g} bound {row['bound']:.4g}"
+    if row["figure"] == "sum":
+        return (f"sum of components {row['model'] * 1e12:.7g} pA model leakage {row['reference'] * 1e12:.7g} pA "
+                f"bound {row['bound'] * 1e12:.4g} pA")
     return (f"node {row['net']} {first} {row['model'] * 1e3:.7g} mV {second} {row['reference'] * 1e3:.7g} mV "
             f"bound {row['bound'] * 1e3:.4g} mV")
 
 
 def miss_line(row):
     return f"MISS {row['cell']} state {row['state']} ({row['when']}) {figure_text(row)}"
+
+
+def ranking_lines(ranking):
+    cell, lines = ranking["cell"], []
+    if not ranking["least_passed"]:
+        model_least, reference_least = ranking["least_leakages"]
+        lines.append(f"MISS {cell} least-leakage state model {ranking['model_least']} reference "
+                     f"{ranking['reference_least']}, reference leakage {model_least * 1e12:.4g} pA against "
+                     f"{reference_least * 1e12:.4g} pA bound {ranking['least_bound'] * 1e12:.4g} pA")
+    for pair in ranking["misordered"]:
+        first, second = pair["states"]
+        lines.append(f"MISS {cell} order of states {first} and {second} model {pair['model'][0] * 1e12:.4g} pA "
+                     f"and {pair['model'][1] * 1e12:.4g} pA reference {pair['reference'][0] * 1e12:.4g} pA and "
+                     f"{pair['reference'][1] * 1e12:.4g} pA bound {pair['bound'] * 1e12:.4g} pA")
+    return lines
+
+
+def ranking_text(ranking):
+    if ranking["model_least"] == ranking["reference_least"]:
+        least = f"least {ranking['model_least']} in both"
+    else:
+        place = "within" if ranking["least_passed"] else "outside"
+        least = (f"least {ranking['model_least']} in the model and {ranking['reference_least']} in the "
+                 f"reference, {place} bound")
+    pairs = ranking["pairs"]
+    return f"{least}, {pairs} pair{'' if pairs == 1 else 's'}, {len(ranking['misordered'])} misordered"
 
 
 def selfcheck_line(row):
@@ -556,13 +663,18 @@ def _describe(row):
     if row["figure"] == "leakage":
         relative = row["error"] / row["reference"] * 100 if row["reference"] else math.inf
         return f"{row['ratio']:.3g} at {row['state']} ({relative:+.3g} %, {row['error'] * 1e12:+.3g} pA)"
+    if row["figure"] == "ratio":
+        return f"{row['ratio']:.3g} at {row['state']} ({row['model']:.4g} against {row['reference']:.4g})"
+    if row["figure"] == "sum":
+        return f"{row['ratio']:.3g} at {row['state']} ({row['error'] / row['reference'] * 100:+.2g} %)"
     if abs(row["error"]) < 1e-3:
         return f"{row['ratio']:.3g} at {row['state']}, {row['net']} ({row['error'] * 1e6:+.3g} µV)"
     return f"{row['ratio']:.3g} at {row['state']}, {row['net']} ({row['error'] * 1e3:+.3g} mV)"
 
 
 def report_text(corner, rows_by_cell, selfcheck_rows, command, origin, results_dir):
-    """Markdown report; selfcheck_rows is None where the reference self-check did not run."""
+    """Markdown report; rows_by_cell holds (cell, rows, ranking), and selfcheck_rows is None where the
+    reference self-check did not run."""
     bounds, check = STATE_BOUNDS, SELFCHECK_BOUNDS
     lines = [
         f"# State proof at {corner.name}",
@@ -573,21 +685,35 @@ def report_text(corner, rows_by_cell, selfcheck_rows, command, origin, results_d
         f"gmin {GMIN:g}). Total leakage must agree within {bounds.leakage_rel * 100:g} % or "
         f"{bounds.leakage_abs * 1e12:g} pA, whichever is larger. Every internal node must agree within "
         f"{bounds.node_rel * 100:g} % of its distance to the nearest rail, or {bounds.node_abs * 1e6:g} µV "
-        f"where that distance is under {bounds.near_rail * 1e3:g} mV. Errors are given as a fraction of "
-        f"their bound, so 1.00 is the limit.",
+        f"where that distance is under {bounds.near_rail * 1e3:g} mV. The gate ratio (gate current over "
+        f"total leakage) must agree within {bounds.ratio_rel * 100:g} % of the reference ratio, or "
+        f"{bounds.ratio_abs:g} where the reference ratio is under {bounds.small_ratio:g}. The model's "
+        f"leakage components must add up to its own total within {SUM_REL * 100:g} %. Errors are given as "
+        f"a fraction of their bound, so 1.00 is the limit.",
+        "",
+        "The model's gate part counts current by the last oxide it crossed, while the reference sums the "
+        "magnitude of each device's gate terminal current (PSP `ige`). The two differ only by current that "
+        "crosses an oxide and then a junction, which a design review in ngspice measured at 0.23 % of the "
+        "total in sg13g2_nor4_2 at ss_1p08V_125C.",
+        "",
+        "The model's least-leakage state must be the reference's, or lie within the leakage bound of the "
+        "reference's least. Every pair of states whose reference leakages differ by more than the sum of "
+        "their two leakage bounds must be in the same order in the model.",
         "",
     ]
     note = kit_table_note(corner)
     if note:
         lines += [note, ""]
-    lines += ["| cell | states | pass | miss | worst leakage error | worst node error |",
-              "|---|---|---|---|---|---|"]
+    lines += ["| cell | states | pass | miss | worst leakage error | worst node error | worst ratio error "
+              "| worst sum error | ranking |",
+              "|---|---|---|---|---|---|---|---|---|"]
     misses = []
-    for cell, rows in rows_by_cell:
+    for cell, rows, ranking in rows_by_cell:
         states, passed, missed = state_counts(rows)
-        lines.append(f"| {cell} | {states} | {passed} | {missed} | {_describe(worst(rows, 'leakage'))} "
-                     f"| {_describe(worst(rows, 'node'))} |")
-        misses += [miss_line(row) for row in rows if not row["passed"]]
+        columns = [_describe(worst(rows, figure)) for figure in FIGURES]
+        lines.append(f"| {cell} | {states} | {passed} | {missed} | {' | '.join(columns)} "
+                     f"| {ranking_text(ranking)} |")
+        misses += [miss_line(row) for row in rows if not row["passed"]] + ranking_lines(ranking)
     if misses:
         lines += ["", "## Misses", "", "```", *misses, "```"]
 
@@ -601,9 +727,9 @@ def report_text(corner, rows_by_cell, selfcheck_rows, command, origin, results_d
         lines += [
             f"The first, middle and last state of every cell ({len(sample)} states) were rerun with reltol "
             f"{TIGHT_TOLERANCES.reltol:g}, abstol {TIGHT_TOLERANCES.abstol:g} and vntol "
-            f"{TIGHT_TOLERANCES.vntol:g}. Leakage must agree within {check.leakage_rel * 100:g} % and nodes "
-            f"within {check.node_rel * 100:g} % of their distance to the nearest rail, or "
-            f"{check.node_abs * 1e6:g} µV under {check.near_rail * 1e3:g} mV.",
+            f"{TIGHT_TOLERANCES.vntol:g}. Leakage must agree within {check.leakage_rel * 100:g} %, the gate "
+            f"ratio within {check.ratio_rel * 100:g} %, and nodes within {check.node_rel * 100:g} % of their "
+            f"distance to the nearest rail, or {check.node_abs * 1e6:g} µV under {check.near_rail * 1e3:g} mV.",
             "",
         ]
         if top is None:
@@ -689,14 +815,16 @@ def prove(corner, command, cells=None, jobs=1, results_dir=None, report=None, ru
     selfcheck_rows = [] if selfcheck else None
     for cell in cells:
         rows = compare(models[cell], references[cell])
-        rows_by_cell.append((cell, rows))
-        for row in rows:
-            if not row["passed"]:
-                missed = True
-                print(miss_line(row))
+        ranking = rank(models[cell], references[cell])
+        rows_by_cell.append((cell, rows, ranking))
+        misses = [miss_line(row) for row in rows if not row["passed"]] + ranking_lines(ranking)
+        for line in misses:
+            print(line)
+        missed = missed or bool(misses)
         states, passed, failed = state_counts(rows)
-        print(f"{cell}: {states} states, {passed} pass, {failed} miss, worst leakage "
-              f"{_describe(worst(rows, 'leakage'))}, worst node {_describe(worst(rows, 'node'))}")
+        print(f"{cell}: {states} states, {passed} pass, {failed} miss, "
+              + ", ".join(f"worst {figure} {_describe(worst(rows, figure))}" for figure in FIGURES)
+              + f", ranking {ranking_text(ranking)}")
         if selfcheck:
             checks = compare(references[cell], tight_references[cell], SELFCHECK_BOUNDS, samples[cell])
             for row in checks:

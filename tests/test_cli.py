@@ -57,10 +57,12 @@ def as_model(reference, change=None):
 
 
 def raise_011(model):
+    # every component scales with the total, so only the leakage figure misses
     state = next(state for state in model["states"] if state["label"] == "011")
+    scale = 179e-12 / 1.2 / state["leakage_a"]
     state["leakage_a"] = 179e-12 / 1.2
     state["leakage_w"] = 179e-12
-    state["components"]["channel"] = state["leakage_a"] - state["components"]["igs"]
+    state["components"] = {name: part * scale for name, part in state["components"].items()}
     state["gate_ratio"] = state["components"]["igs"] / state["leakage_a"]
 
 
@@ -103,7 +105,7 @@ def test_proof_pass_is_zero_and_the_footer_names_the_command(references, tmp_pat
     assert cli.main(argv) == 0
     assert "MISS" not in capsys.readouterr().out
     report = (tmp_path / "proof.md").read_text()
-    assert "0 of 12 figures missed" in report
+    assert "0 of 15 figures missed" in report
     assert f"Written by `{shlex.join(['python', '-m', 'stackleak.cli', *argv])}` at commit " in report
 
 
@@ -126,9 +128,9 @@ def test_node_error_of_millivolts_is_shown_in_summary_and_report(references, tmp
     assert cli.main(argv) == 0
     out = capsys.readouterr().out
     assert re.search(r"sg13g2_nand3_1: 8 states, 8 pass, 0 miss, worst leakage .*, worst node 0\.\d+ at 000, "
-                     r"net2 \(\+2 mV\)$", out, re.M)
+                     r"net2 \(\+2 mV\), worst ratio ", out, re.M)
     report = (tmp_path / "proof.md").read_text()
-    assert re.search(r"^\| sg13g2_nand3_1 \| 8 \| 8 \| 0 \| .* \| 0\.\d+ at 000, net2 \(\+2 mV\) \|$", report, re.M)
+    assert re.search(r"^\| sg13g2_nand3_1 \| 8 \| 8 \| 0 \| [^|]* \| 0\.\d+ at 000, net2 \(\+2 mV\) \| ", report, re.M)
 
 
 def test_proof_without_model_result_is_two(tmp_path, capsys):
@@ -157,7 +159,7 @@ def test_full_proof_report_and_update(references, build, tmp_path, capsys):
     built = build / "reports" / f"proof_{TT}.md"
     text = built.read_text()
     assert "| sg13g2_nand3_1 | 8 | 8 | 0 |" in text and "| sg13g2_nor4_2 | 16 | 16 | 0 |" in text
-    assert "0 of 27 figures missed" in text
+    assert "0 of 33 figures missed" in text
     assert f"Written by `python -m stackleak.cli proof --corner {TT} -j 2 --runs {RUNS / 'full'}` at commit" in text
     assert mode(built) == 0o644
 

@@ -1,4 +1,6 @@
 import ast
+import copy
+import dataclasses
 import json
 import re
 import shutil
@@ -7,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from stackleak import config, proof, results
+from stackleak import config, netlist, proof, results, stack
 from stackleak.ngspice import SpiceError, check_log, read_raw, render, run_deck
 
 CASES = Path(__file__).parent / "cases"
@@ -27,24 +29,43 @@ def nand3_ports():
     return proof.cell_ports(NAND3)
 
 
-def result(states, vdd=1.2, nets=("Y", "net2"), inputs=("A", "B")):
-    """A two-input result with the given {label: (leakage, {net: volts})}."""
-    return {
+def result(states, vdd=1.2, nets=("Y", "net2"), inputs=("A", "B"), source="ngspice", devices=("XN0", "XP0")):
+    """A two-input result with the given {label: (leakage, {net: volts})}, or (leakage, nodes, gate ratio)
+    where the gate ratio is not 0.3."""
+    data = {
         "cell": "cell_x", "corner": TT, "vdd": vdd, "inputs": list(inputs), "outputs": ["Y"],
-        "internal_nets": list(nets), "devices": ["XN0"],
-        "states": [{"label": label, "inputs": {pin: int(bit) for pin, bit in zip(inputs, label)},
-                    "leakage_a": leakage, "nodes": dict(nodes)} for label, (leakage, nodes) in states.items()],
+        "internal_nets": list(nets), "devices": list(devices), "source": source, "states": [],
     }
+    for label, (leakage, nodes, *ratio) in states.items():
+        gate = (ratio[0] if ratio else 0.3) * leakage
+        state = {"label": label, "inputs": {pin: int(bit) for pin, bit in zip(inputs, label)},
+                 "leakage_a": leakage, "nodes": dict(nodes)}
+        if source == "stack":
+            state["components"] = {**dict.fromkeys(results.COMPONENTS, 0.0), "igs": gate, "channel": leakage - gate}
+            state["gate_ratio"] = gate / leakage
+        else:
+            # signs alternate, as PSP gives them for an NMOS and a PMOS gate carrying current the same way
+            state["gate_currents"] = {name: (-1) ** k * gate / len(devices) for k, name in enumerate(devices)}
+        data["states"].append(state)
+    return data
+
+
+def model_result(states, **given):
+    return result(states, source="stack", **given)
 
 
 def one_figure(model, reference, figure, bounds=proof.STATE_BOUNDS, vdd=1.2):
-    """Compare a single leakage or net2 value; the other figures are equal on both sides."""
+    """Compare a single leakage, net2 or gate ratio value; the other figures are equal on both sides."""
+    nodes = {"Y": 1.2, "net2": 0.5}
     if figure == "leakage":
-        ours = result({"00": (model, {"Y": 1.2, "net2": 0.5})}, vdd)
-        theirs = result({"00": (reference, {"Y": 1.2, "net2": 0.5})}, vdd)
+        ours = model_result({"00": (model, nodes)}, vdd=vdd)
+        theirs = result({"00": (reference, nodes)}, vdd=vdd)
+    elif figure == "node":
+        ours = model_result({"00": (1e-10, {"Y": 1.2, "net2": model})}, vdd=vdd)
+        theirs = result({"00": (1e-10, {"Y": 1.2, "net2": reference})}, vdd=vdd)
     else:
-        ours = result({"00": (1e-10, {"Y": 1.2, "net2": model})}, vdd)
-        theirs = result({"00": (1e-10, {"Y": 1.2, "net2": reference})}, vdd)
+        ours = model_result({"00": (1e-10, nodes, model)}, vdd=vdd)
+        theirs = result({"00": (1e-10, nodes, reference)}, vdd=vdd)
     rows = proof.compare(ours, theirs, bounds)
     (row,) = [row for row in rows if row["figure"] == figure and row["net"] in (None, "net2")]
     return row
@@ -200,6 +221,18 @@ def test_state_with_wrong_inputs_fails(nand3, nand3_ports, tmp_path):
         proof.read_run(run, nand3_ports, proof.state_labels(nand3_ports.inputs), 1.2)
 
 
+def test_raw_without_a_gate_current_fails(nand3_ports):
+    # the deck saves the gate current of every device but XN1
+    short = dataclasses.replace(nand3_ports, devices=[pair for pair in nand3_ports.devices if pair[0] != "XN1"])
+    deck = proof.render_deck(short, config.corner(TT), proof.OP_TOLERANCES, ["111"])
+    run = run_deck(deck, RUNS / "no_gate_current", outputs=[proof.raw_name("111")])
+    with pytest.raises(proof.ProofError, match=r"nand3 111: .*state_111.raw has no gate current of XN1 "
+                                               r"\(@n.xcell.xn1.nsg13_lv_nmos\[ige\]\)"):
+        proof.read_state(run / proof.raw_name("111"), nand3_ports, "111", 1.2, "nand3 111")
+    read = proof.read_state(run / proof.raw_name("111"), short, "111", 1.2, "nand3 111")
+    assert sorted(read["gate_currents"]) == ["XN0", "XN2", "XP0", "XP1", "XP2"]
+
+
 def test_unknown_state_is_refused():
     with pytest.raises(proof.ProofError, match="no such state 0111"):
         proof.run_reference(NAND3, TT, RUNS / "unknown_state", labels=["0111"])
@@ -224,6 +257,24 @@ def test_ports_come_from_card_and_lef():
 def test_bad_ports_fail(cell, message):
     with pytest.raises(proof.ProofError, match=message):
         proof.cell_ports(cell, CASES / "proof_cells.spice", CASES / "proof_cells.lef")
+
+
+def test_devices_come_from_the_subckt_body():
+    devices = proof.subckt_devices("good_nand2", CASES / "proof_cells.spice")
+    assert devices == [("XP0", "sg13_lv_pmos")]
+    continued = proof.subckt_devices("continued_inv", CASES / "proof_cells.spice")
+    assert continued == [("XP0", "sg13_lv_pmos"), ("XN0", "sg13_lv_nmos")]
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("resistor_load", r"proof_cells.spice:\d+: element R0 of resistor_load is not a subcircuit instance"),
+    ("repeated_name", "cell repeated_name names xn0 twice"),
+    ("no_devices", "cell no_devices has no devices"),
+    ("absent_cell", "no .subckt card for cell absent_cell"),
+])
+def test_bad_devices_fail(cell, message):
+    with pytest.raises(proof.ProofError, match=message):
+        proof.subckt_devices(cell, CASES / "proof_cells.spice")
 
 
 def test_missing_kit_fails(monkeypatch, tmp_path):
@@ -307,6 +358,69 @@ def test_selfcheck_bounds():
     assert not one_figure(0.2 - 2.001e-3, 0.2, "node", bounds)["passed"]
     assert one_figure(0.5e-3 + 9.9e-6, 0.5e-3, "node", bounds)["passed"]
     assert not one_figure(0.5e-3 + 10.1e-6, 0.5e-3, "node", bounds)["passed"]
+    for ratio in (0.3, 0.02):
+        assert one_figure(ratio * 1.00999, ratio, "ratio", bounds)["passed"]
+        assert not one_figure(ratio * 1.01001, ratio, "ratio", bounds)["passed"]
+        assert one_figure(ratio * 0.99001, ratio, "ratio", bounds)["passed"]
+        assert not one_figure(ratio * 0.98999, ratio, "ratio", bounds)["passed"]
+
+
+@pytest.mark.parametrize("reference", [0.3, 0.1])
+def test_ratio_five_percent(reference):
+    bound = 0.05 * reference
+    assert one_figure(reference + 0.999 * bound, reference, "ratio")["passed"]
+    assert not one_figure(reference + 1.001 * bound, reference, "ratio")["passed"]
+    assert one_figure(reference - 0.999 * bound, reference, "ratio")["passed"]
+    assert not one_figure(reference - 1.001 * bound, reference, "ratio")["passed"]
+
+
+@pytest.mark.parametrize("reference", [0.02, 0.0999])
+def test_ratio_floor_under_one_tenth(reference):
+    assert one_figure(reference + 0.00499, reference, "ratio")["passed"]
+    assert not one_figure(reference + 0.00501, reference, "ratio")["passed"]
+    assert one_figure(reference - 0.00499, reference, "ratio")["passed"]
+    assert not one_figure(reference - 0.00501, reference, "ratio")["passed"]
+
+
+def test_ratio_bound_switches_at_one_tenth():
+    assert proof.ratio_bound(0.0999) == pytest.approx(0.005)
+    assert proof.ratio_bound(0.12) == pytest.approx(0.006)
+
+
+def test_reference_ratio_sums_magnitudes():
+    # inv_1 with A low: the input source delivers -18.66 pA, and PSP gives the PMOS ige the other sign
+    state = {"gate_currents": {"XN0": -0.82e-12, "XP0": 17.84e-12}, "leakage_a": 35.77e-12}
+    assert proof.reference_ratio(state) == pytest.approx(18.66 / 35.77)
+    assert proof.gate_ratio({"source": "ngspice"}, state) == proof.reference_ratio(state)
+    assert proof.gate_ratio({"source": "stack"}, {"gate_ratio": 0.25}) == 0.25
+    with pytest.raises(proof.ProofError, match="cell_x: results of source 'other' carry no gate ratio"):
+        proof.gate_ratio({"source": "other", "cell": "cell_x"}, state)
+
+
+def sum_row(offset):
+    """The sum figure of one model state whose junction part is offset by the given share of its total."""
+    model = model_result({"00": (1e-10, {"Y": 1.2, "net2": 0.5})})
+    model["states"][0]["components"]["junction"] = offset * 1e-10
+    # a reference total of its own, so that the bound is seen to follow the model's
+    (row,) = [row for row in proof.compare(model, result({"00": (1.02e-10, {"Y": 1.2, "net2": 0.5})}))
+              if row["figure"] == "sum"]
+    return row
+
+
+def test_sum_one_tenth_percent():
+    assert sum_row(0.999e-3)["passed"]
+    assert not sum_row(1.001e-3)["passed"]
+    assert sum_row(-0.999e-3)["passed"]
+    assert not sum_row(-1.001e-3)["passed"]
+    assert sum_row(1.001e-3)["bound"] == pytest.approx(1e-13)
+
+
+def test_sum_is_checked_for_model_results_only():
+    reference = result({"00": (1e-10, {"Y": 1.2, "net2": 0.5})})
+    assert [row["figure"] for row in proof.compare(reference, reference)] == ["leakage", "node", "node", "ratio"]
+    model = model_result({"00": (1e-10, {"Y": 1.2, "net2": 0.5})})
+    assert [row["figure"] for row in proof.compare(model, reference)] == ["leakage", "node", "node", "ratio",
+                                                                          "sum"]
 
 
 def test_rail_distance_takes_the_nearer_rail():
@@ -317,8 +431,8 @@ def test_rail_distance_takes_the_nearer_rail():
 # WORST PICKS
 
 def test_worst_leakage_either_order():
-    first = result({"00": (1.06e-9, {"Y": 1.2, "net2": 0.5}), "01": (1.02e-9, {"Y": 1.2, "net2": 0.5})})
-    second = result({"00": (1.02e-9, {"Y": 1.2, "net2": 0.5}), "01": (1.06e-9, {"Y": 1.2, "net2": 0.5})})
+    first = model_result({"00": (1.06e-9, {"Y": 1.2, "net2": 0.5}), "01": (1.02e-9, {"Y": 1.2, "net2": 0.5})})
+    second = model_result({"00": (1.02e-9, {"Y": 1.2, "net2": 0.5}), "01": (1.06e-9, {"Y": 1.2, "net2": 0.5})})
     reference = result({"00": (1e-9, {"Y": 1.2, "net2": 0.5}), "01": (1e-9, {"Y": 1.2, "net2": 0.5})})
     assert proof.worst(proof.compare(first, reference), "leakage")["state"] == "00"
     assert proof.worst(proof.compare(second, reference), "leakage")["state"] == "01"
@@ -326,30 +440,48 @@ def test_worst_leakage_either_order():
 
 def test_worst_node_either_order():
     reference = result({"00": (1e-10, {"Y": 1.2, "net2": 0.3}), "01": (1e-10, {"Y": 1.2, "net2": 0.3})})
-    first = result({"00": (1e-10, {"Y": 1.2, "net2": 0.31}), "01": (1e-10, {"Y": 1.2, "net2": 0.302})})
-    second = result({"00": (1e-10, {"Y": 1.2, "net2": 0.302}), "01": (1e-10, {"Y": 1.2, "net2": 0.31})})
+    first = model_result({"00": (1e-10, {"Y": 1.2, "net2": 0.31}), "01": (1e-10, {"Y": 1.2, "net2": 0.302})})
+    second = model_result({"00": (1e-10, {"Y": 1.2, "net2": 0.302}), "01": (1e-10, {"Y": 1.2, "net2": 0.31})})
     assert proof.worst(proof.compare(first, reference), "node")["state"] == "00"
     assert proof.worst(proof.compare(second, reference), "node")["state"] == "01"
 
 
 def test_worst_node_either_net():
     reference = result({"00": (1e-10, {"Y": 0.6, "net2": 0.6})})
-    first = result({"00": (1e-10, {"Y": 0.62, "net2": 0.601})})
-    second = result({"00": (1e-10, {"Y": 0.601, "net2": 0.62})})
+    first = model_result({"00": (1e-10, {"Y": 0.62, "net2": 0.601})})
+    second = model_result({"00": (1e-10, {"Y": 0.601, "net2": 0.62})})
     assert proof.worst(proof.compare(first, reference), "node")["net"] == "Y"
     assert proof.worst(proof.compare(second, reference), "node")["net"] == "net2"
 
 
+@pytest.mark.parametrize("ratios, state", [((0.33, 0.31), "00"), ((0.31, 0.33), "01")])
+def test_worst_ratio_either_order(ratios, state):
+    nodes = {"Y": 1.2, "net2": 0.5}
+    model = model_result({"00": (1e-10, nodes, ratios[0]), "01": (1e-10, nodes, ratios[1])})
+    reference = result({"00": (1e-10, nodes), "01": (1e-10, nodes)})
+    assert proof.worst(proof.compare(model, reference), "ratio")["state"] == state
+
+
+@pytest.mark.parametrize("offsets, state", [((2e-4, 1e-4), "00"), ((1e-4, 2e-4), "01")])
+def test_worst_sum_either_order(offsets, state):
+    nodes = {"Y": 1.2, "net2": 0.5}
+    model = model_result({"00": (1e-10, nodes), "01": (1e-10, nodes)})
+    for entry, offset in zip(model["states"], offsets):
+        entry["components"]["junction"] = offset * 1e-10
+    reference = result({"00": (1e-10, nodes), "01": (1e-10, nodes)})
+    assert proof.worst(proof.compare(model, reference), "sum")["state"] == state
+
+
 def test_state_counts():
     reference = result({"00": (1e-9, {"Y": 1.2, "net2": 0.5}), "01": (1e-9, {"Y": 1.2, "net2": 0.5})})
-    model = result({"00": (1e-9, {"Y": 1.2, "net2": 0.6}), "01": (1e-9, {"Y": 1.2, "net2": 0.5})})
+    model = model_result({"00": (1e-9, {"Y": 1.2, "net2": 0.6}), "01": (1e-9, {"Y": 1.2, "net2": 0.5})})
     assert proof.state_counts(proof.compare(model, reference)) == (2, 1, 1)
 
 
 # STRUCTURE
 
 def test_nets_pair_without_case():
-    model = result({"00": (1e-10, {"Y": 1.2, "Sb": 0.5})}, nets=("Y", "Sb"))
+    model = model_result({"00": (1e-10, {"Y": 1.2, "Sb": 0.5})}, nets=("Y", "Sb"))
     reference = result({"00": (1e-10, {"Y": 1.2, "sb": 0.5})}, nets=("Y", "sb"))
     rows = proof.compare(model, reference)
     assert [row["net"] for row in rows if row["figure"] == "node"] == ["Y", "Sb"]
@@ -357,24 +489,194 @@ def test_nets_pair_without_case():
 
 
 def test_missing_state_in_model_fails():
-    model = result({"00": (1e-10, {"Y": 1.2, "net2": 0.5})})
+    model = model_result({"00": (1e-10, {"Y": 1.2, "net2": 0.5})})
     reference = result({"00": (1e-10, {"Y": 1.2, "net2": 0.5}), "01": (1e-10, {"Y": 1.2, "net2": 0.5})})
     with pytest.raises(proof.ProofError, match=r"reference only \['01'\]"):
         proof.compare(model, reference)
 
 
 def test_missing_net_in_model_fails():
-    model = result({"00": (1e-10, {"Y": 1.2})}, nets=("Y",))
+    model = model_result({"00": (1e-10, {"Y": 1.2})}, nets=("Y",))
     reference = result({"00": (1e-10, {"Y": 1.2, "net2": 0.5})})
     with pytest.raises(proof.ProofError, match=r"reference only \['net2'\]"):
         proof.compare(model, reference)
 
 
+def test_device_lists_must_agree():
+    model = model_result({"00": (1e-10, {"Y": 1.2, "net2": 0.5})}, devices=("XN0", "XP1"))
+    reference = result({"00": (1e-10, {"Y": 1.2, "net2": 0.5})})
+    with pytest.raises(proof.ProofError, match=r"model devices \['XN0', 'XP1'\] differ from the kit netlist's "
+                                               r"\['XN0', 'XP0'\]"):
+        proof.compare(model, reference)
+
+
 def test_input_order_must_agree():
-    model = result({"00": (1e-10, {"Y": 1.2, "net2": 0.5})}, inputs=("B", "A"))
+    model = model_result({"00": (1e-10, {"Y": 1.2, "net2": 0.5})}, inputs=("B", "A"))
     reference = result({"00": (1e-10, {"Y": 1.2, "net2": 0.5})})
     with pytest.raises(proof.ProofError, match="inputs"):
         proof.compare(model, reference)
+
+
+# RANKING
+
+def ranked(model, reference):
+    """Rank two-input results given as their leakages in pA, in label order 00, 01, 10, 11."""
+    nodes = {"Y": 1.2, "net2": 0.5}
+    labels = ("00", "01", "10", "11")
+    return proof.rank(model_result({label: (value * 1e-12, nodes) for label, value in zip(labels, model)}),
+                      result({label: (value * 1e-12, nodes) for label, value in zip(labels, reference)}))
+
+
+@pytest.mark.parametrize("leakages, least", [((50, 100, 300, 600), "00"), ((600, 300, 100, 50), "11")])
+def test_least_state_either_order(leakages, least):
+    ranking = ranked(leakages, leakages)
+    assert ranking["model_least"] == ranking["reference_least"] == least
+    assert ranking["pairs"] == 6 and ranking["misordered"] == [] and ranking["passed"]
+
+
+@pytest.mark.parametrize("least", [100, 400])
+def test_least_state_within_its_bound(least):
+    bound = proof.leakage_bound(least * 1e-12) * 1e12
+    for gap, passed in ((0.999 * bound, True), (1.001 * bound, False)):
+        # the model takes 01 for the least, which the reference puts just above 00
+        ranking = ranked((least + 1, least, 2000, 3000), (least, least + gap, 2000, 3000))
+        assert (ranking["model_least"], ranking["reference_least"]) == ("01", "00")
+        assert ranking["least_passed"] is passed and ranking["passed"] is passed
+        assert ranking["misordered"] == []
+
+
+@pytest.mark.parametrize("above", [True, False])
+def test_pair_order_past_both_bounds(above):
+    # 01 and 10 have a bound of 10 pA each, so they count as a pair once 20 pA apart
+    for gap, pairs, passed in ((20.01, 6, False), (19.99, 5, True)):
+        low, high = (100, 100 + gap) if above else (100 + gap, 100)
+        reference = (10, low, high, 1000)
+        model = (10, high, low, 1000)
+        ranking = ranked(model, reference)
+        assert ranking["pairs"] == pairs and ranking["passed"] is passed
+        assert ranking["least_passed"]
+
+
+def test_tie_within_the_bound_is_no_miss():
+    ranking = ranked((10, 105, 100, 1000), (10, 100, 105, 1000))
+    assert ranking["passed"] and ranking["pairs"] == 5 and ranking["misordered"] == []
+
+
+def test_misordered_pair_beyond_the_bound_is_a_miss():
+    ranking = ranked((10, 310, 290, 1000), (10, 100, 300, 1000))
+    assert not ranking["passed"] and ranking["least_passed"]
+    (pair,) = ranking["misordered"]
+    assert pair["states"] == ("01", "10")
+    assert proof.ranking_lines(ranking) == ["MISS cell_x order of states 01 and 10 model 310 pA and 290 pA "
+                                            "reference 100 pA and 300 pA bound 25 pA"]
+    assert proof.ranking_text(ranking) == "least 00 in both, 6 pairs, 1 misordered"
+
+
+def test_least_state_miss_is_named():
+    ranking = ranked((100, 99, 2000, 3000), (100, 111, 2000, 3000))
+    assert proof.ranking_lines(ranking) == ["MISS cell_x least-leakage state model 01 reference 00, reference "
+                                            "leakage 111 pA against 100 pA bound 10 pA"]
+    assert proof.ranking_text(ranking) == ("least 01 in the model and 00 in the reference, outside bound, "
+                                           "5 pairs, 0 misordered")
+
+
+@pytest.mark.parametrize("side", ["model", "reference"])
+def test_state_missing_from_either_side_cannot_be_ranked(side):
+    nodes = {"Y": 1.2, "net2": 0.5}
+    every = {label: (100e-12, nodes) for label in ("00", "01", "10", "11")}
+    short = {label: value for label, value in every.items() if label != "10"}
+    model = model_result(short if side == "model" else every)
+    reference = result(short if side == "reference" else every)
+    with pytest.raises(proof.ProofError, match=rf"cell_x state 10 \(A&!B\): missing from the {side}"):
+        proof.rank(model, reference)
+    with pytest.raises(proof.ProofError, match="missing from the model"):
+        proof.rank(model_result(short), result(short))
+
+
+# GATE CURRENT BY HAND
+
+def test_nand3_gate_part_is_its_input_current(nand3, built):
+    # Every gate of nand3 is an input, so the input sources carry all of the gate current.
+    types, loaded = built
+    cell = netlist.read_cells(names=[NAND3])[NAND3]
+    tables = {}
+    for dtype in cell.device_types():
+        assert types[NAND3, dtype.polarity] == dtype
+        tables[dtype] = loaded[NAND3, dtype.polarity]
+    model = {state["label"]: state for state in stack.solve_cell(cell, tables, config.corner(TT))["states"]}
+
+    for state in nand3["states"]:
+        inputs = sum(abs(current) for current in state["i_inputs"].values())
+        gates = sum(abs(current) for current in state["gate_currents"].values())
+        ours = sum(model[state["label"]]["components"][name] for name in results.GATE_COMPONENTS)
+        assert gates == pytest.approx(inputs, rel=1e-3), state["label"]
+        assert ours == pytest.approx(inputs, rel=0.01), state["label"]
+
+    # state 111 worked by hand: 64.3 pA through the input sources of 213.6 pA in all
+    (high,) = [state for state in nand3["states"] if state["label"] == "111"]
+    current = abs(high["i_inputs"]["A"]) + abs(high["i_inputs"]["B"]) + abs(high["i_inputs"]["C"])
+    assert current == pytest.approx(64.3e-12, abs=0.05e-12)
+    assert high["leakage_a"] == pytest.approx(213.6e-12, abs=0.05e-12)
+    assert proof.reference_ratio(high) == pytest.approx(current / high["leakage_a"], rel=1e-3)
+    assert proof.reference_ratio(high) == pytest.approx(0.30, abs=0.005)
+
+
+def as_model(reference):
+    """The reference recast as model results whose gate part is the reference's own."""
+    model = copy.deepcopy(reference)
+    model["source"] = "stack"
+    del model["options"], model["run_dir"]
+    for state in model["states"]:
+        gate = sum(abs(current) for current in state.pop("gate_currents").values())
+        state.update(iterations=1, method="newton", residual_a=0.0)
+        state["currents"] = {device: dict.fromkeys(results.MECHANISMS, 0.0) for device in model["devices"]}
+        state["components"] = {**dict.fromkeys(results.COMPONENTS, 0.0), "igs": gate,
+                               "channel": state["leakage_a"] - gate}
+        state["gate_ratio"] = gate / state["leakage_a"]
+    return model
+
+
+def test_ratio_sum_and_order_misses_fail_the_proof(nand3, tmp_path, capsys):
+    model = as_model(nand3)
+    states = {state["label"]: state for state in model["states"]}
+    high = states["111"]
+    high["components"]["igs"] *= 1.06
+    high["components"]["channel"] = high["leakage_a"] - high["components"]["igs"]
+    high["gate_ratio"] = high["components"]["igs"] / high["leakage_a"]
+    states["011"]["components"]["junction"] = 2e-3 * states["011"]["leakage_a"]
+    results.write(model, results.path(TT, NAND3, tmp_path / "results"))
+    report = tmp_path / "proof.md"
+    status = proof.prove(TT, "python -m stackleak.cli proof-states", cells=[NAND3], jobs=1,
+                         results_dir=tmp_path / "results", report=report, runs=RUNS / "misses", selfcheck=False)
+    assert status == 1
+    out = capsys.readouterr().out
+    assert re.search(r"^MISS sg13g2_nand3_1 state 111 \(A&B&C\) gate ratio model 0\.319\d+ reference 0\.301\d+ "
+                     r"bound 0\.015\d+$", out, re.M)
+    assert re.search(r"^MISS sg13g2_nand3_1 state 011 \(!A&B&C\) sum of components 76\.8\d+ pA model leakage "
+                     r"76\.7\d+ pA bound 0\.0767\d pA$", out, re.M)
+    assert out.count("MISS ") == 2
+    assert re.search(r"^sg13g2_nand3_1: 8 states, 6 pass, 2 miss, worst leakage .*, worst node .*, worst ratio "
+                     r"1\.2 at 111 .*, worst sum 2 at 011 \(\+0\.2 %\), ranking least 110 in both, \d+ pairs, "
+                     r"0 misordered$", out, re.M)
+    assert "| sg13g2_nand3_1 | 8 | 6 | 2 |" in report.read_text()
+
+    # 111 and 110 swapped in the model: 111 is the greatest and 110 the least in the reference
+    model = as_model(nand3)
+    states = {state["label"]: state for state in model["states"]}
+    for field in ("leakage_a", "leakage_w"):
+        states["111"][field], states["110"][field] = states["110"][field], states["111"][field]
+    for label in ("111", "110"):
+        gate = states[label]["components"]["igs"]
+        states[label]["components"]["channel"] = states[label]["leakage_a"] - gate
+        states[label]["gate_ratio"] = gate / states[label]["leakage_a"]
+    results.write(model, results.path(TT, NAND3, tmp_path / "results"))
+    status = proof.prove(TT, "python -m stackleak.cli proof-states", cells=[NAND3], jobs=1,
+                         results_dir=tmp_path / "results", report=report, runs=RUNS / "misses", selfcheck=False)
+    assert status == 1
+    out = capsys.readouterr().out
+    assert "MISS sg13g2_nand3_1 least-leakage state model 111 reference 110, reference leakage" in out
+    assert re.search(r"^MISS sg13g2_nand3_1 order of states 110 and 111 model 213\.6 pA and 33\.3 pA", out, re.M)
+    assert "## Misses" in report.read_text()
 
 
 # REPORT
@@ -386,6 +688,12 @@ def test_miss_line_form():
     row = proof.figure_row(NAND3, "010", "!A&B&!C", "node", "net2", 0.40891, 0.20822, 0.010411)
     assert proof.miss_line(row) == ("MISS sg13g2_nand3_1 state 010 (!A&B&!C) node net2 model 408.91 mV "
                                     "reference 208.22 mV bound 10.41 mV")
+    row = proof.figure_row(NAND3, "111", "A&B&C", "ratio", None, 0.3201, 0.3012, 0.01506)
+    assert proof.miss_line(row) == ("MISS sg13g2_nand3_1 state 111 (A&B&C) gate ratio model 0.3201 "
+                                    "reference 0.3012 bound 0.01506")
+    row = proof.figure_row(NAND3, "111", "A&B&C", "sum", None, 213.9e-12, 213.614e-12, 0.213614e-12)
+    assert proof.miss_line(row) == ("MISS sg13g2_nand3_1 state 111 (A&B&C) sum of components 213.9 pA "
+                                    "model leakage 213.614 pA bound 0.2136 pA")
 
 
 @pytest.mark.parametrize("error, text", [
@@ -401,13 +709,20 @@ def test_node_error_is_described_in_millivolt_or_microvolt(error, text):
 
 
 def test_report_columns_name_the_worst_figures():
-    reference = result({"00": (1e-9, {"Y": 1.2, "net2": 0.3}), "01": (1e-9, {"Y": 1.2, "net2": 0.3})})
-    model = result({"00": (1.045e-9, {"Y": 1.2, "net2": 0.302}), "01": (1.04e-9, {"Y": 1.2, "net2": 0.32})})
+    same = {"10": (1e-9, {"Y": 1.2, "net2": 0.3}), "11": (1e-9, {"Y": 1.2, "net2": 0.3})}
+    reference = result({"00": (1e-9, {"Y": 1.2, "net2": 0.3}), "01": (1e-9, {"Y": 1.2, "net2": 0.3}), **same})
+    model = model_result({"00": (1.045e-9, {"Y": 1.2, "net2": 0.302}), "01": (1.04e-9, {"Y": 1.2, "net2": 0.32}, 0.31),
+                          **same})
+    model["states"][0]["components"]["junction"] = 0.5e-3 * 1.045e-9
     rows = proof.compare(model, reference)
-    text = proof.report_text(config.corner(TT), [("cell_x", rows)], None, "python -m stackleak.cli proof",
+    ranking = proof.rank(model, reference)
+    text = proof.report_text(config.corner(TT), [("cell_x", rows, ranking)], None, "python -m stackleak.cli proof",
                              "at commit 0000000", "build/results/tt_1p20V_27C")
-    assert "| cell_x | 2 | 1 | 1 | 0.9 at 00 (+4.5 %, +45 pA) | 1.33 at 01, net2 (+20 mV) |" in text
+    assert ("| cell_x | 4 | 3 | 1 | 0.9 at 00 (+4.5 %, +45 pA) | 1.33 at 01, net2 (+20 mV) "
+            "| 0.667 at 01 (0.31 against 0.3) | 0.5 at 00 (+0.05 %) "
+            "| least 10 in the model and 00 in the reference, within bound, 0 pairs, 0 misordered |") in text
     assert "MISS cell_x state 01 (!A&B) node net2 model 320 mV reference 300 mV bound 15 mV" in text
+    assert text.count("crosses an oxide and then a junction") == 1
     assert "The reference self-check was not run." in text
     assert text.endswith("Written by `python -m stackleak.cli proof` at commit 0000000.\n")
 
@@ -464,7 +779,7 @@ def test_kit_table_note():
 
 # REFERENCE INDEPENDENCE
 
-MODEL_PATH = {"stack", "tables", "liberty", "netlist"}
+MODEL_PATH = {"stack", "tables", "liberty", "netlist", "split"}
 
 
 def import_graph(package):
@@ -513,7 +828,7 @@ def reached(graph, start):
 
 def test_proof_reaches_no_model_module():
     graph = import_graph(PACKAGE)
-    assert {"proof", "results", "ngspice", "config", "stack", "tables", "liberty", "netlist"} <= set(graph)
+    assert {"proof", "results", "ngspice", "config"} | MODEL_PATH <= set(graph)
     assert reached(graph, "proof") & MODEL_PATH == set()
     assert reached(graph, "results") & MODEL_PATH == set()
     assert reached(graph, "proof") == {"__init__", "config", "ngspice", "results"}
