@@ -71,4 +71,4 @@ Figures per state
    * - ``gate_ratio``
      - (``igs`` + ``igd`` + ``igb``) over the total
 
-The proof checks that the parts add up to the total within 0.1 %, and compares the gate ratio with the gate terminal currents of the ngspice run (``doc/proof.rst``). The two gate figures differ only by current that crosses an oxide and then a junction, which the trace counts as junction current and the reference as gate current.
+The proof checks that the parts add up to the total within 0.1 %, and compares the gate ratio with the gate terminal currents of the ngspice run (``doc/proof.rst``). The two gate figures differ by current that crosses an oxide and then a junction, which the trace counts as junction current and the reference as gate current, and by current that crosses two oxides, which the trace counts once and the reference twice.

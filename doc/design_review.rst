@@ -27,7 +27,7 @@ First review
      - nand3 111 at tt: gate sum 121 pA against 64.3 pA from the input sources
      - high
      - device gate current is ``igs + igd + igb``, the channel part is taken through one cut, and the ratio reference is each device's ``ige`` from ngspice
-     - the trace of ``doc/components.rst`` counts each current once. The gate ratio is proved against each device's ``ige`` in every state (``test_ratio_figure_limits``, the proof report), the input-source hand check in ``test_nand3_gate_part_matches_the_input_sources``, and the parts against the independent total in the 0.1 % sum figure of every state. See also cases S2, T1 and T2
+     - the trace of ``doc/components.rst`` counts each current once. The proof compares the gate ratio with the summed magnitudes of each device's ``ige`` in every state (``reports/proof_tt_1p20V_27C.md``; ``test_ratio_five_percent``, ``test_ratio_floor_under_one_tenth``, ``test_reference_ratio_sums_magnitudes``), and the parts with the total in the 0.1 % sum figure of every state (``test_sum_one_tenth_percent``). ``test_nand3_gate_part_is_its_input_current`` is the hand check against the input sources of nand3 in every state. See also cases S2, T1 and T2
    * - 3
      - the gate axis stopped at the rails
      - xor2 net1 reaches VDD + 106 mV on a B edge at tt, and mux2 queries fall outside the table on 8 of 24 transitions

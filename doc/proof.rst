@@ -38,7 +38,7 @@ The gate ratio is the gate current of a state over its total leakage. On the mod
 
 Magnitudes are summed because PSP reports the ``ige`` of a PMOS with the opposite sign to the real current. In inv_1 with A low, XP0 gives +17.84 pA while the input source delivers -18.66 pA into the cell, and the magnitudes of XN0 and XP0 add up to 18.66 pA. A raw file that lacks the gate current of any device is refused, and so are model and reference device lists that differ.
 
-The two sides count slightly different currents. The model tags each unit of leakage by the last oxide or junction it crossed, while the reference sums each device's gate terminal current. They differ only by current that crosses an oxide and then a junction, which the model counts as junction current. A design review in ngspice measured this at 0.23 % of the total in nor4_2 at ss_1p08V_125C.
+The two sides count slightly different currents. The model tags each unit of leakage by the last oxide or junction it crossed, while the reference sums each device's gate terminal current. They differ by current that crosses an oxide and then a junction, which the model counts as junction current, and by current that crosses two oxides, which the reference counts at both. The second kind flows from an input held high through a net into an input held low. In nor4_2 1101 at tt_1p20V_27C, B and D feed the stack nets through the XP1 and XP3 oxides and part of that current leaves through the XP2 oxide into C, and there the model's gate part is 0.24 % of the total below the sum of its own devices' gate currents (``make solve``). The ratio bound is 20 times wider.
 
 In nand3_1 every gate is an input, so the input sources carry the whole gate current. The tests check in every nand3_1 state that the model's gate part equals the summed magnitudes of the input-source currents within 1 %, and work the reference ratio of state 111 by hand (64.3 pA of 213.6 pA, a ratio of 0.30).
 

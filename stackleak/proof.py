@@ -692,9 +692,10 @@ def report_text(corner, rows_by_cell, selfcheck_rows, command, origin, results_d
         f"a fraction of their bound, so 1.00 is the limit.",
         "",
         "The model's gate part counts current by the last oxide it crossed, while the reference sums the "
-        "magnitude of each device's gate terminal current (PSP `ige`). The two differ only by current that "
-        "crosses an oxide and then a junction, which a design review in ngspice measured at 0.23 % of the "
-        "total in sg13g2_nor4_2 at ss_1p08V_125C.",
+        "magnitude of each device's gate terminal current (PSP `ige`). The two differ by current that "
+        "crosses an oxide and then a junction, which the model counts as junction current, and by current "
+        "that crosses two oxides (from an input held high through a net into an input held low), which the "
+        "reference counts at both. The worst ratio error above shows how far apart they are.",
         "",
         "The model's least-leakage state must be the reference's, or lie within the leakage bound of the "
         "reference's least. Every pair of states whose reference leakages differ by more than the sum of "

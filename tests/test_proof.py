@@ -723,6 +723,7 @@ def test_report_columns_name_the_worst_figures():
             "| least 10 in the model and 00 in the reference, within bound, 0 pairs, 0 misordered |") in text
     assert "MISS cell_x state 01 (!A&B) node net2 model 320 mV reference 300 mV bound 15 mV" in text
     assert text.count("crosses an oxide and then a junction") == 1
+    assert text.count("crosses two oxides") == 1
     assert "The reference self-check was not run." in text
     assert text.endswith("Written by `python -m stackleak.cli proof` at commit 0000000.\n")
 
