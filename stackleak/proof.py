@@ -695,7 +695,7 @@ def report_text(corner, rows_by_cell, selfcheck_rows, command, origin, results_d
         "magnitude of each device's gate terminal current (PSP `ige`). The two differ by current that "
         "crosses an oxide and then a junction, which the model counts as junction current, and by current "
         "that crosses two oxides (from an input held high through a net into an input held low), which the "
-        "reference counts at both. The worst ratio error above shows how far apart they are.",
+        "reference counts at both. The worst ratio error in the table below shows how far apart they are.",
         "",
         "The model's least-leakage state must be the reference's, or lie within the leakage bound of the "
         "reference's least. Every pair of states whose reference leakages differ by more than the sum of "
