@@ -1,18 +1,29 @@
 # State proof at tt_1p20V_27C
 
-The model results in `build/results/tt_1p20V_27C` were compared with ngspice operating points of `decks/cell_states.sp` (mos_tt, 1.2 V, 27 °C, reltol 1e-05, abstol 1e-15, vntol 1e-09, gmin 1e-15). Total leakage must agree within 5 % or 10 pA, whichever is larger. Every internal node must agree within 5 % of its distance to the nearest rail, or 50 µV where that distance is under 1 mV. Errors are given as a fraction of their bound, so 1.00 is the limit.
+The model results in `build/results/tt_1p20V_27C` were compared with ngspice operating points of `decks/cell_states.sp` (mos_tt, 1.2 V, 27 °C, reltol 1e-05, abstol 1e-15, vntol 1e-09, gmin 1e-15). Total leakage must agree within 5 % or 10 pA, whichever is larger. Every internal node must agree within 5 % of its distance to the nearest rail, or 50 µV where that distance is under 1 mV. The gate ratio (gate current over total leakage) must agree within 5 % of the reference ratio, or 0.005 where the reference ratio is under 0.1. The model's leakage components must add up to its own total within 0.1 %. Errors are given as a fraction of their bound, so 1.00 is the limit.
+
+The model's gate part counts current by the last oxide it crossed, while the reference sums the magnitude of each device's gate terminal current (PSP `ige`). The two differ by current that crosses an oxide and then a junction, which the model counts as junction current, and by current that crosses two oxides (from an input held high through a net into an input held low), which the reference counts at both. The worst ratio error in the table below shows how far apart they are.
+
+The model's least-leakage state must be the reference's, or lie within the leakage bound of the reference's least. Every pair of states whose reference leakages differ by more than the sum of their two leakage bounds must be in the same order in the model.
 
 The kit table typ_1p20V_25C is at 25 °C, 2 °C from this corner.
 
-| cell | states | pass | miss | worst leakage error | worst node error |
-|---|---|---|---|---|---|
-| sg13g2_nand3_1 | 8 | 8 | 0 | 1e-05 at 110 (+0.0003 %, +0.0001 pA) | 0.000593 at 110, net3 (+5.82 µV) |
-| sg13g2_nor4_2 | 16 | 16 | 0 | 0.000141 at 1000 (-0.00114 %, -0.00141 pA) | 0.00168 at 1000, net3 (+19.1 µV) |
+| cell | states | pass | miss | worst leakage error | worst node error | worst ratio error | worst sum error | ranking |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_nand3_1 | 8 | 8 | 0 | 1e-05 at 110 (+0.0003 %, +0.0001 pA) | 0.000593 at 110, net3 (+5.82 µV) | 0.0049 at 010 (0.9994 against 0.9996) | 2.88e-06 at 100 (+2.9e-07 %) | least 110 in both, 16 pairs, 0 misordered |
+| sg13g2_nor4_2 | 16 | 16 | 0 | 0.000141 at 1000 (-0.00114 %, -0.00141 pA) | 0.00168 at 1000, net3 (+19.1 µV) | 0.0478 at 1101 (0.9963 against 0.9987) | 1.34e-06 at 1010 (+1.3e-07 %) | least 1100 in both, 88 pairs, 0 misordered |
+| sg13g2_a21oi_1 | 8 | 8 | 0 | 1.87e-05 at 111 (-0.000226 %, -0.000187 pA) | 6.21e-06 at 111, net2 (-0.00885 µV) | 0.000704 at 110 (0.3414 against 0.3414) | 1.75e-06 at 001 (-1.8e-07 %) | least 100 in both, 14 pairs, 0 misordered |
+| sg13g2_o21ai_1 | 8 | 8 | 0 | 1.86e-05 at 011 (-0.00013 %, -0.000186 pA) | 2.4e-06 at 001, net1 (-0.0227 µV) | 0.000619 at 101 (0.5453 against 0.5453) | 1.7e-06 at 000 (-1.7e-07 %) | least 000 in both, 19 pairs, 0 misordered |
+| sg13g2_mux2_1 | 8 | 8 | 0 | 8.33e-06 at 110 (-4.22e-05 %, -8.33e-05 pA) | 8.68e-06 at 100, net3 (-0.000434 µV) | 0.000254 at 100 (0.4464 against 0.4464) | 5.46e-07 at 111 (+5.5e-08 %) | least 010 in both, 13 pairs, 0 misordered |
+| sg13g2_xor2_1 | 4 | 4 | 0 | 4.55e-06 at 01 (-3.13e-05 %, -4.55e-05 pA) | 4.53e-06 at 01, net3 (-0.0383 µV) | 0.000417 at 11 (0.431 against 0.431) | 6.05e-07 at 01 (+6.1e-08 %) | least 10 in both, 0 pairs, 0 misordered |
+| sg13g2_inv_1 | 2 | 2 | 0 | 2.92e-06 at 1 (+4.1e-05 %, +2.92e-05 pA) | 1.01e-06 at 0, Y (-5.07e-05 µV) | 8.2e-06 at 1 (0.3012 against 0.3012) | 2.06e-05 at 0 (+2.1e-06 %) | least 0 in both, 1 pair, 0 misordered |
+| sg13g2_buf_1 | 2 | 2 | 0 | 1.89e-06 at 0 (+1.96e-05 %, +1.89e-05 pA) | 2.53e-07 at 1, net1 (+1.27e-05 µV) | 4.09e-06 at 0 (0.3633 against 0.3633) | 5.25e-07 at 1 (-5.2e-08 %) | least 1 in both, 0 pairs, 0 misordered |
+| sg13g2_nand2_1 | 4 | 4 | 0 | 5.37e-06 at 11 (+3.77e-05 %, +5.37e-05 pA) | 4.7e-06 at 10, net1 (-0.0398 µV) | 5.7e-05 at 10 (0.5437 against 0.5437) | 3.59e-06 at 01 (+3.6e-07 %) | least 10 in both, 4 pairs, 0 misordered |
 
 ## Reference self-check
 
-The first, middle and last state of every cell (6 states) were rerun with reltol 1e-06, abstol 1e-16 and vntol 1e-10. Leakage must agree within 1 % and nodes within 1 % of their distance to the nearest rail, or 10 µV under 1 mV.
+The first, middle and last state of every cell (25 states) were rerun with reltol 1e-06, abstol 1e-16 and vntol 1e-10. Leakage must agree within 1 %, the gate ratio within 1 %, and nodes within 1 % of their distance to the nearest rail, or 10 µV under 1 mV.
 
-The worst agreement is 0.000 of its bound, at sg13g2_nand3_1 state 000 (leakage nominal 56.35 pA tight 56.35 pA bound 0.5635 pA). 0 of 27 figures missed.
+The worst agreement is 0.000 of its bound, at sg13g2_a21oi_1 state 111 (leakage nominal 82.92 pA tight 82.92 pA bound 0.8292 pA). 0 of 137 figures missed.
 
-Written by `python -m stackleak.cli proof -j 8` at commit 12de96a.
+Written by `python -m stackleak.cli proof -j 4` at commit 9878ea0.
