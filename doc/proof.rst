@@ -73,7 +73,7 @@ Commands and reports
      - report
    * - ``stackleak lib``
      - no
-     - ``build/proof/states_CORNER.md``
+     - ``build/proof/states_CORNER.md``, and after the library the leakage report ``build/reports/leakage_CORNER.md`` and ``.csv``
    * - ``stackleak proof-states``
      - no
      - ``build/proof/states_CORNER.md``
@@ -85,9 +85,9 @@ Commands and reports
      - ``build/proof/proof_CORNER.md``
    * - ``stackleak report-update``
      - none run
-     - copies ``build/reports/proof_CORNER.md`` to ``reports/``
+     - copies ``build/reports/proof_CORNER.md`` and both leakage files to ``reports/``, once all three are built
 
-Builds write only under ``build/``, so CI leaves the tree clean. The committed report in ``reports/`` changes only through ``make report-update``, in the same way as the Liberty copies in ``lib/``. A proof of some cells only is written under ``build/proof/`` to keep a partial report away from the update. Each proof removes its own earlier report before it starts, so a run that stops on an error leaves no report behind. The footer of every report gives the command line as it was run and the commit.
+Builds write only under ``build/``, so CI leaves the tree clean. The committed reports in ``reports/`` change only through ``make report-update``, in the same way as the Liberty copies in ``lib/``. A proof of some cells only is written under ``build/proof/`` to keep a partial report away from the update. Each proof removes its own earlier report before it starts, so a run that stops on an error leaves no report behind. The footer of every report gives the command line as it was run and the commit.
 
 Every command returns one of three exit codes.
 
