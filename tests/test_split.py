@@ -142,13 +142,19 @@ def test_bad_networks_fail_naming_the_place(branch_list, sinks, words):
 # review" of the plan's design review), and the model must land within 5 % of them.
 
 @pytest.fixture(scope="module")
-def solve():
+def solve(request):
     loaded = {}
+    capture = request.config.pluginmanager.getplugin("capturemanager")
 
     def run(name, corner, label):
         cell = netlist.read_cell(name)
         types = cell.device_types()
-        tables.build_tables(types, corner, jobs=2)
+        # make test builds the characterised corners only, so the ss tables of these cases are
+        # swept here, with their progress lines let through
+        missing = [dtype for dtype in types if not tables.table_path(dtype, corner).is_file()]
+        if missing:
+            with capture.global_and_fixture_disabled():
+                tables.build_tables(missing, corner, jobs=2)
         for dtype in types:
             if (dtype, corner.name) not in loaded:
                 loaded[dtype, corner.name] = tables.load_table(dtype, corner)
