@@ -164,6 +164,19 @@ def test_markdown_lists_least_spread_and_gate_order(tmp_path):
             "`A&B&!C`, `A&B&C`.") in text
 
 
+def test_markdown_tables_align_every_column(tmp_path):
+    markdown, _ = write(tmp_path, {NAND3: NAND3_FILE, INV: inverter()})
+    lines = markdown.read_text().splitlines()
+    starts = [index for index, line in enumerate(lines) if line.startswith("| when |")]
+    assert len(starts) == 2
+    for start, count in zip(starts, (8, 2)):
+        header, rule, *rows = lines[start:start + 2 + count]
+        assert header.count("|") == 10
+        assert rule == "|---|" + "---:|" * 8
+        assert [row.count("|") for row in rows] == [10] * count
+        assert lines[start + 2 + count] == ""
+
+
 def test_total_is_the_liberty_value(tmp_path):
     data = nand3()
     restate(state_of(data, "010"), 100.1234567e-12, 3e-12, 1e-12, 0.0, 0.0)

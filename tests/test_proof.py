@@ -387,6 +387,13 @@ def test_ratio_bound_switches_at_one_tenth():
     assert proof.ratio_bound(0.12) == pytest.approx(0.006)
 
 
+def test_ratio_floor_stops_at_small_ratio():
+    # The shipped bounds meet at 0.1 (0.005 either way), so a floor of its own shows which one applies.
+    bounds = dataclasses.replace(proof.STATE_BOUNDS, ratio_abs=0.02)
+    assert proof.ratio_bound(0.1, bounds) == pytest.approx(0.005)
+    assert proof.ratio_bound(0.0999, bounds) == pytest.approx(0.02)
+
+
 def test_reference_ratio_sums_magnitudes():
     # inv_1 with A low: the input source delivers -18.66 pA, and PSP gives the PMOS ige the other sign
     state = {"gate_currents": {"XN0": -0.82e-12, "XP0": 17.84e-12}, "leakage_a": 35.77e-12}
@@ -569,6 +576,14 @@ def test_misordered_pair_beyond_the_bound_is_a_miss():
     assert pair["states"] == ("01", "10")
     assert proof.ranking_lines(ranking) == ["MISS cell_x order of states 01 and 10 model 310 pA and 290 pA "
                                             "reference 100 pA and 300 pA bound 25 pA"]
+    assert proof.ranking_text(ranking) == "least 00 in both, 6 pairs, 1 misordered"
+
+
+def test_model_tie_of_a_separated_pair_is_a_miss():
+    ranking = ranked((10, 200, 200, 1000), (10, 100, 300, 1000))
+    assert ranking["pairs"] == 6 and ranking["least_passed"] and not ranking["passed"]
+    (pair,) = ranking["misordered"]
+    assert pair["states"] == ("01", "10")
     assert proof.ranking_text(ranking) == "least 00 in both, 6 pairs, 1 misordered"
 
 

@@ -125,6 +125,15 @@ def test_current_a_sink_passes_on_keeps_its_tag():
     assert parts["channel"] == 0.0
 
 
+def test_fixed_net_that_also_takes_current_passes_its_tags_on():
+    # B takes 2 pA of gate-source current from A and gives 3 pA to VSS through a channel, so only
+    # the 1 pA that B gives beyond what it takes enters there untagged
+    branch_list = [("igs", "A", "B", 2e-12), ("channel", "B", "VSS", 3e-12)]
+    parts = split.trace(branch_list, {"A", "B", "VSS"}, ["VSS"])
+    assert parts == pytest.approx({"channel": 1e-12, "igs": 2e-12, "igd": 0.0, "igb": 0.0, "junction": 0.0},
+                                  abs=1e-24)
+
+
 @pytest.mark.parametrize("branch_list, sinks, words", [
     ([("channel", "VDD", "n1", float("nan"))], ["VSS"], "channel current from VDD to n1 is nan"),
     ([("diode", "VDD", "n1", 1e-12)], ["VSS"], "unknown component diode"),
