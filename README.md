@@ -41,7 +41,7 @@ Both create `.venv` with the pinned packages of `pyproject.toml` on first use. W
 
 Only the two update targets write outside `build/`, so a build leaves `git status` clean. `-j` defaults to the number of cores, and each ngspice session runs one thread. Every command exits with 0 when all passed, 1 on a proof miss and 2 on an input or tool error or a crash.
 
-A fresh build of the two cells at tt_1p20V_27C, tests included, takes 138 MiB under `build/` (87 MiB of it the four device tables, 21 to 22 MiB each), measured after `make test lib proof` on this machine. Each table is 541,717 points. A table left by older code is removed when the tables of its corner are next built.
+A fresh build of the nine cells at tt_1p20V_27C, tests included, takes 324 MiB under `build/`, measured after `.ci/run` on a fresh clone. Of that, the nine device tables of the corner take 194 MiB (21 to 22 MiB each, 541,717 points), the four ss_1p08V_125C tables that the tests of the leakage split sweep take 76 MiB, and the ngspice run folders 52 MiB. A table left by older code is removed when the tables of its corner are next built.
 
 ## Sign-off
 
