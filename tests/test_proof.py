@@ -301,13 +301,17 @@ def test_partial_reference_is_written_and_checked(tmp_path):
 
 # BOUNDS
 
+def assert_edges(reference, bound, figure):
+    """Just inside the bound passes and just past it misses, on both sides of the reference."""
+    for sign in (1, -1):
+        assert one_figure(reference + sign * 0.999 * bound, reference, figure)["passed"]
+        assert not one_figure(reference + sign * 1.001 * bound, reference, figure)["passed"]
+
+
 @pytest.mark.parametrize("reference", [1e-9, 300e-12])
 def test_leakage_five_percent(reference):
     bound = 0.05 * reference
-    assert one_figure(reference + 0.999 * bound, reference, "leakage")["passed"]
-    assert not one_figure(reference + 1.001 * bound, reference, "leakage")["passed"]
-    assert one_figure(reference - 0.999 * bound, reference, "leakage")["passed"]
-    assert not one_figure(reference - 1.001 * bound, reference, "leakage")["passed"]
+    assert_edges(reference, bound, "leakage")
 
 
 @pytest.mark.parametrize("reference", [100e-12, 199e-12])
@@ -326,10 +330,7 @@ def test_leakage_bound_switches_at_two_hundred_picoamp():
 @pytest.mark.parametrize("reference", [0.1, 1.1])
 def test_node_five_percent_of_rail_distance(reference):
     bound = 0.05 * 0.1
-    assert one_figure(reference + 0.999 * bound, reference, "node")["passed"]
-    assert not one_figure(reference + 1.001 * bound, reference, "node")["passed"]
-    assert one_figure(reference - 0.999 * bound, reference, "node")["passed"]
-    assert not one_figure(reference - 1.001 * bound, reference, "node")["passed"]
+    assert_edges(reference, bound, "node")
 
 
 @pytest.mark.parametrize("reference", [0.5e-3, 1.2 - 0.5e-3])
@@ -368,10 +369,7 @@ def test_selfcheck_bounds():
 @pytest.mark.parametrize("reference", [0.3, 0.1])
 def test_ratio_five_percent(reference):
     bound = 0.05 * reference
-    assert one_figure(reference + 0.999 * bound, reference, "ratio")["passed"]
-    assert not one_figure(reference + 1.001 * bound, reference, "ratio")["passed"]
-    assert one_figure(reference - 0.999 * bound, reference, "ratio")["passed"]
-    assert not one_figure(reference - 1.001 * bound, reference, "ratio")["passed"]
+    assert_edges(reference, bound, "ratio")
 
 
 @pytest.mark.parametrize("reference", [0.02, 0.0999])
