@@ -45,7 +45,7 @@ In nand3_1 every gate is an input, so the input sources carry the whole gate cur
 Component sum
 -------------
 
-The leakage components of a model state (channel, igs, igd, igb and junction) must add up to the model's own total. The check compares the stored components with the stored total. The split traces every component through the cell on its own and the total comes from the solved source currents, so the sum is not met by construction. A component written as the remainder of the others would make this check empty.
+The leakage components of a model state (channel, igs, igd, igb and junction) must add up to the model's own total. The check compares the stored components with the stored total. The components come from tracing every device's branch currents to the sinks, and the total from the terminal currents at VDD and the inputs held high. The two meet only where every branch is traced once and KCL holds at every net, so the check catches a branch that is dropped or counted twice and a state that was not solved. A component written as the remainder of the others would make this check empty.
 
 Ranking
 -------
