@@ -82,3 +82,11 @@ def default_corner(data=None):
 
 def build_dir():
     return Path(os.environ.get("STACKLEAK_BUILD", ROOT / "build"))
+
+
+def shown(path):
+    """A path as reports show it: relative to the project where it lies inside it."""
+    try:
+        return Path(path).resolve().relative_to(ROOT)
+    except ValueError:
+        return path

@@ -4,7 +4,7 @@ import shutil
 import subprocess
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
-from itertools import combinations, product
+from itertools import combinations
 from pathlib import Path
 
 from . import config, results
@@ -76,26 +76,38 @@ def cell_lef_path():
     return path
 
 
-def subckt_pins(cell, path):
-    """Pins of the .subckt card of one cell, read from the card alone."""
-    lines = Path(path).read_text().splitlines()
-    found = []
-    for index, line in enumerate(lines):
+def read_subckt(cell, path):
+    """The .subckt card of one cell and the element lines of its body, continuation lines joined.
+
+    Returns (card line number, card pins, [(line number, fields)]).
+    """
+    logical = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         fields = line.split()
-        if len(fields) < 2 or fields[0].lower() != ".subckt" or fields[1].lower() != cell.lower():
+        if not fields or fields[0].startswith("*"):
             continue
-        pins = fields[2:]
-        following = index + 1
-        while following < len(lines) and lines[following].startswith("+"):
-            pins += lines[following][1:].split()
-            following += 1
-        found.append((index + 1, pins))
-    if not found:
+        if fields[0].startswith("+"):
+            if logical:
+                logical[-1][1].extend(line.strip()[1:].split())
+            continue
+        logical.append((number, fields))
+    cards = [index for index, (_, fields) in enumerate(logical)
+             if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1].lower() == cell.lower()]
+    if not cards:
         raise ProofError(f"{path}: no .subckt card for cell {cell}")
-    if len(found) > 1:
-        raise ProofError(f"{path}: cell {cell} has {len(found)} .subckt cards (lines "
-                         f"{', '.join(str(number) for number, _ in found)})")
-    number, pins = found[0]
+    if len(cards) > 1:
+        raise ProofError(f"{path}: cell {cell} has {len(cards)} .subckt cards (lines "
+                         f"{', '.join(str(logical[index][0]) for index in cards)})")
+    body = []
+    for number, fields in logical[cards[0] + 1:]:
+        if fields[0].lower() == ".ends":
+            break
+        body.append((number, fields))
+    number, fields = logical[cards[0]]
+    return number, fields[2:], body
+
+
+def card_pins(cell, path, number, pins):
     if not pins:
         raise ProofError(f"{path}:{number}: .subckt card of {cell} has no pins")
     parameters = [pin for pin in pins if "=" in pin]
@@ -104,41 +116,17 @@ def subckt_pins(cell, path):
     return pins
 
 
-def subckt_devices(cell, path):
-    """(instance, model) of every element line in the body of one cell's .subckt."""
-    lines = Path(path).read_text().splitlines()
-    devices, inside, card = [], False, None
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            inside = len(fields) > 1 and fields[1].lower() == cell.lower()
-            card = number if inside else card
-            continue
-        if not inside:
-            continue
-        if keyword == ".ends":
-            break
-        if keyword.startswith("+"):
-            if devices and devices[-1][2] is not None:
-                devices[-1] = (devices[-1][0], devices[-1][1], devices[-1][2] + line.strip()[1:].split())
-            continue
-        if keyword.startswith("x"):
-            devices.append((number, fields[0], fields[1:]))
-        else:
-            devices.append((number, fields[0], None))
-    if card is None:
-        raise ProofError(f"{path}: no .subckt card for cell {cell}")
+def body_devices(cell, path, body):
+    """(instance, model) of every element line of a .subckt body."""
     found = []
-    for number, name, rest in devices:
-        if rest is None:
-            raise ProofError(f"{path}:{number}: element {name} of {cell} is not a subcircuit instance")
-        nodes = [field for field in rest if "=" not in field]
+    for number, fields in body:
+        if not fields[0].lower().startswith("x"):
+            raise ProofError(f"{path}:{number}: element {fields[0]} of {cell} is not a subcircuit instance")
+        nodes = [field for field in fields[1:] if "=" not in field]
         if len(nodes) != 5:
-            raise ProofError(f"{path}:{number}: {name} of {cell} has {len(nodes) - 1} nodes, expected 4 and a model")
-        found.append((name, nodes[-1]))
+            raise ProofError(f"{path}:{number}: {fields[0]} of {cell} has {len(nodes) - 1} nodes, "
+                             f"expected 4 and a model")
+        found.append((fields[0], nodes[-1]))
     if not found:
         raise ProofError(f"{path}: cell {cell} has no devices")
     names = [name.lower() for name, _ in found]
@@ -146,6 +134,17 @@ def subckt_devices(cell, path):
     if twice:
         raise ProofError(f"{path}: cell {cell} names {', '.join(twice)} twice")
     return found
+
+
+def subckt_pins(cell, path):
+    """Pins of the .subckt card of one cell."""
+    number, pins, _ = read_subckt(cell, path)
+    return card_pins(cell, path, number, pins)
+
+
+def subckt_devices(cell, path):
+    """(instance, model) of every element line in the body of one cell's .subckt."""
+    return body_devices(cell, path, read_subckt(cell, path)[2])
 
 
 def pin_directions(cell, path):
@@ -180,7 +179,8 @@ def pin_directions(cell, path):
 def cell_ports(cell, netlist=None, lef=None):
     netlist = Path(netlist) if netlist is not None else cell_netlist_path()
     lef = Path(lef) if lef is not None else cell_lef_path()
-    pins = subckt_pins(cell, netlist)
+    number, pins, body = read_subckt(cell, netlist)
+    pins = card_pins(cell, netlist, number, pins)
     directions = pin_directions(cell, lef)
     for rail in RAILS:
         if rail not in pins:
@@ -201,21 +201,17 @@ def cell_ports(cell, netlist=None, lef=None):
     if not inputs or not outputs:
         raise ProofError(f"{lef}: {cell} needs at least one input and one output pin, "
                          f"found inputs {inputs} and outputs {outputs}")
-    return Ports(cell, pins, inputs, outputs, subckt_devices(cell, netlist))
+    return Ports(cell, pins, inputs, outputs, body_devices(cell, netlist, body))
 
 
 # STATES
-
-def state_labels(inputs):
-    return ["".join(bits) for bits in product("01", repeat=len(inputs))]
-
 
 def when(label, inputs):
     return "&".join(name if bit == "1" else "!" + name for name, bit in zip(inputs, label))
 
 
 def selfcheck_labels(inputs):
-    labels = state_labels(inputs)
+    labels = results.labels(inputs)
     return list(dict.fromkeys([labels[0], labels[len(labels) // 2], labels[-1]]))
 
 
@@ -380,7 +376,7 @@ def run_reference(cell_name, corner, run_root, tolerances=OP_TOLERANCES, labels=
     """ngspice operating points of one cell at one corner, in the schema of the model results."""
     corner = config.corner(corner) if isinstance(corner, str) else corner
     ports = cell_ports(cell_name)
-    every = state_labels(ports.inputs)
+    every = results.labels(ports.inputs)
     labels = every if labels is None else list(labels)
     unknown = [label for label in labels if label not in every]
     if unknown or not labels:
@@ -529,7 +525,7 @@ def rank(model, reference, bounds=STATE_BOUNDS):
     bounds, and the model must order it the same way.
     """
     cell, inputs = reference["cell"], reference["inputs"]
-    every = state_labels(inputs)
+    every = results.labels(inputs)
     leakages = {}
     for side, data in (("model", model), ("reference", reference)):
         found = {state["label"]: state["leakage_a"] for state in data["states"]}
@@ -835,12 +831,8 @@ def prove(corner, command, cells=None, jobs=1, results_dir=None, report=None, ru
             selfcheck_rows += checks
 
     # REPORT
-    try:
-        shown = results_dir.resolve().relative_to(config.ROOT)
-    except ValueError:
-        shown = results_dir
     origin = provenance(config.ROOT, [report, committed_report(corner.name)])
-    text = report_text(corner, rows_by_cell, selfcheck_rows, command, origin, shown)
+    text = report_text(corner, rows_by_cell, selfcheck_rows, command, origin, config.shown(results_dir))
     results.write_output(report, text)
     print(f"proof {corner.name}: {'MISS' if missed else 'PASS'}, report {report}")
     return 1 if missed else 0

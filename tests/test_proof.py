@@ -168,14 +168,14 @@ def test_error_line_in_log_fails(nand3, nand3_ports, tmp_path):
     run = copy_run(nand3, tmp_path)
     shutil.copy(CASES / "proof_error.txt", run / "ngspice.log")
     with pytest.raises(proof.ProofError, match="sg13g2_nand3_1: ngspice printed an error"):
-        proof.read_run(run, nand3_ports, proof.state_labels(nand3_ports.inputs), 1.2)
+        proof.read_run(run, nand3_ports, results.labels(nand3_ports.inputs), 1.2)
 
 
 def test_missing_log_fails(nand3, nand3_ports, tmp_path):
     run = copy_run(nand3, tmp_path)
     (run / "ngspice.log").unlink()
     with pytest.raises(proof.ProofError, match="ngspice.log is missing"):
-        proof.read_run(run, nand3_ports, proof.state_labels(nand3_ports.inputs), 1.2)
+        proof.read_run(run, nand3_ports, results.labels(nand3_ports.inputs), 1.2)
 
 
 def test_run_folder_check_names_short_and_missing_outputs(nand3, tmp_path):
@@ -203,7 +203,7 @@ def test_missing_state_fails(nand3, nand3_ports, tmp_path):
     run = copy_run(nand3, tmp_path)
     (run / "state_011.raw").unlink()
     with pytest.raises(proof.ProofError, match=r"sg13g2_nand3_1 state 011 \(!A&B&C\).*missing"):
-        proof.read_run(run, nand3_ports, proof.state_labels(nand3_ports.inputs), 1.2)
+        proof.read_run(run, nand3_ports, results.labels(nand3_ports.inputs), 1.2)
 
 
 def test_truncated_raw_fails(nand3, nand3_ports, tmp_path):
@@ -211,14 +211,14 @@ def test_truncated_raw_fails(nand3, nand3_ports, tmp_path):
     path = run / "state_101.raw"
     path.write_bytes(path.read_bytes()[:-40])
     with pytest.raises(proof.ProofError, match="state 101"):
-        proof.read_run(run, nand3_ports, proof.state_labels(nand3_ports.inputs), 1.2)
+        proof.read_run(run, nand3_ports, results.labels(nand3_ports.inputs), 1.2)
 
 
 def test_state_with_wrong_inputs_fails(nand3, nand3_ports, tmp_path):
     run = copy_run(nand3, tmp_path)
     shutil.copy(run / "state_011.raw", run / "state_010.raw")
     with pytest.raises(proof.ProofError, match="state 010.*pin C is at 1.2 V"):
-        proof.read_run(run, nand3_ports, proof.state_labels(nand3_ports.inputs), 1.2)
+        proof.read_run(run, nand3_ports, results.labels(nand3_ports.inputs), 1.2)
 
 
 def test_raw_without_a_gate_current_fails(nand3_ports):
