@@ -3,7 +3,7 @@ import io
 from pathlib import Path
 
 from . import config, proof, results
-from .liberty import LEAKAGE_DIGITS, when_of
+from .liberty import LEAKAGE_DIGITS, number, when_of
 
 PAPER = "Gate Leakage Reduction for Scaled Devices Using Transistor Stacking"
 HEADER = ("cell", "when", "total_pW", "channel_pA", "igs_pA", "igd_pA", "igb_pA", "junction_pA", "gate_ratio", "rank")
@@ -30,22 +30,14 @@ def committed_paths(corner_name):
 
 # FIGURES
 
-def number(value):
-    return f"{value:.{LEAKAGE_DIGITS}g}"
-
-
 def ranks(states):
     """{label: rank}, 1 being the least total; exactly equal totals go in label order."""
     ordered = sorted(states, key=lambda state: (state["leakage_w"], state["label"]))
     return {state["label"]: place for place, state in enumerate(ordered, 1)}
 
 
-def gate_current(state):
-    return sum(state["components"][name] for name in results.GATE_COMPONENTS)
-
-
 def gate_order(states):
-    return [state["label"] for state in sorted(states, key=lambda state: (gate_current(state), state["label"]))]
+    return [state["label"] for state in sorted(states, key=lambda state: (results.gate_part(state["components"]), state["label"]))]
 
 
 def cell_rows(data):
@@ -137,13 +129,6 @@ def markdown_text(corner, tables, footer, results_dir):
 
 # WRITING
 
-def _shown(folder):
-    try:
-        return Path(folder).resolve().relative_to(config.ROOT)
-    except ValueError:
-        return folder
-
-
 def write_report(corner, cells_results, markdown_path, csv_path, command, results_dir=None):
     """Write the Markdown and CSV reports of one corner from {cell: results mapping or JSON path}.
 
@@ -163,7 +148,7 @@ def write_report(corner, cells_results, markdown_path, csv_path, command, result
     # Leave the report files and their committed copies out of the check for local changes.
     outputs = [markdown_path, csv_path, *committed_paths(corner.name)]
     footer = f"Written by `{command}` {proof.provenance(config.ROOT, outputs)}."
-    shown = _shown(results_dir if results_dir is not None else results.folder(corner.name))
+    shown = config.shown(results_dir if results_dir is not None else results.folder(corner.name))
     markdown = results.write_output(markdown_path, markdown_text(corner, tables, footer, shown))
     table = results.write_output(csv_path, csv_text(tables, footer))
     return markdown, table

@@ -267,7 +267,8 @@ def cell_area(cell, sizes, source="cell LEF"):
 
 # RENDERING
 
-def _number(value):
+def number(value):
+    """A leakage figure as the library prints it, and the leakage report with it."""
     return f"{value:.{LEAKAGE_DIGITS}g}"
 
 
@@ -282,7 +283,7 @@ def render_cell(data, area, functions):
     lines = [
         f"  cell ({data['cell']}) {{",
         f"    area : {area.normalize():f};",
-        f"    cell_leakage_power : {_number(mean * 1e12)};",
+        f"    cell_leakage_power : {number(mean * 1e12)};",
         "    pg_pin (VDD) {",
         "      voltage_name : VDD;",
         "      pg_type : primary_power;",
@@ -296,7 +297,7 @@ def render_cell(data, area, functions):
         lines += [
             "    leakage_power () {",
             f"      when : \"{when_of(inputs, state['label'])}\";",
-            f"      value : {_number(state['leakage_w'] * 1e12)};",
+            f"      value : {number(state['leakage_w'] * 1e12)};",
             "      related_pg_pin : VDD;",
             "    }",
         ]

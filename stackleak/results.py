@@ -21,6 +21,11 @@ class ResultsError(RuntimeError):
     pass
 
 
+def gate_part(components):
+    """Gate-to-source, gate-to-drain and gate-to-body parts together (A)."""
+    return sum(components[name] for name in GATE_COMPONENTS)
+
+
 # FIELD KINDS
 # Each kind returns None for a good value, else the words that say what is wrong with it.
 
@@ -254,7 +259,7 @@ def check(data, where, cell=None, corner=None, source=None, partial=False):
         if abs(state["leakage_w"] - expected) > 1e-6 * abs(state["leakage_w"]):
             raise ResultsError(f"{here}: leakage_w {state['leakage_w']} W is not vdd times leakage_a ({expected} W)")
         if "gate_ratio" in state_fields:
-            gate = sum(state["components"][name] for name in GATE_COMPONENTS) / state["leakage_a"]
+            gate = gate_part(state["components"]) / state["leakage_a"]
             if abs(state["gate_ratio"] - gate) > 1e-9 * max(abs(gate), 1e-12):
                 raise ResultsError(f"{here}: gate_ratio {state['gate_ratio']} is not the gate components over "
                                    f"leakage_a ({gate})")

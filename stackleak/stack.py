@@ -5,7 +5,7 @@ import numpy as np
 
 from . import split
 from .netlist import RAILS
-from .results import GATE_COMPONENTS, SCHEMA
+from .results import SCHEMA, gate_part
 
 RESIDUAL_LIMIT = 1e-15          # A at every solved node
 NEWTON_ITERATIONS = 50
@@ -153,13 +153,18 @@ class Network:
             return x[self.index[net]]
         return self.fixed[net]
 
+    def point(self, dev, x):
+        """Drain, gate and source voltages of a device at x, and the names that a table error gives."""
+        controls = (dev.drain, dev.gate, dev.source)
+        return [self.voltage(net, x) for net in controls], {"device": f"{dev.name} of {self.cell.name}",
+                                                            "nets": controls}
+
     def mechanisms(self, x):
         """{device: {mechanism: A}} at x."""
         found = {}
         for dev in self.cell.devices:
-            vd, vg, vs = (self.voltage(net, x) for net in (dev.drain, dev.gate, dev.source))
-            found[dev.name] = self.tables[dev.type].parts(vd, vg, vs, device=f"{dev.name} of {self.cell.name}",
-                                                          nets=(dev.drain, dev.gate, dev.source))
+            volts, where = self.point(dev, x)
+            found[dev.name] = self.tables[dev.type].parts(*volts, **where)
         return found
 
     def evaluate(self, x):
@@ -170,10 +175,8 @@ class Network:
         scale = np.zeros(n)
         into = {}                                   # current into the cell at each fixed net
         for dev in self.cell.devices:
-            table = self.tables[dev.type]
-            vd, vg, vs = (self.voltage(net, x) for net in (dev.drain, dev.gate, dev.source))
-            current, dcurrent = table.currents(vd, vg, vs, device=f"{dev.name} of {self.cell.name}",
-                                               nets=(dev.drain, dev.gate, dev.source))
+            volts, where = self.point(dev, x)
+            current, dcurrent = self.tables[dev.type].currents(*volts, **where)
             terminals = (dev.drain, dev.gate, dev.source, dev.body)
             controls = (dev.drain, dev.gate, dev.source)
             for t, net in enumerate(terminals):
@@ -218,7 +221,6 @@ def solve_state(cell, tables, vdd, state):
     currents = network.mechanisms(x)
     sinks = ["VSS"] + [pin for pin in cell.inputs if not state[pin]]
     components = split.trace(split.branches(cell.devices, currents), network.fixed, sinks, where)
-    gate = sum(components[name] for name in GATE_COMPONENTS)
     return StateResult(
         label=label(cell, state),
         inputs=dict(state),
@@ -233,7 +235,7 @@ def solve_state(cell, tables, vdd, state):
         residual_a=float(np.max(np.abs(residual))) if len(residual) else 0.0,
         currents=currents,
         components=components,
-        gate_ratio=gate / total,
+        gate_ratio=gate_part(components) / total,
     )
 
 
