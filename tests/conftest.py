@@ -1,9 +1,8 @@
 import os
-import time
 
 import pytest
 
-from stackleak import netlist, tables
+from stackleak import leakage, liberty, netlist, proof, tables
 from stackleak.config import ConfigError, corner, kit_root
 
 TT = "tt_1p20V_27C"
@@ -18,20 +17,48 @@ def pytest_configure(config):
 
 
 @pytest.fixture(scope="session")
-def built():
-    """The four tt tables of sg13g2_nand3_1 and sg13g2_nor4_2, built when missing, keyed by cell and polarity."""
-    tt = corner(TT)
-    cells = netlist.read_cells(names=["sg13g2_nand3_1", "sg13g2_nor4_2"])
-    types = {(name, dtype.polarity): dtype for name, cell in cells.items() for dtype in cell.device_types()}
-    start = time.perf_counter()
-    tables.build_tables(list(types.values()), tt, jobs=2)
-    print(f"tables ready in {time.perf_counter() - start:.1f} s")
+def cell_tables(request):
+    """A function giving ({name: Cell}, {device type: table}) for some cells at one corner.
+
+    Missing tables are swept, and each table is loaded once a session.
+    """
     loaded = {}
-    for key, dtype in types.items():
-        start = time.perf_counter()
-        loaded[key] = tables.load_table(dtype, tt)
-        print(f"{dtype.key}: loaded in {time.perf_counter() - start:.2f} s")
-    return types, loaded
+    capture = request.config.pluginmanager.getplugin("capturemanager")
+
+    def tables_of(names, at):
+        cells = netlist.read_cells(names=list(names))
+        types = list(dict.fromkeys(dtype for cell in cells.values() for dtype in cell.device_types()))
+        # make test sweeps the characterised corners only, so other tables are swept here, with
+        # their progress lines let past pytest
+        missing = [dtype for dtype in types if not tables.table_path(dtype, at).is_file()]
+        if missing:
+            with capture.global_and_fixture_disabled():
+                tables.build_tables(missing, at, jobs=2)
+        for dtype in types:
+            if (dtype, at.name) not in loaded:
+                loaded[dtype, at.name] = tables.load_table(dtype, at)
+        return cells, {dtype: loaded[dtype, at.name] for dtype in types}
+
+    return tables_of
+
+
+@pytest.fixture(scope="session")
+def built(cell_tables):
+    """The four tt tables of sg13g2_nand3_1 and sg13g2_nor4_2, keyed by cell and polarity."""
+    cells, found = cell_tables(["sg13g2_nand3_1", "sg13g2_nor4_2"], corner(TT))
+    types = {(name, dtype.polarity): dtype for name, cell in cells.items() for dtype in cell.device_types()}
+    return types, {key: found[dtype] for key, dtype in types.items()}
+
+
+@pytest.fixture()
+def build(tmp_path, monkeypatch, umask):
+    """A build folder of its own under tmp_path, with the committed copies redirected there too."""
+    monkeypatch.setenv("STACKLEAK_BUILD", str(tmp_path / "build"))
+    monkeypatch.setattr(liberty, "committed_path", lambda name: tmp_path / "lib" / f"{name}.lib")
+    monkeypatch.setattr(proof, "committed_report", lambda name: tmp_path / "reports" / f"proof_{name}.md")
+    monkeypatch.setattr(leakage, "committed_paths", lambda name: (tmp_path / "reports" / f"leakage_{name}.md",
+                                                                 tmp_path / "reports" / f"leakage_{name}.csv"))
+    return tmp_path / "build"
 
 
 @pytest.fixture()

@@ -1,5 +1,4 @@
 import copy
-import os
 import re
 import shlex
 import stat
@@ -8,7 +7,7 @@ import sys
 
 import pytest
 
-from stackleak import cli, config, leakage, liberty, proof, results
+from stackleak import cli, config, leakage, proof, results
 
 RUNS = config.build_dir() / "runs" / "test_cli"
 TT = "tt_1p20V_27C"
@@ -23,20 +22,10 @@ def references():
 
 
 @pytest.fixture()
-def build(tmp_path, monkeypatch):
-    """A build folder of its own, with the committed copies redirected under tmp_path too.
-
-    The characterised list is cut to the two cells that the reference fixture runs.
-    """
-    monkeypatch.setenv("STACKLEAK_BUILD", str(tmp_path / "build"))
+def build(build, monkeypatch):
+    """The shared build folder, with the characterised list cut to the two cells that the reference fixture runs."""
     monkeypatch.setattr(config, "characterised", lambda data=None: {TT: [NAND3, NOR4]})
-    monkeypatch.setattr(liberty, "committed_path", lambda corner: tmp_path / "lib" / f"{corner}.lib")
-    monkeypatch.setattr(proof, "committed_report", lambda corner: tmp_path / "reports" / f"proof_{corner}.md")
-    monkeypatch.setattr(leakage, "committed_paths", lambda corner: (tmp_path / "reports" / f"leakage_{corner}.md",
-                                                                   tmp_path / "reports" / f"leakage_{corner}.csv"))
-    previous = os.umask(0o022)
-    yield tmp_path / "build"
-    os.umask(previous)
+    return build
 
 
 def as_model(reference, change=None):
@@ -133,6 +122,49 @@ def test_node_error_of_millivolts_is_shown_in_summary_and_report(references, tmp
                      r"net2 \(\+2 mV\), worst ratio ", out, re.M)
     report = (tmp_path / "proof.md").read_text()
     assert re.search(r"^\| sg13g2_nand3_1 \| 8 \| 8 \| 0 \| [^|]* \| 0\.\d+ at 000, net2 \(\+2 mV\) \| ", report, re.M)
+
+
+def test_ratio_sum_and_order_misses_fail_the_proof(references, tmp_path, capsys):
+    model = as_model(references[NAND3])
+    states = {state["label"]: state for state in model["states"]}
+    high = states["111"]
+    high["components"]["igs"] *= 1.06
+    high["components"]["channel"] = high["leakage_a"] - high["components"]["igs"]
+    high["gate_ratio"] = high["components"]["igs"] / high["leakage_a"]
+    states["011"]["components"]["junction"] = 2e-3 * states["011"]["leakage_a"]
+    results.write(model, results.path(TT, NAND3, tmp_path / "results"))
+    report = tmp_path / "proof.md"
+    status = proof.prove(TT, "python -m stackleak.cli proof-states", cells=[NAND3], jobs=1,
+                         results_dir=tmp_path / "results", report=report, runs=RUNS / "misses", selfcheck=False)
+    assert status == 1
+    out = capsys.readouterr().out
+    assert re.search(r"^MISS sg13g2_nand3_1 state 111 \(A&B&C\) gate ratio model 0\.319\d+ reference 0\.301\d+ "
+                     r"bound 0\.015\d+$", out, re.M)
+    assert re.search(r"^MISS sg13g2_nand3_1 state 011 \(!A&B&C\) sum of components 76\.8\d+ pA model leakage "
+                     r"76\.7\d+ pA bound 0\.0767\d pA$", out, re.M)
+    assert out.count("MISS ") == 2
+    assert re.search(r"^sg13g2_nand3_1: 8 states, 6 pass, 2 miss, worst leakage .*, worst node .*, worst ratio "
+                     r"1\.2 at 111 .*, worst sum 2 at 011 \(\+0\.2 %\), ranking least 110 in both, \d+ pairs, "
+                     r"0 misordered$", out, re.M)
+    assert "| sg13g2_nand3_1 | 8 | 6 | 2 |" in report.read_text()
+
+    # 111 and 110 swapped in the model: 111 is the greatest and 110 the least in the reference
+    model = as_model(references[NAND3])
+    states = {state["label"]: state for state in model["states"]}
+    for field in ("leakage_a", "leakage_w"):
+        states["111"][field], states["110"][field] = states["110"][field], states["111"][field]
+    for label in ("111", "110"):
+        gate = states[label]["components"]["igs"]
+        states[label]["components"]["channel"] = states[label]["leakage_a"] - gate
+        states[label]["gate_ratio"] = gate / states[label]["leakage_a"]
+    results.write(model, results.path(TT, NAND3, tmp_path / "results"))
+    status = proof.prove(TT, "python -m stackleak.cli proof-states", cells=[NAND3], jobs=1,
+                         results_dir=tmp_path / "results", report=report, runs=RUNS / "misses", selfcheck=False)
+    assert status == 1
+    out = capsys.readouterr().out
+    assert "MISS sg13g2_nand3_1 least-leakage state model 111 reference 110, reference leakage" in out
+    assert re.search(r"^MISS sg13g2_nand3_1 order of states 110 and 111 model 213\.6 pA and 33\.3 pA", out, re.M)
+    assert "## Misses" in report.read_text()
 
 
 def test_proof_without_model_result_is_two(tmp_path, capsys):

@@ -64,14 +64,10 @@ def markdown_rows(path):
 
 
 @pytest.fixture()
-def build(tmp_path, monkeypatch, umask):
-    """A build folder of its own, with the committed copies redirected under tmp_path too."""
-    monkeypatch.setenv("STACKLEAK_BUILD", str(tmp_path / "build"))
+def build(build, monkeypatch):
+    """The shared build folder, with nand3 and the inverter made from it as the characterised cells."""
     monkeypatch.setattr(config, "characterised", lambda data=None: {TT: [NAND3, INV]})
-    monkeypatch.setattr(proof, "committed_report", lambda corner: tmp_path / "reports" / f"proof_{corner}.md")
-    monkeypatch.setattr(leakage, "committed_paths", lambda corner: (tmp_path / "reports" / f"leakage_{corner}.md",
-                                                                   tmp_path / "reports" / f"leakage_{corner}.csv"))
-    return tmp_path / "build"
+    return build
 
 
 def write(tmp_path, cells):

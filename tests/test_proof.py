@@ -1,5 +1,4 @@
 import ast
-import copy
 import dataclasses
 import json
 import re
@@ -9,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from stackleak import config, netlist, proof, results, stack
+from stackleak import config, proof, results, stack
 from stackleak.ngspice import SpiceError, check_log, read_raw, render, run_deck
 
 CASES = Path(__file__).parent / "cases"
@@ -374,10 +373,7 @@ def test_ratio_five_percent(reference):
 
 @pytest.mark.parametrize("reference", [0.02, 0.0999])
 def test_ratio_floor_under_one_tenth(reference):
-    assert one_figure(reference + 0.00499, reference, "ratio")["passed"]
-    assert not one_figure(reference + 0.00501, reference, "ratio")["passed"]
-    assert one_figure(reference - 0.00499, reference, "ratio")["passed"]
-    assert not one_figure(reference - 0.00501, reference, "ratio")["passed"]
+    assert_edges(reference, 0.005, "ratio")
 
 
 def test_ratio_bound_switches_at_one_tenth():
@@ -606,90 +602,27 @@ def test_state_missing_from_either_side_cannot_be_ranked(side):
         proof.rank(model_result(short), result(short))
 
 
-# GATE CURRENT BY HAND
+# GATE CURRENT AGAINST THE INPUT SOURCES
 
-def test_nand3_gate_part_is_its_input_current(nand3, built):
+def test_nand3_gate_part_is_its_input_current(nand3, cell_tables):
     # Every gate of nand3 is an input, so the input sources carry all of the gate current.
-    types, loaded = built
-    cell = netlist.read_cells(names=[NAND3])[NAND3]
-    tables = {}
-    for dtype in cell.device_types():
-        assert types[NAND3, dtype.polarity] == dtype
-        tables[dtype] = loaded[NAND3, dtype.polarity]
-    model = {state["label"]: state for state in stack.solve_cell(cell, tables, config.corner(TT))["states"]}
+    cells, found = cell_tables([NAND3], config.corner(TT))
+    model = {state["label"]: state for state in stack.solve_cell(cells[NAND3], found, config.corner(TT))["states"]}
 
     for state in nand3["states"]:
         inputs = sum(abs(current) for current in state["i_inputs"].values())
         gates = sum(abs(current) for current in state["gate_currents"].values())
-        ours = sum(model[state["label"]]["components"][name] for name in results.GATE_COMPONENTS)
+        ours = results.gate_part(model[state["label"]]["components"])
         assert gates == pytest.approx(inputs, rel=1e-3), state["label"]
         assert ours == pytest.approx(inputs, rel=0.01), state["label"]
 
-    # state 111 worked by hand: 64.3 pA through the input sources of 213.6 pA in all
+    # state 111 from its input-source currents, 64.3 pA of 213.6 pA in all
     (high,) = [state for state in nand3["states"] if state["label"] == "111"]
     current = abs(high["i_inputs"]["A"]) + abs(high["i_inputs"]["B"]) + abs(high["i_inputs"]["C"])
     assert current == pytest.approx(64.3e-12, abs=0.05e-12)
     assert high["leakage_a"] == pytest.approx(213.6e-12, abs=0.05e-12)
     assert proof.reference_ratio(high) == pytest.approx(current / high["leakage_a"], rel=1e-3)
     assert proof.reference_ratio(high) == pytest.approx(0.30, abs=0.005)
-
-
-def as_model(reference):
-    """The reference recast as model results whose gate part is the reference's own."""
-    model = copy.deepcopy(reference)
-    model["source"] = "stack"
-    del model["options"], model["run_dir"]
-    for state in model["states"]:
-        gate = sum(abs(current) for current in state.pop("gate_currents").values())
-        state.update(iterations=1, method="newton", residual_a=0.0)
-        state["currents"] = {device: dict.fromkeys(results.MECHANISMS, 0.0) for device in model["devices"]}
-        state["components"] = {**dict.fromkeys(results.COMPONENTS, 0.0), "igs": gate,
-                               "channel": state["leakage_a"] - gate}
-        state["gate_ratio"] = gate / state["leakage_a"]
-    return model
-
-
-def test_ratio_sum_and_order_misses_fail_the_proof(nand3, tmp_path, capsys):
-    model = as_model(nand3)
-    states = {state["label"]: state for state in model["states"]}
-    high = states["111"]
-    high["components"]["igs"] *= 1.06
-    high["components"]["channel"] = high["leakage_a"] - high["components"]["igs"]
-    high["gate_ratio"] = high["components"]["igs"] / high["leakage_a"]
-    states["011"]["components"]["junction"] = 2e-3 * states["011"]["leakage_a"]
-    results.write(model, results.path(TT, NAND3, tmp_path / "results"))
-    report = tmp_path / "proof.md"
-    status = proof.prove(TT, "python -m stackleak.cli proof-states", cells=[NAND3], jobs=1,
-                         results_dir=tmp_path / "results", report=report, runs=RUNS / "misses", selfcheck=False)
-    assert status == 1
-    out = capsys.readouterr().out
-    assert re.search(r"^MISS sg13g2_nand3_1 state 111 \(A&B&C\) gate ratio model 0\.319\d+ reference 0\.301\d+ "
-                     r"bound 0\.015\d+$", out, re.M)
-    assert re.search(r"^MISS sg13g2_nand3_1 state 011 \(!A&B&C\) sum of components 76\.8\d+ pA model leakage "
-                     r"76\.7\d+ pA bound 0\.0767\d pA$", out, re.M)
-    assert out.count("MISS ") == 2
-    assert re.search(r"^sg13g2_nand3_1: 8 states, 6 pass, 2 miss, worst leakage .*, worst node .*, worst ratio "
-                     r"1\.2 at 111 .*, worst sum 2 at 011 \(\+0\.2 %\), ranking least 110 in both, \d+ pairs, "
-                     r"0 misordered$", out, re.M)
-    assert "| sg13g2_nand3_1 | 8 | 6 | 2 |" in report.read_text()
-
-    # 111 and 110 swapped in the model: 111 is the greatest and 110 the least in the reference
-    model = as_model(nand3)
-    states = {state["label"]: state for state in model["states"]}
-    for field in ("leakage_a", "leakage_w"):
-        states["111"][field], states["110"][field] = states["110"][field], states["111"][field]
-    for label in ("111", "110"):
-        gate = states[label]["components"]["igs"]
-        states[label]["components"]["channel"] = states[label]["leakage_a"] - gate
-        states[label]["gate_ratio"] = gate / states[label]["leakage_a"]
-    results.write(model, results.path(TT, NAND3, tmp_path / "results"))
-    status = proof.prove(TT, "python -m stackleak.cli proof-states", cells=[NAND3], jobs=1,
-                         results_dir=tmp_path / "results", report=report, runs=RUNS / "misses", selfcheck=False)
-    assert status == 1
-    out = capsys.readouterr().out
-    assert "MISS sg13g2_nand3_1 least-leakage state model 111 reference 110, reference leakage" in out
-    assert re.search(r"^MISS sg13g2_nand3_1 order of states 110 and 111 model 213\.6 pA and 33\.3 pA", out, re.M)
-    assert "## Misses" in report.read_text()
 
 
 # REPORT

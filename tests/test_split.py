@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from stackleak import config, netlist, split, stack, tables
+from stackleak import config, results, split, stack
 from stackleak.netlist import Cell, Device, DeviceType
 from stackleak.results import COMPONENTS, MECHANISMS
 
@@ -151,25 +151,12 @@ def test_bad_networks_fail_naming_the_place(branch_list, sinks, words):
 # review" of the plan's design review), and the model must land within 5 % of them.
 
 @pytest.fixture(scope="module")
-def solve(request):
-    loaded = {}
-    capture = request.config.pluginmanager.getplugin("capturemanager")
-
+def solve(cell_tables):
     def run(name, corner, label):
-        cell = netlist.read_cell(name)
-        types = cell.device_types()
-        # make test builds the characterised corners only, so the ss tables of these cases are
-        # swept here, with their progress lines let through
-        missing = [dtype for dtype in types if not tables.table_path(dtype, corner).is_file()]
-        if missing:
-            with capture.global_and_fixture_disabled():
-                tables.build_tables(missing, corner, jobs=2)
-        for dtype in types:
-            if (dtype, corner.name) not in loaded:
-                loaded[dtype, corner.name] = tables.load_table(dtype, corner)
+        cells, found = cell_tables([name], corner)
+        cell = cells[name]
         state = dict(zip(cell.inputs, map(int, label)))
-        result = stack.solve_state(cell, {dtype: loaded[dtype, corner.name] for dtype in types}, corner.vdd, state)
-        return cell, result
+        return cell, stack.solve_state(cell, found, corner.vdd, state)
 
     return run
 
@@ -194,7 +181,7 @@ def test_nand3_111_gate_current_through_the_bottom_channel_is_gate(solve):
     # at the VSS cut holds both, and only the trace separates them
     cell, result = solve("sg13g2_nand3_1", TT, "111")
     assert result.leakage_a == pytest.approx(213.6e-12, rel=0.05)
-    gate = sum(result.components[name] for name in ("igs", "igd", "igb"))
+    gate = results.gate_part(result.components)
     assert gate == pytest.approx(64.3e-12, rel=0.05)
     assert result.currents["XN2"]["channel"] == pytest.approx(203.4e-12, rel=0.05)
     assert sum(result.components.values()) == pytest.approx(result.leakage_a, rel=1e-6)
@@ -235,7 +222,7 @@ def test_buf_1_output_stage_gate_current_is_gate(solve):
     output_stage = gate_current(result, "XP1") + gate_current(result, "XN1")
     assert output_stage == pytest.approx(18.8e-12, rel=0.05)
     assert output_stage / result.leakage_a == pytest.approx(0.209, rel=0.05)
-    gate = sum(result.components[name] for name in ("igs", "igd", "igb"))
+    gate = results.gate_part(result.components)
     every_gate = sum(gate_current(result, device.name) for device in cell.devices)
     assert gate == pytest.approx(every_gate, rel=1e-4)
     assert sum(result.components.values()) == pytest.approx(result.leakage_a, rel=1e-6)
@@ -249,7 +236,7 @@ def test_gate_current_of_devices_on_inner_nets_is_gate(solve, name, inner, label
     cell, result = solve(name, TT, label)
     inner_gate = sum(gate_current(result, device.name) for device in cell.devices if device.gate in inner)
     assert inner_gate / result.leakage_a > 0.1
-    gate = sum(result.components[part] for part in ("igs", "igd", "igb"))
+    gate = results.gate_part(result.components)
     every_gate = sum(gate_current(result, device.name) for device in cell.devices)
     assert gate == pytest.approx(every_gate, rel=1e-4)
     assert sum(result.components.values()) == pytest.approx(result.leakage_a, rel=1e-6)

@@ -1,4 +1,3 @@
-import math
 import resource
 import time
 import zlib
