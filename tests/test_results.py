@@ -170,15 +170,21 @@ def test_corner_values_just_inside_and_past_the_limit(key, offset):
         check(data)
 
 
+@pytest.mark.parametrize("field, exact, limit, words", [
+    ("leakage_w", lambda state: 1.2 * state["leakage_a"], 1e-6, "leakage_w .* is not vdd times leakage_a"),
+    ("gate_ratio", lambda state: (state["components"]["igs"] + state["components"]["igd"]) / state["leakage_a"], 1e-9,
+     "gate_ratio .* is not the gate components over leakage_a"),
+])
 @pytest.mark.parametrize("sign", [1, -1])
-def test_power_and_current_agree_to_a_millionth(sign):
+def test_derived_figures_agree_with_their_sources(field, exact, limit, words, sign):
     data = nand3()
     state = data["states"][6]
-    exact = 1.2 * state["leakage_a"]
-    state["leakage_w"] = exact * (1 + sign * 0.99e-6)
+    value = exact(state)
+    assert value != pytest.approx(0.0)
+    state[field] = value * (1 + sign * 0.99 * limit)
     check(data)
-    state["leakage_w"] = exact * (1 + sign * 1.01e-6)
-    with pytest.raises(ResultsError, match="state 110: leakage_w .* is not vdd times leakage_a"):
+    state[field] = value * (1 + sign * 1.01 * limit)
+    with pytest.raises(ResultsError, match=f"state 110: {words}"):
         check(data)
 
 
@@ -203,6 +209,15 @@ def test_smallest_positive_leakage_passes_and_zero_fails():
     ("inputs", lambda levels: levels.update(C=1), "state 010 inputs .* do not match the label"),
     ("inputs", lambda levels: levels.update(B=True), "state 010 inputs .* do not match the label"),
     ("inputs", lambda levels: levels.pop("A"), "state 010 inputs .* do not match the label"),
+    ("currents", lambda devices: devices.pop("XN2"), "state 010 currents XN2 is missing"),
+    ("currents", lambda devices: devices.update(XN9=devices["XN2"]),
+     "state 010 currents holds XN9, which the cell does not list"),
+    ("currents", lambda devices: devices["XN1"].pop("igidl"), "state 010 currents of XN1 igidl is missing"),
+    ("currents", lambda devices: devices["XN1"].update(igd=float("nan")), "state 010 currents of XN1 igd is nan"),
+    ("currents", lambda devices: devices["XP0"].update(igx=0.0),
+     "state 010 currents of XP0 holds igx, which the cell does not list"),
+    ("components", lambda parts: parts.pop("junction"), "state 010 components junction is missing"),
+    ("components", lambda parts: parts.update(igcs=0.0), "state 010 components holds igcs"),
 ])
 def test_per_name_fields_are_complete(field, change, words):
     data = nand3()
@@ -211,49 +226,11 @@ def test_per_name_fields_are_complete(field, change, words):
         check(data)
 
 
-@pytest.mark.parametrize("change, words", [
-    (lambda devices: devices.pop("XN2"), "currents XN2 is missing"),
-    (lambda devices: devices.update(XN9=devices["XN2"]), "currents holds XN9, which the cell does not list"),
-    (lambda devices: devices["XN1"].pop("igidl"), "currents of XN1 igidl is missing"),
-    (lambda devices: devices["XN1"].update(igd=float("nan")), "currents of XN1 igd is nan"),
-    (lambda devices: devices["XP0"].update(igx=0.0), "currents of XP0 holds igx, which the cell does not list"),
-])
-def test_device_currents_are_complete(change, words):
-    data = nand3()
-    change(data["states"][5]["currents"])
-    with pytest.raises(ResultsError, match=f"state 101 {words}"):
-        check(data)
-
-
 def test_reference_gate_currents_name_every_device():
     data = reference()
     del data["states"][7]["gate_currents"]["XP2"]
     with pytest.raises(ResultsError, match="state 111 gate_currents XP2 is missing"):
         check(data, source="ngspice")
-
-
-@pytest.mark.parametrize("change, words", [
-    (lambda parts: parts.pop("junction"), "components junction is missing"),
-    (lambda parts: parts.update(igcs=0.0), "components holds igcs"),
-])
-def test_components_are_the_five_parts(change, words):
-    data = nand3()
-    change(data["states"][3]["components"])
-    with pytest.raises(ResultsError, match=f"state 011 {words}"):
-        check(data)
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_gate_ratio_is_the_gate_components_over_the_total(sign):
-    data = nand3()
-    state = data["states"][6]
-    exact = (state["components"]["igs"] + state["components"]["igd"]) / state["leakage_a"]
-    assert exact != pytest.approx(0.0)
-    state["gate_ratio"] = exact * (1 + sign * 0.9e-9)
-    check(data)
-    state["gate_ratio"] = exact * (1 + sign * 1.1e-9)
-    with pytest.raises(ResultsError, match="state 110: gate_ratio .* is not the gate components over leakage_a"):
-        check(data)
 
 
 def test_negative_gate_ratio_fails():
