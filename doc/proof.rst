@@ -40,7 +40,7 @@ Magnitudes are summed because PSP reports the ``ige`` of a PMOS with the opposit
 
 The two sides count slightly different currents. The model tags each unit of leakage by the last oxide or junction it crossed, while the reference sums each device's gate terminal current. They differ by current that crosses an oxide and then a junction, which the model counts as junction current, and by current that crosses two oxides, which the reference counts at both. The second kind flows from an input held high through a net into an input held low. In nor4_2 1101 at tt_1p20V_27C, B and D feed the stack nets through the XP1 and XP3 oxides and part of that current leaves through the XP2 oxide into C, and there the model's gate part is 0.24 % of the total below the sum of its own devices' gate currents (``make solve``). The ratio bound is 20 times wider.
 
-In nand3_1 every gate is an input, so the input sources carry the whole gate current. The tests check in every nand3_1 state that the model's gate part equals the summed magnitudes of the input-source currents within 1 %, and work the reference ratio of state 111 by hand (64.3 pA of 213.6 pA, a ratio of 0.30).
+In nand3_1 every gate is an input, so the input sources carry the whole gate current. ``test_nand3_gate_part_is_its_input_current`` checks in every nand3_1 state that the model's gate part equals the summed magnitudes of the input-source currents within 1 %. For state 111 it also recomputes the reference ratio from the input-source currents of its own ngspice run (64.3 pA of 213.6 pA, a ratio of 0.30).
 
 Component sum
 -------------

@@ -58,13 +58,13 @@ Tables are stored as ``build/tables/CORNER/CODE/TYPE.npz``. ``CODE`` is a hash o
 
    * - figure
      - limit
-     - measured at tt (four types)
+     - measured at tt
    * - one table
      - 40 MiB
      - 21.1 to 22.0 MiB
    * - the tables of one corner
      - 400 MiB
-     - 87 MiB for four types, so about 195 MiB for the nine of the plan
+     - 194 MiB for the nine types of the plan (``.ci/run`` on a fresh clone)
    * - decoding and the sample check
      - 5 s CPU per load (test bound)
      - 0.6 s
