@@ -11,10 +11,11 @@
 
 * INDEX SOURCES
 * ngspice steps a dc sweep only uniformly, so the sweep runs over point indices and each
-* B-source maps its index onto the non-uniform voltage axis.
+* B-source maps its index onto the non-uniform voltage axis. In the diagonal run the drain
+* follows the source at a small offset instead.
 vxd xd 0 0
 vxs xs 0 0
-bd dd 0 v=pwl(v(xd), @DRAIN_PWL@)
+bd dd 0 v=@DRAIN_VOLTAGE@
 bs ss 0 v=pwl(v(xs), @SOURCE_PWL@)
 
 * TERMINALS

@@ -1,7 +1,9 @@
 Device tables
 =============
 
-A device table holds the currents of one device type at one corner as cubic tensor splines over the absolute drain, gate and source voltages, with the body on its rail. One ngspice session sweeps the type (``decks/device_sweep.sp``), the values are put back on their real terminals, and the splines are fitted, checked and stored as one ``.npz`` file. The stack solver reads nothing else.
+A device table holds the currents and the charge of one device type at one corner as cubic tensor splines over the absolute drain, gate and source voltages, with the body on its rail. Two ngspice sessions sweep the type (``decks/device_sweep.sp``): the grid, and a band of points next to the diagonal Vd = Vs. The values are put back on their real terminals, and the splines are fitted, checked and stored as one ``.npz`` file. The stack solver and the transient solver read nothing else.
+
+The drain and source axes are equal, with 5 mV steps within 150 mV of each rail, 25 mV steps between and beyond the rails, and ends 0.6 V past each rail (145 points at tt). The gate axis steps 50 mV from -0.3 V to VDD + 0.3 V (37 points). A table of format 4 holds 777,925 grid points.
 
 Stored forms
 ------------
@@ -13,7 +15,7 @@ Stored forms
      - form
      - parts it gives
    * - ``channel``
-     - log of I / (1 - exp(-Vds/Vt)), the diagonal filled by its limit
+     - log of I / (1 - exp(-Vds/Vt)), the diagonal taken from the channel swept at Vd = Vs + 1 uV
      - ``channel``
    * - ``igcs``, ``igcd``, ``igb``, ``ijs``, ``ijd``, ``igisl``, ``igidl``
      - asinh(I / 1 fA)
@@ -27,12 +29,42 @@ Stored forms
 
 Avalanche current leaves PSP's drain, which is the real source wherever PSP has swapped its frame. The two avalanche parts are therefore never both present, and one spline holds them. On the diagonal PSP may take either frame, where both values are below 1e-190 A. The table step refuses a sweep in which the avalanche current stands on the other side by more than 1e-27 A.
 
-The capacitances are swept and put on their real terminals, and the table step requires them to be finite, but they are not fitted or stored. The transient solver will add what it reads.
+Diagonal band
+-------------
+
+The PMOS channel form dips by about 0.8 % at Vds = 0 over less than the 5 mV step, and the 25 mV steps do not see the dip at all. A spline over Vd and Vs therefore missed the drain current next to the diagonal by up to 2.2 % between grid points (design review B6 and its review). The second session sweeps the channel at 29 drain-source offsets within 100 mV (1 uV and +/-0.25 mV to +/-100 mV, finest near zero) for every gate and source point, and its form is splined over (Vds, Vg, Vs). The band spline alone gives the channel form for |Vds| up to 60 mV, and a smooth step hands over to the grid spline at 100 mV. The band sweep agrees with the grid sweep only to the solver's tolerance, so the grid checks and the load's sample check read the grid spline alone, and the band has a sample of its own.
+
+Charge
+------
+
+The transient solver needs dQ/dV of the drain, gate and source charge on the drain, gate and source voltages. PSP's operating-point values ``c..`` leave out the overlap and junction capacitances, and give dQi/dVj as -cij off the diagonal. The nine entries are therefore assembled as:
+
+.. list-table::
+   :header-rows: 1
+
+   * - charge
+     - on Vd
+     - on Vg
+     - on Vs
+   * - Qd
+     - cdd + cgdol + cjd
+     - -cdg - cgdol
+     - -cds
+   * - Qg
+     - -cgd - cgdol
+     - cgg + cgsol + cgdol
+     - -cgs - cgsol
+   * - Qs
+     - -csd
+     - -csg - cgsol
+     - css + cgsol + cjs
+
+The body is on a rail, so its charge and voltage never enter. The matrix is splined on a sub-grid of the sweep with points at least 48 mV apart (every 50 mV at tt, 49 x 37 x 49), and the table step checks the spline at every sweep point to 0.5 % of the largest entry of its row.
 
 Packing
 -------
 
-The coefficient array (121 x 37 x 121 x 11 float64 at tt, 47 MB) is stored quantity by quantity. Each 64-bit word is XORed with its neighbour along the source axis, the eight byte planes are separated, and the result is deflated at zlib level 6. Neighbouring coefficients of a smooth form share their sign, exponent and leading mantissa bytes, so those planes compress well where raw doubles compress by about a quarter only. The packing is exact for every bit pattern, and a CRC-32 of the unpacked coefficients is stored beside them.
+The current coefficient array (145 x 37 x 145 x 11 float64 at tt, 68 MB) is stored quantity by quantity, and the band and charge coefficients in the same way. Each 64-bit word is XORed with its neighbour along the source axis, the eight byte planes are separated, and the result is deflated at zlib level 6. Neighbouring coefficients of a smooth form share their sign, exponent and leading mantissa bytes, so those planes compress well where raw doubles compress by about a quarter only. The packing is exact for every bit pattern, and a CRC-32 of the unpacked coefficients is stored beside them.
 
 Checks
 ------

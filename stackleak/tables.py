@@ -20,7 +20,7 @@ from .ngspice import SpiceError, check_log, read_raw, render, run_deck
 from .results import MECHANISMS
 
 TEMPLATE = ROOT / "decks" / "device_sweep.sp"
-FORMAT = 3                          # bump when the stored arrays change meaning
+FORMAT = 4                          # bump when the stored arrays change meaning
 
 BOLTZMANN = 8.617333262e-5          # k/q, V/K
 FEMTOAMP = 1e-15
@@ -42,6 +42,7 @@ FRAME_RTOL = 1e-12
 # load can prove the decoded splines against the sweep that made them. The build proves every
 # grid point to the same bounds.
 SAMPLE_POINTS = 512
+BAND_SAMPLE_POINTS = 128
 SAMPLE_SEED = 6
 POINT_RTOL = 1e-9                   # of a part, or of a terminal's summed part magnitudes
 POINT_ATOL = 1e-27
@@ -52,9 +53,21 @@ OVERSHOOT = 0.6                     # drain and source beyond each rail, V
 RAIL_BAND = 0.15
 FINE_STEP = 0.005
 MID_STEP = 0.025
-OUTER_STEP = 0.05
+OUTER_STEP = 0.025
 GATE_OVERSHOOT = 0.3
 GATE_STEP = 0.05
+DIAGONAL_OFFSET = 1e-6              # V, drain above source where the diagonal is measured
+
+# DIAGONAL BAND
+# The PMOS channel form dips by about 0.8 % at Vds = 0 over less than the 5 mV step, which a
+# spline over Vd and Vs cannot follow between grid points. Near the diagonal the channel form
+# is therefore splined over (Vds, Vg, Vs) from a sweep of its own, and blended into the grid
+# spline further out.
+_BAND_STEPS = (0.25e-3, 0.5e-3, 1e-3, 2e-3, 3.5e-3, 5e-3, 7.5e-3, 10e-3, 15e-3, 20e-3, 25e-3, 30e-3, 40e-3, 50e-3,
+               60e-3, 80e-3, 100e-3)
+BAND_OFFSETS = tuple(-step for step in reversed(_BAND_STEPS)) + (DIAGONAL_OFFSET,) + _BAND_STEPS
+BAND_FULL = 0.06                    # V, |Vds| up to which the band alone gives the channel
+BAND_EDGE = 0.1                     # V, |Vds| from which the grid spline alone gives it
 
 # QUANTITIES
 TERMINALS = ("drain", "gate", "source", "body")
@@ -63,6 +76,8 @@ NODES = ("v(d)", "v(g)", "v(s)")
 CAPS = ("cgg", "cgd", "cgs", "cgb", "cdg", "cdd", "cds", "cdb", "csg", "csd", "css", "csb",
         "cbg", "cbd", "cbs", "cbb", "cgsol", "cgdol", "cjs", "cjd")
 PSP_TERMINALS = ("ide", "ige", "ise", "ibe")
+# dQ/dV of drain, gate and source charge on drain, gate and source voltage, row by row
+CHARGE_ENTRIES = tuple(f"{row}{column}" for row in "dgs" for column in "dgs")
 PSP_VALUES = ("ids", "igs", "igd", "igcs", "igcd", "igb", "ijs", "ijd", "igisl", "igidl", "iavl",
               "sdint") + PSP_TERMINALS + CAPS
 # Interpolated parts, on the real terminals. The gate-source and gate-drain currents are split into
@@ -165,14 +180,31 @@ def raw_name(index):
     return f"out{index}.raw"
 
 
-def _gate_step(index, voltage, last):
+def band_name(index):
+    return f"band{index}.raw"
+
+
+def band_folder(run_dir):
+    return Path(run_dir).with_name(Path(run_dir).name + "_band")
+
+
+def _gate_step(index, voltage, last, band=False):
     # one literal per step, because the control language reads "-0.3 -0.25" as a difference
+    if band:
+        return (f"alter vgate dc = {float(voltage)!r}\n"
+                f"dc vxs 0 {last} 1 vxd 0 {len(BAND_OFFSETS) - 1} 1\n"
+                f"write {band_name(index)}")
     return (f"alter vgate dc = {float(voltage)!r}\n"
             f"dc vxd 0 {last} 1 vxs 0 {last} 1\n"
             f"write {raw_name(index)}")
 
 
-def render_sweep(dtype, corner, axes, template_path=TEMPLATE):
+def render_sweep(dtype, corner, axes, template_path=TEMPLATE, band=False):
+    """The grid sweep, or with band set the run with the drain at BAND_OFFSETS from the source.
+
+    The band has a deck of its own, because a drain source that can switch to it leaves Vd and
+    Vs of the grid up to 2 ulp apart, where PSP gives a channel current that the grid has not.
+    """
     if not template_path.is_file():
         raise TableError(f"{template_path}: sweep template is missing")
     drain, gate, source = axes
@@ -180,19 +212,22 @@ def render_sweep(dtype, corner, axes, template_path=TEMPLATE):
         raise TableError(f"{dtype.key}: drain and source axes differ in length")
     instance = instance_name(dtype)
     save = list(NODES) + list(SOURCES) + [f"@{instance}[{name}]" for name in PSP_VALUES]
+    last = len(drain) - 1
+    drain_voltage = (f"pwl(v(xs), {_pwl(source)}) + pwl(v(xd), {_pwl(BAND_OFFSETS)})" if band
+                     else f"pwl(v(xd), {_pwl(drain)})")
     fields = {
         "KEY": dtype.key,
         "CORNER": corner.name,
         "MODELS": corner.models,
         "TEMP": f"{corner.temp:g}",
-        "DRAIN_PWL": _pwl(drain),
+        "DRAIN_VOLTAGE": drain_voltage,
         "SOURCE_PWL": _pwl(source),
         "GATE_START": f"{float(gate[0])!r}",
         "BODY": "0" if dtype.polarity > 0 else f"{corner.vdd!r}",
         "MODEL": dtype.model,
         "PARAMS": dtype.instance_params(),
         "SAVE": " ".join(save),
-        "GATE_STEPS": "\n".join(_gate_step(k, v, len(drain) - 1) for k, v in enumerate(gate)),
+        "GATE_STEPS": "\n".join(_gate_step(k, v, last, band) for k, v in enumerate(gate)),
     }
     return render(template_path.read_text(), fields, template_path)
 
@@ -205,10 +240,12 @@ def code_hash(corner, axes, template_path=TEMPLATE):
     digest.update(f"format {FORMAT}\n".encode())
     digest.update(template_path.read_bytes())
     # The fitted forms are part of what a table means, so their code and scales enter the hash.
-    for form in (channel_quotient, _lagrange_weights, diagonal_neighbours, channel_form, current_form, fit_splines,
+    for form in (channel_quotient, channel_form, current_form, fit_splines, charge_matrix, sub_axis, fit_charge,
+                 band_forms, band_window, fit_band,
                  stored_parts, part_currents, pack):
         digest.update(inspect.getsource(form).encode())
-    digest.update(f"{PARTS} {STORED}\n".encode())
+    digest.update(f"{PARTS} {STORED} {CHARGE_ENTRIES}\n".encode())
+    digest.update(f"{DIAGONAL_OFFSET!r} {CHARGE_SPACING!r} {BAND_OFFSETS!r} {BAND_FULL!r} {BAND_EDGE!r}\n".encode())
     digest.update(np.ascontiguousarray(FORM_SCALES, dtype="<f8").tobytes())
     digest.update(f"{corner.name} {corner.models} {corner.vdd!r} {corner.temp!r}\n".encode())
     for axis in axes:
@@ -264,8 +301,12 @@ def run_sweep(dtype, corner, axes, run_dir, label=None):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     check_threads(cpu, wall, label)
-
     grid = collect_sweep(run_dir, dtype, axes, label)
+
+    band_dir = band_folder(run_dir)
+    run_deck(render_sweep(dtype, corner, axes, band=True), band_dir,
+             [band_name(k) for k in range(len(axes[1]))], f"{label}, diagonal band")
+    grid["band"] = collect_band(band_dir, dtype, axes, label)
     return grid, {"wall": wall, "cpu": cpu, "points": len(axes[0]) * len(axes[1]) * len(axes[2])}
 
 
@@ -318,6 +359,86 @@ def collect_sweep(run_dir, dtype, axes, label):
             raise TableError(f"{label}: {name} is {float(grid[name][where]):.6g} V at grid point {where}, "
                              f"where the axis holds {float(value):.6g} V")
     return grid
+
+
+def collect_band(run_dir, dtype, axes, label):
+    """Channel current (offset, gate, source) with the drain at each BAND_OFFSETS above the source."""
+    run_dir = Path(run_dir)
+    drain, gate, source = axes
+    offsets = np.array(BAND_OFFSETS)
+    pattern = re.compile(r"@" + re.escape(instance_name(dtype)) + r"\[(\w+)\]")
+    channel = np.empty((len(offsets), len(gate), len(source)))
+    shape = (len(offsets), len(source))
+    for k in range(len(gate)):
+        path = run_dir / band_name(k)
+        try:
+            raw = read_raw(path)
+        except (SpiceError, ValueError, KeyError, IndexError) as exc:
+            raise TableError(f"{label}: {path} cannot be read: {exc}") from exc
+        vectors = {}
+        for name, values in raw.items():
+            match = pattern.search(name)
+            vectors[match.group(1) if match else name] = values
+        missing = [name for name in ("v(d)", "v(g)", "v(s)", "ids", "sdint") if name not in vectors]
+        if missing:
+            raise TableError(f"{label}: {path} lacks {', '.join(missing)}")
+        if any(vectors[name].size != shape[0] * shape[1] for name in ("v(d)", "v(g)", "v(s)", "ids", "sdint")):
+            raise TableError(f"{label}: {path} holds {vectors['ids'].size} band points, expected {shape[0] * shape[1]}")
+        vd, vs = vectors["v(d)"].reshape(shape), vectors["v(s)"].reshape(shape)
+        held = (("v(s)", vs, np.broadcast_to(source, shape)), ("Vds", vd - vs, np.broadcast_to(offsets[:, None], shape)),
+                ("v(g)", vectors["v(g)"].reshape(shape), np.full(shape, gate[k])))
+        for name, found, applied in held:
+            error = np.abs(found - applied)
+            if not np.all(error <= 1e-12 + 1e-12 * np.abs(applied)):
+                o, i = np.unravel_index(np.argmax(~(error <= 1e-12 + 1e-12 * np.abs(applied))), shape)
+                raise TableError(f"{label}: {name} is {found[o, i]:.12g} V in {path} at Vs {source[i]:g} V, offset "
+                                 f"{offsets[o]:g} V, where {applied[o, i]:.12g} V was applied")
+        sigma = vectors["sdint"].reshape(shape)
+        if not np.all((sigma == 1) | (sigma == -1)):
+            raise TableError(f"{label}: sdint is not +1 or -1 in {path}")
+        channel[:, k, :] = dtype.polarity * sigma * vectors["ids"].reshape(shape)
+    return channel
+
+
+def band_forms(channel, polarity, vt, axes, label):
+    """log of the channel quotient at every band point (offset, gate, source)."""
+    offsets = np.array(BAND_OFFSETS)[:, None, None]
+    quotient = polarity * channel / -np.expm1(-polarity * offsets / vt)
+    if not np.all(quotient > 0):
+        o, j, i = _point(np.argmax(~(quotient > 0)), quotient.shape)
+        raise TableError(f"{label}: channel current {channel[o, j, i]:.3e} A at Vs {axes[2][i]:g} V, Vg {axes[1][j]:g} V "
+                         f"and Vds {BAND_OFFSETS[o]:g} V flows against Vds")
+    return np.log(quotient)
+
+
+def diagonal_of(band_channel):
+    """The channel next to the diagonal, (drain, gate) with drain index equal to source index."""
+    return band_channel[BAND_OFFSETS.index(DIAGONAL_OFFSET)].T
+
+
+def band_window(vds):
+    """Weight of the band spline and its slope on Vds: 1 up to BAND_FULL, a smooth step to 0 at BAND_EDGE."""
+    size = abs(vds)
+    if size <= BAND_FULL:
+        return 1.0, 0.0
+    if size >= BAND_EDGE:
+        return 0.0, 0.0
+    u = (size - BAND_FULL) / (BAND_EDGE - BAND_FULL)
+    weight = 1 - u * u * (3 - 2 * u)
+    slope = -6 * u * (1 - u) / (BAND_EDGE - BAND_FULL)
+    return weight, slope if vds > 0 else -slope
+
+
+def fit_band(band_channel, axes, polarity, vt, label):
+    """Spline of the channel form over (offset, gate, source) in the diagonal band."""
+    # The band sweep reaches up to 100 mV past the drain axis at both ends. Those points are never
+    # queried, but they keep the spline near the ends as smooth as elsewhere.
+    forms = band_forms(band_channel, polarity, vt, axes, label)
+    band_axes = (np.array(BAND_OFFSETS), axes[1], axes[2])
+    band_knots, band_coefs = fit_splines(band_axes, forms[..., None])
+    on_grid = evaluate_on_grid(band_axes, band_knots, band_coefs)
+    check_grid_fit(forms[..., None], on_grid, ("band",), label)
+    return band_knots, band_coefs, forms
 
 
 # FRAME
@@ -391,31 +512,8 @@ def channel_quotient(channel, axes, polarity, vt):
     return quotient
 
 
-def _lagrange_weights(nodes, target):
-    weights = []
-    for j, node in enumerate(nodes):
-        weight = 1.0
-        for m, other in enumerate(nodes):
-            if m != j:
-                weight *= (target - other) / (node - other)
-        weights.append(weight)
-    return np.array(weights)
-
-
-def diagonal_neighbours(index, count):
-    """Two drain-axis neighbours on each side of the diagonal, or four on one side at an end."""
-    below = [index - 2, index - 1]
-    above = [index + 1, index + 2]
-    picked = [n for n in below + above if 0 <= n < count]
-    extra = index + 3 if index < 2 else index - 3
-    while len(picked) < 4:
-        picked.append(extra)
-        extra = extra + 1 if index < 2 else extra - 1
-    return sorted(picked)
-
-
-def channel_form(channel, axes, polarity, vt, label):
-    """log of the channel quotient, with the diagonal filled by its limit from the neighbours."""
+def channel_form(channel, diagonal, axes, polarity, vt, label):
+    """log of the channel quotient, with the diagonal taken from the channel measured next to it."""
     quotient = channel_quotient(channel, axes, polarity, vt)
     off = np.isfinite(quotient)
     if np.any(quotient[off] <= 0):
@@ -428,10 +526,17 @@ def channel_form(channel, axes, polarity, vt, label):
     drain = axes[0]
     if not np.array_equal(drain, axes[2]):
         raise TableError(f"{label}: the diagonal needs equal drain and source axes")
+    if diagonal.shape != (len(drain), len(axes[1])):
+        raise TableError(f"{label}: the measured diagonal has shape {diagonal.shape}, expected "
+                         f"{(len(drain), len(axes[1]))}")
+    # The 1 uV offset moves the quotient by about 1 uV / Vt, 4e-5 of its value at tt.
+    next_to = polarity * diagonal / -np.expm1(-polarity * DIAGONAL_OFFSET / vt)
+    if not np.all(next_to > 0):
+        i, j = np.unravel_index(np.argmax(~(next_to > 0)), next_to.shape)
+        raise TableError(f"{label}: channel current {diagonal[i, j]:.3e} A next to the diagonal at Vs {drain[i]:g} V, "
+                         f"Vg {axes[1][j]:g} V flows against Vds")
     for i in range(len(drain)):
-        rows = diagonal_neighbours(i, len(drain))
-        weights = _lagrange_weights(drain[rows], drain[i])
-        form[i, :, i] = weights @ form[rows, :, i]
+        form[i, :, i] = np.log(next_to[i])
     if not np.all(np.isfinite(form)):
         raise TableError(f"{label}: the channel form is not finite")
     return form
@@ -500,7 +605,8 @@ def check_grid_fit(values, rebuilt, names, label):
     return worst_name, worst
 
 
-STORED_QUANTITIES = {"coefs": STORED, "caps": CAPS, "sample_parts": PARTS, "sample_terminals": TERMINALS}
+STORED_QUANTITIES = {"coefs": STORED, "caps": CAPS, "sample_parts": PARTS, "sample_terminals": TERMINALS, "band_coefs": ("band",),
+                     "charge_coefs": CHARGE_ENTRIES, "sample_charge": CHARGE_ENTRIES}
 
 
 def check_finite(arrays, label):
@@ -521,7 +627,7 @@ def grid_vds(axes):
     return axes[0][:, None, None] - axes[2][None, None, :]
 
 
-def fit_table(parts, axes, polarity, vt, label):
+def fit_table(parts, diagonal, axes, polarity, vt, label):
     """Spline coefficients of the stored forms, checked against the grid.
 
     Returns the knots, the coefficients, the worst grid fit and the forms the splines give at
@@ -529,11 +635,76 @@ def fit_table(parts, axes, polarity, vt, label):
     """
     merged = stored_parts(parts, grid_vds(axes), polarity, label)
     forms = np.empty(merged.shape)
-    forms[..., 0] = channel_form(merged[..., 0], axes, polarity, vt, label)
+    forms[..., 0] = channel_form(merged[..., 0], diagonal, axes, polarity, vt, label)
     forms[..., 1:] = current_form(merged[..., 1:])
     knots, coefs = fit_splines(axes, forms)
     on_grid = evaluate_on_grid(axes, knots, coefs)
     return knots, coefs, check_grid_fit(forms, on_grid, STORED, label), on_grid
+
+
+# CHARGE
+# The node charge of the transient solver. PSP's c.. values leave out the overlap and junction
+# capacitances and give dQi/dVj as -cij off the diagonal, so the nine entries are assembled here.
+# The body is on a rail, so neither its charge nor its voltage enters.
+CHARGE_SPACING = 0.048              # V, least spacing of the capacitance sub-grid
+CHARGE_TOLERANCE = 5e-3             # of the largest entry of its row, at every sweep point
+
+
+def charge_matrix(caps):
+    """dQ/dV of drain, gate and source charge on drain, gate and source voltage, rows flattened last."""
+    c = {name: caps[..., k] for k, name in enumerate(CAPS)}
+    entries = (
+        c["cdd"] + c["cgdol"] + c["cjd"], -c["cdg"] - c["cgdol"], -c["cds"],
+        -c["cgd"] - c["cgdol"], c["cgg"] + c["cgsol"] + c["cgdol"], -c["cgs"] - c["cgsol"],
+        -c["csd"], -c["csg"] - c["cgsol"], c["css"] + c["cgsol"] + c["cjs"],
+    )
+    return np.stack(entries, axis=-1)
+
+
+def sub_axis(axis, spacing=CHARGE_SPACING):
+    """Indices of a coarser axis with points at least spacing apart and both ends kept."""
+    picked = [0]
+    for index in range(1, len(axis)):
+        if axis[index] - axis[picked[-1]] >= spacing:
+            picked.append(index)
+    last = len(axis) - 1
+    if picked[-1] != last:
+        if len(picked) > 1 and axis[last] - axis[picked[-1]] < spacing / 2:
+            picked[-1] = last
+        else:
+            picked.append(last)
+    return np.array(picked)
+
+
+def charge_axes(axes):
+    return [sub_axis(axis) for axis in axes]
+
+
+def fit_charge(caps, axes, label):
+    """Spline of the charge matrix on the sub-grid, checked at every sweep point.
+
+    Returns the sub-grid axes, the knots, the coefficients and the worst error over the row scale.
+    """
+    matrix = charge_matrix(caps)
+    index = charge_axes(axes)
+    sub_axes = [axis[picked] for axis, picked in zip(axes, index)]
+    knots, coefs = fit_splines(sub_axes, matrix[np.ix_(*index)])
+    on_grid = evaluate_on_grid(axes, knots, coefs)
+    return sub_axes, knots, coefs, check_charge(matrix, on_grid, axes, label)
+
+
+def check_charge(matrix, rebuilt, axes, label):
+    rows = np.abs(matrix).reshape(matrix.shape[:-1] + (3, 3)).max(axis=-1)
+    scale = np.repeat(rows, 3, axis=-1)
+    ratio = np.abs(rebuilt - matrix) / (CHARGE_TOLERANCE * scale)
+    if not np.all(np.isfinite(ratio)):
+        raise TableError(f"{label}: the charge matrix is not finite")
+    worst = _point(np.argmax(ratio), ratio.shape)
+    i, j, k, entry = worst
+    if ratio[worst] > 1:
+        raise TableError(f"{label}: charge entry d{CHARGE_ENTRIES[entry]} at Vd {axes[0][i]:g} V, Vg {axes[1][j]:g} V, "
+                         f"Vs {axes[2][k]:g} V is {rebuilt[worst]:.4e} F where the sweep gave {matrix[worst]:.4e} F")
+    return float(ratio[worst] * CHARGE_TOLERANCE)
 
 
 # PACKING
@@ -583,6 +754,24 @@ def sample_index(shape):
     return np.vstack([np.array(corners), drawn])
 
 
+def band_sample_index(shape):
+    """A seeded draw of band points, as (offset, gate, source) indices."""
+    return np.random.default_rng(SAMPLE_SEED).integers(0, shape, size=(BAND_SAMPLE_POINTS, 3))
+
+
+def check_band_sample(table, index, forms, label):
+    """The stored band spline against the band sweep's forms at the sample points."""
+    axes = table.band_spline.axes
+    ours = np.array([table.band_spline.evaluate([axes[axis][i] for axis, i in enumerate(row)])[0, 0] for row in index])
+    error = np.abs(ours - forms)
+    if not np.all(error <= POINT_RTOL):
+        row = int(np.argmax(~(error <= POINT_RTOL)))
+        offset, vg, vs = (axes[axis][i] for axis, i in enumerate(index[row]))
+        raise TableError(f"{label}: band channel form at Vds {offset:g} V, Vg {vg:g} V, Vs {vs:g} V is {ours[row]:.9g} "
+                         f"where the sweep gave {forms[row]:.9g}")
+    return float(np.max(error))
+
+
 def check_points(table_parts, raw_parts, points, label):
     """Table against sweep at grid points: every part, then every terminal, within POINT_RTOL.
 
@@ -612,8 +801,23 @@ def check_points(table_parts, raw_parts, points, label):
 
 def check_sample(table, index, parts, label):
     points = np.array([[table.axes[axis][i] for axis, i in enumerate(row)] for row in index])
-    ours = np.array([table.part_values(*point) for point in points]).reshape(len(points), len(PARTS))
+    ours = np.array([table.part_values(*point, band=False) for point in points]).reshape(len(points), len(PARTS))
     return check_points(ours, parts, points, label)
+
+
+def check_charge_sample(table, index, matrices, label):
+    """The stored charge spline against the sweep at the sample points, in the build's bound."""
+    points = np.array([[table.axes[axis][i] for axis, i in enumerate(row)] for row in index])
+    ours = np.array([table.capacitance(*point).ravel() for point in points])
+    rows = np.repeat(np.abs(matrices).reshape(-1, 3, 3).max(axis=-1), 3, axis=-1)
+    ratio = np.abs(ours - matrices) / (CHARGE_TOLERANCE * rows)
+    ratio = np.where(np.isfinite(ratio), ratio, np.inf)
+    row, column = np.unravel_index(np.argmax(ratio), ratio.shape)
+    if ratio[row, column] > 1:
+        vd, vg, vs = points[row]
+        raise TableError(f"{label}: charge entry d{CHARGE_ENTRIES[column]} at Vd {vd:g} V, Vg {vg:g} V, Vs {vs:g} V "
+                         f"is {ours[row, column]:.4e} F where the sweep gave {matrices[row, column]:.4e} F")
+    return float(ratio[row, column])
 
 
 def check_grid(forms, axes, parts, polarity, vt, label):
@@ -645,7 +849,7 @@ def build_table(dtype, corner, position="1/1", report=progress):
     check_rebuild(psp_terminals, parts @ COMBINE.T, axes, label, "PSP", rtol=0.0, atol=FRAME_RTOL * scale + 1e-30)
     rebuild = check_rebuild(terminals, rebuild_terminals(parts, grid_vds(axes)), axes, label)
 
-    knots, coefs, fit, on_grid = fit_table(parts, axes, dtype.polarity, vt, label)
+    knots, coefs, fit, on_grid = fit_table(parts, diagonal_of(grid["band"]), axes, dtype.polarity, vt, label)
     packed = pack_coefs(coefs)
     stored = unpack_coefs(packed, coefs.shape, label)
     # bit for bit, so the grid forms of the fit are those of the stored splines
@@ -655,8 +859,25 @@ def build_table(dtype, corner, position="1/1", report=progress):
     # The sample goes through the point evaluator that every load uses, not the grid one.
     index = sample_index(parts.shape[:3])
     sample_parts = parts[tuple(index.T)]
-    table = DeviceTable(dtype.key, corner.name, dtype.polarity, vt, axes, knots, stored)
+    band_knots, band_coefs, near_forms = fit_band(grid["band"], axes, dtype.polarity, vt, label)
+    packed_band = pack_coefs(band_coefs)
+    band_stored = unpack_coefs(packed_band, band_coefs.shape, label)
+    if not np.array_equal(band_stored.view(np.uint64), band_coefs.view(np.uint64)):
+        raise TableError(f"{label}: the packed band coefficients do not unpack to themselves")
+    band_index = band_sample_index(near_forms.shape)
+    band_axes = (np.array(BAND_OFFSETS), axes[1], axes[2])
+
+    charge_grid, charge_knots, charge_coefs, charge_fit = fit_charge(caps, axes, label)
+    packed_charge = pack_coefs(charge_coefs)
+    charge_stored = unpack_coefs(packed_charge, charge_coefs.shape, label)
+    if not np.array_equal(charge_stored.view(np.uint64), charge_coefs.view(np.uint64)):
+        raise TableError(f"{label}: the packed charge coefficients do not unpack to themselves")
+    sample_charge = charge_matrix(caps)[tuple(index.T)]
+    table = DeviceTable(dtype.key, corner.name, dtype.polarity, vt, axes, knots, stored,
+                        (charge_grid, charge_knots, charge_stored), (band_axes, band_knots, band_stored))
     check_sample(table, index, sample_parts, label)
+    check_charge_sample(table, index, sample_charge, label)
+    check_band_sample(table, band_index, near_forms[tuple(band_index.T)], label)
     spline_time = time.perf_counter() - start
 
     arrays = {
@@ -664,8 +885,15 @@ def build_table(dtype, corner, position="1/1", report=progress):
         "drain_knots": knots[0], "gate_knots": knots[1], "source_knots": knots[2],
         "sample_parts": sample_parts, "sample_terminals": terminals[tuple(index.T)],
         "vt": np.array(vt), "polarity": np.array(dtype.polarity),
+        "charge_drain_axis": charge_grid[0], "charge_gate_axis": charge_grid[1],
+        "charge_source_axis": charge_grid[2], "charge_drain_knots": charge_knots[0],
+        "charge_gate_knots": charge_knots[1], "charge_source_knots": charge_knots[2],
+        "sample_charge": sample_charge, "band_gate_knots": band_knots[1], "band_offset_knots": band_knots[0],
+        "band_source_knots": band_knots[2], "band_offsets": band_axes[0], "sample_band_index": band_index,
+        "sample_band": near_forms[tuple(band_index.T)],
     }
-    check_finite({**arrays, "coefs": coefs, "caps": caps}, label)
+    check_finite({**arrays, "coefs": coefs, "caps": caps, "charge_coefs": charge_coefs, "band_coefs": band_coefs},
+                 label)
     meta = {
         "key": np.array(dtype.key), "corner": np.array(corner.name), "hash": np.array(path.stem),
         "parts": np.array(STORED), "coefs_shape": np.array(coefs.shape), "packed_coefs": packed,
@@ -674,6 +902,10 @@ def build_table(dtype, corner, position="1/1", report=progress):
         "sweep_wall": np.array(timing["wall"]), "sweep_cpu": np.array(timing["cpu"]),
         "spline_seconds": np.array(spline_time), "rebuild_error": np.array(rebuild["error"]),
         "rebuild_ratio": np.array(rebuild["ratio"]), "grid_fit": np.array(fit[1]),
+        "charges": np.array(CHARGE_ENTRIES), "charge_shape": np.array(charge_coefs.shape),
+        "packed_charge": packed_charge, "charge_crc": np.array(zlib.crc32(charge_stored.tobytes())),
+        "charge_fit": np.array(charge_fit), "band_shape": np.array(band_coefs.shape), "packed_band": packed_band,
+        "band_crc": np.array(zlib.crc32(band_stored.tobytes())),
     }
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.stem + ".partial.npz")
@@ -681,9 +913,11 @@ def build_table(dtype, corner, position="1/1", report=progress):
     os.replace(partial, path)
     for k in range(len(axes[1])):
         (run_dir / raw_name(k)).unlink()
+        (band_folder(run_dir) / band_name(k)).unlink()
 
     summary = (f"{short}: {timing['points']:,} points in {timing['wall']:.0f} s, fit {spline_time:.0f} s, "
-               f"rebuild {rebuild['ratio']:.2f} of tolerance, {path.stat().st_size / 2 ** 20:.1f} MiB")
+               f"rebuild {rebuild['ratio']:.2f} of tolerance, charge within {charge_fit:.1e} of its rows, "
+               f"{path.stat().st_size / 2 ** 20:.1f} MiB")
     return path, summary
 
 
@@ -798,7 +1032,7 @@ class TensorSpline:
 class DeviceTable:
     """Interpolated currents of one device type at one corner."""
 
-    def __init__(self, key, corner, polarity, vt, axes, knots, coefs):
+    def __init__(self, key, corner, polarity, vt, axes, knots, coefs, charge=None, band=None):
         self.key = key
         self.corner = corner
         self.polarity = int(polarity)
@@ -809,11 +1043,28 @@ class DeviceTable:
         self.current_spline = TensorSpline(axes, knots, coefs, label)
         if coefs.shape[3] != len(STORED):
             raise TableError(f"{label}: stored quantities do not match this version of stackleak")
+        self.band_spline = TensorSpline(*band, label) if band is not None else None
+        self.charge_spline = None
+        if charge is not None:
+            self.charge_spline = TensorSpline(*charge, label)
+            if self.charge_spline.coefs.shape[3] != len(CHARGE_ENTRIES):
+                raise TableError(f"{label}: stored charge entries do not match this version of stackleak")
 
-    def _parts(self, vd, vg, vs, device, nets):
-        """Parts in PARTS order and their gradients on (Vd, Vg, Vs)."""
+    def _parts(self, vd, vg, vs, device, nets, band=True):
+        """Parts in PARTS order and their gradients on (Vd, Vg, Vs).
+
+        Without band the grid spline alone gives the channel, as the sweep's grid points hold it.
+        """
         result = self.current_spline.evaluate((vd, vg, vs), device, nets)
         forms, slopes = result[0], result[1:].T
+        if band and self.band_spline is not None and abs(vd - vs) < BAND_EDGE:
+            weight, dweight = band_window(vd - vs)
+            near = self.band_spline.evaluate((vd - vs, vg, vs))[:, 0]
+            gap = near[0] - forms[0]
+            slopes[0] = ((1 - weight) * slopes[0]
+                         + weight * np.array((near[1], near[2], near[3] - near[1]))
+                         + dweight * gap * np.array((1.0, 0.0, -1.0)))
+            forms[0] += weight * gap
         values = part_currents(forms, vd - vs, self.polarity, self.vt)
         stored = np.empty((len(STORED), 3))
 
@@ -831,8 +1082,8 @@ class DeviceTable:
         gradients[-2 if x >= 0 else -1] = stored[-1]
         return values, gradients
 
-    def part_values(self, vd, vg, vs, device=None, nets=None):
-        return self._parts(vd, vg, vs, device, nets)[0]
+    def part_values(self, vd, vg, vs, device=None, nets=None, band=True):
+        return self._parts(vd, vg, vs, device, nets, band)[0]
 
     def currents(self, vd, vg, vs, device=None, nets=None):
         """Currents into drain, gate, source and body (A), and their 4x3 Jacobian on (Vd, Vg, Vs)."""
@@ -857,6 +1108,13 @@ class DeviceTable:
         return {name: found[name] for name in REPORTED}
 
 
+    def capacitance(self, vd, vg, vs, device=None, nets=None):
+        """dQ/dV (F) of the drain, gate and source charge on the drain, gate and source voltage."""
+        if self.charge_spline is None:
+            raise TableError(f"{self.label}: holds no charge matrix")
+        return self.charge_spline.evaluate((vd, vg, vs), device, nets)[0].reshape(3, 3)
+
+
 def load_table(dtype, corner):
     path = table_path(dtype, corner)
     if not path.is_file():
@@ -864,8 +1122,11 @@ def load_table(dtype, corner):
                          f"(build it with make tables)")
     label = f"{path} ({dtype.key} at {corner.name})"
     names = ("drain_axis", "gate_axis", "source_axis", "drain_knots", "gate_knots", "source_knots",
-             "sample_parts", "sample_index", "packed_coefs", "coefs_shape", "coefs_crc", "parts", "vt", "key",
-             "corner")
+             "sample_parts", "charge_drain_axis", "charge_gate_axis", "charge_source_axis", "charge_drain_knots",
+             "charge_gate_knots", "charge_source_knots", "sample_charge", "sample_index", "packed_coefs",
+             "band_offsets", "band_offset_knots", "band_gate_knots", "band_source_knots", "sample_band",
+             "sample_band_index", "coefs_shape", "coefs_crc", "parts", "packed_charge", "charge_shape", "charge_crc",
+             "charges", "packed_band", "band_shape", "band_crc", "vt", "key", "corner")
     try:
         with np.load(path) as data:
             missing = [name for name in names if name not in data.files]
@@ -880,12 +1141,31 @@ def load_table(dtype, corner):
     if tuple(str(name) for name in arrays["parts"]) != STORED:
         raise TableError(f"{label}: stores {' '.join(map(str, arrays['parts']))}, where this version of "
                          f"stackleak reads {' '.join(STORED)}; rebuild it with make tables")
+    if tuple(str(name) for name in arrays["charges"]) != CHARGE_ENTRIES:
+        raise TableError(f"{label}: stores the charge entries {' '.join(map(str, arrays['charges']))}, where this "
+                         f"version of stackleak reads {' '.join(CHARGE_ENTRIES)}; rebuild it with make tables")
     coefs = unpack_coefs(arrays["packed_coefs"], tuple(arrays["coefs_shape"]), label)
     if zlib.crc32(coefs.tobytes()) != int(arrays["coefs_crc"]):
         raise TableError(f"{label}: the unpacked coefficients fail their CRC")
-    check_finite({**{name: arrays[name] for name in names[:7]}, "coefs": coefs}, label)
+    charge = unpack_coefs(arrays["packed_charge"], tuple(arrays["charge_shape"]), label)
+    if zlib.crc32(charge.tobytes()) != int(arrays["charge_crc"]):
+        raise TableError(f"{label}: the unpacked charge coefficients fail their CRC")
+    if not np.array_equal(arrays["band_offsets"], np.array(BAND_OFFSETS)):
+        raise TableError(f"{label}: holds other band offsets than this version of stackleak; rebuild it with make tables")
+    band = unpack_coefs(arrays["packed_band"], tuple(arrays["band_shape"]), label)
+    if zlib.crc32(band.tobytes()) != int(arrays["band_crc"]):
+        raise TableError(f"{label}: the unpacked band coefficients fail their CRC")
+    check_finite({**{name: arrays[name] for name in names[:18]}, "coefs": coefs, "charge_coefs": charge,
+                  "band_coefs": band}, label)
     axes = (arrays["drain_axis"], arrays["gate_axis"], arrays["source_axis"])
     knots = (arrays["drain_knots"], arrays["gate_knots"], arrays["source_knots"])
-    table = DeviceTable(dtype.key, corner.name, dtype.polarity, float(arrays["vt"]), axes, knots, coefs)
+    charge_axes = tuple(arrays[f"charge_{axis}_axis"] for axis in ("drain", "gate", "source"))
+    charge_knots = tuple(arrays[f"charge_{axis}_knots"] for axis in ("drain", "gate", "source"))
+    band_axes = (arrays["band_offsets"], arrays["gate_axis"], arrays["source_axis"])
+    band_knots = tuple(arrays[f"band_{axis}_knots"] for axis in ("offset", "gate", "source"))
+    table = DeviceTable(dtype.key, corner.name, dtype.polarity, float(arrays["vt"]), axes, knots, coefs,
+                        (charge_axes, charge_knots, charge), (band_axes, band_knots, band))
     check_sample(table, arrays["sample_index"], arrays["sample_parts"], label)
+    check_charge_sample(table, arrays["sample_index"], arrays["sample_charge"], label)
+    check_band_sample(table, arrays["sample_band_index"], arrays["sample_band"], label)
     return table

@@ -1,3 +1,4 @@
+import re
 import resource
 import time
 import zlib
@@ -51,9 +52,9 @@ POINTS = [(0.33, 0.47, 0.81), (1.31, 1.27, 1.37), (-0.17, -0.05, 0.004), (1.4, 1
 
 # AXES
 
-def test_channel_axis_holds_121_points_and_both_rails():
+def test_channel_axis_holds_145_points_and_both_rails():
     axis = tables.channel_axis(1.2)
-    assert len(axis) == 121
+    assert len(axis) == 145
     assert axis[0] == -0.6 and axis[-1] == 1.8
     assert 0.0 in axis and 1.2 in axis
     steps = np.round(np.diff(axis), 9)
@@ -62,7 +63,8 @@ def test_channel_axis_holds_121_points_and_both_rails():
     outer = (axis[1:] <= 0.0) | (axis[:-1] >= 1.2)
     assert np.all(steps[fine] == 0.005) and fine.sum() == 60
     assert np.all(steps[middle] == 0.025) and middle.sum() == 36
-    assert np.all(steps[outer] == 0.05) and outer.sum() == 24
+    assert np.all(steps[outer] == 0.025) and outer.sum() == 48
+    assert fine.sum() + middle.sum() + outer.sum() == len(axis) - 1
 
 
 def test_channel_axis_at_ss_keeps_steps_within_limits():
@@ -165,34 +167,84 @@ def test_grid_fit_fails_on_nan():
 
 # SYNTHETIC DEVICE
 
+BAND_AXES = (np.array(tables.BAND_OFFSETS), GATE, DRAIN)
+
+# In the band alone, in the blend on both sides, next to the diagonal, and in the first and last
+# source interval
+BAND_POINTS = [(0.21, 0.47, 0.2), (0.6, 1.1, 0.6 + 2e-7), (0.33, 0.47, 0.41), (0.9, 0.7, 0.83),
+               (1.3, 0.05, 1.399), (-0.19, 1.27, -0.1)]
+
+
+def law_quotient(vd, vg, vs):
+    # Flat across the diagonal, so the channel measured 1 uV off it gives the diagonal to 1e-12.
+    vds = vd - vs
+    return 2e-12 * np.exp(cubic(vg, (0.0, 9.0, 2.0, -1.5)) - 0.5 * vs + 1.5 * vds ** 2 - 0.4 * vds ** 3)
+
+
+def law_channel(vd, vg, vs, polarity):
+    return polarity * law_quotient(vd, vg, vs) * -np.expm1(-polarity * (vd - vs) / VT)
+
+
 def law_parts(vd, vg, vs, polarity):
     """A device whose stored forms are cubic in each axis, so the table must reproduce it."""
     vds = vd - vs
-    quotient = 2e-12 * np.exp(cubic(vg, (0.0, 9.0, 2.0, -1.5)) - 0.8 * vs + 0.3 * vd)
-    channel = polarity * quotient * -np.expm1(-polarity * vds / VT)
     forms = [cubic(vg - vs, (1.0, 3.0 + k, 0.5, 0.2 * k)) + 0.1 * k * vd for k in range(1, len(tables.STORED) - 1)]
     # avalanche vanishes with zero slope at Vds = 0, as in PSP, where it changes side
     forms.append(cubic(vg, (2.0, 1.0, 0.0, 0.0)) * vds ** 2)
     stored = [scale * np.sinh(form) for scale, form in zip(tables.FORM_SCALES, forms)]
     side = polarity * vds >= 0
     avalanche = [np.where(side, stored[-1], 0.0), np.where(side, 0.0, stored[-1])]
-    return np.stack([channel] + stored[:-1] + avalanche, axis=-1)
+    return np.stack([law_channel(vd, vg, vs, polarity)] + stored[:-1] + avalanche, axis=-1)
 
 
-def synthetic_table(polarity):
+def law_diagonal(polarity):
+    source, gate = np.meshgrid(DRAIN, GATE, indexing="ij")
+    return law_channel(source + tables.DIAGONAL_OFFSET, gate, source, polarity)
+
+
+def band_tilt(vds):
+    return 0.02 + 0.1 * vds
+
+
+def law_band(polarity, tilted=False):
+    """The law at every band point; tilted multiplies its quotient by exp(band_tilt(Vds))."""
+    offset, gate, source = mesh(BAND_AXES)
+    channel = law_channel(source + offset, gate, source, polarity)
+    return channel * np.exp(band_tilt(offset)) if tilted else channel
+
+
+def synthetic_band(polarity, tilted=False):
+    # The law holds past the drain axis, so the band goes without the clamp that fit_band applies there.
+    forms = tables.band_forms(law_band(polarity, tilted), polarity, VT, AXES, "synthetic")
+    knots, coefs = tables.fit_splines(BAND_AXES, forms[..., None])
+    return BAND_AXES, knots, coefs
+
+
+def law_caps(vd, vg, vs):
+    """Capacitances cubic in each axis and apart from each other, all of them positive."""
+    k = np.arange(len(tables.CAPS))
+    vd, vg, vs = (np.asarray(value, dtype=float)[..., None] for value in (vd, vg, vs))
+    return 1e-16 * (3.0 + 0.1 * k + (1 + 0.05 * k) * cubic(vd, (0.0, 0.4, -0.3, 0.1))
+                    + (1 - 0.03 * k) * cubic(vg, (0.0, -0.5, 0.6, -0.2)) + 0.02 * k * cubic(vs, (0.0, 0.3, 0.2, -0.15)))
+
+
+def synthetic_table(polarity, band=True, tilted=False):
     parts = law_parts(*mesh(AXES), polarity)
-    knots, coefs, _, _ = tables.fit_table(parts, AXES, polarity, VT, "synthetic")
-    return tables.DeviceTable("synthetic", "tt", polarity, VT, AXES, knots, coefs)
+    knots, coefs, _, _ = tables.fit_table(parts, law_diagonal(polarity), AXES, polarity, VT, "synthetic")
+    charge_axes, charge_knots, charge_coefs, _ = tables.fit_charge(law_caps(*mesh(AXES)), AXES, "synthetic")
+    return tables.DeviceTable("synthetic", "tt", polarity, VT, AXES, knots, coefs,
+                              (charge_axes, charge_knots, charge_coefs),
+                              synthetic_band(polarity, tilted) if band else None)
 
 
 @pytest.mark.parametrize("polarity", [1, -1])
 def test_table_reproduces_the_law_off_grid(polarity):
     table = synthetic_table(polarity)
-    for point in POINTS:
+    for point in POINTS + BAND_POINTS:
         expected = law_parts(*point, polarity)
         current, _ = table.currents(*point)
         shunt = tables.CHANNEL_SHUNT * (point[0] - point[2]) * tables.SHUNT_SIGN
-        assert np.allclose(current, tables.COMBINE @ expected + shunt, rtol=1e-9, atol=1e-27)
+        assert np.allclose(current, tables.COMBINE @ expected + shunt, rtol=1e-9, atol=1e-27), point
         parts = table.parts(*point)
         assert parts["channel"] == pytest.approx(expected[0] + shunt[0], rel=1e-9)
         assert parts["igs"] == pytest.approx(expected[1] + expected[3], rel=1e-9)
@@ -201,7 +253,7 @@ def test_table_reproduces_the_law_off_grid(polarity):
 @pytest.mark.parametrize("polarity", [1, -1])
 def test_mechanisms_add_up_to_the_terminal_currents(polarity):
     table = synthetic_table(polarity)
-    for point in POINTS:
+    for point in POINTS + BAND_POINTS:
         parts = table.parts(*point)
         rebuilt = dict.fromkeys(tables.TERMINALS, 0.0)
         for name, (start, end, _) in split.BRANCHES.items():
@@ -225,16 +277,37 @@ def check_jacobian(table, points, step, rtol, atol):
 
 @pytest.mark.parametrize("polarity", [1, -1])
 def test_jacobian_matches_finite_differences(polarity):
-    check_jacobian(synthetic_table(polarity), [(0.33, 0.47, 0.81), (0.5, 1.1, 0.5 + 2e-7), (1.2, 0.05, 0.0)],
+    check_jacobian(synthetic_table(polarity), [(0.33, 0.47, 0.81), (1.2, 0.05, 0.0)] + BAND_POINTS,
                    step=1e-6, rtol=1e-5, atol=1e-20)
 
 
-def test_diagonal_takes_the_limit_of_its_neighbours():
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_band_blends_into_the_grid_over_the_window(polarity):
+    # A band apart from the grid spline, so that the weight and its slope both show.
+    table = synthetic_table(polarity, tilted=True)
+    for point in POINTS + BAND_POINTS:
+        vds = point[0] - point[2]
+        weight, _ = tables.band_window(vds)
+        expected = law_channel(*point, polarity) * np.exp(weight * band_tilt(vds))
+        assert table.part_values(*point)[0] == pytest.approx(expected, rel=1e-9, abs=1e-30), point
+        assert table.part_values(*point, band=False)[0] == pytest.approx(law_channel(*point, polarity), rel=1e-9,
+                                                                          abs=1e-30), point
+    check_jacobian(table, BAND_POINTS, step=1e-6, rtol=1e-5, atol=1e-20)
+
+
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_diagonal_takes_the_channel_measured_next_to_it(polarity):
     grid = mesh(AXES)
-    parts = law_parts(*grid, 1)
-    form = tables.channel_form(parts[..., 0], AXES, 1, VT, "synthetic")
-    expected = np.log(2e-12) + cubic(grid[1], (0.0, 9.0, 2.0, -1.5)) - 0.8 * grid[2] + 0.3 * grid[0]
-    assert np.allclose(form, expected, rtol=0, atol=1e-9)
+    parts = law_parts(*grid, polarity)
+    # scaled off the law, so that a diagonal taken from the neighbours would show
+    scale = np.linspace(1.01, 1.2, len(DRAIN))[:, None]
+    form = tables.channel_form(parts[..., 0], law_diagonal(polarity) * scale, AXES, polarity, VT, "synthetic")
+    source, gate = np.meshgrid(DRAIN, GATE, indexing="ij")
+    measured = np.log(law_quotient(source + tables.DIAGONAL_OFFSET, gate, source) * scale)
+    on = np.arange(len(DRAIN))
+    assert np.allclose(form[on, :, on], measured, rtol=0, atol=1e-9)
+    off = grid[0] != grid[2]
+    assert np.allclose(form[off], np.log(law_quotient(*grid))[off], rtol=0, atol=1e-12)
 
 
 def test_channel_against_vds_fails():
@@ -242,7 +315,106 @@ def test_channel_against_vds_fails():
     channel = law_parts(*grid, 1)[..., 0]
     channel[5, 2, 3] *= -1
     with pytest.raises(tables.TableError, match="Vd 0.6 V, Vg 0.3 V, Vs 0.05 V"):
-        tables.channel_form(channel, AXES, 1, VT, "synthetic")
+        tables.channel_form(channel, law_diagonal(1), AXES, 1, VT, "synthetic")
+
+
+def test_bad_measured_diagonal_fails():
+    channel = law_parts(*mesh(AXES), -1)[..., 0]
+    diagonal = law_diagonal(-1)
+    against = diagonal.copy()
+    against[3, 2] *= -1
+    with pytest.raises(tables.TableError, match="next to the diagonal at Vs 0.05 V, Vg 0.3 V flows against Vds"):
+        tables.channel_form(channel, against, AXES, -1, VT, "synthetic")
+    with pytest.raises(tables.TableError, match="measured diagonal has shape \\(7, 9\\), expected \\(9, 7\\)"):
+        tables.channel_form(channel, diagonal.T, AXES, -1, VT, "synthetic")
+    shifted = (DRAIN, GATE, DRAIN + 0.01)
+    with pytest.raises(tables.TableError, match="needs equal drain and source axes"):
+        tables.channel_form(law_parts(*mesh(shifted), -1)[..., 0], diagonal, shifted, -1, VT, "synthetic")
+
+
+# DIAGONAL BAND
+
+# |Vds|, weight and d(weight)/d|Vds| on both knees of the window, midway and past its edge
+WINDOW = [
+    (0.0, 1.0, 0.0),
+    (tables.BAND_FULL, 1.0, 0.0),
+    (tables.BAND_FULL + 1e-6, 1 - 1.87496875e-9, -3.74990625e-3),
+    (0.08, 0.5, -37.5),
+    (tables.BAND_EDGE - 1e-6, 1.87496875e-9, -3.74990625e-3),
+    (tables.BAND_EDGE, 0.0, 0.0),
+    (0.15, 0.0, 0.0),
+]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("size, weight, slope", WINDOW,
+                         ids=["zero", "full", "past_full", "midway", "short_of_edge", "edge", "past_edge"])
+def test_band_window_steps_smoothly_from_full_to_edge(size, weight, slope, sign):
+    found, found_slope = tables.band_window(sign * size)
+    assert found == pytest.approx(weight, rel=0, abs=1e-14)
+    assert found_slope == pytest.approx(sign * slope, rel=1e-6, abs=1e-15)
+    # Central differences across a knee see the curvature only, about 1e-5 per volt at this step.
+    step = 1e-8
+    difference = (tables.band_window(sign * size + step)[0] - tables.band_window(sign * size - step)[0]) / (2 * step)
+    assert found_slope == pytest.approx(difference, rel=1e-5, abs=1e-4)
+
+
+BAND_LAW = ((1.0, 3.0, -20.0, 150.0), (1.2, 0.4, -0.9, 0.25), (0.8, 0.3, 0.35, -0.3))
+
+# Off the grid in every axis, in the first and last interval of each, and between the offsets next
+# to the diagonal
+BAND_SPLINE_POINTS = [(0.0123, 0.47, 0.81), (-0.0456, 1.27, 1.37), (0.093, -0.05, -0.13), (-0.091, 0.9, 0.3),
+                      (3e-4, 0.61, 0.03), (-1e-4, 0.33, 1.1)]
+
+
+def band_law(offset, vg, vs):
+    return -3.0 + cubic(offset, BAND_LAW[0]) * cubic(vg, BAND_LAW[1]) * cubic(vs, BAND_LAW[2])
+
+
+def band_law_gradient(offset, vg, vs):
+    a, b, c = cubic(offset, BAND_LAW[0]), cubic(vg, BAND_LAW[1]), cubic(vs, BAND_LAW[2])
+    return np.array([dcubic(offset, BAND_LAW[0]) * b * c, a * dcubic(vg, BAND_LAW[1]) * c,
+                     a * b * dcubic(vs, BAND_LAW[2])])
+
+
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_band_spline_reproduces_a_cubic_off_the_grid(polarity):
+    # The drain axis reaches past the source axis by more than 0.1 V, so fit_band clamps no band point.
+    axes = (np.array([-0.35, -0.2, 0.0, 0.6, 1.2, 1.4, 1.55]), GATE, DRAIN)
+    offset, gate, source = mesh(BAND_AXES)
+    law = band_law(offset, gate, source)
+    channel = polarity * np.exp(law) * -np.expm1(-polarity * offset / VT)
+    assert len(set(np.round(law[np.ix_([0, -1], [0, -1], [0, -1])].ravel(), 12))) == 8
+
+    knots, coefs, forms = tables.fit_band(channel, axes, polarity, VT, "synthetic")
+    assert np.allclose(forms, law, rtol=0, atol=1e-12)
+    spline = tables.TensorSpline(BAND_AXES, knots, coefs, "synthetic band")
+    for point in BAND_SPLINE_POINTS:
+        result = spline.evaluate(point)[:, 0]
+        assert result[0] == pytest.approx(band_law(*point), rel=1e-10, abs=1e-10), point
+        assert np.allclose(result[1:], band_law_gradient(*point), rtol=1e-8, atol=1e-8), point
+
+
+def test_channel_against_vds_in_the_band_fails():
+    channel = law_band(-1)
+    channel[tables.BAND_OFFSETS.index(-0.04), 4, 6] *= -1
+    with pytest.raises(tables.TableError, match="at Vs 1 V, Vg 0.9 V and Vds -0.04 V flows against Vds"):
+        tables.band_forms(channel, -1, VT, AXES, "synthetic")
+
+
+def test_capacitance_reproduces_the_law_off_grid():
+    table = synthetic_table(1)
+    # 0.01 V is closer than the charge spacing to 0 V, so the drain and source sub-axes drop it.
+    assert 0.01 not in table.charge_spline.axes[0] and 0.01 not in table.charge_spline.axes[2]
+    matrices = tables.charge_matrix(law_caps(*mesh(AXES)))
+    corners = matrices[np.ix_([0, -1], [0, -1], [0, -1])].reshape(8, 9)
+    assert all(len(set(np.round(corners[:, entry] * 1e16, 12))) == 8 for entry in range(9))
+    for point in POINTS:
+        expected = tables.charge_matrix(law_caps(*point)).reshape(3, 3)
+        assert np.allclose(table.capacitance(*point), expected, rtol=1e-9, atol=1e-30), point
+    bare = tables.DeviceTable("synthetic", "tt", 1, VT, AXES, table.current_spline.knots, table.current_spline.coefs)
+    with pytest.raises(tables.TableError, match="holds no charge matrix"):
+        bare.capacitance(*POINTS[0])
 
 
 @pytest.mark.parametrize("point, terminal, net", [
@@ -407,11 +579,11 @@ def sample_of(table, polarity):
 
 
 def test_sample_holds_the_corners_and_a_fixed_draw():
-    index = tables.sample_index((121, 37, 121))
+    index = tables.sample_index((145, 37, 145))
     assert index.shape == (512, 3)
-    assert {(0, 0, 0), (120, 36, 120), (0, 36, 120), (120, 0, 0)} <= set(map(tuple, index.tolist()))
-    assert np.array_equal(index, tables.sample_index((121, 37, 121)))
-    assert np.all(index >= 0) and np.all(index < [121, 37, 121])
+    assert {(0, 0, 0), (144, 36, 144), (0, 36, 144), (144, 0, 0)} <= set(map(tuple, index.tolist()))
+    assert np.array_equal(index, tables.sample_index((145, 37, 145)))
+    assert np.all(index >= 0) and np.all(index < [145, 37, 145])
 
 
 POINTS_3 = np.array([[0.2, 0.3, 0.05], [1.0, 0.6, 1.2], [0.01, 1.3, 0.6]])
@@ -472,7 +644,7 @@ def test_sample_check_passes_on_the_sweep():
 @pytest.mark.parametrize("polarity", [1, -1])
 def test_grid_check_passes_on_the_sweep_and_fails_on_a_swap(polarity):
     parts = law_parts(*mesh(AXES), polarity)
-    _, _, _, on_grid = tables.fit_table(parts, AXES, polarity, VT, "synthetic")
+    _, _, _, on_grid = tables.fit_table(parts, law_diagonal(polarity), AXES, polarity, VT, "synthetic")
     assert tables.check_grid(on_grid, AXES, parts, polarity, VT, "synthetic") < 1e-2
     swapped = parts.copy()
     swapped[..., [tables.PARTS.index("igcs"), tables.PARTS.index("igcd")]] = \
@@ -493,6 +665,48 @@ def test_sample_check_fails_on_swapped_parts(first, second):
         tables.check_sample(table, index, parts[:, order], "synthetic")
 
 
+@pytest.mark.parametrize("factor, fails", [(0.99, False), (1.01, True)])
+def test_charge_check_limit(factor, fails):
+    matrix = np.full((2, 2, 2, 9), -2e-16)
+    rebuilt = matrix.copy()
+    rebuilt[1, 0, 1, tables.CHARGE_ENTRIES.index("gs")] += factor * tables.CHARGE_TOLERANCE * 2e-16
+    if fails:
+        with pytest.raises(tables.TableError, match="synthetic: charge entry dgs at Vd 0.5 V, Vg 0 V, Vs 0.5 V"):
+            tables.check_charge(matrix, rebuilt, AXES_2, "synthetic")
+    else:
+        assert tables.check_charge(matrix, rebuilt, AXES_2, "synthetic") == pytest.approx(factor * 5e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_charge_check_returns_the_worst_entry(order):
+    matrix = np.full((2, 2, 2, 9), 1e-16)
+    rebuilt = matrix.copy()
+    errors = (1e-19, 3e-19)
+    spots = ((0, 0, 0, 2), (1, 1, 0, 7))
+    rebuilt[spots[order[0]]] += errors[0]
+    rebuilt[spots[order[1]]] += errors[1]
+    assert tables.check_charge(matrix, rebuilt, AXES_2, "synthetic") == pytest.approx(3e-3, rel=1e-9)
+    rebuilt[0, 1, 1, 4] = np.nan
+    with pytest.raises(tables.TableError, match="charge matrix is not finite"):
+        tables.check_charge(matrix, rebuilt, AXES_2, "synthetic")
+
+
+@pytest.mark.parametrize("factor, fails", [(0.9, False), (1.1, True)])
+def test_band_sample_check_limit(factor, fails):
+    table = synthetic_table(1)
+    forms = tables.band_forms(law_band(1), 1, VT, AXES, "synthetic")
+    index = tables.band_sample_index(forms.shape)
+    sample = forms[tuple(index.T)]
+    sample[5] += factor * tables.POINT_RTOL
+    offset, gate, source = (BAND_AXES[axis][i] for axis, i in enumerate(index[5]))
+    if fails:
+        with pytest.raises(tables.TableError, match=f"band channel form at Vds {offset:g} V, Vg {gate:g} V, "
+                                                    f"Vs {source:g} V"):
+            tables.check_band_sample(table, index, sample, "synthetic")
+    else:
+        assert tables.check_band_sample(table, index, sample, "synthetic") <= tables.POINT_RTOL
+
+
 # DECK
 
 def nand3_types():
@@ -500,16 +714,53 @@ def nand3_types():
     return {dtype.polarity: dtype for dtype in cell.device_types()}
 
 
-def test_sweep_deck_is_complete():
+def pwl_points(line):
+    """Control node and (index, voltage) pairs of every pwl() on a deck line."""
+    found = []
+    for node, pairs in re.findall(r"pwl\(v\((\w+)\), ([^)]*)\)", line):
+        values = [float(value) for value in pairs.split(",")]
+        found.append((node, values[0::2], values[1::2]))
+    return found
+
+
+def sweep_deck(band):
     corner = config.corner("tt_1p20V_27C")
-    dtype = nand3_types()[1]
-    deck = tables.render_sweep(dtype, corner, tables.corner_axes(corner))
+    axes = tables.corner_axes(corner)
+    deck = tables.render_sweep(nand3_types()[1], corner, axes, band=band)
     lines = deck.splitlines()
     assert lines[0].startswith("* stackleak device sweep")
     assert ".options gmin=1e-15 abstol=5e-16 reltol=1e-7 vntol=1e-10" in lines
     assert lines.index("set num_threads=1") < min(k for k, line in enumerate(lines) if line.startswith("dc "))
-    assert sum(line.startswith("dc vxd 0 120 1 vxs 0 120 1") for line in lines) == 37
     assert "@" not in deck.replace("@n.xd.nsg13_lv_nmos[", "")
+    steps = [k for k, line in enumerate(lines) if line.startswith("alter vgate dc = ")]
+    assert [float(lines[k].split("=")[1]) for k in steps] == list(axes[1])
+    drain = [line for line in lines if line.startswith("bd dd 0 v=")]
+    assert len(drain) == 1
+    return axes, lines, steps, drain[0]
+
+
+def test_sweep_deck_is_complete():
+    axes, lines, steps, drain = sweep_deck(band=False)
+    assert len(steps) == 37
+    for index, k in enumerate(steps):
+        assert lines[k + 1:k + 3] == ["dc vxd 0 144 1 vxs 0 144 1", f"write out{index}.raw"]
+    assert sum(line.startswith("dc ") for line in lines) == 37
+    assert pwl_points(drain) == [("xd", list(range(145)), list(axes[0]))]
+
+
+def test_band_deck_sweeps_the_offsets_from_the_source():
+    axes, lines, steps, drain = sweep_deck(band=True)
+    last = len(tables.BAND_OFFSETS) - 1
+    assert len(steps) == 37
+    for index, k in enumerate(steps):
+        assert lines[k + 1:k + 3] == [f"dc vxs 0 144 1 vxd 0 {last} 1", f"write band{index}.raw"]
+    assert sum(line.startswith("dc ") for line in lines) == 37
+    assert " + " in drain
+    assert pwl_points(drain) == [("xs", list(range(145)), list(axes[2])),
+                                 ("xd", list(range(last + 1)), list(tables.BAND_OFFSETS))]
+    offsets = np.array(tables.BAND_OFFSETS)
+    assert np.all(np.diff(offsets) > 0) and np.max(np.abs(offsets)) == tables.BAND_EDGE
+    assert tables.DIAGONAL_OFFSET in tables.BAND_OFFSETS and 0.0 not in tables.BAND_OFFSETS
 
 
 def test_render_rejects_unknown_and_unused_fields():
@@ -670,6 +921,79 @@ def test_raw_without_a_psp_value_fails(tmp_path):
         tables.collect_sweep(folder, dtype, SMALL, "synthetic")
 
 
+def write_band(folder, dtype, axes=SMALL, shift=None):
+    """Band raw files of a device whose channel follows the sign of Vds.
+
+    shift is (gate step, offset index, source index, volts) to move one drain voltage.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    _, gate, source = axes
+    offsets = np.array(tables.BAND_OFFSETS)
+    instance = tables.instance_name(dtype)
+    for k, voltage in enumerate(gate):
+        vs = np.tile(source, len(offsets))
+        vd = vs + np.repeat(offsets, len(source))
+        if shift and shift[0] == k:
+            vd[shift[1] * len(source) + shift[2]] += shift[3]
+        # ngspice names the sdint vector as a voltage
+        vectors = {"v(v-sweep)": np.arange(len(vd), dtype=float), "v(d)": vd, "v(g)": np.full(len(vd), voltage),
+                   "v(s)": vs, f"@{instance}[ids]": 1e-12 * np.sign(vd - vs) * (1 + vs + 0.1 * k),
+                   f"v(@{instance}[sdint])": np.ones(len(vd))}
+        write_raw(folder / tables.band_name(k), vectors)
+    return folder
+
+
+def test_collect_reads_a_good_band(tmp_path):
+    dtype = nand3_types()[-1]
+    channel = tables.collect_band(write_band(tmp_path / "band", dtype), dtype, SMALL, "synthetic")
+    assert channel.shape == (len(tables.BAND_OFFSETS), 2, 3)
+    signs = np.sign(np.array(tables.BAND_OFFSETS))
+    assert np.array_equal(channel[:, 1, 2], -1e-12 * signs * (1 + 1.2 + 0.1))
+
+
+@pytest.mark.parametrize("factor, fails", [(0.9, False), (1.1, True)])
+def test_band_point_with_vds_off_fails_naming_file_and_point(tmp_path, factor, fails):
+    dtype = nand3_types()[1]
+    offset = tables.BAND_OFFSETS.index(0.02)
+    shift = (1, offset, 1, factor * (1e-12 + 1e-12 * 0.02))
+    folder = write_band(tmp_path / "band", dtype, shift=shift)
+    if not fails:
+        tables.collect_band(folder, dtype, SMALL, "synthetic")
+        return
+    with pytest.raises(tables.TableError, match=r"Vds is 0.02.* V in .*band1.raw at Vs 0.6 V, offset 0.02 V") as caught:
+        tables.collect_band(folder, dtype, SMALL, "synthetic")
+    assert str(folder / "band1.raw") in str(caught.value)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("missing", "band1.raw cannot be read: .*raw file is missing"),
+    ("short", "band1.raw cannot be read"),
+    ("no_sdint", "band1.raw lacks sdint"),
+    ("count", "band1.raw holds 12 band points, expected 105"),
+    ("sdint_zero", r"sdint is not \+1 or -1 in .*band1.raw"),
+])
+def test_damaged_band_raw_fails(tmp_path, damage, message):
+    dtype = nand3_types()[1]
+    folder = write_band(tmp_path / "band", dtype)
+    raw = folder / tables.band_name(1)
+    instance = tables.instance_name(dtype)
+    vectors = read_raw(raw)
+    if damage == "missing":
+        raw.unlink()
+    elif damage == "short":
+        raw.write_bytes(raw.read_bytes()[:-40])
+    elif damage == "no_sdint":
+        del vectors[f"v(@{instance}[sdint])"]
+    elif damage == "count":
+        vectors = {name: values[:12] for name, values in vectors.items()}
+    elif damage == "sdint_zero":
+        vectors[f"v(@{instance}[sdint])"][7] = 0.0
+    if damage in ("no_sdint", "count", "sdint_zero"):
+        write_raw(raw, vectors)
+    with pytest.raises(tables.TableError, match=message):
+        tables.collect_band(folder, dtype, SMALL, "synthetic")
+
+
 # NGSPICE SWEEPS AND BUILT TABLES
 
 TT = "tt_1p20V_27C"
@@ -739,6 +1063,10 @@ DAMAGE = {
     "stale": "lacks sample_parts; rebuild it with make tables",
     "renamed": "stores .* iavld .* rebuild it with make tables",
     "garbled": "cannot be read",
+    "charge_crc": "the unpacked charge coefficients fail their CRC",
+    "charge_shifted": "charge entry d.* at Vd .* where the sweep gave",
+    "band_crc": "the unpacked band coefficients fail their CRC",
+    "band_shifted": "band channel form at Vds .* where the sweep gave",
 }
 
 
@@ -759,6 +1087,15 @@ def test_damaged_table_does_not_load(built, tmp_path, monkeypatch, damage):
         del arrays["sample_parts"]
     elif damage == "renamed":
         arrays["parts"] = np.array(tables.PARTS)
+    elif damage.startswith(("charge", "band")):
+        name = damage.split("_")[0]
+        stored = tables.unpack_coefs(arrays[f"packed_{name}"], tuple(arrays[f"{name}_shape"]), "copy")
+        if damage.endswith("crc"):
+            stored.view(np.uint8).reshape(-1)[stored.nbytes // 2] ^= 0x01
+        else:
+            stored = np.roll(stored, 1, axis=2)
+            arrays[f"{name}_crc"] = np.array(zlib.crc32(stored.tobytes()))
+        arrays[f"packed_{name}"] = tables.pack_coefs(stored)
     arrays["packed_coefs"] = tables.pack_coefs(coefs)
     if damage != "crc":
         arrays["coefs_crc"] = np.array(zlib.crc32(coefs.tobytes()))
@@ -777,22 +1114,46 @@ def test_damaged_table_does_not_load(built, tmp_path, monkeypatch, damage):
 
 @pytest.mark.slow
 def test_grid_points_return_the_swept_currents(built):
-    """The raw points kept with each table come from its own sweep, so they hold it to rounding."""
+    """The raw points kept with each table come from its own sweep, so they hold it to rounding.
+
+    Within the band the channel comes from the band sweep, which meets the grid sweep only to the
+    solver's tolerance, so the grid spline alone is held to rounding there.
+    """
     types, loaded = built
     corner = config.corner(TT)
+    offsets = np.array(tables.BAND_OFFSETS)
+    worst = {True: (0.0, None), False: (0.0, None)}
     for key, dtype in types.items():
         table = loaded[key]
         with np.load(tables.table_path(dtype, corner)) as data:
             index, parts, sources = data["sample_index"], data["sample_parts"], data["sample_terminals"]
         assert len(index) == tables.SAMPLE_POINTS == 512
+        inside = 0
         for (i, j, k), raw, measured in zip(index, parts, sources):
             point = (table.axes[0][i], table.axes[1][j], table.axes[2][k])
-            current, _ = table.currents(*point)
-            expected = tables.rebuild_terminals(raw, point[0] - point[2])
+            vds = point[0] - point[2]
+            current = tables.rebuild_terminals(table.part_values(*point, band=False), vds)
+            expected = tables.rebuild_terminals(raw, vds)
             scale = np.abs(tables.COMBINE) @ np.abs(raw)
             assert np.all(np.abs(current - expected) <= 1e-9 * scale + 1e-27), (dtype.key, point)
             assert np.all(np.abs(current - measured)
                           <= tables.REBUILD_RTOL * np.abs(measured) + tables.REBUILD_ATOL + 1e-9 * scale)
+            if abs(vds) < tables.BAND_EDGE:
+                inside += 1
+                channel = table.part_values(*point)[0]
+                swept = bool(np.min(np.abs(offsets - vds)) < 1e-9)
+                # Two sweeps meet to the solver's tolerance on PSP's internal nodes, and between offsets
+                # the band is interpolated over steps of up to 20 mV.
+                bound = 1e-5 * abs(raw[0]) + 1e-21 if swept else 1e-3 * abs(raw[0]) + 1e-21
+                ratio = abs(channel - raw[0]) / bound
+                if ratio > worst[swept][0]:
+                    worst[swept] = (ratio, f"{dtype.key} Vd {point[0]:g} V, Vg {point[1]:g} V, Vs {point[2]:g} V, "
+                                           f"table {channel:.6e} A, sweep {raw[0]:.6e} A")
+        assert inside > 0, dtype.key
+    # Vds on a band offset is a point of the band sweep, any other Vds is interpolated between offsets.
+    for swept, (ratio, where) in worst.items():
+        print(f"worst band channel {'on' if swept else 'between'} the offsets: {ratio:.2f} of its bound, {where}")
+    assert max(ratio for ratio, _ in worst.values()) <= 1.0
 
 
 @pytest.mark.slow
@@ -890,6 +1251,10 @@ def test_interpolation_against_a_denser_sweep(built, polarity):
 def test_jacobian_of_a_real_table(built, polarity):
     _, loaded = built
     points = [(0.1013, 0.0, 0.0507), (0.2e-6, 1.2, 0.0), (1.1987, 0.3, 1.2), (0.6, 0.61, 0.6 + 3e-6)]
+    # in the band alone, in the blend and next to its edge, on both sides of the diagonal
+    sources = {0.01: (0.3127, 0.0), 0.07: (0.6013, 0.61), 0.099: (1.0987, 1.2)}
+    for size, (vs, vg) in sources.items():
+        points += [(vs + size, vg, vs), (vs - size, vg, vs)]
     check_jacobian(loaded[("sg13g2_nand3_1", polarity)], points, step=1e-7, rtol=1e-4, atol=1e-18)
 
 
@@ -917,26 +1282,151 @@ def test_evaluation_and_load_time(built):
     assert load <= LOAD_CPU
 
 
-# Listed miss, found by the design review of the table forms: the diagonal of the channel
-# quotient is taken from neighbours 5 to 50 mV away, so a device with Vds near 0 away from the
-# 5 mV bands is off by up to 1.2 % inside the rails and 3.7 % beyond them. DC states do not sit
-# there, but stack nodes kicked past a rail do, and the settling model's share of its bound is 4 %.
+# Design review B6 and its review: the channel next to the diagonal must hold 1 % between grid
+# points, in every band of the drain and source axis and in the last interval at each end. The
+# PMOS form dips at Vds = 0 over less than the 5 mV step, which the grid alone misses by 2 %
+# (Vs 0.1625 V and -0.0125 V, gate at 0 V).
+DIAGONAL_SOURCES = (-0.5875, -0.4375, -0.425, -0.0125, 0.0025, 0.0525, 0.1475, 0.1625, 0.3125, 0.6125, 1.0375,
+                    1.0525, 1.1475, 1.1975, 1.2125, 1.625, 1.6375, 1.7875)
+
+
 @pytest.mark.slow
-@pytest.mark.xfail(reason="listed miss: drain current at Vds = 0.1 mV is off by more than 1 % between grid "
-                          "points outside the 5 mV bands (design review B6)", strict=True)
 @pytest.mark.parametrize("polarity", [1, -1])
 def test_channel_next_to_the_diagonal_in_every_band(built, polarity):
     types, loaded = built
     corner = config.corner(TT)
     table = loaded[("sg13g2_nand3_1", polarity)]
-    off, on = (0.0, 1.2) if polarity > 0 else (1.2, 0.0)
-    points = [(vs + 1e-4, vg, vs) for vs in (-0.425, 0.0525, 0.3125, 1.1475, 1.625) for vg in (off, on)]
+    points = [(vs + offset, vg, vs) for vs in DIAGONAL_SOURCES for vg in (0.0, 0.6, 1.2) for offset in (1e-4, -1e-4)]
     reference = direct_operating_points(types[("sg13g2_nand3_1", polarity)], corner, points,
                                         f"diagonal_bands_{polarity}")
-    worst = 0.0
+    worst, where = 0.0, None
     for point, expected in zip(points, reference):
         current, _ = table.currents(*point)
         ratio = abs(current[0] - expected[0]) / (1e-2 * abs(expected[0]) + 5e-16)
-        print(f"{point}: drain {expected[0]:.4e} A, error {ratio:.2f} of 1 %")
-        worst = max(worst, ratio)
+        if ratio > worst:
+            worst, where = ratio, point
+    print(f"worst drain current error {worst:.2f} of 1 % at Vd, Vg, Vs = {where}")
+    assert len(points) == 108
     assert worst <= 1.0
+
+
+# CHARGE
+
+def direct_capacitances(dtype, corner, points, name):
+    """PSP's operating-point capacitances at each point, put back on the real drain and source."""
+    body = 0.0 if dtype.polarity > 0 else corner.vdd
+    instance = f"@n.xd.n{dtype.model}"
+    steps = []
+    for k, (vd, vg, vs) in enumerate(points):
+        steps += [f"alter vd dc = {vd!r}", f"alter vg dc = {vg!r}", f"alter vs dc = {vs!r}", "op", f"write op{k}.raw"]
+    saves = " ".join(f"{instance}[{name}]" for name in tables.CAPS + ("sdint",))
+    deck = "\n".join([
+        f"* direct capacitances of {dtype.key}",
+        f".lib cornerMOSlv.lib {corner.models}", f".temp {corner.temp:g}",
+        ".options gmin=1e-15 abstol=1e-16 reltol=1e-7 vntol=1e-10",
+        "vd d 0 0", "vg g 0 0", "vs s 0 0", f"vb b 0 {body!r}",
+        f"XD d g s b {dtype.model} {dtype.instance_params()}",
+        ".control", "set num_threads=1", "set filetype=binary", f"save {saves}", *steps, "quit", ".endc", ".end", ""])
+    folder = run_deck(deck, run_folder(name), [f"op{k}.raw" for k in range(len(points))], name)
+    # ngspice names sdint v(@n.xd.n<model>[sdint]) and the capacitances @n.xd.n<model>[cgg]
+    pattern = re.compile(r"@" + re.escape(tables.instance_name(dtype)) + r"\[(\w+)\]")
+    found = []
+    for k in range(len(points)):
+        raw = {pattern.search(key).group(1): values[0] for key, values in read_raw(folder / f"op{k}.raw").items()
+               if pattern.search(key)}
+        caps = {name: raw[name] for name in tables.CAPS}
+        if raw["sdint"] < 0:
+            for source_name, drain_name in tables.SWAPPED_CAPS:
+                caps[source_name], caps[drain_name] = caps[drain_name], caps[source_name]
+        found.append(np.array([caps[name] for name in tables.CAPS]))
+    return np.array(found)
+
+
+def direct_charge_matrices(dtype, corner, points, name):
+    """dQ/dV (drain, gate, source rows and columns) from PSP's operating-point capacitances at each point."""
+    return tables.charge_matrix(direct_capacitances(dtype, corner, points, name))
+
+
+# Off the 50 mV charge grid in all three axes, in the first and last interval of each axis, with
+# the drain above and below the source and the gate near threshold.
+CHARGE_POINTS = [(0.337, 0.613, 0.121), (1.78, 1.47, -0.57), (-0.57, -0.28, 1.78), (0.912, 0.377, 0.233),
+                 (0.233, 0.377, 0.912), (-0.38, 1.12, -0.41), (1.52, 0.02, 1.23)]
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_charge_matrix_against_ngspice_off_the_grid(built, polarity):
+    types, loaded = built
+    table = loaded[("sg13g2_nand3_1", polarity)]
+    reference = direct_charge_matrices(types[("sg13g2_nand3_1", polarity)], config.corner(TT), CHARGE_POINTS,
+                                       f"charge_{polarity}")
+    for point, expected in zip(CHARGE_POINTS, reference):
+        ours = table.capacitance(*point).ravel()
+        rows = np.repeat(np.abs(expected).reshape(3, 3).max(axis=1), 3)
+        ratio = np.abs(ours - expected) / (1e-2 * rows)
+        print(f"{point}: worst entry d{tables.CHARGE_ENTRIES[int(np.argmax(ratio))]} at {ratio.max():.2f} of 1 %")
+        assert ratio.max() <= 1.0, point
+
+
+def test_charge_matrix_by_hand():
+    # A power of two per capacitance, so that every sum of terms is unique and a swapped, missing
+    # or extra term shows.
+    caps = 2.0 ** np.arange(len(tables.CAPS))
+    c = dict(zip(tables.CAPS, caps))
+    assert tables.CHARGE_ENTRIES == ("dd", "dg", "ds", "gd", "gg", "gs", "sd", "sg", "ss")
+    stacked = tables.charge_matrix(np.stack([caps, 2 * caps]))
+    assert stacked.shape == (2, 9) and np.array_equal(stacked[1], 2 * stacked[0])
+    matrix = tables.charge_matrix(caps).reshape(3, 3)
+    assert matrix[0, 0] == c["cdd"] + c["cgdol"] + c["cjd"]
+    assert matrix[0, 1] == -c["cdg"] - c["cgdol"]
+    assert matrix[0, 2] == -c["cds"]
+    assert matrix[1, 0] == -c["cgd"] - c["cgdol"]
+    assert matrix[1, 1] == c["cgg"] + c["cgsol"] + c["cgdol"]
+    assert matrix[1, 2] == -c["cgs"] - c["cgsol"]
+    assert matrix[2, 0] == -c["csd"]
+    assert matrix[2, 1] == -c["csg"] - c["cgsol"]
+    assert matrix[2, 2] == c["css"] + c["cgsol"] + c["cjs"]
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_charge_rows_sum_to_their_body_coupling(built, polarity):
+    # Each PSP row sums to zero with the body column, so a row over drain, gate and source keeps
+    # the body coupling alone (cdb + cjd, cgb, csb + cjs).
+    types, loaded = built
+    points = [(0.6, 1.2, 0.2), (0.05, 0.0, 0.0), (1.1, 0.3, 1.15)]
+    caps = direct_capacitances(types[("sg13g2_nand3_1", polarity)], config.corner(TT), points,
+                               f"charge_rows_{polarity}")
+    for point, found in zip(points, caps):
+        c = dict(zip(tables.CAPS, found))
+        matrix = tables.charge_matrix(found).reshape(3, 3)
+        sums = matrix.sum(axis=1)
+        body = np.array([c["cdb"] + c["cjd"], c["cgb"], c["csb"] + c["cjs"]])
+        assert np.allclose(sums, body, rtol=1e-9, atol=1e-12 * np.abs(matrix).max()), point
+        assert np.all(sums > 0), point
+        ours = loaded[("sg13g2_nand3_1", polarity)].capacitance(*point).sum(axis=1)
+        assert np.allclose(ours, sums, rtol=1e-2, atol=1e-18), point
+
+
+@pytest.mark.parametrize("axis, expected", [
+    ([0.0, 0.03, 0.05, 0.07, 0.1, 0.12], [0, 2, 5]),
+    ([0.0, 0.0479, 0.0481, 0.1], [0, 2, 3]),
+    ([0.0, 0.05, 0.1, 0.1239], [0, 1, 3]),
+    ([0.0, 0.05, 0.1, 0.1241], [0, 1, 2, 3]),
+])
+def test_sub_axis_keeps_both_ends_and_the_spacing(axis, expected):
+    # A short last step of less than half the spacing moves the last kept point to the end instead.
+    axis = np.array(axis)
+    picked = tables.sub_axis(axis)
+    assert list(picked) == expected
+    steps = np.diff(axis[picked])
+    assert np.all(steps[:-1] >= tables.CHARGE_SPACING) and steps[-1] >= tables.CHARGE_SPACING / 2
+
+
+def test_sub_axis_of_the_channel_axis_steps_50_mv():
+    axis = tables.channel_axis(1.2)
+    picked = axis[tables.sub_axis(axis)]
+    assert picked[0] == -0.6 and picked[-1] == 1.8
+    assert np.allclose(np.diff(picked), 0.05, rtol=0, atol=1e-12)
+    assert len(picked) == 49
+    assert np.array_equal(tables.sub_axis(tables.gate_axis(1.2)), np.arange(37))
