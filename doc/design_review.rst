@@ -334,3 +334,40 @@ One reviewer worked the plan's rules for the leakage split and for the settling 
      - the transient reference tolerances abort on nor4_2
      - abstol 1e-16: 48 of 360 single-input changes stop
      - not built yet (``scope:settling``)
+
+Review of the settling plan
+---------------------------
+
+The transient solver, its charge model, the band near the diagonal and the settling proof were reviewed before they were built, by one reviewer with only the requirements and the plan. The reviewer worked cases in ngspice at tt_1p20V_27C on the kit netlists and on single devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 30 8 32
+
+   * - #
+     - finding
+     - case
+     - severity
+     - where it stands
+   * - V1
+     - the charge matrix built from PSP's operating-point capacitances splits dQ/dVg between drain and source differently from ngspice's own small-signal matrix, for a device in inversion with Vds not zero
+     - nand3 NMOS at Vd 0.6 V, Vg 1.2 V, Vs 0.2 V: dQd/dVg -0.665 fF against -0.745 fF from an ac run at 1 kHz (8.4 % of the row's largest entry), while the gate row and the sum of the drain and source rows agree exactly. Off, in accumulation and at Vds = 0 the two agree
+     - high
+     - not changed. The settling proof compares every t90 with an ngspice transient, which integrates PSP's own charges, so the effect on the figure is measured there (``reports/settling_tt_1p20V_27C.md``). Before the proof was built, nand3 011 to 111 (B and C high, A rising, devices on with Vds across them during the edge) gave t90 within 0.5 % of ngspice at every net
+   * - V2
+     - the measured diagonal and the 25 mV steps beyond the rails did not bring the PMOS within 1 %
+     - nand3 PMOS, gate at 0 V, Vds = 0.1 mV: 2.12 % at Vs -0.0125 V and 2.15 % at Vs 0.1625 V, because the PMOS channel form dips by about 0.8 % at Vds = 0 over less than the 5 mV step
+     - high
+     - fixed by the diagonal band of ``doc/tables.rst``. ``test_channel_next_to_the_diagonal_in_every_band`` checks 108 points a polarity (18 source voltages in every band and the last interval at each end, gates 0, 0.6 and 1.2 V, Vds +/-0.1 mV) against ngspice operating points within 1 %
+   * - V3
+     - the CI sample named nand3 111 to 000, which changes three inputs where the solver ramped one
+     - nand3 111 to 000
+     - medium
+     - the solver and the reference ramp every input that changes, together. The change stays in the sample, and it is added to the single-input changes of ``make settle`` in ``stackleak.toml``
+   * - V4
+     - the plan's point count was wrong
+     - 145 x 37 x 145 is 777,925
+     - low
+     - corrected in ``doc/tables.rst``
+
+The reviewer found these sound: the signs of the matrix and its overlap and junction terms at off-state and accumulation biases, and the swap of drain and source with the drain forward-biased at -0.4 V (0.44 %). A 50 ps ramp keeps every net of the 8 xor2_1 and 24 mux2_1 single-input changes inside the axes, with at least 0.19 V to spare on the gate axis. The 50 mV charge sub-grid held 0.28 to 0.31 % at gate and source midpoints. On nand3 100 to 000 the span rule of the reference needed four spans (1 us to 1 ms, 8.6 s in all), and the stop at 5 % of the band came about 40 % later than t90. The reviewer did not run an integration with the plan's matrix, the a21oi_1 case S1, the self-check or another corner.

@@ -5,7 +5,7 @@ import sys
 import time
 import traceback
 
-from . import config, leakage, liberty, netlist, proof, results, split, stack, tables
+from . import config, leakage, liberty, netlist, proof, results, settle, split, stack, tables, waveform
 from .ngspice import SpiceError
 
 PASS, MISS, ERROR = 0, 1, 2
@@ -13,7 +13,7 @@ PASS, MISS, ERROR = 0, 1, 2
 # Errors that name their input or tool. Anything else is a crash and prints its traceback.
 KNOWN_ERRORS = (config.ConfigError, netlist.NetlistError, stack.SolveError, tables.TableError, SpiceError,
                 liberty.LibertyError, proof.ProofError, results.ResultsError, split.SplitError,
-                leakage.LeakageError)
+                leakage.LeakageError, settle.SettleError, waveform.WaveformError)
 
 
 def _corners(args):
@@ -56,6 +56,14 @@ def cmd_solve(args):
             worst = max(s["residual_a"] for s in data["states"])
             print(f"solve {corner.name} {cell.name}: {len(data['states'])} states, worst residual {worst:.1e} A")
         print(f"solve {corner.name}: {time.monotonic() - start:.1f} s")
+
+
+def cmd_settle(args):
+    cmd_tables(args)
+    for corner, names in _corners(args):
+        start = time.monotonic()
+        settle.settle_corner(corner, names, args.jobs)
+        print(f"settle {corner.name}: {time.monotonic() - start:.1f} s")
 
 
 def _prove(args, corner, selfcheck):
@@ -124,7 +132,8 @@ def parser():
                                   description="Standby leakage of IHP SG13G2 standard cells. Exit codes: "
                                               "0 pass, 1 a proof miss, 2 an input or tool error or a crash.")
     sub = top.add_subparsers(dest="command", required=True)
-    steps = (("tables", cmd_tables), ("solve", cmd_solve), ("lib", cmd_lib), ("lib-update", cmd_lib_update),
+    steps = (("tables", cmd_tables), ("solve", cmd_solve), ("settle", cmd_settle), ("lib", cmd_lib),
+             ("lib-update", cmd_lib_update),
              ("proof", cmd_proof), ("proof-states", cmd_proof_states), ("report-update", cmd_report_update))
     for name, func in steps:
         step = sub.add_parser(name)

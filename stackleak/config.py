@@ -75,6 +75,20 @@ def characterised(data=None):
     return {name: list(cells) for name, cells in listed.items()}
 
 
+def settling_changes(kind, data=None):
+    """Committed input changes of one kind ("extra" or "sample") as (cell, from label, to label)."""
+    data = load() if data is None else data
+    listed = data.get("settling", {}).get(kind)
+    if not isinstance(listed, list) or not listed:
+        raise ConfigError(f"{CONFIG.name}: settling.{kind} is missing or empty")
+    found = []
+    for entry in listed:
+        if (not isinstance(entry, list) or len(entry) != 3 or not all(isinstance(item, str) for item in entry)):
+            raise ConfigError(f"{CONFIG.name}: settling.{kind} entry {entry!r} is not [cell, from state, to state]")
+        found.append(tuple(entry))
+    return found
+
+
 def default_corner(data=None):
     data = load() if data is None else data
     return data["default_corner"]

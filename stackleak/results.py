@@ -4,7 +4,7 @@ import os
 from itertools import product
 from pathlib import Path
 
-from . import config
+from . import config, waveform
 
 SCHEMA = 2                  # raise on any change to the fields below
 SOURCES = ("stack", "ngspice")
@@ -308,3 +308,137 @@ def write_output(file, content, check_first=None):
     finally:
         hidden.unlink(missing_ok=True)
     return file
+
+
+# SETTLING
+# One file per cell, corner and source, with every input change that was run. A net without a
+# figure has null t90 and slope, never zero.
+
+SETTLING_SCHEMA = 1
+SETTLING_FIELDS = {
+    "schema": count,
+    "source": text,
+    "cell": text,
+    "corner": text,
+    "vdd": number,
+    "temp": number,
+    "inputs": names,
+    "internal_nets": names,
+    "edge_start_s": number,
+    "edge_s": number,
+    "transitions": None,                        # checked one by one
+}
+SETTLING_SOURCE_FIELDS = {
+    "stack": {"steps": count, "rejected": count},
+    "ngspice": {"span_s": number, "tries": count, "options": settings},
+}
+NET_FIGURES = ("dc_before_V", "dc_after_V", "band_V", "peak_V", "t90_s", "slope_s_per_V")
+
+
+def settling_path(corner_name, cell, source, given=None):
+    base = Path(given) if given is not None else config.build_dir() / "results" / corner_name / "settling"
+    return base / source / f"{cell}.json"
+
+
+def transition_name(cell, inputs, before, after):
+    return f"{cell} {'+'.join(inputs)} {before} to {after}"
+
+
+def _net_figure(figure, where):
+    if not isinstance(figure, dict):
+        raise ResultsError(f"{where}: figure is {figure!r}, not a mapping")
+    _fields(figure, NET_FIGURES + ("due",), where)
+    for key in NET_FIGURES[:4]:
+        if not _finite(figure[key]):
+            raise ResultsError(f"{where} {key} is {figure[key]!r}, not a finite number")
+    if not isinstance(figure["due"], bool):
+        raise ResultsError(f"{where} due is {figure['due']!r}, not true or false")
+    band = waveform.band(figure["dc_before_V"], figure["dc_after_V"])
+    if abs(figure["band_V"] - band) > 1e-12:
+        raise ResultsError(f"{where}: band_V {figure['band_V']} V is not the band of its DC values ({band} V)")
+    due = abs(figure["peak_V"] - figure["dc_after_V"]) >= waveform.DUE
+    if figure["due"] != due:
+        raise ResultsError(f"{where}: due is {figure['due']} where the peak departure is "
+                           f"{(figure['peak_V'] - figure['dc_after_V']) * 1e3:.6g} mV")
+    for key in NET_FIGURES[4:]:
+        if figure["due"] and not _finite(figure[key]):
+            raise ResultsError(f"{where} {key} is {figure[key]!r}, not a finite number, on a net with a figure")
+        if not figure["due"] and figure[key] is not None:
+            raise ResultsError(f"{where} {key} is {figure[key]!r} on a net without a figure, where null is written")
+
+
+def check_settling(data, where, cell=None, corner=None, source=None):
+    """Check one cell's settling results, model or reference, and return them unchanged."""
+    named = cell or (data.get("cell") if isinstance(data, dict) and isinstance(data.get("cell"), str) else None)
+    where = f"{where} ({named or 'no cell named'})"
+    if not isinstance(data, dict):
+        raise ResultsError(f"{where}: settling results are not a mapping")
+    if data.get("schema") != SETTLING_SCHEMA:
+        found = f"schema version {data['schema']!r}" if "schema" in data else "no schema version"
+        raise ResultsError(f"{where}: {found}, where this stackleak reads settling version {SETTLING_SCHEMA}; "
+                           f"run make settle")
+    kind = data.get("source")
+    if kind not in SOURCES:
+        raise ResultsError(f"{where}: source is {kind!r}, expected one of {', '.join(SOURCES)}")
+    if source is not None and kind != source:
+        raise ResultsError(f"{where}: source is {kind}, expected {source}")
+    _fields(data, SETTLING_FIELDS, where)
+    for key, rule in SETTLING_FIELDS.items():
+        problem = rule and rule(data[key], data, None)
+        if problem:
+            raise ResultsError(f"{where} {key} {problem}")
+    if cell is not None and data["cell"] != cell:
+        raise ResultsError(f"{where}: holds cell {data['cell']}, expected {cell}")
+    if corner is not None and data["corner"] != corner.name:
+        raise ResultsError(f"{where}: holds corner {data['corner']}, expected {corner.name}")
+
+    inputs, nets = data["inputs"], data["internal_nets"]
+    transitions = data["transitions"]
+    if not isinstance(transitions, list) or not transitions:
+        raise ResultsError(f"{where}: transitions is {transitions!r}, not a list of transitions")
+    every = labels(inputs)
+    wanted = {"inputs": names, "from": text, "to": text, "wall_s": number, "nets": None,
+              **SETTLING_SOURCE_FIELDS[kind]}
+    seen = set()
+    for index, transition in enumerate(transitions):
+        if not isinstance(transition, dict):
+            raise ResultsError(f"{where} transition {index} is not a mapping")
+        _fields(transition, wanted, f"{where} transition {index}")
+        for key, rule in wanted.items():
+            problem = rule and rule(transition[key], data, None)
+            if problem:
+                raise ResultsError(f"{where} transition {index} {key} {problem}")
+        before, after, changed = transition["from"], transition["to"], transition["inputs"]
+        if before not in every or after not in every:
+            raise ResultsError(f"{where} transition {index}: {before} to {after} are not states of {' '.join(inputs)}")
+        here = f"{where} {transition_name(data['cell'], changed, before, after)}"
+        flips = [pin for pin, old, new in zip(inputs, before, after) if old != new]
+        if flips != changed:
+            raise ResultsError(f"{here}: {before} to {after} changes {' '.join(flips) or 'no input'}, "
+                               f"not {' '.join(changed)} in pin order")
+        if (before, after) in seen:
+            raise ResultsError(f"{here}: transition is listed twice")
+        seen.add((before, after))
+        figures = transition["nets"]
+        if not isinstance(figures, dict):
+            raise ResultsError(f"{here}: nets is {figures!r}, not a mapping")
+        _fields(figures, nets, here)
+        for net in nets:
+            _net_figure(figures[net], f"{here} net {net}")
+    return data
+
+
+def read_settling(file, cell, corner=None, source=None):
+    file = Path(file)
+    if not file.is_file():
+        raise ResultsError(f"{file}: settling results of {cell} are missing (run make settle)")
+    try:
+        data = json.loads(file.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as exc:
+        raise ResultsError(f"{file}: garbled JSON (settling results of {cell} are not JSON: {exc})") from exc
+    return check_settling(data, str(file), cell, corner, source)
+
+
+def write_settling(data, file):
+    check_settling(data, str(file))
+    return write_output(file, json.dumps(data, indent=1) + "\n")

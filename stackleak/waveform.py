@@ -24,6 +24,11 @@ class Figure:
     t90: float | None       # s after the 50 % point of the edge
     slope: float | None     # s/V, dt90/dV
 
+    def fields(self):
+        """The figure as a net's entry of the settling results."""
+        return {"dc_before_V": self.dc_before, "dc_after_V": self.dc_after, "band_V": self.band,
+                "peak_V": self.peak, "due": self.due, "t90_s": self.t90, "slope_s_per_V": self.slope}
+
 
 def band(dc_before, dc_after):
     return max(BAND_FRACTION * abs(dc_after - dc_before), BAND_FLOOR)

@@ -1,0 +1,54 @@
+Settling of stack nodes
+=======================
+
+A stack node left floating between two off devices moves to its new DC value only by leakage, in microseconds to milliseconds ("Leakage Power Reduction", sections Stack Effect Time Constants and Stacked Transient Model). Until it settles, the cell leaks more or less than its state's Liberty value says. We give the time every internal net of a cell needs to settle after an input change, from our own transient solver on the device tables, and prove each figure against an ngspice transient of the kit netlist.
+
+Transient solver
+----------------
+
+``stackleak/settle.py`` integrates the node charge equation over the same nets as the stack solver, outputs included:
+
+    C(V) dV/dt + K(V) dU/dt + I(V, U) = 0
+
+where V holds the internal nets, U the inputs, I the device currents out of each net, and C and K the charge matrices of ``doc/tables.rst`` stamped on the nets and on the inputs. Every input that changes ramps linearly between the rails in 50 ps, starting at 100 ps, and the others are held.
+
+- The start is the DC solve of the old state, and the run ends once every net is within 5 % of its band of the DC solve of the new state.
+- Integration is BDF2 with variable steps. The same weights differentiate V and U, so a fixed capacitance passes the input's charge exactly. The first step after each break point (the two ends of the ramp) is backward Euler.
+- The local error is estimated from the difference between the corrector and a quadratic predictor, scaled by the step over the last three steps, and held below 1 uV plus 1e-5 of the voltage. The step grows by at most two times a step, from 1 ps up to 1 ms, and is held to 5 ps across the ramp.
+- Each step is a damped Newton solve with the analytic current Jacobian and C over the step (the slopes of C are left out), at most 50 iterations. A failed solve takes a quarter of the step.
+- A run stops with an error after 20,000 accepted steps, 2,000 rejected ones or 1 s of circuit time. A voltage outside a table axis is the table's error, which names the device, the net and the voltage.
+
+Figure
+------
+
+``stackleak/waveform.py`` measures every net the same way for the model and for ngspice.
+
+- The band is 10 % of the net's DC excursion (old state to new state), never below 1 mV.
+- A figure is due where the largest departure from the new DC value reaches 10 mV. A net that is kicked away and returns to the same DC value (case S1) therefore has a figure, with a 1 mV band.
+- t90 is the last time the net is outside its band, found by linear interpolation, measured from the 50 % point of the ramp.
+- The slope dt90/dV is 1 / (dV/dt) at that crossing. It gives how far t90 moves for an error in the final DC value.
+- A net without a figure is counted and reported as such, never as zero. A waveform that ends outside its band is an error.
+
+Reference
+---------
+
+``decks/cell_settling.sp`` runs the same change in ngspice on the kit netlist with the output unloaded. Each input source carries its new-state level as its ``dc`` value and its ramp as a PWL with a break point every 5 ps across the edge, so ``op`` gives the new state's DC values and ``tran`` starts from the old state's operating point. The transient runs at reltol 1e-7, abstol 1e-15, vntol 1e-10 and gmin 1e-15, with a print step of a 15,000th of the span. The first span is 1 us, and a run in which any net ends farther than 5 % of its band from its DC value is run again ten times longer, up to 10 ms.
+
+Proof
+-----
+
+``make proof`` runs the reference of every change that ``make settle`` ran, and CI runs the committed sample of ``stackleak.toml``. For every net of every change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bound
+   * - t90
+     - 5 % of the reference t90 (4 % for the model, 1 % for the reference)
+   * - final DC value of a net with a figure
+     - 5 % of the reference band (design review finding 8 and T3)
+   * - whether a figure is due
+     - a miss where model and reference disagree, unless the smaller peak departure is within 5 % of 10 mV
+
+The self-check reruns the committed sample at reltol 1e-8 and vntol 1e-11 with a 2.5 ps edge step, and one nand3 change with abstol 1e-16 as well, and each t90 must agree with the normal run within 1 %.

@@ -1,0 +1,158 @@
+import math
+
+import numpy as np
+import pytest
+from scipy.integrate import solve_ivp
+
+from stackleak import config, settle, stack, tables
+
+TT = "tt_1p20V_27C"
+
+
+class Node:
+    """One net with a fixed capacitance to ground, a coupling capacitance to a ramped input and a leak."""
+
+    def __init__(self, capacitance, leak, coupling=0.0, swing=0.0):
+        self.capacitance = capacitance
+        self.leak = leak
+        self.coupling = coupling
+        self.swing = swing
+
+    def inputs(self, t):
+        return [settle.ramp(t, 0.0, self.swing)]
+
+    def step_terms(self, x, t):
+        current, conductance = self.leak(x[0])
+        total = self.capacitance + self.coupling
+        return np.array([current]), np.array([[conductance]]), np.array([[total]]), np.array([[-self.coupling]])
+
+
+def resistor(resistance):
+    return lambda v: (v / resistance, 1.0 / resistance)
+
+
+def crossing(times, values, level):
+    """Last downward crossing of level, by linear interpolation."""
+    above = np.flatnonzero(values > level)[-1]
+    fraction = (values[above] - level) / (values[above] - values[above + 1])
+    return times[above] + fraction * (times[above + 1] - times[above])
+
+
+# BDF2
+
+def test_rc_node_follows_its_closed_form():
+    resistance, capacitance = 1e9, 1e-15
+    tau = resistance * capacitance
+    run = settle.integrate(Node(capacitance, resistor(resistance)), [1.0], 1.0, lambda t, x: t > 12 * tau, "rc")
+    exact = np.exp(-run.times / tau)
+    assert np.max(np.abs(run.states[:, 0] - exact)) < 3e-4
+    assert crossing(run.times, run.states[:, 0], 0.1) == pytest.approx(tau * math.log(10), rel=1e-3)
+    # the step grows while the node slows down
+    steps = np.diff(run.times)
+    assert steps[-1] > 20 * steps[1]
+    assert run.steps < 400
+
+
+def test_subthreshold_discharge_against_fine_explicit_integration():
+    # an off NMOS discharging its drain: I = I0 exp(eta V / Vt) (1 - exp(-V / Vt))
+    vt, eta, i0, capacitance = 0.02585, 0.08, 1e-12, 2e-15
+
+    def leak(v):
+        grow = math.exp(eta * v / vt)
+        current = i0 * grow * -math.expm1(-v / vt)
+        slope = i0 * grow * (eta / vt * -math.expm1(-v / vt) + math.exp(-v / vt) / vt)
+        return current, slope
+
+    run = settle.integrate(Node(capacitance, leak), [0.4], 1.0, lambda t, x: x[0] < 1e-4, "discharge")
+    fine = solve_ivp(lambda t, v: [-leak(v[0])[0] / capacitance], (0, run.times[-1]), [0.4], method="RK45",
+                     rtol=1e-11, atol=1e-14, dense_output=True)
+    for level in (0.2, 0.04, 0.01, 0.002):
+        ours = crossing(run.times, run.states[:, 0], level)
+        theirs = crossing(fine.t, fine.y[0], level)
+        assert ours == pytest.approx(theirs, rel=2e-3), level
+
+
+def test_input_coupling_conserves_charge_with_its_sign():
+    # 1 fF to ground and 0.5 fF to an input that rises 1.2 V: the net ends at +0.4 V, not -0.4 V
+    node = Node(1e-15, lambda v: (0.0, 0.0), coupling=0.5e-15, swing=1.2)
+    run = settle.integrate(node, [0.0], 1e-9, lambda t, x: t >= 2e-10, "divider",
+                           breaks=(settle.EDGE_START, settle.EDGE_START + settle.EDGE),
+                           edge=(settle.EDGE_START, settle.EDGE_START + settle.EDGE, settle.EDGE_STEP))
+    assert run.states[-1, 0] == pytest.approx(0.4, rel=1e-9)
+    inside = (run.times > settle.EDGE_START) & (run.times < settle.EDGE_START + settle.EDGE)
+    assert np.max(np.diff(run.times[(run.times >= settle.EDGE_START) & (run.times <= settle.EDGE_START + settle.EDGE)])) \
+        <= settle.EDGE_STEP * (1 + 1e-9)
+    assert np.count_nonzero(inside) >= 9
+
+
+def test_step_limit_is_an_error():
+    resistance, capacitance = 1e9, 1e-15
+    with pytest.raises(settle.SettleError, match=r"rc case: not settled after 40 steps"):
+        settle.integrate(Node(capacitance, resistor(resistance)), [1.0], 1.0, lambda t, x: False, "rc case",
+                         step_count=40)
+
+
+def test_stop_time_is_an_error():
+    with pytest.raises(settle.SettleError, match=r"rc case: not settled by 1e-09 s"):
+        settle.integrate(Node(1e-15, resistor(1e9)), [1.0], 1e-9, lambda t, x: False, "rc case")
+
+
+def test_rejected_steps_limit_is_an_error():
+    def broken(v):
+        return math.nan, math.nan
+
+    with pytest.raises(settle.SettleError, match=r"broken case: 10 steps rejected"):
+        settle.integrate(Node(1e-15, broken), [1.0], 1.0, lambda t, x: False, "broken case", reject_count=10)
+
+
+def test_bdf_weights_for_unequal_steps():
+    # dx/dt of x = t^2 at t = 3 from points 0, 1 and 3 (steps 1 and 2) is exact for a quadratic
+    lead, now, old = settle.bdf_weights(2.0, 1.0)
+    assert (lead * 9 + now * 1 + old * 0) / 2.0 == pytest.approx(6.0)
+    assert settle.bdf_weights(2.0, None) == (1.0, -1.0, 0.0)
+
+
+def test_ramp_is_fifty_picoseconds_rail_to_rail():
+    assert settle.ramp(settle.EDGE_START, 0.0, 1.2) == 0.0
+    assert settle.ramp(settle.edge_mid(), 0.0, 1.2) == pytest.approx(0.6)
+    assert settle.ramp(settle.EDGE_START + 0.9 * settle.EDGE, 0.0, 1.2) == pytest.approx(1.08)
+    assert settle.ramp(settle.EDGE_START + settle.EDGE, 1.2, 0.0) == 0.0
+    assert settle.EDGE == 50e-12
+
+
+# CELL
+
+@pytest.fixture(scope="module")
+def nand3(cell_tables):
+    cells, found = cell_tables(["sg13g2_nand3_1"], config.corner(TT))
+    return cells["sg13g2_nand3_1"], found
+
+
+def test_net_outside_an_axis_names_device_net_and_voltage(nand3):
+    cell, found = nand3
+    system = settle.Transient(cell, found, 1.2, {"A": 1, "B": 1, "C": 1}, ("A", "B", "C"))
+    x = np.array([0.0 if net != "net3" else -0.7 for net in system.network.unknowns])
+    with pytest.raises(tables.TableRangeError, match=r"of sg13g2_nand3_1: \w+ net net3 at -0.7 V is outside"):
+        system.step_terms(x, 0.0)
+
+
+def test_change_of_two_labels():
+    class Cell:
+        name = "cell_x"
+        inputs = ["A", "B", "C"]
+
+    assert settle.change_of(Cell, "111", "000") == ({"A": 1, "B": 1, "C": 1}, ("A", "B", "C"))
+    assert settle.change_of(Cell, "010", "011") == ({"A": 0, "B": 1, "C": 0}, ("C",))
+    with pytest.raises(settle.SettleError, match="cell_x: 111 to 111 changes no input"):
+        settle.change_of(Cell, "111", "111")
+    with pytest.raises(settle.SettleError, match="cell_x: '1x1' is not a state of A B C"):
+        settle.change_of(Cell, "1x1", "111")
+
+
+def test_single_changes_cover_every_state_and_pin(nand3):
+    cell, _ = nand3
+    changes = list(settle.single_changes(cell))
+    assert len(changes) == 24
+    assert changes[0] == ({"A": 0, "B": 0, "C": 0}, ("A",))
+    assert changes[-1] == ({"A": 1, "B": 1, "C": 1}, ("C",))
+    assert len({(stack.label(cell, state), pins) for state, pins in changes}) == 24
