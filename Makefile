@@ -3,6 +3,8 @@ VENV ?= .venv
 PYTHON = $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 CORNER ?=
+# every: every change that make settle ran; sample: the committed CI sample of stackleak.toml
+SETTLING ?= every
 
 corner_arg = $(if $(CORNER),--corner $(CORNER))
 
@@ -18,7 +20,7 @@ print(" ".join(project["dependencies"] + project["optional-dependencies"]["test"
 endef
 export REQUIREMENTS
 
-.PHONY: venv tables solve lib lib-update proof proof-states report-update test clean
+.PHONY: venv tables solve settle lib lib-update proof proof-states report-update test clean
 
 venv: $(VENV)/.installed
 
@@ -34,6 +36,9 @@ tables: venv
 solve: venv
 	$(PYTHON) -m stackleak.cli solve $(corner_arg) -j $(JOBS)
 
+settle: venv
+	$(PYTHON) -m stackleak.cli settle $(corner_arg) -j $(JOBS)
+
 lib: venv
 	$(PYTHON) -m stackleak.cli lib $(corner_arg) -j $(JOBS)
 
@@ -41,12 +46,12 @@ lib-update: lib
 	$(PYTHON) -m stackleak.cli lib-update $(corner_arg)
 
 proof: venv
-	$(PYTHON) -m stackleak.cli proof $(corner_arg) -j $(JOBS)
+	$(PYTHON) -m stackleak.cli proof $(corner_arg) -j $(JOBS) --settling $(SETTLING)
 
-# The leakage report comes from lib and the proof report from proof, which reads the results
-# that lib writes, so the two run in turn under make -j as well.
+# The leakage report comes from lib and the proof reports from proof, which reads the results
+# that lib and settle write, so they run in turn under make -j as well.
 .NOTPARALLEL: report-update
-report-update: lib proof
+report-update: lib settle proof
 	$(PYTHON) -m stackleak.cli report-update $(corner_arg)
 
 proof-states: venv

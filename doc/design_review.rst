@@ -33,7 +33,7 @@ First review
      - xor2 net1 reaches VDD + 106 mV on a B edge at tt, and mux2 queries fall outside the table on 8 of 24 transitions
      - high
      - the gate axis spans -0.3 V to VDD + 0.3 V, and a query outside any axis is an error naming device, net and voltage
-     - the axis is built (``tests/test_tables.py`` checks the axes and the out-of-axis error); the xor2 00 to 01 edge at ss comes with ``scope:settling``
+     - the axis is built (``tests/test_tables.py`` checks the axes and the out-of-axis error, ``test_net_outside_an_axis_names_device_net_and_voltage`` the same error from the transient solver). At tt every one of the 181 changes of ``make settle`` stays inside the axes, and xor2_1 B 00 to 01 (net1 to 1.306 V) is in the CI sample. The same edge at ss comes with the ss corner, which stands in ``signoff/pending``
    * - 4
      - ngspice runs two threads whatever ``OMP_NUM_THREADS`` says
      - one sweep took 9.6 s CPU in 5.2 s wall
@@ -45,7 +45,7 @@ First review
      - nand3 111 to 000 at tt: t90 reads 41.0 us at default abstol and vntol against 43.8 us converged
      - high
      - reference decks run at the tight set, and the self-check tightens reltol, abstol and vntol ten times
-     - the operating-point self-check runs in every ``make proof`` (``reports/proof_tt_1p20V_27C.md``); the transient half comes with ``scope:settling``
+     - the operating-point self-check runs in every ``make proof`` (``reports/proof_tt_1p20V_27C.md``). The transient self-check reruns the committed sample at reltol and vntol ten times tighter with the edge step halved, and nand3 000 to 100 with abstol ten times tighter too, each t90 within 1 % (``reports/settling_tt_1p20V_27C.md``, in CI as well)
    * - 6
      - a missed proof could turn into a pending row and leave CI green
      - nand3 with XN1 at 260 nm: ``!A&B&C`` rises from 92 to 179 pW and the cell was dropped quietly
@@ -63,7 +63,7 @@ First review
      - nand3 000 to 100 at tt: 6.5 mV at net2 moves t90 by 26 %
      - medium
      - nodes with a settling figure are solved to 0.5 mV and each t90 carries its slope
-     - not built yet (``scope:settling``)
+     - the settling proof holds the final DC value of every net with a figure to 5 % of its band (the T3 form of this fix, ``test_final_dc_held_to_five_percent_of_the_band``), and the CSV gives each t90 with its slope. ``test_nand3_111_to_000_against_ngspice`` holds the slope against ngspice within 10 %
    * - 9
      - the interpolators were in no budget
      - one cubic ``RegularGridInterpolator`` per quantity took 0.5 to 1 s and left 0.68 % error at the grid points
@@ -146,8 +146,8 @@ Changes B1 to B3 and the split of ``make lib-update`` from ``make lib`` were bui
    * - B6
      - the diagonal of log q is extrapolated from neighbours 5 to 50 mV away. At Vds = 0.1 mV between grid points the drain current is off by 1.14 % (nand3 PMOS, 0.3125 V, gate at 0 V) inside the rails and by 3.62 % (nand3 NMOS at -0.425 V, gate at 0 V) beyond them. The DC states are not touched (worst channel error 3.6e-3 at the 176 device operating points of the solved states), but XN1 in nand3 111 to 000 sits at about -0.4 V on both ends
      - medium
-     - not fixed yet. A 25 mV step beyond the rails with a measured diagonal at Vds = 1 uV gave 0.21 % (NMOS) and 0.19 % (PMOS) on sub-blocks, at 44 % more table points. It must be in place before the transient solver relies on the tables, and stands in the ``scope:settling`` row
-     - ``test_channel_next_to_the_diagonal_in_every_band`` in ``tests/test_tables.py``, a listed miss (strict xfail, so a fix shows as a failure to be turned into a pass) with a 1 % bound
+     - fixed by 25 mV steps beyond the rails, the diagonal measured at Vds = 1 uV, and the diagonal band that its review (V2) added
+     - ``test_channel_next_to_the_diagonal_in_every_band`` in ``tests/test_tables.py``, now a passing test at 108 points a polarity: worst 0.04 % (NMOS) and 0.20 % (PMOS) of the drain current
    * - B7
      - a failed state proof left the previous ``build/lib`` in place, where ``lib-update`` would copy it to ``lib/``
      - low
@@ -182,7 +182,7 @@ Both cases were run in ngspice at tt_1p20V_27C on the kit netlists.
      - a stack node that is kicked away and returns to the same DC value gets no settling figure under the 10 mV excursion rule
      - a21oi_1 with B1 = 1 and A1 = 0, A2 falling in 50 ps (tight transient set): net1 goes to -217.6 mV at 1.05 ns, while its DC value is 9.9 nV before the edge and 29.6 nV after it (operating point of the final state)
      - holds
-     - not built yet. The rule that a figure is due where the peak departure from the final DC value reaches 10 mV, measured to 10 % of the peak in model and reference, is in the ``scope:settling`` row. The same run stopped at 3.84 us with ``Timestep too small`` on the VSS branch, so the settling reference deck must be checked on this edge
+     - built. A figure is due where the peak departure reaches 10 mV, and its band is the 1 mV floor (``test_overshoot_back_to_the_same_dc_value``). The edge is in the CI sample. The ``Timestep too small`` stop could not be reproduced. The reference runs gear with a tight chgtol, which removes a 1e-9 A swing that trap left on the VSS branch of this edge (``doc/settling.rst``), and ``test_s1_completes_with_net1_below_ground`` runs it
    * - S2
      - the leakage components count gate current twice, so they cannot add up to the total
      - nand3_1 111: total 213.6 pA, gate current 3 x 20.47 pA (NMOS) and 3 x 0.98 pA (PMOS), XN2 channel current 203.4 pA
@@ -206,8 +206,8 @@ The repair of the first landing brought the table store under 40 MiB a table. Th
    * - R1
      - the capacitances of the transient solver and the 44 % more points of the B6 fix do not fit in 40 MiB. On a 145-point drain and source axis the twelve current parts alone packed to 34.7 and 35.8 MiB, and thirteen capacitances took 30.8 MiB on today's grid
      - high
-     - partly. ``iavld`` and ``iavls`` are stored as one spline, which the reviewer measured at 3.2 to 3.4 MiB a table. Where the capacitances go, on coarser axes or with fewer bits, is left to the transient solver and written in the ``scope:settling`` row
-     - ``test_tables_fit_the_store_budget`` for today's tables; the rest stands in ``scope:settling``
+     - ``iavld`` and ``iavls`` are stored as one spline, which the reviewer measured at 3.2 to 3.4 MiB a table. The charge matrix has nine entries on a 50 mV sub-grid, and the diagonal band 35 offsets, so a table of format 4 takes 35.5 to 36.6 MiB at tt
+     - ``test_tables_fit_the_store_budget`` on the tables of format 4
    * - R2
      - the 512-point sample does not replace the full-grid test. Coefficients rounded to 40 bits passed the grid fit (2.9e-13) and the sample (0.012) and failed 25 diagonal grid points by up to 6.2 times, and a flipped byte in one coefficient was seen by the sample in 1 to 5 of 200 draws
      - medium
@@ -329,11 +329,11 @@ One reviewer worked the plan's rules for the leakage split and for the settling 
    * - T3
      - the t90 band switched basis at a 10 mV excursion, inside the DC hold
      - nor4_2 0111 to 1111 at ss_1p08V_125C, net3
-     - not built yet (``scope:settling``)
+     - ``test_band_is_the_larger_of_fraction_and_floor`` (excursions of 9.9, 9.99, 10.01 and 10.1 mV in both orders), ``test_figure_is_due_from_10_mv``, and the DC hold of ``test_final_dc_held_to_five_percent_of_the_band``. The ss case comes with the ss corner
    * - T4
      - the transient reference tolerances abort on nor4_2
      - abstol 1e-16: 48 of 360 single-input changes stop
-     - not built yet (``scope:settling``)
+     - the reference runs at abstol 1e-15, and all 181 changes at tt complete (``reports/settling_tt_1p20V_27C.md``). Only nand3 000 to 100 is rerun at 1e-16
 
 Review of the settling plan
 ---------------------------

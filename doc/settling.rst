@@ -32,7 +32,25 @@ Figure
 Reference
 ---------
 
-``decks/cell_settling.sp`` runs the same change in ngspice on the kit netlist with the output unloaded. Each input source carries its new-state level as its ``dc`` value and its ramp as a PWL with a break point every 5 ps across the edge, so ``op`` gives the new state's DC values and ``tran`` starts from the old state's operating point. The transient runs at reltol 1e-7, abstol 1e-15, vntol 1e-10 and gmin 1e-15, with a print step of a 15,000th of the span. The first span is 1 us, and a run in which any net ends farther than 5 % of its band from its DC value is run again ten times longer, up to 10 ms.
+``decks/cell_settling.sp`` runs the same change in ngspice on the kit netlist with the output unloaded, and saves every net of the cell body that is not a rail or an input. Each changing input is a PWL source, flat until 100 ps, then a 50 ps ramp with a break point every 5 ps, so the step is held to 5 ps across the edge only. Every input source also carries its new-state level as its ``dc`` value. ngspice uses that value for the ``op``, which gives the new-state DC values, and the PWL value at time zero for the initial point of the ``tran``, which starts from the old state (its log says ``dc value used for op instead of transient time=0 value``). Over the 180 single-input changes at tt both agree with a plain operating point of the same state within 2.1 nV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - value
+   * - reltol, abstol, vntol, gmin
+     - 1e-7, 1e-15 A, 1e-10 V, 1e-15 S
+   * - integration
+     - gear (second order)
+   * - chgtol
+     - 1e-23 C / reltol (1e-16 C at reltol 1e-7)
+   * - print step
+     - span / 15,000, which is also the largest step
+   * - span
+     - 1 us first, rerun ten times longer while any net ends farther than 5 % of its band from its new-state DC value, up to 10 ms
+
+Case S1 (sg13g2_a21oi_1, A2 falling from 011 to 001) was seen to stop at 3.84 us with ``Timestep too small`` on the VSS branch under the default trapezoidal integration. That stop could not be reproduced, but trap carries the step error of the edge on as an undamped point-to-point swing in the capacitor currents, about 1e-9 A on the VSS branch of this edge against 7e-11 A of leakage, which makes the convergence test of that branch fragile. Gear has the same order and removes the swing to under 1e-18 A, and no tolerance is loosened for it. The truncation test allows reltol times the larger of a charge and chgtol, and the default chgtol of 1e-14 C is above the charge of every net here, so it let t90 of fast nets move by up to 1.5 %. chgtol is therefore set so that reltol times chgtol is 1e-23 C. At 1e-24 C the step collapses at the start of some edges. Over the 180 changes, trap and gear at the same chgtol agree on t90 within 0.14 %, and within 0.03 % where t90 is above 1 us.
 
 Proof
 -----

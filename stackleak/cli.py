@@ -5,7 +5,8 @@ import sys
 import time
 import traceback
 
-from . import config, leakage, liberty, netlist, proof, results, settle, split, stack, tables, waveform
+from . import (config, leakage, liberty, netlist, proof, results, settle, settle_proof, split, stack, tables,
+               waveform)
 from .ngspice import SpiceError
 
 PASS, MISS, ERROR = 0, 1, 2
@@ -13,7 +14,7 @@ PASS, MISS, ERROR = 0, 1, 2
 # Errors that name their input or tool. Anything else is a crash and prints its traceback.
 KNOWN_ERRORS = (config.ConfigError, netlist.NetlistError, stack.SolveError, tables.TableError, SpiceError,
                 liberty.LibertyError, proof.ProofError, results.ResultsError, split.SplitError,
-                leakage.LeakageError, settle.SettleError, waveform.WaveformError)
+                leakage.LeakageError, settle.SettleError, settle_proof.SettleProofError, waveform.WaveformError)
 
 
 def _corners(args):
@@ -105,12 +106,18 @@ def cmd_lib_update(args):
 
 
 def cmd_proof(args):
-    return max(_prove(args, corner, selfcheck=True) for corner, _ in _corners(args))
+    status = PASS
+    for corner, names in _corners(args):
+        status = max(status, _prove(args, corner, selfcheck=True))
+        status = max(status, settle_proof.prove_settling(corner, args.cell or names, args.command_line, args.settling,
+                                                         args.jobs, partial=bool(args.cell)))
+    return status
 
 
 def cmd_report_update(args):
     names = [corner.name for corner, _ in _corners(args)]
-    for name, path in leakage.update_reports(names):
+    copied = leakage.update_reports(names, settle_proof.missing_reports(names))
+    for name, path in copied + settle_proof.update_reports(names):
         print(f"report-update {name}: refreshed {path}")
     return PASS
 
@@ -145,6 +152,9 @@ def parser():
             step.add_argument("--results", help="folder of model results (default build/results/CORNER)")
             step.add_argument("--report", help="report path (default under build/)")
             step.add_argument("--runs", help="root of the ngspice run folders (default build/runs/proof)")
+        if name == "proof":
+            step.add_argument("--settling", choices=("every", "sample"), default="every",
+                              help="settling changes to prove: every change of make settle, or the CI sample")
         step.set_defaults(func=func)
     return top
 

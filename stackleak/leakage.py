@@ -166,15 +166,19 @@ def build_report(corner_name, command):
 
 # UPDATE
 
-def update_reports(corner_names):
-    """Copy the proof and leakage reports of every corner named to reports/.
-
-    Every file must be built before any is copied.
-    """
+def missing_reports(corner_names):
     missing = [f"{proof.report_path(name)}: no built proof report; run make proof"
                for name in corner_names if not proof.report_path(name).is_file()]
-    missing += [f"{path}: no built leakage report; run make lib"
-                for name in corner_names for path in report_paths(name) if not path.is_file()]
+    return missing + [f"{path}: no built leakage report; run make lib"
+                      for name in corner_names for path in report_paths(name) if not path.is_file()]
+
+
+def update_reports(corner_names, missing=()):
+    """Copy the proof and leakage reports of every corner named to reports/.
+
+    Every file, and every file named missing by the caller, must be built before any is copied.
+    """
+    missing = missing_reports(corner_names) + list(missing)
     if missing:
         raise LeakageError("; ".join(missing))
     copied = []

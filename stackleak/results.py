@@ -329,8 +329,12 @@ SETTLING_FIELDS = {
     "transitions": None,                        # checked one by one
 }
 SETTLING_SOURCE_FIELDS = {
+    "stack": {},
+    "ngspice": {"options": settings},
+}
+SETTLING_RUN_FIELDS = {
     "stack": {"steps": count, "rejected": count},
-    "ngspice": {"span_s": number, "tries": count, "options": settings},
+    "ngspice": {"span_s": number, "tries": count},
 }
 NET_FIGURES = ("dc_before_V", "dc_after_V", "band_V", "peak_V", "t90_s", "slope_s_per_V")
 
@@ -382,8 +386,9 @@ def check_settling(data, where, cell=None, corner=None, source=None):
         raise ResultsError(f"{where}: source is {kind!r}, expected one of {', '.join(SOURCES)}")
     if source is not None and kind != source:
         raise ResultsError(f"{where}: source is {kind}, expected {source}")
-    _fields(data, SETTLING_FIELDS, where)
-    for key, rule in SETTLING_FIELDS.items():
+    top = dict(SETTLING_FIELDS, **SETTLING_SOURCE_FIELDS[kind])
+    _fields(data, top, where)
+    for key, rule in top.items():
         problem = rule and rule(data[key], data, None)
         if problem:
             raise ResultsError(f"{where} {key} {problem}")
@@ -398,7 +403,7 @@ def check_settling(data, where, cell=None, corner=None, source=None):
         raise ResultsError(f"{where}: transitions is {transitions!r}, not a list of transitions")
     every = labels(inputs)
     wanted = {"inputs": names, "from": text, "to": text, "wall_s": number, "nets": None,
-              **SETTLING_SOURCE_FIELDS[kind]}
+              **SETTLING_RUN_FIELDS[kind]}
     seen = set()
     for index, transition in enumerate(transitions):
         if not isinstance(transition, dict):

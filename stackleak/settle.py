@@ -43,7 +43,10 @@ def ramp(t, before, after):
 # BDF2
 
 def bdf_weights(step, previous):
-    """Weights (a0, a1, a2) of dx/dt = (a0 x_new + a1 x_now + a2 x_old) / step; backward Euler without a previous step."""
+    """Weights (a0, a1, a2) of dx/dt = (a0 x_new + a1 x_now + a2 x_old) / step.
+
+    Without a previous step they are backward Euler's.
+    """
     if previous is None:
         return 1.0, -1.0, 0.0
     ratio = step / previous

@@ -1,14 +1,16 @@
+import math
 import re
 import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import config, results
+from . import config, results, waveform
 from .ngspice import SpiceError, check_log, read_raw, render, run_deck
-from .proof import (INPUT_OFFSET, INSTANCE, RAILS, Tolerances, cell_netlist_path, read_subckt, source_name,
-                    spice_number)
+from .proof import (INPUT_OFFSET, INSTANCE, RAILS, Tolerances, cell_netlist_path, cell_ports, provenance,
+                    read_subckt, source_name, spice_number)
 
 TEMPLATE = config.ROOT / "decks" / "cell_settling.sp"
 OP_RAW = "op.raw"
@@ -23,8 +25,6 @@ FIRST_SPAN = 1e-6           # s
 SPAN_GROWTH = 10
 SPANS = 5                   # 1 us to 10 ms
 SETTLED = 0.05              # of the band, at the last point of a run
-BAND_REL = 0.1              # of the DC excursion
-BAND_FLOOR = 1e-3           # V
 CHARGE_FLOOR = 1e-23        # C, reltol times chgtol
 
 REFERENCE_TOLERANCES = Tolerances(reltol=1e-7, abstol=1e-15, vntol=1e-10)
@@ -37,12 +37,12 @@ class SettleProofError(RuntimeError):
 @dataclass(frozen=True)
 class Transition:
     cell: str
-    pin: str
+    pins: tuple             # inputs that change together, in pin order
     before: str             # state labels, first input most significant
     after: str
 
     def __str__(self):
-        return f"{self.cell} {self.pin} {self.before} to {self.after}"
+        return results.transition_name(self.cell, self.pins, self.before, self.after)
 
 
 @dataclass
@@ -64,12 +64,19 @@ def transitions(inputs, cell):
     for before in results.labels(inputs):
         for index, pin in enumerate(inputs):
             flipped = "1" if before[index] == "0" else "0"
-            found.append(Transition(cell, pin, before, before[:index] + flipped + before[index + 1:]))
+            found.append(Transition(cell, (pin,), before, before[:index] + flipped + before[index + 1:]))
     return found
 
 
-def band(dc_before, dc_after):
-    return max(BAND_REL * abs(dc_after - dc_before), BAND_FLOOR)
+def change(cell, inputs, before, after):
+    """The transition between two state labels; a label that is no state or no change is an error."""
+    for label in (before, after):
+        if len(label) != len(inputs) or set(label) - {"0", "1"}:
+            raise SettleProofError(f"{cell}: {label!r} is not a state of {' '.join(inputs)}")
+    pins = tuple(pin for pin, old, new in zip(inputs, before, after) if old != new)
+    if not pins:
+        raise SettleProofError(f"{cell}: {before} to {after} changes no input")
+    return Transition(cell, pins, before, after)
 
 
 def spans():
@@ -118,8 +125,9 @@ def render_deck(ports, corner, transition, tolerances, span, edge_step=EDGE_STEP
     if not template.is_file():
         raise SettleProofError(f"{template}: deck template is missing")
     nets = cell_nets(ports) if nets is None else nets
-    if transition.pin not in ports.inputs:
-        raise SettleProofError(f"{transition}: {transition.pin} is not an input of {ports.cell}")
+    strange = [pin for pin in transition.pins if pin not in ports.inputs]
+    if strange:
+        raise SettleProofError(f"{transition}: {' '.join(strange)} is not an input of {ports.cell}")
 
     def level(label, pin):
         return corner.vdd if label[ports.inputs.index(pin)] == "1" else 0.0
@@ -128,14 +136,14 @@ def render_deck(ports, corner, transition, tolerances, span, edge_step=EDGE_STEP
     for pin in ports.inputs:
         after = level(transition.after, pin)
         line = f"{source_name(pin)} {pin} 0 dc {spice_number(after)}"
-        if pin == transition.pin:
+        if pin in transition.pins:
             points = edge_points(level(transition.before, pin), after, edge_step)
             line += " pwl(" + " ".join(f"{spice_number(t)} {spice_number(v)}" for t, v in points) + ")"
         sources.append(line)
     saves = [vector(pin, ports) for pin in ports.inputs] + [vector(net, ports) for net in nets]
     fields = {
         "CELL": ports.cell,
-        "TRANSITION": f"{transition.pin} {transition.before} to {transition.after}",
+        "TRANSITION": f"{'+'.join(transition.pins)} {transition.before} to {transition.after}",
         "CORNER": corner.name,
         "MODELS": corner.models,
         "CELL_NETLIST": str(cell_netlist_path()),
@@ -234,7 +242,7 @@ def unsettled(waveforms, before, after):
     """(distance over its settle limit, net) of the net farthest from its new-state DC at the last point."""
     worst = (0.0, None)
     for net, values in waveforms.items():
-        ratio = abs(values[-1] - after[net]) / (SETTLED * band(before[net], after[net]))
+        ratio = abs(values[-1] - after[net]) / (SETTLED * waveform.band(before[net], after[net]))
         if ratio > worst[0]:
             worst = (ratio, net)
     return worst
@@ -260,7 +268,346 @@ def run_transition(ports, corner, transition, run_dir, tolerances=REFERENCE_TOLE
         if ratio <= 1.0:
             return Settling(transition, times, waveforms, before, after, span, tries,
                             time.perf_counter() - start, folder)
-    limit = SETTLED * band(before[net], after[net])
+    limit = SETTLED * waveform.band(before[net], after[net])
     raise SettleProofError(f"{transition}: net {net} is at {waveforms[net][-1]:.6g} V after {span_name(span)}, "
                            f"more than {limit:.3g} V from its new-state DC {after[net]:.6g} V; no span up to "
                            f"{span_name(span)} settles")
+
+
+# FIGURES
+
+T90_BOUND = 0.05                # of the reference t90
+DC_BOUND = 0.05                 # of the reference band
+SELFCHECK_BOUND = 0.01          # of the normal run's t90
+SELFCHECK_TOLERANCES = Tolerances(reltol=1e-8, abstol=1e-15, vntol=1e-11)
+ABSTOL_TOLERANCES = Tolerances(reltol=1e-8, abstol=1e-16, vntol=1e-11)
+SELFCHECK_EDGE_STEP = 2.5e-12
+ABSTOL_CHANGE = ("sg13g2_nand3_1", "000", "100")
+FIGURES = ("t90", "dc", "due")
+
+
+def edge_mid():
+    return EDGE_START + EDGE_TIME / 2
+
+
+def reference_data(ports, corner, settlings, tolerances, edge_step):
+    """Settling results of one cell from its ngspice runs, in the layout of results.check_settling."""
+    nets = cell_nets(ports)
+    transitions = []
+    for found in settlings:
+        figures = {}
+        for net in nets:
+            figure = waveform.measure(found.time, found.waveforms[net], found.dc_before[net], found.dc_after[net],
+                                      edge_mid(), f"{found.transition} net {net}")
+            figures[net] = figure.fields()
+        transitions.append({"inputs": list(found.transition.pins), "from": found.transition.before,
+                            "to": found.transition.after, "wall_s": found.wall_s, "span_s": found.span,
+                            "tries": found.tries, "nets": figures})
+    return {
+        "schema": results.SETTLING_SCHEMA, "source": "ngspice", "cell": ports.cell, "corner": corner.name,
+        "vdd": corner.vdd, "temp": corner.temp, "inputs": list(ports.inputs), "internal_nets": nets,
+        "edge_start_s": EDGE_START, "edge_s": EDGE_TIME,
+        "options": {"reltol": tolerances.reltol, "abstol": tolerances.abstol, "vntol": tolerances.vntol,
+                    "edge_step_s": edge_step},
+        "transitions": transitions,
+    }
+
+
+def figure_row(cell, change, net, figure, model, reference, error, bound, miss=None):
+    ratio = abs(error) / bound if bound > 0 else math.inf
+    return {"cell": cell, "change": change, "net": net, "figure": figure, "model": model, "reference": reference,
+            "error": error, "bound": bound, "ratio": ratio, "miss": ratio > 1 if miss is None else miss}
+
+
+def compare(model, reference):
+    """Rows of every net of every change that the reference ran: t90 and final DC where both have a
+    figure, due where they disagree. A net that neither gives a figure adds no row."""
+    cell = reference["cell"]
+    if sorted(model["internal_nets"]) != sorted(reference["internal_nets"]):
+        raise SettleProofError(f"{cell}: model nets {' '.join(sorted(model['internal_nets']))} differ from the "
+                               f"reference nets {' '.join(sorted(reference['internal_nets']))}")
+    runs = {(found["from"], found["to"]): found for found in model["transitions"]}
+    rows = []
+    for theirs in reference["transitions"]:
+        change = results.transition_name(cell, theirs["inputs"], theirs["from"], theirs["to"])
+        ours = runs.get((theirs["from"], theirs["to"]))
+        if ours is None:
+            raise SettleProofError(f"{change}: the model results hold no such change (run make settle)")
+        for net in reference["internal_nets"]:
+            mine, ref = ours["nets"][net], theirs["nets"][net]
+            if mine["due"] != ref["due"]:
+                departures = (mine["peak_V"] - mine["dc_after_V"], ref["peak_V"] - ref["dc_after_V"])
+                miss = waveform.due_disagreement(*departures)
+                rows.append(figure_row(cell, change, net, "due", departures[0], departures[1],
+                                       abs(departures[0]) - abs(departures[1]), 0.05 * waveform.DUE, miss))
+                continue
+            if not ref["due"]:
+                continue
+            rows.append(figure_row(cell, change, net, "t90", mine["t90_s"], ref["t90_s"],
+                                   mine["t90_s"] - ref["t90_s"], T90_BOUND * abs(ref["t90_s"])))
+            rows.append(figure_row(cell, change, net, "dc", mine["dc_after_V"], ref["dc_after_V"],
+                                   mine["dc_after_V"] - ref["dc_after_V"], DC_BOUND * ref["band_V"]))
+    return rows
+
+
+def compare_runs(normal, tight, label):
+    """Self-check rows: each t90 of a tighter run against the normal run, within SELFCHECK_BOUND."""
+    rows = []
+    runs = {(found["from"], found["to"]): found for found in normal["transitions"]}
+    for theirs in tight["transitions"]:
+        change = results.transition_name(normal["cell"], theirs["inputs"], theirs["from"], theirs["to"])
+        ours = runs.get((theirs["from"], theirs["to"]))
+        if ours is None:
+            raise SettleProofError(f"{change}: the normal reference run holds no such change")
+        for net in normal["internal_nets"]:
+            mine, ref = ours["nets"][net], theirs["nets"][net]
+            if mine["due"] != ref["due"]:
+                departures = (mine["peak_V"] - mine["dc_after_V"], ref["peak_V"] - ref["dc_after_V"])
+                rows.append(figure_row(normal["cell"], change, net, f"due ({label})", departures[0], departures[1],
+                                       abs(departures[0]) - abs(departures[1]), 0.05 * waveform.DUE,
+                                       waveform.due_disagreement(*departures)))
+            elif ref["due"]:
+                rows.append(figure_row(normal["cell"], change, net, f"t90 ({label})", mine["t90_s"], ref["t90_s"],
+                                       mine["t90_s"] - ref["t90_s"], SELFCHECK_BOUND * abs(ref["t90_s"])))
+    return rows
+
+
+def worst(rows):
+    """The row of largest ratio; on a tie the first."""
+    best = None
+    for row in rows:
+        if best is None or row["ratio"] > best["ratio"]:
+            best = row
+    return best
+
+
+# RUNS OF A CORNER
+
+def _reference_job(cell, corner_name, before, after, run_dir, tolerances, edge_step):
+    ports = cell_ports(cell)
+    transition = change(cell, ports.inputs, before, after)
+    return run_transition(ports, config.corner(corner_name), transition, run_dir, tolerances, edge_step)
+
+
+def references(corner, changes, jobs, runs, tolerances, edge_step, kind):
+    """{cell: ngspice settling results} of (cell, before, after) changes, one ngspice run per worker."""
+    found = {}
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(_reference_job, cell, corner.name, before, after,
+                               Path(runs) / kind / cell / f"{before}_to_{after}", tolerances, edge_step):
+                   (cell, before, after) for cell, before, after in changes}
+        try:
+            for future in as_completed(futures):
+                found[futures[future]] = future.result()
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+    data = {}
+    for cell in dict.fromkeys(cell for cell, _, _ in changes):
+        settlings = [found[key] for key in changes if key[0] == cell]
+        data[cell] = reference_data(cell_ports(cell), corner, settlings, tolerances, edge_step)
+    return data
+
+
+def subset(data, changes):
+    """The transitions of data that are among the (cell, before, after) changes, in data's order."""
+    wanted = {(before, after) for cell, before, after in changes if cell == data["cell"]}
+    return dict(data, transitions=[found for found in data["transitions"] if (found["from"], found["to"]) in wanted])
+
+
+# REPORT
+
+HEADER = ("cell", "input", "from", "to", "net", "dc_before_V", "dc_after_V", "peak_V", "t90_s", "slope_s_per_V")
+
+
+def report_paths(corner_name, partial=False):
+    # A proof of some cells or of the sample is kept away from reports/, so report-update never copies it.
+    folder = config.build_dir() / ("proof" if partial else "reports")
+    return folder / f"settling_{corner_name}.md", folder / f"settling_{corner_name}.csv"
+
+
+def committed_paths(corner_name):
+    folder = config.ROOT / "reports"
+    return folder / f"settling_{corner_name}.md", folder / f"settling_{corner_name}.csv"
+
+
+def csv_text(models, footer):
+    lines = [",".join(HEADER)]
+    for data in models.values():
+        for found in data["transitions"]:
+            for net in data["internal_nets"]:
+                figure = found["nets"][net]
+                if not figure["due"]:
+                    continue
+                values = [data["cell"], "+".join(found["inputs"]), found["from"], found["to"], net]
+                values += [f"{figure[key]:.6g}" for key in HEADER[5:]]
+                lines.append(",".join(values))
+    return "\n".join(lines) + f"\n# {footer}\n"
+
+
+def _seconds(value):
+    for scale, unit in ((1e-3, "ms"), (1e-6, "us"), (1e-9, "ns")):
+        if abs(value) >= scale:
+            return f"{value / scale:.4g} {unit}"
+    return f"{value / 1e-12:.4g} ps"
+
+
+def describe(row):
+    if row is None:
+        return "none"
+    if row["figure"].startswith("dc"):
+        return (f"{row['change']} {row['net']}: {row['model'] * 1e3:.6g} mV against {row['reference'] * 1e3:.6g} mV, "
+                f"{row['ratio']:.3g} of its bound")
+    if row["figure"].startswith("due"):
+        return (f"{row['change']} {row['net']}: peak departure {row['model'] * 1e3:.4g} mV against "
+                f"{row['reference'] * 1e3:.4g} mV")
+    relative = row["error"] / row["reference"] * 100
+    return (f"{row['change']} {row['net']}: {_seconds(row['model'])} against {_seconds(row['reference'])} "
+            f"({relative:+.2f} %)")
+
+
+def markdown_text(corner, models, proved, rows, checks, notes, footer, which):
+    lines = [
+        f"# Settling at {corner.name}",
+        "",
+        f"We give the settling time t90 of every internal net after every single-input change of the characterised "
+        f"cells ({corner.models}, {corner.vdd:g} V, {corner.temp:g} °C), from the transient solver on the device "
+        f"tables. Each input ramps rail to rail in 50 ps from 100 ps, and t90 is the last time the net is outside "
+        f"a band around its final DC value, from the 50 % point of the ramp. The band is 10 % of the net's DC "
+        f"excursion and never under 1 mV. A net has a figure where its largest departure from the final DC value "
+        f"reaches 10 mV. The CSV file beside this report holds every figure of the model under the header "
+        f"`{','.join(HEADER)}`, with a last comment line starting with `#` that names the command and commit.",
+        "",
+        f"The proof ran `decks/cell_settling.sp` in ngspice for "
+        f"{'every change of the model' if which == 'every' else 'the committed sample of stackleak.toml'}. "
+        f"Each t90 must agree with the reference within {T90_BOUND * 100:g} %, and the final DC value of each net "
+        f"with a figure within {DC_BOUND * 100:g} % of the reference band. Model and reference must agree on "
+        f"whether a figure is due, unless the smaller peak departure is within 5 % of 10 mV.",
+        "",
+        "| cell | changes | nets with a figure | nets without | changes proved | figures proved | misses "
+        "| worst t90 error | worst DC error |",
+        "|---|---:|---:|---:|---:|---:|---:|---|---|",
+    ]
+    for cell, data in models.items():
+        figures = [found["nets"][net] for found in data["transitions"] for net in data["internal_nets"]]
+        due = sum(figure["due"] for figure in figures)
+        mine = [row for row in rows if row["cell"] == cell]
+        changes = len(proved[cell]["transitions"]) if cell in proved else 0
+        t90 = worst([row for row in mine if row["figure"] == "t90"])
+        dc = worst([row for row in mine if row["figure"] == "dc"])
+        lines.append(f"| {cell} | {len(data['transitions'])} | {due} | {len(figures) - due} | {changes} | "
+                     f"{sum(row['figure'] == 't90' for row in mine)} | {sum(row['miss'] for row in mine)} | "
+                     f"{describe(t90)} | {describe(dc)} |")
+
+    model_wall = sum(found["wall_s"] for data in models.values() for found in data["transitions"]
+                     if any((found["from"], found["to"]) == (ref["from"], ref["to"])
+                            for ref in proved.get(data["cell"], {"transitions": []})["transitions"]))
+    spice_wall = sum(found["wall_s"] for data in proved.values() for found in data["transitions"])
+    count = sum(len(data["transitions"]) for data in proved.values())
+    lines += [
+        "",
+        f"The worst t90 error is {describe(worst([row for row in rows if row['figure'] == 't90']))}. "
+        f"The worst final DC error is {describe(worst([row for row in rows if row['figure'] == 'dc']))}.",
+        "",
+        f"For the same {count} changes the model took {model_wall:.1f} s and ngspice {spice_wall:.1f} s, each "
+        f"summed over its runs on one thread (ngspice with every span it tried).",
+        "",
+        "## Self-check",
+        "",
+        f"The committed sample was rerun at reltol {SELFCHECK_TOLERANCES.reltol:g} and vntol "
+        f"{SELFCHECK_TOLERANCES.vntol:g} with a {SELFCHECK_EDGE_STEP * 1e12:g} ps edge step, and "
+        f"{ABSTOL_CHANGE[0]} {ABSTOL_CHANGE[1]} to {ABSTOL_CHANGE[2]} also at abstol {ABSTOL_TOLERANCES.abstol:g}. "
+        f"Each t90 must agree with the normal run within {SELFCHECK_BOUND * 100:g} %.",
+        "",
+    ]
+    if checks:
+        lines.append(f"{len(checks)} figures, {sum(row['miss'] for row in checks)} missed; the worst is "
+                     f"{describe(worst(checks))}.")
+    lines += [f"{note}" for note in notes]
+    misses = [row for row in rows + checks if row["miss"]]
+    lines += ["", "## Misses", ""]
+    lines += [f"- {row['figure']} {describe(row)}" for row in misses] or ["None."]
+    lines += ["", "## Longest settling", "", "| cell | t90 | change | net |", "|---|---:|---|---|"]
+    for cell, data in models.items():
+        longest = None
+        for found in data["transitions"]:
+            for net in data["internal_nets"]:
+                figure = found["nets"][net]
+                if figure["due"] and (longest is None or figure["t90_s"] > longest[0]):
+                    name = results.transition_name(cell, found["inputs"], found["from"], found["to"])
+                    longest = (figure["t90_s"], name, net)
+        if longest:
+            lines.append(f"| {cell} | {_seconds(longest[0])} | {longest[1]} | {longest[2]} |")
+    lines += ["", footer, ""]
+    return "\n".join(lines)
+
+
+# PROOF
+
+def prove_settling(corner, names, command, which="every", jobs=None, runs=None, selfcheck=True, partial=False,
+                   report=print):
+    """Prove the model's settling results of the named cells against ngspice. Returns 0, or 1 on a miss.
+
+    partial marks a proof of some cells only, whose report stays out of the corner's reports.
+    """
+    runs = Path(runs) if runs is not None else config.build_dir() / "runs" / "settling" / corner.name
+    models = {name: results.read_settling(results.settling_path(corner.name, name, "stack"), name, corner, "stack")
+              for name in names}
+    sample = [entry for entry in config.settling_changes("sample") if entry[0] in names]
+    if which == "sample":
+        changes = sample
+    elif which == "every":
+        changes = [(name, found["from"], found["to"]) for name, data in models.items() for found in data["transitions"]]
+    else:
+        raise SettleProofError(f"settling proof: {which!r} is neither every nor sample")
+
+    start = time.perf_counter()
+    proved = references(corner, changes, jobs, runs, REFERENCE_TOLERANCES, EDGE_STEP, "reference")
+    for cell, data in proved.items():
+        results.write_settling(data, results.settling_path(corner.name, cell, "ngspice"))
+    rows = [row for cell, data in proved.items() for row in compare(models[cell], data)]
+
+    checks, notes = [], []
+    if selfcheck:
+        tight = references(corner, sample, jobs, runs, SELFCHECK_TOLERANCES, SELFCHECK_EDGE_STEP, "selfcheck")
+        for cell, data in tight.items():
+            checks += compare_runs(subset(proved[cell], sample), data, "reltol and vntol")
+        cell = ABSTOL_CHANGE[0]
+        if cell in proved and ABSTOL_CHANGE in changes:
+            tightest = references(corner, [ABSTOL_CHANGE], jobs, runs, ABSTOL_TOLERANCES, SELFCHECK_EDGE_STEP,
+                                  "selfcheck_abstol")
+            checks += compare_runs(subset(proved[cell], [ABSTOL_CHANGE]), tightest[cell], "abstol too")
+        else:
+            notes.append(f"The abstol rerun was not made, because {ABSTOL_CHANGE[0]} {ABSTOL_CHANGE[1]} to "
+                         f"{ABSTOL_CHANGE[2]} is not among the proved changes.")
+    else:
+        notes.append("The self-check was not run.")
+
+    markdown_path, csv_path = report_paths(corner.name, partial or which == "sample")
+    outputs = [markdown_path, csv_path, *committed_paths(corner.name)]
+    footer = f"Written by `{command}` {provenance(config.ROOT, outputs)}."
+    results.write_output(markdown_path, markdown_text(corner, models, proved, rows, checks, notes, footer, which))
+    results.write_output(csv_path, csv_text(models, footer))
+
+    missed = [row for row in rows + checks if row["miss"]]
+    figures = sum(row["figure"] == "t90" for row in rows)
+    report(f"settling proof {corner.name}: {len(changes)} changes, {figures} t90 figures, {len(checks)} self-check "
+           f"figures, {len(missed)} missed, {time.perf_counter() - start:.1f} s, {config.shown(markdown_path)}")
+    for row in missed:
+        report(f"settling proof {corner.name}: miss, {row['figure']} {describe(row)}")
+    return 1 if missed else 0
+
+
+def missing_reports(corner_names):
+    return [f"{path}: no built settling report; run make proof" for name in corner_names
+            for path in report_paths(name) if not path.is_file()]
+
+
+def update_reports(corner_names):
+    """Copy each corner's built settling report and CSV to reports/."""
+    missing = missing_reports(corner_names)
+    if missing:
+        raise SettleProofError("; ".join(missing))
+    return [(name, results.write_output(committed, built.read_text())) for name in corner_names
+            for built, committed in zip(report_paths(name), committed_paths(name))]

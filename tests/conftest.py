@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from stackleak import leakage, liberty, netlist, proof, tables
+from stackleak import leakage, liberty, netlist, proof, settle_proof, tables
 from stackleak.config import ConfigError, corner, kit_root
 
 TT = "tt_1p20V_27C"
@@ -58,6 +58,9 @@ def build(tmp_path, monkeypatch, umask):
     monkeypatch.setattr(proof, "committed_report", lambda name: tmp_path / "reports" / f"proof_{name}.md")
     monkeypatch.setattr(leakage, "committed_paths", lambda name: (tmp_path / "reports" / f"leakage_{name}.md",
                                                                  tmp_path / "reports" / f"leakage_{name}.csv"))
+    monkeypatch.setattr(settle_proof, "committed_paths",
+                        lambda name: (tmp_path / "reports" / f"settling_{name}.md",
+                                      tmp_path / "reports" / f"settling_{name}.csv"))
     return tmp_path / "build"
 
 

@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from stackleak import cli, config, leakage, proof, results
+from stackleak import cli, config, leakage, proof, results, settle_proof
 
 RUNS = config.build_dir() / "runs" / "test_cli"
 TT = "tt_1p20V_27C"
@@ -19,6 +19,24 @@ SS = "ss_1p08V_125C"
 @pytest.fixture(scope="module")
 def references():
     return {cell: proof.run_reference(cell, TT, RUNS / "fixture") for cell in (NAND3, NOR4)}
+
+
+@pytest.fixture(autouse=True)
+def settling(monkeypatch):
+    """The settling proof of proof, replaced by one that writes its reports and returns status["code"].
+
+    tests/test_settle_proof.py tests the proof itself, and CI runs it on the committed sample.
+    """
+    status = {"code": 0, "calls": []}
+
+    def fake(corner, names, command, which="every", jobs=None, partial=False, **given):
+        status["calls"].append((corner.name, list(names), which, jobs))
+        for path in settle_proof.report_paths(corner.name, partial or which == "sample"):
+            results.write_output(path, f"{path.name} of {corner.name}\n")
+        return status["code"]
+
+    monkeypatch.setattr(settle_proof, "prove_settling", fake)
+    return status
 
 
 @pytest.fixture()
@@ -244,6 +262,8 @@ def test_report_update_copies_nothing_when_one_corner_is_missing(build, tmp_path
     built.write_text("tt report\n")
     for path in leakage.report_paths(TT) + leakage.report_paths(SS):
         path.write_text(f"{path.name}\n")
+    for path in settle_proof.report_paths(TT) + settle_proof.report_paths(SS):
+        path.write_text(f"{path.name}\n")
     assert cli.main(["report-update"]) == 2
     assert f"proof_{SS}.md: no built proof report; run make proof" in capsys.readouterr().err
     assert not (tmp_path / "reports").exists()
@@ -253,6 +273,28 @@ def test_report_update_copies_nothing_when_one_corner_is_missing(build, tmp_path
     assert (tmp_path / "reports" / f"proof_{TT}.md").read_text() == "tt report\n"
     assert (tmp_path / "reports" / f"proof_{SS}.md").read_text() == "ss report\n"
     assert (tmp_path / "reports" / f"leakage_{SS}.csv").read_text() == f"leakage_{SS}.csv\n"
+
+
+@pytest.mark.parametrize("argv, which", [([], "every"), (["--settling", "sample"], "sample")])
+@pytest.mark.parametrize("code", [0, 1])
+def test_proof_runs_the_settling_proof_of_every_characterised_cell(monkeypatch, settling, argv, which, code):
+    monkeypatch.setattr(config, "characterised", lambda: {TT: [NAND3, NOR4]})
+    monkeypatch.setattr(proof, "prove", lambda corner, command, selfcheck, **given: 0)
+    settling["code"] = code
+    assert cli.main(["proof", "-j", "3", *argv]) == code
+    assert settling["calls"] == [(TT, [NAND3, NOR4], which, 3)]
+
+
+def test_settling_proof_of_the_sample_or_some_cells_stays_out_of_reports(build):
+    assert settle_proof.report_paths(TT) == (build / "reports" / f"settling_{TT}.md", build / "reports" / f"settling_{TT}.csv")
+    assert settle_proof.report_paths(TT, partial=True)[0] == build / "proof" / f"settling_{TT}.md"
+
+
+def test_proof_states_runs_no_settling_proof(monkeypatch, settling):
+    monkeypatch.setattr(config, "characterised", lambda: {TT: [NAND3]})
+    monkeypatch.setattr(proof, "prove", lambda corner, command, selfcheck, **given: 0)
+    assert cli.main(["proof-states", "-j", "1"]) == 0
+    assert settling["calls"] == []
 
 
 @pytest.mark.parametrize("step", ["proof", "proof-states"])

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from stackleak import cli, config, leakage, liberty, proof, results
+from stackleak import cli, config, leakage, liberty, proof, results, settle_proof
 from stackleak.leakage import LeakageError
 from stackleak.results import ResultsError
 
@@ -224,10 +224,12 @@ def test_report_update_copies_nothing_while_a_leakage_file_is_missing(build, tmp
     built_proof.parent.mkdir(parents=True)
     built_proof.write_text("proof report\n")
     built_markdown.write_text("leakage report\n")
+    for path in settle_proof.report_paths(TT):
+        path.write_text(f"{path.name}\n")
     assert cli.main(["report-update", "--corner", TT]) == 2
     err = capsys.readouterr().err
     assert f"{built_table}: no built leakage report; run make lib" in err
-    assert "leakage_tt_1p20V_27C.md" not in err and "proof_" not in err
+    assert "leakage_tt_1p20V_27C.md" not in err and "proof_" not in err and "settling_" not in err
     assert not (tmp_path / "reports").exists()
 
     built_table.write_text("cell,when\n")
@@ -236,3 +238,17 @@ def test_report_update_copies_nothing_while_a_leakage_file_is_missing(build, tmp
     assert (copied / f"proof_{TT}.md").read_text() == "proof report\n"
     assert (copied / f"leakage_{TT}.md").read_text() == "leakage report\n"
     assert (copied / f"leakage_{TT}.csv").read_text() == "cell,when\n"
+    assert (copied / f"settling_{TT}.csv").read_text() == f"settling_{TT}.csv\n"
+
+
+def test_report_update_copies_nothing_while_a_settling_file_is_missing(build, tmp_path, capsys):
+    proof.report_path(TT).parent.mkdir(parents=True)
+    proof.report_path(TT).write_text("proof report\n")
+    for path in leakage.report_paths(TT):
+        path.write_text(f"{path.name}\n")
+    markdown, table = settle_proof.report_paths(TT)
+    markdown.write_text("settling report\n")
+    assert cli.main(["report-update", "--corner", TT]) == 2
+    err = capsys.readouterr().err
+    assert f"{table}: no built settling report; run make proof" in err and "leakage_" not in err
+    assert not (tmp_path / "reports").exists()

@@ -726,7 +726,7 @@ def test_kit_table_note():
 
 # REFERENCE INDEPENDENCE
 
-MODEL_PATH = {"stack", "tables", "liberty", "netlist", "split"}
+MODEL_PATH = {"stack", "tables", "liberty", "netlist", "split", "settle"}
 
 
 def import_graph(package):
@@ -778,7 +778,7 @@ def test_proof_reaches_no_model_module():
     assert {"proof", "results", "ngspice", "config"} | MODEL_PATH <= set(graph)
     assert reached(graph, "proof") & MODEL_PATH == set()
     assert reached(graph, "results") & MODEL_PATH == set()
-    assert reached(graph, "proof") == {"__init__", "config", "ngspice", "results"}
+    assert reached(graph, "proof") == {"__init__", "config", "ngspice", "results", "waveform"}
 
 
 def test_liberty_reaches_neither_netlist_nor_tables():

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
-from stackleak import config, settle, stack, tables
+from stackleak import config, proof, settle, settle_proof, stack, tables, waveform
 
 TT = "tt_1p20V_27C"
 
@@ -156,3 +156,33 @@ def test_single_changes_cover_every_state_and_pin(nand3):
     assert changes[0] == ({"A": 0, "B": 0, "C": 0}, ("A",))
     assert changes[-1] == ({"A": 1, "B": 1, "C": 1}, ("C",))
     assert len({(stack.label(cell, state), pins) for state, pins in changes}) == 24
+
+
+# A SECOND SIMULATION
+# signoff does not simulate settling, so each kind of figure in the settling CSV is held once
+# against ngspice here: the DC values, the peak, t90 and its slope.
+
+@pytest.mark.slow
+def test_nand3_111_to_000_against_ngspice(nand3):
+    cell, found = nand3
+    corner = config.corner(TT)
+    dc = {stack.label(cell, state): stack.solve_state(cell, found, corner.vdd, state).nodes
+          for state in stack.states(cell)}
+    state, pins = settle.change_of(cell, "111", "000")
+    model = settle.settle_transition(cell, found, corner.vdd, state, pins, dc)["figures"]
+    ports = proof.cell_ports(cell.name)
+    transition = settle_proof.change(cell.name, ports.inputs, "111", "000")
+    run = settle_proof.run_transition(ports, corner, transition, config.build_dir() / "runs" / "test_settle" / "nand3")
+    for net in ("net2", "net3"):
+        ours = model[net]
+        theirs = waveform.measure(run.time, run.waveforms[net], run.dc_before[net], run.dc_after[net],
+                                  settle.edge_mid(), net)
+        print(f"{net}: model {ours}, ngspice {theirs}")
+        assert ours.dc_before == pytest.approx(theirs.dc_before, abs=1e-6)
+        assert ours.dc_after == pytest.approx(theirs.dc_after, rel=1e-3)
+        assert ours.peak == pytest.approx(theirs.peak, rel=0.02)
+        assert ours.peak < -0.35
+        assert ours.t90 == pytest.approx(theirs.t90, rel=0.05)
+        assert 35e-6 < ours.t90 < 55e-6
+        assert ours.slope == pytest.approx(theirs.slope, rel=0.1)
+        assert ours.slope > 0

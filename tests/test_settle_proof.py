@@ -3,14 +3,15 @@ from pathlib import Path
 
 import pytest
 
-from stackleak import config, proof
+from stackleak import config, proof, results, waveform
 from stackleak import settle_proof as settle
+from stackleak import settle_proof
 from test_proof import PACKAGE, import_graph, reached
 
 CASES = Path(__file__).parent / "cases"
 RUNS = config.build_dir() / "runs" / "test_settle_proof"
 TT = "tt_1p20V_27C"
-S1 = settle.Transition("sg13g2_a21oi_1", "A2", "011", "001")
+S1 = settle.Transition("sg13g2_a21oi_1", ("A2",), "011", "001")
 
 
 @pytest.fixture(scope="module")
@@ -57,11 +58,24 @@ def test_deck_holds_tolerances_and_edge_points(a21oi_ports):
 def test_three_input_cell_has_24_transitions_in_order():
     found = settle.transitions(["A", "B", "C"], "sg13g2_nand3_1")
     assert len(found) == 24 == len(set(found))
-    assert [(item.pin, item.before, item.after) for item in found[:4]] == [
-        ("A", "000", "100"), ("B", "000", "010"), ("C", "000", "001"), ("A", "001", "101")]
-    assert [(item.pin, item.before, item.after) for item in found[-3:]] == [
-        ("A", "111", "011"), ("B", "111", "101"), ("C", "111", "110")]
+    assert [(item.pins, item.before, item.after) for item in found[:4]] == [
+        (("A",), "000", "100"), (("B",), "000", "010"), (("C",), "000", "001"), (("A",), "001", "101")]
+    assert [(item.pins, item.before, item.after) for item in found[-3:]] == [
+        (("A",), "111", "011"), (("B",), "111", "101"), (("C",), "111", "110")]
     assert str(found[-3]) == "sg13g2_nand3_1 A 111 to 011"
+
+
+def test_change_of_several_inputs_ramps_them_together(tmp_path):
+    ports = proof.cell_ports("sg13g2_nand3_1")
+    transition = settle.change("sg13g2_nand3_1", ports.inputs, "111", "000")
+    assert transition.pins == ("A", "B", "C") and str(transition) == "sg13g2_nand3_1 A+B+C 111 to 000"
+    deck = settle.render_deck(ports, config.corner(TT), transition, settle.REFERENCE_TOLERANCES, 1e-6).splitlines()
+    ramps = [line for line in deck if line.startswith("Vin_") and " pwl(0 1.2 1e-10 1.2 " in line]
+    assert len(ramps) == 3 and all(line.endswith(" 1.5e-10 0)") for line in ramps)
+    with pytest.raises(settle.SettleProofError, match="sg13g2_nand3_1: 101 to 101 changes no input"):
+        settle.change("sg13g2_nand3_1", ports.inputs, "101", "101")
+    with pytest.raises(settle.SettleProofError, match="sg13g2_nand3_1: '10' is not a state of A B C"):
+        settle.change("sg13g2_nand3_1", ports.inputs, "10", "101")
 
 
 # RUN OUTPUT
@@ -102,11 +116,93 @@ def test_s1_completes_with_net1_below_ground(s1):
     assert s1.time[0] == 0.0 and s1.time[-1] == pytest.approx(s1.span)
     assert net1.min() < -0.2
     assert abs(s1.dc_before["net1"]) < 1e-6 and abs(s1.dc_after["net1"]) < 1e-6
-    assert abs(net1[-1] - s1.dc_after["net1"]) <= settle.SETTLED * settle.BAND_FLOOR
+    assert abs(net1[-1] - s1.dc_after["net1"]) <= settle.SETTLED * waveform.BAND_FLOOR
     assert s1.span == pytest.approx(1e-4) and s1.tries == 3
 
 
 # REFERENCE INDEPENDENCE
 
 def test_settle_proof_reaches_no_model_module():
-    assert reached(import_graph(PACKAGE), "settle_proof") == {"__init__", "config", "ngspice", "proof", "results"}
+    assert reached(import_graph(PACKAGE), "settle_proof") == {"__init__", "config", "ngspice", "proof", "results",
+                                                              "waveform"}
+
+
+# FIGURES
+
+def net_figure(dc_before, dc_after, peak, t90=None, slope=1e-9):
+    band = waveform.band(dc_before, dc_after)
+    due = abs(peak - dc_after) >= waveform.DUE
+    return {"dc_before_V": dc_before, "dc_after_V": dc_after, "band_V": band, "peak_V": peak, "due": due,
+            "t90_s": t90 if due else None, "slope_s_per_V": slope if due else None}
+
+
+def settling(source, figures, nets=("Y", "net1")):
+    """One cell_x change A 01 to 11 with the given {net: figure}."""
+    extra = {"stack": {"steps": 10, "rejected": 0}, "ngspice": {"span_s": 1e-6, "tries": 1}}[source]
+    data = {"schema": results.SETTLING_SCHEMA, "source": source, "cell": "cell_x", "corner": TT, "vdd": 1.2,
+            "temp": 27.0, "inputs": ["A", "B"], "internal_nets": list(nets), "edge_start_s": 100e-12,
+            "edge_s": 50e-12,
+            "transitions": [{"inputs": ["A"], "from": "01", "to": "11", "wall_s": 1.0, **extra, "nets": figures}]}
+    if source == "ngspice":
+        data["options"] = {"reltol": 1e-7, "abstol": 1e-15, "vntol": 1e-10, "edge_step_s": 5e-12}
+    return results.check_settling(data, "case")
+
+
+def rows_of(model, reference):
+    return {(row["net"], row["figure"]): row for row in settle_proof.compare(settling("stack", model),
+                                                                             settling("ngspice", reference))}
+
+
+def test_t90_just_inside_and_just_past_five_percent():
+    reference = {"Y": net_figure(1.2, 0.0, 1.2, 10e-12, -1e-10), "net1": net_figure(0.0, 0.067, -0.4, 40e-6, 3e-3)}
+    inside = {"Y": net_figure(1.2, 0.0, 1.2, 10.49e-12, -1e-10), "net1": net_figure(0.0, 0.067, -0.4, 41.9e-6, 3e-3)}
+    past = {"Y": net_figure(1.2, 0.0, 1.2, 9.49e-12, -1e-10), "net1": net_figure(0.0, 0.067, -0.4, 42.1e-6, 3e-3)}
+    rows = rows_of(inside, reference)
+    assert not rows["Y", "t90"]["miss"] and not rows["net1", "t90"]["miss"]
+    assert rows["net1", "t90"]["ratio"] == pytest.approx(1.9e-6 / 2e-6)
+    rows = rows_of(past, reference)
+    assert rows["Y", "t90"]["miss"] and rows["net1", "t90"]["miss"]
+    assert rows["Y", "t90"]["error"] == pytest.approx(-0.51e-12)
+
+
+def test_final_dc_held_to_five_percent_of_the_band():
+    # band 6.7 mV, so the final value may move 0.335 mV
+    reference = {"Y": net_figure(1.2, 0.0, 1.2, 10e-12), "net1": net_figure(0.0, 0.067, -0.4, 40e-6)}
+    model = {"Y": net_figure(1.2, 0.0, 1.2, 10e-12), "net1": net_figure(0.0, 0.06733, -0.4, 40e-6)}
+    assert not rows_of(model, reference)["net1", "dc"]["miss"]
+    model["net1"] = net_figure(0.0, 0.06734, -0.4, 40e-6)
+    row = rows_of(model, reference)["net1", "dc"]
+    assert row["miss"] and row["bound"] == pytest.approx(0.335e-3)
+
+
+@pytest.mark.parametrize("smaller, miss", [(9.4e-3, True), (9.6e-3, False)])
+@pytest.mark.parametrize("model_due", [True, False])
+def test_due_disagreement_is_a_miss_unless_near_ten_millivolts(smaller, miss, model_due):
+    due, short = net_figure(0.0, 0.0, 10.5e-3, 1e-9), net_figure(0.0, 0.0, smaller)
+    reference = {"Y": net_figure(1.2, 0.0, 1.2, 10e-12), "net1": short if model_due else due}
+    model = {"Y": net_figure(1.2, 0.0, 1.2, 10e-12), "net1": due if model_due else short}
+    rows = rows_of(model, reference)
+    assert rows["net1", "due"]["miss"] is miss
+    assert ("net1", "t90") not in rows
+
+
+def test_nets_without_a_figure_add_no_row():
+    reference = {"Y": net_figure(1.2, 0.0, 1.2, 10e-12), "net1": net_figure(0.0, 0.0, 5e-3)}
+    rows = rows_of(dict(reference), reference)
+    assert sorted(rows) == [("Y", "dc"), ("Y", "t90")]
+
+
+def test_worst_row_in_both_orders():
+    first = {"ratio": 0.4, "net": "a"}
+    second = {"ratio": 0.7, "net": "b"}
+    assert settle_proof.worst([first, second])["net"] == "b"
+    assert settle_proof.worst([second, first])["net"] == "b"
+    assert settle_proof.worst([]) is None
+
+
+def test_change_missing_from_the_model_fails_naming_it():
+    reference = settling("ngspice", {"Y": net_figure(1.2, 0.0, 1.2, 10e-12), "net1": net_figure(0.0, 0.0, 1e-3)})
+    model = settling("stack", {"Y": net_figure(1.2, 0.0, 1.2, 10e-12), "net1": net_figure(0.0, 0.0, 1e-3)})
+    model["transitions"][0].update({"inputs": ["B"], "from": "00", "to": "01"})
+    with pytest.raises(settle_proof.SettleProofError, match="cell_x A 01 to 11: the model results hold no such change"):
+        settle_proof.compare(model, reference)

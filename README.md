@@ -9,13 +9,15 @@ stackleak characterises the standby leakage of IHP SG13G2 standard cells with th
 | read the kit cell netlist | `stackleak/netlist.py` | cells, devices, device types |
 | sweep each device type (`decks/device_sweep.sp`) | `stackleak/tables.py` | `build/tables/CORNER/CODE/TYPE.npz` |
 | solve KCL per state, and trace the leakage to its sinks | `stackleak/stack.py`, `stackleak/split.py` | `build/results/CORNER/CELL.json` (schema in `stackleak/results.py`) |
+| integrate the node charge after every input change, and measure t90 | `stackleak/settle.py`, `stackleak/waveform.py` | `build/results/CORNER/settling/stack/CELL.json` |
 | run each state in ngspice (`decks/cell_states.sp`) and compare | `stackleak/proof.py` | `build/reports/proof_CORNER.md` |
+| run each input change in ngspice (`decks/cell_settling.sp`) and compare | `stackleak/settle_proof.py` | `build/reports/settling_CORNER.md` and `.csv` |
 | write Liberty | `stackleak/liberty.py` | `build/lib/stackleak_sg13g2_CORNER.lib` |
 | report each state's parts, gate ratio and rank | `stackleak/leakage.py` | `build/reports/leakage_CORNER.md` and `.csv` |
 
-The characterised cells and corners are the committed list in `stackleak.toml`. At present that is every cell of the plan at tt_1p20V_27C (mos_tt, 1.20 V, 27 °C): sg13g2_nand3_1, nor4_2, a21oi_1, o21ai_1, mux2_1, xor2_1, inv_1, buf_1 and nand2_1. Everything else the specification asks for is listed in `signoff/pending`. The table store is described in `doc/tables.rst`, the leakage parts in `doc/components.rst` and the proof in `doc/proof.rst`.
+The characterised cells and corners are the committed list in `stackleak.toml`. At present that is every cell of the plan at tt_1p20V_27C (mos_tt, 1.20 V, 27 °C): sg13g2_nand3_1, nor4_2, a21oi_1, o21ai_1, mux2_1, xor2_1, inv_1, buf_1 and nand2_1. Everything else the specification asks for is listed in `signoff/pending`. The table store is described in `doc/tables.rst`, the leakage parts in `doc/components.rst`, the proof in `doc/proof.rst` and the settling times in `doc/settling.rst`.
 
-The committed `reports/` hold, per corner, the proof report and the leakage report. The leakage CSV (`reports/leakage_CORNER.csv`) is meant as reference data for power tools: one row per state under the header `cell,when,total_pW,channel_pA,igs_pA,igd_pA,igb_pA,junction_pA,gate_ratio,rank`, with a last comment line (`# Written by ...`) that names the command and commit.
+The committed `reports/` hold, per corner, the proof report, the leakage report and the settling report. The leakage CSV (`reports/leakage_CORNER.csv`) is meant as reference data for power tools: one row per state under the header `cell,when,total_pW,channel_pA,igs_pA,igd_pA,igb_pA,junction_pA,gate_ratio,rank`, with a last comment line (`# Written by ...`) that names the command and commit.
 
 ## Set-up
 
@@ -33,11 +35,16 @@ Both create `.venv` with the pinned packages of `pyproject.toml` on first use. W
 | `make tables` | sweeps every missing device table, with one progress line as each table starts and ends |
 | `make solve` | tables, then the stack solve of every state |
 | `make lib` | solve, the state proof without the reference self-check, Liberty under `build/lib/` and the leakage report under `build/reports/` |
-| `make proof` | the state proof with the reference self-check, report under `build/reports/` |
+| `make settle` | tables, then the transient of every single-input change of every state (and the extra changes of `stackleak.toml`) |
+| `make proof` | the state proof with the reference self-check, and the settling proof with its self-check, reports under `build/` |
 | `make proof-states` | the state proof without the self-check, the command of the `nand3_long_device` fault |
 | `make lib-update` | `make lib`, then copies the Liberty to `lib/` |
-| `make report-update` | `make lib` and `make proof`, then copies the proof and leakage reports to `reports/` |
+| `make report-update` | `make lib`, `make settle` and `make proof`, then copies the proof, leakage and settling reports to `reports/` |
 | `make test` | tables, then pytest |
+
+`make proof` proves every change that `make settle` ran. With `SETTLING=sample` it proves only the committed sample of `stackleak.toml` (at least nand3_1 111 to 000 and 000 to 100, the a21oi_1 edge of case S1, one xor2_1 edge whose inner net goes past VDD and one change of every other cell), which is what CI runs.
+
+The settling CSV (`reports/settling_CORNER.csv`) holds one row per figure under the header `cell,input,from,to,net,dc_before_V,dc_after_V,peak_V,t90_s,slope_s_per_V`, where `input` names the inputs that change, joined by `+`. A net whose peak departure from its final DC value stays under 10 mV has no row. Its last line is a comment that names the command and commit.
 
 Only the two update targets write outside `build/`, so a build leaves `git status` clean. `-j` defaults to the number of cores, and each ngspice session runs one thread. Every command exits with 0 when all passed, 1 on a proof miss and 2 on an input or tool error or a crash.
 
@@ -55,4 +62,4 @@ It re-simulates the written library, compares the committed `lib/` copy with a f
 
 ## CI
 
-`.ci/run` installs what it uses, then runs `make venv`, `make test`, `make lib`, `make proof` and `signoff run signoff/stackleak.toml`. It prints `signoff/pending`, and ends on the signoff verdict line, followed by its own reason where it fails: a failed step, a tracked file changed by the build, an accuracy check in `signoff/pending`, or a signoff FAIL or ERROR.
+`.ci/run` installs what it uses, then runs `make venv`, `make test`, `make lib`, `make settle`, `make proof SETTLING=sample` and `signoff run signoff/stackleak.toml`. It prints `signoff/pending`, and ends on the signoff verdict line, followed by its own reason where it fails: a failed step, a tracked file changed by the build, an accuracy check in `signoff/pending`, or a signoff FAIL or ERROR.
