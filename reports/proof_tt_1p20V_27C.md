@@ -10,15 +10,15 @@ The kit table typ_1p20V_25C is at 25 °C, 2 °C from this corner.
 
 | cell | states | pass | miss | worst leakage error | worst node error | worst ratio error | worst sum error | ranking |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_nand3_1 | 8 | 8 | 0 | 1e-05 at 110 (+0.0003 %, +0.0001 pA) | 0.000593 at 110, net3 (+5.82 µV) | 0.0049 at 010 (0.9994 against 0.9996) | 2.88e-06 at 100 (+2.9e-07 %) | least 110 in both, 16 pairs, 0 misordered |
-| sg13g2_nor4_2 | 16 | 16 | 0 | 0.000141 at 1000 (-0.00114 %, -0.00141 pA) | 0.00168 at 1000, net3 (+19.1 µV) | 0.0478 at 1101 (0.9963 against 0.9987) | 1.34e-06 at 1010 (+1.3e-07 %) | least 1100 in both, 88 pairs, 0 misordered |
-| sg13g2_a21oi_1 | 8 | 8 | 0 | 1.87e-05 at 111 (-0.000226 %, -0.000187 pA) | 6.21e-06 at 111, net2 (-0.00885 µV) | 0.000704 at 110 (0.3414 against 0.3414) | 1.75e-06 at 001 (-1.8e-07 %) | least 100 in both, 14 pairs, 0 misordered |
-| sg13g2_o21ai_1 | 8 | 8 | 0 | 1.86e-05 at 011 (-0.00013 %, -0.000186 pA) | 2.4e-06 at 001, net1 (-0.0227 µV) | 0.000619 at 101 (0.5453 against 0.5453) | 1.7e-06 at 000 (-1.7e-07 %) | least 000 in both, 19 pairs, 0 misordered |
-| sg13g2_mux2_1 | 8 | 8 | 0 | 8.33e-06 at 110 (-4.22e-05 %, -8.33e-05 pA) | 8.68e-06 at 100, net3 (-0.000434 µV) | 0.000254 at 100 (0.4464 against 0.4464) | 5.46e-07 at 111 (+5.5e-08 %) | least 010 in both, 13 pairs, 0 misordered |
-| sg13g2_xor2_1 | 4 | 4 | 0 | 4.55e-06 at 01 (-3.13e-05 %, -4.55e-05 pA) | 4.53e-06 at 01, net3 (-0.0383 µV) | 0.000417 at 11 (0.431 against 0.431) | 6.05e-07 at 01 (+6.1e-08 %) | least 10 in both, 0 pairs, 0 misordered |
-| sg13g2_inv_1 | 2 | 2 | 0 | 2.92e-06 at 1 (+4.1e-05 %, +2.92e-05 pA) | 1.01e-06 at 0, Y (-5.07e-05 µV) | 8.2e-06 at 1 (0.3012 against 0.3012) | 2.06e-05 at 0 (+2.1e-06 %) | least 0 in both, 1 pair, 0 misordered |
-| sg13g2_buf_1 | 2 | 2 | 0 | 1.89e-06 at 0 (+1.96e-05 %, +1.89e-05 pA) | 2.53e-07 at 1, net1 (+1.27e-05 µV) | 4.09e-06 at 0 (0.3633 against 0.3633) | 5.25e-07 at 1 (-5.2e-08 %) | least 1 in both, 0 pairs, 0 misordered |
-| sg13g2_nand2_1 | 4 | 4 | 0 | 5.37e-06 at 11 (+3.77e-05 %, +5.37e-05 pA) | 4.7e-06 at 10, net1 (-0.0398 µV) | 5.7e-05 at 10 (0.5437 against 0.5437) | 3.59e-06 at 01 (+3.6e-07 %) | least 10 in both, 4 pairs, 0 misordered |
+| sg13g2_nand3_1 | 8 | 8 | 0 | 6.94e-06 at 111 (+3.47e-05 %, +7.41e-05 pA) | 0.000171 at 010, net3 (-1.78 µV) | 0.0049 at 010 (0.9994 against 0.9996) | 3.74e-06 at 000 (-3.7e-07 %) | least 110 in both, 16 pairs, 0 misordered |
+| sg13g2_nor4_2 | 16 | 16 | 0 | 5.75e-05 at 1011 (+0.000364 %, +0.000575 pA) | 0.000362 at 1011, net3 (+1.3 µV) | 0.0478 at 1101 (0.9963 against 0.9987) | 1.34e-06 at 1010 (+1.3e-07 %) | least 1100 in both, 88 pairs, 0 misordered |
+| sg13g2_a21oi_1 | 8 | 8 | 0 | 1.85e-05 at 111 (-0.000223 %, -0.000185 pA) | 4.7e-06 at 100, net1 (-0.0397 µV) | 0.000704 at 110 (0.3414 against 0.3414) | 8.58e-07 at 001 (-8.6e-08 %) | least 100 in both, 14 pairs, 0 misordered |
+| sg13g2_o21ai_1 | 8 | 8 | 0 | 1.86e-05 at 011 (-0.00013 %, -0.000186 pA) | 3.27e-05 at 111, net14 (+0.0563 µV) | 0.000619 at 101 (0.5453 against 0.5453) | 1.89e-06 at 000 (-1.9e-07 %) | least 000 in both, 19 pairs, 0 misordered |
+| sg13g2_mux2_1 | 8 | 8 | 0 | 7.65e-06 at 110 (-3.88e-05 %, -7.65e-05 pA) | 9.83e-06 at 110, net5 (+0.0213 µV) | 0.000254 at 100 (0.4464 against 0.4464) | 4.94e-07 at 110 (+4.9e-08 %) | least 010 in both, 13 pairs, 0 misordered |
+| sg13g2_xor2_1 | 4 | 4 | 0 | 4.54e-06 at 01 (-3.13e-05 %, -4.54e-05 pA) | 9.36e-06 at 11, net6 (+0.0203 µV) | 0.000417 at 11 (0.431 against 0.431) | 6.49e-07 at 01 (+6.5e-08 %) | least 10 in both, 0 pairs, 0 misordered |
+| sg13g2_inv_1 | 2 | 2 | 0 | 2.92e-06 at 1 (+4.1e-05 %, +2.92e-05 pA) | 8.97e-07 at 0, Y (-4.49e-05 µV) | 8.2e-06 at 1 (0.3012 against 0.3012) | 2.02e-05 at 0 (+2e-06 %) | least 0 in both, 1 pair, 0 misordered |
+| sg13g2_buf_1 | 2 | 2 | 0 | 1.89e-06 at 0 (+1.96e-05 %, +1.89e-05 pA) | 2.47e-08 at 1, X (-1.24e-06 µV) | 4.08e-06 at 0 (0.3633 against 0.3633) | 6.17e-07 at 1 (+6.2e-08 %) | least 1 in both, 0 pairs, 0 misordered |
+| sg13g2_nand2_1 | 4 | 4 | 0 | 5.37e-06 at 11 (+3.77e-05 %, +5.37e-05 pA) | 4.7e-06 at 10, net1 (-0.0398 µV) | 5.7e-05 at 10 (0.5437 against 0.5437) | 4.6e-06 at 01 (+4.6e-07 %) | least 10 in both, 4 pairs, 0 misordered |
 
 ## Reference self-check
 
@@ -26,4 +26,4 @@ The first, middle and last state of every cell (25 states) were rerun with relto
 
 The worst agreement is 0.000 of its bound, at sg13g2_a21oi_1 state 111 (leakage nominal 82.92 pA tight 82.92 pA bound 0.8292 pA). 0 of 137 figures missed.
 
-Written by `python -m stackleak.cli proof -j 4` at commit 9878ea0.
+Written by `python -m stackleak.cli proof -j 6 --settling every` at commit 8a4c7fb.
