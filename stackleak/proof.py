@@ -239,6 +239,21 @@ def gate_vector(device, model):
     return f"@n.{INSTANCE}.{device}.n{model}[ige]".lower()
 
 
+def deck_fields(ports, corner, tolerances):
+    """Template fields that every deck of a kit cell shares."""
+    return {
+        "CELL": ports.cell,
+        "CORNER": corner.name,
+        "MODELS": corner.models,
+        "CELL_NETLIST": str(cell_netlist_path()),
+        "TEMP": spice_number(corner.temp),
+        "RELTOL": spice_number(tolerances.reltol),
+        "ABSTOL": spice_number(tolerances.abstol),
+        "VNTOL": spice_number(tolerances.vntol),
+        "VDD": spice_number(corner.vdd),
+    }
+
+
 def render_deck(ports, corner, tolerances, labels, template=TEMPLATE):
     template = Path(template)
     if not template.is_file():
@@ -253,15 +268,7 @@ def render_deck(ports, corner, tolerances, labels, template=TEMPLATE):
             steps.append(f"alter {source_name(pin)} dc={spice_number(corner.vdd if bit == '1' else 0.0)}")
         steps += ["op", f"write {raw_name(label)}", ""]
     fields = {
-        "CELL": ports.cell,
-        "CORNER": corner.name,
-        "MODELS": corner.models,
-        "CELL_NETLIST": str(cell_netlist_path()),
-        "TEMP": spice_number(corner.temp),
-        "RELTOL": spice_number(tolerances.reltol),
-        "ABSTOL": spice_number(tolerances.abstol),
-        "VNTOL": spice_number(tolerances.vntol),
-        "VDD": spice_number(corner.vdd),
+        **deck_fields(ports, corner, tolerances),
         "INPUT_SOURCES": "\n".join(sources),
         "PINS": " ".join(ports.pins),
         "SAVES": " ".join(["all"] + [gate_vector(name, model) for name, model in ports.devices]),

@@ -316,14 +316,7 @@ def write_output(file, content, check_first=None):
 
 SETTLING_SCHEMA = 1
 SETTLING_FIELDS = {
-    "schema": count,
-    "source": text,
-    "cell": text,
-    "corner": text,
-    "vdd": number,
-    "temp": number,
-    "inputs": names,
-    "internal_nets": names,
+    **{key: FIELDS[key] for key in ("schema", "source", "cell", "corner", "vdd", "temp", "inputs", "internal_nets")},
     "edge_start_s": number,
     "edge_s": number,
     "transitions": None,                        # checked one by one

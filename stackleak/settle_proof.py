@@ -9,8 +9,8 @@ import numpy as np
 
 from . import config, results, waveform
 from .ngspice import SpiceError, check_log, read_raw, render, run_deck
-from .proof import (INPUT_OFFSET, INSTANCE, RAILS, Tolerances, cell_netlist_path, cell_ports, provenance,
-                    read_subckt, source_name, spice_number)
+from .proof import (INPUT_OFFSET, INSTANCE, RAILS, Tolerances, cell_netlist_path, cell_ports, deck_fields,
+                    provenance, read_subckt, source_name, spice_number)
 
 TEMPLATE = config.ROOT / "decks" / "cell_settling.sp"
 OP_RAW = "op.raw"
@@ -142,17 +142,9 @@ def render_deck(ports, corner, transition, tolerances, span, edge_step=EDGE_STEP
         sources.append(line)
     saves = [vector(pin, ports) for pin in ports.inputs] + [vector(net, ports) for net in nets]
     fields = {
-        "CELL": ports.cell,
+        **deck_fields(ports, corner, tolerances),
         "TRANSITION": f"{'+'.join(transition.pins)} {transition.before} to {transition.after}",
-        "CORNER": corner.name,
-        "MODELS": corner.models,
-        "CELL_NETLIST": str(cell_netlist_path()),
-        "TEMP": spice_number(corner.temp),
-        "RELTOL": spice_number(tolerances.reltol),
-        "ABSTOL": spice_number(tolerances.abstol),
-        "VNTOL": spice_number(tolerances.vntol),
         "CHGTOL": spice_number(CHARGE_FLOOR / tolerances.reltol),
-        "VDD": spice_number(corner.vdd),
         "INPUT_SOURCES": "\n".join(sources),
         "PINS": " ".join(ports.pins),
         "SAVES": " ".join(saves),
@@ -319,6 +311,13 @@ def figure_row(cell, change, net, figure, model, reference, error, bound, miss=N
             "error": error, "bound": bound, "ratio": ratio, "miss": ratio > 1 if miss is None else miss}
 
 
+def due_row(cell, change, net, figure, mine, theirs):
+    """A row for a net that one side gives a figure and the other not; a miss unless near 10 mV."""
+    departures = (mine["peak_V"] - mine["dc_after_V"], theirs["peak_V"] - theirs["dc_after_V"])
+    return figure_row(cell, change, net, figure, departures[0], departures[1], abs(departures[0]) - abs(departures[1]),
+                      0.05 * waveform.DUE, waveform.due_disagreement(*departures))
+
+
 def compare(model, reference):
     """Rows of every net of every change that the reference ran: t90 and final DC where both have a
     figure, due where they disagree. A net that neither gives a figure adds no row."""
@@ -336,10 +335,7 @@ def compare(model, reference):
         for net in reference["internal_nets"]:
             mine, ref = ours["nets"][net], theirs["nets"][net]
             if mine["due"] != ref["due"]:
-                departures = (mine["peak_V"] - mine["dc_after_V"], ref["peak_V"] - ref["dc_after_V"])
-                miss = waveform.due_disagreement(*departures)
-                rows.append(figure_row(cell, change, net, "due", departures[0], departures[1],
-                                       abs(departures[0]) - abs(departures[1]), 0.05 * waveform.DUE, miss))
+                rows.append(due_row(cell, change, net, "due", mine, ref))
                 continue
             if not ref["due"]:
                 continue
@@ -362,10 +358,7 @@ def compare_runs(normal, tight, label):
         for net in normal["internal_nets"]:
             mine, ref = ours["nets"][net], theirs["nets"][net]
             if mine["due"] != ref["due"]:
-                departures = (mine["peak_V"] - mine["dc_after_V"], ref["peak_V"] - ref["dc_after_V"])
-                rows.append(figure_row(normal["cell"], change, net, f"due ({label})", departures[0], departures[1],
-                                       abs(departures[0]) - abs(departures[1]), 0.05 * waveform.DUE,
-                                       waveform.due_disagreement(*departures)))
+                rows.append(due_row(normal["cell"], change, net, f"due ({label})", mine, ref))
             elif ref["due"]:
                 rows.append(figure_row(normal["cell"], change, net, f"t90 ({label})", mine["t90_s"], ref["t90_s"],
                                        mine["t90_s"] - ref["t90_s"], SELFCHECK_BOUND * abs(ref["t90_s"])))

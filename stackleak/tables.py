@@ -316,6 +316,23 @@ def check_threads(cpu, wall, label):
                          f"{THREAD_RATIO} times, so it ran more than one thread")
 
 
+def read_vectors(path, dtype, wanted, label):
+    """{name: values} of one raw file of a sweep, PSP values under their own names; all of wanted must be there."""
+    pattern = re.compile(r"@" + re.escape(instance_name(dtype)) + r"\[(\w+)\]")
+    try:
+        raw = read_raw(path)
+    except (SpiceError, ValueError, KeyError, IndexError) as exc:
+        raise TableError(f"{label}: {path} cannot be read: {exc}") from exc
+    vectors = {}
+    for name, values in raw.items():
+        match = pattern.search(name)
+        vectors[match.group(1) if match else name] = values
+    missing = [name for name in wanted if name not in vectors]
+    if missing:
+        raise TableError(f"{label}: {path} lacks {', '.join(missing)}")
+    return vectors
+
+
 def collect_sweep(run_dir, dtype, axes, label):
     """Read the raw files of a finished sweep into {vector: array (drain, gate, source)}."""
     run_dir = Path(run_dir)
@@ -325,23 +342,12 @@ def collect_sweep(run_dir, dtype, axes, label):
     except SpiceError as exc:
         raise TableError(str(exc)) from exc
 
-    pattern = re.compile(r"@" + re.escape(instance_name(dtype)) + r"\[(\w+)\]")
     wanted = NODES + SOURCES + PSP_VALUES
     shape = (len(source), len(drain))
     grid = {name: np.empty((len(drain), len(gate), len(source))) for name in wanted}
     for k in range(len(gate)):
         path = run_dir / raw_name(k)
-        try:
-            raw = read_raw(path)
-        except (SpiceError, ValueError, KeyError, IndexError) as exc:
-            raise TableError(f"{label}: {path} cannot be read: {exc}") from exc
-        vectors = {}
-        for name, values in raw.items():
-            match = pattern.search(name)
-            vectors[match.group(1) if match else name] = values
-        missing = [name for name in wanted if name not in vectors]
-        if missing:
-            raise TableError(f"{label}: {path} lacks {', '.join(missing)}")
+        vectors = read_vectors(path, dtype, wanted, label)
         for name in wanted:
             values = vectors[name]
             if values.size != shape[0] * shape[1]:
@@ -366,22 +372,11 @@ def collect_band(run_dir, dtype, axes, label):
     run_dir = Path(run_dir)
     drain, gate, source = axes
     offsets = np.array(BAND_OFFSETS)
-    pattern = re.compile(r"@" + re.escape(instance_name(dtype)) + r"\[(\w+)\]")
     channel = np.empty((len(offsets), len(gate), len(source)))
     shape = (len(offsets), len(source))
     for k in range(len(gate)):
         path = run_dir / band_name(k)
-        try:
-            raw = read_raw(path)
-        except (SpiceError, ValueError, KeyError, IndexError) as exc:
-            raise TableError(f"{label}: {path} cannot be read: {exc}") from exc
-        vectors = {}
-        for name, values in raw.items():
-            match = pattern.search(name)
-            vectors[match.group(1) if match else name] = values
-        missing = [name for name in ("v(d)", "v(g)", "v(s)", "ids", "sdint") if name not in vectors]
-        if missing:
-            raise TableError(f"{label}: {path} lacks {', '.join(missing)}")
+        vectors = read_vectors(path, dtype, ("v(d)", "v(g)", "v(s)", "ids", "sdint"), label)
         if any(vectors[name].size != shape[0] * shape[1] for name in ("v(d)", "v(g)", "v(s)", "ids", "sdint")):
             raise TableError(f"{label}: {path} holds {vectors['ids'].size} band points, expected {shape[0] * shape[1]}")
         vd, vs = vectors["v(d)"].reshape(shape), vectors["v(s)"].reshape(shape)
