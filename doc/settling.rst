@@ -15,7 +15,7 @@ where V holds the internal nets, U the inputs, I the device currents out of each
 - The start is the DC solve of the old state, and the run ends once every net is within 5 % of its band of the DC solve of the new state.
 - Integration is BDF2 with variable steps. The same weights differentiate V and U, so a fixed capacitance passes the input's charge exactly. The first step after each break point (the two ends of the ramp) is backward Euler.
 - The local error is estimated from the difference between the corrector and a quadratic predictor, scaled by the step over the last three steps, and held below 1 uV plus 1e-5 of the voltage. The step grows by at most two times a step, from 1 ps up to 1 ms, and is held to 5 ps across the ramp.
-- Each step is a damped Newton solve with the analytic current Jacobian and C over the step (the slopes of C are left out), at most 50 iterations. A failed solve takes a quarter of the step.
+- Each step is a Newton solve with the analytic current Jacobian and C over the step (the slopes of C are left out), with every update clipped to 0.1 V and at most 50 iterations, as in the DC solver. The charge matrices are evaluated again only where an iterate has moved more than 1 mV. A failed solve takes a quarter of the step.
 - A run stops with an error after 20,000 accepted steps, 2,000 rejected ones or 1 s of circuit time. A voltage outside a table axis is the table's error, which names the device, the net and the voltage.
 
 Figure
@@ -70,3 +70,10 @@ Proof
      - a miss where model and reference disagree, unless the smaller peak departure is within 5 % of 10 mV
 
 The self-check reruns the committed sample at reltol 1e-8 and vntol 1e-11 with a 2.5 ps edge step, and one nand3 change with abstol 1e-16 as well, and each t90 must agree with the normal run within 1 %.
+
+Results at tt
+-------------
+
+``make report-update`` at commit 8a4c7fb (``reports/settling_tt_1p20V_27C.md``) ran 181 changes of the nine cells: every single-input change and nand3_1 111 to 000. Of their 705 net transitions, 624 have a figure and 81 have none. Every t90 agrees with ngspice within 5 %, the worst being the output of nand3_1 A 100 to 000 (33.56 ps against 32.43 ps, +3.49 %). Among the nets that are not outputs the worst is net2 of nand3_1 A 111 to 011 (2.46 % of 40.3 ps), read from the results of that run. The longest settling is 428 us (nor4_2 B 1001 to 1101), and nand3_1 111 to 000 settles in 43.83 us at net2 (ngspice 43.87 us). The model took 439 s and ngspice 1341 s for the same changes, each summed over single-thread runs. The self-check moved no t90 by more than 0.07 %.
+
+Design review finding V1 says that PSP's operating-point capacitances split the gate charge between drain and source differently from the charges ngspice integrates, for a device on with Vds across it. Its effect on t90 is inside these figures, because the reference integrates PSP's own charges.

@@ -93,15 +93,15 @@ Tables are stored as ``build/tables/CORNER/CODE/TYPE.npz``. ``CODE`` is a hash o
      - measured at tt
    * - one table
      - 40 MiB
-     - 21.1 to 22.0 MiB
+     - 35.5 to 36.6 MiB (the build of make tables at commit 8a4c7fb)
    * - the tables of one corner
      - 400 MiB
-     - 194 MiB for the nine types of the plan (``.ci/run`` on a fresh clone)
-   * - decoding and the sample check
+     - 325 MiB for the nine types of the plan
+   * - decoding and the sample checks
      - 5 s CPU per load (test bound)
-     - 0.6 s
+     - held by ``test_evaluation_and_load_time``
    * - one ``currents()`` call
      - 1 ms CPU (test bound)
-     - 136 us
+     - held by ``test_evaluation_and_load_time``
 
-The transient solver needs nine intrinsic capacitances (gate, drain and source rows and columns) and the overlap and junction capacitances, and the fix of design review B6 adds about 44 % more grid points. A design review of this store measured 34.7 to 35.8 MiB for the twelve current parts alone on a 145-point drain and source axis (before the avalanche parts were merged, which saved about 3 MiB) and 31 MiB for thirteen capacitances packed in the same way on today's grid, so the 40 MiB limit will not hold both unless the capacitances get their own coarser axes or fewer bits. That choice belongs with the transient solver.
+Of a table, the packed current splines take 30.2 to 31.3 MiB, the charge matrix 4.2 to 4.3 MiB and the diagonal band 1.0 MiB (three of the nine tt tables, read from their files).
