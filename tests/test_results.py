@@ -345,3 +345,46 @@ def test_failed_check_leaves_the_older_output(tmp_path):
         results.write_output(path, "newer\n", refuse)
     assert path.read_text() == "older\n"
     assert [entry.name for entry in tmp_path.iterdir()] == ["report.md"]
+
+
+# SETTLING
+
+def settling():
+    """One change of a two-input cell: Y with a figure, net1 without."""
+    figures = {"Y": {"dc_before_V": 1.2, "dc_after_V": 0.0, "band_V": 0.12, "peak_V": 1.2, "due": True,
+                     "t90_s": 2e-11, "slope_s_per_V": -1e-10},
+               "net1": {"dc_before_V": 0.0, "dc_after_V": 0.0, "band_V": 1e-3, "peak_V": 4e-3, "due": False,
+                        "t90_s": None, "slope_s_per_V": None}}
+    return {"schema": results.SETTLING_SCHEMA, "source": "stack", "cell": "cell_x", "corner": CORNER, "vdd": 1.2,
+            "temp": 27.0, "inputs": ["A", "B"], "internal_nets": ["Y", "net1"], "edge_start_s": 100e-12,
+            "edge_s": 50e-12,
+            "transitions": [{"inputs": ["A"], "from": "01", "to": "11", "wall_s": 0.5, "steps": 120, "rejected": 3,
+                             "nets": figures}]}
+
+
+def test_settling_path(tmp_path, monkeypatch):
+    monkeypatch.setenv("STACKLEAK_BUILD", str(tmp_path / "build"))
+    assert results.settling_path(CORNER, CELL, "stack") == \
+        tmp_path / "build" / "results" / CORNER / "settling" / "stack" / f"{CELL}.json"
+    assert results.settling_path(CORNER, CELL, "ngspice", tmp_path / "given") == \
+        tmp_path / "given" / "ngspice" / f"{CELL}.json"
+
+
+def test_settling_results_read_back_for_their_own_cell_only(tmp_path):
+    path = results.write_settling(settling(), tmp_path / "cell_x.json")
+    assert results.read_settling(path, "cell_x", config.corner(CORNER), "stack") == settling()
+    with pytest.raises(ResultsError, match=r"\(cell_y\): holds cell cell_x, expected cell_y$"):
+        results.read_settling(path, "cell_y")
+
+
+@pytest.mark.parametrize("data", [[], "cell_x", None])
+def test_settling_results_that_are_not_a_mapping_fail(data):
+    with pytest.raises(ResultsError, match=r"^case \(no cell named\): settling results are not a mapping$"):
+        results.check_settling(data, "case")
+
+
+def test_settling_cell_that_is_not_a_name_fails():
+    data = settling()
+    data["cell"] = 5
+    with pytest.raises(ResultsError, match=r"^case \(no cell named\) cell is 5, not a name$"):
+        results.check_settling(data, "case")

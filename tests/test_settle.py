@@ -1,10 +1,11 @@
 import math
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
-from stackleak import config, proof, settle, settle_proof, stack, tables, waveform
+from stackleak import config, netlist, proof, results, settle, settle_proof, stack, tables, waveform
 
 TT = "tt_1p20V_27C"
 
@@ -38,6 +39,45 @@ def crossing(times, values, level):
     return times[above] + fraction * (times[above + 1] - times[above])
 
 
+def subthreshold_leak(v):
+    """An off NMOS discharging its drain: I = I0 exp(eta V / Vt) (1 - exp(-V / Vt))."""
+    vt, eta, i0 = 0.02585, 0.08, 1e-12
+    grow = math.exp(eta * v / vt)
+    current = i0 * grow * -math.expm1(-v / vt)
+    slope = i0 * grow * (eta / vt * -math.expm1(-v / vt) + math.exp(-v / vt) / vt)
+    return current, slope
+
+
+class Recorder:
+    """A system that keeps the last (t, x) of every step its solver tries."""
+
+    def __init__(self, system):
+        self.system = system
+        self.tried = []
+
+    def inputs(self, t):
+        return self.system.inputs(t)
+
+    def step_terms(self, x, t):
+        if self.tried and self.tried[-1][0] == t:
+            self.tried[-1] = (t, x.copy())
+        else:
+            self.tried.append((t, x.copy()))
+        return self.system.step_terms(x, t)
+
+
+def error_ratio(times, states, t, x):
+    """Local error of a BDF2 step to t over its tolerance, from the predictor through the accepted points."""
+    guess = settle.predict(list(times), list(states), t)
+    error = np.abs(x - guess) * (t - times[-1]) / (t - times[-3])
+    return float(np.max(error / (settle.ERROR_ABS + settle.ERROR_REL * np.abs(x))))
+
+
+def discharge():
+    recorder = Recorder(Node(2e-15, subthreshold_leak))
+    return recorder, settle.integrate(recorder, [0.4], 1.0, lambda t, x: x[0] < 1e-4, "discharge")
+
+
 # BDF2
 
 def test_rc_node_follows_its_closed_form():
@@ -54,17 +94,8 @@ def test_rc_node_follows_its_closed_form():
 
 
 def test_subthreshold_discharge_against_fine_explicit_integration():
-    # an off NMOS discharging its drain: I = I0 exp(eta V / Vt) (1 - exp(-V / Vt))
-    vt, eta, i0, capacitance = 0.02585, 0.08, 1e-12, 2e-15
-
-    def leak(v):
-        grow = math.exp(eta * v / vt)
-        current = i0 * grow * -math.expm1(-v / vt)
-        slope = i0 * grow * (eta / vt * -math.expm1(-v / vt) + math.exp(-v / vt) / vt)
-        return current, slope
-
-    run = settle.integrate(Node(capacitance, leak), [0.4], 1.0, lambda t, x: x[0] < 1e-4, "discharge")
-    fine = solve_ivp(lambda t, v: [-leak(v[0])[0] / capacitance], (0, run.times[-1]), [0.4], method="RK45",
+    _, run = discharge()
+    fine = solve_ivp(lambda t, v: [-subthreshold_leak(v[0])[0] / 2e-15], (0, run.times[-1]), [0.4], method="RK45",
                      rtol=1e-11, atol=1e-14, dense_output=True)
     for level in (0.2, 0.04, 0.01, 0.002):
         ours = crossing(run.times, run.states[:, 0], level)
@@ -83,6 +114,52 @@ def test_input_coupling_conserves_charge_with_its_sign():
     assert np.max(np.diff(run.times[(run.times >= settle.EDGE_START) & (run.times <= settle.EDGE_START + settle.EDGE)])) \
         <= settle.EDGE_STEP * (1 + 1e-9)
     assert np.count_nonzero(inside) >= 9
+
+
+def test_accepted_steps_hold_their_local_error_within_tolerance():
+    _, run = discharge()
+    ratios = [error_ratio(run.times[:k], run.states[:k], run.times[k], run.states[k])
+              for k in range(3, len(run.times))]
+    assert max(ratios) <= 1.0
+    assert max(ratios) > 0.9 and run.rejected > 0
+
+
+def test_rejected_step_shrinks_by_the_cube_root_of_its_error():
+    recorder, run = discharge()
+    done, shrunk = 1, []
+    for (t, x), (retry, _) in zip(recorder.tried, recorder.tried[1:]):
+        if done < len(run.times) and t == run.times[done]:
+            done += 1
+            continue
+        ratio = error_ratio(run.times[:done], run.states[:done], t, x)
+        assert ratio > 1.0
+        start = run.times[done - 1]
+        shrunk.append(((retry - start) / (t - start), max(0.25, 0.9 * ratio ** (-1 / 3))))
+    assert len(shrunk) == run.rejected == 6
+    for found, expected in shrunk:
+        assert found == pytest.approx(expected, rel=1e-4)
+
+
+def test_failed_newton_solve_is_one_rejected_step():
+    calls = []
+
+    def broken_once(v):
+        calls.append(v)
+        return (math.nan, math.nan) if len(calls) == 1 else (v / 1e9, 1e-9)
+
+    run = settle.integrate(Node(1e-15, broken_once), [1.0], 1.0, lambda t, x: t > 12e-6, "rc")
+    assert run.rejected == 1
+    assert run.times[1] == settle.FIRST_STEP * 0.25
+
+
+def test_steps_land_on_both_ends_of_the_edge():
+    node = Node(1e-15, lambda v: (0.0, 0.0), coupling=0.5e-15, swing=1.2)
+    end = settle.EDGE_START + settle.EDGE
+    run = settle.integrate(node, [0.0], 1e-9, lambda t, x: t >= 2e-10, "divider", breaks=(settle.EDGE_START, end),
+                           edge=(settle.EDGE_START, end, settle.EDGE_STEP))
+    times = list(run.times)
+    assert run.states[times.index(settle.EDGE_START), 0] == 0.0
+    assert run.states[times.index(end), 0] == pytest.approx(0.4, rel=1e-9)
 
 
 def test_step_limit_is_an_error():
@@ -156,6 +233,43 @@ def test_single_changes_cover_every_state_and_pin(nand3):
     assert changes[0] == ({"A": 0, "B": 0, "C": 0}, ("A",))
     assert changes[-1] == ({"A": 1, "B": 1, "C": 1}, ("C",))
     assert len({(stack.label(cell, state), pins) for state, pins in changes}) == 24
+
+
+# CORNER
+
+def quiet_chunk(cell_name, corner_name, pairs):
+    """Stand-in for settle._settle_chunk: results of some changes in which no net moves."""
+    corner = config.corner(corner_name)
+    cell = netlist.read_cells(names=[cell_name])[cell_name]
+    still = {"dc_before_V": 0.0, "dc_after_V": 0.0, "band_V": waveform.BAND_FLOOR, "peak_V": 0.0, "due": False,
+             "t90_s": None, "slope_s_per_V": None}
+    transitions = [{"inputs": list(settle.change_of(cell, before, after)[1]), "from": before, "to": after,
+                    "wall_s": 0.5, "steps": 10, "rejected": 0, "nets": {net: dict(still) for net in cell.internal_nets}}
+                   for before, after in pairs]
+    return {"schema": results.SETTLING_SCHEMA, "source": "stack", "cell": cell.name, "corner": corner.name,
+            "vdd": corner.vdd, "temp": corner.temp, "inputs": list(cell.inputs),
+            "internal_nets": list(cell.internal_nets), "edge_start_s": settle.EDGE_START, "edge_s": settle.EDGE,
+            "transitions": transitions}
+
+
+def test_corner_results_are_written_per_cell_in_change_order(build, monkeypatch):
+    # Threads instead of processes, so the stand-in chunk is used.
+    monkeypatch.setattr(settle, "ProcessPoolExecutor", ThreadPoolExecutor)
+    monkeypatch.setattr(settle, "_settle_chunk", quiet_chunk)
+    corner = config.corner(TT)
+    lines = []
+    written = settle.settle_corner(corner, ["sg13g2_nand3_1"], 2, report=lines.append)
+
+    path = build / "results" / TT / "settling" / "stack" / "sg13g2_nand3_1.json"
+    data = results.read_settling(path, "sg13g2_nand3_1", corner, "stack")
+    assert data == written["sg13g2_nand3_1"]
+    pairs = [(found["from"], found["to"]) for found in data["transitions"]]
+    assert len(pairs) == 25 and len(set(pairs)) == 25
+    assert pairs[:4] == [("000", "100"), ("000", "010"), ("000", "001"), ("001", "101")]
+    assert pairs[-2:] == [("111", "110"), ("111", "000")]
+    nets = len(data["internal_nets"])
+    assert lines == [f"settle {TT} sg13g2_nand3_1: 25 changes, 0 figures, {25 * nets} nets without a figure, "
+                     f"longest t90 none, 12.5 s, {path}"]
 
 
 # A SECOND SIMULATION

@@ -55,6 +55,14 @@ def test_deck_holds_tolerances_and_edge_points(a21oi_ports):
         settle.render_deck(a21oi_ports, config.corner(TT), S1, settle.REFERENCE_TOLERANCES, 1e-6, edge_step=3e-12)
 
 
+def test_edge_step_of_the_whole_edge_ramps_in_one_segment():
+    points = settle.edge_points(1.2, 0.0, 50e-12)
+    assert [volts for _, volts in points] == [1.2, 1.2, 0.0]
+    assert [time for time, _ in points] == pytest.approx([0.0, 100e-12, 150e-12], rel=1e-12)
+    with pytest.raises(settle.SettleProofError, match="edge step 1.01e-10 s does not divide the 5e-11 s edge"):
+        settle.edge_points(1.2, 0.0, 101e-12)
+
+
 def test_three_input_cell_has_24_transitions_in_order():
     found = settle.transitions(["A", "B", "C"], "sg13g2_nand3_1")
     assert len(found) == 24 == len(set(found))
@@ -192,6 +200,21 @@ def test_nets_without_a_figure_add_no_row():
     assert sorted(rows) == [("Y", "dc"), ("Y", "t90")]
 
 
+def test_rows_name_the_change_and_hold_both_values():
+    reference = {"Y": net_figure(1.2, 0.0, 1.2, 10e-12), "net1": net_figure(0.0, 0.0, 10.5e-3, 1e-9)}
+    model = {"Y": net_figure(1.2, 0.0, 1.2, 10.2e-12), "net1": net_figure(0.0, 0.0, 9.6e-3)}
+    rows = rows_of(model, reference)
+    assert sorted(rows) == [("Y", "dc"), ("Y", "t90"), ("net1", "due")]
+    assert all(row["cell"] == "cell_x" and row["change"] == "cell_x A 01 to 11" for row in rows.values())
+    t90 = rows["Y", "t90"]
+    assert (t90["model"], t90["reference"]) == (10.2e-12, 10e-12)
+    assert t90["error"] == pytest.approx(0.2e-12) and t90["bound"] == pytest.approx(0.5e-12)
+    due = rows["net1", "due"]
+    assert (due["model"], due["reference"]) == (9.6e-3, 10.5e-3)
+    assert due["error"] == pytest.approx(-0.9e-3) and due["bound"] == pytest.approx(0.5e-3)
+    assert not due["miss"]
+
+
 def test_worst_row_in_both_orders():
     first = {"ratio": 0.4, "net": "a"}
     second = {"ratio": 0.7, "net": "b"}
@@ -206,3 +229,29 @@ def test_change_missing_from_the_model_fails_naming_it():
     model["transitions"][0].update({"inputs": ["B"], "from": "00", "to": "01"})
     with pytest.raises(settle_proof.SettleProofError, match="cell_x A 01 to 11: the model results hold no such change"):
         settle_proof.compare(model, reference)
+
+
+# SELF-CHECK
+
+@pytest.mark.parametrize("tight_t90, miss", [(39.61e-6, False), (39.6e-6, True), (40.4e-6, False), (40.41e-6, True)])
+def test_selfcheck_holds_t90_to_one_percent_of_the_tight_run(tight_t90, miss):
+    normal = settling("ngspice", {"Y": net_figure(1.2, 0.0, 1.2, 10e-12), "net1": net_figure(0.0, 0.067, -0.4, 40e-6)})
+    tight = settling("ngspice", {"Y": net_figure(1.2, 0.0, 1.2, 10e-12),
+                                 "net1": net_figure(0.0, 0.067, -0.4, tight_t90)})
+    rows = {row["net"]: row for row in settle_proof.compare_runs(normal, tight, "reltol")}
+    assert sorted(rows) == ["Y", "net1"]
+    row = rows["net1"]
+    assert row["figure"] == "t90 (reltol)" and row["change"] == "cell_x A 01 to 11"
+    assert row["error"] == pytest.approx(40e-6 - tight_t90)
+    assert row["ratio"] == pytest.approx(abs(40e-6 - tight_t90) / (0.01 * tight_t90))
+    assert row["miss"] is miss
+    assert rows["Y"]["ratio"] == 0.0
+
+
+def test_selfcheck_change_missing_from_the_normal_run_fails():
+    figures = {"Y": net_figure(1.2, 0.0, 1.2, 10e-12), "net1": net_figure(0.0, 0.0, 1e-3)}
+    normal, tight = settling("ngspice", dict(figures)), settling("ngspice", dict(figures))
+    tight["transitions"][0].update({"inputs": ["B"], "from": "00", "to": "01"})
+    with pytest.raises(settle_proof.SettleProofError,
+                       match="cell_x B 00 to 01: the normal reference run holds no such change"):
+        settle_proof.compare_runs(normal, tight, "reltol")
