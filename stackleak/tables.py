@@ -68,6 +68,9 @@ _BAND_STEPS = (0.25e-3, 0.5e-3, 1e-3, 2e-3, 3.5e-3, 5e-3, 7.5e-3, 10e-3, 15e-3, 
 BAND_OFFSETS = tuple(-step for step in reversed(_BAND_STEPS)) + (DIAGONAL_OFFSET,) + _BAND_STEPS
 BAND_FULL = 0.06                    # V, |Vds| up to which the band alone gives the channel
 BAND_EDGE = 0.1                     # V, |Vds| from which the grid spline alone gives it
+# The charge of a device in inversion also changes within a few Vt of Vds = 0, where the 50 mV
+# charge grid missed it by up to 0.8 % (a 260 nm NMOS). Its band keeps every offset from 5 mV out.
+CHARGE_OFFSETS = tuple(offset for offset in BAND_OFFSETS if offset == DIAGONAL_OFFSET or abs(offset) >= 5e-3 - 1e-12)
 
 # QUANTITIES
 TERMINALS = ("drain", "gate", "source", "body")
@@ -241,11 +244,12 @@ def code_hash(corner, axes, template_path=TEMPLATE):
     digest.update(template_path.read_bytes())
     # The fitted forms are part of what a table means, so their code and scales enter the hash.
     for form in (channel_quotient, channel_form, current_form, fit_splines, charge_matrix, sub_axis, fit_charge,
-                 band_forms, band_window, fit_band,
+                 band_forms, band_window, fit_band, charge_on_grid,
                  stored_parts, part_currents, pack):
         digest.update(inspect.getsource(form).encode())
     digest.update(f"{PARTS} {STORED} {CHARGE_ENTRIES}\n".encode())
-    digest.update(f"{DIAGONAL_OFFSET!r} {CHARGE_SPACING!r} {BAND_OFFSETS!r} {BAND_FULL!r} {BAND_EDGE!r}\n".encode())
+    digest.update(f"{DIAGONAL_OFFSET!r} {CHARGE_SPACING!r} {BAND_OFFSETS!r} {BAND_FULL!r} {BAND_EDGE!r} "
+                  f"{CHARGE_OFFSETS!r}\n".encode())
     digest.update(np.ascontiguousarray(FORM_SCALES, dtype="<f8").tobytes())
     digest.update(f"{corner.name} {corner.models} {corner.vdd!r} {corner.temp!r}\n".encode())
     for axis in axes:
@@ -368,16 +372,18 @@ def collect_sweep(run_dir, dtype, axes, label):
 
 
 def collect_band(run_dir, dtype, axes, label):
-    """Channel current (offset, gate, source) with the drain at each BAND_OFFSETS above the source."""
+    """Channel current (offset, gate, source) and charge matrix (offset, gate, source, entry) with the
+    drain at each BAND_OFFSETS above the source, on the real terminals."""
     run_dir = Path(run_dir)
     drain, gate, source = axes
     offsets = np.array(BAND_OFFSETS)
     channel = np.empty((len(offsets), len(gate), len(source)))
+    caps = np.empty((len(offsets), len(gate), len(source), len(CAPS)))
     shape = (len(offsets), len(source))
     for k in range(len(gate)):
         path = run_dir / band_name(k)
-        vectors = read_vectors(path, dtype, ("v(d)", "v(g)", "v(s)", "ids", "sdint"), label)
-        if any(vectors[name].size != shape[0] * shape[1] for name in ("v(d)", "v(g)", "v(s)", "ids", "sdint")):
+        vectors = read_vectors(path, dtype, ("v(d)", "v(g)", "v(s)", "ids", "sdint") + CAPS, label)
+        if any(values.size != shape[0] * shape[1] for values in vectors.values()):
             raise TableError(f"{label}: {path} holds {vectors['ids'].size} band points, expected {shape[0] * shape[1]}")
         vd, vs = vectors["v(d)"].reshape(shape), vectors["v(s)"].reshape(shape)
         held = (("v(s)", vs, np.broadcast_to(source, shape)), ("Vds", vd - vs, np.broadcast_to(offsets[:, None], shape)),
@@ -392,7 +398,12 @@ def collect_band(run_dir, dtype, axes, label):
         if not np.all((sigma == 1) | (sigma == -1)):
             raise TableError(f"{label}: sdint is not +1 or -1 in {path}")
         channel[:, k, :] = dtype.polarity * sigma * vectors["ids"].reshape(shape)
-    return channel
+        found = {name: vectors[name].reshape(shape) for name in CAPS}
+        for source_name, drain_name in SWAPPED_CAPS:
+            found[source_name], found[drain_name] = (np.where(sigma < 0, found[drain_name], found[source_name]),
+                                                     np.where(sigma < 0, found[source_name], found[drain_name]))
+        caps[:, k, :, :] = np.stack([found[name] for name in CAPS], axis=-1)
+    return channel, charge_matrix(caps)
 
 
 def band_forms(channel, polarity, vt, axes, label):
@@ -601,7 +612,8 @@ def check_grid_fit(values, rebuilt, names, label):
 
 
 STORED_QUANTITIES = {"coefs": STORED, "caps": CAPS, "sample_parts": PARTS, "sample_terminals": TERMINALS, "band_coefs": ("band",),
-                     "charge_coefs": CHARGE_ENTRIES, "sample_charge": CHARGE_ENTRIES}
+                     "charge_coefs": CHARGE_ENTRIES, "sample_charge": CHARGE_ENTRIES,
+                     "charge_band_coefs": CHARGE_ENTRIES}
 
 
 def check_finite(arrays, label):
@@ -675,17 +687,40 @@ def charge_axes(axes):
     return [sub_axis(axis) for axis in axes]
 
 
-def fit_charge(caps, axes, label):
-    """Spline of the charge matrix on the sub-grid, checked at every sweep point.
+def fit_charge(caps, band_matrix, axes, label):
+    """Splines of the charge matrix on the sub-grid and in its band, checked at every sweep point.
 
-    Returns the sub-grid axes, the knots, the coefficients and the worst error over the row scale.
+    Returns (sub-grid axes, knots, coefficients), (band axes, knots, coefficients) and the worst
+    error over the row scale.
     """
     matrix = charge_matrix(caps)
     index = charge_axes(axes)
     sub_axes = [axis[picked] for axis, picked in zip(axes, index)]
     knots, coefs = fit_splines(sub_axes, matrix[np.ix_(*index)])
-    on_grid = evaluate_on_grid(axes, knots, coefs)
-    return sub_axes, knots, coefs, check_charge(matrix, on_grid, axes, label)
+    offsets = [BAND_OFFSETS.index(offset) for offset in CHARGE_OFFSETS]
+    band_axes = (np.array(CHARGE_OFFSETS), axes[1], sub_axes[2])
+    band_knots, band_coefs = fit_splines(band_axes, band_matrix[np.ix_(offsets, range(len(axes[1])), index[2])])
+    on_grid = charge_on_grid(axes, (sub_axes, knots, coefs), (band_axes, band_knots, band_coefs))
+    worst = check_charge(matrix, on_grid, axes, label)
+    return (sub_axes, knots, coefs), (band_axes, band_knots, band_coefs), worst
+
+
+def charge_on_grid(axes, grid, band):
+    """The charge splines at every sweep point, the band blended in as DeviceTable.capacitance does."""
+    found = evaluate_on_grid(axes, grid[1], grid[2])
+    band_axes, band_knots, band_coefs = band
+    gate_matrix = BSpline.design_matrix(axes[1], band_knots[1], 3).toarray()
+    along_gate = np.tensordot(gate_matrix, band_coefs, axes=(1, 1))        # (gate, offset coef, source coef, entry)
+    for i, vd in enumerate(axes[0]):
+        for k, vs in enumerate(axes[2]):
+            weight, _ = band_window(vd - vs)
+            if weight == 0.0:
+                continue
+            offset = BSpline.design_matrix([vd - vs], band_knots[0], 3).toarray()[0]
+            source = BSpline.design_matrix([vs], band_knots[2], 3).toarray()[0]
+            near = np.einsum("a,gace,c->ge", offset, along_gate, source)
+            found[i, :, k] += weight * (near - found[i, :, k])
+    return found
 
 
 def check_charge(matrix, rebuilt, axes, label):
@@ -844,7 +879,7 @@ def build_table(dtype, corner, position="1/1", report=progress):
     check_rebuild(psp_terminals, parts @ COMBINE.T, axes, label, "PSP", rtol=0.0, atol=FRAME_RTOL * scale + 1e-30)
     rebuild = check_rebuild(terminals, rebuild_terminals(parts, grid_vds(axes)), axes, label)
 
-    knots, coefs, fit, on_grid = fit_table(parts, diagonal_of(grid["band"]), axes, dtype.polarity, vt, label)
+    knots, coefs, fit, on_grid = fit_table(parts, diagonal_of(grid["band"][0]), axes, dtype.polarity, vt, label)
     packed = pack_coefs(coefs)
     stored = unpack_coefs(packed, coefs.shape, label)
     # bit for bit, so the grid forms of the fit are those of the stored splines
@@ -854,7 +889,8 @@ def build_table(dtype, corner, position="1/1", report=progress):
     # The sample goes through the point evaluator that every load uses, not the grid one.
     index = sample_index(parts.shape[:3])
     sample_parts = parts[tuple(index.T)]
-    band_knots, band_coefs, near_forms = fit_band(grid["band"], axes, dtype.polarity, vt, label)
+    band_channel, band_charge = grid["band"]
+    band_knots, band_coefs, near_forms = fit_band(band_channel, axes, dtype.polarity, vt, label)
     packed_band = pack_coefs(band_coefs)
     band_stored = unpack_coefs(packed_band, band_coefs.shape, label)
     if not np.array_equal(band_stored.view(np.uint64), band_coefs.view(np.uint64)):
@@ -862,14 +898,18 @@ def build_table(dtype, corner, position="1/1", report=progress):
     band_index = band_sample_index(near_forms.shape)
     band_axes = (np.array(BAND_OFFSETS), axes[1], axes[2])
 
-    charge_grid, charge_knots, charge_coefs, charge_fit = fit_charge(caps, axes, label)
+    (charge_grid, charge_knots, charge_coefs), charge_band, charge_fit = fit_charge(caps, band_charge, axes, label)
     packed_charge = pack_coefs(charge_coefs)
     charge_stored = unpack_coefs(packed_charge, charge_coefs.shape, label)
-    if not np.array_equal(charge_stored.view(np.uint64), charge_coefs.view(np.uint64)):
-        raise TableError(f"{label}: the packed charge coefficients do not unpack to themselves")
+    packed_charge_band = pack_coefs(charge_band[2])
+    charge_band_stored = unpack_coefs(packed_charge_band, charge_band[2].shape, label)
+    for stored_coefs, fitted in ((charge_stored, charge_coefs), (charge_band_stored, charge_band[2])):
+        if not np.array_equal(stored_coefs.view(np.uint64), fitted.view(np.uint64)):
+            raise TableError(f"{label}: the packed charge coefficients do not unpack to themselves")
     sample_charge = charge_matrix(caps)[tuple(index.T)]
     table = DeviceTable(dtype.key, corner.name, dtype.polarity, vt, axes, knots, stored,
-                        (charge_grid, charge_knots, charge_stored), (band_axes, band_knots, band_stored))
+                        (charge_grid, charge_knots, charge_stored), (band_axes, band_knots, band_stored),
+                        (charge_band[0], charge_band[1], charge_band_stored))
     check_sample(table, index, sample_parts, label)
     check_charge_sample(table, index, sample_charge, label)
     check_band_sample(table, band_index, near_forms[tuple(band_index.T)], label)
@@ -883,12 +923,15 @@ def build_table(dtype, corner, position="1/1", report=progress):
         "charge_drain_axis": charge_grid[0], "charge_gate_axis": charge_grid[1],
         "charge_source_axis": charge_grid[2], "charge_drain_knots": charge_knots[0],
         "charge_gate_knots": charge_knots[1], "charge_source_knots": charge_knots[2],
+        "charge_band_offsets": charge_band[0][0], "charge_band_source_axis": charge_band[0][2],
+        "charge_band_offset_knots": charge_band[1][0], "charge_band_gate_knots": charge_band[1][1],
+        "charge_band_source_knots": charge_band[1][2],
         "sample_charge": sample_charge, "band_gate_knots": band_knots[1], "band_offset_knots": band_knots[0],
         "band_source_knots": band_knots[2], "band_offsets": band_axes[0], "sample_band_index": band_index,
         "sample_band": near_forms[tuple(band_index.T)],
     }
-    check_finite({**arrays, "coefs": coefs, "caps": caps, "charge_coefs": charge_coefs, "band_coefs": band_coefs},
-                 label)
+    check_finite({**arrays, "coefs": coefs, "caps": caps, "charge_coefs": charge_coefs, "band_coefs": band_coefs,
+                  "charge_band_coefs": charge_band[2]}, label)
     meta = {
         "key": np.array(dtype.key), "corner": np.array(corner.name), "hash": np.array(path.stem),
         "parts": np.array(STORED), "coefs_shape": np.array(coefs.shape), "packed_coefs": packed,
@@ -900,6 +943,8 @@ def build_table(dtype, corner, position="1/1", report=progress):
         "charges": np.array(CHARGE_ENTRIES), "charge_shape": np.array(charge_coefs.shape),
         "packed_charge": packed_charge, "charge_crc": np.array(zlib.crc32(charge_stored.tobytes())),
         "charge_fit": np.array(charge_fit), "band_shape": np.array(band_coefs.shape), "packed_band": packed_band,
+        "charge_band_shape": np.array(charge_band[2].shape), "packed_charge_band": packed_charge_band,
+        "charge_band_crc": np.array(zlib.crc32(charge_band_stored.tobytes())),
         "band_crc": np.array(zlib.crc32(band_stored.tobytes())),
     }
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -1027,7 +1072,7 @@ class TensorSpline:
 class DeviceTable:
     """Interpolated currents of one device type at one corner."""
 
-    def __init__(self, key, corner, polarity, vt, axes, knots, coefs, charge=None, band=None):
+    def __init__(self, key, corner, polarity, vt, axes, knots, coefs, charge=None, band=None, charge_band=None):
         self.key = key
         self.corner = corner
         self.polarity = int(polarity)
@@ -1039,7 +1084,9 @@ class DeviceTable:
         if coefs.shape[3] != len(STORED):
             raise TableError(f"{label}: stored quantities do not match this version of stackleak")
         self.band_spline = TensorSpline(*band, label) if band is not None else None
-        self.charge_spline = None
+        self.charge_spline = self.charge_band_spline = None
+        if charge_band is not None:
+            self.charge_band_spline = TensorSpline(*charge_band, label)
         if charge is not None:
             self.charge_spline = TensorSpline(*charge, label)
             if self.charge_spline.coefs.shape[3] != len(CHARGE_ENTRIES):
@@ -1107,7 +1154,11 @@ class DeviceTable:
         """dQ/dV (F) of the drain, gate and source charge on the drain, gate and source voltage."""
         if self.charge_spline is None:
             raise TableError(f"{self.label}: holds no charge matrix")
-        return self.charge_spline.evaluate((vd, vg, vs), device, nets)[0].reshape(3, 3)
+        found = self.charge_spline.evaluate((vd, vg, vs), device, nets)[0]
+        weight, _ = band_window(vd - vs)
+        if weight > 0.0 and self.charge_band_spline is not None:
+            found = found + weight * (self.charge_band_spline.evaluate((vd - vs, vg, vs))[0] - found)
+        return found.reshape(3, 3)
 
 
 def load_table(dtype, corner):
@@ -1121,7 +1172,9 @@ def load_table(dtype, corner):
              "charge_gate_knots", "charge_source_knots", "sample_charge", "sample_index", "packed_coefs",
              "band_offsets", "band_offset_knots", "band_gate_knots", "band_source_knots", "sample_band",
              "sample_band_index", "coefs_shape", "coefs_crc", "parts", "packed_charge", "charge_shape", "charge_crc",
-             "charges", "packed_band", "band_shape", "band_crc", "vt", "key", "corner")
+             "charges", "packed_band", "band_shape", "band_crc", "charge_band_offsets", "charge_band_source_axis",
+             "charge_band_offset_knots", "charge_band_gate_knots", "charge_band_source_knots", "packed_charge_band",
+             "charge_band_shape", "charge_band_crc", "vt", "key", "corner")
     try:
         with np.load(path) as data:
             missing = [name for name in names if name not in data.files]
@@ -1145,21 +1198,32 @@ def load_table(dtype, corner):
     charge = unpack_coefs(arrays["packed_charge"], tuple(arrays["charge_shape"]), label)
     if zlib.crc32(charge.tobytes()) != int(arrays["charge_crc"]):
         raise TableError(f"{label}: the unpacked charge coefficients fail their CRC")
+    charge_band = unpack_coefs(arrays["packed_charge_band"], tuple(arrays["charge_band_shape"]), label)
+    if zlib.crc32(charge_band.tobytes()) != int(arrays["charge_band_crc"]):
+        raise TableError(f"{label}: the unpacked charge band coefficients fail their CRC")
+    if not np.array_equal(arrays["charge_band_offsets"], np.array(CHARGE_OFFSETS)):
+        raise TableError(f"{label}: holds other charge band offsets than this version of stackleak; rebuild it with "
+                         f"make tables")
     if not np.array_equal(arrays["band_offsets"], np.array(BAND_OFFSETS)):
         raise TableError(f"{label}: holds other band offsets than this version of stackleak; rebuild it with make tables")
     band = unpack_coefs(arrays["packed_band"], tuple(arrays["band_shape"]), label)
     if zlib.crc32(band.tobytes()) != int(arrays["band_crc"]):
         raise TableError(f"{label}: the unpacked band coefficients fail their CRC")
-    check_finite({**{name: arrays[name] for name in names[:18]}, "coefs": coefs, "charge_coefs": charge,
-                  "band_coefs": band}, label)
+    axes_and_samples = names[:18] + ("charge_band_offsets", "charge_band_source_axis", "charge_band_offset_knots",
+                                     "charge_band_gate_knots", "charge_band_source_knots")
+    check_finite({**{name: arrays[name] for name in axes_and_samples}, "coefs": coefs, "charge_coefs": charge,
+                  "band_coefs": band, "charge_band_coefs": charge_band}, label)
     axes = (arrays["drain_axis"], arrays["gate_axis"], arrays["source_axis"])
     knots = (arrays["drain_knots"], arrays["gate_knots"], arrays["source_knots"])
     charge_axes = tuple(arrays[f"charge_{axis}_axis"] for axis in ("drain", "gate", "source"))
     charge_knots = tuple(arrays[f"charge_{axis}_knots"] for axis in ("drain", "gate", "source"))
     band_axes = (arrays["band_offsets"], arrays["gate_axis"], arrays["source_axis"])
     band_knots = tuple(arrays[f"band_{axis}_knots"] for axis in ("offset", "gate", "source"))
+    charge_band_axes = (arrays["charge_band_offsets"], arrays["gate_axis"], arrays["charge_band_source_axis"])
+    charge_band_knots = tuple(arrays[f"charge_band_{axis}_knots"] for axis in ("offset", "gate", "source"))
     table = DeviceTable(dtype.key, corner.name, dtype.polarity, float(arrays["vt"]), axes, knots, coefs,
-                        (charge_axes, charge_knots, charge), (band_axes, band_knots, band))
+                        (charge_axes, charge_knots, charge), (band_axes, band_knots, band),
+                        (charge_band_axes, charge_band_knots, charge_band))
     check_sample(table, arrays["sample_index"], arrays["sample_parts"], label)
     check_charge_sample(table, arrays["sample_index"], arrays["sample_charge"], label)
     check_band_sample(table, arrays["sample_band_index"], arrays["sample_band"], label)

@@ -277,7 +277,7 @@ def test_report_update_copies_nothing_when_one_corner_is_missing(build, tmp_path
 
 @pytest.mark.parametrize("argv, which", [([], "every"), (["--settling", "sample"], "sample")])
 @pytest.mark.parametrize("code", [0, 1])
-def test_proof_runs_the_settling_proof_of_every_characterised_cell(monkeypatch, settling, argv, which, code):
+def test_proof_runs_the_settling_proof_of_every_characterised_cell(build, monkeypatch, settling, argv, which, code):
     monkeypatch.setattr(config, "characterised", lambda: {TT: [NAND3, NOR4]})
     monkeypatch.setattr(proof, "prove", lambda corner, command, selfcheck, **given: 0)
     settling["code"] = code
@@ -290,7 +290,7 @@ def test_settling_proof_of_the_sample_or_some_cells_stays_out_of_reports(build):
     assert settle_proof.report_paths(TT, partial=True)[0] == build / "proof" / f"settling_{TT}.md"
 
 
-def test_proof_states_runs_no_settling_proof(monkeypatch, settling):
+def test_proof_states_runs_no_settling_proof(build, monkeypatch, settling):
     monkeypatch.setattr(config, "characterised", lambda: {TT: [NAND3]})
     monkeypatch.setattr(proof, "prove", lambda corner, command, selfcheck, **given: 0)
     assert cli.main(["proof-states", "-j", "1"]) == 0
@@ -299,7 +299,7 @@ def test_proof_states_runs_no_settling_proof(monkeypatch, settling):
 
 @pytest.mark.parametrize("step", ["proof", "proof-states"])
 @pytest.mark.parametrize("missed", [TT, SS])
-def test_a_miss_at_either_corner_is_one(monkeypatch, step, missed):
+def test_a_miss_at_either_corner_is_one(build, monkeypatch, step, missed):
     monkeypatch.setattr(config, "characterised", lambda: {TT: [NAND3], SS: [NAND3]})
     seen = []
 

@@ -228,13 +228,17 @@ def law_caps(vd, vg, vs):
                     + (1 - 0.03 * k) * cubic(vg, (0.0, -0.5, 0.6, -0.2)) + 0.02 * k * cubic(vs, (0.0, 0.3, 0.2, -0.15)))
 
 
+def law_band_charge():
+    offset, gate, source = mesh(BAND_AXES)
+    return tables.charge_matrix(law_caps(source + offset, gate, source))
+
+
 def synthetic_table(polarity, band=True, tilted=False):
     parts = law_parts(*mesh(AXES), polarity)
     knots, coefs, _, _ = tables.fit_table(parts, law_diagonal(polarity), AXES, polarity, VT, "synthetic")
-    charge_axes, charge_knots, charge_coefs, _ = tables.fit_charge(law_caps(*mesh(AXES)), AXES, "synthetic")
-    return tables.DeviceTable("synthetic", "tt", polarity, VT, AXES, knots, coefs,
-                              (charge_axes, charge_knots, charge_coefs),
-                              synthetic_band(polarity, tilted) if band else None)
+    charge, charge_band, _ = tables.fit_charge(law_caps(*mesh(AXES)), law_band_charge(), AXES, "synthetic")
+    return tables.DeviceTable("synthetic", "tt", polarity, VT, AXES, knots, coefs, charge,
+                              synthetic_band(polarity, tilted) if band else None, charge_band)
 
 
 @pytest.mark.parametrize("polarity", [1, -1])
@@ -939,14 +943,20 @@ def write_band(folder, dtype, axes=SMALL, shift=None):
         vectors = {"v(v-sweep)": np.arange(len(vd), dtype=float), "v(d)": vd, "v(g)": np.full(len(vd), voltage),
                    "v(s)": vs, f"@{instance}[ids]": 1e-12 * np.sign(vd - vs) * (1 + vs + 0.1 * k),
                    f"v(@{instance}[sdint])": np.ones(len(vd))}
+        vectors.update({f"@{instance}[{name}]": np.full(len(vd), 1e-16 * (index + 1))
+                        for index, name in enumerate(tables.CAPS)})
         write_raw(folder / tables.band_name(k), vectors)
     return folder
 
 
 def test_collect_reads_a_good_band(tmp_path):
     dtype = nand3_types()[-1]
-    channel = tables.collect_band(write_band(tmp_path / "band", dtype), dtype, SMALL, "synthetic")
+    channel, charge = tables.collect_band(write_band(tmp_path / "band", dtype), dtype, SMALL, "synthetic")
     assert channel.shape == (len(tables.BAND_OFFSETS), 2, 3)
+    assert charge.shape == (len(tables.BAND_OFFSETS), 2, 3, 9)
+    caps = dict(zip(tables.CAPS, 1e-16 * np.arange(1, len(tables.CAPS) + 1)))
+    assert charge[4, 1, 2, 0] == pytest.approx(caps["cdd"] + caps["cgdol"] + caps["cjd"])
+    assert charge[4, 1, 2, 5] == pytest.approx(-caps["cgs"] - caps["cgsol"])
     signs = np.sign(np.array(tables.BAND_OFFSETS))
     assert np.array_equal(channel[:, 1, 2], -1e-12 * signs * (1 + 1.2 + 0.1))
 
