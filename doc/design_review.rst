@@ -128,6 +128,12 @@ These came up while the device tables were built at tt_1p20V_27C and ss_1p08V_12
      - low
      - the rebuild of the terminal currents adds it
      - the rebuild check at every grid point
+   * - B10
+     - the charge matrix of a device in inversion changes within a few Vt of Vds = 0, which the 50 mV charge grid misses
+     - the 260 nm NMOS of the ``nand3_long_device`` fault: the table step stopped at entry dss, Vd -0.6 V, Vg -0.3 V, Vs -0.575 V, 1.3082e-15 F against 1.3183e-15 F (0.77 % of its row, bound 0.5 %). 54 sweep points missed, every one within 50 mV of the diagonal
+     - high
+     - the band sweep gives the charge matrix at 25 offsets, splined over (Vds, Vg, Vs) and blended in as the channel is (``doc/tables.rst``). The same device then holds 0.42 %
+     - the check at every sweep point in the table step, which the signoff fault's build runs on that device type; ``test_capacitance_reproduces_the_law_off_grid``
 
 Review of the table changes
 ---------------------------

@@ -59,7 +59,7 @@ The transient solver needs dQ/dV of the drain, gate and source charge on the dra
      - -csg - cgsol
      - css + cgsol + cjs
 
-The body is on a rail, so its charge and voltage never enter. The matrix is splined on a sub-grid of the sweep with points at least 48 mV apart (every 50 mV at tt, 49 x 37 x 49), and the table step checks the spline at every sweep point to 0.5 % of the largest entry of its row.
+The body is on a rail, so its charge and voltage never enter. The matrix is splined on a sub-grid of the sweep with points at least 48 mV apart (every 50 mV at tt, 49 x 37 x 49). A device in inversion changes its charge within a few Vt of Vds = 0 as well, where that grid missed a 260 nm NMOS by 0.77 % of the row. The band sweep therefore also gives the matrix at 25 of its offsets (1 uV and 5 to 100 mV either side), splined over (Vds, Vg, Vs) with the sub-grid's source points, and blended in with the same weight as the channel. The table step checks the blended matrix at every sweep point to 0.5 % of the largest entry of its row.
 
 Packing
 -------
