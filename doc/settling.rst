@@ -13,7 +13,7 @@ Transient solver
 where V holds the internal nets, U the inputs, I the device currents out of each net, and C and K the charge matrices of ``doc/tables.rst`` stamped on the nets and on the inputs. Every input that changes ramps linearly between the rails in 50 ps, starting at 100 ps, and the others are held.
 
 - The start is the DC solve of the old state, and the run ends once every net is within 5 % of its band of the DC solve of the new state.
-- Integration is BDF2 with variable steps. The same weights differentiate V and U, so a fixed capacitance passes the input's charge exactly. The first step after each break point (the two ends of the ramp) is backward Euler.
+- Integration is BDF2 with variable steps. The same weights differentiate V and U, so a fixed capacitance passes the input's charge exactly. The first step after each break point (the two ends of the ramp) is a backward Euler step of 0.1 ps, and neither the predictor nor the error estimate reaches back across a break point, because the inputs' slope jumps there.
 - The local error is estimated from the difference between the corrector and a quadratic predictor, scaled by the step over the last three steps, and held below 1 uV plus 1e-5 of the voltage. The step grows by at most two times a step, from 1 ps up to 1 ms, and is held to 5 ps across the ramp.
 - Each step is a Newton solve with the analytic current Jacobian and C over the step (the slopes of C are left out), with every update clipped to 0.1 V and at most 50 iterations, as in the DC solver. The charge matrices are evaluated again only where an iterate has moved more than 1 mV. A failed solve takes a quarter of the step.
 - A run stops with an error after 20,000 accepted steps, 2,000 rejected ones or 1 s of circuit time. A voltage outside a table axis is the table's error, which names the device, the net and the voltage.

@@ -11,6 +11,7 @@ EDGE_START = 100e-12            # s, the input ramp starts here
 EDGE = 50e-12                   # s, rail to rail
 EDGE_STEP = 5e-12               # largest step across the ramp, as in the reference deck
 FIRST_STEP = 1e-12
+RESTART_STEP = 1e-13            # s, first step after a break point
 LARGEST_STEP = 1e-3
 STEP_COUNT = 20000              # accepted steps a transition
 REJECT_COUNT = 2000             # rejected steps a transition
@@ -96,6 +97,9 @@ def integrate(system, x0, stop_time, settled, where, breaks=(), edge=None, step_
     step = FIRST_STEP
     accepted = rejected = newton_total = 0
     restart = True
+    # The inputs' slope jumps at a break point, so neither the predictor nor the error estimate may
+    # reach back across one. Points from the last break point on form the segment they use.
+    segment = 0
 
     while True:
         t_now = times[-1]
@@ -123,7 +127,7 @@ def integrate(system, x0, stop_time, settled, where, breaks=(), edge=None, step_
         history = weights[1] * states[-1] + (0.0 if restart else weights[2] * states[-2])
         u_new = np.asarray(system.inputs(t_new), dtype=float)
         u_rate = (weights[0] * u_new + weights[1] * driven[-1] + (0.0 if restart else weights[2] * driven[-2])) / step
-        guess = states[-1].copy() if restart else predict(times, states, t_new)
+        guess = states[-1].copy() if restart else predict(times[segment:], states[segment:], t_new)
         x, iterations, ok = _newton_step(system, guess, t_new, step, weights[0], history, u_rate)
         newton_total += iterations
         if not ok:
@@ -132,7 +136,7 @@ def integrate(system, x0, stop_time, settled, where, breaks=(), edge=None, step_
             continue
 
         # local error from the predictor, BDF2 only
-        if not restart and len(times) >= 3:
+        if not restart and len(times) - segment >= 3:
             span = t_new - times[-3]
             error = np.abs(x - guess) * step / span
             scale = ERROR_ABS + ERROR_REL * np.abs(x)
@@ -152,7 +156,10 @@ def integrate(system, x0, stop_time, settled, where, breaks=(), edge=None, step_
         previous = step
         restart = landing is not None
         if restart:
-            step = min(step, edge[2]) if edge else step
+            # A fast net can move within a picosecond after a break point, where an unchecked backward
+            # Euler step of the edge's 5 ps left 4.7 mV on a net that ngspice had at 1.6 mV.
+            segment = len(times) - 1
+            step = RESTART_STEP
         else:
             step *= growth
         if settled(t_new, x):
