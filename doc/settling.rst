@@ -74,6 +74,6 @@ The self-check reruns the committed sample at reltol 1e-8 and vntol 1e-11 with a
 Results at tt
 -------------
 
-``make report-update`` at commit 8a4c7fb (``reports/settling_tt_1p20V_27C.md``) ran 181 changes of the nine cells: every single-input change and nand3_1 111 to 000. Of their 705 net transitions, 624 have a figure and 81 have none. Every t90 agrees with ngspice within 5 %, the worst being the output of nand3_1 A 100 to 000 (33.56 ps against 32.43 ps, +3.49 %). Among the nets that are not outputs the worst is net2 of nand3_1 A 111 to 011 (2.46 % of 40.3 ps), read from the results of that run. The longest settling is 428 us (nor4_2 B 1001 to 1101), and nand3_1 111 to 000 settles in 43.83 us at net2 (ngspice 43.87 us). The model took 439 s and ngspice 1341 s for the same changes, each summed over single-thread runs. The self-check moved no t90 by more than 0.07 %.
+``make report-update`` at commit b491328 (``reports/settling_tt_1p20V_27C.md``) ran 181 changes of the nine cells: every single-input change and nand3_1 111 to 000. Of their 705 net transitions, 624 have a figure and 81 have none. Every t90 agrees with ngspice within 5 %, the worst being net2 of nand3_1 A 111 to 011 (39.33 ps against 40.32 ps, -2.46 %). The longest settling is 428 us (nor4_2 B 1001 to 1101), and nand3_1 111 to 000 settles in 43.83 us at net2 (ngspice 43.87 us). The model took 651 s and ngspice 1333 s for the same changes, each summed over single-thread runs made eight at a time. The self-check moved no t90 by more than 0.07 %.
 
 Design review finding V1 says that PSP's operating-point capacitances split the gate charge between drain and source differently from the charges ngspice integrates, for a device on with Vds across it. Its effect on t90 is inside these figures, because the reference integrates PSP's own charges.

@@ -6,19 +6,19 @@ The proof ran `decks/cell_settling.sp` in ngspice for every change of the model.
 
 | cell | changes | nets with a figure | nets without | changes proved | figures proved | misses | worst t90 error | worst DC error |
 |---|---:|---:|---:|---:|---:|---:|---|---|
-| sg13g2_nand3_1 | 25 | 73 | 2 | 25 | 73 | 0 | sg13g2_nand3_1 A 100 to 000 Y: 33.56 ps against 32.43 ps (+3.49 %) | sg13g2_nand3_1 B 000 to 010 net2: 208.223 mV against 208.224 mV, 0.00253 of its bound |
-| sg13g2_nor4_2 | 64 | 216 | 40 | 64 | 216 | 0 | sg13g2_nor4_2 A 1111 to 0111 net2: 9.338 us against 9.433 us (-1.01 %) | sg13g2_nor4_2 D 1010 to 1011 net3: 1128.25 mV against 1128.25 mV, 0.0166 of its bound |
-| sg13g2_a21oi_1 | 24 | 68 | 4 | 24 | 68 | 0 | sg13g2_a21oi_1 B1 010 to 011 Y: 28.16 ps against 28.48 ps (-1.13 %) | sg13g2_a21oi_1 B1 001 to 000 net1: 49.1643 mV against 49.1643 mV, 3.74e-05 of its bound |
-| sg13g2_o21ai_1 | 24 | 68 | 4 | 24 | 68 | 0 | sg13g2_o21ai_1 B1 101 to 100 net1: 31.32 ps against 31.75 ps (-1.36 %) | sg13g2_o21ai_1 A1 011 to 111 net14: 1165.49 mV against 1165.49 mV, 0.000327 of its bound |
+| sg13g2_nand3_1 | 25 | 73 | 2 | 25 | 73 | 0 | sg13g2_nand3_1 A 111 to 011 net2: 39.33 ps against 40.32 ps (-2.46 %) | sg13g2_nand3_1 B 000 to 010 net2: 208.223 mV against 208.224 mV, 0.00253 of its bound |
+| sg13g2_nor4_2 | 64 | 216 | 40 | 64 | 216 | 0 | sg13g2_nor4_2 A 1111 to 0111 net2: 9.343 us against 9.433 us (-0.95 %) | sg13g2_nor4_2 D 1010 to 1011 net3: 1128.25 mV against 1128.25 mV, 0.0166 of its bound |
+| sg13g2_a21oi_1 | 24 | 68 | 4 | 24 | 68 | 0 | sg13g2_a21oi_1 A1 011 to 111 net1: 31.61 ps against 31.97 ps (-1.15 %) | sg13g2_a21oi_1 B1 001 to 000 net1: 49.1643 mV against 49.1643 mV, 3.74e-05 of its bound |
+| sg13g2_o21ai_1 | 24 | 68 | 4 | 24 | 68 | 0 | sg13g2_o21ai_1 B1 101 to 100 net1: 31.31 ps against 31.75 ps (-1.37 %) | sg13g2_o21ai_1 A1 011 to 111 net14: 1165.49 mV against 1165.49 mV, 0.000327 of its bound |
 | sg13g2_mux2_1 | 24 | 137 | 31 | 24 | 137 | 0 | sg13g2_mux2_1 S 100 to 101 net3: 29.97 ps against 30.3 ps (-1.07 %) | sg13g2_mux2_1 A0 010 to 110 net5: 1156.66 mV against 1156.66 mV, 9.83e-05 of its bound |
-| sg13g2_xor2_1 | 8 | 40 | 0 | 8 | 40 | 0 | sg13g2_xor2_1 A 00 to 10 net3: 29.98 ps against 30.3 ps (-1.03 %) | sg13g2_xor2_1 A 01 to 11 net6: 1156.66 mV against 1156.66 mV, 9.36e-05 of its bound |
+| sg13g2_xor2_1 | 8 | 40 | 0 | 8 | 40 | 0 | sg13g2_xor2_1 A 00 to 10 net3: 29.97 ps against 30.3 ps (-1.07 %) | sg13g2_xor2_1 A 01 to 11 net6: 1156.66 mV against 1156.66 mV, 9.36e-05 of its bound |
 | sg13g2_inv_1 | 2 | 2 | 0 | 2 | 2 | 0 | sg13g2_inv_1 A 0 to 1 Y: 24.63 ps against 24.98 ps (-1.38 %) | sg13g2_inv_1 A 1 to 0 Y: 1200 mV against 1200 mV, 1.48e-13 of its bound |
-| sg13g2_buf_1 | 2 | 4 | 0 | 2 | 4 | 0 | sg13g2_buf_1 A 0 to 1 net1: 53.11 ps against 53.46 ps (-0.66 %) | sg13g2_buf_1 A 1 to 0 net1: 1200 mV against 1200 mV, 7.18e-12 of its bound |
-| sg13g2_nand2_1 | 8 | 16 | 0 | 8 | 16 | 0 | sg13g2_nand2_1 A 11 to 01 net1: 28.96 ps against 29.4 ps (-1.50 %) | sg13g2_nand2_1 B 01 to 00 net1: 49.1643 mV against 49.1643 mV, 3.74e-05 of its bound |
+| sg13g2_buf_1 | 2 | 4 | 0 | 2 | 4 | 0 | sg13g2_buf_1 A 0 to 1 net1: 53.12 ps against 53.46 ps (-0.64 %) | sg13g2_buf_1 A 1 to 0 net1: 1200 mV against 1200 mV, 7.18e-12 of its bound |
+| sg13g2_nand2_1 | 8 | 16 | 0 | 8 | 16 | 0 | sg13g2_nand2_1 A 11 to 01 net1: 28.95 ps against 29.4 ps (-1.54 %) | sg13g2_nand2_1 B 01 to 00 net1: 49.1643 mV against 49.1643 mV, 3.74e-05 of its bound |
 
-The worst t90 error is sg13g2_nand3_1 A 100 to 000 Y: 33.56 ps against 32.43 ps (+3.49 %). The worst final DC error is sg13g2_nor4_2 D 1010 to 1011 net3: 1128.25 mV against 1128.25 mV, 0.0166 of its bound.
+The worst t90 error is sg13g2_nand3_1 A 111 to 011 net2: 39.33 ps against 40.32 ps (-2.46 %). The worst final DC error is sg13g2_nor4_2 D 1010 to 1011 net3: 1128.25 mV against 1128.25 mV, 0.0166 of its bound.
 
-For the same 181 changes the model took 438.8 s and ngspice 1341.4 s, each summed over its runs on one thread (ngspice with every span it tried).
+For the same 181 changes the model took 651.3 s and ngspice 1333.4 s, each summed over its runs on one thread (ngspice with every span it tried).
 
 ## Self-check
 
@@ -34,14 +34,14 @@ None.
 
 | cell | t90 | change | net |
 |---|---:|---|---|
-| sg13g2_nand3_1 | 309.9 us | sg13g2_nand3_1 A 100 to 000 | net3 |
-| sg13g2_nor4_2 | 428.3 us | sg13g2_nor4_2 B 1001 to 1101 | net1 |
-| sg13g2_a21oi_1 | 89.02 us | sg13g2_a21oi_1 A1 100 to 000 | net1 |
-| sg13g2_o21ai_1 | 56.71 us | sg13g2_o21ai_1 B1 001 to 000 | net1 |
-| sg13g2_mux2_1 | 89.02 us | sg13g2_mux2_1 A1 010 to 000 | net3 |
-| sg13g2_xor2_1 | 51.16 us | sg13g2_xor2_1 B 01 to 00 | net3 |
-| sg13g2_inv_1 | 27.88 ps | sg13g2_inv_1 A 1 to 0 | Y |
-| sg13g2_buf_1 | 65.12 ps | sg13g2_buf_1 A 1 to 0 | net1 |
-| sg13g2_nand2_1 | 89.01 us | sg13g2_nand2_1 A 10 to 00 | net1 |
+| sg13g2_nand3_1 | 309.8 us | sg13g2_nand3_1 A 100 to 000 | net3 |
+| sg13g2_nor4_2 | 428.2 us | sg13g2_nor4_2 B 1001 to 1101 | net1 |
+| sg13g2_a21oi_1 | 88.99 us | sg13g2_a21oi_1 A1 100 to 000 | net1 |
+| sg13g2_o21ai_1 | 56.7 us | sg13g2_o21ai_1 B1 001 to 000 | net1 |
+| sg13g2_mux2_1 | 88.99 us | sg13g2_mux2_1 A0 101 to 001 | net1 |
+| sg13g2_xor2_1 | 51.15 us | sg13g2_xor2_1 B 01 to 00 | net3 |
+| sg13g2_inv_1 | 27.87 ps | sg13g2_inv_1 A 1 to 0 | Y |
+| sg13g2_buf_1 | 65.13 ps | sg13g2_buf_1 A 1 to 0 | net1 |
+| sg13g2_nand2_1 | 88.99 us | sg13g2_nand2_1 A 10 to 00 | net1 |
 
-Written by `python -m stackleak.cli proof -j 6 --settling every` at commit 8a4c7fb.
+Written by `python -m stackleak.cli proof -j 8 --settling every` at commit b491328.
