@@ -413,7 +413,8 @@ def test_capacitance_reproduces_the_law_off_grid():
     matrices = tables.charge_matrix(law_caps(*mesh(AXES)))
     corners = matrices[np.ix_([0, -1], [0, -1], [0, -1])].reshape(8, 9)
     assert all(len(set(np.round(corners[:, entry] * 1e16, 12))) == 8 for entry in range(9))
-    for point in POINTS:
+    # the band points sit off the charge band's grid in offset, gate and source, one in its last interval
+    for point in POINTS + BAND_POINTS:
         expected = tables.charge_matrix(law_caps(*point)).reshape(3, 3)
         assert np.allclose(table.capacitance(*point), expected, rtol=1e-9, atol=1e-30), point
     bare = tables.DeviceTable("synthetic", "tt", 1, VT, AXES, table.current_spline.knots, table.current_spline.coefs)
