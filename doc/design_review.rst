@@ -212,7 +212,7 @@ The repair of the first landing brought the table store under 40 MiB a table. Th
    * - R1
      - the capacitances of the transient solver and the 44 % more points of the B6 fix do not fit in 40 MiB. On a 145-point drain and source axis the twelve current parts alone packed to 34.7 and 35.8 MiB, and thirteen capacitances took 30.8 MiB on today's grid
      - high
-     - ``iavld`` and ``iavls`` are stored as one spline, which the reviewer measured at 3.2 to 3.4 MiB a table. The charge matrix has nine entries on a 50 mV sub-grid, and the diagonal band 35 offsets, so a table of format 4 takes 35.5 to 36.6 MiB at tt
+     - ``iavld`` and ``iavls`` are stored as one spline, which the reviewer measured at 3.2 to 3.4 MiB a table. The charge matrix has nine entries on a 50 mV sub-grid, and the diagonal band 35 offsets, and the charge band 25 offsets, so a table of format 4 takes 37.7 to 38.8 MiB at tt
      - ``test_tables_fit_the_store_budget`` on the tables of format 4
    * - R2
      - the 512-point sample does not replace the full-grid test. Coefficients rounded to 40 bits passed the grid fit (2.9e-13) and the sample (0.012) and failed 25 diagonal grid points by up to 6.2 times, and a flipped byte in one coefficient was seen by the sample in 1 to 5 of 200 draws

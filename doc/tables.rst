@@ -93,10 +93,10 @@ Tables are stored as ``build/tables/CORNER/CODE/TYPE.npz``. ``CODE`` is a hash o
      - measured at tt
    * - one table
      - 40 MiB
-     - 35.5 to 36.6 MiB (the build of make tables at commit 8a4c7fb)
+     - 37.7 to 38.8 MiB (make tables at commit d1505dc)
    * - the tables of one corner
      - 400 MiB
-     - 325 MiB for the nine types of the plan
+     - 345 MiB for the nine types of the plan
    * - decoding and the sample checks
      - 5 s CPU per load (test bound)
      - held by ``test_evaluation_and_load_time``
@@ -104,4 +104,4 @@ Tables are stored as ``build/tables/CORNER/CODE/TYPE.npz``. ``CODE`` is a hash o
      - 1 ms CPU (test bound)
      - held by ``test_evaluation_and_load_time``
 
-Of a table, the packed current splines take 30.2 to 31.3 MiB, the charge matrix 4.2 to 4.3 MiB and the diagonal band 1.0 MiB (three of the nine tt tables, read from their files).
+Of a table, the packed current splines take 30.2 to 31.3 MiB, the charge matrix on its grid 4.2 to 4.3 MiB, the charge band 2.2 MiB and the channel band 1.0 MiB (three of the nine tt tables, read from their files).

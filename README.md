@@ -48,7 +48,7 @@ The settling CSV (`reports/settling_CORNER.csv`) holds one row per figure under 
 
 Only the two update targets write outside `build/`, so a build leaves `git status` clean. `-j` defaults to the number of cores, and each ngspice session runs one thread. Every command exits with 0 when all passed, 1 on a proof miss and 2 on an input or tool error or a crash.
 
-A fresh build of the nine cells at tt_1p20V_27C, tests included, takes 324 MiB under `build/`, measured after `.ci/run` on a fresh clone. Of that, the nine device tables of the corner take 194 MiB (21 to 22 MiB each, 541,717 points), the four ss_1p08V_125C tables that the tests of the leakage split sweep take 76 MiB, and the ngspice run folders 52 MiB. A table left by older code is removed when the tables of its corner are next built.
+The nine device tables of tt_1p20V_27C take 345 MiB under `build/tables/` (37.7 to 38.8 MiB each, 777,925 grid points, from `make tables` at commit d1505dc). The tests of the leakage split also sweep four ss_1p08V_125C tables, and every ngspice run keeps its folder under `build/runs/`. A table left by older code is removed when the tables of its corner are next built.
 
 ## Sign-off
 
