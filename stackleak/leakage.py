@@ -1,5 +1,3 @@
-import csv
-import io
 from pathlib import Path
 
 from . import config, proof, results
@@ -73,13 +71,7 @@ def summary(data):
 # TEXT
 
 def csv_text(tables, footer):
-    stream = io.StringIO()
-    writer = csv.writer(stream, lineterminator="\n")
-    writer.writerow(HEADER)
-    for data, rows in tables:
-        for row in rows:
-            writer.writerow([row[column] for column in HEADER])
-    return stream.getvalue() + f"# {footer}\n"
+    return results.csv_text(HEADER, [[row[column] for column in HEADER] for _, rows in tables for row in rows], footer)
 
 
 def markdown_text(corner, tables, footer, results_dir):

@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -117,6 +118,33 @@ def check_log(run_dir, label, outputs=(), min_bytes=1, returncode=0):
             raise SpiceError(f"{label}: output {path} is missing")
         if path.stat().st_size < min_bytes:
             raise SpiceError(f"{label}: output {path} is short ({path.stat().st_size} bytes)")
+
+
+# JOBS
+
+def parallel(function, calls, jobs=None, done=None):
+    """function(*arguments) for every (key, arguments) of calls, one process a worker. Returns {key: result}.
+
+    done(key, result) is called as each finishes. The first failure cancels what has not started
+    and is raised.
+    """
+    calls = list(calls)
+    found = {}
+    if not calls:
+        return found
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs or os.cpu_count(), len(calls)))) as pool:
+        futures = {pool.submit(function, *arguments): key for key, arguments in calls}
+        try:
+            for future in as_completed(futures):
+                key = futures[future]
+                found[key] = future.result()
+                if done is not None:
+                    done(key, found[key])
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+    return found
 
 
 # RAW FILES

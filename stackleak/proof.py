@@ -2,13 +2,12 @@ import math
 import re
 import shutil
 import subprocess
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from itertools import combinations
 from pathlib import Path
 
 from . import config, results
-from .ngspice import SpiceError, check_log, read_raw, render, run_deck
+from .ngspice import SpiceError, check_log, parallel, read_raw, render, run_deck
 
 TEMPLATE = config.ROOT / "decks" / "cell_states.sp"
 RAILS = ("VDD", "VSS")
@@ -807,12 +806,11 @@ def prove(corner, command, cells=None, jobs=1, results_dir=None, report=None, ru
 
     # REFERENCE RUNS
     run_root = Path(runs) if runs else config.build_dir() / "runs" / "proof"
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        nominal = {cell: pool.submit(run_reference, cell, corner.name, run_root) for cell in cells}
-        tight = {cell: pool.submit(run_reference, cell, corner.name, run_root, TIGHT_TOLERANCES, labels, "tight")
-                 for cell, labels in samples.items()}
-        references = {cell: future.result() for cell, future in nominal.items()}
-        tight_references = {cell: future.result() for cell, future in tight.items()}
+    found = parallel(run_reference, [(("nominal", cell), (cell, corner.name, run_root)) for cell in cells]
+                     + [(("tight", cell), (cell, corner.name, run_root, TIGHT_TOLERANCES, labels, "tight"))
+                        for cell, labels in samples.items()], jobs)
+    references = {cell: found["nominal", cell] for cell in cells}
+    tight_references = {cell: found["tight", cell] for cell in samples}
 
     # COMPARISON
     rows_by_cell, missed = [], False

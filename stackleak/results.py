@@ -1,3 +1,5 @@
+import csv
+import io
 import json
 import math
 import os
@@ -182,21 +184,19 @@ def labels(inputs):
     return ["".join(bits) for bits in product("01", repeat=len(inputs))]
 
 
-def check(data, where, cell=None, corner=None, source=None, partial=False):
-    """Check one cell's results, model or reference, and return them unchanged.
-
-    cell, corner and source, where given, must match the data. With partial set the states
-    may be any subset of the input vectors, as in a reference rerun of a few states.
-    """
+def _head(data, where, cell, corner, source, what, version_name, version, fields, source_fields, step):
+    """Checks that every kind of results file shares: the mapping, its version and source, the
+    fields of the file and of its source, the cell and the corner. Returns where, with the cell named, and the
+    source."""
     named = cell or (data.get("cell") if isinstance(data, dict) and isinstance(data.get("cell"), str) else None)
     where = f"{where} ({named or 'no cell named'})"
     if not isinstance(data, dict):
-        raise ResultsError(f"{where}: results are not a mapping")
+        raise ResultsError(f"{where}: {what} are not a mapping")
 
     # VERSION AND SOURCE
-    if data.get("schema") != SCHEMA:
+    if data.get("schema") != version:
         found = f"schema version {data['schema']!r}" if "schema" in data else "no schema version"
-        raise ResultsError(f"{where}: {found}, where this stackleak reads version {SCHEMA}; run make solve")
+        raise ResultsError(f"{where}: {found}, where this stackleak reads {version_name} {version}; run {step}")
     kind = data.get("source")
     if kind not in SOURCES:
         raise ResultsError(f"{where}: source is {kind!r}, expected one of {', '.join(SOURCES)}")
@@ -204,7 +204,7 @@ def check(data, where, cell=None, corner=None, source=None, partial=False):
         raise ResultsError(f"{where}: source is {kind}, expected {source}")
 
     # CELL AND CORNER
-    wanted = dict(FIELDS, **SOURCE_FIELDS[kind])
+    wanted = dict(fields, **source_fields[kind])
     _fields(data, wanted, where)
     for key, rule in wanted.items():
         problem = rule and rule(data[key], data, None)
@@ -219,6 +219,17 @@ def check(data, where, cell=None, corner=None, source=None, partial=False):
             raise ResultsError(f"{where}: vdd is {data['vdd']} V, corner {corner.name} has {corner.vdd} V")
         if abs(data["temp"] - corner.temp) > 1e-9:
             raise ResultsError(f"{where}: temp is {data['temp']} C, corner {corner.name} has {corner.temp} C")
+    return where, kind
+
+
+def check(data, where, cell=None, corner=None, source=None, partial=False):
+    """Check one cell's results, model or reference, and return them unchanged.
+
+    cell, corner and source, where given, must match the data. With partial set the states
+    may be any subset of the input vectors, as in a reference rerun of a few states.
+    """
+    where, kind = _head(data, where, cell, corner, source, "results", "version", SCHEMA, FIELDS, SOURCE_FIELDS,
+                        "make solve")
 
     # PINS AND NETS
     inputs, outputs, nets = data["inputs"], data["outputs"], data["internal_nets"]
@@ -273,20 +284,34 @@ def check(data, where, cell=None, corner=None, source=None, partial=False):
 
 # READER AND WRITER
 
-def read(file, cell, corner=None, source=None):
+def _load(file, missing, garbled):
     file = Path(file)
     if not file.is_file():
-        raise ResultsError(f"{file}: result file is missing (results of {cell} are missing, run make solve)")
+        raise ResultsError(f"{file}: {missing}")
     try:
-        data = json.loads(file.read_text())
+        return json.loads(file.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as exc:
-        raise ResultsError(f"{file}: garbled JSON (results of {cell} are not JSON: {exc})") from exc
+        raise ResultsError(f"{file}: garbled JSON ({garbled}: {exc})") from exc
+
+
+def read(file, cell, corner=None, source=None):
+    data = _load(file, f"result file is missing (results of {cell} are missing, run make solve)",
+                 f"results of {cell} are not JSON")
     return check(data, str(file), cell, corner, source)
 
 
 def write(data, file, partial=False):
     check(data, str(file), partial=partial)
     return write_output(file, json.dumps(data, indent=1) + "\n")
+
+
+def csv_text(header, rows, footer):
+    """A CSV table with its header, and a last comment line that holds the footer."""
+    stream = io.StringIO()
+    writer = csv.writer(stream, lineterminator="\n")
+    writer.writerow(header)
+    writer.writerows(rows)
+    return stream.getvalue() + f"# {footer}\n"
 
 
 def write_output(file, content, check_first=None):
@@ -341,6 +366,17 @@ def transition_name(cell, inputs, before, after):
     return f"{cell} {'+'.join(inputs)} {before} to {after}"
 
 
+def changed_pins(cell, inputs, before, after, error=ResultsError):
+    """The inputs, in pin order, that differ between two state labels; no state or no change is an error."""
+    for text in (before, after):
+        if len(text) != len(inputs) or set(text) - {"0", "1"}:
+            raise error(f"{cell}: {text!r} is not a state of {' '.join(inputs)}")
+    pins = tuple(pin for pin, old, new in zip(inputs, before, after) if old != new)
+    if not pins:
+        raise error(f"{cell}: {before} to {after} changes no input")
+    return pins
+
+
 def _net_figure(figure, where):
     if not isinstance(figure, dict):
         raise ResultsError(f"{where}: figure is {figure!r}, not a mapping")
@@ -366,29 +402,8 @@ def _net_figure(figure, where):
 
 def check_settling(data, where, cell=None, corner=None, source=None):
     """Check one cell's settling results, model or reference, and return them unchanged."""
-    named = cell or (data.get("cell") if isinstance(data, dict) and isinstance(data.get("cell"), str) else None)
-    where = f"{where} ({named or 'no cell named'})"
-    if not isinstance(data, dict):
-        raise ResultsError(f"{where}: settling results are not a mapping")
-    if data.get("schema") != SETTLING_SCHEMA:
-        found = f"schema version {data['schema']!r}" if "schema" in data else "no schema version"
-        raise ResultsError(f"{where}: {found}, where this stackleak reads settling version {SETTLING_SCHEMA}; "
-                           f"run make settle")
-    kind = data.get("source")
-    if kind not in SOURCES:
-        raise ResultsError(f"{where}: source is {kind!r}, expected one of {', '.join(SOURCES)}")
-    if source is not None and kind != source:
-        raise ResultsError(f"{where}: source is {kind}, expected {source}")
-    top = dict(SETTLING_FIELDS, **SETTLING_SOURCE_FIELDS[kind])
-    _fields(data, top, where)
-    for key, rule in top.items():
-        problem = rule and rule(data[key], data, None)
-        if problem:
-            raise ResultsError(f"{where} {key} {problem}")
-    if cell is not None and data["cell"] != cell:
-        raise ResultsError(f"{where}: holds cell {data['cell']}, expected {cell}")
-    if corner is not None and data["corner"] != corner.name:
-        raise ResultsError(f"{where}: holds corner {data['corner']}, expected {corner.name}")
+    where, kind = _head(data, where, cell, corner, source, "settling results", "settling version", SETTLING_SCHEMA,
+                        SETTLING_FIELDS, SETTLING_SOURCE_FIELDS, "make settle")
 
     inputs, nets = data["inputs"], data["internal_nets"]
     transitions = data["transitions"]
@@ -427,13 +442,8 @@ def check_settling(data, where, cell=None, corner=None, source=None):
 
 
 def read_settling(file, cell, corner=None, source=None):
-    file = Path(file)
-    if not file.is_file():
-        raise ResultsError(f"{file}: settling results of {cell} are missing (run make settle)")
-    try:
-        data = json.loads(file.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as exc:
-        raise ResultsError(f"{file}: garbled JSON (settling results of {cell} are not JSON: {exc})") from exc
+    data = _load(file, f"settling results of {cell} are missing (run make settle)",
+                 f"settling results of {cell} are not JSON")
     return check_settling(data, str(file), cell, corner, source)
 
 

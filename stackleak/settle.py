@@ -1,15 +1,13 @@
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 
 import numpy as np
 
 from . import config, netlist, results, stack, tables, waveform
+from .ngspice import parallel
 from .stack import NEWTON_ITERATIONS, label
+from .waveform import EDGE, EDGE_START, EDGE_STEP, edge_mid
 
-EDGE_START = 100e-12            # s, the input ramp starts here
-EDGE = 50e-12                   # s, rail to rail
-EDGE_STEP = 5e-12               # largest step across the ramp, as in the reference deck
 FIRST_STEP = 1e-12
 RESTART_STEP = 1e-13            # s, first step after a break point
 LARGEST_STEP = 1e-3
@@ -26,10 +24,6 @@ CHARGE_REUSE = 1e-3             # V, Newton iterates this close share one charge
 
 class SettleError(RuntimeError):
     pass
-
-
-def edge_mid():
-    return EDGE_START + EDGE / 2
 
 
 def ramp(t, before, after):
@@ -245,14 +239,10 @@ class Transient:
         return current, jac, capacitance, coupling
 
 
-def transition_name(cell, pins, before):
-    return f"{cell.name} {'+'.join(pins)} {label(cell, before)} to {label(cell, flipped(before, pins))}"
-
-
 def settle_transition(cell, tables, vdd, before, pins, dc):
     """Waveforms and figures of one input change; dc maps a state label to its solved nets."""
     after = flipped(before, pins)
-    name = transition_name(cell, pins, before)
+    name = results.transition_name(cell.name, pins, label(cell, before), label(cell, after))
     system = Transient(cell, tables, vdd, before, pins)
     nets = system.network.unknowns
     start_dc = np.array([dc[label(cell, before)][net] for net in nets])
@@ -287,12 +277,7 @@ def single_changes(cell):
 
 def change_of(cell, before_label, after_label):
     """(state, pins) of a change given by its two labels; an unknown or empty change is an error."""
-    for text in (before_label, after_label):
-        if len(text) != len(cell.inputs) or set(text) - {"0", "1"}:
-            raise SettleError(f"{cell.name}: {text!r} is not a state of {' '.join(cell.inputs)}")
-    pins = tuple(pin for pin, old, new in zip(cell.inputs, before_label, after_label) if old != new)
-    if not pins:
-        raise SettleError(f"{cell.name}: {before_label} to {after_label} changes no input")
+    pins = results.changed_pins(cell.name, cell.inputs, before_label, after_label, SettleError)
     return {pin: int(bit) for pin, bit in zip(cell.inputs, before_label)}, pins
 
 
@@ -347,21 +332,12 @@ def settle_corner(corner, names, jobs, pairs=None, report=print):
         chosen = pairs[name] if pairs is not None else changes_of(cells[name], extra)
         work[name] = [chosen[k:k + CHUNK] for k in range(0, len(chosen), CHUNK)]
 
-    done = {name: [None] * len(chunks) for name, chunks in work.items()}
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(_settle_chunk, name, corner.name, chunk): (name, k)
-                   for name, chunks in work.items() for k, chunk in enumerate(chunks)}
-        try:
-            for future in as_completed(futures):
-                name, k = futures[future]
-                done[name][k] = future.result()
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
+    done = parallel(_settle_chunk, [((name, k), (name, corner.name, chunk)) for name, chunks in work.items()
+                                    for k, chunk in enumerate(chunks)], jobs)
 
     written = {}
-    for name, parts in done.items():
+    for name, chunks in work.items():
+        parts = [done[name, k] for k in range(len(chunks))]
         data = dict(parts[0])
         data["transitions"] = [transition for part in parts for transition in part["transitions"]]
         path = results.write_settling(data, results.settling_path(corner.name, name, "stack"))

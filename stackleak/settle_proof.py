@@ -1,14 +1,14 @@
 import math
 import re
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import config, results, waveform
-from .ngspice import SpiceError, check_log, read_raw, render, run_deck
+from .ngspice import SpiceError, check_log, parallel, read_raw, render, run_deck
+from .waveform import EDGE, EDGE_START, EDGE_STEP, edge_mid
 from .proof import (INPUT_OFFSET, INSTANCE, RAILS, Tolerances, cell_netlist_path, cell_ports, deck_fields,
                     provenance, read_subckt, source_name, spice_number)
 
@@ -16,9 +16,6 @@ TEMPLATE = config.ROOT / "decks" / "cell_settling.sp"
 OP_RAW = "op.raw"
 TRAN_RAW = "tran.raw"
 
-EDGE_START = 100e-12        # s
-EDGE_TIME = 50e-12          # s
-EDGE_STEP = 5e-12           # s
 POINTS = 15000              # print step = span / POINTS
 
 FIRST_SPAN = 1e-6           # s
@@ -70,13 +67,7 @@ def transitions(inputs, cell):
 
 def change(cell, inputs, before, after):
     """The transition between two state labels; a label that is no state or no change is an error."""
-    for label in (before, after):
-        if len(label) != len(inputs) or set(label) - {"0", "1"}:
-            raise SettleProofError(f"{cell}: {label!r} is not a state of {' '.join(inputs)}")
-    pins = tuple(pin for pin, old, new in zip(inputs, before, after) if old != new)
-    if not pins:
-        raise SettleProofError(f"{cell}: {before} to {after} changes no input")
-    return Transition(cell, pins, before, after)
+    return Transition(cell, results.changed_pins(cell, inputs, before, after, SettleProofError), before, after)
 
 
 def spans():
@@ -111,11 +102,11 @@ def vector(net, ports):
 # DECK
 
 def edge_points(before, after, edge_step):
-    steps = round(EDGE_TIME / edge_step)
-    if steps < 1 or abs(steps * edge_step - EDGE_TIME) > 1e-6 * EDGE_TIME:
-        raise SettleProofError(f"edge step {edge_step:g} s does not divide the {EDGE_TIME:g} s edge")
+    steps = round(EDGE / edge_step)
+    if steps < 1 or abs(steps * edge_step - EDGE) > 1e-6 * EDGE:
+        raise SettleProofError(f"edge step {edge_step:g} s does not divide the {EDGE:g} s edge")
     points = [(0.0, before), (EDGE_START, before)]
-    points += [(EDGE_START + index * EDGE_TIME / steps, before + (after - before) * index / steps)
+    points += [(EDGE_START + index * EDGE / steps, before + (after - before) * index / steps)
                for index in range(1, steps + 1)]
     return points
 
@@ -278,10 +269,6 @@ ABSTOL_CHANGE = ("sg13g2_nand3_1", "000", "100")
 FIGURES = ("t90", "dc", "due")
 
 
-def edge_mid():
-    return EDGE_START + EDGE_TIME / 2
-
-
 def reference_data(ports, corner, settlings, tolerances, edge_step):
     """Settling results of one cell from its ngspice runs, in the layout of results.check_settling."""
     nets = cell_nets(ports)
@@ -298,7 +285,7 @@ def reference_data(ports, corner, settlings, tolerances, edge_step):
     return {
         "schema": results.SETTLING_SCHEMA, "source": "ngspice", "cell": ports.cell, "corner": corner.name,
         "vdd": corner.vdd, "temp": corner.temp, "inputs": list(ports.inputs), "internal_nets": nets,
-        "edge_start_s": EDGE_START, "edge_s": EDGE_TIME,
+        "edge_start_s": EDGE_START, "edge_s": EDGE,
         "options": {"reltol": tolerances.reltol, "abstol": tolerances.abstol, "vntol": tolerances.vntol,
                     "edge_step_s": edge_step},
         "transitions": transitions,
@@ -325,43 +312,43 @@ def compare(model, reference):
     if sorted(model["internal_nets"]) != sorted(reference["internal_nets"]):
         raise SettleProofError(f"{cell}: model nets {' '.join(sorted(model['internal_nets']))} differ from the "
                                f"reference nets {' '.join(sorted(reference['internal_nets']))}")
-    runs = {(found["from"], found["to"]): found for found in model["transitions"]}
-    rows = []
-    for theirs in reference["transitions"]:
-        change = results.transition_name(cell, theirs["inputs"], theirs["from"], theirs["to"])
-        ours = runs.get((theirs["from"], theirs["to"]))
-        if ours is None:
-            raise SettleProofError(f"{change}: the model results hold no such change (run make settle)")
-        for net in reference["internal_nets"]:
-            mine, ref = ours["nets"][net], theirs["nets"][net]
-            if mine["due"] != ref["due"]:
-                rows.append(due_row(cell, change, net, "due", mine, ref))
-                continue
-            if not ref["due"]:
-                continue
-            rows.append(figure_row(cell, change, net, "t90", mine["t90_s"], ref["t90_s"],
-                                   mine["t90_s"] - ref["t90_s"], T90_BOUND * abs(ref["t90_s"])))
-            rows.append(figure_row(cell, change, net, "dc", mine["dc_after_V"], ref["dc_after_V"],
-                                   mine["dc_after_V"] - ref["dc_after_V"], DC_BOUND * ref["band_V"]))
-    return rows
+    edges = [(data["edge_start_s"], data["edge_s"]) for data in (model, reference)]
+    if edges[0] != edges[1]:
+        raise SettleProofError(f"{cell}: the model ramps its inputs from {edges[0][0]:g} s over {edges[0][1]:g} s, "
+                               f"the reference from {edges[1][0]:g} s over {edges[1][1]:g} s")
+    return pair_rows(model, reference, T90_BOUND, "", "the model results hold no such change (run make settle)",
+                     final_dc=True)
 
 
 def compare_runs(normal, tight, label):
     """Self-check rows: each t90 of a tighter run against the normal run, within SELFCHECK_BOUND."""
+    return pair_rows(normal, tight, SELFCHECK_BOUND, f" ({label})", "the normal reference run holds no such change",
+                     final_dc=False)
+
+
+def pair_rows(ours, theirs, bound, label, absent, final_dc):
+    """Rows of every change of theirs against the same change of ours, t90 within bound of theirs,
+    and with final_dc set the final DC value within DC_BOUND of their band."""
+    cell = theirs["cell"]
+    runs = {(found["from"], found["to"]): found for found in ours["transitions"]}
     rows = []
-    runs = {(found["from"], found["to"]): found for found in normal["transitions"]}
-    for theirs in tight["transitions"]:
-        change = results.transition_name(normal["cell"], theirs["inputs"], theirs["from"], theirs["to"])
-        ours = runs.get((theirs["from"], theirs["to"]))
-        if ours is None:
-            raise SettleProofError(f"{change}: the normal reference run holds no such change")
-        for net in normal["internal_nets"]:
-            mine, ref = ours["nets"][net], theirs["nets"][net]
-            if mine["due"] != ref["due"]:
-                rows.append(due_row(normal["cell"], change, net, f"due ({label})", mine, ref))
-            elif ref["due"]:
-                rows.append(figure_row(normal["cell"], change, net, f"t90 ({label})", mine["t90_s"], ref["t90_s"],
-                                       mine["t90_s"] - ref["t90_s"], SELFCHECK_BOUND * abs(ref["t90_s"])))
+    for other in theirs["transitions"]:
+        change = results.transition_name(cell, other["inputs"], other["from"], other["to"])
+        mine = runs.get((other["from"], other["to"]))
+        if mine is None:
+            raise SettleProofError(f"{change}: {absent}")
+        for net in theirs["internal_nets"]:
+            ours_net, ref = mine["nets"][net], other["nets"][net]
+            if ours_net["due"] != ref["due"]:
+                rows.append(due_row(cell, change, net, f"due{label}", ours_net, ref))
+                continue
+            if not ref["due"]:
+                continue
+            rows.append(figure_row(cell, change, net, f"t90{label}", ours_net["t90_s"], ref["t90_s"],
+                                   ours_net["t90_s"] - ref["t90_s"], bound * abs(ref["t90_s"])))
+            if final_dc:
+                rows.append(figure_row(cell, change, net, "dc", ours_net["dc_after_V"], ref["dc_after_V"],
+                                       ours_net["dc_after_V"] - ref["dc_after_V"], DC_BOUND * ref["band_V"]))
     return rows
 
 
@@ -384,18 +371,10 @@ def _reference_job(cell, corner_name, before, after, run_dir, tolerances, edge_s
 
 def references(corner, changes, jobs, runs, tolerances, edge_step, kind):
     """{cell: ngspice settling results} of (cell, before, after) changes, one ngspice run per worker."""
-    found = {}
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(_reference_job, cell, corner.name, before, after,
-                               Path(runs) / kind / cell / f"{before}_to_{after}", tolerances, edge_step):
-                   (cell, before, after) for cell, before, after in changes}
-        try:
-            for future in as_completed(futures):
-                found[futures[future]] = future.result()
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
+    found = parallel(_reference_job, [((cell, before, after), (cell, corner.name, before, after,
+                                                                Path(runs) / kind / cell / f"{before}_to_{after}",
+                                                                tolerances, edge_step))
+                                      for cell, before, after in changes], jobs)
     data = {}
     for cell in dict.fromkeys(cell for cell, _, _ in changes):
         settlings = [found[key] for key in changes if key[0] == cell]
@@ -426,17 +405,11 @@ def committed_paths(corner_name):
 
 
 def csv_text(models, footer):
-    lines = [",".join(HEADER)]
-    for data in models.values():
-        for found in data["transitions"]:
-            for net in data["internal_nets"]:
-                figure = found["nets"][net]
-                if not figure["due"]:
-                    continue
-                values = [data["cell"], "+".join(found["inputs"]), found["from"], found["to"], net]
-                values += [f"{figure[key]:.6g}" for key in HEADER[5:]]
-                lines.append(",".join(values))
-    return "\n".join(lines) + f"\n# {footer}\n"
+    rows = [[data["cell"], "+".join(found["inputs"]), found["from"], found["to"], net]
+            + [f"{found['nets'][net][key]:.6g}" for key in HEADER[5:]]
+            for data in models.values() for found in data["transitions"] for net in data["internal_nets"]
+            if found["nets"][net]["due"]]
+    return results.csv_text(HEADER, rows, footer)
 
 
 def _seconds(value):

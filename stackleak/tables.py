@@ -9,14 +9,13 @@ import shutil
 import time
 import zipfile
 import zlib
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import BSpline, make_interp_spline
 
 from .config import ROOT, build_dir
-from .ngspice import SpiceError, check_log, read_raw, render, run_deck
+from .ngspice import SpiceError, check_log, parallel, read_raw, render, run_deck
 from .results import MECHANISMS
 
 TEMPLATE = ROOT / "decks" / "device_sweep.sp"
@@ -398,11 +397,7 @@ def collect_band(run_dir, dtype, axes, label):
         if not np.all((sigma == 1) | (sigma == -1)):
             raise TableError(f"{label}: sdint is not +1 or -1 in {path}")
         channel[:, k, :] = dtype.polarity * sigma * vectors["ids"].reshape(shape)
-        found = {name: vectors[name].reshape(shape) for name in CAPS}
-        for source_name, drain_name in SWAPPED_CAPS:
-            found[source_name], found[drain_name] = (np.where(sigma < 0, found[drain_name], found[source_name]),
-                                                     np.where(sigma < 0, found[source_name], found[drain_name]))
-        caps[:, k, :, :] = np.stack([found[name] for name in CAPS], axis=-1)
+        caps[:, k, :, :] = real_caps({name: vectors[name].reshape(shape) for name in CAPS}, sigma < 0)
     return channel, charge_matrix(caps)
 
 
@@ -449,6 +444,15 @@ def fit_band(band_channel, axes, polarity, vt, label):
 
 # FRAME
 
+def real_caps(found, swap):
+    """PSP's capacitances in CAPS order on the last axis, on the real drain and source where swap is set."""
+    caps = {name: found[name] for name in CAPS}
+    for source_name, drain_name in SWAPPED_CAPS:
+        caps[source_name] = np.where(swap, found[drain_name], found[source_name])
+        caps[drain_name] = np.where(swap, found[source_name], found[drain_name])
+    return np.stack([caps[name] for name in CAPS], axis=-1)
+
+
 def real_frame(grid, polarity, label):
     """Put PSP's values back on the real drain and source, with real current signs.
 
@@ -472,15 +476,10 @@ def real_frame(grid, polarity, label):
     parts["igovs"] = parts["igs"] - parts["igcs"]
     parts["igovd"] = parts["igd"] - parts["igcd"]
 
-    caps = {name: grid[name] for name in CAPS}
-    for source_name, drain_name in SWAPPED_CAPS:
-        caps[source_name] = np.where(swap, grid[drain_name], grid[source_name])
-        caps[drain_name] = np.where(swap, grid[source_name], grid[drain_name])
-
     psp = [np.where(swap, grid["ise"], grid["ide"]), grid["ige"], np.where(swap, grid["ide"], grid["ise"]),
            grid["ibe"]]
     return (np.stack([parts[name] for name in PARTS], axis=-1),
-            np.stack([caps[name] for name in CAPS], axis=-1),
+            real_caps(grid, swap),
             np.stack([grid[name] for name in SOURCES], axis=-1),
             polarity * np.stack(psp, axis=-1))
 
@@ -724,17 +723,26 @@ def charge_on_grid(axes, grid, band):
 
 
 def check_charge(matrix, rebuilt, axes, label):
-    rows = np.abs(matrix).reshape(matrix.shape[:-1] + (3, 3)).max(axis=-1)
-    scale = np.repeat(rows, 3, axis=-1)
-    ratio = np.abs(rebuilt - matrix) / (CHARGE_TOLERANCE * scale)
+    """The spline's matrix against the sweep at every grid point; returns the worst error over its row's scale."""
+    points = np.stack(np.meshgrid(*axes, indexing="ij"), axis=-1).reshape(-1, 3)
+    entries = len(CHARGE_ENTRIES)
+    return check_charge_points(matrix.reshape(-1, entries), rebuilt.reshape(-1, entries), points, label) \
+        * CHARGE_TOLERANCE
+
+
+def check_charge_points(matrices, rebuilt, points, label):
+    """Rebuilt matrices (points, entries) against the swept ones within CHARGE_TOLERANCE of each row's
+    largest entry; returns the worst error over its bound."""
+    rows = np.repeat(np.abs(matrices).reshape(-1, 3, 3).max(axis=-1), 3, axis=-1)
+    ratio = np.abs(rebuilt - matrices) / (CHARGE_TOLERANCE * rows)
     if not np.all(np.isfinite(ratio)):
         raise TableError(f"{label}: the charge matrix is not finite")
-    worst = _point(np.argmax(ratio), ratio.shape)
-    i, j, k, entry = worst
-    if ratio[worst] > 1:
-        raise TableError(f"{label}: charge entry d{CHARGE_ENTRIES[entry]} at Vd {axes[0][i]:g} V, Vg {axes[1][j]:g} V, "
-                         f"Vs {axes[2][k]:g} V is {rebuilt[worst]:.4e} F where the sweep gave {matrix[worst]:.4e} F")
-    return float(ratio[worst] * CHARGE_TOLERANCE)
+    row, entry = np.unravel_index(np.argmax(ratio), ratio.shape)
+    if ratio[row, entry] > 1:
+        vd, vg, vs = points[row]
+        raise TableError(f"{label}: charge entry d{CHARGE_ENTRIES[entry]} at Vd {vd:g} V, Vg {vg:g} V, Vs {vs:g} V "
+                         f"is {rebuilt[row, entry]:.4e} F where the sweep gave {matrices[row, entry]:.4e} F")
+    return float(ratio[row, entry])
 
 
 # PACKING
@@ -839,15 +847,7 @@ def check_charge_sample(table, index, matrices, label):
     """The stored charge spline against the sweep at the sample points, in the build's bound."""
     points = np.array([[table.axes[axis][i] for axis, i in enumerate(row)] for row in index])
     ours = np.array([table.capacitance(*point).ravel() for point in points])
-    rows = np.repeat(np.abs(matrices).reshape(-1, 3, 3).max(axis=-1), 3, axis=-1)
-    ratio = np.abs(ours - matrices) / (CHARGE_TOLERANCE * rows)
-    ratio = np.where(np.isfinite(ratio), ratio, np.inf)
-    row, column = np.unravel_index(np.argmax(ratio), ratio.shape)
-    if ratio[row, column] > 1:
-        vd, vg, vs = points[row]
-        raise TableError(f"{label}: charge entry d{CHARGE_ENTRIES[column]} at Vd {vd:g} V, Vg {vg:g} V, Vs {vs:g} V "
-                         f"is {ours[row, column]:.4e} F where the sweep gave {matrices[row, column]:.4e} F")
-    return float(ratio[row, column])
+    return check_charge_points(matrices, ours, points, label)
 
 
 def check_grid(forms, axes, parts, polarity, vt, label):
@@ -983,15 +983,8 @@ def build_tables(dtypes, corner, jobs=None, report=progress):
             report(build_table(dtype, corner, positions[dtype], report)[1])
         return paths
     # Workers print their own start lines, so each shows when its sweep really begins.
-    with ProcessPoolExecutor(max_workers=min(jobs, len(missing))) as pool:
-        futures = [pool.submit(build_table, dtype, corner, positions[dtype]) for dtype in missing]
-        try:
-            for future in as_completed(futures):
-                report(future.result()[1])
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
+    parallel(build_table, [(dtype, (dtype, corner, positions[dtype])) for dtype in missing], jobs,
+             done=lambda dtype, built: report(built[1]))
     return paths
 
 

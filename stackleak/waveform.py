@@ -4,6 +4,12 @@ from dataclasses import dataclass
 
 import numpy as np
 
+# The input change that both the model and the reference run: a linear ramp rail to rail, with
+# steps of at most EDGE_STEP across it.
+EDGE_START = 100e-12        # s
+EDGE = 50e-12               # s
+EDGE_STEP = 5e-12           # s
+
 BAND_FRACTION = 0.1         # of the DC excursion, old state to new state
 BAND_FLOOR = 1e-3           # V
 DUE = 10e-3                 # V, peak departure that calls for a t90
@@ -28,6 +34,10 @@ class Figure:
         """The figure as a net's entry of the settling results."""
         return {"dc_before_V": self.dc_before, "dc_after_V": self.dc_after, "band_V": self.band,
                 "peak_V": self.peak, "due": self.due, "t90_s": self.t90, "slope_s_per_V": self.slope}
+
+
+def edge_mid():
+    return EDGE_START + EDGE / 2
 
 
 def band(dc_before, dc_after):

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
-from stackleak import config, netlist, proof, results, settle, settle_proof, stack, tables, waveform
+from stackleak import config, netlist, ngspice, proof, results, settle, settle_proof, stack, tables, waveform
 
 TT = "tt_1p20V_27C"
 
@@ -254,7 +254,7 @@ def quiet_chunk(cell_name, corner_name, pairs):
 
 def test_corner_results_are_written_per_cell_in_change_order(build, monkeypatch):
     # Threads instead of processes, so the stand-in chunk is used.
-    monkeypatch.setattr(settle, "ProcessPoolExecutor", ThreadPoolExecutor)
+    monkeypatch.setattr(ngspice, "ProcessPoolExecutor", ThreadPoolExecutor)
     monkeypatch.setattr(settle, "_settle_chunk", quiet_chunk)
     corner = config.corner(TT)
     lines = []

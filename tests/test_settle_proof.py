@@ -255,3 +255,4 @@ def test_selfcheck_change_missing_from_the_normal_run_fails():
     with pytest.raises(settle_proof.SettleProofError,
                        match="cell_x B 00 to 01: the normal reference run holds no such change"):
         settle_proof.compare_runs(normal, tight, "reltol")
+

@@ -1183,19 +1183,25 @@ def test_junction_values_stay_on_their_own_terminal(built):
             assert np.ptp(source) <= 1e-12 * np.max(np.abs(source)), (polarity, volts)
 
 
-def direct_operating_points(dtype, corner, points, name):
+def direct_runs(dtype, corner, points, name, title, saves=()):
+    """One operating point of a single device at each point, in its own folder; returns the folder."""
     body = 0.0 if dtype.polarity > 0 else corner.vdd
     steps = []
     for k, (vd, vg, vs) in enumerate(points):
         steps += [f"alter vd dc = {vd!r}", f"alter vg dc = {vg!r}", f"alter vs dc = {vs!r}", "op", f"write op{k}.raw"]
     deck = "\n".join([
-        f"* direct operating points of {dtype.key}",
+        f"* direct {title} of {dtype.key}",
         f".lib cornerMOSlv.lib {corner.models}", f".temp {corner.temp:g}",
         ".options gmin=1e-15 abstol=1e-16 reltol=1e-7 vntol=1e-10",
         "vd d 0 0", "vg g 0 0", "vs s 0 0", f"vb b 0 {body!r}",
         f"XD d g s b {dtype.model} {dtype.instance_params()}",
-        ".control", "set num_threads=1", "set filetype=binary", *steps, "quit", ".endc", ".end", ""])
-    folder = run_deck(deck, run_folder(name), [f"op{k}.raw" for k in range(len(points))], name)
+        ".control", "set num_threads=1", "set filetype=binary", *([f"save {' '.join(saves)}"] if saves else []),
+        *steps, "quit", ".endc", ".end", ""])
+    return run_deck(deck, run_folder(name), [f"op{k}.raw" for k in range(len(points))], name)
+
+
+def direct_operating_points(dtype, corner, points, name):
+    folder = direct_runs(dtype, corner, points, name, "operating points")
     currents = []
     for k in range(len(points)):
         raw = read_raw(folder / f"op{k}.raw")
@@ -1325,20 +1331,9 @@ def test_channel_next_to_the_diagonal_in_every_band(built, polarity):
 
 def direct_capacitances(dtype, corner, points, name):
     """PSP's operating-point capacitances at each point, put back on the real drain and source."""
-    body = 0.0 if dtype.polarity > 0 else corner.vdd
     instance = f"@n.xd.n{dtype.model}"
-    steps = []
-    for k, (vd, vg, vs) in enumerate(points):
-        steps += [f"alter vd dc = {vd!r}", f"alter vg dc = {vg!r}", f"alter vs dc = {vs!r}", "op", f"write op{k}.raw"]
-    saves = " ".join(f"{instance}[{name}]" for name in tables.CAPS + ("sdint",))
-    deck = "\n".join([
-        f"* direct capacitances of {dtype.key}",
-        f".lib cornerMOSlv.lib {corner.models}", f".temp {corner.temp:g}",
-        ".options gmin=1e-15 abstol=1e-16 reltol=1e-7 vntol=1e-10",
-        "vd d 0 0", "vg g 0 0", "vs s 0 0", f"vb b 0 {body!r}",
-        f"XD d g s b {dtype.model} {dtype.instance_params()}",
-        ".control", "set num_threads=1", "set filetype=binary", f"save {saves}", *steps, "quit", ".endc", ".end", ""])
-    folder = run_deck(deck, run_folder(name), [f"op{k}.raw" for k in range(len(points))], name)
+    saves = [f"{instance}[{name}]" for name in tables.CAPS + ("sdint",)]
+    folder = direct_runs(dtype, corner, points, name, "capacitances", saves)
     # ngspice names sdint v(@n.xd.n<model>[sdint]) and the capacitances @n.xd.n<model>[cgg]
     pattern = re.compile(r"@" + re.escape(tables.instance_name(dtype)) + r"\[(\w+)\]")
     found = []
