@@ -55,7 +55,7 @@ Case S1 (sg13g2_a21oi_1, A2 falling from 011 to 001) was seen to stop at 3.84 us
 Proof
 -----
 
-``make proof`` runs the reference of every change that ``make settle`` ran, and CI runs the committed sample of ``stackleak.toml``. For every net of every change:
+``make proof`` runs the reference of every change that ``make settle`` ran, and CI runs the committed sample of ``stackleak.toml``. The proof lists the single-input changes of each cell itself and stops where the model results lack one. For every net of every change:
 
 .. list-table::
    :header-rows: 1

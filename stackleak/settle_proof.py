@@ -524,6 +524,13 @@ def prove_settling(corner, names, command, which="every", jobs=None, runs=None, 
     if which == "sample":
         changes = sample
     elif which == "every":
+        # The reference lists the single-input changes itself, so a model that skipped one is caught.
+        for name, data in models.items():
+            ran = {(found["from"], found["to"]) for found in data["transitions"]}
+            skipped = [str(found) for found in transitions(data["inputs"], name) if (found.before, found.after) not in ran]
+            if skipped:
+                raise SettleProofError(f"{name}: the model results lack {len(skipped)} single-input changes, "
+                                       f"{', '.join(skipped[:3])} among them (run make settle)")
         changes = [(name, found["from"], found["to"]) for name, data in models.items() for found in data["transitions"]]
     else:
         raise SettleProofError(f"settling proof: {which!r} is neither every nor sample")

@@ -256,3 +256,15 @@ def test_selfcheck_change_missing_from_the_normal_run_fails():
                        match="cell_x B 00 to 01: the normal reference run holds no such change"):
         settle_proof.compare_runs(normal, tight, "reltol")
 
+
+def test_every_change_proof_fails_on_a_model_that_skipped_a_change(build):
+    still = net_figure(0.0, 0.0, 2e-3)
+    data = {"schema": results.SETTLING_SCHEMA, "source": "stack", "cell": "sg13g2_inv_1", "corner": TT, "vdd": 1.2,
+            "temp": 27.0, "inputs": ["A"], "internal_nets": ["Y"], "edge_start_s": waveform.EDGE_START,
+            "edge_s": waveform.EDGE,
+            "transitions": [{"inputs": ["A"], "from": "0", "to": "1", "wall_s": 1.0, "steps": 10, "rejected": 0,
+                             "nets": {"Y": still}}]}
+    results.write_settling(data, results.settling_path(TT, "sg13g2_inv_1", "stack"))
+    with pytest.raises(settle.SettleProofError,
+                       match=r"sg13g2_inv_1: the model results lack 1 single-input changes, sg13g2_inv_1 A 1 to 0 among"):
+        settle.prove_settling(config.corner(TT), ["sg13g2_inv_1"], "test", "every", jobs=1)
