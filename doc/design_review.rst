@@ -134,6 +134,12 @@ These came up while the device tables were built at tt_1p20V_27C and ss_1p08V_12
      - high
      - the band sweep gives the charge matrix at 25 offsets, splined over (Vds, Vg, Vs) and blended in as the channel is (``doc/tables.rst``). The same device then holds 0.42 %
      - the check at every sweep point in the table step, which the signoff fault's build runs on that device type; ``test_capacitance_reproduces_the_law_off_grid``
+   * - B11
+     - the junction currents were splined as asinh(I / 1 fA), and they pass zero at the body rail with a slope near 3e-10 A/V at 125 °C, so the spline rang over the 5 mV rail steps
+     - nor4_2 1011 at ss_1p08V_125C: the XP0 drain junction at 17.4 mV under VDD read 5.745 pA against PSP's 5.513 pA (4.2 %), which put net2 and net3 98 µV high. That was 0.11 of the node bound but 1.1 to 2.0 of the 5 % band hold of four settling figures, and three t90 into 1111 read 6.0 to 6.5 % long (``make proof`` at ss before the change). A 0.5 mV scan of both junctions of every core type gave a worst error of 480 % at ss and 6 % at tt
+     - high
+     - the junction parts are splined as asinh(I / 3e-11 A). The same scan gives a worst error of 0.4 %, and the XP0 junction at 17.4 mV is within 3e-18 A of ngspice
+     - ``test_junction_next_to_the_body_rail`` at both corners and polarities (ten drain voltages around the rail, every terminal within 0.2 % plus 5e-16 A); the settling proof at ss_1p08V_125C
 
 Review of the table changes
 ---------------------------

@@ -17,15 +17,20 @@ Stored forms
    * - ``channel``
      - log of I / (1 - exp(-Vds/Vt)), the diagonal taken from the channel swept at Vd = Vs + 1 uV
      - ``channel``
-   * - ``igcs``, ``igcd``, ``igb``, ``ijs``, ``ijd``, ``igisl``, ``igidl``
+   * - ``igcs``, ``igcd``, ``igb``, ``igisl``, ``igidl``
      - asinh(I / 1 fA)
      - the same
    * - ``igovs``, ``igovd``
      - asinh(I / 1e-13 A)
      - the same
+   * - ``ijs``, ``ijd``
+     - asinh(I / 3e-11 A)
+     - the same
    * - ``iavl``
      - asinh(I / 1 fA)
      - ``iavld`` where the device's own Vds is zero or positive, ``iavls`` where it is negative
+
+The overlap and junction currents pass zero with a slope that a 1 fA scale would turn into a step (design review B11 for the junctions at 125 °C), so each has a scale near the current it reaches one or two grid steps from zero.
 
 Avalanche current leaves PSP's drain, which is the real source wherever PSP has swapped its frame. The two avalanche parts are therefore never both present, and one spline holds them. On the diagonal PSP may take either frame, where both values are below 1e-190 A. The table step refuses a sweep in which the avalanche current stands on the other side by more than 1e-27 A.
 

@@ -118,7 +118,12 @@ SHUNT_SIGN = np.array([1.0, 0.0, -1.0, 0.0])
 # zero at Vgd = 0 with a slope near 5e-13 A/V, so at a 1 fA scale the kink is far sharper than the
 # 50 mV gate step. Against a denser tt sweep the nand3 PMOS overlap current was off by 1.9e-14 A
 # at 1 fA and by 6e-16 A at 1e-13 A.
-FORM_SCALES = np.array([1e-13 if name in ("igovs", "igovd") else FEMTOAMP for name in STORED[1:]])
+# The junction currents pass zero at the rail with a slope near 3e-10 A/V at 125 C, so at 1 fA
+# their splines rang over the 5 mV rail steps (the nor4_2 PMOS drain junction 4 % off at 17 mV
+# from VDD at ss_1p08V_125C). At 3e-11 A the worst junction error over a 0.5 mV scan of every
+# core type at both corners fell from 480 % to 0.4 %.
+PART_SCALES = {"igovs": 1e-13, "igovd": 1e-13, "ijs": 3e-11, "ijd": 3e-11}
+FORM_SCALES = np.array([PART_SCALES.get(name, FEMTOAMP) for name in STORED[1:]])
 
 
 class TableError(RuntimeError):

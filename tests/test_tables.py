@@ -624,7 +624,8 @@ def test_point_check_terminal_limit(factor, fails):
 def test_point_check_names_the_worst(order):
     raw = np.full((3, len(tables.PARTS)), 1e-12)
     ours = raw.copy()
-    names = ("ijs", "igisl")
+    # two parts of the same asinh scale, so the larger error is the worse one
+    names = ("igcs", "igisl")
     errors = (3e-20, 5e-20)
     ours[0, tables.PARTS.index(names[order[0]])] += errors[0]
     ours[2, tables.PARTS.index(names[order[1]])] += errors[1]
@@ -1229,6 +1230,28 @@ def test_rebuilt_currents_match_ngspice_next_to_the_diagonal(built, cell, polari
         print(f"{cell} {label}: ngspice {np.array2string(expected, precision=4)} A, error "
               f"{np.array2string(error, precision=1)} A")
         assert np.all(error <= 1e-3 * np.abs(expected) + 5e-16), label
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("corner_name", [TT, "ss_1p08V_125C"])
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_junction_next_to_the_body_rail(cell_tables, corner_name, polarity):
+    # The drain junction passes zero where the drain meets the body rail, inside the 5 mV rail
+    # steps and beyond them in the 25 mV outer steps. At 125 C it is about 3e-10 A/V there, and
+    # nor4_2 1011 at ss holds net3 17.4 mV under VDD.
+    corner = config.corner(corner_name)
+    cells, found = cell_tables(["sg13g2_nor4_2"], corner)
+    (dtype,) = [dtype for dtype in cells["sg13g2_nor4_2"].device_types() if dtype.polarity == polarity]
+    rail = corner.vdd if polarity < 0 else 0.0
+    offsets = (-0.0026, 0.0074, 0.0126, 0.0174, 0.0226, 0.0401, 0.0725, -0.0075, -0.0125, -0.0375)
+    points = [(rail + polarity * offset, rail, rail) for offset in offsets]
+    reference = direct_operating_points(dtype, corner, points, f"junction_{corner_name}_{polarity}")
+    for point, expected in zip(points, reference):
+        current, _ = found[dtype].currents(*point)
+        error = np.abs(current - expected)
+        print(f"{corner_name} drain {point[0]:.4f} V: ngspice {np.array2string(expected, precision=4)} A, "
+              f"error {np.array2string(error, precision=1)} A")
+        assert np.all(error <= 2e-3 * np.abs(expected) + 5e-16), point
 
 
 @pytest.mark.slow
