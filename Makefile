@@ -20,7 +20,7 @@ print(" ".join(project["dependencies"] + project["optional-dependencies"]["test"
 endef
 export REQUIREMENTS
 
-.PHONY: venv tables solve settle lib lib-update proof proof-states report-update test clean
+.PHONY: venv tables solve settle lib lib-update proof proof-states playback kit report-update test clean
 
 venv: $(VENV)/.installed
 
@@ -56,6 +56,13 @@ report-update: lib settle proof
 
 proof-states: venv
 	$(PYTHON) -m stackleak.cli proof-states $(corner_arg) -j $(JOBS)
+
+# Both read the library of make lib. The playback also reads the ngspice states of its proof.
+playback: venv
+	$(PYTHON) -m stackleak.cli playback $(corner_arg)
+
+kit: venv
+	$(PYTHON) -m stackleak.cli kit $(corner_arg)
 
 # The tables are built first, with their progress lines, because pytest holds its output back.
 test: venv

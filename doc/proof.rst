@@ -57,6 +57,27 @@ Every cell is also checked for the order of its states, with the leakage bound o
 
 The report gives the least-leakage state of each side, the number of pairs checked and the number misordered. A wrong least-leakage state and every misordered pair each print a ``MISS`` line and count as a miss. A cell whose model or reference lacks a state is an error that names the state.
 
+Liberty playback
+----------------
+
+The playback reads the written library as a power tool does and checks that every ``when`` sits on the state it was written for. The writer and the state proof never read the library text back, so without it a garbled, inverted or misplaced ``when`` would pass every other check.
+
+One OpenSTA session per library runs ``sta/playback.tcl``. It reads the library and a Verilog file of wrappers, one per cell, each holding a single instance ``u0`` with ports named as the cell's pins. For each cell the wrapper is linked, and for each state every input port is held with ``set_case_analysis``, the leakage of ``u0`` is read from ``report_power`` and one ``STATE`` line is printed. The run ends on a ``PLAYED`` line with the number of states played, so a run that is cut short is caught. The inputs and their order come from the proof's reading of the kit (``.subckt`` card and LEF), not from the library or our netlist reader.
+
+The OpenSTA power of each state, over the corner's VDD, is compared with the total leakage of the proof's ngspice run of the same state (``build/runs/proof/CORNER/CELL/op/reference.json``), within the state bound of the table above. A miss prints one line with OpenSTA's power, that power as a current, the reference and the bound::
+
+   MISS sg13g2_nand3_1 state 110 (A&B&!C) playback 86.5085 pW (72.09 pA) reference 33.3 pA bound 10 pA
+
+This is the ``inverted_when`` fault, in which the writer gives the ``A&B&!C`` group the ``when`` of its mirror ``!A&!B&C``. The playback module imports ``config``, ``proof`` and ``results`` only, and the import-graph test fails if it reaches a module of the model path.
+
+We rely on the following behaviour of OpenSTA 3.1.0:
+
+* OpenSTA prints a warning and carries on. A ``when`` that names an unknown pin is dropped, and ``set_case_analysis`` on a port it cannot find sets nothing. The script captures the output of every command, and any warning or error ends the run. For a bad group OpenSTA names only the library line that opens it, so the playback adds the cell that holds that line.
+* Where two groups hold in one state, OpenSTA takes the later one, and where none holds it falls back to about the ``cell_leakage_power``. Neither warns, so a misplaced ``when`` is caught by the comparison only. A state whose own group is missing therefore passes where the cell's mean lies within the bound of its reference.
+* ``report_power`` keeps its last figure after ``unset_case_analysis`` until a case is set again, so every state sets every input before it is read.
+
+An unparsed output line, a state that is missing or played twice, a figure that is not finite or not positive, a non-zero exit and a missing ``PLAYED`` count are errors that name the cell and state. A missing or incomplete reference is an error that asks for ``make proof-states``.
+
 Reference self-check
 --------------------
 
@@ -79,13 +100,19 @@ Commands and reports
      - ``build/proof/states_CORNER.md``
    * - ``stackleak proof``
      - yes
-     - ``build/reports/proof_CORNER.md``
+     - ``build/reports/proof_CORNER.md``, then the settling, playback and kit reports beside it
    * - ``stackleak proof --cell CELL``
      - yes
      - ``build/proof/proof_CORNER.md``
+   * - ``stackleak playback``
+     - no
+     - ``build/reports/playback_CORNER.md``
+   * - ``stackleak playback --cell CELL``
+     - no
+     - ``build/playback/CORNER/playback_CORNER.md``
    * - ``stackleak report-update``
      - none run
-     - copies ``build/reports/proof_CORNER.md`` and both leakage files to ``reports/``, once all three are built
+     - copies the proof, leakage, settling, playback and kit reports of ``build/reports/`` to ``reports/``, once all are built
 
 Builds write only under ``build/``, so CI leaves the tree clean. The committed reports in ``reports/`` change only through ``make report-update``, in the same way as the Liberty copies in ``lib/``. A proof of some cells only is written under ``build/proof/`` to keep a partial report away from the update. Each proof removes its own earlier report before it starts, so a run that stops on an error leaves no report behind. The footer of every report gives the command line as it was run and the commit.
 

@@ -5,8 +5,8 @@ import sys
 import time
 import traceback
 
-from . import (config, leakage, liberty, netlist, proof, results, settle, settle_proof, split, stack, tables,
-               waveform)
+from . import (config, kit, leakage, liberty, netlist, playback, proof, results, settle, settle_proof, split, stack,
+               tables, waveform)
 from .ngspice import SpiceError
 
 PASS, MISS, ERROR = 0, 1, 2
@@ -14,7 +14,8 @@ PASS, MISS, ERROR = 0, 1, 2
 # Errors that name their input or tool. Anything else is a crash and prints its traceback.
 KNOWN_ERRORS = (config.ConfigError, netlist.NetlistError, stack.SolveError, tables.TableError, SpiceError,
                 liberty.LibertyError, proof.ProofError, results.ResultsError, split.SplitError,
-                leakage.LeakageError, settle.SettleError, settle_proof.SettleProofError, waveform.WaveformError)
+                leakage.LeakageError, settle.SettleError, settle_proof.SettleProofError, waveform.WaveformError,
+                kit.KitError, playback.PlaybackError)
 
 
 def _corners(args):
@@ -105,19 +106,44 @@ def cmd_lib_update(args):
     return PASS
 
 
+def _play(args, corner):
+    return playback.play(corner.name, args.command_line, library=getattr(args, "library", None),
+                         runs=getattr(args, "runs", None), report=getattr(args, "playback_report", None),
+                         cells=getattr(args, "cell", None))
+
+
 def cmd_proof(args):
+    # The kit comparison reads the whole library, so a proof of some cells leaves it out.
     status = PASS
     for corner, names in _corners(args):
         status = max(status, _prove(args, corner, selfcheck=True))
         status = max(status, settle_proof.prove_settling(corner, args.cell or names, args.command_line, args.settling,
                                                          args.jobs, partial=bool(args.cell)))
+        status = max(status, _play(args, corner))
+        if not args.cell:
+            status = max(status, kit.compare(corner.name, args.command_line))
     return status
+
+
+def cmd_playback(args):
+    if args.library and not args.corner:
+        raise config.ConfigError("--library needs --corner, because a library holds one corner")
+    return max(_play(args, corner) for corner, _ in _corners(args))
+
+
+def cmd_kit(args):
+    return max(kit.compare(corner.name, args.command_line) for corner, _ in _corners(args))
 
 
 def cmd_report_update(args):
     names = [corner.name for corner, _ in _corners(args)]
-    copied = leakage.update_reports(names, settle_proof.missing_reports(names))
-    for name, path in copied + settle_proof.update_reports(names):
+    missing = settle_proof.missing_reports(names) + kit.missing_reports(names)
+    missing += [f"{playback.report_path(name)}: no built playback report; run make proof"
+                for name in names if not playback.report_path(name).is_file()]
+    copied = leakage.update_reports(names, missing)
+    copied += settle_proof.update_reports(names) + kit.update_reports(names)
+    copied += list(zip(names, playback.update_report(names)))
+    for name, path in copied:
         print(f"report-update {name}: refreshed {path}")
     return PASS
 
@@ -140,18 +166,22 @@ def parser():
                                               "0 pass, 1 a proof miss, 2 an input or tool error or a crash.")
     sub = top.add_subparsers(dest="command", required=True)
     steps = (("tables", cmd_tables), ("solve", cmd_solve), ("settle", cmd_settle), ("lib", cmd_lib),
-             ("lib-update", cmd_lib_update),
-             ("proof", cmd_proof), ("proof-states", cmd_proof_states), ("report-update", cmd_report_update))
+             ("lib-update", cmd_lib_update), ("proof", cmd_proof), ("proof-states", cmd_proof_states),
+             ("playback", cmd_playback), ("kit", cmd_kit), ("report-update", cmd_report_update))
     for name, func in steps:
         step = sub.add_parser(name)
         step.add_argument("--corner", help="one corner of stackleak.toml (default: every characterised corner)")
         step.add_argument("-j", "--jobs", type=_jobs, default=os.cpu_count(), help="ngspice sessions at once")
-        if name in ("proof", "proof-states"):
+        if name in ("proof", "proof-states", "playback"):
             step.add_argument("--cell", action="append",
                               help="prove this cell only, repeatable (default: every characterised cell)")
+            step.add_argument("--runs", help="root of the ngspice run folders (default build/runs/proof)")
+        if name in ("proof", "proof-states"):
             step.add_argument("--results", help="folder of model results (default build/results/CORNER)")
             step.add_argument("--report", help="report path (default under build/)")
-            step.add_argument("--runs", help="root of the ngspice run folders (default build/runs/proof)")
+        if name == "playback":
+            step.add_argument("--library", help="library to play back (default build/lib/, needs --corner)")
+            step.add_argument("--report", dest="playback_report", help="report path (default under build/)")
         if name == "proof":
             step.add_argument("--settling", choices=("every", "sample"), default="every",
                               help="settling changes to prove: every change of make settle, or the CI sample")

@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from stackleak import leakage, liberty, netlist, proof, settle_proof, tables
+from stackleak import kit, leakage, liberty, netlist, playback, proof, settle_proof, tables
 from stackleak.config import ConfigError, corner, kit_root
 
 TT = "tt_1p20V_27C"
@@ -61,6 +61,9 @@ def build(tmp_path, monkeypatch, umask):
     monkeypatch.setattr(settle_proof, "committed_paths",
                         lambda name: (tmp_path / "reports" / f"settling_{name}.md",
                                       tmp_path / "reports" / f"settling_{name}.csv"))
+    monkeypatch.setattr(playback, "committed_report", lambda name: tmp_path / "reports" / f"playback_{name}.md")
+    monkeypatch.setattr(kit, "committed_paths", lambda name: (tmp_path / "reports" / f"kit_{name}.md",
+                                                             tmp_path / "reports" / f"kit_{name}.csv"))
     return tmp_path / "build"
 
 

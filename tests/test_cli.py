@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from stackleak import cli, config, leakage, proof, results, settle_proof
+from stackleak import cli, config, kit, leakage, playback, proof, results, settle_proof
 
 RUNS = config.build_dir() / "runs" / "test_cli"
 TT = "tt_1p20V_27C"
@@ -37,6 +37,31 @@ def settling(monkeypatch):
 
     monkeypatch.setattr(settle_proof, "prove_settling", fake)
     return status
+
+
+@pytest.fixture(autouse=True)
+def library_checks(monkeypatch):
+    """The playback and the kit comparison of proof, replaced by ones that write their reports and
+    return codes["playback"] and codes["kit"].
+
+    tests/test_playback.py and tests/test_kit.py test the checks themselves.
+    """
+    codes = {"playback": 0, "kit": 0, "calls": []}
+
+    def fake_play(corner_name, command, library=None, runs=None, report=None, cells=None):
+        codes["calls"].append(("playback", corner_name, cells))
+        results.write_output(report or playback.default_report(corner_name, bool(cells)), f"playback of {corner_name}\n")
+        return codes["playback"]
+
+    def fake_compare(corner_name, command, **given):
+        codes["calls"].append(("kit", corner_name, None))
+        for path in kit.paths(corner_name):
+            results.write_output(path, f"{path.name}\n")
+        return codes["kit"]
+
+    monkeypatch.setattr(playback, "play", fake_play)
+    monkeypatch.setattr(kit, "compare", fake_compare)
+    return codes
 
 
 @pytest.fixture()
@@ -264,6 +289,10 @@ def test_report_update_copies_nothing_when_one_corner_is_missing(build, tmp_path
         path.write_text(f"{path.name}\n")
     for path in settle_proof.report_paths(TT) + settle_proof.report_paths(SS):
         path.write_text(f"{path.name}\n")
+    for name in (TT, SS):
+        playback.report_path(name).write_text(f"playback of {name}\n")
+        for path in kit.paths(name):
+            path.write_text(f"{path.name}\n")
     assert cli.main(["report-update"]) == 2
     assert f"proof_{SS}.md: no built proof report; run make proof" in capsys.readouterr().err
     assert not (tmp_path / "reports").exists()
@@ -273,6 +302,46 @@ def test_report_update_copies_nothing_when_one_corner_is_missing(build, tmp_path
     assert (tmp_path / "reports" / f"proof_{TT}.md").read_text() == "tt report\n"
     assert (tmp_path / "reports" / f"proof_{SS}.md").read_text() == "ss report\n"
     assert (tmp_path / "reports" / f"leakage_{SS}.csv").read_text() == f"leakage_{SS}.csv\n"
+    assert (tmp_path / "reports" / f"playback_{SS}.md").read_text() == f"playback of {SS}\n"
+    assert (tmp_path / "reports" / f"kit_{TT}.csv").read_text() == f"kit_{TT}.csv\n"
+    assert not (tmp_path / "reports" / f"kit_{TT}.svg").exists()
+
+
+@pytest.mark.parametrize("missing", ["playback", "kit"])
+def test_report_update_needs_the_playback_and_kit_reports(build, tmp_path, monkeypatch, capsys, missing):
+    monkeypatch.setattr(config, "characterised", lambda: {TT: [NAND3]})
+    for path in [proof.report_path(TT), *leakage.report_paths(TT), *settle_proof.report_paths(TT),
+                 playback.report_path(TT), *kit.paths(TT)]:
+        results.write_output(path, f"{path.name}\n")
+    gone = playback.report_path(TT) if missing == "playback" else kit.paths(TT)[1]
+    gone.unlink()
+    assert cli.main(["report-update"]) == 2
+    assert f"{gone.name}: no built {missing} report" in capsys.readouterr().err
+    assert not (tmp_path / "reports").exists()
+
+
+@pytest.mark.parametrize("failing, code", [(None, 0), ("playback", 1), ("kit", 1)])
+def test_proof_plays_back_and_compares_with_the_kit_at_every_corner(build, monkeypatch, library_checks, failing,
+                                                                     code):
+    monkeypatch.setattr(config, "characterised", lambda: {TT: [NAND3], SS: [NAND3]})
+    monkeypatch.setattr(proof, "prove", lambda corner, command, selfcheck, **given: 0)
+    if failing:
+        library_checks[failing] = 1
+    assert cli.main(["proof", "-j", "1"]) == code
+    assert library_checks["calls"] == [("playback", TT, None), ("kit", TT, None), ("playback", SS, None),
+                                       ("kit", SS, None)]
+
+
+def test_proof_of_some_cells_plays_them_back_and_leaves_the_kit_out(build, monkeypatch, library_checks):
+    monkeypatch.setattr(config, "characterised", lambda: {TT: [NAND3, NOR4]})
+    monkeypatch.setattr(proof, "prove", lambda corner, command, selfcheck, **given: 0)
+    assert cli.main(["proof", "-j", "1", "--cell", NOR4]) == 0
+    assert library_checks["calls"] == [("playback", TT, [NOR4])]
+
+
+def test_playback_library_needs_a_corner(build, capsys):
+    assert cli.main(["playback", "--library", "some.lib"]) == 2
+    assert "--library needs --corner" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("argv, which", [([], "every"), (["--settling", "sample"], "sample")])

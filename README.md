@@ -13,15 +13,24 @@ stackleak characterises the standby leakage of IHP SG13G2 standard cells with th
 | run each state in ngspice (`decks/cell_states.sp`) and compare | `stackleak/proof.py` | `build/reports/proof_CORNER.md` |
 | run each input change in ngspice (`decks/cell_settling.sp`) and compare | `stackleak/settle_proof.py` | `build/reports/settling_CORNER.md` and `.csv` |
 | write Liberty | `stackleak/liberty.py` | `build/lib/stackleak_sg13g2_CORNER.lib` |
+| play every state of the library through OpenSTA (`sta/playback.tcl`) and compare with the ngspice states | `stackleak/playback.py` | `build/reports/playback_CORNER.md` |
+| pair every state with the kit's shipped `leakage_power` and take the median error | `stackleak/kit.py` | `build/reports/kit_CORNER.md`, `.csv` and `.svg` |
 | report each state's parts, gate ratio and rank | `stackleak/leakage.py` | `build/reports/leakage_CORNER.md` and `.csv` |
 
-The characterised cells and corners are the committed list in `stackleak.toml`. At present that is every cell of the plan at tt_1p20V_27C (mos_tt, 1.20 V, 27 °C): sg13g2_nand3_1, nor4_2, a21oi_1, o21ai_1, mux2_1, xor2_1, inv_1, buf_1 and nand2_1. Everything else the specification asks for is listed in `signoff/pending`. The table store is described in `doc/tables.rst`, the leakage parts in `doc/components.rst`, the proof in `doc/proof.rst` and the settling times in `doc/settling.rst`.
+The characterised cells and corners are the committed list in `stackleak.toml`. At present that is sg13g2_nand3_1, nor4_2, a21oi_1, o21ai_1, mux2_1, xor2_1, inv_1, buf_1 and nand2_1 at both corners of the plan:
 
-The committed `reports/` hold, per corner, the proof report, the leakage report and the settling report. The leakage CSV (`reports/leakage_CORNER.csv`) is meant as reference data for power tools: one row per state under the header `cell,when,total_pW,channel_pA,igs_pA,igd_pA,igb_pA,junction_pA,gate_ratio,rank`, with a last comment line (`# Written by ...`) that names the command and commit.
+| corner | models | VDD | temperature | kit table compared |
+|---|---|---|---|---|
+| tt_1p20V_27C | mos_tt | 1.20 V | 27 °C | typ_1p20V_25C, 2 °C apart |
+| ss_1p08V_125C | mos_ss | 1.08 V | 125 °C | slow_1p08V_125C |
+
+Everything else the specification asks for is listed in `signoff/pending`. The table store is described in `doc/tables.rst`, the leakage parts in `doc/components.rst`, the proof and the Liberty playback in `doc/proof.rst`, the settling times in `doc/settling.rst` and the comparison with the kit's leakage in `doc/kit.rst`.
+
+The committed `reports/` hold, per corner, the proof report, the leakage report, the settling report, the playback report and the kit comparison. The kit comparison gives the median error against the kit's shipped leakage, which must be at most 40 %, with a histogram of the errors. Its CSV (`reports/kit_CORNER.csv`) has the header `cell,when,stackleak_pW,kit_pW,error_pct`. The leakage CSV (`reports/leakage_CORNER.csv`) is meant as reference data for power tools: one row per state under the header `cell,when,total_pW,channel_pA,igs_pA,igd_pA,igb_pA,junction_pA,gate_ratio,rank`, with a last comment line (`# Written by ...`) that names the command and commit.
 
 ## Set-up
 
-The machine needs ngspice 45 with the kit's PSP 103 OSDI models, the ihp-sg13g2 kit under `PDK_ROOT`, OpenSTA (`sta`), Yosys and Python 3.11. On a fresh machine:
+The machine needs ngspice 45 with the kit's PSP 103 OSDI models, the ihp-sg13g2 kit under `PDK_ROOT`, OpenSTA (`sta`), Yosys and Python 3.11. The kit's Liberty tables are read by our own small reader in `stackleak/kit.py` rather than by the liberty-parser package, because that package is GPL-licensed and the comparison needs only cells, pins, functions and `leakage_power` groups. On a fresh machine:
 
 ```
 make lib      # tables, state solve, state proof and Liberty for the characterised corners
@@ -36,10 +45,12 @@ Both create `.venv` with the pinned packages of `pyproject.toml` on first use. W
 | `make solve` | tables, then the stack solve of every state |
 | `make lib` | solve, the state proof without the reference self-check, Liberty under `build/lib/` and the leakage report under `build/reports/` |
 | `make settle` | tables, then the transient of every single-input change of every state (and the extra changes of `stackleak.toml`) |
-| `make proof` | the state proof with the reference self-check, and the settling proof with its self-check, reports under `build/` |
+| `make proof` | the state proof with the reference self-check, the settling proof with its self-check, the playback and the kit comparison, reports under `build/` |
 | `make proof-states` | the state proof without the self-check, the command of the `nand3_long_device` fault |
+| `make playback` | OpenSTA plays every state of the built library against the ngspice states of the last proof, the command of the `inverted_when` fault |
+| `make kit` | the comparison of the built library with the kit's shipped leakage |
 | `make lib-update` | `make lib`, then copies the Liberty to `lib/` |
-| `make report-update` | `make lib`, `make settle` and `make proof`, then copies the proof, leakage and settling reports to `reports/` |
+| `make report-update` | `make lib`, `make settle` and `make proof`, then copies the proof, leakage, settling, playback and kit reports to `reports/` |
 | `make test` | tables, then pytest |
 
 `make proof` proves every change that `make settle` ran. With `SETTLING=sample` it proves only the committed sample of `stackleak.toml` (at least nand3_1 111 to 000 and 000 to 100, the a21oi_1 edge of case S1, one xor2_1 edge whose inner net goes past VDD and one change of every other cell), which is what CI runs.
@@ -62,4 +73,4 @@ It re-simulates the written library, compares the committed `lib/` copy with a f
 
 ## CI
 
-`.ci/run` installs what it uses, then runs `make venv`, `make test`, `make lib`, `make settle`, `make proof SETTLING=sample` and `signoff run signoff/stackleak.toml`. It prints `signoff/pending`, and ends on the signoff verdict line, followed by its own reason where it fails: a failed step, a tracked file changed by the build, an accuracy check in `signoff/pending`, or a signoff FAIL or ERROR.
+`.ci/run` installs what it uses, then runs `make venv`, `make test`, `make lib`, `make settle`, `make proof SETTLING=sample` and `signoff run signoff/stackleak.toml`, every step at both corners. The state proof, the settling proof, the playback and the kit median are accuracy gates, so a miss in any of them fails `make proof` and CI. It prints `signoff/pending`, and ends on the signoff verdict line, followed by its own reason where it fails: a failed step, a tracked file changed by the build, an accuracy check in `signoff/pending`, or a signoff FAIL or ERROR.
