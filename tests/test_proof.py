@@ -602,6 +602,29 @@ def test_state_missing_from_either_side_cannot_be_ranked(side):
         proof.rank(model_result(short), result(short))
 
 
+# RANKING AT THE SLOW CORNER
+
+def test_nand3_order_at_ss_follows_ngspice(nand3, cell_tables):
+    ss = config.corner("ss_1p08V_125C")
+    cells, found = cell_tables([NAND3], ss)
+    model = stack.solve_cell(cells[NAND3], found, ss)
+    reference = proof.run_reference(NAND3, ss, RUNS / "ss_ranking")
+
+    ranking = proof.rank(model, reference)
+    assert (ranking["model_least"], ranking["reference_least"]) == ("000", "000")
+    assert ranking["pairs"] == 20 and ranking["misordered"] == [] and ranking["passed"]
+
+    # Every state in the same order on both sides, not only the pairs set clearly apart
+    def order(data):
+        return [state["label"] for state in sorted(data["states"], key=lambda state: state["leakage_a"])]
+
+    assert order(model) == order(reference) == ["000", "100", "010", "001", "110", "101", "011", "111"]
+
+    # At 125 °C subthreshold current leads and 000 leaks least, where at tt gate tunnelling leads and
+    # 110 does ("Gate Leakage Reduction for Scaled Devices Using Transistor Stacking", Section VI)
+    assert order(nand3)[0] == "110"
+
+
 # GATE CURRENT AGAINST THE INPUT SOURCES
 
 def test_nand3_gate_part_is_its_input_current(nand3, cell_tables):
