@@ -130,6 +130,23 @@ def test_unclosed_library_fails(tmp_path):
         kit.read_library(path)
 
 
+@pytest.mark.parametrize("marker, kept, line, expected", [
+    ("  cell (cell_nand2) {", "  cell (cell_nand2", 12, ", or )"),
+    ("  cell (cell_nand2) {", "  cell (cell_nand2)", 12, "{ or ;"),
+    ('index_1 ("0.01, 0.1");', "index_1 (", 9, "word or string"),
+    ('when : "!A&!B";', "when :", 19, "word or string"),
+    ("value : 30;", "value : 30", 27, ";"),
+])
+def test_file_cut_off_inside_a_group_fails_with_its_line(tmp_path, marker, kept, line, expected):
+    text = (CASES / "kit_reader.lib").read_text()
+    assert text.count(marker) == 1
+    path = tmp_path / "kit_cut.lib"
+    path.write_text(text[:text.index(marker) + len(kept)])
+    assert kit.tokens(path.read_text(), path)[-1][2] == line
+    with pytest.raises(KitError, match=rf"kit_cut\.lib:{line}: file ends where {re.escape(expected)} was expected$"):
+        kit.read_library(path)
+
+
 def test_kit_typ_file_is_read_where_it_lies():
     path = kit.kit_path(TT)
     assert path == config.kit_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"

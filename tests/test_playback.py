@@ -145,9 +145,28 @@ def test_default_library_is_the_one_make_lib_writes(build):
     assert playback.library_path(TT) == liberty.build_path(TT)
 
 
+def test_default_references_are_those_of_the_proof_runs(build):
+    assert playback.runs_root() == build / "runs" / "proof"
+    assert playback.runs_root(build / "elsewhere") == build / "elsewhere"
+    reference = build / "runs" / "proof" / TT / NAND3 / "op" / "reference.json"
+    assert playback.reference_path(TT, NAND3) == reference
+    with pytest.raises(playback.PlaybackError, match=rf"^{re.escape(str(reference))}: no ngspice reference for {NAND3} "
+                                                     rf"at {TT}; run make proof-states$"):
+        playback.play(TT, "pytest playback", library=COMMITTED, cells=[NAND3])
+
+
 def test_missing_library_fails(build, tmp_path):
     with pytest.raises(playback.PlaybackError, match=rf"nokit\.lib: no library for corner {TT}; run make lib"):
         playback.play(TT, "pytest playback", library=tmp_path / "nokit.lib")
+
+
+def test_cell_not_in_the_kit_fails_before_opensta_runs(build, tmp_path):
+    stale = playback.default_report(TT, some_cells=True)
+    stale.parent.mkdir(parents=True)
+    stale.write_text("an older report\n")
+    with pytest.raises(playback.PlaybackError, match=r"sg13g2_stdcell\.spice: no \.subckt card for cell nocell$"):
+        playback.play(TT, "pytest playback", library=COMMITTED, runs=tmp_path / "runs", cells=[NAND3, "nocell"])
+    assert list(playback.folder(TT).iterdir()) == []
 
 
 # REFERENCES
