@@ -33,7 +33,7 @@ First review
      - xor2 net1 reaches VDD + 106 mV on a B edge at tt, and mux2 queries fall outside the table on 8 of 24 transitions
      - high
      - the gate axis spans -0.3 V to VDD + 0.3 V, and a query outside any axis is an error naming device, net and voltage
-     - the axis is built (``tests/test_tables.py`` checks the axes and the out-of-axis error, ``test_net_outside_an_axis_names_device_net_and_voltage`` the same error from the transient solver). At tt every one of the 181 changes of ``make settle`` stays inside the axes, and xor2_1 B 00 to 01 (net1 to 1.306 V) is in the CI sample. The same edge at ss comes with the ss corner, which stands in ``signoff/pending``
+     - the axis is built (``tests/test_tables.py`` checks the axes and the out-of-axis error, ``test_net_outside_an_axis_names_device_net_and_voltage`` the same error from the transient solver). At both corners every one of the 181 changes of ``make settle`` stays inside the axes, and xor2_1 B 00 to 01 is in the CI sample at both (net1 to 1.306 V at tt and to 1.197 V, VDD + 117 mV, at ss, ``reports/settling_ss_1p08V_125C.csv``)
    * - 4
      - ngspice runs two threads whatever ``OMP_NUM_THREADS`` says
      - one sweep took 9.6 s CPU in 5.2 s wall
@@ -57,7 +57,7 @@ First review
      - only 16 of 52 states paired
      - medium
      - states are paired by evaluating each kit ``when`` on each vector with the output resolved
-     - not built yet (``scope:kit-comparison``)
+     - ``stackleak/kit.py`` (``doc/kit.rst``) pairs all 60 states of the nine cells at both corners (``reports/kit_CORNER.md``). ``test_kit_when_strings_are_resolved_through_the_output`` pairs a fixture whose ``when`` strings name the output, and ``test_state_that_pairs_twice_fails`` and ``test_state_that_pairs_with_nothing_fails`` hold the error cases
    * - 8
      - the node-voltage bound cannot carry the settling bound
      - nand3 000 to 100 at tt: 6.5 mV at net2 moves t90 by 26 %

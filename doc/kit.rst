@@ -65,23 +65,25 @@ The Markdown and CSV files end on a line that names the command and commit, as t
 
 The tt corner is at 27 °C and its kit table at 25 °C. The report says so with the note of ``proof.kit_table_note``. At ss the two temperatures are the same.
 
+Results
+-------
+
+``make report-update`` at commit 6b126fd (``reports/kit_CORNER.md`` and ``.csv``) paired all 60 states of the nine cells at each corner.
+
 .. list-table::
    :header-rows: 1
 
-   * - entry point
-     - returns
-   * - ``compare(corner_name, command, library=None, kit_library=None, report_folder=None)``
-     - 0 on a pass and 1 on a median miss, and raises ``KitError`` on bad input. The defaults are the built library, the corner's kit table and ``build/reports``
-   * - ``paths(corner_name)``
-     - the built Markdown, CSV and SVG paths
-   * - ``committed_paths(corner_name)``
-     - ``reports/kit_CORNER.md`` and ``.csv``
-   * - ``missing_reports(corner_names)``
-     - one line per Markdown or CSV file not yet built, for a caller that checks every report before it copies any
-   * - ``update_reports(corner_names)``
-     - the copied files as (corner, path) pairs
+   * - figure
+     - tt_1p20V_27C against typ_1p20V_25C
+     - ss_1p08V_125C against slow_1p08V_125C
+   * - median of the error magnitude
+     - 1.30 %
+     - 0.82 %
+   * - worst state
+     - nand3_1 ``A&B&!C``, 39.964 pW against 45.2796 pW (-11.74 %)
+     - nand3_1 ``A&!B&!C``, 44.1572 pW against 47.4457 pW (-6.93 %)
+   * - signed errors by bin
+     - 1 in -20 to -10 %, 4 in -10 to -5 %, 22 in -5 to 0 %, 33 in 0 to 5 %
+     - 1 in -10 to -5 %, 59 in -5 to 0 %
 
-Result at tt_1p20V_27C
-----------------------
-
-The committed ``lib/stackleak_sg13g2_tt_1p20V_27C.lib`` against typ_1p20V_25C pairs 60 states over nine cells, with a median error magnitude of 1.30 %. The worst state is nand3_1 ``A&B&!C``, at 39.964 pW against the kit's 45.2796 pW (-11.74 %). The signed errors fall into four bins: one from -20 to -10 %, four from -10 to -5 %, 22 from -5 to 0 % and 33 from 0 to 5 %. These figures come from ``test_committed_tt_library_against_the_kit_typ_table`` at commit 50b91cb, with ``kit.py`` not yet committed. The ss corner has no library yet, and its kit table is read by ``test_kit_slow_file_is_the_ss_table`` only.
+At ss every state of ours lies below the kit's value. The largest errors at both corners are nand3_1 states whose total is under 50 pW.

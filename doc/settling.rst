@@ -71,9 +71,38 @@ Proof
 
 The self-check reruns the committed sample at reltol 1e-8 and vntol 1e-11 with a 2.5 ps edge step, and one nand3 change with abstol 1e-16 as well, and each t90 must agree with the normal run within 1 %.
 
-Results at tt
--------------
+Results
+-------
 
-``make report-update`` at commit b491328 (``reports/settling_tt_1p20V_27C.md``) ran 181 changes of the nine cells: every single-input change and nand3_1 111 to 000. Of their 705 net transitions, 624 have a figure and 81 have none. Every t90 agrees with ngspice within 5 %, the worst being net2 of nand3_1 A 111 to 011 (39.33 ps against 40.32 ps, -2.46 %). The longest settling is 428 us (nor4_2 B 1001 to 1101), and nand3_1 111 to 000 settles in 43.83 us at net2 (ngspice 43.87 us). The model took 651 s and ngspice 1333 s for the same changes, each summed over single-thread runs made eight at a time. The self-check moved no t90 by more than 0.07 %.
+``make report-update`` at commit 6b126fd (``reports/settling_CORNER.md`` and ``.csv``) ran 181 changes of the nine cells at each corner: every single-input change and nand3_1 111 to 000. At each corner 624 of the 705 net transitions have a figure and 81 have none, and every figure passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_1p20V_27C
+     - ss_1p08V_125C
+   * - worst t90 error
+     - -2.46 % (nand3_1 A 111 to 011, net2, 39.33 ps against 40.32 ps)
+     - -1.88 % (nand3_1 A 111 to 011, net2, 50.3 ps against 51.26 ps)
+   * - worst final DC error, of its bound
+     - 0.017 (nor4_2 D 1010 to 1011, net3)
+     - 0.00046 (nand3_1 B 100 to 110, net2)
+   * - longest settling
+     - 428 us (nor4_2 B 1001 to 1101, net1)
+     - 37.8 us (nand3_1 A 100 to 000, net3)
+   * - nand3_1 111 to 000, net2
+     - 43.8 us
+     - 6.73 us
+   * - self-check, worst t90 change
+     - 0.07 %
+     - 0.09 %
+   * - model and ngspice time, summed over single-thread runs made eight at a time
+     - 555 s and 1495 s
+     - 620 s and 1181 s
+
+At 125 °C the stack nodes settle six to ten times faster than at 27 °C, because the leakage that charges them is that much larger.
+
+Before design review B11 the junction currents rang in the tables next to the rails, and at ss four final DC values of nor4_2 missed their 5 % band hold (up to 1.96 of the bound) and three t90 into 1111 read 6.0 to 6.5 % long. After it every figure at ss passes.
 
 Design review finding V1 says that PSP's operating-point capacitances split the gate charge between drain and source differently from the charges ngspice integrates, for a device on with Vds across it. Its effect on t90 is inside these figures, because the reference integrates PSP's own charges.
