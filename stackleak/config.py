@@ -75,6 +75,16 @@ def characterised(data=None):
     return {name: list(cells) for name, cells in listed.items()}
 
 
+def chosen_cells(corner_name, cells=None):
+    """The cells named, once each, or else the characterised cells of the corner; and whether cells were named."""
+    if cells:
+        return list(dict.fromkeys(cells)), True
+    listed = characterised().get(corner_name)
+    if not listed:
+        raise ConfigError(f"{CONFIG}: no characterised cells for corner {corner_name}")
+    return listed, False
+
+
 def settling_changes(kind, data=None):
     """Committed input changes of one kind ("extra" or "sample") as (cell, from label, to label)."""
     data = load() if data is None else data

@@ -299,13 +299,7 @@ def update_report(corner_names):
 def play(corner_name, command, library=None, runs=None, report=None, cells=None):
     """Play one corner's library back through OpenSTA; 0 when every state passes, 1 on a miss."""
     corner = config.corner(corner_name)
-    some_cells = bool(cells)
-    if cells:
-        cells = list(dict.fromkeys(cells))
-    else:
-        cells = config.characterised().get(corner.name)
-        if not cells:
-            raise PlaybackError(f"{config.CONFIG}: no characterised cells for corner {corner.name}")
+    cells, some_cells = config.chosen_cells(corner.name, cells)
     library = Path(library) if library else library_path(corner.name)
     report = Path(report) if report else default_report(corner.name, some_cells)
 

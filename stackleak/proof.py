@@ -786,13 +786,7 @@ def prove(corner, command, cells=None, jobs=1, results_dir=None, report=None, ru
     corner = config.corner(corner) if isinstance(corner, str) else corner
     if jobs < 1:
         raise ProofError(f"-j must be at least 1, got {jobs}")
-    some_cells = bool(cells)
-    if cells:
-        cells = list(dict.fromkeys(cells))
-    else:
-        cells = config.characterised().get(corner.name)
-        if not cells:
-            raise ProofError(f"{config.CONFIG}: no characterised cells for corner {corner.name}")
+    cells, some_cells = config.chosen_cells(corner.name, cells)
     report = Path(report) if report else default_report(corner.name, selfcheck, some_cells)
 
     # An older report must not outlive a run that stops on an error.

@@ -471,3 +471,14 @@ def test_module_exit_code(references, tmp_path):
                          cwd=config.ROOT, capture_output=True, text=True)
     assert run.returncode == 2
     assert "unknown corner nocorner" in run.stderr
+
+
+# CELL CHOICE
+
+def test_chosen_cells_are_the_named_ones_once_each_or_the_characterised(monkeypatch):
+    monkeypatch.setattr(config, "characterised", lambda: {TT: [NAND3, NOR4], SS: []})
+    assert config.chosen_cells(TT, [NOR4, NAND3, NOR4]) == ([NOR4, NAND3], True)
+    assert config.chosen_cells(TT) == ([NAND3, NOR4], False)
+    for name in (SS, "nocorner"):
+        with pytest.raises(config.ConfigError, match=f"no characterised cells for corner {name}"):
+            config.chosen_cells(name)
