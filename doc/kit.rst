@@ -68,7 +68,7 @@ The tt corner is at 27 °C and its kit table at 25 °C. The report says so with 
 Results
 -------
 
-``make report-update`` at commit 6b126fd (``reports/kit_CORNER.md`` and ``.csv``) paired all 60 states of the nine cells at each corner.
+``make report-update`` at commit 8f0a9fd (``reports/kit_CORNER.md`` and ``.csv``) paired all 60 states of the nine cells at each corner.
 
 .. list-table::
    :header-rows: 1

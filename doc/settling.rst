@@ -74,7 +74,7 @@ The self-check reruns the committed sample at reltol 1e-8 and vntol 1e-11 with a
 Results
 -------
 
-``make report-update`` at commit 6b126fd (``reports/settling_CORNER.md`` and ``.csv``) ran 181 changes of the nine cells at each corner: every single-input change and nand3_1 111 to 000. At each corner 624 of the 705 net transitions have a figure and 81 have none, and every figure passed.
+``make report-update`` at commit 8f0a9fd (``reports/settling_CORNER.md`` and ``.csv``) ran 181 changes of the nine cells at each corner: every single-input change and nand3_1 111 to 000. At each corner 624 of the 705 net transitions have a figure and 81 have none, and every figure passed.
 
 .. list-table::
    :header-rows: 1
@@ -97,9 +97,9 @@ Results
    * - self-check, worst t90 change
      - 0.07 %
      - 0.09 %
-   * - model and ngspice time, summed over single-thread runs made eight at a time
-     - 555 s and 1495 s
-     - 620 s and 1181 s
+   * - model and ngspice time, summed over single-thread runs made six at a time
+     - 642 s and 1764 s
+     - 556 s and 1228 s
 
 At 125 °C the stack nodes settle six to ten times faster than at 27 °C, because the leakage that charges them is that much larger.
 

@@ -41,8 +41,8 @@ By gate leakage, least first: `A&B&!C`, `A&!B&!C`, `A&!B&C`, `!A&B&!C`, `!A&!B&!
 | `A&!B&C&D` | 189.608 | 2.68757 | 76.4953 | 78.4481 | 9.22928e-09 | 0.375813 | 0.980612 | 9 |
 | `A&B&!C&!D` | 130.876 | 23.9708 | 41.8145 | 43.0216 | 5.4198e-09 | 0.256824 | 0.777858 | 1 |
 | `A&B&!C&D` | 174.323 | 0.169394 | 71.3899 | 73.3466 | 8.81256e-09 | 0.362903 | 0.996336 | 7 |
-| `A&B&C&!D` | 168.824 | 14.2763 | 62.4265 | 63.7935 | 8.1297e-09 | 0.190567 | 0.89717 | 5 |
-| `A&B&C&D` | 214.572 | 10.2984 | 83.0892 | 85.0473 | 1.08396e-08 | 0.375315 | 0.940307 | 12 |
+| `A&B&C&!D` | 168.824 | 14.2763 | 62.4265 | 63.7935 | 8.1297e-09 | 0.190566 | 0.89717 | 5 |
+| `A&B&C&D` | 214.572 | 10.2984 | 83.0892 | 85.0473 | 1.08396e-08 | 0.375316 | 0.940307 | 12 |
 
 The least leakage is 130.876 pW at `A&B&!C&!D`. The largest total is 2.61 times the least.
 
@@ -147,4 +147,4 @@ The least leakage is 40.3628 pW at `A&!B`. The largest total is 4.23 times the l
 
 By gate leakage, least first: `A&!B`, `!A&!B`, `!A&B`, `A&B`.
 
-Written by `python -m stackleak.cli lib -j 8` at commit b491328.
+Written by `python -m stackleak.cli lib -j 6` at commit 8f0a9fd.
