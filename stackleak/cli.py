@@ -137,12 +137,9 @@ def cmd_kit(args):
 
 def cmd_report_update(args):
     names = [corner.name for corner, _ in _corners(args)]
-    missing = settle_proof.missing_reports(names) + kit.missing_reports(names)
-    missing += [f"{playback.report_path(name)}: no built playback report; run make proof"
-                for name in names if not playback.report_path(name).is_file()]
+    missing = settle_proof.missing_reports(names) + kit.missing_reports(names) + playback.missing_reports(names)
     copied = leakage.update_reports(names, missing)
-    copied += settle_proof.update_reports(names) + kit.update_reports(names)
-    copied += list(zip(names, playback.update_report(names)))
+    copied += settle_proof.update_reports(names) + kit.update_reports(names) + playback.update_reports(names)
     for name, path in copied:
         print(f"report-update {name}: refreshed {path}")
     return PASS

@@ -248,16 +248,9 @@ def miss_line(row):
             f"bound {row['bound'] * 1e12:.4g} pA")
 
 
-def describe(row):
-    if row is None:
-        return "none"
-    relative = row["error"] / row["reference"] * 100
-    return f"{row['ratio']:.3g} at {row['state']} ({relative:+.3g} %, {row['error'] * 1e12:+.3g} pA)"
-
-
 def summary_line(cell, rows):
     states, passed, missed = proof.state_counts(rows)
-    return f"{cell}: {states} states, {passed} pass, {missed} miss, worst {describe(proof.worst(rows, 'leakage'))}"
+    return f"{cell}: {states} states, {passed} pass, {missed} miss, worst {proof.describe(proof.worst(rows, 'leakage'))}"
 
 
 def report_text(corner, library, runs, rows_by_cell, command, origin):
@@ -278,7 +271,7 @@ def report_text(corner, library, runs, rows_by_cell, command, origin):
     misses = []
     for cell, rows in rows_by_cell:
         states, passed, missed = proof.state_counts(rows)
-        lines.append(f"| {cell} | {states} | {passed} | {missed} | {describe(proof.worst(rows, 'leakage'))} |")
+        lines.append(f"| {cell} | {states} | {passed} | {missed} | {proof.describe(proof.worst(rows, 'leakage'))} |")
         misses += [miss_line(row) for row in rows if not row["passed"]]
     if misses:
         lines += ["", "## Misses", "", "```", *misses, "```"]
@@ -286,12 +279,18 @@ def report_text(corner, library, runs, rows_by_cell, command, origin):
     return "\n".join(lines)
 
 
-def update_report(corner_names):
+def missing_reports(corner_names):
+    return [f"{report_path(name)}: no built playback report; run make proof" for name in corner_names
+            if not report_path(name).is_file()]
+
+
+def update_reports(corner_names):
     """Copy the built report of every corner named to reports/; all must exist before any is copied."""
-    missing = [report_path(name) for name in corner_names if not report_path(name).is_file()]
+    missing = missing_reports(corner_names)
     if missing:
-        raise PlaybackError(f"{', '.join(map(str, missing))}: no built playback report; run make playback")
-    return [results.write_output(committed_report(name), report_path(name).read_text()) for name in corner_names]
+        raise PlaybackError("; ".join(missing))
+    return [(name, results.write_output(committed_report(name), report_path(name).read_text()))
+            for name in corner_names]
 
 
 # PLAYBACK

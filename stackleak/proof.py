@@ -659,7 +659,7 @@ def provenance(root, outputs):
     return commit + (" with uncommitted changes" if status.stdout.strip() else "")
 
 
-def _describe(row):
+def describe(row):
     if row is None:
         return "none"
     if row["figure"] == "leakage":
@@ -713,7 +713,7 @@ def report_text(corner, rows_by_cell, selfcheck_rows, command, origin, results_d
     misses = []
     for cell, rows, ranking in rows_by_cell:
         states, passed, missed = state_counts(rows)
-        columns = [_describe(worst(rows, figure)) for figure in FIGURES]
+        columns = [describe(worst(rows, figure)) for figure in FIGURES]
         lines.append(f"| {cell} | {states} | {passed} | {missed} | {' | '.join(columns)} "
                      f"| {ranking_text(ranking)} |")
         misses += [miss_line(row) for row in rows if not row["passed"]] + ranking_lines(ranking)
@@ -819,7 +819,7 @@ def prove(corner, command, cells=None, jobs=1, results_dir=None, report=None, ru
         missed = missed or bool(misses)
         states, passed, failed = state_counts(rows)
         print(f"{cell}: {states} states, {passed} pass, {failed} miss, "
-              + ", ".join(f"worst {figure} {_describe(worst(rows, figure))}" for figure in FIGURES)
+              + ", ".join(f"worst {figure} {describe(worst(rows, figure))}" for figure in FIGURES)
               + f", ranking {ranking_text(ranking)}")
         if selfcheck:
             checks = compare(references[cell], tight_references[cell], SELFCHECK_BOUNDS, samples[cell])

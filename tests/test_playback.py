@@ -80,14 +80,15 @@ def test_committed_library_plays_back(build, runs, capsys, monkeypatch, tmp_path
     assert "## Misses" not in text
     assert text.rstrip().endswith(".") and "Written by `pytest playback`" in text
 
-    (copied,) = playback.update_report([TT])
-    assert copied.read_text() == text
+    ((corner_name, copied),) = playback.update_reports([TT])
+    assert corner_name == TT and copied.read_text() == text
 
 
 def test_update_without_a_built_report_fails(build, monkeypatch, tmp_path):
     monkeypatch.setattr(playback, "committed_report", lambda name: tmp_path / "reports" / f"playback_{name}.md")
+    assert playback.missing_reports([TT]) == [f"{playback.report_path(TT)}: no built playback report; run make proof"]
     with pytest.raises(playback.PlaybackError, match=f"playback_{TT}.md: no built playback report"):
-        playback.update_report([TT])
+        playback.update_reports([TT])
     assert not (tmp_path / "reports").exists()
 
 

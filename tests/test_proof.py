@@ -674,7 +674,7 @@ def test_miss_line_form():
 ])
 def test_node_error_is_described_in_millivolt_or_microvolt(error, text):
     row = one_figure(0.3 + error, 0.3, "node")
-    assert proof._describe(row) == text
+    assert proof.describe(row) == text
 
 
 def test_report_columns_name_the_worst_figures():
