@@ -10,7 +10,7 @@ import pytest
 
 from stackleak import config, kit
 from stackleak.kit import KitError
-from test_proof import PACKAGE, import_graph, reached
+from test_proof import MODEL_PATH, PACKAGE, import_graph, reached
 
 CASES = Path(__file__).resolve().parent / "cases"
 TT = "tt_1p20V_27C"
@@ -19,7 +19,8 @@ COMMAND = "python -m stackleak.cli kit --corner tt_1p20V_27C"
 COMMITTED_LIBRARY = config.ROOT / "lib" / "stackleak_sg13g2_tt_1p20V_27C.lib"
 TT_CELLS = {"sg13g2_nand3_1": 8, "sg13g2_nor4_2": 16, "sg13g2_a21oi_1": 8, "sg13g2_o21ai_1": 8, "sg13g2_mux2_1": 8,
             "sg13g2_xor2_1": 4, "sg13g2_inv_1": 2, "sg13g2_buf_1": 2, "sg13g2_nand2_1": 4}
-MODEL_MODULES = {"stack", "tables", "netlist", "split", "settle"}
+# kit evaluates Liberty expressions with liberty.evaluate, so liberty is the one model module it may reach
+MODEL_MODULES = MODEL_PATH - {"liberty"}
 EDGES = [-100, -40, -20, -10, -5, 0, 5, 10, 20, 40, 100, 200]
 
 
