@@ -5,6 +5,8 @@ JOBS ?= $(shell nproc)
 CORNER ?=
 # every: every change that make settle ran; sample: the committed CI sample of stackleak.toml
 SETTLING ?= every
+# every: all 256 vectors of cmp4; sample: the committed CI sample of stackleak.toml
+VECTORS ?= every
 
 corner_arg = $(if $(CORNER),--corner $(CORNER))
 
@@ -20,7 +22,8 @@ print(" ".join(project["dependencies"] + project["optional-dependencies"]["test"
 endef
 export REQUIREMENTS
 
-.PHONY: venv tables solve settle lib lib-update proof proof-states playback kit report-update test clean
+.PHONY: venv tables solve settle block lib lib-update proof proof-states playback kit report-update scale \
+	scale-update proof-block test clean
 
 venv: $(VENV)/.installed
 
@@ -39,6 +42,9 @@ solve: venv
 settle: venv
 	$(PYTHON) -m stackleak.cli settle $(corner_arg) -j $(JOBS)
 
+block: venv
+	$(PYTHON) -m stackleak.cli block $(corner_arg) -j $(JOBS)
+
 lib: venv
 	$(PYTHON) -m stackleak.cli lib $(corner_arg) -j $(JOBS)
 
@@ -46,13 +52,24 @@ lib-update: lib
 	$(PYTHON) -m stackleak.cli lib-update $(corner_arg)
 
 proof: venv
-	$(PYTHON) -m stackleak.cli proof $(corner_arg) -j $(JOBS) --settling $(SETTLING)
+	$(PYTHON) -m stackleak.cli proof $(corner_arg) -j $(JOBS) --settling $(SETTLING) --vectors $(VECTORS)
 
 # The leakage report comes from lib and the proof reports from proof, which reads the results
 # that lib and settle write, so they run in turn under make -j as well.
 .NOTPARALLEL: report-update
 report-update: lib settle proof
 	$(PYTHON) -m stackleak.cli report-update $(corner_arg)
+
+# The block proof alone, the command of the pin_order_reversed fault
+proof-block: venv
+	$(PYTHON) -m stackleak.cli proof-block $(corner_arg) -j $(JOBS) --vectors $(VECTORS)
+
+# The search on 16- and 32-bit comparators, a measurement of about ten minutes on one core.
+scale: block
+	$(PYTHON) -m stackleak.cli scale $(corner_arg)
+
+scale-update: scale
+	$(PYTHON) -m stackleak.cli scale-update
 
 proof-states: venv
 	$(PYTHON) -m stackleak.cli proof-states $(corner_arg) -j $(JOBS)

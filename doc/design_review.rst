@@ -75,13 +75,13 @@ First review
      - 8 inputs give at most 511 nodes against a limit of 10^6
      - medium
      - the node limit is an argument, with a gap reported one node short
-     - not built yet (``scope:cmp4``)
+     - ``make block`` stops with an error unless the search equals the listing of all 256 vectors and, with its limit one node short, reports a positive gap and no minimum (105 and 104 nodes at tt_1p20V_27C, 65 and 64 at ss_1p08V_125C, ``reports/cmp4_CORNER.md``). ``test_search_equals_the_exhaustive_minimum_on_cmp4`` at both corners and ``test_one_node_short_gives_the_gap_and_no_minimum``
    * - 11
      - the tight transient tolerances do not serve block operating points
      - flat cmp4 at tt: 12 of the first 16 vectors failed to converge at reltol 1e-7
      - medium
      - operating-point decks use reltol 1e-5, abstol 1e-15 and vntol 1e-9
-     - ``decks/cell_states.sp`` runs at the operating-point set; the block runs come with ``scope:cmp4``
+     - ``decks/cell_states.sp`` and ``decks/block_vectors.sp`` run at the operating-point set. The block proof of ``make proof`` converged on all 256 vectors at both corners, and its self-check reruns the committed sample at the tight set (``reports/cmp4_CORNER.md``). See also case M1
 
 Found while building
 --------------------
@@ -383,3 +383,66 @@ The transient solver, its charge model, the band near the diagonal and the settl
      - corrected in ``doc/tables.rst``
 
 The reviewer found these sound: the signs of the matrix and its overlap and junction terms at off-state and accumulation biases, and the swap of drain and source with the drain forward-biased at -0.4 V (0.44 %). A 50 ps ramp keeps every net of the 8 xor2_1 and 24 mux2_1 single-input changes inside the axes, with at least 0.19 V to spare on the gate axis. The 50 mV charge sub-grid held 0.28 to 0.31 % at gate and source midpoints. On nand3 100 to 000 the span rule of the reference needed four spans (1 us to 1 ms, 8.6 s in all), and the stop at 5 % of the band came about 40 % later than t90. The reviewer did not run an integration with the plan's matrix, the a21oi_1 case S1, the self-check or another corner.
+
+Review of the comparator macro
+------------------------------
+
+The macro was reviewed while it was being built, by one reviewer with only the requirement, the plan and a proposal (the mapping, the sum, the proof deck, the search and its counting, the Liberty cell). The reviewer worked cases in ngspice at both corners on a flat netlist of its own and on single cells, and read nothing of the code. Its flat runs of all 256 vectors agreed with the sum of single-cell operating points within 0.0002 % at tt_1p20V_27C and 0.0013 % at ss_1p08V_125C, and the bound held on all 6,561 partial vectors at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 8 34
+
+   * - #
+     - finding
+     - case
+     - severity
+     - where it stands
+   * - M1
+     - where gmin and source stepping both fail, ngspice 45 falls back to a transient operating point of 10 us, too short for a stack node, and reports success
+     - one session of all 256 vectors at the tight set at tt: 35 fell back, and 00001100, 00011101, 10000100 and 10000101 read 8.2 to 10.0 % high (00001100: 2712.0 pA against 2465.0 pA). With a 10 ms transient all four were within 0.0045 %
+     - high
+     - ``decks/block_vectors.sp`` sets ``optran`` to 10 ms, the report counts the operating points that fell back, and a fallback that starts and does not finish is an error (``test_transient_operating_points_are_counted``, ``test_transient_operating_point_that_does_not_finish_fails``). The four vectors are in the committed sample, which every block proof reruns at the tight set. Our own sessions did not fall back on any vector (0 of 256 and 0 of 8 at both corners), because the fallback depends on the order of the vectors in a session, so no run of ours exercises the 10 ms transient. This stays a listed miss
+   * - M2
+     - bracketed bus names pass in a netlist but not in the ngspice control language, and an ``alter`` of such a source fails and leaves the last vector applied
+     - ``alter @va[1][dc] = 0`` gives "no such device" and the next ``op`` runs the old vector
+     - medium
+     - the subcircuit keeps ``a[3]`` for signoff, and the deck names its nodes and sources ``a_3`` and ``Vin_a_3``. Every vector's applied levels are checked against its label within 1 nV (``test_applied_level_must_match_the_label``)
+   * - M3
+     - the least-leakage vector depends on the corner, and at tt it is a near tie
+     - tt least 00000111, runner-up 00000100 0.022 % above. The tt vector costs 25.3 % over the least at ss, and the ss vector 1.1 % over the least at tt
+     - medium
+     - the report gives the runner-up and each corner's least vector at every corner. ``doc/macro.rst`` leaves the choice to the design, and names the ss vector as the one that costs least across both
+   * - M4
+     - a bus type without ``data_type`` and ``bit_width`` breaks Yosys
+     - ``Incompatible array type 'bus4': bit_width=-1``
+     - medium
+     - the type carries ``base_type``, ``data_type`` and ``bit_width``, and every written library is read by OpenSTA and Yosys before it replaces the last (``test_written_library_read_by_opensta_and_yosys``)
+   * - M5
+     - the search at the default limit takes long at 16 and 32 bits, its floor does not move, and a random search of the same cost does better
+     - the reviewer's own search: 2.2 and 6.5 ms a node, floor fixed at 4865.35 pA from 2,000 to 20,000 nodes at 16 bits
+     - medium
+     - the scale study is a make target of its own and not in CI. An evaluation is one bound of the netlist, and the report says where the random search did better (``reports/cmp4_scale.md``)
+   * - M6
+     - a limit that stops before the first leaf leaves no best vector
+     - cmp4 with a limit of 8 nodes or fewer
+     - low
+     - the result then has no vector, an infinite leakage and gap, and no minimum (``test_limit_of_one_node_reaches_no_vector``)
+   * - M7
+     - a sample chosen by the model moves with it
+     - the tt least and runner-up are 0.54 pA apart
+     - low
+     - the sample is the committed list of ``stackleak.toml``
+   * - M8
+     - nothing held the corners to one mapping
+     - the tt and ss mappings are equal today at widths 4, 16 and 32
+     - low
+     - ``make lib`` maps again onto each written library and requires the same netlist, and across the corners it requires one netlist, which the single LEF abstract needs (``test_corners_that_map_otherwise_fail``)
+   * - M9
+     - every operating point of the block needs gmin stepping, as direct Newton fails on all 256 vectors
+     - ``noopiter`` cut 0.213 s to 0.163 s a vector with results within 2.4e-7
+     - low
+     - not changed, as the block proof of all 256 vectors at both corners took 29 s of wall time with -j 6 (``make proof-block``, before the ``optran`` line was added)
+
+The reviewer also found sound the bus Liberty with its type group, the playback through bus pins (the model value exactly at five vectors), the mapping onto a library that already holds ``cmp4``, and the area from the LEF sizes. It did not run OpenSTA on the ss library, other corners, flat runs of the wider comparators or signoff.
+

@@ -5,8 +5,8 @@ import sys
 import time
 import traceback
 
-from . import (config, kit, leakage, liberty, netlist, playback, proof, results, settle, settle_proof, split, stack,
-               tables, waveform)
+from . import (block, block_proof, config, kit, leakage, liberty, netlist, playback, proof, results, scale, search,
+               settle, settle_proof, split, stack, tables, waveform)
 from .ngspice import SpiceError
 
 PASS, MISS, ERROR = 0, 1, 2
@@ -15,7 +15,8 @@ PASS, MISS, ERROR = 0, 1, 2
 KNOWN_ERRORS = (config.ConfigError, netlist.NetlistError, stack.SolveError, tables.TableError, SpiceError,
                 liberty.LibertyError, proof.ProofError, results.ResultsError, split.SplitError,
                 leakage.LeakageError, settle.SettleError, settle_proof.SettleProofError, waveform.WaveformError,
-                kit.KitError, playback.PlaybackError)
+                kit.KitError, playback.PlaybackError, block.BlockError, block_proof.BlockProofError,
+                search.SearchError, scale.ScaleError)
 
 
 def _corners(args):
@@ -78,6 +79,35 @@ def cmd_proof_states(args):
     return max(_prove(args, corner, selfcheck=False) for corner, _ in _corners(args))
 
 
+def _block(corner):
+    start = time.monotonic()
+    data = block.build(corner.name)
+    netlist_file = block_proof.write_netlist(corner.name)
+    found = data["search"]
+    print(f"block {corner.name}: {block.NAME} mapped to {sum(data['cells'].values())} instances "
+          f"({', '.join(f'{cell} {count}' for cell, count in data['cells'].items())}), least-leakage vector "
+          f"{found['vector']} at {found['leakage_w'] * 1e12:.2f} pW in {found['nodes']} nodes, "
+          f"flat netlist {netlist_file}, {time.monotonic() - start:.1f} s")
+
+
+def cmd_block(args):
+    cmd_solve(args)
+    for corner, _ in _corners(args):
+        _block(corner)
+    return PASS
+
+
+def cmd_scale(args):
+    corner = config.corner(args.corner or config.default_corner())
+    scale.run(corner.name, args.command_line, args.limit, args.seed)
+    return PASS
+
+
+def cmd_scale_update(args):
+    print(f"scale-update: refreshed {scale.update_report()}")
+    return PASS
+
+
 def cmd_lib(args):
     # A library or leakage report left from an earlier run must not outlive a failed solve or
     # proof, where lib-update or report-update would copy it.
@@ -92,10 +122,22 @@ def cmd_lib(args):
         if status:
             print(f"lib {corner.name}: the state proof missed; no library written")
             return status
-        path = liberty.build_library(corner.name)
-        print(f"lib {corner.name}: wrote {path}")
+        _block(corner)
+        path = liberty.build_library(corner.name, macros=[block.NAME])
+        try:
+            block.check_mapping(corner.name, path)
+        except block.BlockError:
+            path.unlink()
+            raise
+        print(f"lib {corner.name}: wrote {path}, which maps {block.NAME} as its cells alone did")
         markdown, table = leakage.build_report(corner.name, args.command_line)
         print(f"lib {corner.name}: wrote {markdown} and {table}")
+    try:
+        block.check_same_mapping([corner.name for corner, _ in corners])
+    except block.BlockError:
+        for corner, _ in corners:
+            liberty.build_path(corner.name).unlink(missing_ok=True)
+        raise
     return PASS
 
 
@@ -112,11 +154,26 @@ def _play(args, corner):
                          cells=getattr(args, "cell", None))
 
 
+def _prove_block(args, corner):
+    # The macro model is timed here, in the same run as the ngspice vectors, for the report's speed figure.
+    cells = block.corner_cells(corner)
+    mapped = block.read_mapped(block.mapped_json(corner.name), cells)
+    model = block.MacroModel(mapped, cells)
+    seconds = block.timed_vectors(model, results.labels(mapped.inputs))
+    return block_proof.prove(corner, args.command_line, args.vectors, args.jobs, seconds)
+
+
+def cmd_proof_block(args):
+    return max(_prove_block(args, corner) for corner, _ in _corners(args))
+
+
 def cmd_proof(args):
-    # The kit comparison reads the whole library, so a proof of some cells leaves it out.
+    # The kit comparison and the block read the whole library, so a proof of some cells leaves them out.
     status = PASS
     for corner, names in _corners(args):
         status = max(status, _prove(args, corner, selfcheck=True))
+        if not args.cell:
+            status = max(status, _prove_block(args, corner))
         status = max(status, settle_proof.prove_settling(corner, args.cell or names, args.command_line, args.settling,
                                                          args.jobs, partial=bool(args.cell)))
         status = max(status, _play(args, corner))
@@ -137,9 +194,11 @@ def cmd_kit(args):
 
 def cmd_report_update(args):
     names = [corner.name for corner, _ in _corners(args)]
-    missing = settle_proof.missing_reports(names) + kit.missing_reports(names) + playback.missing_reports(names)
+    missing = (settle_proof.missing_reports(names) + kit.missing_reports(names) + playback.missing_reports(names)
+               + block_proof.missing_reports(names))
     copied = leakage.update_reports(names, missing)
     copied += settle_proof.update_reports(names) + kit.update_reports(names) + playback.update_reports(names)
+    copied += block_proof.update_reports(names)
     for name, path in copied:
         print(f"report-update {name}: refreshed {path}")
     return PASS
@@ -147,14 +206,16 @@ def cmd_report_update(args):
 
 # COMMAND LINE
 
-def _jobs(text):
-    try:
-        value = int(text)
-    except ValueError:
-        value = 0
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"-j must be a whole number of at least 1, got {text}")
-    return value
+def _count(flag):
+    def parse(text):
+        try:
+            value = int(text)
+        except ValueError:
+            value = 0
+        if value < 1:
+            raise argparse.ArgumentTypeError(f"{flag} must be a whole number of at least 1, got {text}")
+        return value
+    return parse
 
 
 def parser():
@@ -162,13 +223,16 @@ def parser():
                                   description="Standby leakage of IHP SG13G2 standard cells. Exit codes: "
                                               "0 pass, 1 a proof miss, 2 an input or tool error or a crash.")
     sub = top.add_subparsers(dest="command", required=True)
-    steps = (("tables", cmd_tables), ("solve", cmd_solve), ("settle", cmd_settle), ("lib", cmd_lib),
+    steps = (("tables", cmd_tables), ("solve", cmd_solve), ("settle", cmd_settle), ("block", cmd_block),
+             ("lib", cmd_lib),
              ("lib-update", cmd_lib_update), ("proof", cmd_proof), ("proof-states", cmd_proof_states),
-             ("playback", cmd_playback), ("kit", cmd_kit), ("report-update", cmd_report_update))
+             ("playback", cmd_playback), ("kit", cmd_kit), ("report-update", cmd_report_update),
+             ("scale", cmd_scale), ("scale-update", cmd_scale_update), ("proof-block", cmd_proof_block))
     for name, func in steps:
         step = sub.add_parser(name)
         step.add_argument("--corner", help="one corner of stackleak.toml (default: every characterised corner)")
-        step.add_argument("-j", "--jobs", type=_jobs, default=os.cpu_count(), help="ngspice sessions at once")
+        step.add_argument("-j", "--jobs", type=_count("-j"), default=os.cpu_count(),
+                          help="ngspice sessions at once")
         if name in ("proof", "proof-states", "playback"):
             step.add_argument("--cell", action="append",
                               help="prove this cell only, repeatable (default: every characterised cell)")
@@ -176,12 +240,19 @@ def parser():
         if name in ("proof", "proof-states"):
             step.add_argument("--results", help="folder of model results (default build/results/CORNER)")
             step.add_argument("--report", help="report path (default under build/)")
+        if name == "scale":
+            step.add_argument("--limit", type=_count("--limit"), default=search.NODE_LIMIT,
+                              help="node limit of the search")
+            step.add_argument("--seed", type=int, default=scale.SEED, help="seed of the random search")
         if name == "playback":
             step.add_argument("--library", help="library to play back (default build/lib/, needs --corner)")
             step.add_argument("--report", dest="playback_report", help="report path (default under build/)")
         if name == "proof":
             step.add_argument("--settling", choices=("every", "sample"), default="every",
                               help="settling changes to prove: every change of make settle, or the CI sample")
+        if name in ("proof", "proof-block"):
+            step.add_argument("--vectors", choices=("every", "sample"), default="every",
+                              help="block vectors to prove: all of them, or the CI sample")
         step.set_defaults(func=func)
     return top
 

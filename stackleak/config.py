@@ -99,6 +99,18 @@ def settling_changes(kind, data=None):
     return found
 
 
+def block_sample(data=None):
+    """Committed standby vectors of the block that CI proves, as bit strings."""
+    data = load() if data is None else data
+    listed = data.get("block", {}).get("sample")
+    if not isinstance(listed, list) or not listed or not all(isinstance(label, str) for label in listed):
+        raise ConfigError(f"{CONFIG.name}: block.sample is missing, empty or not a list of bit strings")
+    twice = sorted({label for label in listed if listed.count(label) > 1})
+    if twice:
+        raise ConfigError(f"{CONFIG.name}: block.sample lists {', '.join(twice)} twice")
+    return list(listed)
+
+
 def default_corner(data=None):
     data = load() if data is None else data
     return data["default_corner"]

@@ -6,11 +6,12 @@ import subprocess
 import time
 from pathlib import Path
 
-from . import config, proof, results
+from . import block_proof, config, proof, results
 
 SCRIPT = config.ROOT / "sta" / "playback.tcl"
 INSTANCE = "u0"             # must match the instance name in the script
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+BUS_BIT = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\[(\d+)\]")
 STATE_LINE = re.compile(r"STATE (\S+) (\S+) (\S+)")
 COUNT_LINE = re.compile(r"PLAYED (\d+)")
 
@@ -63,19 +64,38 @@ def signal_pins(ports):
     return [pin for pin in ports.pins if pin not in proof.RAILS]
 
 
+def ports_of(cell, names):
+    """[(port, declaration range or "")] for pin names, where bits such as a[3] to a[0] form one bus."""
+    found = {}
+    for name in names:
+        bit = BUS_BIT.fullmatch(name)
+        port = bit.group(1) if bit else name
+        if not IDENTIFIER.fullmatch(port) or (cell and not IDENTIFIER.fullmatch(cell)):
+            raise PlaybackError(f"{cell}: {name if IDENTIFIER.fullmatch(cell) else cell} cannot be written as a "
+                                f"plain Verilog name")
+        found.setdefault(port, []).append(int(bit.group(2)) if bit else None)
+    declared = []
+    for port, bits in found.items():
+        if bits == [None]:
+            declared.append((port, ""))
+        elif None in bits or bits != list(range(len(bits) - 1, -1, -1)):
+            raise PlaybackError(f"{cell}: the bits of {port} are not one bus from {len(bits) - 1} down to 0")
+        else:
+            declared.append((port, f"[{len(bits) - 1}:0] "))
+    return declared
+
+
 def wrapper_text(ports_by_cell):
     """One Verilog module per cell, with one instance and ports named as the cell's signal pins."""
     lines = []
     for cell, ports in ports_by_cell.items():
-        pins = signal_pins(ports)
-        odd = [name for name in [cell, *pins] if not IDENTIFIER.fullmatch(name)]
-        if odd:
-            raise PlaybackError(f"{cell}: {', '.join(odd)} cannot be written as a plain Verilog name")
+        inputs, outputs = ports_of(cell, ports.inputs), ports_of(cell, ports.outputs)
+        names = [port for port, _ in inputs + outputs]
         lines += [
-            f"module {module_name(cell)} ({', '.join(pins)});",
-            f"  input {', '.join(ports.inputs)};",
-            f"  output {', '.join(ports.outputs)};",
-            f"  {cell} {INSTANCE} ({', '.join(f'.{pin}({pin})' for pin in pins)});",
+            f"module {module_name(cell)} ({', '.join(names)});",
+            *[f"  input {width}{port};" for port, width in inputs],
+            *[f"  output {width}{port};" for port, width in outputs],
+            f"  {cell} {INSTANCE} ({', '.join(f'.{port}({port})' for port in names)});",
             "endmodule",
             "",
         ]
@@ -240,6 +260,16 @@ def compare(cell, inputs, played, reference, vdd):
     return rows
 
 
+def compare_block(inputs, played, reference, vdd):
+    """Rows of the block's vectors that its last proof ran; the proof's CI sample runs a few of them."""
+    leakages, reference_inputs = reference
+    if reference_inputs != list(inputs):
+        raise PlaybackError(f"{block_proof.NAME}: reference inputs {reference_inputs} differ from the flat "
+                            f"netlist's {list(inputs)}")
+    return [state_row(block_proof.NAME, inputs, label, played[label], leakages[label], vdd)
+            for label in results.labels(inputs) if label in leakages]
+
+
 # REPORTING
 
 def miss_line(row):
@@ -255,6 +285,7 @@ def summary_line(cell, rows):
 
 def report_text(corner, library, runs, rows_by_cell, command, origin):
     bounds = proof.STATE_BOUNDS
+    block_rows = next((rows for cell, rows in rows_by_cell if cell == block_proof.NAME), None)
     lines = [
         f"# Liberty playback at {corner.name}",
         "",
@@ -265,6 +296,10 @@ def report_text(corner, library, runs, rows_by_cell, command, origin):
         f"within {bounds.leakage_rel * 100:g} % or {bounds.leakage_abs * 1e12:g} pA, whichever is larger. "
         f"Errors are given as a fraction of their bound, so 1.00 is the limit.",
         "",
+        *([f"The macro {block_proof.NAME} was played through its bus pins in all "
+           f"{2 ** len(block_rows[0]['state'])} vectors, and compared on the vectors that its last block proof ran, "
+           f"against the flat ngspice operating points of `{config.shown(block_proof.reference_path(corner.name))}`. "
+           f"The states column gives their number.", ""] if block_rows else []),
         "| cell | states | pass | miss | worst error |",
         "|---|---|---|---|---|",
     ]
@@ -308,9 +343,17 @@ def play(corner_name, command, library=None, runs=None, report=None, cells=None)
         raise PlaybackError(f"{library}: no library for corner {corner.name}; run make lib")
 
     # INPUTS
+    # The block is played in a playback of the whole library, against the vectors of its last proof.
     try:
         ports_by_cell = {cell: proof.cell_ports(cell) for cell in cells}
-    except proof.ProofError as exc:
+        if not some_cells:
+            netlist = block_proof.netlist_path(corner.name)
+            if not netlist.is_file():
+                raise PlaybackError(f"{netlist}: flat netlist of {block_proof.NAME} is missing; run make lib")
+            pins, inputs, outputs = block_proof.block_ports(netlist)
+            ports_by_cell[block_proof.NAME] = proof.Ports(block_proof.NAME, pins, inputs, outputs, [])
+            block_reference = block_proof.read_reference(corner)
+    except (proof.ProofError, block_proof.BlockProofError) as exc:
         raise PlaybackError(str(exc)) from exc
     references = {cell: read_reference(corner, cell, runs) for cell in cells}
 
@@ -322,6 +365,13 @@ def play(corner_name, command, library=None, runs=None, report=None, cells=None)
     for cell in cells:
         rows = compare(cell, ports_by_cell[cell].inputs, played[cell], references[cell], corner.vdd)
         rows_by_cell.append((cell, rows))
+    if not some_cells:
+        rows = compare_block(ports_by_cell[block_proof.NAME].inputs, played[block_proof.NAME], block_reference,
+                             corner.vdd)
+        if not rows:
+            raise PlaybackError(f"{block_proof.NAME}: its last proof at {corner.name} ran no vector")
+        rows_by_cell.append((block_proof.NAME, rows))
+    for cell, rows in rows_by_cell:
         for row in rows:
             if not row["passed"]:
                 missed = True

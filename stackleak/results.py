@@ -450,3 +450,121 @@ def read_settling(file, cell, corner=None, source=None):
 def write_settling(data, file):
     check_settling(data, str(file))
     return write_output(file, json.dumps(data, indent=1) + "\n")
+
+
+# MACRO
+# One file per block and corner: every standby vector with the state of each instance, and the
+# least-leakage search beside the exhaustive answer.
+
+MACRO_SCHEMA = 1
+MACRO_FIELDS = {
+    "schema": count,
+    "block": text,
+    "corner": text,
+    "vdd": number,
+    "temp": number,
+    "inputs": names,
+    "outputs": names,
+    "instances": None,                          # {instance: cell}
+    "cells": None,                              # {cell: count}
+    "area_um2": number,
+    "mapped": text,
+    "vectors": None,                            # checked vector by vector
+    "search": None,
+    "search_short": None,
+    "exhaustive": None,
+}
+VECTOR_FIELDS = ("label", "leakage_w", "leakage_a", "outputs", "states")
+SEARCH_FIELDS = ("vector", "leakage_w", "nodes", "evaluations", "limit", "proved", "floor_w", "gap_w")
+
+
+def macro_path(corner_name, block, given=None):
+    return folder(corner_name, given) / f"{block}.json"
+
+
+def _search(value, where):
+    if not isinstance(value, dict):
+        raise ResultsError(f"{where} is {value!r}, not a search result")
+    _fields(value, SEARCH_FIELDS, where)
+    for key in ("leakage_w", "floor_w", "gap_w"):
+        if not _finite(value[key]):
+            raise ResultsError(f"{where} {key} is {value[key]!r}, not a finite number")
+    for key in ("nodes", "evaluations", "limit"):
+        if count(value[key], None, None):
+            raise ResultsError(f"{where} {key} is {value[key]!r}, not a count")
+    if not isinstance(value["proved"], bool):
+        raise ResultsError(f"{where} proved is {value['proved']!r}, not true or false")
+
+
+def check_macro(data, where, block=None, corner=None):
+    """Check one block's macro results and return them unchanged."""
+    if not isinstance(data, dict):
+        raise ResultsError(f"{where}: macro results are not a mapping")
+    if data.get("schema") != MACRO_SCHEMA:
+        found = f"schema version {data['schema']!r}" if "schema" in data else "no schema version"
+        raise ResultsError(f"{where}: {found}, where this stackleak reads macro version {MACRO_SCHEMA}; "
+                           f"run make block")
+    _fields(data, MACRO_FIELDS, where)
+    for key, rule in MACRO_FIELDS.items():
+        problem = rule and rule(data[key], data, None)
+        if problem:
+            raise ResultsError(f"{where} {key} {problem}")
+    if block is not None and data["block"] != block:
+        raise ResultsError(f"{where}: holds block {data['block']}, expected {block}")
+    if corner is not None:
+        for key, wanted in (("corner", corner.name), ("vdd", corner.vdd), ("temp", corner.temp)):
+            if data[key] != wanted and not (key != "corner" and abs(data[key] - wanted) < 1e-9):
+                raise ResultsError(f"{where}: {key} is {data[key]}, corner {corner.name} has {wanted}")
+
+    # INSTANCES
+    instances, cells = data["instances"], data["cells"]
+    if not isinstance(instances, dict) or not instances or not all(
+            isinstance(cell, str) and cell for cell in instances.values()):
+        raise ResultsError(f"{where} instances is {instances!r}, not a mapping of instance to cell")
+    tally = {}
+    for cell in instances.values():
+        tally[cell] = tally.get(cell, 0) + 1
+    if cells != tally:
+        raise ResultsError(f"{where} cells {cells!r} do not count the instances ({tally})")
+
+    # VECTORS
+    every = labels(data["inputs"])
+    rows = data["vectors"]
+    if not isinstance(rows, list) or [row.get("label") if isinstance(row, dict) else None for row in rows] != every:
+        raise ResultsError(f"{where}: vectors are not the {len(every)} vectors of {' '.join(data['inputs'])} "
+                           f"in counting order")
+    for row in rows:
+        here = f"{where} vector {row['label']}"
+        _fields(row, VECTOR_FIELDS, here)
+        if not _finite(row["leakage_w"]) or row["leakage_w"] <= 0:
+            raise ResultsError(f"{here}: leakage_w is {row['leakage_w']!r}; leakage must be positive and finite")
+        if not _finite(row["leakage_a"]) or abs(row["leakage_w"] - data["vdd"] * row["leakage_a"]) > \
+                1e-6 * row["leakage_w"]:
+            raise ResultsError(f"{here}: leakage_w {row['leakage_w']} W is not vdd times leakage_a "
+                               f"({row['leakage_a']!r} A)")
+        outputs = row["outputs"]
+        if (not isinstance(outputs, dict) or set(outputs) != set(data["outputs"])
+                or not all(level in (0, 1) and not isinstance(level, bool) for level in outputs.values())):
+            raise ResultsError(f"{here}: outputs {outputs!r} are not a level of each of {data['outputs']}")
+        if not isinstance(row["states"], dict) or set(row["states"]) != set(instances):
+            raise ResultsError(f"{here}: states do not name every instance")
+
+    # SEARCH
+    _search(data["search"], f"{where} search")
+    _search(data["search_short"], f"{where} search_short")
+    least = data["exhaustive"]
+    if not isinstance(least, dict) or set(least) != {"vector", "leakage_w"} or least["vector"] not in every \
+            or not _finite(least["leakage_w"]):
+        raise ResultsError(f"{where} exhaustive is {least!r}, not a vector and its leakage")
+    return data
+
+
+def read_macro(file, block, corner=None):
+    data = _load(file, f"macro results of {block} are missing (run make block)",
+                 f"macro results of {block} are not JSON")
+    return check_macro(data, str(file), block, corner)
+
+
+def write_macro(data, file):
+    check_macro(data, str(file))
+    return write_output(file, json.dumps(data, indent=1) + "\n")

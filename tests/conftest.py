@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from stackleak import kit, leakage, liberty, netlist, playback, proof, settle_proof, tables
+from stackleak import block_proof, config, kit, leakage, liberty, netlist, playback, proof, settle_proof, stack, tables
 from stackleak.config import ConfigError, corner, kit_root
 
 TT = "tt_1p20V_27C"
@@ -50,6 +50,21 @@ def built(cell_tables):
     return types, {key: found[dtype] for key, dtype in types.items()}
 
 
+@pytest.fixture(scope="session")
+def solved(cell_tables):
+    """A function giving {cell: results} of every characterised cell at one corner, solved once a session."""
+    found = {}
+
+    def solved_at(at):
+        if at.name not in found:
+            cells, loaded = cell_tables(config.characterised()[at.name], at)
+            found[at.name] = {name: stack.solve_cell(item, {dtype: loaded[dtype] for dtype in item.device_types()}, at)
+                              for name, item in cells.items()}
+        return found[at.name]
+
+    return solved_at
+
+
 @pytest.fixture()
 def build(tmp_path, monkeypatch, umask):
     """A build folder of its own under tmp_path, with the committed copies redirected there too."""
@@ -64,6 +79,8 @@ def build(tmp_path, monkeypatch, umask):
     monkeypatch.setattr(playback, "committed_report", lambda name: tmp_path / "reports" / f"playback_{name}.md")
     monkeypatch.setattr(kit, "committed_paths", lambda name: (tmp_path / "reports" / f"kit_{name}.md",
                                                              tmp_path / "reports" / f"kit_{name}.csv"))
+    monkeypatch.setattr(block_proof, "committed_report",
+                        lambda name, suffix="md": tmp_path / "reports" / f"cmp4_{name}.{suffix}")
     return tmp_path / "build"
 
 

@@ -1,15 +1,18 @@
 import copy
+import json
 import re
 import shlex
 import stat
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
-from stackleak import cli, config, kit, leakage, playback, proof, results, settle_proof
+from stackleak import block, block_proof, cli, config, kit, leakage, playback, proof, results, settle_proof
 
 RUNS = config.build_dir() / "runs" / "test_cli"
+CASES = Path(__file__).parent / "cases"
 TT = "tt_1p20V_27C"
 NAND3 = "sg13g2_nand3_1"
 NOR4 = "sg13g2_nor4_2"
@@ -62,6 +65,36 @@ def library_checks(monkeypatch):
     monkeypatch.setattr(playback, "play", fake_play)
     monkeypatch.setattr(kit, "compare", fake_compare)
     return codes
+
+
+@pytest.fixture(autouse=True)
+def block_steps(monkeypatch):
+    """The block steps of lib and proof, replaced by ones that record their calls.
+
+    The block step writes a small macro of one inverter, so that lib writes a library with a macro.
+    The proof of the block returns steps["code"]. tests/test_block.py and tests/test_block_proof.py
+    test the block itself, and CI runs it at both corners.
+    """
+    steps = {"code": 0, "calls": []}
+    small = json.loads((CASES / "block_macro_small.json").read_text())
+
+    def fake_block(corner):
+        steps["calls"].append(("block", corner.name))
+        data = dict(small, corner=corner.name, vdd=corner.vdd, temp=corner.temp)
+        for row in data["vectors"]:
+            row["leakage_w"] = corner.vdd * row["leakage_a"]
+        results.write_macro(data, results.macro_path(corner.name, block.NAME))
+
+    def fake_prove(args, corner):
+        steps["calls"].append(("prove", corner.name, args.vectors))
+        for path in block_proof.default_reports(corner.name, args.vectors):
+            results.write_output(path, f"{path.name}\n")
+        return steps["code"]
+
+    monkeypatch.setattr(cli, "_block", fake_block)
+    monkeypatch.setattr(cli, "_prove_block", fake_prove)
+    monkeypatch.setattr(block, "check_mapping", lambda corner_name, path: steps["calls"].append(("mapping", corner_name)))
+    return steps
 
 
 @pytest.fixture()
@@ -291,7 +324,7 @@ def test_report_update_copies_nothing_when_one_corner_is_missing(build, tmp_path
         path.write_text(f"{path.name}\n")
     for name in (TT, SS):
         playback.report_path(name).write_text(f"playback of {name}\n")
-        for path in kit.paths(name):
+        for path in kit.paths(name) + block_proof.default_reports(name, "every"):
             path.write_text(f"{path.name}\n")
     assert cli.main(["report-update"]) == 2
     assert f"proof_{SS}.md: no built proof report; run make proof" in capsys.readouterr().err
@@ -305,15 +338,17 @@ def test_report_update_copies_nothing_when_one_corner_is_missing(build, tmp_path
     assert (tmp_path / "reports" / f"playback_{SS}.md").read_text() == f"playback of {SS}\n"
     assert (tmp_path / "reports" / f"kit_{TT}.csv").read_text() == f"kit_{TT}.csv\n"
     assert not (tmp_path / "reports" / f"kit_{TT}.svg").exists()
+    assert (tmp_path / "reports" / f"cmp4_{SS}.csv").read_text() == f"cmp4_{SS}.csv\n"
 
 
-@pytest.mark.parametrize("missing", ["playback", "kit"])
-def test_report_update_needs_the_playback_and_kit_reports(build, tmp_path, monkeypatch, capsys, missing):
+@pytest.mark.parametrize("missing", ["playback", "kit", "cmp4"])
+def test_report_update_needs_the_playback_kit_and_block_reports(build, tmp_path, monkeypatch, capsys, missing):
     monkeypatch.setattr(config, "characterised", lambda: {TT: [NAND3]})
     for path in [proof.report_path(TT), *leakage.report_paths(TT), *settle_proof.report_paths(TT),
-                 playback.report_path(TT), *kit.paths(TT)]:
+                 playback.report_path(TT), *kit.paths(TT), *block_proof.default_reports(TT, "every")]:
         results.write_output(path, f"{path.name}\n")
-    gone = playback.report_path(TT) if missing == "playback" else kit.paths(TT)[1]
+    gone = {"playback": playback.report_path(TT), "kit": kit.paths(TT)[1],
+            "cmp4": block_proof.default_reports(TT, "every")[1]}[missing]
     gone.unlink()
     assert cli.main(["report-update"]) == 2
     assert f"{gone.name}: no built {missing} report" in capsys.readouterr().err
@@ -482,3 +517,42 @@ def test_chosen_cells_are_the_named_ones_once_each_or_the_characterised(monkeypa
     for name in (SS, "nocorner"):
         with pytest.raises(config.ConfigError, match=f"no characterised cells for corner {name}"):
             config.chosen_cells(name)
+
+
+# BLOCK
+
+@pytest.mark.parametrize("argv, vectors", [([], "every"), (["--vectors", "sample"], "sample")])
+@pytest.mark.parametrize("code", [0, 1])
+def test_proof_proves_the_block_at_every_corner(build, monkeypatch, block_steps, argv, vectors, code):
+    monkeypatch.setattr(config, "characterised", lambda: {TT: [NAND3], SS: [NAND3]})
+    monkeypatch.setattr(proof, "prove", lambda corner, command, selfcheck, **given: 0)
+    block_steps["code"] = code
+    assert cli.main(["proof", "-j", "1", *argv]) == code
+    assert block_steps["calls"] == [("prove", TT, vectors), ("prove", SS, vectors)]
+
+
+def test_proof_of_some_cells_leaves_the_block_out(build, monkeypatch, block_steps):
+    monkeypatch.setattr(proof, "prove", lambda corner, command, selfcheck, **given: 0)
+    assert cli.main(["proof", "-j", "1", "--cell", NAND3]) == 0
+    assert block_steps["calls"] == []
+
+
+def test_lib_builds_the_block_and_writes_its_macro(references, build, monkeypatch, block_steps):
+    solve_with(monkeypatch, references)
+    assert cli.main(["lib", "--corner", TT, "-j", "2"]) == 0
+    assert block_steps["calls"] == [("block", TT), ("mapping", TT)]
+    text = (build / "lib" / f"stackleak_sg13g2_{TT}.lib").read_text()
+    assert text.index(f"cell ({NOR4})") < text.index("cell (cmp4)")
+    assert 'when : "!a";\n      value : 48;' in text
+
+
+def test_lib_whose_block_maps_otherwise_leaves_no_library(references, build, monkeypatch, capsys):
+    solve_with(monkeypatch, references)
+
+    def differs(corner_name, path):
+        raise block.BlockError(f"{path}: cmp4 maps to another netlist")
+
+    monkeypatch.setattr(block, "check_mapping", differs)
+    assert cli.main(["lib", "--corner", TT, "-j", "2"]) == 2
+    assert "cmp4 maps to another netlist" in capsys.readouterr().err
+    assert not (build / "lib" / f"stackleak_sg13g2_{TT}.lib").exists()

@@ -1,11 +1,12 @@
 import json
 import re
+import shutil
 from decimal import Decimal
 from pathlib import Path
 
 import pytest
 
-from stackleak import config, liberty, playback, proof
+from stackleak import block, block_proof, config, liberty, playback, proof
 from test_proof import MODEL_PATH, PACKAGE, import_graph, reached
 
 CASES = Path(__file__).parent / "cases"
@@ -25,6 +26,32 @@ def runs(tmp_path_factory):
     for cell in config.characterised()[TT]:
         proof.run_reference(cell, TT, root)
     return root
+
+
+@pytest.fixture(scope="module")
+def block_runs(tmp_path_factory):
+    """cmp4 mapped onto the committed library, its flat netlist and a reference of two sample vectors, in
+    the layout of a build folder."""
+    root = tmp_path_factory.mktemp("block_build")
+    folder = root / "cmp4" / TT
+    mapped, _, _ = block.map_block(COMMITTED, folder)
+    (folder / "cmp4.sp").write_text(block_proof.flat_netlist(mapped, proof.cell_netlist_path(), TT))
+    found, _, _ = block_proof.run_chunk(folder / "cmp4.sp", TT, ["00000111", "11000000"], root / "run",
+                                           proof.OP_TOLERANCES)
+    pins, inputs, outputs = block_proof.block_ports(folder / "cmp4.sp")
+    reference = {"block": "cmp4", "corner": TT, "vdd": VDD, "inputs": inputs, "outputs": outputs, "vectors": found}
+    path = root / "runs" / "block" / TT / "op" / "reference.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(reference))
+    return root
+
+
+@pytest.fixture()
+def with_block(build, block_runs):
+    """The build folder holding the block's flat netlist and its reference runs."""
+    shutil.copytree(block_runs / "cmp4", build / "cmp4")
+    shutil.copytree(block_runs / "runs", build / "runs")
+    return build
 
 
 def cell_block(text, cell):
@@ -65,17 +92,19 @@ def test_figure_is_the_library_value_of_its_when(tmp_path):
     assert played[NAND3]["110"] == 39.964e-12
 
 
-def test_committed_library_plays_back(build, runs, capsys, monkeypatch, tmp_path):
+def test_committed_library_plays_back(with_block, runs, capsys, monkeypatch, tmp_path):
     monkeypatch.setattr(playback, "committed_report", lambda name: tmp_path / "reports" / f"playback_{name}.md")
     assert playback.play(TT, "pytest playback", library=COMMITTED, runs=runs) == 0
     said = capsys.readouterr().out
     assert miss_states(said) == []
-    assert f"playback {TT}: PASS, 60 states" in said
+    assert f"playback {TT}: PASS, 62 states" in said
+    assert "cmp4: 2 states, 2 pass, 0 miss" in said
 
     text = playback.report_path(TT).read_text()
-    rows = re.findall(r"^\| (sg13g2_\w+) \| (\d+) \| (\d+) \| (\d+) \|", text, re.MULTILINE)
-    assert [row[0] for row in rows] == config.characterised()[TT]
-    assert sum(int(row[1]) for row in rows) == 60
+    rows = re.findall(r"^\| (sg13g2_\w+|cmp4) \| (\d+) \| (\d+) \| (\d+) \|", text, re.MULTILINE)
+    assert [row[0] for row in rows] == config.characterised()[TT] + ["cmp4"]
+    assert sum(int(row[1]) for row in rows) == 62
+    assert "played through its bus pins in all 256 vectors" in text
     assert all(row[1] == row[2] and row[3] == "0" for row in rows)
     assert "## Misses" not in text
     assert text.rstrip().endswith(".") and "Written by `pytest playback`" in text
@@ -98,7 +127,7 @@ def test_update_without_a_built_report_fails(build, monkeypatch, tmp_path):
     ("A&B&&!C&!D", "when syntax error"),
     ("A&B&!C&!Q", "when references unknown port Q"),
 ])
-def test_garbled_when_fails_with_its_cell_named(build, runs, tmp_path, garbled, words):
+def test_garbled_when_fails_with_its_cell_named(with_block, runs, tmp_path, garbled, words):
     library = edited_library(tmp_path, "sg13g2_nor4_2", '"A&B&!C&!D"', f'"{garbled}"')
     # OpenSTA names the line that opens the group, the one above its when
     lines = library.read_text().splitlines()
@@ -168,6 +197,35 @@ def test_cell_not_in_the_kit_fails_before_opensta_runs(build, tmp_path):
     with pytest.raises(playback.PlaybackError, match=r"sg13g2_stdcell\.spice: no \.subckt card for cell nocell$"):
         playback.play(TT, "pytest playback", library=COMMITTED, runs=tmp_path / "runs", cells=[NAND3, "nocell"])
     assert list(playback.folder(TT).iterdir()) == []
+
+
+def test_block_needs_its_flat_netlist(build, runs):
+    with pytest.raises(playback.PlaybackError, match=r"cmp4\.sp: flat netlist of cmp4 is missing; run make lib"):
+        playback.play(TT, "pytest playback", library=COMMITTED, runs=runs)
+
+
+def test_bus_pins_form_one_port_each():
+    ports = proof.Ports("cmp4", [], ["a[1]", "a[0]", "b"], ["lt"], [])
+    assert playback.wrapper_text({"cmp4": ports}) == "\n".join([
+        "module play_cmp4 (a, b, lt);",
+        "  input [1:0] a;",
+        "  input b;",
+        "  output lt;",
+        "  cmp4 u0 (.a(a), .b(b), .lt(lt));",
+        "endmodule",
+        "",
+    ])
+
+
+@pytest.mark.parametrize("names, words", [
+    (["a[2]", "a[0]"], "the bits of a are not one bus from 1 down to 0"),
+    (["a[0]", "a[1]"], "the bits of a are not one bus"),
+    (["a[0]", "a"], "the bits of a are not one bus"),
+    (["a-b"], "a-b cannot be written as a plain Verilog name"),
+])
+def test_odd_ports_fail(names, words):
+    with pytest.raises(playback.PlaybackError, match=words):
+        playback.ports_of("cmp4", names)
 
 
 # REFERENCES
@@ -288,4 +346,4 @@ def test_playback_reaches_no_model_module():
     graph = import_graph(PACKAGE)
     assert "playback" in graph
     assert reached(graph, "playback") & MODEL_PATH == set()
-    assert reached(graph, "playback") == {"__init__", "config", "ngspice", "proof", "results", "waveform"}
+    assert reached(graph, "playback") == {"__init__", "block_proof", "config", "ngspice", "proof", "results", "waveform"}

@@ -749,7 +749,7 @@ def test_kit_table_note():
 
 # REFERENCE INDEPENDENCE
 
-MODEL_PATH = {"stack", "tables", "liberty", "netlist", "split", "settle"}
+MODEL_PATH = {"stack", "tables", "liberty", "netlist", "split", "settle", "block", "search"}
 
 
 def import_graph(package):

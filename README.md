@@ -16,6 +16,9 @@ stackleak characterises the standby leakage of IHP SG13G2 standard cells with th
 | play every state of the library through OpenSTA (`sta/playback.tcl`) and compare with the ngspice states | `stackleak/playback.py` | `build/reports/playback_CORNER.md` |
 | pair every state with the kit's shipped `leakage_power` and take the median error | `stackleak/kit.py` | `build/reports/kit_CORNER.md`, `.csv` and `.svg` |
 | report each state's parts, gate ratio and rank | `stackleak/leakage.py` | `build/reports/leakage_CORNER.md` and `.csv` |
+| map the comparator onto the corner's cells (`synth/cmp4.ys`), sum its leakage in every vector and search for the least | `stackleak/block.py`, `stackleak/search.py` | `build/cmp4/CORNER/`, `build/results/CORNER/cmp4.json` |
+| run each vector of the flat block in ngspice (`decks/block_vectors.sp`) and compare | `stackleak/block_proof.py` | `build/reports/cmp4_CORNER.md` and `.csv` |
+| search the comparator at 16 and 32 bits beside a random search | `stackleak/scale.py` | `build/reports/cmp4_scale.md` |
 
 The characterised cells and corners are the committed list in `stackleak.toml`. At present that is sg13g2_nand3_1, nor4_2, a21oi_1, o21ai_1, mux2_1, xor2_1, inv_1, buf_1 and nand2_1 at both corners of the plan:
 
@@ -24,9 +27,11 @@ The characterised cells and corners are the committed list in `stackleak.toml`. 
 | tt_1p20V_27C | mos_tt | 1.20 V | 27 °C | typ_1p20V_25C, 2 °C apart |
 | ss_1p08V_125C | mos_ss | 1.08 V | 125 °C | slow_1p08V_125C |
 
-Everything else the specification asks for is listed in `signoff/pending`. The table store is described in `doc/tables.rst`, the leakage parts in `doc/components.rst`, the proof and the Liberty playback in `doc/proof.rst`, the settling times in `doc/settling.rst` and the comparison with the kit's leakage in `doc/kit.rst`.
+Each corner's library also holds `cmp4`, the 4-bit comparator of `blocks/cmp4/cmp4.v` mapped by Yosys onto those cells, with its leakage in each of its 256 standby vectors and its least-leakage vector found by branch and bound.
 
-The committed `reports/` hold, per corner, the proof report, the leakage report, the settling report, the playback report and the kit comparison. The kit comparison gives the median error against the kit's shipped leakage, which must be at most 40 %, with a histogram of the errors. Its CSV (`reports/kit_CORNER.csv`) has the header `cell,when,stackleak_pW,kit_pW,error_pct`. The leakage CSV (`reports/leakage_CORNER.csv`) is meant as reference data for power tools: one row per state under the header `cell,when,total_pW,channel_pA,igs_pA,igd_pA,igb_pA,junction_pA,gate_ratio,rank`, with a last comment line (`# Written by ...`) that names the command and commit.
+Everything else the specification asks for is listed in `signoff/pending`. The table store is described in `doc/tables.rst`, the leakage parts in `doc/components.rst`, the proof and the Liberty playback in `doc/proof.rst`, the settling times in `doc/settling.rst`, the comparison with the kit's leakage in `doc/kit.rst` and the comparator macro in `doc/macro.rst`.
+
+The committed `reports/` hold, per corner, the proof report, the leakage report, the settling report, the playback report, the kit comparison and the comparator report, and once the comparator search at larger widths. The kit comparison gives the median error against the kit's shipped leakage, which must be at most 40 %, with a histogram of the errors. Its CSV (`reports/kit_CORNER.csv`) has the header `cell,when,stackleak_pW,kit_pW,error_pct`. The leakage CSV (`reports/leakage_CORNER.csv`) is meant as reference data for power tools: one row per state under the header `cell,when,total_pW,channel_pA,igs_pA,igd_pA,igb_pA,junction_pA,gate_ratio,rank`, with a last comment line (`# Written by ...`) that names the command and commit.
 
 ## Set-up
 
@@ -43,17 +48,23 @@ Both create `.venv` with the pinned packages of `pyproject.toml` on first use. W
 |---|---|
 | `make tables` | sweeps every missing device table, with one progress line as each table starts and ends |
 | `make solve` | tables, then the stack solve of every state |
-| `make lib` | solve, the state proof without the reference self-check, Liberty under `build/lib/` and the leakage report under `build/reports/` |
+| `make block` | solve, then the comparator's mapping, macro results, least-leakage search, flat netlist and LEF abstract under `build/cmp4/` |
+| `make lib` | solve, the state proof without the reference self-check, the block step, Liberty with `cmp4` under `build/lib/` and the leakage report under `build/reports/` |
 | `make settle` | tables, then the transient of every single-input change of every state (and the extra changes of `stackleak.toml`) |
-| `make proof` | the state proof with the reference self-check, the settling proof with its self-check, the playback and the kit comparison, reports under `build/` |
+| `make proof` | the state proof with the reference self-check, the block proof with its self-check, the settling proof with its self-check, the playback and the kit comparison, reports under `build/` |
+| `make proof-block` | the block proof alone, the command of the `pin_order_reversed` fault |
 | `make proof-states` | the state proof without the self-check, the command of the `nand3_long_device` fault |
 | `make playback` | OpenSTA plays every state of the built library against the ngspice states of the last proof, the command of the `inverted_when` fault |
 | `make kit` | the comparison of the built library with the kit's shipped leakage |
 | `make lib-update` | `make lib`, then copies the Liberty to `lib/` |
-| `make report-update` | `make lib`, `make settle` and `make proof`, then copies the proof, leakage, settling, playback and kit reports to `reports/` |
+| `make report-update` | `make lib`, `make settle` and `make proof`, then copies the proof, leakage, settling, playback, kit and comparator reports to `reports/` |
+| `make scale` | `make block`, then the search on the comparator at 16 and 32 bits (about ten minutes on one core) |
+| `make scale-update` | `make scale`, then copies its report to `reports/` |
 | `make test` | tables, then pytest |
 
-`make proof` proves every change that `make settle` ran. With `SETTLING=sample` it proves only the committed sample of `stackleak.toml` (at least nand3_1 111 to 000 and 000 to 100, the a21oi_1 edge of case S1, one xor2_1 edge whose inner net goes past VDD and one change of every other cell), which is what CI runs.
+`make proof` proves every change that `make settle` ran and all 256 vectors of the comparator. With `SETTLING=sample` it proves only the committed sample of changes in `stackleak.toml` (at least nand3_1 111 to 000 and 000 to 100, the a21oi_1 edge of case S1, one xor2_1 edge whose inner net goes past VDD and one change of every other cell), and with `VECTORS=sample` only the committed sample of vectors (the least-leakage vector of each corner and six others), which is what CI runs.
+
+The comparator CSV (`reports/cmp4_CORNER.csv`) holds one row per vector under the header `vector,when,macro_pW,ngspice_pW,error_pct`, with the ngspice figure where the vector was proved.
 
 The settling CSV (`reports/settling_CORNER.csv`) holds one row per figure under the header `cell,input,from,to,net,dc_before_V,dc_after_V,peak_V,t90_s,slope_s_per_V`, where `input` names the inputs that change, joined by `+`. A net whose peak departure from its final DC value stays under 10 mV has no row. Its last line is a comment that names the command and commit.
 
@@ -71,6 +82,8 @@ signoff run signoff/stackleak.toml
 
 It re-simulates the written library, compares the committed `lib/` copy with a fresh build, and plants the faults under `tests/faults/`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
+signoff simulates `cmp4` on the flat netlist that `make block` writes and reads its LEF abstract. Its logic and leakage runs of `cmp4` end with no data, because its decks name the outputs in an ngspice `wrdata` line where `lt`, `eq` and `gt` are read as comparison operators. Those two items stand in `signoff/pending` as `tool:` rows, and the block proof and the playback stand in for them.
+
 ## CI
 
-`.ci/run` installs what it uses, then runs `make venv`, `make test`, `make lib`, `make settle`, `make proof SETTLING=sample` and `signoff run signoff/stackleak.toml`, every step at both corners. The state proof, the settling proof, the playback and the kit median are accuracy gates, so a miss in any of them fails `make proof` and CI. It prints `signoff/pending`, and ends on the signoff verdict line, followed by its own reason where it fails: a failed step, a tracked file changed by the build, an accuracy check in `signoff/pending`, or a signoff FAIL or ERROR.
+`.ci/run` installs what it uses, then runs `make venv`, `make test`, `make lib`, `make settle`, `make proof SETTLING=sample VECTORS=sample` and `signoff run signoff/stackleak.toml`, every step at both corners. The state proof, the block proof, the settling proof, the playback and the kit median are accuracy gates, so a miss in any of them fails `make proof` and CI. It prints `signoff/pending`, and ends on the signoff verdict line, followed by its own reason where it fails: a failed step, a tracked file changed by the build, an accuracy check in `signoff/pending` whose reason does not start with `tool:`, or a signoff FAIL or ERROR.
