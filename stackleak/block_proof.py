@@ -5,7 +5,7 @@ import resource
 from pathlib import Path
 
 from . import config, proof, results
-from .ngspice import SpiceError, parallel, read_raw, render, run_deck
+from .ngspice import SpiceError, parallel, render, run_deck
 
 TEMPLATE = config.ROOT / "decks" / "block_vectors.sp"
 NAME = "cmp4"
@@ -193,19 +193,14 @@ def when(label, inputs):
 
 def read_vector(path, pins, inputs, outputs, label, vdd, where):
     try:
-        vectors = read_raw(path)
-    except (SpiceError, OSError, ValueError) as exc:
-        raise BlockProofError(f"{where}: cannot read {path}: {exc}") from exc
+        point = proof.read_point(path, where)
+    except proof.ProofError as exc:
+        raise BlockProofError(str(exc)) from exc
     nodes = {deck_node(pin).lower(): pin for pin in pins}
     sources = {source_name(pin).lower(): pin for pin in inputs}
     sources.update({f"vsupply_{rail}".lower(): rail for rail in RAILS})
     volts, delivered = {}, {}
-    for name, values in vectors.items():
-        if len(values) != 1:
-            raise BlockProofError(f"{where}: {path} holds {len(values)} points of {name}, expected one")
-        value = float(values[0])
-        if not math.isfinite(value):
-            raise BlockProofError(f"{where}: {name} is {value} in {path}")
+    for name, value in point.items():
         voltage = re.fullmatch(r"v\((.+)\)", name)
         current = re.fullmatch(r"i\((.+)\)", name) or re.fullmatch(r"(.+)#branch", name)
         if voltage and voltage.group(1) in nodes:

@@ -276,14 +276,12 @@ def _plain(value):
     return f"{value:g}"
 
 
-def render_cell(data, area, functions):
-    inputs, outputs = data["inputs"], data["outputs"]
-    states = sorted(data["states"], key=lambda state: state["label"])
-    mean = sum(state["leakage_w"] for state in states) / len(states)
-    lines = [
-        f"  cell ({data['cell']}) {{",
-        f"    area : {area.normalize():f};",
-        f"    cell_leakage_power : {number(mean * 1e12)};",
+def cell_head(name, area, mean_w):
+    """The opening lines of a cell group: area, mean leakage and the two pg pins."""
+    return [
+        f"  cell ({name}) {{",
+        f"    area : {area};",
+        f"    cell_leakage_power : {number(mean_w * 1e12)};",
         "    pg_pin (VDD) {",
         "      voltage_name : VDD;",
         "      pg_type : primary_power;",
@@ -293,32 +291,43 @@ def render_cell(data, area, functions):
         "      pg_type : primary_ground;",
         "    }",
     ]
-    for state in states:
+
+
+def leakage_groups(inputs, rows):
+    """One leakage_power group per (label, W), with its when over the inputs."""
+    lines = []
+    for label, watts in rows:
         lines += [
             "    leakage_power () {",
-            f"      when : \"{when_of(inputs, state['label'])}\";",
-            f"      value : {number(state['leakage_w'] * 1e12)};",
+            f"      when : \"{when_of(inputs, label)}\";",
+            f"      value : {number(watts * 1e12)};",
             "      related_pg_pin : VDD;",
             "    }",
         ]
+    return lines
+
+
+def signal_pin(group, direction, function=None, bus=None):
+    lines = [f"    {group} {{"]
+    if bus:
+        lines.append(f"      bus_type : {bus};")
+    lines.append(f"      direction : {direction};")
+    if function is not None:
+        lines.append(f"      function : \"{function}\";")
+    return lines + ["      related_power_pin : VDD;", "      related_ground_pin : VSS;", "    }"]
+
+
+def render_cell(data, area, functions):
+    inputs, outputs = data["inputs"], data["outputs"]
+    states = sorted(data["states"], key=lambda state: state["label"])
+    mean = sum(state["leakage_w"] for state in states) / len(states)
+    lines = cell_head(data["cell"], f"{area.normalize():f}", mean)
+    lines += leakage_groups(inputs, [(state["label"], state["leakage_w"]) for state in states])
     lines.append("    /* Leakage-only library, so input pins carry no capacitance. */")
     for name in inputs:
-        lines += [
-            f"    pin ({name}) {{",
-            "      direction : input;",
-            "      related_power_pin : VDD;",
-            "      related_ground_pin : VSS;",
-            "    }",
-        ]
+        lines += signal_pin(f"pin ({name})", "input")
     for name in outputs:
-        lines += [
-            f"    pin ({name}) {{",
-            "      direction : output;",
-            f"      function : \"{functions[name]}\";",
-            "      related_power_pin : VDD;",
-            "      related_ground_pin : VSS;",
-            "    }",
-        ]
+        lines += signal_pin(f"pin ({name})", "output", functions[name])
     lines.append("  }")
     return lines
 
@@ -354,47 +363,15 @@ def macro_functions(data):
 def render_macro(data, functions):
     rows = data["vectors"]
     mean = sum(row["leakage_w"] for row in rows) / len(rows)
-    lines = [
-        f"  cell ({data['block']}) {{",
-        f"    area : {data['area_um2']!r};",
-        f"    cell_leakage_power : {number(mean * 1e12)};",
-        "    pg_pin (VDD) {",
-        "      voltage_name : VDD;",
-        "      pg_type : primary_power;",
-        "    }",
-        "    pg_pin (VSS) {",
-        "      voltage_name : VSS;",
-        "      pg_type : primary_ground;",
-        "    }",
-    ]
-    for row in rows:
-        lines += [
-            "    leakage_power () {",
-            f"      when : \"{when_of(data['inputs'], row['label'])}\";",
-            f"      value : {number(row['leakage_w'] * 1e12)};",
-            "      related_pg_pin : VDD;",
-            "    }",
-        ]
+    lines = cell_head(data["block"], repr(data["area_um2"]), mean)
+    lines += leakage_groups(data["inputs"], [(row["label"], row["leakage_w"]) for row in rows])
     for port, bits in bus_groups(data["inputs"]):
-        group = f"bus ({port})" if len(bits) > 1 else f"pin ({port})"
-        lines += [f"    {group} {{"]
         if len(bits) > 1:
-            lines.append(f"      bus_type : {bus_type(len(bits))};")
-        lines += [
-            "      direction : input;",
-            "      related_power_pin : VDD;",
-            "      related_ground_pin : VSS;",
-            "    }",
-        ]
+            lines += signal_pin(f"bus ({port})", "input", bus=bus_type(len(bits)))
+        else:
+            lines += signal_pin(f"pin ({port})", "input")
     for name in data["outputs"]:
-        lines += [
-            f"    pin ({name}) {{",
-            "      direction : output;",
-            f"      function : \"{functions[name]}\";",
-            "      related_power_pin : VDD;",
-            "      related_ground_pin : VSS;",
-            "    }",
-        ]
+        lines += signal_pin(f"pin ({name})", "output", functions[name])
     lines.append("  }")
     return lines
 

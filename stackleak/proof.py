@@ -278,24 +278,31 @@ def render_deck(ports, corner, tolerances, labels, template=TEMPLATE):
 
 # RUN OUTPUT
 
-def read_state(path, ports, label, vdd, where):
+def read_point(path, where):
+    """{vector: value} of a raw file that holds one operating point, every value finite."""
     try:
         vectors = read_raw(path)
     except (SpiceError, OSError, ValueError) as exc:
         raise ProofError(f"{where}: cannot read {path}: {exc}") from exc
+    found = {}
+    for name, values in vectors.items():
+        if len(values) != 1:
+            raise ProofError(f"{where}: {path} holds {len(values)} points of {name}, expected one operating point")
+        found[name] = float(values[0])
+        if not math.isfinite(found[name]):
+            raise ProofError(f"{where}: {name} is {found[name]} in {path}")
+    return found
 
+
+def read_state(path, ports, label, vdd, where):
+    point = read_point(path, where)
     pins = {pin.lower(): pin for pin in ports.pins}
     sources = {source_name(pin).lower(): pin for pin in ports.inputs}
     sources.update({f"vsupply_{rail}".lower(): rail for rail in RAILS})
     gates = {gate_vector(name, model): name for name, model in ports.devices}
     prefix = INSTANCE + "."
     applied, nodes, delivered, gate_currents = {}, {}, {}, {}
-    for name, values in vectors.items():
-        if len(values) != 1:
-            raise ProofError(f"{where}: {path} holds {len(values)} points of {name}, expected one operating point")
-        value = float(values[0])
-        if not math.isfinite(value):
-            raise ProofError(f"{where}: {name} is {value} in {path}")
+    for name, value in point.items():
         voltage = re.fullmatch(r"v\((.+)\)", name)
         current = re.fullmatch(r"i\((.+)\)", name)
         if voltage:

@@ -184,6 +184,30 @@ def labels(inputs):
     return ["".join(bits) for bits in product("01", repeat=len(inputs))]
 
 
+def _version(data, where, version_name, version, step):
+    if data.get("schema") != version:
+        found = f"schema version {data['schema']!r}" if "schema" in data else "no schema version"
+        raise ResultsError(f"{where}: {found}, where this stackleak reads {version_name} {version}; run {step}")
+
+
+def _apply(data, wanted, where):
+    """Every field wanted is present and passes its rule, and there is no other."""
+    _fields(data, wanted, where)
+    for key, rule in wanted.items():
+        problem = rule and rule(data[key], data, None)
+        if problem:
+            raise ResultsError(f"{where} {key} {problem}")
+
+
+def _same_corner(data, where, corner):
+    if data["corner"] != corner.name:
+        raise ResultsError(f"{where}: holds corner {data['corner']}, expected {corner.name}")
+    if abs(data["vdd"] - corner.vdd) > 1e-9:
+        raise ResultsError(f"{where}: vdd is {data['vdd']} V, corner {corner.name} has {corner.vdd} V")
+    if abs(data["temp"] - corner.temp) > 1e-9:
+        raise ResultsError(f"{where}: temp is {data['temp']} C, corner {corner.name} has {corner.temp} C")
+
+
 def _head(data, where, cell, corner, source, what, version_name, version, fields, source_fields, step):
     """Checks that every kind of results file shares: the mapping, its version and source, the
     fields of the file and of its source, the cell and the corner. Returns where, with the cell named, and the
@@ -194,9 +218,7 @@ def _head(data, where, cell, corner, source, what, version_name, version, fields
         raise ResultsError(f"{where}: {what} are not a mapping")
 
     # VERSION AND SOURCE
-    if data.get("schema") != version:
-        found = f"schema version {data['schema']!r}" if "schema" in data else "no schema version"
-        raise ResultsError(f"{where}: {found}, where this stackleak reads {version_name} {version}; run {step}")
+    _version(data, where, version_name, version, step)
     kind = data.get("source")
     if kind not in SOURCES:
         raise ResultsError(f"{where}: source is {kind!r}, expected one of {', '.join(SOURCES)}")
@@ -204,21 +226,11 @@ def _head(data, where, cell, corner, source, what, version_name, version, fields
         raise ResultsError(f"{where}: source is {kind}, expected {source}")
 
     # CELL AND CORNER
-    wanted = dict(fields, **source_fields[kind])
-    _fields(data, wanted, where)
-    for key, rule in wanted.items():
-        problem = rule and rule(data[key], data, None)
-        if problem:
-            raise ResultsError(f"{where} {key} {problem}")
+    _apply(data, dict(fields, **source_fields[kind]), where)
     if cell is not None and data["cell"] != cell:
         raise ResultsError(f"{where}: holds cell {data['cell']}, expected {cell}")
     if corner is not None:
-        if data["corner"] != corner.name:
-            raise ResultsError(f"{where}: holds corner {data['corner']}, expected {corner.name}")
-        if abs(data["vdd"] - corner.vdd) > 1e-9:
-            raise ResultsError(f"{where}: vdd is {data['vdd']} V, corner {corner.name} has {corner.vdd} V")
-        if abs(data["temp"] - corner.temp) > 1e-9:
-            raise ResultsError(f"{where}: temp is {data['temp']} C, corner {corner.name} has {corner.temp} C")
+        _same_corner(data, where, corner)
     return where, kind
 
 
@@ -500,21 +512,12 @@ def check_macro(data, where, block=None, corner=None):
     """Check one block's macro results and return them unchanged."""
     if not isinstance(data, dict):
         raise ResultsError(f"{where}: macro results are not a mapping")
-    if data.get("schema") != MACRO_SCHEMA:
-        found = f"schema version {data['schema']!r}" if "schema" in data else "no schema version"
-        raise ResultsError(f"{where}: {found}, where this stackleak reads macro version {MACRO_SCHEMA}; "
-                           f"run make block")
-    _fields(data, MACRO_FIELDS, where)
-    for key, rule in MACRO_FIELDS.items():
-        problem = rule and rule(data[key], data, None)
-        if problem:
-            raise ResultsError(f"{where} {key} {problem}")
+    _version(data, where, "macro version", MACRO_SCHEMA, "make block")
+    _apply(data, MACRO_FIELDS, where)
     if block is not None and data["block"] != block:
         raise ResultsError(f"{where}: holds block {data['block']}, expected {block}")
     if corner is not None:
-        for key, wanted in (("corner", corner.name), ("vdd", corner.vdd), ("temp", corner.temp)):
-            if data[key] != wanted and not (key != "corner" and abs(data[key] - wanted) < 1e-9):
-                raise ResultsError(f"{where}: {key} is {data[key]}, corner {corner.name} has {wanted}")
+        _same_corner(data, where, corner)
 
     # INSTANCES
     instances, cells = data["instances"], data["cells"]
