@@ -68,7 +68,9 @@ The OpenSTA power of each state, over the corner's VDD, is compared with the tot
 
    MISS sg13g2_nand3_1 state 110 (A&B&!C) playback 86.5085 pW (72.09 pA) reference 33.3 pA bound 10 pA
 
-This is the ``inverted_when`` fault, in which the writer gives the ``A&B&!C`` group the ``when`` of its mirror ``!A&!B&C``. The playback module imports ``config``, ``proof`` and ``results`` only, and the import-graph test fails if it reaches a module of the model path.
+This is the ``inverted_when`` fault, in which the writer gives the ``A&B&!C`` group the ``when`` of its mirror ``!A&!B&C``. The playback module imports ``block_proof``, ``config``, ``proof`` and ``results`` only, and the import-graph test fails if it reaches a module of the model path.
+
+A playback of the whole library also plays ``cmp4``, through a wrapper with its bus ports, in all 256 vectors. Its ports come from the ``.subckt`` card of the flat netlist, and it is compared on the vectors that the last block proof ran (``build/runs/block/CORNER/op/reference.json``), all 256 after ``make proof`` and the committed sample in CI. ``doc/macro.rst`` describes the block proof.
 
 We rely on the following behaviour of OpenSTA 3.1.0:
 
@@ -100,7 +102,7 @@ Commands and reports
      - ``build/proof/states_CORNER.md``
    * - ``stackleak proof``
      - yes
-     - ``build/reports/proof_CORNER.md``, then the settling, playback and kit reports beside it
+     - ``build/reports/proof_CORNER.md``, then the comparator, settling, playback and kit reports beside it
    * - ``stackleak proof --cell CELL``
      - yes
      - ``build/proof/proof_CORNER.md``
@@ -110,9 +112,12 @@ Commands and reports
    * - ``stackleak playback --cell CELL``
      - no
      - ``build/playback/CORNER/playback_CORNER.md``
+   * - ``stackleak proof-block``
+     - yes
+     - ``build/reports/cmp4_CORNER.md`` and ``.csv``, or with ``--vectors sample`` the same names with ``sample`` under ``build/cmp4/CORNER/``
    * - ``stackleak report-update``
      - none run
-     - copies the proof, leakage, settling, playback and kit reports of ``build/reports/`` to ``reports/``, once all are built
+     - copies the proof, leakage, settling, playback, kit and comparator reports of ``build/reports/`` to ``reports/``, once all are built
 
 Builds write only under ``build/``, so CI leaves the tree clean. The committed reports in ``reports/`` change only through ``make report-update``, in the same way as the Liberty copies in ``lib/``. A proof of some cells only is written under ``build/proof/`` to keep a partial report away from the update. Each proof removes its own earlier report before it starts, so a run that stops on an error leaves no report behind. The footer of every report gives the command line as it was run and the commit.
 
@@ -142,4 +147,4 @@ Independence of the reference
 
 The reference path (its decks, its parsing, its own leakage sum and its own ``when`` text) shares no code with the model path beyond deck rendering and the ngspice runner. A fault in shared code would move the model and the reference together, and the proof would then pass on a wrong figure. The ``nand3_long_device`` fault shows the case that matters: a netlist reader that reads XN1 at twice its length must change the model and leave the reference alone, so that the proof misses at ``!A&B&C``.
 
-The proof module therefore must not import ``stack``, ``tables``, ``liberty``, ``netlist`` or ``split``, directly or through another module. The results module is shared by both paths, and for that reason it imports none of them and computes no figure. A test builds the import graph of the package from its source and fails on any such path, on a dynamic import, and on a file that does not parse.
+The proof module therefore must not import ``stack``, ``tables``, ``liberty``, ``netlist``, ``split``, ``settle``, ``block`` or ``search``, directly or through another module, and the same holds for the block proof (``block_proof``), which writes the flat netlist from Yosys' JSON by its own reading. The results module is shared by both paths, and for that reason it imports none of them and computes no figure. A test builds the import graph of the package from its source and fails on any such path, on a dynamic import, and on a file that does not parse.

@@ -178,7 +178,7 @@ def cmd_proof(args):
                                                          args.jobs, partial=bool(args.cell)))
         status = max(status, _play(args, corner))
         if not args.cell:
-            status = max(status, kit.compare(corner.name, args.command_line))
+            status = max(status, kit.compare(corner.name, args.command_line, own=[block.NAME]))
     return status
 
 
@@ -189,7 +189,7 @@ def cmd_playback(args):
 
 
 def cmd_kit(args):
-    return max(kit.compare(corner.name, args.command_line) for corner, _ in _corners(args))
+    return max(kit.compare(corner.name, args.command_line, own=[block.NAME]) for corner, _ in _corners(args))
 
 
 def cmd_report_update(args):

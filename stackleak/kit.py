@@ -371,10 +371,16 @@ def pair_cell(ours, theirs, our_path, kit_file):
     return rows
 
 
-def pair(ours, theirs):
-    """Rows of every cell of our library, in library order, against the kit library."""
+def pair(ours, theirs, own=()):
+    """Rows of every cell of our library, in library order, against the kit library.
+
+    The cells named in own (our macros) have no kit counterpart and are passed over; any other
+    cell that the kit lacks is an error.
+    """
     rows = []
     for name, cell in ours.cells.items():
+        if name in own:
+            continue
         if name not in theirs.cells:
             raise KitError(f"{ours.path}:{cell.line}: cell {name} is not in the kit library {theirs.path}")
         rows += pair_cell(cell, theirs.cells[name], ours.path, theirs.path)
@@ -461,7 +467,7 @@ def _state_text(row):
             f"against {liberty.number(row['kit_w'] * 1e12)} pW)")
 
 
-def markdown_text(corner, rows, figure, counts, sources, footer):
+def markdown_text(corner, rows, figure, counts, sources, footer, own=()):
     our_path, kit_file = sources
     note = proof.kit_table_note(corner) or f"The kit table {corner.kit_table} is at the temperature of this corner."
     verdict = "MISS" if missed(figure) else "PASS"
@@ -477,6 +483,8 @@ def markdown_text(corner, rows, figure, counts, sources, footer):
         "",
         f"Our library is `{config.shown(our_path)}` and the kit library is `{shown(kit_file)}`. {note}",
         "",
+        *([f"Our library also holds {', '.join(own)}, our own macro, which has no counterpart in the kit's library "
+           f"and is not compared.", ""] if own else []),
         "| figure | value |",
         "|---|---|",
         f"| median of the error magnitude | {percent(figure)} |",
@@ -558,10 +566,11 @@ def svg_text(corner, counts, figure, footer):
 
 # COMPARISON
 
-def compare(corner_name, command, library=None, kit_library=None, report_folder=None):
+def compare(corner_name, command, library=None, kit_library=None, report_folder=None, own=()):
     """Compare our library of one corner with the kit's; 0 when the median is within its bound, 1 on a miss.
 
-    command is the command line shown in the reports. Bad input raises KitError.
+    command is the command line shown in the reports, and own names our macros in the library, which
+    the kit lacks. Bad input raises KitError.
     """
     corner = config.corner(corner_name)
     our_path = Path(library) if library is not None else liberty.build_path(corner.name)
@@ -583,7 +592,10 @@ def compare(corner_name, command, library=None, kit_library=None, report_folder=
                            f"is at {corner.vdd:g} V")
 
     # FIGURES
-    rows = pair(ours, theirs)
+    absent = [name for name in own if name not in ours.cells]
+    if absent:
+        raise KitError(f"{our_path}: holds no cell {', '.join(absent)}")
+    rows = pair(ours, theirs, own)
     figure = median([abs(row["error"]) for row in rows])
     counts = histogram([row["error"] for row in rows])
     if sum(counts) != len(rows):
@@ -597,7 +609,8 @@ def compare(corner_name, command, library=None, kit_library=None, report_folder=
     origin = proof.provenance(config.ROOT, [*outputs, *committed_paths(corner.name)])
     footer = f"Written by `{command}` {origin}."
     markdown, table, drawing = outputs
-    results.write_output(markdown, markdown_text(corner, rows, figure, counts, (our_path, kit_file), footer))
+    results.write_output(markdown, markdown_text(corner, rows, figure, counts, (our_path, kit_file), footer,
+                                                    list(own)))
     results.write_output(table, csv_text(rows, footer))
     results.write_output(drawing, svg_text(corner, counts, figure, footer))
 

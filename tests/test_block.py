@@ -208,6 +208,7 @@ def test_search_equals_the_exhaustive_minimum_on_cmp4(cmp4, name, vector, nodes)
     assert search.least(every) == (vector, data["exhaustive"]["leakage_w"])
     found = data["search"]
     assert (found["vector"], found["nodes"], found["proved"], found["gap_w"]) == (vector, nodes, True, 0.0)
+    assert found["limit"] == search.NODE_LIMIT == 1_000_000
     assert found["leakage_w"] == min(every.values())
     short = data["search_short"]
     assert (short["nodes"], short["limit"], short["proved"]) == (nodes - 1, nodes - 1, False)
@@ -294,3 +295,42 @@ def test_corners_that_map_otherwise_fail(build):
         block.check_same_mapping([TT, SS])
     with pytest.raises(block.BlockError, match="not a Yosys JSON netlist of module cmp4"):
         block.mapped_cells(CASES / "block_garbled.json")
+
+
+def test_vector_time_is_the_least_pass_over_the_labels(trap, monkeypatch):
+    ticks = iter(range(100))
+    monkeypatch.setattr(block.time, "process_time", lambda: float(next(ticks)))
+    assert block.timed_vectors(trap, ["00", "01", "10", "11"], repeats=3) == 0.25
+
+
+@pytest.mark.parametrize("ports, order", [
+    ({"a": 2}, [0, 1]),
+    ({"a": 2, "b": 2}, [0, 2, 1, 3]),
+    ({"a": 2, "b": 1}, [0, 1, 2]),
+])
+def test_branch_order_pairs_equal_ports_bit_by_bit(ports, order):
+    inputs = tuple(name for port, width in ports.items() for name in block.bit_names(port, width))
+    netlist = block.Block("b", inputs, ("o",), tuple(range(len(inputs))), (9,), (), 10)
+    assert block.branch_order(netlist) == order
+
+
+def test_mapping_onto_the_written_library_must_match(build, monkeypatch):
+    first = block.mapped_json(TT)
+    first.parent.mkdir(parents=True)
+    text = (CASES / "block_uncharacterised.json").read_text()
+    first.write_text(text)
+    calls = []
+
+    def fake_map(library, out_dir, **given):
+        calls.append(Path(out_dir))
+        out_dir.mkdir(parents=True, exist_ok=True)
+        (out_dir / "cmp4_mapped.json").write_text(changed)
+        return out_dir / "cmp4_mapped.json", None, None
+
+    monkeypatch.setattr(block, "map_block", fake_map)
+    changed = text
+    assert block.check_mapping(TT, "written.lib") == block.folder(TT) / "written" / "cmp4_mapped.json"
+    assert calls == [block.folder(TT) / "written"]
+    changed = text.replace('"B": [3]', '"B": [2]')
+    with pytest.raises(block.BlockError, match="written.lib: cmp4 maps to .* which differs from the netlist"):
+        block.check_mapping(TT, "written.lib")

@@ -202,3 +202,79 @@ def test_block_proof_reaches_no_model_module():
     assert {"block", "search"} <= MODEL_PATH
     assert reached(graph, "block_proof") == {"__init__", "config", "ngspice", "proof", "results", "waveform"}
     assert reached(graph, "playback") & MODEL_PATH == set()
+
+
+def test_comparison_keeps_the_labels_asked_for():
+    reference = reference_of({"00": 1e-9, "01": 2e-9}, ["x", "z"])
+    macro = macro_of([{"label": label, "leakage_a": value, "outputs": {"y": 1}}
+                      for label, value in (("00", 1e-9), ("01", 2e-9))], ["x", "z"])
+    assert [row["state"] for row in block_proof.compare(macro, reference, labels=["01"])] == ["01"]
+    assert [row["state"] for row in block_proof.compare(macro, reference)] == ["00", "01"]
+
+
+def test_report_paths_of_every_vector_and_of_the_sample(build):
+    assert block_proof.default_reports(TT, "every") == (build / "reports" / f"cmp4_{TT}.md",
+                                                        build / "reports" / f"cmp4_{TT}.csv")
+    assert block_proof.default_reports(TT, "sample") == (build / "cmp4" / TT / f"cmp4_sample_{TT}.md",
+                                                         build / "cmp4" / TT / f"cmp4_sample_{TT}.csv")
+
+
+def test_reference_run_merges_its_parts(build, flat):
+    netlist = block_proof.netlist_path(TT)
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text(flat["netlist"].read_text())
+    reference = block_proof.run_reference(config.corner(TT), ["11111110", "00000111"], 2)
+    assert [row["label"] for row in reference["vectors"]] == ["00000111", "11111110"]
+    assert reference["transient_ops"] == 0 and reference["cpu_s"] > 0
+    assert json.loads(block_proof.reference_path(TT).read_text()) == reference
+    leakages, inputs = block_proof.read_reference(config.corner(TT))
+    assert leakages == {row["label"]: row["leakage_a"] for row in flat["vectors"]}
+    assert inputs == flat["inputs"]
+
+
+@pytest.mark.parametrize("rows", [
+    [{"label": "1", "leakage_a": 1e-9}, {"label": "1", "leakage_a": 1e-9}],
+    [{"label": "1", "leakage_a": float("nan")}],
+])
+def test_reference_vector_twice_or_not_finite_fails(build, rows):
+    path = block_proof.reference_path(TT)
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"block": "cmp4", "corner": TT, "inputs": ["x"], "vectors": rows}))
+    with pytest.raises(block_proof.BlockProofError, match="vector '1' is unknown, listed twice or not finite"):
+        block_proof.read_reference(config.corner(TT))
+
+
+def small_macro():
+    """A macro of two 2-bit ports whose leakage is 100 pW plus the vector's number."""
+    inputs = ["a[1]", "a[0]", "b[1]", "b[0]"]
+    vectors = [{"label": format(number, "04b"), "leakage_w": (100 + number) * 1e-12,
+                "leakage_a": (100 + number) * 1e-12 / 1.2, "outputs": {"y": 1}, "states": {}}
+               for number in range(16)]
+    found = {"vector": "0000", "leakage_w": 100e-12, "nodes": 9, "evaluations": 17, "limit": 1_000_000,
+             "proved": True, "floor_w": 100e-12, "gap_w": 0.0}
+    short = dict(found, vector="0110", leakage_w=106e-12, nodes=8, limit=8, proved=False, floor_w=100e-12,
+                 gap_w=6e-12)
+    return {"block": "cmp4", "inputs": inputs, "outputs": ["y"], "vectors": vectors, "cells": {"sg13g2_inv_1": 1},
+            "area_um2": 5.4432, "mapped": "small.json", "search": found, "search_short": short,
+            "exhaustive": {"vector": "0000", "leakage_w": 100e-12}}
+
+
+def test_grid_has_a_row_a_value_of_the_first_port():
+    lines = block_proof.grid_lines(small_macro())
+    assert lines[:2] == ["| a \\ b | 00 | 01 | 10 | 11 |", "|---|---|---|---|---|"]
+    assert lines[2:] == ["| 00 | 100.0 | 101.0 | 102.0 | 103.0 |", "| 01 | 104.0 | 105.0 | 106.0 | 107.0 |",
+                         "| 10 | 108.0 | 109.0 | 110.0 | 111.0 |", "| 11 | 112.0 | 113.0 | 114.0 | 115.0 |"]
+
+
+def test_report_rows_name_each_vector_with_its_condition():
+    macro = small_macro()
+    reference = {"vectors": [{"label": "0110", "leakage_a": macro["vectors"][6]["leakage_a"]}], "cpu_s": 0.5,
+                 "transient_ops": 0, "netlist": "cmp4.sp",
+                 "options": {"reltol": 1e-5, "abstol": 1e-15, "vntol": 1e-9, "gmin": 1e-15}}
+    text = block_proof.report_text(config.corner(TT), macro, [], [], reference, dict(reference, vectors=[]),
+                                   "sample", 1e-4, "pytest", "here")
+    assert "| branch and bound | 0000 | `!a[1]&!a[0]&!b[1]&!b[0]` | 100.00 | 9 | 17 |" in text
+    assert "stops with the best vector so far, 0110 at 106.00 pW, a floor of 100.00 pW and a gap of 6.00 pW" in text
+    assert "| every vector listed | 0000 | `!a[1]&!a[0]&!b[1]&!b[0]` | 100.00 | 16 | 16 |" in text
+    assert "| greatest leakage | 1111 | `a[1]&a[0]&b[1]&b[0]` | 115.00 | | |" in text
+    assert "ngspice 0.500 s a vector" in text and "5,000 times faster" in text

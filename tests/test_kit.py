@@ -285,6 +285,25 @@ def test_cells_are_paired_in_library_order():
     assert list(dict.fromkeys(row["cell"] for row in kit.pair(reordered, theirs))) == ["cell_xor2", "cell_nor2"]
 
 
+def test_own_macro_is_passed_over_and_any_other_stranger_fails(tmp_path):
+    ours, theirs = read("kit_pairing_ours.lib"), read("kit_pairing_kit.lib")
+    every = kit.pair(ours, theirs)
+    assert kit.pair(ours, theirs, own=["cell_xor2"]) == [row for row in every if row["cell"] != "cell_xor2"]
+    stranger = dataclasses.replace(theirs, cells={"cell_nor2": theirs.cells["cell_nor2"]})
+    with pytest.raises(KitError, match=r"cell cell_xor2 is not in the kit library"):
+        kit.pair(ours, stranger)
+    assert kit.pair(ours, stranger, own=["cell_xor2"]) == kit.pair(ours, theirs, own=["cell_xor2"])
+
+    assert kit.compare(TT, COMMAND, library=CASES / "kit_pairing_ours.lib", kit_library=CASES / "kit_pairing_kit.lib",
+                       report_folder=tmp_path, own=["cell_xor2"]) == 0
+    text = kit.paths(TT, tmp_path)[0].read_text()
+    assert "Our library also holds cell_xor2, our own macro, which has no counterpart" in text
+    assert "| cell_xor2 |" not in text
+    with pytest.raises(KitError, match="holds no cell cmp4"):
+        kit.compare(TT, COMMAND, library=CASES / "kit_pairing_ours.lib", kit_library=CASES / "kit_pairing_kit.lib",
+                    report_folder=tmp_path, own=["cmp4"])
+
+
 # FIGURES
 
 @pytest.mark.parametrize("values, expected", [
@@ -464,7 +483,7 @@ def test_only_cli_imports_kit_and_kit_reaches_no_model_module():
 # COMMITTED LIBRARY AGAINST THE KIT
 
 def test_committed_tt_library_against_the_kit_typ_table(tmp_path, capsys):
-    status = kit.compare(TT, COMMAND, library=COMMITTED_LIBRARY, report_folder=tmp_path)
+    status = kit.compare(TT, COMMAND, library=COMMITTED_LIBRARY, report_folder=tmp_path, own=["cmp4"])
     md, table, drawing = kit.paths(TT, tmp_path)
     rows = read_csv(table)
     cells = {}
