@@ -4,6 +4,8 @@ We pair every input state of our library with the kit's `leakage_power` group th
 
 Our library is `build/lib/stackleak_sg13g2_ss_1p08V_125C.lib` and the kit library is `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib`. The kit table slow_1p08V_125C is at the temperature of this corner.
 
+Our library also holds cmp4, our own macro, which has no counterpart in the kit's library and is not compared.
+
 | figure | value |
 |---|---|
 | median of the error magnitude | 0.82 % |
@@ -47,4 +49,4 @@ The signed errors are counted in bins with edges at -100, -40, -20, -10, -5, 0, 
 
 The CSV file beside this report holds every state under the header `cell,when,stackleak_pW,kit_pW,error_pct`, with values in pW. Its last line is a comment starting with `#` that names the command and commit.
 
-Written by `python -m stackleak.cli proof -j 6 --settling every` at commit 8f0a9fd.
+Written by `python -m stackleak.cli proof -j 7 --settling every --vectors every` at commit df15da1.

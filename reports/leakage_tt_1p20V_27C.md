@@ -147,4 +147,4 @@ The least leakage is 40.3628 pW at `A&!B`. The largest total is 4.23 times the l
 
 By gate leakage, least first: `A&!B`, `!A&!B`, `!A&B`, `A&B`.
 
-Written by `python -m stackleak.cli lib -j 6` at commit 8f0a9fd.
+Written by `python -m stackleak.cli lib -j 7` at commit df15da1.

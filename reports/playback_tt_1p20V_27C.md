@@ -2,6 +2,8 @@
 
 OpenSTA read `build/lib/stackleak_sg13g2_tt_1p20V_27C.lib` and played every state of every cell through `sta/playback.tcl`. Each cell was linked in a wrapper of one instance, every input was held by `set_case_analysis`, and the leakage of the instance was taken from `report_power`. That power over VDD (1.2 V) was compared with the total leakage of the ngspice operating point of the same state in `build/runs/proof/tt_1p20V_27C/CELL/op/reference.json`. It must agree within 5 % or 10 pA, whichever is larger. Errors are given as a fraction of their bound, so 1.00 is the limit.
 
+The macro cmp4 was played through its bus pins in all 256 vectors, and compared on the vectors that its last block proof ran, against the flat ngspice operating points of `build/runs/block/tt_1p20V_27C/op/reference.json`. The states column gives their number.
+
 | cell | states | pass | miss | worst error |
 |---|---|---|---|---|
 | sg13g2_nand3_1 | 8 | 8 | 0 | 1.33e-05 at 111 (-6.65e-05 %, -0.000142 pA) |
@@ -13,5 +15,6 @@ OpenSTA read `build/lib/stackleak_sg13g2_tt_1p20V_27C.lib` and played every stat
 | sg13g2_inv_1 | 2 | 2 | 0 | 2.92e-06 at 0 (+8.18e-05 %, +2.92e-05 pA) |
 | sg13g2_buf_1 | 2 | 2 | 0 | 2.58e-06 at 0 (-2.67e-05 %, -2.58e-05 pA) |
 | sg13g2_nand2_1 | 4 | 4 | 0 | 4e-05 at 11 (+0.000281 %, +0.0004 pA) |
+| cmp4 | 256 | 256 | 0 | 6.44e-05 at 01010100 (-0.000322 %, -0.00924 pA) |
 
-Written by `python -m stackleak.cli proof -j 6 --settling every` at commit 8f0a9fd.
+Written by `python -m stackleak.cli proof -j 7 --settling every --vectors every` at commit df15da1.

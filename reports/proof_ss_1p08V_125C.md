@@ -24,4 +24,4 @@ The first, middle and last state of every cell (25 states) were rerun with relto
 
 The worst agreement is 0.000 of its bound, at sg13g2_mux2_1 state 100 (gate ratio nominal 0.021281 tight 0.021281 bound 0.0002128). 0 of 137 figures missed.
 
-Written by `python -m stackleak.cli proof -j 6 --settling every` at commit 8f0a9fd.
+Written by `python -m stackleak.cli proof -j 7 --settling every --vectors every` at commit df15da1.

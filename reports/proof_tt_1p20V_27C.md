@@ -26,4 +26,4 @@ The first, middle and last state of every cell (25 states) were rerun with relto
 
 The worst agreement is 0.000 of its bound, at sg13g2_a21oi_1 state 111 (leakage nominal 82.92 pA tight 82.92 pA bound 0.8292 pA). 0 of 137 figures missed.
 
-Written by `python -m stackleak.cli proof -j 6 --settling every` at commit 8f0a9fd.
+Written by `python -m stackleak.cli proof -j 7 --settling every --vectors every` at commit df15da1.

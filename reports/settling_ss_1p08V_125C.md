@@ -18,7 +18,7 @@ The proof ran `decks/cell_settling.sp` in ngspice for every change of the model.
 
 The worst t90 error is sg13g2_nand3_1 A 111 to 011 net2: 50.3 ps against 51.26 ps (-1.88 %). The worst final DC error is sg13g2_nand3_1 B 100 to 110 net2: 914.467 mV against 914.467 mV, 0.00046 of its bound.
 
-For the same 181 changes the model took 556.4 s and ngspice 1228.4 s, each summed over its runs on one thread (ngspice with every span it tried).
+For the same 181 changes the model took 427.7 s and ngspice 827.9 s, each summed over its runs on one thread (ngspice with every span it tried).
 
 ## Self-check
 
@@ -44,4 +44,4 @@ None.
 | sg13g2_buf_1 | 93.03 ps | sg13g2_buf_1 A 1 to 0 | net1 |
 | sg13g2_nand2_1 | 11.22 us | sg13g2_nand2_1 A 10 to 00 | net1 |
 
-Written by `python -m stackleak.cli proof -j 6 --settling every` at commit 8f0a9fd.
+Written by `python -m stackleak.cli proof -j 7 --settling every --vectors every` at commit df15da1.

@@ -18,7 +18,7 @@ The proof ran `decks/cell_settling.sp` in ngspice for every change of the model.
 
 The worst t90 error is sg13g2_nand3_1 A 111 to 011 net2: 39.33 ps against 40.32 ps (-2.46 %). The worst final DC error is sg13g2_nor4_2 D 1010 to 1011 net3: 1128.25 mV against 1128.25 mV, 0.0166 of its bound.
 
-For the same 181 changes the model took 641.9 s and ngspice 1763.8 s, each summed over its runs on one thread (ngspice with every span it tried).
+For the same 181 changes the model took 414.9 s and ngspice 1377.6 s, each summed over its runs on one thread (ngspice with every span it tried).
 
 ## Self-check
 
@@ -44,4 +44,4 @@ None.
 | sg13g2_buf_1 | 65.13 ps | sg13g2_buf_1 A 1 to 0 | net1 |
 | sg13g2_nand2_1 | 88.99 us | sg13g2_nand2_1 A 10 to 00 | net1 |
 
-Written by `python -m stackleak.cli proof -j 6 --settling every` at commit 8f0a9fd.
+Written by `python -m stackleak.cli proof -j 7 --settling every --vectors every` at commit df15da1.
