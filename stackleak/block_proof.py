@@ -537,7 +537,7 @@ def csv_text(macro, reference, command, origin):
         else:
             rows.append([label, when(label, macro["inputs"]), f"{ours:.6g}", "", ""])
     return results.csv_text(["vector", "when", "macro_pW", "ngspice_pW", "error_pct"], rows,
-                            f"Written by {command} {origin}")
+                            f"Written by `{command}` {origin}.")
 
 
 def default_reports(corner_name, labels_kind):

@@ -278,3 +278,14 @@ def test_report_rows_name_each_vector_with_its_condition():
     assert "| every vector listed | 0000 | `!a[1]&!a[0]&!b[1]&!b[0]` | 100.00 | 16 | 16 |" in text
     assert "| greatest leakage | 1111 | `a[1]&a[0]&b[1]&b[0]` | 115.00 | | |" in text
     assert "ngspice 0.500 s a vector" in text and "5,000 times faster" in text
+
+
+def test_csv_gives_every_vector_and_the_ngspice_figure_where_it_ran():
+    macro = small_macro()
+    reference = {"vectors": [{"label": "0110", "leakage_w": 105e-12}]}
+    lines = block_proof.csv_text(macro, reference, "pytest", "at commit here").splitlines()
+    assert lines[0] == "vector,when,macro_pW,ngspice_pW,error_pct"
+    assert len(lines) == 18
+    assert lines[1] == "0000,!a[1]&!a[0]&!b[1]&!b[0],100,,"
+    assert lines[7] == "0110,!a[1]&a[0]&b[1]&!b[0],106,105,0.9524"
+    assert lines[-1] == "# Written by `pytest` at commit here."
