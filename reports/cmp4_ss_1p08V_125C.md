@@ -34,7 +34,7 @@ Where gmin and source stepping both fail, ngspice falls back to a transient oper
 
 ## Speed
 
-In this run the macro model took 90 µs of CPU a vector (the least of three passes over all 256 vectors) and ngspice 0.215 s a vector (55.08 s of CPU for 256 operating points, in sessions that include loading the models), so the model is 2,395 times faster.
+In this run the macro model took 54 µs of CPU a vector (the least of three passes over all 256 vectors) and ngspice 0.256 s a vector (65.56 s of CPU for 256 operating points, in sessions that include loading the models), so the model is 4,755 times faster.
 
 ## Every vector
 
@@ -59,4 +59,4 @@ Macro leakage in pW. Every vector is also in the CSV beside this report, with th
 | 1110 | 11392.3 | 11466.8 | 11515.4 | 12437.2 | 12117.8 | 12192.3 | 12240.9 | 13162.7 | 13167.9 | 13242.4 | 13291.0 | 14212.8 | 14519.0 | 14593.5 | 16062.0 | 15508.6 |
 | 1111 | 12373.3 | 12060.7 | 12417.7 | 12200.2 | 13098.8 | 12786.2 | 13143.2 | 12925.7 | 14148.9 | 13836.3 | 14193.3 | 13975.8 | 15500.0 | 15187.4 | 17404.4 | 16730.3 |
 
-Written by `python -m stackleak.cli proof -j 7 --settling every --vectors every` at commit df15da1.
+Written by `python -m stackleak.cli proof-block -j 7 --vectors every` at commit fa55705.

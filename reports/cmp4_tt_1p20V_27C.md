@@ -34,7 +34,7 @@ Where gmin and source stepping both fail, ngspice falls back to a transient oper
 
 ## Speed
 
-In this run the macro model took 96 µs of CPU a vector (the least of three passes over all 256 vectors) and ngspice 0.239 s a vector (61.09 s of CPU for 256 operating points, in sessions that include loading the models), so the model is 2,475 times faster.
+In this run the macro model took 46 µs of CPU a vector (the least of three passes over all 256 vectors) and ngspice 0.296 s a vector (75.68 s of CPU for 256 operating points, in sessions that include loading the models), so the model is 6,468 times faster.
 
 ## Every vector
 
@@ -59,4 +59,4 @@ Macro leakage in pW. Every vector is also in the CSV beside this report, with th
 | 1110 | 2971.3 | 2959.4 | 2935.7 | 2998.5 | 3044.0 | 3032.1 | 3008.4 | 3071.3 | 3048.9 | 3037.0 | 3013.3 | 3076.2 | 3319.9 | 3307.9 | 3427.9 | 3330.0 |
 | 1111 | 3067.4 | 3029.2 | 3042.6 | 3020.7 | 3140.1 | 3102.0 | 3115.3 | 3093.4 | 3145.0 | 3106.9 | 3120.2 | 3098.3 | 3415.9 | 3377.8 | 3546.1 | 3485.8 |
 
-Written by `python -m stackleak.cli proof -j 7 --settling every --vectors every` at commit df15da1.
+Written by `python -m stackleak.cli proof-block -j 7 --vectors every` at commit fa55705.
