@@ -413,12 +413,13 @@ def check_same_mapping(corner_names):
 def lef_text(block, lef=None):
     """A LEF abstract of the block as its cells abutted in one row: size and pins, with no shapes."""
     sizes = liberty.lef_sizes(lef)
-    widths = [liberty.cell_area(instance.cell, sizes) / sizes[instance.cell][1] for instance in block.instances]
+    widths = [sizes[instance.cell][0] for instance in block.instances]
     heights = {sizes[instance.cell][1] for instance in block.instances}
     if len(heights) != 1:
         raise BlockError(f"{block.name}: its cells have the heights {sorted(heights)}, not one row height")
     lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", f"MACRO {block.name}",
-             "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", f"  SIZE {sum(widths).normalize():f} BY {heights.pop().normalize():f} ;"]
+             "  CLASS BLOCK ;", "  ORIGIN 0 0 ;",
+             f"  SIZE {sum(widths).normalize():f} BY {heights.pop().normalize():f} ;"]
     for names, direction, use in ((block.inputs, "INPUT", "SIGNAL"), (block.outputs, "OUTPUT", "SIGNAL"),
                                   (("VDD",), "INOUT", "POWER"), (("VSS",), "INOUT", "GROUND")):
         for name in names:

@@ -334,3 +334,25 @@ def test_mapping_onto_the_written_library_must_match(build, monkeypatch):
     changed = text.replace('"B": [3]', '"B": [2]')
     with pytest.raises(block.BlockError, match="written.lib: cmp4 maps to .* which differs from the netlist"):
         block.check_mapping(TT, "written.lib")
+
+
+def test_lef_abstract_is_one_row_of_the_cells(cmp4):
+    model, data = cmp4[TT]
+    text = block.lef_text(model.block)
+    assert "  SIZE 65.76 BY 3.78 ;" in text
+    assert 65.76 * 3.78 == pytest.approx(data["area_um2"], abs=1e-9)
+    pins = re.findall(r"^  PIN (\S+)\n    DIRECTION (\w+) ;\n    USE (\w+) ;", text, re.MULTILINE)
+    assert pins == ([(name, "INPUT", "SIGNAL") for name in data["inputs"]]
+                    + [(name, "OUTPUT", "SIGNAL") for name in ("lt", "eq", "gt")]
+                    + [("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND")])
+
+
+def test_lef_abstract_needs_one_row_height():
+    cells = {name: cell(name, ["A"], {"0": 1.0, "1": 2.0}, {"Y": {"0": 1, "1": 0}})
+             for name in ("cell_low", "cell_tall")}
+    netlist = synthetic([("u0", "cell_low", {"A": "x", "Y": "m"}), ("u1", "cell_tall", {"A": "m", "Y": "o"})],
+                        inputs=("x",), cells=cells)
+    with pytest.raises(block.BlockError, match=r"heights \[Decimal\('3.78'\), Decimal\('7.56'\)\], not one row"):
+        block.lef_text(netlist, CASES / "block_heights.lef")
+    short = synthetic([("u0", "cell_low", {"A": "x", "Y": "o"})], inputs=("x",), cells=cells)
+    assert "  SIZE 1.92 BY 3.78 ;" in block.lef_text(short, CASES / "block_heights.lef")
