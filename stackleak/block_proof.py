@@ -165,8 +165,8 @@ def render_deck(netlist, pins, inputs, outputs, corner, tolerances, labels, temp
         steps.append(f"* vector {label}")
         steps += [f"alter {source_name(pin)} dc={proof.spice_number(level[bit])}" for pin, bit in zip(inputs, label)]
         steps += ["op", f"write {raw_name(label)}", ""]
-    sources = ["Vsupply_VDD", "Vsupply_VSS"] + [source_name(pin) for pin in inputs]
-    saves = [f"v({deck_node(pin)})" for pin in pins] + [f"{name}#branch" for name in sources]
+    currents = ["Vsupply_VDD", "Vsupply_VSS"] + [source_name(pin) for pin in inputs]
+    saves = [f"v({deck_node(pin)})" for pin in pins] + [f"{name}#branch" for name in currents]
     fields = {
         "BLOCK": NAME,
         "CORNER": corner.name,
