@@ -33,7 +33,7 @@ The search is a depth-first branch and bound over the primary inputs, taken from
 - A node whose bound is no longer below the best when it comes off the stack is dropped and not counted. A whole vector is a leaf, where the bound is exact.
 - The node limit is an argument (default 1,000,000). When the search would visit one node more than the limit, it stops and returns the best vector so far with its leakage, the floor (the least bound among the nodes left) and the gap between the two. It then claims no minimum.
 
-The least vector depends on the corner. At tt_1p20V_27C it is 00000111 (a = 0, b = 7), with 00000100 only 0.02 % above it, and at ss_1p08V_125C it is 11000000 (a = 12, b = 0). A block is parked in one vector, so each report gives every corner's least vector at every corner. In the committed reports the ss vector costs 1.1 % more than the least at tt, while the tt vector costs 25 % more than the least at ss, so the ss vector is the better choice for both. The choice is left to the design that uses the macro.
+The least vector depends on the corner, as "Gate Leakage Reduction for Scaled Devices Using Transistor Stacking" (Section VI) finds when the temperature rises and subthreshold current overtakes gate current. At tt_1p20V_27C it is 00000111 (a = 0, b = 7), with 00000100 only 0.02 % above it, and at ss_1p08V_125C it is 11000000 (a = 12, b = 0). A block is parked in one vector, so each report gives every corner's least vector at every corner. In the committed reports the ss vector costs 1.1 % more than the least at tt, while the tt vector costs 25 % more than the least at ss, so the ss vector is the better choice for both. The choice is left to the design that uses the macro.
 
 ``make block`` runs the search, lists all 256 vectors, and stops with an error unless the two agree exactly. It then reruns the search with its limit one node short of the count it needed and stops with an error unless that run reports a positive gap and no minimum. On a netlist whose greedy path is wrong (``test_greedy_choice_is_wrong_and_the_search_is_not``), following the child of least bound leads to a vector of 10 while the search finds 6 after five nodes.
 
