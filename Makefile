@@ -64,7 +64,7 @@ report-update: lib settle proof
 proof-block: venv
 	$(PYTHON) -m stackleak.cli proof-block $(corner_arg) -j $(JOBS) --vectors $(VECTORS)
 
-# The search on 16- and 32-bit comparators, a measurement of about ten minutes on one core.
+# The search on 16- and 32-bit comparators, a measurement of about a quarter of an hour on one core
 scale: block
 	$(PYTHON) -m stackleak.cli scale $(corner_arg)
 

@@ -58,7 +58,7 @@ Both create `.venv` with the pinned packages of `pyproject.toml` on first use. W
 | `make kit` | the comparison of the built library with the kit's shipped leakage |
 | `make lib-update` | `make lib`, then copies the Liberty to `lib/` |
 | `make report-update` | `make lib`, `make settle` and `make proof`, then copies the proof, leakage, settling, playback, kit and comparator reports to `reports/` |
-| `make scale` | `make block`, then the search on the comparator at 16 and 32 bits (about ten minutes on one core) |
+| `make scale` | `make block`, then the search on the comparator at 16 and 32 bits (16 minutes of CPU at 4d8631f, with the random search) |
 | `make scale-update` | `make scale`, then copies its report to `reports/` |
 | `make test` | tables, then pytest |
 
