@@ -125,11 +125,14 @@ def block_ports(netlist, block=NAME):
     driven = set()
     for line, fields in body:
         cell = fields[-1]
-        kit_pins = proof.subckt_pins(cell, proof.cell_netlist_path())
+        try:
+            kit_pins = proof.subckt_pins(cell, proof.cell_netlist_path())
+            directions = proof.pin_directions(cell, lef)
+        except proof.ProofError as exc:
+            raise BlockProofError(f"{netlist}:{line}: {fields[0]}: {exc}") from exc
         if len(kit_pins) != len(fields) - 2:
             raise BlockProofError(f"{netlist}:{line}: {fields[0]} gives {len(fields) - 2} nodes for the "
                                   f"{len(kit_pins)} pins of {cell}")
-        directions = proof.pin_directions(cell, lef)
         driven |= {node for pin, node in zip(kit_pins, fields[1:-1]) if directions.get(pin) == "OUTPUT"}
     signals = [pin for pin in pins if pin not in RAILS]
     outputs = [pin for pin in signals if pin in driven]
@@ -235,7 +238,8 @@ def read_vector(path, pins, inputs, outputs, label, vdd, where):
 
 
 def run_chunk(netlist, corner_name, labels, run_dir, tolerances):
-    """One ngspice session over some vectors; returns its vectors and the CPU seconds ngspice took."""
+    """One ngspice session over some vectors; returns its vectors, the CPU seconds ngspice took and the
+    number of operating points that fell back to a transient."""
     corner = config.corner(corner_name)
     pins, inputs, outputs = block_ports(netlist)
     deck = render_deck(netlist, pins, inputs, outputs, corner, tolerances, labels)
@@ -267,6 +271,10 @@ def transient_ops(log):
 
 def run_reference(corner, labels, jobs, tolerances=proof.OP_TOLERANCES, tag="op", runs=None):
     """ngspice operating points of the flat block for the vectors given, split over the workers."""
+    root = runs_root(runs) / corner.name / tag
+    # A reference left from an earlier run must not outlive a run that stops on an error, where the
+    # playback would read it.
+    (root / "reference.json").unlink(missing_ok=True)
     netlist = netlist_path(corner.name)
     if not netlist.is_file():
         raise BlockProofError(f"{netlist}: flat netlist of {NAME} is missing; run make block")
@@ -276,7 +284,6 @@ def run_reference(corner, labels, jobs, tolerances=proof.OP_TOLERANCES, tag="op"
     if unknown or not labels:
         raise BlockProofError(f"{NAME}: no such vector {', '.join(unknown) or '(empty list)'} for inputs "
                               f"{' '.join(inputs)}")
-    root = runs_root(runs) / corner.name / tag
     chunks = max(1, min(jobs, len(labels)))
     parts = [labels[index::chunks] for index in range(chunks)]
     found = parallel(run_chunk, [(index, (netlist, corner.name, part, root / f"part{index}", tolerances))

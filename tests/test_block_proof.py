@@ -289,3 +289,15 @@ def test_csv_gives_every_vector_and_the_ngspice_figure_where_it_ran():
     assert lines[1] == "0000,!a[1]&!a[0]&!b[1]&!b[0],100,,"
     assert lines[7] == "0110,!a[1]&a[0]&b[1]&!b[0],106,105,0.9524"
     assert lines[-1] == "# Written by `pytest` at commit here."
+
+
+def test_failed_reference_run_leaves_no_older_reference(build, flat):
+    netlist = block_proof.netlist_path(TT)
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text(flat["netlist"].read_text().replace(" sg13g2_inv_1\n", " sg13g2_nokit_1\n", 1))
+    stale = block_proof.reference_path(TT)
+    stale.parent.mkdir(parents=True)
+    stale.write_text("{}")
+    with pytest.raises(block_proof.BlockProofError, match=r"cmp4\.sp:\d+: Xu\d+: .*no \.subckt card for cell sg13g2_nokit_1"):
+        block_proof.run_reference(config.corner(TT), ["00000111"], 1)
+    assert not stale.exists()
