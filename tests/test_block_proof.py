@@ -298,6 +298,7 @@ def test_failed_reference_run_leaves_no_older_reference(build, flat):
     stale = block_proof.reference_path(TT)
     stale.parent.mkdir(parents=True)
     stale.write_text("{}")
-    with pytest.raises(block_proof.BlockProofError, match=r"cmp4\.sp:\d+: Xu\d+: .*no \.subckt card for cell sg13g2_nokit_1"):
+    words = r"cmp4\.sp:\d+: Xu\d+: .*no \.subckt card for cell sg13g2_nokit_1"
+    with pytest.raises(block_proof.BlockProofError, match=words):
         block_proof.run_reference(config.corner(TT), ["00000111"], 1)
     assert not stale.exists()
