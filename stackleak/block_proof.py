@@ -160,26 +160,13 @@ def render_deck(netlist, pins, inputs, outputs, corner, tolerances, labels, temp
     template = Path(template)
     if not template.is_file():
         raise BlockProofError(f"{template}: deck template is missing")
-    level = {"0": 0.0, "1": corner.vdd}
-    sources = [f"{source_name(pin)} {deck_node(pin)} 0 dc {proof.spice_number(level[bit])}"
-               for pin, bit in zip(inputs, labels[0])]
-    steps = []
-    for label in labels:
-        steps.append(f"* vector {label}")
-        steps += [f"alter {source_name(pin)} dc={proof.spice_number(level[bit])}" for pin, bit in zip(inputs, label)]
-        steps += ["op", f"write {raw_name(label)}", ""]
+    sources, steps = proof.input_steps(inputs, labels, corner.vdd, source_name, deck_node, raw_name, "vector")
     currents = ["Vsupply_VDD", "Vsupply_VSS"] + [source_name(pin) for pin in inputs]
     saves = [f"v({deck_node(pin)})" for pin in pins] + [f"{name}#branch" for name in currents]
     fields = {
         "BLOCK": NAME,
-        "CORNER": corner.name,
-        "MODELS": corner.models,
         "BLOCK_NETLIST": str(Path(netlist).resolve()),
-        "TEMP": proof.spice_number(corner.temp),
-        "RELTOL": proof.spice_number(tolerances.reltol),
-        "ABSTOL": proof.spice_number(tolerances.abstol),
-        "VNTOL": proof.spice_number(tolerances.vntol),
-        "VDD": proof.spice_number(corner.vdd),
+        **proof.corner_fields(corner, tolerances),
         "INPUT_SOURCES": "\n".join(sources),
         "PINS": " ".join(deck_node(pin) for pin in pins),
         "SAVES": " ".join(saves).lower(),
@@ -189,10 +176,6 @@ def render_deck(netlist, pins, inputs, outputs, corner, tolerances, labels, temp
 
 
 # RUN OUTPUT
-
-def when(label, inputs):
-    return proof.when(label, inputs)
-
 
 def read_vector(path, pins, inputs, outputs, label, vdd, where):
     try:
@@ -213,14 +196,10 @@ def read_vector(path, pins, inputs, outputs, label, vdd, where):
         else:
             raise BlockProofError(f"{where}: unexpected vector {name} in {path}")
 
-    # The applied levels must match the label, so the raw file of another vector cannot pass as this one.
-    expected = {"VDD": vdd, "VSS": 0.0}
-    expected.update({pin: vdd if bit == "1" else 0.0 for pin, bit in zip(inputs, label)})
-    for pin, target in expected.items():
-        if pin not in volts or pin not in delivered:
-            raise BlockProofError(f"{where}: {path} lacks the voltage or the source current of {pin}")
-        if abs(volts[pin] - target) > proof.INPUT_OFFSET:
-            raise BlockProofError(f"{where}: pin {pin} is at {volts[pin]:.9g} V in {path}, expected {target:.9g} V")
+    try:
+        proof.check_applied(volts, delivered, inputs, label, vdd, path, where)
+    except proof.ProofError as exc:
+        raise BlockProofError(str(exc)) from exc
     levels = {}
     for pin in outputs:
         if pin not in volts:
@@ -253,7 +232,7 @@ def run_chunk(netlist, corner_name, labels, run_dir, tolerances):
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     fallbacks = transient_ops(Path(run_dir) / "ngspice.log")
     found = [read_vector(Path(run_dir) / raw_name(label), pins, inputs, outputs, label, corner.vdd,
-                         f"{NAME} vector {label} ({when(label, inputs)})") for label in labels]
+                         f"{NAME} vector {label} ({proof.when(label, inputs)})") for label in labels]
     return found, seconds, fallbacks
 
 
@@ -342,7 +321,7 @@ def compare(macro, reference, bounds=proof.STATE_BOUNDS, labels=None):
             continue
         if label not in model:
             raise BlockProofError(f"{NAME} vector {label}: missing from the macro results")
-        condition = when(label, macro["inputs"])
+        condition = proof.when(label, macro["inputs"])
         rows.append(proof.figure_row(NAME, label, condition, "leakage", None, model[label]["leakage_a"],
                                      row["leakage_a"],
                                      proof.leakage_bound(row["leakage_a"], bounds)))
@@ -368,7 +347,7 @@ def selfcheck(nominal, tight, bounds=proof.SELFCHECK_BOUNDS):
         if row["label"] not in ours:
             raise BlockProofError(f"{NAME} vector {row['label']}: rerun at the tight tolerances but not at the "
                                   f"nominal ones")
-        rows.append(proof.figure_row(NAME, row["label"], when(row["label"], nominal["inputs"]), "leakage", None,
+        rows.append(proof.figure_row(NAME, row["label"], proof.when(row["label"], nominal["inputs"]), "leakage", None,
                                      ours[row["label"]]["leakage_a"], row["leakage_a"],
                                      proof.leakage_bound(row["leakage_a"], bounds)))
     return rows
@@ -465,11 +444,11 @@ def report_text(corner, macro, rows, checks, reference, tight, labels_kind, mode
         "",
         "| figure | vector | condition | leakage (pW) | nodes | evaluations |",
         "|---|---|---|---|---|---|",
-        f"| branch and bound | {found['vector']} | `{when(found['vector'], inputs)}` | "
+        f"| branch and bound | {found['vector']} | `{proof.when(found['vector'], inputs)}` | "
         f"{found['leakage_w'] * 1e12:.2f} | {found['nodes']} | {found['evaluations']} |",
-        f"| every vector listed | {every['vector']} | `{when(every['vector'], inputs)}` | "
+        f"| every vector listed | {every['vector']} | `{proof.when(every['vector'], inputs)}` | "
         f"{every['leakage_w'] * 1e12:.2f} | {len(leakages)} | {len(leakages)} |",
-        f"| greatest leakage | {greatest} | `{when(greatest, inputs)}` | {leakages[greatest] * 1e12:.2f} | | |",
+        f"| greatest leakage | {greatest} | `{proof.when(greatest, inputs)}` | {leakages[greatest] * 1e12:.2f} | | |",
         f"| mean of all vectors | | | {mean * 1e12:.2f} | | |",
         "",
         f"The search branches on the inputs from the most significant pair down (a[3], b[3], a[2] and so on), "
@@ -539,10 +518,10 @@ def csv_text(macro, reference, command, origin):
         ours = row["leakage_w"] * 1e12
         if label in theirs:
             ngspice = theirs[label] * 1e12
-            rows.append([label, when(label, macro["inputs"]), f"{ours:.6g}", f"{ngspice:.6g}",
+            rows.append([label, proof.when(label, macro["inputs"]), f"{ours:.6g}", f"{ngspice:.6g}",
                          f"{(ours - ngspice) / ngspice * 100:.4f}"])
         else:
-            rows.append([label, when(label, macro["inputs"]), f"{ours:.6g}", "", ""])
+            rows.append([label, proof.when(label, macro["inputs"]), f"{ours:.6g}", "", ""])
     return results.csv_text(["vector", "when", "macro_pW", "ngspice_pW", "error_pct"], rows,
                             f"Written by `{command}` {origin}.")
 

@@ -238,13 +238,11 @@ def gate_vector(device, model):
     return f"@n.{INSTANCE}.{device}.n{model}[ige]".lower()
 
 
-def deck_fields(ports, corner, tolerances):
-    """Template fields that every deck of a kit cell shares."""
+def corner_fields(corner, tolerances):
+    """Template fields of the corner and the tolerances, which every operating-point deck shares."""
     return {
-        "CELL": ports.cell,
         "CORNER": corner.name,
         "MODELS": corner.models,
-        "CELL_NETLIST": str(cell_netlist_path()),
         "TEMP": spice_number(corner.temp),
         "RELTOL": spice_number(tolerances.reltol),
         "ABSTOL": spice_number(tolerances.abstol),
@@ -253,19 +251,28 @@ def deck_fields(ports, corner, tolerances):
     }
 
 
+def deck_fields(ports, corner, tolerances):
+    """Template fields that every deck of a kit cell shares."""
+    return {"CELL": ports.cell, "CELL_NETLIST": str(cell_netlist_path()), **corner_fields(corner, tolerances)}
+
+
+def input_steps(inputs, labels, vdd, source_of, node_of, raw_of, word):
+    """Source cards at the first label, and per label the alter of every input, an op and a write."""
+    level = {"0": spice_number(0.0), "1": spice_number(vdd)}
+    sources = [f"{source_of(pin)} {node_of(pin)} 0 dc {level[bit]}" for pin, bit in zip(inputs, labels[0])]
+    steps = []
+    for label in labels:
+        steps.append(f"* {word} {label}")
+        steps += [f"alter {source_of(pin)} dc={level[bit]}" for pin, bit in zip(inputs, label)]
+        steps += ["op", f"write {raw_of(label)}", ""]
+    return sources, steps
+
+
 def render_deck(ports, corner, tolerances, labels, template=TEMPLATE):
     template = Path(template)
     if not template.is_file():
         raise ProofError(f"{template}: deck template is missing")
-    first = labels[0]
-    sources = [f"{source_name(pin)} {pin} 0 dc {spice_number(corner.vdd if bit == '1' else 0.0)}"
-               for pin, bit in zip(ports.inputs, first)]
-    steps = []
-    for label in labels:
-        steps.append(f"* state {label}")
-        for pin, bit in zip(ports.inputs, label):
-            steps.append(f"alter {source_name(pin)} dc={spice_number(corner.vdd if bit == '1' else 0.0)}")
-        steps += ["op", f"write {raw_name(label)}", ""]
+    sources, steps = input_steps(ports.inputs, labels, corner.vdd, source_name, str, raw_name, "state")
     fields = {
         **deck_fields(ports, corner, tolerances),
         "INPUT_SOURCES": "\n".join(sources),
@@ -292,6 +299,23 @@ def read_point(path, where):
         if not math.isfinite(found[name]):
             raise ProofError(f"{where}: {name} is {found[name]} in {path}")
     return found
+
+
+def check_applied(applied, delivered, inputs, label, vdd, path, where):
+    """The rails and inputs must sit at the levels of the label, each with its source current.
+
+    This keeps the raw file of another state (a write after a failed op, or a misnamed file) from
+    passing as this one.
+    """
+    expected = {"VDD": vdd, "VSS": 0.0}
+    expected.update({pin: vdd if bit == "1" else 0.0 for pin, bit in zip(inputs, label)})
+    for pin, target in expected.items():
+        if pin not in applied:
+            raise ProofError(f"{where}: {path} has no voltage of pin {pin}")
+        if abs(applied[pin] - target) > INPUT_OFFSET:
+            raise ProofError(f"{where}: pin {pin} is at {applied[pin]:.9g} V in {path}, expected {target:.9g} V")
+        if pin not in delivered:
+            raise ProofError(f"{where}: {path} has no current of the source on {pin}")
 
 
 def read_state(path, ports, label, vdd, where):
@@ -326,17 +350,7 @@ def read_state(path, ports, label, vdd, where):
         else:
             raise ProofError(f"{where}: unexpected vector {name} in {path}")
 
-    # Check the applied voltages against the label, so that the raw file of another state (a write
-    # after a failed op, or a misnamed file) cannot pass as this one.
-    expected = {"VDD": vdd, "VSS": 0.0}
-    expected.update({pin: vdd if bit == "1" else 0.0 for pin, bit in zip(ports.inputs, label)})
-    for pin, target in expected.items():
-        if pin not in applied:
-            raise ProofError(f"{where}: {path} has no voltage of pin {pin}")
-        if abs(applied[pin] - target) > INPUT_OFFSET:
-            raise ProofError(f"{where}: pin {pin} is at {applied[pin]:.9g} V in {path}, expected {target:.9g} V")
-        if pin not in delivered:
-            raise ProofError(f"{where}: {path} has no current of the source on {pin}")
+    check_applied(applied, delivered, ports.inputs, label, vdd, path, where)
     for pin in ports.outputs:
         if pin not in nodes:
             raise ProofError(f"{where}: {path} has no voltage of output {pin}")
