@@ -86,10 +86,6 @@ class Block:
     nets: int
 
 
-def bit_names(name, width):
-    return [f"{name}[{index}]" for index in range(width - 1, -1, -1)] if width > 1 else [name]
-
-
 def read_mapped(path, cells, block=NAME, where=None):
     """The mapped netlist of Yosys' JSON, checked against the cell models given."""
     path = Path(path)
@@ -123,7 +119,7 @@ def netlist_of(ports, instances, cells, block, where):
         bits = port.get("bits") if isinstance(port, dict) else None
         if not isinstance(bits, list) or not bits:
             raise BlockError(f"{where}: port {name} has no bits")
-        names = bit_names(name, len(bits))
+        names = [results.bit_name(name, index, len(bits)) for index in range(len(bits) - 1, -1, -1)]
         for bit_name, bit in zip(names, reversed(bits)):
             if port.get("direction") == "input":
                 inputs.append(bit_name)
@@ -306,10 +302,8 @@ def census(block):
 
 def branch_order(block):
     """The inputs paired bit by bit from the most significant, a[3] b[3] a[2] b[2] and so on."""
-    ports = {}
-    for index, name in enumerate(block.inputs):
-        ports.setdefault(name.split("[")[0], []).append(index)
-    columns = list(ports.values())
+    position = {name: index for index, name in enumerate(block.inputs)}
+    columns = [[position[name] for name in bits] for _, bits in results.bus_groups(block.inputs)]
     if len({len(column) for column in columns}) != 1:
         return list(range(len(block.inputs)))
     return [column[row] for row in range(len(columns[0])) for column in columns]

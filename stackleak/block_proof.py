@@ -51,10 +51,6 @@ def committed_report(corner_name, suffix="md"):
 # Written from Yosys' JSON by its own reading, so that the macro model's netlist reader has no part in
 # what ngspice and signoff simulate.
 
-def node_name(port, index, width):
-    return f"{port}[{index}]" if width > 1 else port
-
-
 def flat_netlist(mapped, cell_netlist, corner_name, block=NAME):
     """SPICE text of the mapped block: the kit's cell netlist included and one X card per instance."""
     mapped = Path(mapped)
@@ -68,7 +64,7 @@ def flat_netlist(mapped, cell_netlist, corner_name, block=NAME):
     for port, entry in ports.items():
         bits = entry.get("bits", []) if isinstance(entry, dict) else []
         for index in range(len(bits) - 1, -1, -1):
-            name = node_name(port, index, len(bits))
+            name = results.bit_name(port, index, len(bits))
             if not isinstance(bits[index], int) or bits[index] in names:
                 raise BlockProofError(f"{mapped}: port bit {name} is {bits[index]!r}, not a net of its own")
             names[bits[index]] = name
@@ -361,12 +357,10 @@ def selfcheck_line(row):
 
 def grid_lines(macro):
     """Every vector's leakage in pW as a table, a down the side and b across, for two 4-bit ports."""
-    ports = {}
-    for index, name in enumerate(macro["inputs"]):
-        ports.setdefault(name.split("[")[0], []).append(index)
+    ports = results.bus_groups(macro["inputs"])
     if len(ports) != 2:
         return []
-    (first, rows), (second, columns) = ports.items()
+    (first, rows), (second, columns) = ports
     value = {row["label"]: row["leakage_w"] for row in macro["vectors"]}
     lines = ["| " + f"{first} \\ {second}" + " | " + " | ".join(format(number, f"0{len(columns)}b")
                                                            for number in range(1 << len(columns))) + " |",

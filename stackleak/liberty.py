@@ -332,15 +332,6 @@ def render_cell(data, area, functions):
     return lines
 
 
-def bus_groups(names):
-    """[(port, [bit names])] in order, for bit names such as a[3]; a plain name is a port of its own."""
-    groups = {}
-    for name in names:
-        match = re.fullmatch(r"(\w+)\[(\d+)\]", name)
-        groups.setdefault(match.group(1) if match else name, []).append(name)
-    return list(groups.items())
-
-
 def bus_type(width):
     return f"bus{width}"
 
@@ -365,7 +356,7 @@ def render_macro(data, functions):
     mean = sum(row["leakage_w"] for row in rows) / len(rows)
     lines = cell_head(data["block"], repr(data["area_um2"]), mean)
     lines += leakage_groups(data["inputs"], [(row["label"], row["leakage_w"]) for row in rows])
-    for port, bits in bus_groups(data["inputs"]):
+    for port, bits in results.bus_groups(data["inputs"]):
         if len(bits) > 1:
             lines += signal_pin(f"bus ({port})", "input", bus=bus_type(len(bits)))
         else:
@@ -411,7 +402,7 @@ def render_library(corner, cells, macros=()):
         "  }",
         f"  default_operating_conditions : {corner.name};",
     ]
-    widths = sorted({len(bits) for data, _ in macros for _, bits in bus_groups(data["inputs"]) if len(bits) > 1})
+    widths = sorted({len(bits) for data, _ in macros for _, bits in results.bus_groups(data["inputs"]) if len(bits) > 1})
     for width in widths:
         lines += [
             f"  type ({bus_type(width)}) {{",

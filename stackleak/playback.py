@@ -11,7 +11,6 @@ from . import block_proof, config, proof, results
 SCRIPT = config.ROOT / "sta" / "playback.tcl"
 INSTANCE = "u0"             # must match the instance name in the script
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
-BUS_BIT = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\[(\d+)\]")
 STATE_LINE = re.compile(r"STATE (\S+) (\S+) (\S+)")
 COUNT_LINE = re.compile(r"PLAYED (\d+)")
 
@@ -66,16 +65,12 @@ def signal_pins(ports):
 
 def ports_of(cell, names):
     """[(port, declaration range or "")] for pin names, where bits such as a[3] to a[0] form one bus."""
-    found = {}
-    for name in names:
-        bit = BUS_BIT.fullmatch(name)
-        port = bit.group(1) if bit else name
-        if not IDENTIFIER.fullmatch(port) or (cell and not IDENTIFIER.fullmatch(cell)):
-            raise PlaybackError(f"{cell}: {name if IDENTIFIER.fullmatch(cell) else cell} cannot be written as a "
-                                f"plain Verilog name")
-        found.setdefault(port, []).append(int(bit.group(2)) if bit else None)
     declared = []
-    for port, bits in found.items():
+    for port, names_of_port in results.bus_groups(names):
+        if not IDENTIFIER.fullmatch(port) or not IDENTIFIER.fullmatch(cell):
+            odd = cell if not IDENTIFIER.fullmatch(cell) else port
+            raise PlaybackError(f"{cell}: {odd} cannot be written as a plain Verilog name")
+        bits = [results.bit_index(name) for name in names_of_port]
         if bits == [None]:
             declared.append((port, ""))
         elif None in bits or bits != list(range(len(bits) - 1, -1, -1)):

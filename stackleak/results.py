@@ -3,6 +3,7 @@ import io
 import json
 import math
 import os
+import re
 from itertools import product
 from pathlib import Path
 
@@ -157,6 +158,31 @@ SOURCE_STATE_FIELDS = {
               "components": per_component, "gate_ratio": share},
     "ngspice": {"gate_currents": per_device},
 }
+
+
+# BUS BITS
+# Bit names as Liberty, the flat netlist and the playback wrapper write them: a[3] for a bit of a bus.
+
+BUS_BIT = re.compile(r"([A-Za-z_]\w*)\[(\d+)\]")
+
+
+def bit_name(port, index, width):
+    return f"{port}[{index}]" if width > 1 else port
+
+
+def bit_index(name):
+    """The bit number of a bus bit such as a[3], or None for a plain name."""
+    match = BUS_BIT.fullmatch(name)
+    return int(match.group(2)) if match else None
+
+
+def bus_groups(names):
+    """[(port, [bit names])] in order, for bit names such as a[3]; a plain name is a port of its own."""
+    groups = {}
+    for name in names:
+        match = BUS_BIT.fullmatch(name)
+        groups.setdefault(match.group(1) if match else name, []).append(name)
+    return list(groups.items())
 
 
 # PATHS

@@ -309,7 +309,8 @@ def test_vector_time_is_the_least_pass_over_the_labels(trap, monkeypatch):
     ({"a": 2, "b": 1}, [0, 1, 2]),
 ])
 def test_branch_order_pairs_equal_ports_bit_by_bit(ports, order):
-    inputs = tuple(name for port, width in ports.items() for name in block.bit_names(port, width))
+    inputs = tuple(results.bit_name(port, index, width) for port, width in ports.items()
+                   for index in range(width - 1, -1, -1))
     netlist = block.Block("b", inputs, ("o",), tuple(range(len(inputs))), (9,), (), 10)
     assert block.branch_order(netlist) == order
 
