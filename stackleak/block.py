@@ -86,19 +86,22 @@ class Block:
     nets: int
 
 
-def read_mapped(path, cells, block=NAME, where=None):
-    """The mapped netlist of Yosys' JSON, checked against the cell models given."""
+def mapped_module(path, block=NAME, where=None):
+    """(ports, cells) of one module of a Yosys JSON netlist."""
     path = Path(path)
-    where = where or str(path)
     if not path.is_file():
         raise BlockError(f"{path}: mapped netlist is missing; run make block")
     try:
-        data = json.loads(path.read_text())
-        module = data["modules"][block]
-        ports, found = module["ports"], module["cells"]
+        module = json.loads(path.read_text())["modules"][block]
+        return module["ports"], module["cells"]
     except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError) as exc:
-        raise BlockError(f"{where}: not a Yosys JSON netlist of module {block} ({exc!r})") from exc
-    return netlist_of(ports, found, cells, block, where)
+        raise BlockError(f"{where or path}: not a Yosys JSON netlist of module {block} ({exc!r})") from exc
+
+
+def read_mapped(path, cells, block=NAME, where=None):
+    """The mapped netlist of Yosys' JSON, checked against the cell models given."""
+    ports, found = mapped_module(path, block, where)
+    return netlist_of(ports, found, cells, block, where or str(path))
 
 
 def _net(bit, where):
@@ -376,10 +379,10 @@ def timed_vectors(model, labels, repeats=3):
 
 def mapped_cells(path):
     """{instance: (cell, connections)} of a mapped netlist, for comparing two mappings."""
+    _, found = mapped_module(path)
     try:
-        found = json.loads(Path(path).read_text())["modules"][NAME]["cells"]
         return {name: (cell["type"], cell["connections"]) for name, cell in found.items()}
-    except (OSError, json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError) as exc:
+    except (KeyError, TypeError) as exc:
         raise BlockError(f"{path}: not a Yosys JSON netlist of module {NAME} ({exc!r})") from exc
 
 

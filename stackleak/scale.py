@@ -1,4 +1,5 @@
 import time
+from pathlib import Path
 
 from . import block, config, proof, results, search
 
@@ -18,10 +19,9 @@ def committed_report():
     return config.ROOT / "reports" / f"{block.NAME}_scale.md"
 
 
-def measure(corner, library, width, limit, seed):
+def measure(corner, cells, library, width, limit, seed, folder):
     """The search and a random search of as many evaluations on the comparator of one width."""
-    mapped, _, _ = block.map_block(library, block.folder(corner.name) / "scale" / f"width{width}", width=width)
-    cells = block.corner_cells(corner)
+    mapped, _, _ = block.map_block(library, Path(folder) / f"width{width}", width=width)
     netlist = block.read_mapped(mapped, cells)
     model = block.MacroModel(netlist, cells)
     start = time.process_time()
@@ -79,9 +79,10 @@ def run(corner_name, command, limit=search.NODE_LIMIT, seed=SEED, widths=WIDTHS)
     library = block.folder(corner.name) / "cells.lib"
     if not library.is_file():
         raise ScaleError(f"{library}: no library of the characterised cells at {corner.name}; run make block")
+    cells = block.corner_cells(corner)
     rows = []
     for width in widths:
-        row = measure(corner, library, width, limit, seed)
+        row = measure(corner, cells, library, width, limit, seed, block.folder(corner.name) / "scale")
         found = row["found"]
         print(f"scale {block.NAME} width {width}: {row['instances']} instances, {found.nodes} nodes, "
               f"{row['seconds']:.1f} s, least {found.leakage_w * 1e12:.1f} pW (gap {found.gap_w * 1e12:.1f} pW), "

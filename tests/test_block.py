@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from stackleak import block, config, liberty, results, search
+from stackleak import block, config, liberty, results, scale, search
 
 TT = "tt_1p20V_27C"
 SS = "ss_1p08V_125C"
@@ -357,3 +357,24 @@ def test_lef_abstract_needs_one_row_height():
         block.lef_text(netlist, CASES / "block_heights.lef")
     short = synthetic([("u0", "cell_low", {"A": "x", "Y": "o"})], inputs=("x",), cells=cells)
     assert "  SIZE 1.92 BY 3.78 ;" in block.lef_text(short, CASES / "block_heights.lef")
+
+
+# SCALE STUDY
+
+def test_scale_rows_and_report(solved, tmp_path):
+    at = config.corner(TT)
+    data = solved(at)
+    library = liberty.write_library(at, data, tmp_path / "cells.lib")
+    cells = {name: block.cell_model(entry, name) for name, entry in data.items()}
+    full = scale.measure(at, cells, library, 4, search.NODE_LIMIT, 1, tmp_path)
+    assert (full["inputs"], full["instances"], full["found"].nodes, full["found"].proved) == (8, 31, 105, True)
+    short = scale.measure(at, cells, library, 4, 20, 1, tmp_path)
+    assert (short["found"].nodes, short["found"].proved) == (20, False) and short["found"].gap_w > 0
+    model = block.MacroModel(block.read_mapped(tmp_path / "width4" / "cmp4_mapped.json", cells), cells)
+    assert short["random_w"] == search.random_search(model, short["found"].evaluations, 1)[1]
+
+    text = scale.report_text(at, [full, short], 20, 1, "pytest", "here")
+    assert "| 4 | 8 | 31 | 105 | 205 |" in text and "| yes |" in text and "| no |" in text
+    beaten = short["random_w"] < short["found"].leakage_w
+    assert ("At width 4 the random search found less" in text) == beaten
+    assert text.endswith("Written by `pytest` here.\n")
