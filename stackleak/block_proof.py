@@ -535,11 +535,9 @@ def missing_reports(corner_names):
 
 def update_reports(corner_names):
     """Copy the built reports of every corner named to reports/; all must exist before any is copied."""
-    missing = missing_reports(corner_names)
-    if missing:
-        raise BlockProofError("; ".join(missing))
-    return [(name, results.write_output(committed_report(name, suffix), report_path(name, suffix).read_text()))
-            for name in corner_names for suffix in ("md", "csv")]
+    return results.copy_built([(name, report_path(name, suffix), committed_report(name, suffix))
+                               for name in corner_names for suffix in ("md", "csv")],
+                              missing_reports(corner_names), BlockProofError)
 
 
 # PROOF

@@ -631,11 +631,6 @@ def missing_reports(corner_names):
 
 def update_reports(corner_names):
     """Copy the built Markdown and CSV of every corner named to reports/; all must exist before any is copied."""
-    missing = missing_reports(corner_names)
-    if missing:
-        raise KitError("; ".join(missing))
-    copied = []
-    for name in corner_names:
-        for built, committed in zip(paths(name)[:2], committed_paths(name)):
-            copied.append((name, results.write_output(committed, built.read_text())))
-    return copied
+    return results.copy_built([(name, built, committed) for name in corner_names
+                               for built, committed in zip(paths(name)[:2], committed_paths(name))],
+                              missing_reports(corner_names), KitError)

@@ -176,6 +176,7 @@ def update_reports(corner_names, missing=()):
     copied = []
     for name, report in zip(corner_names, proof.update_report(corner_names)):
         copied.append((name, report))
-        for built, committed in zip(report_paths(name), committed_paths(name)):
-            copied.append((name, results.write_output(committed, built.read_text())))
+        copied += results.copy_built([(name, built, committed)
+                                      for built, committed in zip(report_paths(name), committed_paths(name))],
+                                     [], LeakageError)
     return copied

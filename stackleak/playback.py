@@ -316,11 +316,8 @@ def missing_reports(corner_names):
 
 def update_reports(corner_names):
     """Copy the built report of every corner named to reports/; all must exist before any is copied."""
-    missing = missing_reports(corner_names)
-    if missing:
-        raise PlaybackError("; ".join(missing))
-    return [(name, results.write_output(committed_report(name), report_path(name).read_text()))
-            for name in corner_names]
+    return results.copy_built([(name, report_path(name), committed_report(name)) for name in corner_names],
+                              missing_reports(corner_names), PlaybackError)
 
 
 # PLAYBACK

@@ -352,6 +352,14 @@ def csv_text(header, rows, footer):
     return stream.getvalue() + f"# {footer}\n"
 
 
+def copy_built(entries, missing, error):
+    """Copy each built output to its committed path, [(corner, built, committed)], and return
+    [(corner, committed)]. Nothing is copied while missing names a file not built; error is raised then."""
+    if missing:
+        raise error("; ".join(missing))
+    return [(name, write_output(committed, Path(built).read_text())) for name, built, committed in entries]
+
+
 def write_output(file, content, check_first=None):
     """Write a build output whole, or leave the file as it was.
 

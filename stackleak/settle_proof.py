@@ -579,8 +579,6 @@ def missing_reports(corner_names):
 
 def update_reports(corner_names):
     """Copy each corner's built settling report and CSV to reports/."""
-    missing = missing_reports(corner_names)
-    if missing:
-        raise SettleProofError("; ".join(missing))
-    return [(name, results.write_output(committed, built.read_text())) for name in corner_names
-            for built, committed in zip(report_paths(name), committed_paths(name))]
+    return results.copy_built([(name, built, committed) for name in corner_names
+                               for built, committed in zip(report_paths(name), committed_paths(name))],
+                              missing_reports(corner_names), SettleProofError)
