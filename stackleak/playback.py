@@ -59,10 +59,6 @@ def module_name(cell):
     return f"play_{cell}"
 
 
-def signal_pins(ports):
-    return [pin for pin in ports.pins if pin not in proof.RAILS]
-
-
 def ports_of(cell, names):
     """[(port, declaration range or "")] for pin names, where bits such as a[3] to a[0] form one bus."""
     declared = []
