@@ -22,7 +22,7 @@ print(" ".join(project["dependencies"] + project["optional-dependencies"]["test"
 endef
 export REQUIREMENTS
 
-.PHONY: venv tables solve settle block lib lib-update proof proof-states playback kit report-update scale \
+.PHONY: venv tables solve settle block lib lib-update proof proof-states playback kit report-update scale table-study \
 	scale-update proof-block test clean
 
 venv: $(VENV)/.installed
@@ -57,12 +57,16 @@ proof: venv
 # The leakage report comes from lib and the proof reports from proof, which reads the results
 # that lib and settle write, so they run in turn under make -j as well.
 .NOTPARALLEL: report-update
-report-update: lib settle proof
+report-update: lib settle proof table-study
 	$(PYTHON) -m stackleak.cli report-update $(corner_arg)
 
 # The block proof alone, the command of the pin_order_reversed fault
 proof-block: venv
 	$(PYTHON) -m stackleak.cli proof-block $(corner_arg) -j $(JOBS) --vectors $(VECTORS)
+
+# Each table against a dense ngspice sweep of 2,000 random points, for one NMOS and one PMOS type
+table-study: venv
+	$(PYTHON) -m stackleak.cli table-study $(corner_arg)
 
 # The search on 16- and 32-bit comparators, a measurement of about a quarter of an hour on one core
 scale: block

@@ -6,7 +6,7 @@ import time
 import traceback
 
 from . import (block, block_proof, config, kit, leakage, liberty, netlist, playback, proof, results, scale, search,
-               settle, settle_proof, split, stack, tables, waveform)
+               settle, settle_proof, split, stack, table_study, tables, waveform)
 from .ngspice import SpiceError
 
 PASS, MISS, ERROR = 0, 1, 2
@@ -192,13 +192,20 @@ def cmd_kit(args):
     return max(kit.compare(corner.name, args.command_line, own=[block.NAME]) for corner, _ in _corners(args))
 
 
+def cmd_table_study(args):
+    cmd_tables(args)
+    for corner, _ in _corners(args):
+        table_study.run(corner, args.command_line)
+    return PASS
+
+
 def cmd_report_update(args):
     names = [corner.name for corner, _ in _corners(args)]
     missing = (settle_proof.missing_reports(names) + kit.missing_reports(names) + playback.missing_reports(names)
-               + block_proof.missing_reports(names))
+               + block_proof.missing_reports(names) + table_study.missing_reports(names))
     copied = leakage.update_reports(names, missing)
     copied += settle_proof.update_reports(names) + kit.update_reports(names) + playback.update_reports(names)
-    copied += block_proof.update_reports(names)
+    copied += block_proof.update_reports(names) + table_study.update_reports(names)
     for name, path in copied:
         print(f"report-update {name}: refreshed {path}")
     return PASS
@@ -227,7 +234,8 @@ def parser():
              ("lib", cmd_lib),
              ("lib-update", cmd_lib_update), ("proof", cmd_proof), ("proof-states", cmd_proof_states),
              ("playback", cmd_playback), ("kit", cmd_kit), ("report-update", cmd_report_update),
-             ("scale", cmd_scale), ("scale-update", cmd_scale_update), ("proof-block", cmd_proof_block))
+             ("scale", cmd_scale), ("scale-update", cmd_scale_update), ("proof-block", cmd_proof_block),
+             ("table-study", cmd_table_study))
     for name, func in steps:
         step = sub.add_parser(name)
         step.add_argument("--corner", help="one corner of stackleak.toml (default: every characterised corner)")

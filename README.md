@@ -57,7 +57,8 @@ Both create `.venv` with the pinned packages of `pyproject.toml` on first use. W
 | `make playback` | OpenSTA plays every state of the built library against the ngspice states of the last proof, the command of the `inverted_when` fault |
 | `make kit` | the comparison of the built library with the kit's shipped leakage |
 | `make lib-update` | `make lib`, then copies the Liberty to `lib/` |
-| `make report-update` | `make lib`, `make settle` and `make proof`, then copies the proof, leakage, settling, playback, kit and comparator reports to `reports/` |
+| `make report-update` | `make lib`, `make settle`, `make proof` and `make table-study`, then copies the proof, leakage, settling, playback, kit, comparator and off-grid study reports to `reports/` |
+| `make table-study` | tables, then each table of one NMOS and one PMOS type (those of sg13g2_nand3_1) against an ngspice sweep of 2,000 random points, report under `build/reports/` |
 | `make scale` | `make block`, then the search on the comparator at 16 and 32 bits (16 minutes of CPU at 4d8631f, with the random search) |
 | `make scale-update` | `make scale`, then copies its report to `reports/` |
 | `make test` | tables, then pytest |
