@@ -13,6 +13,11 @@ corner_arg = $(if $(CORNER),--corner $(CORNER))
 # Progress lines must reach a pipe (CI, tee) as they are printed.
 export PYTHONUNBUFFERED = 1
 
+# One thread a process, because the pools already run a process a core and BLAS threads in each
+# worker would only contend for the same cores.
+export OMP_NUM_THREADS = 1
+export OPENBLAS_NUM_THREADS = 1
+
 # The venv holds only the pinned packages. The project runs from its own folder, so a patched
 # copy of it (a signoff fault) never imports the original sources.
 define REQUIREMENTS

@@ -11,12 +11,12 @@
 
 * INDEX SOURCES
 * ngspice steps a dc sweep only uniformly, so the sweep runs over point indices and each
-* B-source maps its index onto the non-uniform voltage axis. In the diagonal run the drain
+* B-source maps its index onto the non-uniform voltage axis. In the diagonal band the drain
 * follows the source at a small offset instead.
 vxd xd 0 0
 vxs xs 0 0
 bd dd 0 v=@DRAIN_VOLTAGE@
-bs ss 0 v=pwl(v(xs), @SOURCE_PWL@)
+bs ss 0 v=@SOURCE_VOLTAGE@
 
 * TERMINALS
 * Each zero-volt source carries the current into its device terminal.
@@ -31,10 +31,34 @@ vbody bb 0 @BODY@
 XD d g s b @MODEL@ @PARAMS@
 
 .control
+* The band, the diagonal and the charge sub-grid are circuits of their own, loaded into this
+* session by source, because a drain source that could switch between them and the grid would
+* leave Vd and Vs of the grid up to 2 ulp apart, where PSP gives a channel current that the grid
+* has not. Each plot is freed once written, which holds the session to about 20 MiB.
 set num_threads=1
 set filetype=binary
-save @SAVE@
-@GATE_STEPS@
+
+* GRID
+save @GRID_SAVE@
+@GRID_STEPS@
+
+* DIAGONAL BAND
+source @BAND_CIRCUIT@
+delete all
+save @BAND_SAVE@
+@BAND_STEPS@
+
+* DIAGONAL
+source @DIAGONAL_CIRCUIT@
+delete all
+save @DIAGONAL_SAVE@
+@DIAGONAL_STEPS@
+
+* CHARGE SUB-GRID
+source @CHARGE_CIRCUIT@
+delete all
+save @CHARGE_SAVE@
+@CHARGE_STEPS@
 quit
 .endc
 

@@ -77,13 +77,16 @@ def error_lines(log_text):
     return found
 
 
-def run_deck(deck_text, run_dir, outputs=(), label="ngspice run", min_bytes=1):
+def run_deck(deck_text, run_dir, outputs=(), label="ngspice run", min_bytes=1, files=None):
     """Run one deck in its own folder and return the folder.
 
-    Every listed output must exist with at least min_bytes. A non-zero exit, an error line
-    in the log or a missing output raises SpiceError naming the run and the folder.
+    files maps further file names to the text they hold, such as circuits that the deck loads
+    by source. Every listed output must exist with at least min_bytes. A non-zero exit, an
+    error line in the log or a missing output raises SpiceError naming the run and the folder.
     """
     run_dir = prepare_run(run_dir)
+    for name, text in (files or {}).items():
+        (run_dir / name).write_text(text)
     deck = run_dir / "deck.sp"
     deck.write_text(deck_text)
     log = run_dir / "ngspice.log"

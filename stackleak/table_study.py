@@ -84,7 +84,8 @@ def read_points(path, dtype, points, label):
                              f"{points[row, column]:.9g} V was asked")
     # PSP's own terminal currents at the applied point, because the source currents hold the solver's
     # residual of up to abstol (5e-16 A), which is half the current floor.
-    _, caps, _, psp = tables.real_frame(vectors, dtype.polarity, label)
+    _, _, psp = tables.real_frame(vectors, dtype.polarity, label)
+    caps = tables.real_caps(vectors, vectors["sdint"] < 0)
     terminals = psp + tables.CHANNEL_SHUNT * (points[:, 0] - points[:, 2])[:, None] * tables.SHUNT_SIGN
     return terminals, tables.charge_matrix(caps)
 

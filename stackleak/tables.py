@@ -19,7 +19,7 @@ from .ngspice import SpiceError, check_log, parallel, read_raw, render, run_deck
 from .results import MECHANISMS
 
 TEMPLATE = ROOT / "decks" / "device_sweep.sp"
-FORMAT = 4                          # bump when the stored arrays change meaning
+FORMAT = 5                          # bump when the stored arrays change meaning
 
 BOLTZMANN = 8.617333262e-5          # k/q, V/K
 FEMTOAMP = 1e-15
@@ -45,14 +45,26 @@ BAND_SAMPLE_POINTS = 128
 SAMPLE_SEED = 6
 POINT_RTOL = 1e-9                   # of a part, or of a terminal's summed part magnitudes
 POINT_ATOL = 1e-27
-PACK_LEVEL = 6
+PACK_LEVEL = 1
+# Coefficients are rounded before they are checked against the grid and stored, so every check
+# reads the stored ones. The coefficients of a current form are rounded to whole multiples of
+# 2^-CURRENT_BITS of the power of two above their largest magnitude. That moves a form by at most
+# 2^-61 of its scale and a junction current by at most 5.2e-29 A on its 3e-11 A asinh scale, about a
+# twentieth of the point check's floor. Rounding the mantissa of each coefficient instead (to 44
+# bits) missed that floor where a junction current passes zero, because there the form is a
+# difference of coefficients near 0.1. The charge keeps 23 bits of mantissa (float32), far below
+# its 0.5 %.
+CURRENT_BITS = 60
+CHARGE_BITS = 23
 
 # AXES
 OVERSHOOT = 0.6                     # drain and source beyond each rail, V
 RAIL_BAND = 0.15
-FINE_STEP = 0.005
-MID_STEP = 0.025
-OUTER_STEP = 0.025
+FINE_STEP = 0.01
+MID_STEP = 0.05
+OUTER_STEP = 0.025                  # up to OUTER_BAND past each rail
+OUTER_BAND = 0.6
+FAR_STEP = 0.05                     # from OUTER_BAND past each rail to the axis end
 GATE_OVERSHOOT = 0.3
 GATE_STEP = 0.05
 DIAGONAL_OFFSET = 1e-6              # V, drain above source where the diagonal is measured
@@ -75,8 +87,8 @@ CHARGE_OFFSETS = tuple(offset for offset in BAND_OFFSETS if offset == DIAGONAL_O
 TERMINALS = ("drain", "gate", "source", "body")
 SOURCES = ("i(vd)", "i(vg)", "i(vs)", "i(vb)")
 NODES = ("v(d)", "v(g)", "v(s)")
-CAPS = ("cgg", "cgd", "cgs", "cgb", "cdg", "cdd", "cds", "cdb", "csg", "csd", "css", "csb",
-        "cbg", "cbd", "cbs", "cbb", "cgsol", "cgdol", "cjs", "cjd")
+# the capacitances that the charge matrix of the drain, gate and source reads
+CAPS = ("cgg", "cgd", "cgs", "cdg", "cdd", "cds", "csg", "csd", "css", "cgsol", "cgdol", "cjs", "cjd")
 PSP_TERMINALS = ("ide", "ige", "ise", "ibe")
 # dQ/dV of drain, gate and source charge on drain, gate and source voltage, row by row
 CHARGE_ENTRIES = tuple(f"{row}{column}" for row in "dgs" for column in "dgs")
@@ -93,8 +105,7 @@ REPORTED = MECHANISMS
 
 # PSP works in its own frame, with drain and source exchanged when sdint is -1.
 SWAPPED_CURRENTS = (("igs", "igd"), ("igcs", "igcd"), ("ijs", "ijd"), ("igisl", "igidl"))
-SWAPPED_CAPS = (("cgs", "cgd"), ("css", "cdd"), ("csg", "cdg"), ("csd", "cds"), ("csb", "cdb"),
-                ("cbs", "cbd"), ("cgsol", "cgdol"), ("cjs", "cjd"))
+SWAPPED_CAPS = (("cgs", "cgd"), ("css", "cdd"), ("csg", "cdg"), ("csd", "cds"), ("cgsol", "cgdol"), ("cjs", "cjd"))
 
 
 def _combine():
@@ -145,12 +156,13 @@ def channel_axis(vdd):
     """Drain and source voltages: fine near each rail, coarse between and beyond."""
     if vdd <= 2 * RAIL_BAND:
         raise TableError(f"VDD {vdd} V leaves no room between the two {RAIL_BAND} V rail bands")
-    segments = ((-OVERSHOOT, 0.0, OUTER_STEP), (0.0, RAIL_BAND, FINE_STEP),
+    segments = ((-OVERSHOOT, -OUTER_BAND, FAR_STEP), (-OUTER_BAND, 0.0, OUTER_STEP), (0.0, RAIL_BAND, FINE_STEP),
                 (RAIL_BAND, vdd - RAIL_BAND, MID_STEP), (vdd - RAIL_BAND, vdd, FINE_STEP),
-                (vdd, vdd + OVERSHOOT, OUTER_STEP))
+                (vdd, vdd + OUTER_BAND, OUTER_STEP), (vdd + OUTER_BAND, vdd + OVERSHOOT, FAR_STEP))
     points = []
     for start, stop, step in segments:
-        points += _segment(start, stop, step)
+        if stop > start:
+            points += _segment(start, stop, step)
     points.append(round(vdd + OVERSHOOT, 12))
     return np.array(points)
 
@@ -191,52 +203,95 @@ def band_name(index):
     return f"band{index}.raw"
 
 
-def band_folder(run_dir):
-    return Path(run_dir).with_name(Path(run_dir).name + "_band")
+def charge_name(index):
+    return f"charge{index}.raw"
 
 
-def _gate_step(index, voltage, last, band=False):
+def diagonal_name(index):
+    return f"diagonal{index}.raw"
+
+
+BAND_CIRCUIT = "band.cir"
+DIAGONAL_CIRCUIT = "diagonal.cir"
+CHARGE_CIRCUIT = "charge.cir"
+# Saved at every point of each sweep. The grid leaves out the capacitances, which cost a third of
+# its time and come from the charge sub-grid.
+GRID_VECTORS = NODES + SOURCES + tuple(name for name in PSP_VALUES if name not in CAPS)
+BAND_VECTORS = NODES + ("ids", "sdint") + CAPS
+DIAGONAL_VECTORS = NODES + ("ids", "sdint")
+CHARGE_VECTORS = NODES + ("sdint",) + CAPS
+
+
+def _save(dtype, names):
+    instance = instance_name(dtype)
+    return " ".join(name if name.startswith(("v(", "i(")) else f"@{instance}[{name}]" for name in names)
+
+
+def _gate_steps(gate, sweep, name):
     # one literal per step, because the control language reads "-0.3 -0.25" as a difference
-    if band:
-        return (f"alter vgate dc = {float(voltage)!r}\n"
-                f"dc vxs 0 {last} 1 vxd 0 {len(BAND_OFFSETS) - 1} 1\n"
-                f"write {band_name(index)}")
-    return (f"alter vgate dc = {float(voltage)!r}\n"
-            f"dc vxd 0 {last} 1 vxs 0 {last} 1\n"
-            f"write {raw_name(index)}")
+    return "\n".join(f"alter vgate dc = {float(voltage)!r}\n{sweep}\nwrite {name(k)}\ndestroy all"
+                     for k, voltage in enumerate(gate))
 
 
-def render_sweep(dtype, corner, axes, template_path=TEMPLATE, band=False):
-    """The grid sweep, or with band set the run with the drain at BAND_OFFSETS from the source.
+def _circuit(deck):
+    """The deck without its control block, for a circuit that the session loads by source."""
+    head, _, rest = deck.partition("\n.control\n")
+    _, _, tail = rest.partition("\n.endc\n")
+    if not tail:
+        raise TableError("the sweep template has no .control block ending in .endc")
+    return head + "\n" + tail
 
-    The band has a deck of its own, because a drain source that can switch to it leaves Vd and
-    Vs of the grid up to 2 ulp apart, where PSP gives a channel current that the grid has not.
+
+def render_sweep(dtype, corner, axes, template_path=TEMPLATE):
+    """The one ngspice session of a type: {file name: text}, the deck first.
+
+    The session sweeps the grid, then the band with the drain at BAND_OFFSETS from the source,
+    then the channel next to the diagonal at every source point, then the charge sub-grid, each
+    over every gate point. The band and the charge sub-grid take the charge sub-grid's source points.
     """
     if not template_path.is_file():
         raise TableError(f"{template_path}: sweep template is missing")
     drain, gate, source = axes
     if len(drain) != len(source):
         raise TableError(f"{dtype.key}: drain and source axes differ in length")
-    instance = instance_name(dtype)
-    save = list(NODES) + list(SOURCES) + [f"@{instance}[{name}]" for name in PSP_VALUES]
-    last = len(drain) - 1
-    drain_voltage = (f"pwl(v(xs), {_pwl(source)}) + pwl(v(xd), {_pwl(BAND_OFFSETS)})" if band
-                     else f"pwl(v(xd), {_pwl(drain)})")
+    index = charge_axes(axes)
+    charge_drain, charge_source = drain[index[0]], source[index[2]]
+    last, charge_last = len(drain) - 1, len(charge_drain) - 1
+    diagonal = f"{DIAGONAL_OFFSET!r}"
     fields = {
         "KEY": dtype.key,
         "CORNER": corner.name,
         "MODELS": corner.models,
         "TEMP": f"{corner.temp:g}",
-        "DRAIN_VOLTAGE": drain_voltage,
-        "SOURCE_PWL": _pwl(source),
         "GATE_START": f"{float(gate[0])!r}",
         "BODY": "0" if dtype.polarity > 0 else f"{corner.vdd!r}",
         "MODEL": dtype.model,
         "PARAMS": dtype.instance_params(),
-        "SAVE": " ".join(save),
-        "GATE_STEPS": "\n".join(_gate_step(k, v, last, band) for k, v in enumerate(gate)),
+        "BAND_CIRCUIT": BAND_CIRCUIT,
+        "DIAGONAL_CIRCUIT": DIAGONAL_CIRCUIT,
+        "CHARGE_CIRCUIT": CHARGE_CIRCUIT,
+        "GRID_SAVE": _save(dtype, GRID_VECTORS),
+        "BAND_SAVE": _save(dtype, BAND_VECTORS),
+        "DIAGONAL_SAVE": _save(dtype, DIAGONAL_VECTORS),
+        "CHARGE_SAVE": _save(dtype, CHARGE_VECTORS),
+        "GRID_STEPS": _gate_steps(gate, f"dc vxd 0 {last} 1 vxs 0 {last} 1", raw_name),
+        "BAND_STEPS": _gate_steps(gate, f"dc vxs 0 {charge_last} 1 vxd 0 {len(BAND_OFFSETS) - 1} 1", band_name),
+        "DIAGONAL_STEPS": _gate_steps(gate, f"dc vxs 0 {last} 1", diagonal_name),
+        "CHARGE_STEPS": _gate_steps(gate, f"dc vxd 0 {charge_last} 1 vxs 0 {charge_last} 1", charge_name),
     }
-    return render(template_path.read_text(), fields, template_path)
+    sources = {
+        "deck.sp": (f"pwl(v(xd), {_pwl(drain)})", f"pwl(v(xs), {_pwl(source)})"),
+        BAND_CIRCUIT: (f"pwl(v(xs), {_pwl(charge_source)}) + pwl(v(xd), {_pwl(BAND_OFFSETS)})",
+                       f"pwl(v(xs), {_pwl(charge_source)})"),
+        DIAGONAL_CIRCUIT: (f"pwl(v(xs), {_pwl(source)}) + {diagonal}", f"pwl(v(xs), {_pwl(source)})"),
+        CHARGE_CIRCUIT: (f"pwl(v(xd), {_pwl(charge_drain)})", f"pwl(v(xs), {_pwl(charge_source)})"),
+    }
+    files = {}
+    for name, (drain_voltage, source_voltage) in sources.items():
+        text = render(template_path.read_text(), {**fields, "DRAIN_VOLTAGE": drain_voltage,
+                                                  "SOURCE_VOLTAGE": source_voltage}, template_path)
+        files[name] = text if name == "deck.sp" else _circuit(text)
+    return files
 
 
 def code_hash(corner, axes, template_path=TEMPLATE):
@@ -247,15 +302,14 @@ def code_hash(corner, axes, template_path=TEMPLATE):
     digest.update(f"format {FORMAT}\n".encode())
     digest.update(template_path.read_bytes())
     # The fitted forms are part of what a table means, so their code and scales enter the hash.
-    for form in (channel_quotient, channel_form, current_form, fit_splines, charge_matrix, sub_axis, fit_charge,
-                 band_forms, band_window, fit_band, charge_on_grid,
-                 stored_parts, part_currents, pack):
+    for form in (channel_quotient, channel_form, current_form, fit_splines, quantize, round_mantissa, charge_matrix, sub_axis,
+                 fit_charge, band_forms, band_window, fit_band, charge_on_grid, stored_parts, part_currents, pack):
         digest.update(inspect.getsource(form).encode())
-    digest.update(f"{PARTS} {STORED} {CHARGE_ENTRIES}\n".encode())
+    digest.update(f"{PARTS} {STORED} {CHARGE_ENTRIES} {CURRENT_BITS} {CHARGE_BITS}\n".encode())
     digest.update(f"{DIAGONAL_OFFSET!r} {CHARGE_SPACING!r} {BAND_OFFSETS!r} {BAND_FULL!r} {BAND_EDGE!r} "
                   f"{CHARGE_OFFSETS!r}\n".encode())
     digest.update(np.ascontiguousarray(FORM_SCALES, dtype="<f8").tobytes())
-    digest.update(f"{corner.name} {corner.models} {corner.vdd!r} {corner.temp!r}\n".encode())
+    digest.update(f"{corner.name} {corner.models} {corner.vdd!r} {corner.temp!r} {BAND_VECTORS} {CHARGE_VECTORS}\n".encode())
     for axis in axes:
         digest.update(np.ascontiguousarray(axis, dtype="<f8").tobytes())
     return digest.hexdigest()[:16]
@@ -269,8 +323,9 @@ def corner_folder(corner):
     return build_dir() / "tables" / corner.name
 
 
-def table_path(dtype, corner):
-    return corner_folder(corner) / code_hash(corner, corner_axes(corner)) / f"{type_hash(dtype)}.npz"
+def table_path(dtype, corner, axes=None):
+    axes = corner_axes(corner) if axes is None else axes
+    return corner_folder(corner) / code_hash(corner, axes) / f"{type_hash(dtype)}.npz"
 
 
 def remove_stale(corner, report=None):
@@ -296,26 +351,35 @@ def _point(flat, shape):
     return tuple(int(k) for k in np.unravel_index(flat, shape))
 
 
+def session_outputs(axes):
+    return [name(k) for name in (raw_name, band_name, diagonal_name, charge_name) for k in range(len(axes[1]))]
+
+
 def run_sweep(dtype, corner, axes, run_dir, label=None):
-    """One ngspice session over the grid. Returns the grid arrays and the run's times."""
+    """The one ngspice session of a type. Returns the grid arrays, with the band and the charge
+    sub-grid under their own keys, and the session's times."""
     label = label or f"sweep of {dtype.key} at {corner.name}"
-    deck = render_sweep(dtype, corner, axes)
-    outputs = [raw_name(k) for k in range(len(axes[1]))]
+    files = render_sweep(dtype, corner, axes)
+    deck = files.pop("deck.sp")
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.perf_counter()
-    run_deck(deck, run_dir, outputs, label)
+    run_deck(deck, run_dir, session_outputs(axes), label, files=files)
     wall = time.perf_counter() - start
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     check_threads(cpu, wall, label)
-    grid = collect_sweep(run_dir, dtype, axes, label)
 
-    band_dir = band_folder(run_dir)
-    run_deck(render_sweep(dtype, corner, axes, band=True), band_dir,
-             [band_name(k) for k in range(len(axes[1]))], f"{label}, diagonal band")
-    grid["band"] = collect_band(band_dir, dtype, axes, label)
-    return grid, {"wall": wall, "cpu": cpu, "points": len(axes[0]) * len(axes[1]) * len(axes[2])}
+    grid = collect_sweep(run_dir, dtype, axes, label)
+    grid["band"] = collect_band(run_dir, dtype, axes, label)
+    grid["diagonal"] = collect_diagonal(run_dir, dtype, axes, label)
+    grid["charge"] = collect_charge(run_dir, dtype, axes, label)
+    index = charge_axes(axes)
+    points = {"grid": len(axes[0]) * len(axes[1]) * len(axes[2]),
+              "band": len(BAND_OFFSETS) * len(axes[1]) * len(index[2]),
+              "diagonal": len(axes[1]) * len(axes[2]),
+              "charge": len(index[0]) * len(axes[1]) * len(index[2])}
+    return grid, {"wall": wall, "cpu": cpu, "points": points, "rss": after.ru_maxrss}
 
 
 def check_threads(cpu, wall, label):
@@ -341,69 +405,103 @@ def read_vectors(path, dtype, wanted, label):
     return vectors
 
 
-def collect_sweep(run_dir, dtype, axes, label):
-    """Read the raw files of a finished sweep into {vector: array (drain, gate, source)}."""
+def collect_sweep(run_dir, dtype, axes, label, wanted=GRID_VECTORS, name=raw_name):
+    """Read the raw files of a finished sweep over axes into {vector: array (drain, gate, source)}."""
     run_dir = Path(run_dir)
     drain, gate, source = axes
     try:
-        check_log(run_dir, label, [raw_name(k) for k in range(len(gate))])
+        check_log(run_dir, label, [name(k) for k in range(len(gate))])
     except SpiceError as exc:
         raise TableError(str(exc)) from exc
 
-    wanted = NODES + SOURCES + PSP_VALUES
     shape = (len(source), len(drain))
-    grid = {name: np.empty((len(drain), len(gate), len(source))) for name in wanted}
+    grid = {vector: np.empty((len(drain), len(gate), len(source))) for vector in wanted}
     for k in range(len(gate)):
-        path = run_dir / raw_name(k)
+        path = run_dir / name(k)
         vectors = read_vectors(path, dtype, wanted, label)
-        for name in wanted:
-            values = vectors[name]
+        for vector in wanted:
+            values = vectors[vector]
             if values.size != shape[0] * shape[1]:
-                raise TableError(f"{label}: {path} holds {values.size} points of {name}, "
+                raise TableError(f"{label}: {path} holds {values.size} points of {vector}, "
                                  f"expected {shape[0] * shape[1]}")
-            grid[name][:, k, :] = values.reshape(shape).T
+            grid[vector][:, k, :] = values.reshape(shape).T
 
     # the B-source mapping must land exactly on the axes
     held = {"v(d)": drain[:, None, None], "v(g)": gate[None, :, None], "v(s)": source[None, None, :]}
-    for name, axis in held.items():
-        error = np.abs(grid[name] - axis)
+    for vector, axis in held.items():
+        error = np.abs(grid[vector] - axis)
         if not np.all(error <= 1e-9):
             where = _point(np.argmax(~(error <= 1e-9)), error.shape)
             value = np.broadcast_to(axis, error.shape)[where]
-            raise TableError(f"{label}: {name} is {float(grid[name][where]):.6g} V at grid point {where}, "
-                             f"where the axis holds {float(value):.6g} V")
+            raise TableError(f"{label}: {vector} is {float(grid[vector][where]):.6g} V in {name(where[1])} at grid "
+                             f"point {where}, where the axis holds {float(value):.6g} V")
     return grid
 
 
-def collect_band(run_dir, dtype, axes, label):
-    """Channel current (offset, gate, source) and charge matrix (offset, gate, source, entry) with the
-    drain at each BAND_OFFSETS above the source, on the real terminals."""
+def collect_charge(run_dir, dtype, axes, label):
+    """The charge matrix (drain, gate, source, entry) on the charge sub-grid, on the real terminals."""
+    index = charge_axes(axes)
+    sub_axes = (axes[0][index[0]], axes[1], axes[2][index[2]])
+    found = collect_sweep(run_dir, dtype, sub_axes, label, CHARGE_VECTORS, charge_name)
+    sigma = found["sdint"]
+    if not np.all((sigma == 1) | (sigma == -1)):
+        bad = _point(np.argmax((sigma != 1) & (sigma != -1)), sigma.shape)
+        raise TableError(f"{label}: sdint is {float(sigma[bad]):g} at charge point {bad}, not +1 or -1")
+    return charge_matrix(real_caps(found, sigma < 0))
+
+
+def band_axes(axes):
+    """(offset, gate, source) axes of the band sweep, on the charge sub-grid's source points."""
+    return np.array(BAND_OFFSETS), axes[1], axes[2][charge_axes(axes)[2]]
+
+
+def collect_offsets(run_dir, dtype, gate, source, offsets, name, wanted, label):
+    """Channel current (offset, gate, source) and the raw vectors of a sweep with the drain at each
+    offset above the source, on the real terminals."""
     run_dir = Path(run_dir)
-    drain, gate, source = axes
-    offsets = np.array(BAND_OFFSETS)
+    try:
+        check_log(run_dir, label, [name(k) for k in range(len(gate))])
+    except SpiceError as exc:
+        raise TableError(str(exc)) from exc
     channel = np.empty((len(offsets), len(gate), len(source)))
-    caps = np.empty((len(offsets), len(gate), len(source), len(CAPS)))
+    found = []
     shape = (len(offsets), len(source))
     for k in range(len(gate)):
-        path = run_dir / band_name(k)
-        vectors = read_vectors(path, dtype, ("v(d)", "v(g)", "v(s)", "ids", "sdint") + CAPS, label)
+        path = run_dir / name(k)
+        vectors = read_vectors(path, dtype, wanted, label)
         if any(values.size != shape[0] * shape[1] for values in vectors.values()):
-            raise TableError(f"{label}: {path} holds {vectors['ids'].size} band points, expected {shape[0] * shape[1]}")
+            raise TableError(f"{label}: {path} holds {vectors['ids'].size} points, expected {shape[0] * shape[1]}")
         vd, vs = vectors["v(d)"].reshape(shape), vectors["v(s)"].reshape(shape)
         held = (("v(s)", vs, np.broadcast_to(source, shape)), ("Vds", vd - vs, np.broadcast_to(offsets[:, None], shape)),
                 ("v(g)", vectors["v(g)"].reshape(shape), np.full(shape, gate[k])))
-        for name, found, applied in held:
-            error = np.abs(found - applied)
+        for quantity, values, applied in held:
+            error = np.abs(values - applied)
             if not np.all(error <= 1e-12 + 1e-12 * np.abs(applied)):
                 o, i = np.unravel_index(np.argmax(~(error <= 1e-12 + 1e-12 * np.abs(applied))), shape)
-                raise TableError(f"{label}: {name} is {found[o, i]:.12g} V in {path} at Vs {source[i]:g} V, offset "
+                raise TableError(f"{label}: {quantity} is {values[o, i]:.12g} V in {path} at Vs {source[i]:g} V, offset "
                                  f"{offsets[o]:g} V, where {applied[o, i]:.12g} V was applied")
         sigma = vectors["sdint"].reshape(shape)
         if not np.all((sigma == 1) | (sigma == -1)):
             raise TableError(f"{label}: sdint is not +1 or -1 in {path}")
         channel[:, k, :] = dtype.polarity * sigma * vectors["ids"].reshape(shape)
-        caps[:, k, :, :] = real_caps({name: vectors[name].reshape(shape) for name in CAPS}, sigma < 0)
+        found.append({quantity: values.reshape(shape) for quantity, values in vectors.items()})
+    return channel, found
+
+
+def collect_band(run_dir, dtype, axes, label):
+    """Channel current (offset, gate, source) and charge matrix (offset, gate, source, entry) with the
+    drain at each BAND_OFFSETS above the source, on the real terminals."""
+    offsets, gate, source = band_axes(axes)
+    channel, found = collect_offsets(run_dir, dtype, gate, source, offsets, band_name, BAND_VECTORS, label)
+    caps = np.stack([real_caps(vectors, vectors["sdint"] < 0) for vectors in found], axis=1)
     return channel, charge_matrix(caps)
+
+
+def collect_diagonal(run_dir, dtype, axes, label):
+    """The channel (source, gate) with the drain DIAGONAL_OFFSET above the source, at every source point."""
+    channel, _ = collect_offsets(run_dir, dtype, axes[1], axes[2], np.array([DIAGONAL_OFFSET]), diagonal_name,
+                                 DIAGONAL_VECTORS, label)
+    return channel[0].T
 
 
 def band_forms(channel, polarity, vt, axes, label):
@@ -415,11 +513,6 @@ def band_forms(channel, polarity, vt, axes, label):
         raise TableError(f"{label}: channel current {channel[o, j, i]:.3e} A at Vs {axes[2][i]:g} V, Vg {axes[1][j]:g} V "
                          f"and Vds {BAND_OFFSETS[o]:g} V flows against Vds")
     return np.log(quotient)
-
-
-def diagonal_of(band_channel):
-    """The channel next to the diagonal, (drain, gate) with drain index equal to source index."""
-    return band_channel[BAND_OFFSETS.index(DIAGONAL_OFFSET)].T
 
 
 def band_window(vds):
@@ -435,14 +528,14 @@ def band_window(vds):
     return weight, slope if vds > 0 else -slope
 
 
-def fit_band(band_channel, axes, polarity, vt, label):
-    """Spline of the channel form over (offset, gate, source) in the diagonal band."""
+def fit_band(band_channel, swept_axes, polarity, vt, label):
+    """Spline of the channel form over the band's (offset, gate, source) axes."""
     # The band sweep reaches up to 100 mV past the drain axis at both ends. Those points are never
     # queried, but they keep the spline near the ends as smooth as elsewhere.
-    forms = band_forms(band_channel, polarity, vt, axes, label)
-    band_axes = (np.array(BAND_OFFSETS), axes[1], axes[2])
-    band_knots, band_coefs = fit_splines(band_axes, forms[..., None])
-    on_grid = evaluate_on_grid(band_axes, band_knots, band_coefs)
+    forms = band_forms(band_channel, polarity, vt, swept_axes, label)
+    band_knots, band_coefs = fit_splines(swept_axes, forms[..., None])
+    band_coefs = quantize(band_coefs, CURRENT_BITS)
+    on_grid = evaluate_on_grid(swept_axes, band_knots, band_coefs)
     check_grid_fit(forms[..., None], on_grid, ("band",), label)
     return band_knots, band_coefs, forms
 
@@ -461,8 +554,8 @@ def real_caps(found, swap):
 def real_frame(grid, polarity, label):
     """Put PSP's values back on the real drain and source, with real current signs.
 
-    Returns the parts, the capacitances, the source currents and PSP's own terminal currents,
-    each with its quantities on the last axis.
+    Returns the parts, the source currents and PSP's own terminal currents, each with its
+    quantities on the last axis.
     """
     sigma = grid["sdint"]
     if not np.all((sigma == 1) | (sigma == -1)):
@@ -484,7 +577,6 @@ def real_frame(grid, polarity, label):
     psp = [np.where(swap, grid["ise"], grid["ide"]), grid["ige"], np.where(swap, grid["ide"], grid["ise"]),
            grid["ibe"]]
     return (np.stack([parts[name] for name in PARTS], axis=-1),
-            real_caps(grid, swap),
             np.stack([grid[name] for name in SOURCES], axis=-1),
             polarity * np.stack(psp, axis=-1))
 
@@ -586,10 +678,35 @@ def fit_splines(axes, values):
     coefs = np.asarray(values, dtype=float)
     knots = []
     for index, axis in enumerate(axes):
-        spline = make_interp_spline(axis, np.moveaxis(coefs, index, 0), k=3, axis=0)
-        coefs = np.moveaxis(spline.c, 0, index)
-        knots.append(np.asarray(spline.t))
+        # One inverse of the small collocation matrix serves every line along this axis.
+        knot = np.asarray(make_interp_spline(axis, np.zeros(len(axis)), k=3).t)
+        inverse = np.linalg.inv(BSpline.design_matrix(axis, knot, 3).toarray())
+        coefs = np.moveaxis(np.tensordot(inverse, coefs, axes=(1, index)), 0, index)
+        knots.append(knot)
     return knots, np.ascontiguousarray(coefs)
+
+
+def quantize(coefs, bits):
+    """Coefficients (..., quantity) rounded to whole multiples of 2^-bits of the power of two above each
+    quantity's largest magnitude. The steps are powers of two, so the rounding is exact."""
+    coefs = np.asarray(coefs, dtype=float)
+    largest = np.max(np.abs(coefs.reshape(-1, coefs.shape[-1])), axis=0)
+    _, exponent = np.frexp(np.where(largest > 0, largest, 1.0))
+    step = np.ldexp(1.0, exponent - bits)
+    return np.round(coefs / step) * step
+
+
+def round_mantissa(array, bits):
+    """array with each finite value rounded to the nearest of bits mantissa bits, as a new C-ordered array."""
+    if not 1 <= bits <= 52:
+        raise TableError(f"a float64 holds 1 to 52 mantissa bits, not {bits}")
+    words = np.ascontiguousarray(array, dtype="<f8").view("<u8").copy()
+    if bits < 52:
+        drop = 52 - bits
+        finite = np.isfinite(words.view("<f8"))
+        rounded = (words + np.uint64(1 << (drop - 1))) & ~np.uint64((1 << drop) - 1)
+        words = np.where(finite, rounded, words)
+    return words.view("<f8").astype(float)
 
 
 def evaluate_on_grid(axes, knots, coefs):
@@ -649,6 +766,7 @@ def fit_table(parts, diagonal, axes, polarity, vt, label):
     forms[..., 0] = channel_form(merged[..., 0], diagonal, axes, polarity, vt, label)
     forms[..., 1:] = current_form(merged[..., 1:])
     knots, coefs = fit_splines(axes, forms)
+    coefs = quantize(coefs, CURRENT_BITS)
     on_grid = evaluate_on_grid(axes, knots, coefs)
     return knots, coefs, check_grid_fit(forms, on_grid, STORED, label), on_grid
 
@@ -691,39 +809,42 @@ def charge_axes(axes):
     return [sub_axis(axis) for axis in axes]
 
 
-def fit_charge(caps, band_matrix, axes, label):
-    """Splines of the charge matrix on the sub-grid and in its band, checked at every sweep point.
+def fit_charge(matrix, band_matrix, axes, label):
+    """Splines of the charge matrix on the sub-grid and in its band, checked at every sub-grid point.
 
+    matrix is the charge sub-grid's sweep and band_matrix the band's, both on the sub-grid's source points.
     Returns (sub-grid axes, knots, coefficients), (band axes, knots, coefficients) and the worst
     error over the row scale.
     """
-    matrix = charge_matrix(caps)
     index = charge_axes(axes)
     sub_axes = [axis[picked] for axis, picked in zip(axes, index)]
-    knots, coefs = fit_splines(sub_axes, matrix[np.ix_(*index)])
+    knots, coefs = fit_splines(sub_axes, matrix)
+    coefs = round_mantissa(coefs, CHARGE_BITS)
     offsets = [BAND_OFFSETS.index(offset) for offset in CHARGE_OFFSETS]
-    band_axes = (np.array(CHARGE_OFFSETS), axes[1], sub_axes[2])
-    band_knots, band_coefs = fit_splines(band_axes, band_matrix[np.ix_(offsets, range(len(axes[1])), index[2])])
-    on_grid = charge_on_grid(axes, (sub_axes, knots, coefs), (band_axes, band_knots, band_coefs))
-    worst = check_charge(matrix, on_grid, axes, label)
-    return (sub_axes, knots, coefs), (band_axes, band_knots, band_coefs), worst
+    near_axes = (np.array(CHARGE_OFFSETS), axes[1], sub_axes[2])
+    band_knots, band_coefs = fit_splines(near_axes, band_matrix[offsets])
+    band_coefs = round_mantissa(band_coefs, CHARGE_BITS)
+    on_grid = charge_on_grid(sub_axes, (sub_axes, knots, coefs), (near_axes, band_knots, band_coefs))
+    worst = check_charge(matrix, on_grid, sub_axes, label)
+    return (sub_axes, knots, coefs), (near_axes, band_knots, band_coefs), worst
 
 
 def charge_on_grid(axes, grid, band):
-    """The charge splines at every sweep point, the band blended in as DeviceTable.capacitance does."""
+    """The charge splines at every point of axes, the band blended in as DeviceTable.capacitance does."""
     found = evaluate_on_grid(axes, grid[1], grid[2])
-    band_axes, band_knots, band_coefs = band
+    near_axes, band_knots, band_coefs = band
+    vds = axes[0][:, None] - axes[2][None, :]
+    weights = np.vectorize(lambda value: band_window(value)[0], otypes=[float])(vds)
+    drain, source = np.nonzero(weights)
+    if not len(drain):
+        return found
+    offset = BSpline.design_matrix(vds[drain, source], band_knots[0], 3).toarray()
+    across = BSpline.design_matrix(axes[2][source], band_knots[2], 3).toarray()
     gate_matrix = BSpline.design_matrix(axes[1], band_knots[1], 3).toarray()
     along_gate = np.tensordot(gate_matrix, band_coefs, axes=(1, 1))        # (gate, offset coef, source coef, entry)
-    for i, vd in enumerate(axes[0]):
-        for k, vs in enumerate(axes[2]):
-            weight, _ = band_window(vd - vs)
-            if weight == 0.0:
-                continue
-            offset = BSpline.design_matrix([vd - vs], band_knots[0], 3).toarray()[0]
-            source = BSpline.design_matrix([vs], band_knots[2], 3).toarray()[0]
-            near = np.einsum("a,gace,c->ge", offset, along_gate, source)
-            found[i, :, k] += weight * (near - found[i, :, k])
+    near = np.einsum("pa,gace,pc->pge", offset, along_gate, across, optimize=True)
+    weight = weights[drain, source][:, None, None]
+    found[drain, :, source] += weight * (near - found[drain, :, source])
     return found
 
 
@@ -733,6 +854,61 @@ def check_charge(matrix, rebuilt, axes, label):
     entries = len(CHARGE_ENTRIES)
     return check_charge_points(matrix.reshape(-1, entries), rebuilt.reshape(-1, entries), points, label) \
         * CHARGE_TOLERANCE
+
+
+def basis_rows(knots, values):
+    """First coefficient index (points,) and the four cubic B-spline values (points, 4) at each value."""
+    knots = np.asarray(knots, dtype=float)
+    values = np.asarray(values, dtype=float)
+    count = len(knots) - 4
+    m = np.clip(np.searchsorted(knots, values, side="right") - 1, 3, count - 1)
+    basis = np.zeros((len(values), 4))
+    basis[:, 0] = 1.0
+    left = np.zeros((len(values), 4))
+    right = np.zeros((len(values), 4))
+    for j in range(1, 4):
+        left[:, j] = values - knots[m + 1 - j]
+        right[:, j] = knots[m + j] - values
+        saved = np.zeros(len(values))
+        for r in range(j):
+            temp = basis[:, r] / (right[:, r + 1] + left[:, j - r])
+            basis[:, r] = saved + right[:, r + 1] * temp
+            saved = left[:, j - r] * temp
+        basis[:, j] = saved
+    return m - 3, basis
+
+
+def evaluate_points(knots, coefs, points, chunk=4096):
+    """Tensor spline values (points, quantities) at points (points, 3), in chunks to bound memory."""
+    points = np.asarray(points, dtype=float)
+    found = np.empty((len(points), coefs.shape[-1]))
+    local = np.arange(4)
+    for first in range(0, len(points), chunk):
+        block = points[first:first + chunk]
+        rows = [basis_rows(knot, block[:, axis]) for axis, knot in enumerate(knots)]
+        (a, wa), (b, wb), (c, wc) = rows
+        gathered = coefs[(a[:, None] + local)[:, :, None, None], (b[:, None] + local)[:, None, :, None],
+                         (c[:, None] + local)[:, None, None, :]]
+        found[first:first + chunk] = np.einsum("pi,pj,pk,pijke->pe", wa, wb, wc, gathered, optimize=True)
+    return found
+
+
+def check_charge_band(band_matrix, axes, charge, charge_band, label):
+    """The blended charge splines against the band sweep at every band point inside the drain axis.
+
+    The band's own spline holds only some offsets and the sub-grid's source points, so this is
+    where it is checked between them.
+    """
+    offsets, gate, source = np.meshgrid(*band_axes(axes), indexing="ij")
+    points = np.stack([source + offsets, gate, source], axis=-1).reshape(-1, 3)
+    matrices = band_matrix.reshape(-1, len(CHARGE_ENTRIES))
+    inside = (points[:, 0] >= axes[0][0]) & (points[:, 0] <= axes[0][-1])
+    points, matrices = points[inside], matrices[inside]
+    found = evaluate_points(charge[1], charge[2], points)
+    vds = points[:, 0] - points[:, 2]
+    weight = np.vectorize(lambda value: band_window(value)[0], otypes=[float])(vds)[:, None]
+    near = evaluate_points(charge_band[1], charge_band[2], np.column_stack([vds, points[:, 1:]]))
+    return check_charge_points(matrices, found + weight * (near - found), points, label)
 
 
 def check_charge_points(matrices, rebuilt, points, label):
@@ -753,12 +929,13 @@ def check_charge_points(matrices, rebuilt, points, label):
 # PACKING
 
 def pack(array):
-    """Lossless store of a float64 array: each word XORed with its neighbour on the last axis,
-    byte planes apart, then deflated. Smooth coefficients share their high bytes, which then
-    compress where raw doubles hardly do."""
+    """Lossless store of a float64 array: each 64-bit word less its neighbour on the last axis
+    (modulo 2^64), byte planes apart, then deflated. Neighbouring coefficients of a smooth form
+    differ in their low bytes only, which leaves the high planes nearly all zero, and a rounded
+    mantissa leaves the lowest planes zero."""
     words = np.ascontiguousarray(array, dtype="<f8").view("<u8")
     delta = words.copy()
-    delta[..., 1:] ^= words[..., :-1]
+    delta[..., 1:] -= words[..., :-1]
     planes = np.ascontiguousarray(delta.view(np.uint8).reshape(-1, 8).T)
     return np.frombuffer(zlib.compress(planes.tobytes(), PACK_LEVEL), dtype=np.uint8)
 
@@ -775,11 +952,11 @@ def unpack(packed, shape, label):
                          f"for shape {shape}")
     planes = np.frombuffer(data, dtype=np.uint8).reshape(8, count)
     delta = np.ascontiguousarray(planes.T).view("<u8").reshape(shape)
-    return np.bitwise_xor.accumulate(delta, axis=-1).view("<f8").astype(float)
+    return np.cumsum(delta, axis=-1, dtype="<u8").view("<f8").astype(float)
 
 
 def pack_coefs(coefs):
-    """Quantity-major, so the XOR runs along the source axis of one quantity."""
+    """Quantity-major, so the difference runs along the source axis of one quantity."""
     return pack(np.moveaxis(coefs, -1, 0))
 
 
@@ -849,8 +1026,10 @@ def check_sample(table, index, parts, label):
 
 
 def check_charge_sample(table, index, matrices, label):
-    """The stored charge spline against the sweep at the sample points, in the build's bound."""
-    points = np.array([[table.axes[axis][i] for axis, i in enumerate(row)] for row in index])
+    """The stored charge spline against the charge sweep at the sample points of its sub-grid, in the
+    build's bound."""
+    axes = table.charge_spline.axes
+    points = np.array([[axes[axis][i] for axis, i in enumerate(row)] for row in index])
     ours = np.array([table.capacitance(*point).ravel() for point in points])
     return check_charge_points(matrices, ours, points, label)
 
@@ -866,59 +1045,59 @@ def progress(text):
     print(text, flush=True)
 
 
-def build_table(dtype, corner, position="1/1", report=progress):
-    """Sweep one device type, check it, fit its splines and store it. Returns (path, summary line)."""
+def build_table(dtype, corner, position="1/1", report=progress, axes=None):
+    """Sweep one device type in one ngspice session, check it, fit its splines and store it.
+
+    Returns (path, summary line). axes default to the corner's.
+    """
     label = f"table {dtype.key} at {corner.name}"
     short = f"table {position} {corner.name} {dtype.label}"
-    axes = corner_axes(corner)
-    path = table_path(dtype, corner)
+    axes = corner_axes(corner) if axes is None else axes
+    path = table_path(dtype, corner, axes)
     vt = thermal_voltage(corner)
     run_dir = build_dir() / "runs" / "tables" / corner.name / path.stem
 
-    points = len(axes[0]) * len(axes[1]) * len(axes[2])
-    report(f"{short}: sweeping {points:,} points")
+    report(f"{short}: sweeping {len(axes[0]) * len(axes[1]) * len(axes[2]):,} grid points")
     grid, timing = run_sweep(dtype, corner, axes, run_dir, label)
-    start = time.perf_counter()
-    parts, caps, terminals, psp_terminals = real_frame(grid, dtype.polarity, label)
+    start = time.process_time()
+
+    # GRID
+    parts, terminals, psp_terminals = real_frame(grid, dtype.polarity, label)
     scale = np.abs(parts) @ np.abs(COMBINE).T
     check_rebuild(psp_terminals, parts @ COMBINE.T, axes, label, "PSP", rtol=0.0, atol=FRAME_RTOL * scale + 1e-30)
     rebuild = check_rebuild(terminals, rebuild_terminals(parts, grid_vds(axes)), axes, label)
-
-    knots, coefs, fit, on_grid = fit_table(parts, diagonal_of(grid["band"][0]), axes, dtype.polarity, vt, label)
-    packed = pack_coefs(coefs)
-    stored = unpack_coefs(packed, coefs.shape, label)
-    # bit for bit, so the grid forms of the fit are those of the stored splines
-    if not np.array_equal(stored.view(np.uint64), coefs.view(np.uint64)):
-        raise TableError(f"{label}: the packed coefficients do not unpack to themselves")
+    knots, coefs, fit, on_grid = fit_table(parts, grid["diagonal"], axes, dtype.polarity, vt, label)
     grid_ratio = check_grid(on_grid, axes, parts, dtype.polarity, vt, label)
-    # The sample goes through the point evaluator that every load uses, not the grid one.
     index = sample_index(parts.shape[:3])
     sample_parts = parts[tuple(index.T)]
-    band_channel, band_charge = grid["band"]
-    band_knots, band_coefs, near_forms = fit_band(band_channel, axes, dtype.polarity, vt, label)
-    packed_band = pack_coefs(band_coefs)
-    band_stored = unpack_coefs(packed_band, band_coefs.shape, label)
-    if not np.array_equal(band_stored.view(np.uint64), band_coefs.view(np.uint64)):
-        raise TableError(f"{label}: the packed band coefficients do not unpack to themselves")
-    band_index = band_sample_index(near_forms.shape)
-    band_axes = (np.array(BAND_OFFSETS), axes[1], axes[2])
 
-    (charge_grid, charge_knots, charge_coefs), charge_band, charge_fit = fit_charge(caps, band_charge, axes, label)
-    packed_charge = pack_coefs(charge_coefs)
-    charge_stored = unpack_coefs(packed_charge, charge_coefs.shape, label)
-    packed_charge_band = pack_coefs(charge_band[2])
-    charge_band_stored = unpack_coefs(packed_charge_band, charge_band[2].shape, label)
-    for stored_coefs, fitted in ((charge_stored, charge_coefs), (charge_band_stored, charge_band[2])):
-        if not np.array_equal(stored_coefs.view(np.uint64), fitted.view(np.uint64)):
-            raise TableError(f"{label}: the packed charge coefficients do not unpack to themselves")
-    sample_charge = charge_matrix(caps)[tuple(index.T)]
-    table = DeviceTable(dtype.key, corner.name, dtype.polarity, vt, axes, knots, stored,
-                        (charge_grid, charge_knots, charge_stored), (band_axes, band_knots, band_stored),
-                        (charge_band[0], charge_band[1], charge_band_stored))
+    # BAND AND CHARGE
+    band_channel, band_charge = grid["band"]
+    swept_band = band_axes(axes)
+    band_knots, band_coefs, near_forms = fit_band(band_channel, swept_band, dtype.polarity, vt, label)
+    band_index = band_sample_index(near_forms.shape)
+    (charge_grid, charge_knots, charge_coefs), charge_band, charge_fit = fit_charge(grid["charge"], band_charge, axes,
+                                                                                 label)
+    band_fit = check_charge_band(band_charge, axes, (charge_grid, charge_knots, charge_coefs), charge_band, label)
+    charge_fit = max(charge_fit, band_fit * CHARGE_TOLERANCE)
+    charge_index = sample_index(grid["charge"].shape[:3])
+    sample_charge = grid["charge"][tuple(charge_index.T)]
+
+    # PACKING
+    # bit for bit, so the checks above read the stored splines
+    packed = {}
+    for name, fitted in (("current", coefs), ("band", band_coefs), ("charge", charge_coefs),
+                         ("charge band", charge_band[2])):
+        packed[name] = pack_coefs(fitted)
+        if not np.array_equal(unpack_coefs(packed[name], fitted.shape, label).view(np.uint64), fitted.view(np.uint64)):
+            raise TableError(f"{label}: the packed {name} coefficients do not unpack to themselves")
+
+    # The samples go through the point evaluator that every load uses, not the grid one.
+    table = DeviceTable(dtype.key, corner.name, dtype.polarity, vt, axes, knots, coefs,
+                        (charge_grid, charge_knots, charge_coefs), (swept_band, band_knots, band_coefs), charge_band)
     check_sample(table, index, sample_parts, label)
-    check_charge_sample(table, index, sample_charge, label)
+    check_charge_sample(table, charge_index, sample_charge, label)
     check_band_sample(table, band_index, near_forms[tuple(band_index.T)], label)
-    spline_time = time.perf_counter() - start
 
     arrays = {
         "drain_axis": axes[0], "gate_axis": axes[1], "source_axis": axes[2],
@@ -932,37 +1111,39 @@ def build_table(dtype, corner, position="1/1", report=progress):
         "charge_band_offset_knots": charge_band[1][0], "charge_band_gate_knots": charge_band[1][1],
         "charge_band_source_knots": charge_band[1][2],
         "sample_charge": sample_charge, "band_gate_knots": band_knots[1], "band_offset_knots": band_knots[0],
-        "band_source_knots": band_knots[2], "band_offsets": band_axes[0], "sample_band_index": band_index,
+        "band_source_knots": band_knots[2], "band_offsets": swept_band[0],
+        "band_source_axis": swept_band[2], "sample_band_index": band_index,
         "sample_band": near_forms[tuple(band_index.T)],
     }
-    check_finite({**arrays, "coefs": coefs, "caps": caps, "charge_coefs": charge_coefs, "band_coefs": band_coefs,
+    check_finite({**arrays, "coefs": coefs, "charge_coefs": charge_coefs, "band_coefs": band_coefs,
                   "charge_band_coefs": charge_band[2]}, label)
+    fit_cpu = time.process_time() - start
     meta = {
         "key": np.array(dtype.key), "corner": np.array(corner.name), "hash": np.array(path.stem),
-        "parts": np.array(STORED), "coefs_shape": np.array(coefs.shape), "packed_coefs": packed,
-        "coefs_crc": np.array(zlib.crc32(stored.tobytes())), "grid_ratio": np.array(grid_ratio),
-        "sample_index": index,
-        "sweep_wall": np.array(timing["wall"]), "sweep_cpu": np.array(timing["cpu"]),
-        "spline_seconds": np.array(spline_time), "rebuild_error": np.array(rebuild["error"]),
+        "parts": np.array(STORED), "coefs_shape": np.array(coefs.shape), "packed_coefs": packed["current"],
+        "coefs_crc": np.array(zlib.crc32(coefs.tobytes())), "grid_ratio": np.array(grid_ratio),
+        "sample_index": index, "charge_sample_index": charge_index,
+        "session_wall": np.array(timing["wall"]), "session_cpu": np.array(timing["cpu"]),
+        "fit_cpu": np.array(fit_cpu), "rebuild_error": np.array(rebuild["error"]),
         "rebuild_ratio": np.array(rebuild["ratio"]), "grid_fit": np.array(fit[1]),
         "charges": np.array(CHARGE_ENTRIES), "charge_shape": np.array(charge_coefs.shape),
-        "packed_charge": packed_charge, "charge_crc": np.array(zlib.crc32(charge_stored.tobytes())),
-        "charge_fit": np.array(charge_fit), "band_shape": np.array(band_coefs.shape), "packed_band": packed_band,
-        "charge_band_shape": np.array(charge_band[2].shape), "packed_charge_band": packed_charge_band,
-        "charge_band_crc": np.array(zlib.crc32(charge_band_stored.tobytes())),
-        "band_crc": np.array(zlib.crc32(band_stored.tobytes())),
+        "packed_charge": packed["charge"], "charge_crc": np.array(zlib.crc32(charge_coefs.tobytes())),
+        "charge_fit": np.array(charge_fit), "band_shape": np.array(band_coefs.shape), "packed_band": packed["band"],
+        "charge_band_shape": np.array(charge_band[2].shape), "packed_charge_band": packed["charge band"],
+        "charge_band_crc": np.array(zlib.crc32(charge_band[2].tobytes())),
+        "band_crc": np.array(zlib.crc32(band_coefs.tobytes())),
     }
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.stem + ".partial.npz")
     np.savez(partial, **arrays, **meta)
     os.replace(partial, path)
-    for k in range(len(axes[1])):
-        (run_dir / raw_name(k)).unlink()
-        (band_folder(run_dir) / band_name(k)).unlink()
+    for name in session_outputs(axes):
+        (run_dir / name).unlink()
 
-    summary = (f"{short}: {timing['points']:,} points in {timing['wall']:.0f} s, fit {spline_time:.0f} s, "
-               f"rebuild {rebuild['ratio']:.2f} of tolerance, charge within {charge_fit:.1e} of its rows, "
-               f"{path.stat().st_size / 2 ** 20:.1f} MiB")
+    points = timing["points"]
+    summary = (f"{short}: {points['grid']:,} grid, {points['band']:,} band, {points['diagonal']:,} diagonal and "
+               f"{points['charge']:,} charge points in one session of {timing['cpu']:.0f} s CPU, fit {fit_cpu:.0f} s CPU, rebuild {rebuild['ratio']:.2f} of "
+               f"tolerance, charge within {charge_fit:.1e} of its rows, {path.stat().st_size / 2 ** 20:.1f} MiB")
     return path, summary
 
 
@@ -1159,16 +1340,18 @@ class DeviceTable:
         return found.reshape(3, 3)
 
 
-def load_table(dtype, corner):
-    path = table_path(dtype, corner)
+def load_table(dtype, corner, axes=None):
+    path = table_path(dtype, corner, axes)
     if not path.is_file():
         raise TableError(f"no table for {dtype.key} at {corner.name}: {path} is missing "
                          f"(build it with make tables)")
     label = f"{path} ({dtype.key} at {corner.name})"
     names = ("drain_axis", "gate_axis", "source_axis", "drain_knots", "gate_knots", "source_knots",
              "sample_parts", "charge_drain_axis", "charge_gate_axis", "charge_source_axis", "charge_drain_knots",
-             "charge_gate_knots", "charge_source_knots", "sample_charge", "sample_index", "packed_coefs",
-             "band_offsets", "band_offset_knots", "band_gate_knots", "band_source_knots", "sample_band",
+             "charge_gate_knots", "charge_source_knots", "sample_charge", "sample_index", "charge_sample_index",
+             "packed_coefs",
+             "band_offsets", "band_source_axis", "band_offset_knots", "band_gate_knots", "band_source_knots",
+             "sample_band",
              "sample_band_index", "coefs_shape", "coefs_crc", "parts", "packed_charge", "charge_shape", "charge_crc",
              "charges", "packed_band", "band_shape", "band_crc", "charge_band_offsets", "charge_band_source_axis",
              "charge_band_offset_knots", "charge_band_gate_knots", "charge_band_source_knots", "packed_charge_band",
@@ -1207,22 +1390,21 @@ def load_table(dtype, corner):
     band = unpack_coefs(arrays["packed_band"], tuple(arrays["band_shape"]), label)
     if zlib.crc32(band.tobytes()) != int(arrays["band_crc"]):
         raise TableError(f"{label}: the unpacked band coefficients fail their CRC")
-    axes_and_samples = names[:18] + ("charge_band_offsets", "charge_band_source_axis", "charge_band_offset_knots",
-                                     "charge_band_gate_knots", "charge_band_source_knots")
+    axes_and_samples = [name for name in names if arrays[name].dtype.kind == "f"]
     check_finite({**{name: arrays[name] for name in axes_and_samples}, "coefs": coefs, "charge_coefs": charge,
                   "band_coefs": band, "charge_band_coefs": charge_band}, label)
     axes = (arrays["drain_axis"], arrays["gate_axis"], arrays["source_axis"])
     knots = (arrays["drain_knots"], arrays["gate_knots"], arrays["source_knots"])
     charge_axes = tuple(arrays[f"charge_{axis}_axis"] for axis in ("drain", "gate", "source"))
     charge_knots = tuple(arrays[f"charge_{axis}_knots"] for axis in ("drain", "gate", "source"))
-    band_axes = (arrays["band_offsets"], arrays["gate_axis"], arrays["source_axis"])
+    swept_band = (arrays["band_offsets"], arrays["gate_axis"], arrays["band_source_axis"])
     band_knots = tuple(arrays[f"band_{axis}_knots"] for axis in ("offset", "gate", "source"))
     charge_band_axes = (arrays["charge_band_offsets"], arrays["gate_axis"], arrays["charge_band_source_axis"])
     charge_band_knots = tuple(arrays[f"charge_band_{axis}_knots"] for axis in ("offset", "gate", "source"))
     table = DeviceTable(dtype.key, corner.name, dtype.polarity, float(arrays["vt"]), axes, knots, coefs,
-                        (charge_axes, charge_knots, charge), (band_axes, band_knots, band),
+                        (charge_axes, charge_knots, charge), (swept_band, band_knots, band),
                         (charge_band_axes, charge_band_knots, charge_band))
     check_sample(table, arrays["sample_index"], arrays["sample_parts"], label)
-    check_charge_sample(table, arrays["sample_index"], arrays["sample_charge"], label)
+    check_charge_sample(table, arrays["charge_sample_index"], arrays["sample_charge"], label)
     check_band_sample(table, arrays["sample_band_index"], arrays["sample_band"], label)
     return table

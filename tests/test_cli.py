@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from stackleak import block, block_proof, cli, config, kit, leakage, playback, proof, results, settle_proof
+from stackleak import block, block_proof, cli, config, kit, leakage, playback, proof, results, settle_proof, table_study
 
 RUNS = config.build_dir() / "runs" / "test_cli"
 CASES = Path(__file__).parent / "cases"
@@ -274,7 +274,13 @@ def test_full_proof_report_and_update(references, build, tmp_path, capsys):
     assert mode(built) == 0o644
 
     leakage.build_report(TT, "python -m stackleak.cli lib")
+    assert cli.main(["report-update", "--corner", TT]) == 2
+    assert f"table_study_{TT}.md: no built off-grid study; run make table-study" in capsys.readouterr().err
+    assert not (tmp_path / "reports").exists()
+    study = table_study.report_path(TT)
+    study.write_text("# Off-grid error of the device tables\n")
     assert cli.main(["report-update", "--corner", TT]) == 0
+    assert (tmp_path / "reports" / study.name).read_text() == study.read_text()
     copied = tmp_path / "reports" / f"proof_{TT}.md"
     assert copied.read_text() == text
     assert mode(copied) == 0o644
@@ -324,7 +330,7 @@ def test_report_update_copies_nothing_when_one_corner_is_missing(build, tmp_path
         path.write_text(f"{path.name}\n")
     for name in (TT, SS):
         playback.report_path(name).write_text(f"playback of {name}\n")
-        for path in kit.paths(name) + block_proof.default_reports(name, "every"):
+        for path in [*kit.paths(name), *block_proof.default_reports(name, "every"), table_study.report_path(name)]:
             path.write_text(f"{path.name}\n")
     assert cli.main(["report-update"]) == 2
     assert f"proof_{SS}.md: no built proof report; run make proof" in capsys.readouterr().err
@@ -339,6 +345,7 @@ def test_report_update_copies_nothing_when_one_corner_is_missing(build, tmp_path
     assert (tmp_path / "reports" / f"kit_{TT}.csv").read_text() == f"kit_{TT}.csv\n"
     assert not (tmp_path / "reports" / f"kit_{TT}.svg").exists()
     assert (tmp_path / "reports" / f"cmp4_{SS}.csv").read_text() == f"cmp4_{SS}.csv\n"
+    assert (tmp_path / "reports" / f"table_study_{TT}.md").read_text() == f"table_study_{TT}.md\n"
 
 
 @pytest.mark.parametrize("missing", ["playback", "kit", "cmp4"])

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from stackleak import block_proof, cli, config, kit, leakage, liberty, playback, proof, results, settle_proof
+from stackleak import block_proof, cli, config, kit, leakage, liberty, playback, proof, results, settle_proof, table_study
 from stackleak.leakage import LeakageError
 from stackleak.results import ResultsError
 
@@ -225,7 +225,7 @@ def test_report_update_copies_nothing_while_a_leakage_file_is_missing(build, tmp
     built_proof.write_text("proof report\n")
     built_markdown.write_text("leakage report\n")
     for path in [*settle_proof.report_paths(TT), playback.report_path(TT), *kit.paths(TT),
-                 *block_proof.default_reports(TT, "every")]:
+                 *block_proof.default_reports(TT, "every"), table_study.report_path(TT)]:
         path.write_text(f"{path.name}\n")
     assert cli.main(["report-update", "--corner", TT]) == 2
     err = capsys.readouterr().err

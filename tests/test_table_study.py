@@ -58,7 +58,8 @@ def test_table_values_follow_the_law_off_grid_and_in_the_last_interval(polarity)
     currents, charge = table_study.table_values(table, points, "XD of synthetic")
     errors = table_study.current_errors(currents, law_terminals(points, polarity))
     assert errors.max() < 1e-9
-    assert table_study.charge_errors(charge, law_charge(points)).max() < 1e-9
+    # the stored charge coefficients keep CHARGE_BITS of mantissa
+    assert table_study.charge_errors(charge, law_charge(points)).max() < 2.0 ** -tables.CHARGE_BITS
 
 
 def test_table_values_outside_an_axis_name_the_device():

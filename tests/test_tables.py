@@ -52,17 +52,17 @@ POINTS = [(0.33, 0.47, 0.81), (1.31, 1.27, 1.37), (-0.17, -0.05, 0.004), (1.4, 1
 
 # AXES
 
-def test_channel_axis_holds_145_points_and_both_rails():
+def test_channel_axis_holds_97_points_and_both_rails():
     axis = tables.channel_axis(1.2)
-    assert len(axis) == 145
+    assert len(axis) == 97
     assert axis[0] == -0.6 and axis[-1] == 1.8
     assert 0.0 in axis and 1.2 in axis
     steps = np.round(np.diff(axis), 9)
     middle = (axis[:-1] >= 0.15) & (axis[1:] <= 1.05)
     fine = ((axis[:-1] >= 0.0) & (axis[1:] <= 0.15)) | ((axis[:-1] >= 1.05) & (axis[1:] <= 1.2))
     outer = (axis[1:] <= 0.0) | (axis[:-1] >= 1.2)
-    assert np.all(steps[fine] == 0.005) and fine.sum() == 60
-    assert np.all(steps[middle] == 0.025) and middle.sum() == 36
+    assert np.all(steps[fine] == 0.01) and fine.sum() == 30
+    assert np.all(steps[middle] == 0.05) and middle.sum() == 18
     assert np.all(steps[outer] == 0.025) and outer.sum() == 48
     assert fine.sum() + middle.sum() + outer.sum() == len(axis) - 1
 
@@ -70,7 +70,8 @@ def test_channel_axis_holds_145_points_and_both_rails():
 def test_channel_axis_at_ss_keeps_steps_within_limits():
     axis = tables.channel_axis(1.08)
     assert 0.0 in axis and 1.08 in axis and axis[-1] == 1.68
-    assert np.max(np.diff(axis)[(axis[:-1] >= 0.15) & (axis[1:] <= 0.93)]) <= 0.025 + 1e-12
+    assert np.max(np.diff(axis)[(axis[:-1] >= 0.15) & (axis[1:] <= 0.93)]) <= 0.05 + 1e-12
+    assert np.max(np.diff(axis)[(axis[1:] <= 0.15) & (axis[:-1] >= 0.0)]) <= 0.01 + 1e-12
 
 
 def test_gate_axis_steps_50_mv_through_both_rails():
@@ -229,14 +230,16 @@ def law_caps(vd, vg, vs):
 
 
 def law_band_charge():
-    offset, gate, source = mesh(BAND_AXES)
+    offset, gate, source = mesh(tables.band_axes(AXES))
     return tables.charge_matrix(law_caps(source + offset, gate, source))
 
 
 def synthetic_table(polarity, band=True, tilted=False):
     parts = law_parts(*mesh(AXES), polarity)
     knots, coefs, _, _ = tables.fit_table(parts, law_diagonal(polarity), AXES, polarity, VT, "synthetic")
-    charge, charge_band, _ = tables.fit_charge(law_caps(*mesh(AXES)), law_band_charge(), AXES, "synthetic")
+    sub_axes = [axis[index] for axis, index in zip(AXES, tables.charge_axes(AXES))]
+    charge, charge_band, _ = tables.fit_charge(tables.charge_matrix(law_caps(*mesh(sub_axes))), law_band_charge(), AXES,
+                                               "synthetic")
     return tables.DeviceTable("synthetic", "tt", polarity, VT, AXES, knots, coefs, charge,
                               synthetic_band(polarity, tilted) if band else None, charge_band)
 
@@ -383,14 +386,12 @@ def band_law_gradient(offset, vg, vs):
 
 @pytest.mark.parametrize("polarity", [1, -1])
 def test_band_spline_reproduces_a_cubic_off_the_grid(polarity):
-    # The drain axis reaches past the source axis by more than 0.1 V, so fit_band clamps no band point.
-    axes = (np.array([-0.35, -0.2, 0.0, 0.6, 1.2, 1.4, 1.55]), GATE, DRAIN)
     offset, gate, source = mesh(BAND_AXES)
     law = band_law(offset, gate, source)
     channel = polarity * np.exp(law) * -np.expm1(-polarity * offset / VT)
     assert len(set(np.round(law[np.ix_([0, -1], [0, -1], [0, -1])].ravel(), 12))) == 8
 
-    knots, coefs, forms = tables.fit_band(channel, axes, polarity, VT, "synthetic")
+    knots, coefs, forms = tables.fit_band(channel, BAND_AXES, polarity, VT, "synthetic")
     assert np.allclose(forms, law, rtol=0, atol=1e-12)
     spline = tables.TensorSpline(BAND_AXES, knots, coefs, "synthetic band")
     for point in BAND_SPLINE_POINTS:
@@ -416,7 +417,8 @@ def test_capacitance_reproduces_the_law_off_grid():
     # the band points sit off the charge band's grid in offset, gate and source, one in its last interval
     for point in POINTS + BAND_POINTS:
         expected = tables.charge_matrix(law_caps(*point)).reshape(3, 3)
-        assert np.allclose(table.capacitance(*point), expected, rtol=1e-9, atol=1e-30), point
+        # the stored charge coefficients keep CHARGE_BITS of mantissa
+        assert np.allclose(table.capacitance(*point), expected, rtol=2.0 ** -tables.CHARGE_BITS, atol=1e-30), point
     bare = tables.DeviceTable("synthetic", "tt", 1, VT, AXES, table.current_spline.knots, table.current_spline.coefs)
     with pytest.raises(tables.TableError, match="holds no charge matrix"):
         bare.capacitance(*POINTS[0])
@@ -459,7 +461,8 @@ def psp_grid(sdint):
 @pytest.mark.parametrize("polarity", [1, -1])
 def test_swapped_points_go_back_to_their_terminals(polarity):
     grid = psp_grid(-1.0)
-    parts, caps, _, psp = tables.real_frame(grid, polarity, "synthetic")
+    parts, _, psp = tables.real_frame(grid, polarity, "synthetic")
+    caps = tables.real_caps(grid, grid["sdint"] < 0)
     part = dict(zip(tables.PARTS, np.moveaxis(parts, -1, 0)))
     cap = dict(zip(tables.CAPS, np.moveaxis(caps, -1, 0)))
     assert part["channel"][0, 0].tolist() == [polarity * grid["ids"][0, 0, 0], -polarity * grid["ids"][0, 0, 1]]
@@ -541,6 +544,43 @@ def test_stored_arrays_must_be_finite():
 
 
 # PACKING
+
+@pytest.mark.parametrize("bits", [44, 23])
+def test_rounding_keeps_the_nearest_mantissa(bits):
+    values = np.array([1.0 + 2.0 ** -bits * 0.49, 1.0 + 2.0 ** -bits * 0.51, -3.0 - 2.0 ** (1 - bits) * 0.51,
+                       2.0 - 2.0 ** -(bits + 2), 0.0, -0.0, np.inf, 5e-324])
+    rounded = tables.round_mantissa(values, bits)
+    assert rounded[0] == 1.0 and rounded[1] == 1.0 + 2.0 ** -bits
+    assert rounded[2] == -3.0 - 2.0 ** (1 - bits)
+    assert rounded[3] == 2.0                      # carries into the exponent
+    assert rounded[4] == 0.0 and np.signbit(rounded[5]) and rounded[6] == np.inf
+    words = rounded.view(np.uint64)[:4]
+    assert np.all(words & np.uint64((1 << (52 - bits)) - 1) == 0)
+    assert np.array_equal(tables.round_mantissa(rounded, bits), rounded)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_quantizing_keeps_large_coefficients_and_bounds_small_ones(order):
+    junction = np.array([-3.65393015333488, 0.1 + 1e-17, 3e-17, 1 / 64 + 2.0 ** -52])
+    gate = np.array([-4.2e-6 - 1.3e-18, 1.8e-11, 0.0, 3e-22])
+    coefs = np.stack([junction, gate][order[0]:order[0] + 1] + [junction, gate][order[1]:order[1] + 1], axis=-1)
+    stored = tables.quantize(coefs, tables.CURRENT_BITS)
+    steps = {id(junction): 2.0 ** (2 - tables.CURRENT_BITS), id(gate): 2.0 ** (-17 - tables.CURRENT_BITS)}
+    for column, values in enumerate([[junction, gate][k] for k in order]):
+        step = steps[id(values)]
+        assert np.all(np.abs(stored[:, column] - values) <= step / 2)
+        assert np.all(np.round(stored[:, column] / step) == stored[:, column] / step)
+    assert stored[0, order.index(0)] == junction[0] and stored[3, order.index(0)] == junction[3]
+    assert np.array_equal(tables.quantize(stored, tables.CURRENT_BITS), stored)
+    # a junction form of scale 3e-11 A moves by about a twentieth of the point check's floor at most
+    assert 3e-11 * steps[id(junction)] / 2 <= 0.06 * tables.POINT_ATOL
+
+
+def test_rounding_outside_the_mantissa_fails():
+    with pytest.raises(tables.TableError, match="1 to 52 mantissa bits, not 53"):
+        tables.round_mantissa(np.ones(3), 53)
+    assert np.array_equal(tables.round_mantissa(np.array([0.1, 1 / 3]), 52), np.array([0.1, 1 / 3]))
+
 
 def test_pack_is_exact_for_every_bit_pattern():
     rng = np.random.default_rng(17)
@@ -729,44 +769,91 @@ def pwl_points(line):
     return found
 
 
-def sweep_deck(band):
+def session_files():
     corner = config.corner("tt_1p20V_27C")
     axes = tables.corner_axes(corner)
-    deck = tables.render_sweep(nand3_types()[1], corner, axes, band=band)
-    lines = deck.splitlines()
-    assert lines[0].startswith("* stackleak device sweep")
-    assert ".options gmin=1e-15 abstol=5e-16 reltol=1e-7 vntol=1e-10" in lines
-    assert lines.index("set num_threads=1") < min(k for k, line in enumerate(lines) if line.startswith("dc "))
-    assert "@" not in deck.replace("@n.xd.nsg13_lv_nmos[", "")
+    files = tables.render_sweep(nand3_types()[1], corner, axes)
+    assert list(files) == ["deck.sp", tables.BAND_CIRCUIT, tables.DIAGONAL_CIRCUIT, tables.CHARGE_CIRCUIT]
+    for text in files.values():
+        lines = text.splitlines()
+        assert lines[0].startswith("* stackleak device sweep")
+        assert ".options gmin=1e-15 abstol=5e-16 reltol=1e-7 vntol=1e-10" in lines
+        assert lines[-1] == ".end" and sum(line.startswith("XD d g s b sg13_lv_nmos ") for line in lines) == 1
+        assert "@" not in text.replace("@n.xd.nsg13_lv_nmos[", "")
+    return axes, files
+
+
+def drain_line(text):
+    (line,) = [line for line in text.splitlines() if line.startswith("bd dd 0 v=")]
+    return line
+
+
+def source_line(text):
+    (line,) = [line for line in text.splitlines() if line.startswith("bs ss 0 v=")]
+    return line
+
+
+def test_one_session_sweeps_grid_band_diagonal_and_charge_in_turn():
+    axes, files = session_files()
+    lines = files["deck.sp"].splitlines()
+    sweeps = [k for k, line in enumerate(lines) if line.startswith("dc ")]
+    assert len(sweeps) == 4 * 37
+    assert lines.index("set num_threads=1") < sweeps[0]
+    loads = [lines.index(f"source {name}") for name in (tables.BAND_CIRCUIT, tables.DIAGONAL_CIRCUIT,
+                                                         tables.CHARGE_CIRCUIT)]
+    assert [sum(k < load for k in sweeps) for load in loads] == [37, 74, 111]
     steps = [k for k, line in enumerate(lines) if line.startswith("alter vgate dc = ")]
-    assert [float(lines[k].split("=")[1]) for k in steps] == list(axes[1])
-    drain = [line for line in lines if line.startswith("bd dd 0 v=")]
-    assert len(drain) == 1
-    return axes, lines, steps, drain[0]
-
-
-def test_sweep_deck_is_complete():
-    axes, lines, steps, drain = sweep_deck(band=False)
-    assert len(steps) == 37
+    assert [float(lines[k].split("=")[1]) for k in steps] == 4 * list(axes[1])
+    last, offsets = len(axes[0]) - 1, len(tables.BAND_OFFSETS) - 1
+    charge_last = len(tables.charge_axes(axes)[0]) - 1
+    assert (last, offsets, charge_last) == (96, 34, 48)
     for index, k in enumerate(steps):
-        assert lines[k + 1:k + 3] == ["dc vxd 0 144 1 vxs 0 144 1", f"write out{index}.raw"]
-    assert sum(line.startswith("dc ") for line in lines) == 37
-    assert pwl_points(drain) == [("xd", list(range(145)), list(axes[0]))]
+        sweep, name = [(f"dc vxd 0 {last} 1 vxs 0 {last} 1", tables.raw_name),
+                       (f"dc vxs 0 {charge_last} 1 vxd 0 {offsets} 1", tables.band_name),
+                       (f"dc vxs 0 {last} 1", tables.diagonal_name),
+                       (f"dc vxd 0 {charge_last} 1 vxs 0 {charge_last} 1", tables.charge_name)][index // 37]
+        assert lines[k + 1:k + 4] == [sweep, f"write {name(index % 37)}", "destroy all"]
+    saves = [line for line in lines if line.startswith("save ")]
+    assert len(saves) == 4 and lines.count("delete all") == 3
+    assert "[cgg]" not in saves[0] and "[ids]" in saves[0] and "i(vd)" in saves[0] and "[ide]" in saves[0]
+    assert "[cgg]" in saves[1] and "[ids]" in saves[1] and "i(vd)" not in saves[1]
+    assert "[cgg]" not in saves[2] and "[ids]" in saves[2]
+    assert "[cgg]" in saves[3] and "[ids]" not in saves[3] and "[cbb]" not in saves[3]
+    assert tables.session_outputs(axes) == [name(k) for name in (tables.raw_name, tables.band_name,
+                                                                 tables.diagonal_name, tables.charge_name)
+                                            for k in range(37)]
 
 
-def test_band_deck_sweeps_the_offsets_from_the_source():
-    axes, lines, steps, drain = sweep_deck(band=True)
-    last = len(tables.BAND_OFFSETS) - 1
-    assert len(steps) == 37
-    for index, k in enumerate(steps):
-        assert lines[k + 1:k + 3] == [f"dc vxs 0 144 1 vxd 0 {last} 1", f"write band{index}.raw"]
-    assert sum(line.startswith("dc ") for line in lines) == 37
-    assert " + " in drain
-    assert pwl_points(drain) == [("xs", list(range(145)), list(axes[2])),
-                                 ("xd", list(range(last + 1)), list(tables.BAND_OFFSETS))]
+def test_each_circuit_maps_its_own_points():
+    axes, files = session_files()
+    assert pwl_points(drain_line(files["deck.sp"])) == [("xd", list(range(97)), list(axes[0]))]
+    assert pwl_points(source_line(files["deck.sp"])) == [("xs", list(range(97)), list(axes[2]))]
+    index = tables.charge_axes(axes)
+    band = drain_line(files[tables.BAND_CIRCUIT])
+    assert " + " in band
+    assert pwl_points(band) == [("xs", list(range(49)), list(axes[2][index[2]])),
+                                ("xd", list(range(len(tables.BAND_OFFSETS))), list(tables.BAND_OFFSETS))]
+    assert pwl_points(source_line(files[tables.BAND_CIRCUIT])) == [("xs", list(range(49)), list(axes[2][index[2]]))]
+    diagonal = drain_line(files[tables.DIAGONAL_CIRCUIT])
+    assert diagonal.endswith(" + 1e-06") and pwl_points(diagonal) == [("xs", list(range(97)), list(axes[2]))]
+    assert pwl_points(drain_line(files[tables.CHARGE_CIRCUIT])) == [("xd", list(range(49)), list(axes[0][index[0]]))]
+    assert pwl_points(source_line(files[tables.CHARGE_CIRCUIT])) == [("xs", list(range(49)), list(axes[2][index[2]]))]
+    for name in (tables.BAND_CIRCUIT, tables.DIAGONAL_CIRCUIT, tables.CHARGE_CIRCUIT):
+        assert ".control" not in files[name] and ".endc" not in files[name]
     offsets = np.array(tables.BAND_OFFSETS)
     assert np.all(np.diff(offsets) > 0) and np.max(np.abs(offsets)) == tables.BAND_EDGE
     assert tables.DIAGONAL_OFFSET in tables.BAND_OFFSETS and 0.0 not in tables.BAND_OFFSETS
+
+
+def test_template_without_a_control_block_fails(tmp_path):
+    corner = config.corner("tt_1p20V_27C")
+    template = tmp_path / "device_sweep.sp"
+    text = tables.TEMPLATE.read_text()
+    template.write_text(text[:text.index(".control")] + ".end\n" + "* @GRID_SAVE@ @GRID_STEPS@ @BAND_CIRCUIT@ "
+                        "@BAND_SAVE@ @BAND_STEPS@ @DIAGONAL_CIRCUIT@ @DIAGONAL_SAVE@ @DIAGONAL_STEPS@ @CHARGE_CIRCUIT@ "
+                        "@CHARGE_SAVE@ @CHARGE_STEPS@\n")
+    with pytest.raises(tables.TableError, match="no .control block"):
+        tables.render_sweep(nand3_types()[1], corner, tables.corner_axes(corner), template)
 
 
 def test_render_rejects_unknown_and_unused_fields():
@@ -890,7 +977,7 @@ def test_raw_of_another_grid_fails(tmp_path):
     dtype = nand3_types()[1]
     shifted = (SMALL[0] + 0.01, SMALL[1], SMALL[2])
     folder = write_sweep(tmp_path / "run", dtype, shifted)
-    with pytest.raises(tables.TableError, match="v\\(d\\) is 0.01 V at grid point \\(0, 0, 0\\), where the axis holds 0 V"):
+    with pytest.raises(tables.TableError, match="v\\(d\\) is 0.01 V in out0.raw at grid point \\(0, 0, 0\\), where the axis holds 0 V"):
         tables.collect_sweep(folder, dtype, SMALL, "synthetic")
 
 
@@ -933,8 +1020,8 @@ def write_band(folder, dtype, axes=SMALL, shift=None):
     shift is (gate step, offset index, source index, volts) to move one drain voltage.
     """
     folder.mkdir(parents=True, exist_ok=True)
-    _, gate, source = axes
-    offsets = np.array(tables.BAND_OFFSETS)
+    (folder / "ngspice.log").write_text("Note: No compatibility mode selected!\n")
+    offsets, gate, source = tables.band_axes(axes)
     instance = tables.instance_name(dtype)
     for k, voltage in enumerate(gate):
         vs = np.tile(source, len(offsets))
@@ -963,6 +1050,35 @@ def test_collect_reads_a_good_band(tmp_path):
     assert np.array_equal(channel[:, 1, 2], -1e-12 * signs * (1 + 1.2 + 0.1))
 
 
+def write_diagonal(folder, dtype, axes=SMALL, offset=tables.DIAGONAL_OFFSET):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "ngspice.log").write_text("Note: No compatibility mode selected!\n")
+    _, gate, source = axes
+    instance = tables.instance_name(dtype)
+    for k, voltage in enumerate(gate):
+        vectors = {"v(v-sweep)": np.arange(len(source), dtype=float), "v(d)": source + offset,
+                   "v(g)": np.full(len(source), voltage), "v(s)": source,
+                   f"@{instance}[ids]": 1e-15 * (1 + source + 10 * k), f"v(@{instance}[sdint])": np.ones(len(source))}
+        write_raw(folder / tables.diagonal_name(k), vectors)
+    return folder
+
+
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_collect_reads_the_diagonal_by_source_and_gate(tmp_path, polarity):
+    dtype = nand3_types()[polarity]
+    diagonal = tables.collect_diagonal(write_diagonal(tmp_path / "run", dtype), dtype, SMALL, "synthetic")
+    assert diagonal.shape == (3, 2)
+    assert diagonal[2, 1] == pytest.approx(polarity * 1e-15 * (1 + 1.2 + 10))
+    assert diagonal[0, 0] == pytest.approx(polarity * 1e-15)
+
+
+def test_diagonal_off_its_offset_fails(tmp_path):
+    dtype = nand3_types()[1]
+    folder = write_diagonal(tmp_path / "run", dtype, offset=2e-6)
+    with pytest.raises(tables.TableError, match="Vds is 2e-06 V in .*diagonal0.raw at Vs 0 V, offset 1e-06 V"):
+        tables.collect_diagonal(folder, dtype, SMALL, "synthetic")
+
+
 @pytest.mark.parametrize("factor, fails", [(0.9, False), (1.1, True)])
 def test_band_point_with_vds_off_fails_naming_file_and_point(tmp_path, factor, fails):
     dtype = nand3_types()[1]
@@ -978,10 +1094,10 @@ def test_band_point_with_vds_off_fails_naming_file_and_point(tmp_path, factor, f
 
 
 @pytest.mark.parametrize("damage, message", [
-    ("missing", "band1.raw cannot be read: .*raw file is missing"),
+    ("missing", "band1.raw is missing"),
     ("short", "band1.raw cannot be read"),
     ("no_sdint", "band1.raw lacks sdint"),
-    ("count", "band1.raw holds 12 band points, expected 105"),
+    ("count", "band1.raw holds 12 points, expected 105"),
     ("sdint_zero", r"sdint is not \+1 or -1 in .*band1.raw"),
 ])
 def test_damaged_band_raw_fails(tmp_path, damage, message):
@@ -1029,12 +1145,55 @@ def test_sweep_runs_on_one_thread_and_rebuilds_its_terminal_currents():
     print(f"sweep of {timing['points']} points: CPU {cpu:.2f} s in {wall:.2f} s wall")
     assert cpu <= tables.THREAD_RATIO * wall
 
-    parts, _, sources, psp = tables.real_frame(grid, dtype.polarity, "sweep")
+    parts, sources, psp = tables.real_frame(grid, dtype.polarity, "sweep")
     scale = np.abs(parts) @ np.abs(tables.COMBINE).T
     tables.check_rebuild(psp, parts @ tables.COMBINE.T, axes, "sweep", "PSP", 0.0, tables.FRAME_RTOL * scale + 1e-30)
     vds = np.broadcast_to(drain[:, None, None] - source[None, None, :], parts.shape[:3])
     worst = tables.check_rebuild(sources, tables.rebuild_terminals(parts, vds), axes, "sweep")
     print(f"rebuild against the sources: worst {worst['error']:.1e} A at {worst['where']}")
+
+
+# A small box, fine enough that the charge band blends into its grid spline within the build's bound
+SMALL_BOX = (np.round(np.arange(0.0, 0.3001, 0.025), 12), np.array([0.0, 0.4, 0.8, 1.2]),
+             np.round(np.arange(0.0, 0.3001, 0.025), 12))
+
+
+def test_table_build_runs_one_session_and_loads(tmp_path, monkeypatch):
+    monkeypatch.setenv("STACKLEAK_BUILD", str(tmp_path))
+    corner = config.corner(TT)
+    dtype = nand3_types()[-1]
+    sessions = []
+
+    def counted(*arguments, **options):
+        sessions.append(arguments[1])
+        return run_deck(*arguments, **options)
+
+    monkeypatch.setattr(tables, "run_deck", counted)
+    lines = []
+    path, summary = tables.build_table(dtype, corner, report=lines.append, axes=SMALL_BOX)
+    assert len(sessions) == 1
+    assert path == tables.table_path(dtype, corner, SMALL_BOX) and path.is_file()
+    assert "676 grid, 980 band, 52 diagonal and 196 charge points in one session" in summary
+    assert not list(sessions[0].glob("*.raw"))
+    with np.load(path) as data:
+        assert np.array_equal(data["charge_band_offsets"], np.array(tables.CHARGE_OFFSETS))
+        assert np.array_equal(data["band_offsets"], np.array(tables.BAND_OFFSETS))
+        assert len(tables.CHARGE_OFFSETS) == 25 and min(abs(value) for value in tables.CHARGE_OFFSETS) == 1e-6
+        assert tuple(data["charge_shape"]) == (7, 4, 7, 9) and tuple(data["coefs_shape"]) == (13, 4, 13, 11)
+        assert float(data["grid_fit"]) <= tables.SPLINE_TOLERANCE and float(data["rebuild_ratio"]) <= 1.0
+    table = tables.load_table(dtype, corner, SMALL_BOX)
+    current, _ = table.currents(0.0, 0.0, 0.3)
+    assert current[0] < -1e-9 and current[2] > 1e-9           # on, from the source out of the drain
+    with pytest.raises(tables.TableError, match="no table for"):
+        tables.load_table(dtype, corner)
+
+
+def test_session_points_at_tt():
+    axes = tables.corner_axes(config.corner(TT))
+    index = tables.charge_axes(axes)
+    counts = (len(axes[0]) * len(axes[1]) * len(axes[2]), len(tables.BAND_OFFSETS) * len(axes[1]) * len(index[2]),
+              len(axes[1]) * len(axes[2]), len(index[0]) * len(axes[1]) * len(index[2]))
+    assert counts == (348_133, 63_455, 3_589, 88_837)
 
 
 @pytest.mark.slow
@@ -1048,14 +1207,14 @@ def test_stored_tables_are_finite_and_reach_their_grid(built):
                     assert np.all(np.isfinite(data[name])), f"{dtype.key}: {name}"
             assert float(data["grid_fit"]) <= tables.SPLINE_TOLERANCE
             assert float(data["rebuild_ratio"]) <= 1.0
-            print(f"{dtype.key}: sweep {float(data['sweep_wall']):.1f} s (CPU {float(data['sweep_cpu']):.1f} s), "
-                  f"splines and checks {float(data['spline_seconds']):.1f} s, grid fit {float(data['grid_fit']):.1e}, "
+            print(f"{dtype.key}: session {float(data['session_wall']):.1f} s (CPU {float(data['session_cpu']):.1f} s), "
+                  f"fit and checks {float(data['fit_cpu']):.1f} s CPU, grid fit {float(data['grid_fit']):.1e}, "
                   f"rebuild {float(data['rebuild_error']):.1e} A")
-            assert float(data["sweep_cpu"]) <= tables.THREAD_RATIO * float(data["sweep_wall"])
+            assert float(data["session_cpu"]) <= tables.THREAD_RATIO * float(data["session_wall"])
 
 
-TABLE_BUDGET = 40 * 2 ** 20
-CORNER_BUDGET = 400 * 2 ** 20
+TABLE_BUDGET = 15 * 2 ** 20
+CORNER_BUDGET = 135 * 2 ** 20
 
 
 @pytest.mark.slow
@@ -1153,16 +1312,18 @@ def test_grid_points_return_the_swept_currents(built):
             if abs(vds) < tables.BAND_EDGE:
                 inside += 1
                 channel = table.part_values(*point)[0]
-                swept = bool(np.min(np.abs(offsets - vds)) < 1e-9)
-                # Two sweeps meet to the solver's tolerance on PSP's internal nodes, and between offsets
-                # the band is interpolated over steps of up to 20 mV.
+                # a point of the band sweep has its Vds on an offset and its Vs on the band's source points
+                swept = bool(np.min(np.abs(offsets - vds)) < 1e-9
+                             and np.min(np.abs(table.band_spline.axes[2] - point[2])) < 1e-12)
+                # Two sweeps meet to the solver's tolerance on PSP's internal nodes, and elsewhere the band
+                # is interpolated over offset steps of up to 20 mV and source steps of 50 mV.
                 bound = 1e-5 * abs(raw[0]) + 1e-21 if swept else 1e-3 * abs(raw[0]) + 1e-21
                 ratio = abs(channel - raw[0]) / bound
                 if ratio > worst[swept][0]:
                     worst[swept] = (ratio, f"{dtype.key} Vd {point[0]:g} V, Vg {point[1]:g} V, Vs {point[2]:g} V, "
                                            f"table {channel:.6e} A, sweep {raw[0]:.6e} A")
         assert inside > 0, dtype.key
-    # Vds on a band offset is a point of the band sweep, any other Vds is interpolated between offsets.
+    # A point of the band sweep meets the grid to the solver's tolerance, any other is interpolated.
     for swept, (ratio, where) in worst.items():
         print(f"worst band channel {'on' if swept else 'between'} the offsets: {ratio:.2f} of its bound, {where}")
     assert max(ratio for ratio, _ in worst.values()) <= 1.0
@@ -1265,7 +1426,7 @@ def test_interpolation_against_a_denser_sweep(built, polarity):
     middle = lambda axis: np.round((axis[1:] + axis[:-1]) / 2, 12)
     axes = (middle(drain), np.array([0.025, 0.475, 0.875, 1.175]), middle(source))
     grid, _ = tables.run_sweep(dtype, corner, axes, run_folder(f"dense_{polarity}"))
-    _, _, sources, _ = tables.real_frame(grid, polarity, "dense sweep")
+    _, sources, _ = tables.real_frame(grid, polarity, "dense sweep")
 
     worst = {}
     for i, vd in enumerate(axes[0]):
@@ -1352,10 +1513,16 @@ def test_channel_next_to_the_diagonal_in_every_band(built, polarity):
 
 # CHARGE
 
-def direct_capacitances(dtype, corner, points, name):
-    """PSP's operating-point capacitances at each point, put back on the real drain and source."""
+# the body couplings, which the charge matrix leaves out, with the drain and source ones swapped with PSP's frame
+BODY_CAPS = ("cgb", "cdb", "csb")
+
+
+def direct_capacitances(dtype, corner, points, name, body=False):
+    """PSP's operating-point capacitances at each point, put back on the real drain and source, in CAPS
+    order and with body set then in BODY_CAPS order."""
     instance = f"@n.xd.n{dtype.model}"
-    saves = [f"{instance}[{name}]" for name in tables.CAPS + ("sdint",)]
+    names = tables.CAPS + (BODY_CAPS if body else ())
+    saves = [f"{instance}[{name}]" for name in names + ("sdint",)]
     folder = direct_runs(dtype, corner, points, name, "capacitances", saves)
     # ngspice names sdint v(@n.xd.n<model>[sdint]) and the capacitances @n.xd.n<model>[cgg]
     pattern = re.compile(r"@" + re.escape(tables.instance_name(dtype)) + r"\[(\w+)\]")
@@ -1363,11 +1530,11 @@ def direct_capacitances(dtype, corner, points, name):
     for k in range(len(points)):
         raw = {pattern.search(key).group(1): values[0] for key, values in read_raw(folder / f"op{k}.raw").items()
                if pattern.search(key)}
-        caps = {name: raw[name] for name in tables.CAPS}
+        caps = {name: raw[name] for name in names}
         if raw["sdint"] < 0:
-            for source_name, drain_name in tables.SWAPPED_CAPS:
+            for source_name, drain_name in tables.SWAPPED_CAPS + ((("csb", "cdb"),) if body else ()):
                 caps[source_name], caps[drain_name] = caps[drain_name], caps[source_name]
-        found.append(np.array([caps[name] for name in tables.CAPS]))
+        found.append(np.array([caps[name] for name in names]))
     return np.array(found)
 
 
@@ -1425,10 +1592,10 @@ def test_charge_rows_sum_to_their_body_coupling(built, polarity):
     types, loaded = built
     points = [(0.6, 1.2, 0.2), (0.05, 0.0, 0.0), (1.1, 0.3, 1.15)]
     caps = direct_capacitances(types[("sg13g2_nand3_1", polarity)], config.corner(TT), points,
-                               f"charge_rows_{polarity}")
+                               f"charge_rows_{polarity}", body=True)
     for point, found in zip(points, caps):
-        c = dict(zip(tables.CAPS, found))
-        matrix = tables.charge_matrix(found).reshape(3, 3)
+        c = dict(zip(tables.CAPS + BODY_CAPS, found))
+        matrix = tables.charge_matrix(found[:len(tables.CAPS)]).reshape(3, 3)
         sums = matrix.sum(axis=1)
         body = np.array([c["cdb"] + c["cjd"], c["cgb"], c["csb"] + c["cjs"]])
         assert np.allclose(sums, body, rtol=1e-9, atol=1e-12 * np.abs(matrix).max()), point
