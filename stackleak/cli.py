@@ -53,7 +53,7 @@ def cmd_solve(args):
     for corner, names in _corners(args):
         start = time.monotonic()
         for cell in _cells(names).values():
-            loaded = {t: tables.load_table(t, corner) for t in cell.device_types()}
+            loaded = {t: tables.loaded(t, corner) for t in cell.device_types()}
             data = stack.solve_cell(cell, loaded, corner)
             results.write(data, results.path(corner.name, cell.name))
             worst = max(s["residual_a"] for s in data["states"])

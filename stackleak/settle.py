@@ -303,7 +303,7 @@ def settle_cell(cell, tables, corner, changes):
 
 # CORNER
 
-CHUNK = 8                       # transitions a worker runs with one load of its tables
+CHUNK = 8                       # transitions of one task of a worker, which loads each table once
 
 
 def changes_of(cell, extra):
@@ -319,7 +319,7 @@ def changes_of(cell, extra):
 def _settle_chunk(cell_name, corner_name, pairs):
     corner = config.corner(corner_name)
     cell = netlist.read_cells(names=[cell_name])[cell_name]
-    loaded = {dtype: tables.load_table(dtype, corner) for dtype in cell.device_types()}
+    loaded = {dtype: tables.loaded(dtype, corner) for dtype in cell.device_types()}
     return settle_cell(cell, loaded, corner, [change_of(cell, before, after) for before, after in pairs])
 
 

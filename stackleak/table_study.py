@@ -197,7 +197,7 @@ def run(corner, command, report=print):
     """Sweep the study points of each study type, compare them with its stored table and write the report."""
     studied, kinds = [], []
     for dtype in study_types():
-        table = tables.load_table(dtype, corner)
+        table = tables.loaded(dtype, corner)
         points, kind = draw_points(table.axes, corner.vdd)
         run_dir = config.build_dir() / "runs" / "table_study" / corner.name / dtype.label.replace(" ", "_")
         errors, currents, charge = study_type(dtype, corner, table, points, run_dir)

@@ -9,6 +9,7 @@ import shutil
 import time
 import zipfile
 import zlib
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
@@ -1225,4 +1226,35 @@ def load_table(dtype, corner):
     check_sample(table, arrays["sample_index"], arrays["sample_parts"], label)
     check_charge_sample(table, arrays["sample_index"], arrays["sample_charge"], label)
     check_band_sample(table, arrays["sample_band_index"], arrays["sample_band"], label)
+    return table
+
+
+# LOADED TABLES
+# A load decodes a table and checks it against its stored sample, which took 18.8 s of the 20.6 s
+# CPU of make solve when each cell loaded its own tables. Solve, settle and the table study take
+# their tables from here, so a process loads each table once; a table file rewritten since its
+# load is loaded again.
+
+_LOADED = {}                # table path: (stat of the file when loaded, DeviceTable)
+LOADS = Counter()           # table path: loads by this process
+
+
+def _stamp(path):
+    try:
+        found = path.stat()
+    except OSError:
+        return None
+    return found.st_ino, found.st_size, found.st_mtime_ns
+
+
+def loaded(dtype, corner):
+    """The table of dtype at corner, loaded at most once a process while its file stays the same."""
+    path = table_path(dtype, corner)
+    stamp = _stamp(path)
+    held = _LOADED.get(path)
+    if held is not None and stamp is not None and held[0] == stamp:
+        return held[1]
+    table = load_table(dtype, corner)
+    LOADS[path] += 1
+    _LOADED[path] = (stamp, table)
     return table

@@ -20,9 +20,8 @@ def pytest_configure(config):
 def cell_tables(request):
     """A function giving ({name: Cell}, {device type: table}) for some cells at one corner.
 
-    Missing tables are swept, and each table is loaded once a session.
+    Missing tables are swept, and each table is loaded once a session, by tables.loaded.
     """
-    loaded = {}
     capture = request.config.pluginmanager.getplugin("capturemanager")
 
     def tables_of(names, at):
@@ -34,10 +33,7 @@ def cell_tables(request):
         if missing:
             with capture.global_and_fixture_disabled():
                 tables.build_tables(missing, at, jobs=2)
-        for dtype in types:
-            if (dtype, at.name) not in loaded:
-                loaded[dtype, at.name] = tables.load_table(dtype, at)
-        return cells, {dtype: loaded[dtype, at.name] for dtype in types}
+        return cells, {dtype: tables.loaded(dtype, at) for dtype in types}
 
     return tables_of
 

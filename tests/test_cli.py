@@ -5,13 +5,16 @@ import shlex
 import stat
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 import pytest
 
-from stackleak import block, block_proof, cli, config, kit, leakage, playback, proof, results, settle_proof
+from stackleak import (block, block_proof, cli, config, kit, leakage, netlist, playback, proof, results, settle_proof,
+                       tables)
 
 RUNS = config.build_dir() / "runs" / "test_cli"
+TABLES = config.build_dir() / "tables"          # the tables of make tables, before a test moves the build
 CASES = Path(__file__).parent / "cases"
 TT = "tt_1p20V_27C"
 NAND3 = "sg13g2_nand3_1"
@@ -414,6 +417,25 @@ def test_a_miss_at_either_corner_is_one(build, monkeypatch, step, missed):
     monkeypatch.setattr(proof, "prove", fake_prove)
     assert cli.main([step, "-j", "1"]) == 1
     assert seen == [(TT, step == "proof"), (SS, step == "proof")]
+
+
+# SOLVE
+
+def test_solve_loads_each_table_once_per_corner(build, monkeypatch):
+    # inv_1 and nand2_1 share both their device types.
+    names = ["sg13g2_inv_1", "sg13g2_nand2_1"]
+    monkeypatch.setattr(config, "characterised", lambda data=None: {TT: names})
+    (build / "tables").mkdir(parents=True)
+    (build / "tables" / TT).symlink_to(TABLES / TT)
+    monkeypatch.setattr(tables, "_LOADED", {})
+    monkeypatch.setattr(tables, "LOADS", Counter())
+    per_cell = [tables.table_path(dtype, config.corner(TT)) for cell in netlist.read_cells(names=names).values()
+                for dtype in cell.device_types()]
+    assert len(per_cell) == 4 and len(set(per_cell)) == 2
+    assert cli.main(["solve", "--corner", TT, "-j", "1"]) == 0
+    assert tables.LOADS == {path: 1 for path in per_cell}
+    for name in names:
+        assert results.read(results.path(TT, name), name, config.corner(TT), "stack")["cell"] == name
 
 
 # STATE PROOF AND LIBRARY

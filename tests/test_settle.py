@@ -1,4 +1,5 @@
 import math
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -236,6 +237,18 @@ def test_single_changes_cover_every_state_and_pin(nand3):
 
 
 # CORNER
+
+def test_chunks_of_a_cell_load_each_table_once(monkeypatch):
+    monkeypatch.setattr(tables, "_LOADED", {})
+    monkeypatch.setattr(tables, "LOADS", Counter())
+    corner = config.corner(TT)
+    cell = netlist.read_cells(names=["sg13g2_inv_1"])["sg13g2_inv_1"]
+    for pairs in ([("0", "1")], [("1", "0")]):
+        data = settle._settle_chunk(cell.name, TT, pairs)
+        assert [(found["from"], found["to"]) for found in data["transitions"]] == pairs
+    assert tables.LOADS == {tables.table_path(dtype, corner): 1 for dtype in cell.device_types()}
+    assert len(tables.LOADS) == 2
+
 
 def quiet_chunk(cell_name, corner_name, pairs):
     """Stand-in for settle._settle_chunk: results of some changes in which no net moves."""

@@ -2,6 +2,7 @@ import re
 import resource
 import time
 import zlib
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
@@ -1459,3 +1460,21 @@ def test_sub_axis_of_the_channel_axis_steps_50_mv():
     assert np.allclose(np.diff(picked), 0.05, rtol=0, atol=1e-12)
     assert len(picked) == 49
     assert np.array_equal(tables.sub_axis(tables.gate_axis(1.2)), np.arange(37))
+
+
+# LOADED TABLES
+
+def test_loaded_loads_a_table_once_until_its_file_changes(tmp_path, monkeypatch):
+    path = tmp_path / "table.npz"
+    path.write_bytes(b"first")
+    monkeypatch.setattr(tables, "table_path", lambda dtype, corner: path)
+    monkeypatch.setattr(tables, "load_table", lambda dtype, corner: object())
+    monkeypatch.setattr(tables, "_LOADED", {})
+    monkeypatch.setattr(tables, "LOADS", Counter())
+    first = tables.loaded("type", "corner")
+    assert tables.loaded("type", "corner") is first
+    assert tables.LOADS == {path: 1}
+    path.write_bytes(b"rebuilt, longer")
+    again = tables.loaded("type", "corner")
+    assert again is not first and tables.loaded("type", "corner") is again
+    assert tables.LOADS == {path: 2}
