@@ -69,7 +69,7 @@ Proof
    * - whether a figure is due
      - a miss where model and reference disagree, unless the smaller peak departure is within 5 % of 10 mV
 
-The self-check reruns the committed sample at reltol 1e-8 and vntol 1e-11 with a 2.5 ps edge step, and one nand3 change with abstol 1e-16 as well, and each t90 must agree with the normal run within 1 %.
+The self-check reruns the committed sample at reltol 1e-8 and vntol 1e-11 with a 2.5 ps edge step, and one nand3 change with abstol 1e-16 as well, and each t90 must agree with the normal run within 1 %. A sample that holds no change of the cells named is an error, so neither the sample proof nor the self-check can pass on nothing.
 
 Results
 -------

@@ -382,6 +382,15 @@ def references(corner, changes, jobs, runs, tolerances, edge_step, kind):
     return data
 
 
+def sample_changes(names):
+    """The committed sample's (cell, before, after) changes of the named cells; none is an error."""
+    found = [entry for entry in config.settling_changes("sample") if entry[0] in names]
+    if not found:
+        raise SettleProofError(f"settling proof: settling.sample of {config.CONFIG.name} holds no change of "
+                               f"{', '.join(names)}, so nothing of theirs would be proved or self-checked")
+    return found
+
+
 def subset(data, changes):
     """The transitions of data that are among the (cell, before, after) changes, in data's order."""
     wanted = {(before, after) for cell, before, after in changes if cell == data["cell"]}
@@ -518,9 +527,9 @@ def prove_settling(corner, names, command, which="every", jobs=None, runs=None, 
     partial marks a proof of some cells only, whose report stays out of the corner's reports.
     """
     runs = Path(runs) if runs is not None else config.build_dir() / "runs" / "settling" / corner.name
+    sample = sample_changes(names) if which == "sample" or selfcheck else []
     models = {name: results.read_settling(results.settling_path(corner.name, name, "stack"), name, corner, "stack")
               for name in names}
-    sample = [entry for entry in config.settling_changes("sample") if entry[0] in names]
     if which == "sample":
         changes = sample
     elif which == "every":

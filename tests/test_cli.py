@@ -157,9 +157,9 @@ def mode(path):
 
 # PROOF
 
-def test_proof_miss_is_one_and_names_the_state(references, tmp_path, capsys):
+def test_proof_miss_is_one_and_names_the_state(references, tmp_path, build, capsys):
     write_models(references, tmp_path / "results", raise_011, cells=[NAND3])
-    argv = proof_args(tmp_path, "--report", str(tmp_path / "proof.md"), "--runs", str(RUNS / "command_miss"))
+    argv = proof_args(tmp_path, "--report", str(tmp_path / "proof.md"), "--runs", str(tmp_path / "runs"))
     assert cli.main(argv) == 1
     out = capsys.readouterr().out
     assert "MISS sg13g2_nand3_1 state 011 (!A&B&C) leakage model 149.2 pA reference" in out
@@ -169,9 +169,9 @@ def test_proof_miss_is_one_and_names_the_state(references, tmp_path, capsys):
     assert "2 °C" in report
 
 
-def test_proof_pass_is_zero_and_the_footer_names_the_command(references, tmp_path, capsys):
+def test_proof_pass_is_zero_and_the_footer_names_the_command(references, tmp_path, build, capsys):
     write_models(references, tmp_path / "results", cells=[NAND3])
-    argv = proof_args(tmp_path, "--report", str(tmp_path / "proof.md"), "--runs", str(RUNS / "command_pass"))
+    argv = proof_args(tmp_path, "--report", str(tmp_path / "proof.md"), "--runs", str(tmp_path / "runs"))
     assert cli.main(argv) == 0
     assert "MISS" not in capsys.readouterr().out
     report = (tmp_path / "proof.md").read_text()
@@ -188,13 +188,13 @@ def test_proof_of_some_cells_reports_under_build_proof(references, tmp_path, bui
     assert not (build / "reports").exists()
 
 
-def test_node_error_of_millivolts_is_shown_in_summary_and_report(references, tmp_path, capsys):
+def test_node_error_of_millivolts_is_shown_in_summary_and_report(references, tmp_path, build, capsys):
     def shift_net2(model):
         state = next(state for state in model["states"] if state["label"] == "000")
         state["nodes"]["net2"] += 2e-3
 
     write_models(references, tmp_path / "results", shift_net2, cells=[NAND3])
-    argv = proof_args(tmp_path, "--report", str(tmp_path / "proof.md"), "--runs", str(RUNS / "millivolt"))
+    argv = proof_args(tmp_path, "--report", str(tmp_path / "proof.md"), "--runs", str(tmp_path / "runs"))
     assert cli.main(argv) == 0
     out = capsys.readouterr().out
     assert re.search(r"sg13g2_nand3_1: 8 states, 8 pass, 0 miss, worst leakage .*, worst node 0\.\d+ at 000, "

@@ -163,6 +163,19 @@ def test_steps_land_on_both_ends_of_the_edge():
     assert run.states[times.index(end), 0] == pytest.approx(0.4, rel=1e-9)
 
 
+def test_first_step_after_each_end_of_the_edge_is_the_restart_step():
+    # 0.1 ps: twice that moved t90 by up to 0.18 % and slopes by 27 % over the changes of make settle
+    node = Node(1e-15, resistor(1e9), coupling=0.5e-15, swing=1.2)
+    end = settle.EDGE_START + settle.EDGE
+    run = settle.integrate(node, [0.0], 1e-9, lambda t, x: t >= 3e-10, "divider", breaks=(settle.EDGE_START, end),
+                           edge=(settle.EDGE_START, end, settle.EDGE_STEP))
+    times = list(run.times)
+    for point in (settle.EDGE_START, end):
+        landed = times.index(point)
+        assert times[landed + 1] - point == pytest.approx(settle.RESTART_STEP, rel=1e-6, abs=0)
+    assert settle.RESTART_STEP == 1e-13
+
+
 def test_step_limit_is_an_error():
     resistance, capacitance = 1e9, 1e-15
     with pytest.raises(settle.SettleError, match=r"rc case: not settled after 40 steps"):
@@ -234,6 +247,26 @@ def test_single_changes_cover_every_state_and_pin(nand3):
     assert changes[0] == ({"A": 0, "B": 0, "C": 0}, ("A",))
     assert changes[-1] == ({"A": 1, "B": 1, "C": 1}, ("C",))
     assert len({(stack.label(cell, state), pins) for state, pins in changes}) == 24
+
+
+def test_settle_cell_of_real_tables_starts_and_ends_at_the_solved_states(cell_tables):
+    # settle_cell without a stand-in: nand2_1 A 11 to 01, whose output rises
+    corner = config.corner(TT)
+    cells, found = cell_tables(["sg13g2_nand2_1"], corner)
+    cell = cells["sg13g2_nand2_1"]
+    data = settle.settle_cell(cell, found, corner, [settle.change_of(cell, "11", "01")])
+    [change] = data["transitions"]
+    assert (change["inputs"], change["from"], change["to"]) == (["A"], "11", "01")
+    assert data["internal_nets"] == ["Y", "net1"]
+    for state, field in (({"A": 1, "B": 1}, "dc_before_V"), ({"A": 0, "B": 1}, "dc_after_V")):
+        nodes = stack.solve_state(cell, found, corner.vdd, state).nodes
+        for net in data["internal_nets"]:
+            assert change["nets"][net][field] == pytest.approx(nodes[net], rel=0, abs=1e-15), (net, field)
+    assert change["nets"]["Y"]["dc_after_V"] == pytest.approx(corner.vdd, abs=1e-6)
+    # t90 of ngspice for this change, from the reference run of the settling proof, to its 5 % bound
+    for net, reference in (("Y", 33.53e-12), ("net1", 29.40e-12)):
+        assert change["nets"][net]["due"]
+        assert change["nets"][net]["t90_s"] == pytest.approx(reference, rel=settle_proof.T90_BOUND, abs=0), net
 
 
 # CORNER

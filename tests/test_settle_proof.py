@@ -1,4 +1,6 @@
+import copy
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -268,3 +270,53 @@ def test_every_change_proof_fails_on_a_model_that_skipped_a_change(build):
     with pytest.raises(settle.SettleProofError,
                        match=r"sg13g2_inv_1: the model results lack 1 single-input changes, sg13g2_inv_1 A 1 to 0 among"):
         settle.prove_settling(config.corner(TT), ["sg13g2_inv_1"], "test", "every", jobs=1)
+
+
+# SAMPLE
+
+def test_sample_of_a_named_cell_is_exactly_its_committed_changes():
+    committed = [tuple(entry) for entry in tomllib.loads(config.CONFIG.read_text())["settling"]["sample"]]
+    nand3 = [entry for entry in committed if entry[0] == "sg13g2_nand3_1"]
+    assert nand3 == [("sg13g2_nand3_1", "111", "000"), ("sg13g2_nand3_1", "000", "100"),
+                     ("sg13g2_nand3_1", "100", "000")]
+    assert settle_proof.sample_changes(["sg13g2_nand3_1"]) == nand3
+    every = list(config.characterised()[TT])
+    assert settle_proof.sample_changes(every) == committed
+
+
+def test_sample_without_a_change_of_the_named_cells_is_an_error(build, monkeypatch):
+    with pytest.raises(settle_proof.SettleProofError,
+                       match=r"^settling proof: settling\.sample of stackleak\.toml holds no change of cell_x, "
+                             r"cell_y, so nothing"):
+        settle_proof.sample_changes(["cell_x", "cell_y"])
+    # the proof stops on it before it reads a result or runs ngspice, with or without the self-check
+    monkeypatch.setattr(config, "settling_changes", lambda kind: [("sg13g2_inv_1", "1", "0")])
+    for which, selfcheck in (("sample", False), ("sample", True), ("every", True)):
+        with pytest.raises(settle_proof.SettleProofError, match="holds no change of sg13g2_nand3_1"):
+            settle_proof.prove_settling(config.corner(TT), ["sg13g2_nand3_1"], "pytest", which, jobs=1,
+                                        selfcheck=selfcheck)
+    assert not (build / "runs").exists()
+
+
+# REPORT
+
+def two_changes():
+    """cell_x with A 01 to 11 (net1 35 us) and then B 01 to 00 (net1 40 us)."""
+    data = settling("stack", {"Y": net_figure(1.2, 0.0, 1.2, 10e-12), "net1": net_figure(0.0, 0.067, -0.4, 35e-6)})
+    second = copy.deepcopy(data["transitions"][0])
+    second.update({"inputs": ["B"], "from": "01", "to": "00"})
+    second["nets"]["net1"] = net_figure(0.0, 0.067, -0.4, 40e-6)
+    second["nets"]["Y"] = net_figure(1.2, 0.0, 1.2, 12e-12)
+    data["transitions"].append(second)
+    return results.check_settling(data, "case")
+
+
+def test_longest_settling_row_gives_the_time_change_and_net():
+    text = settle_proof.markdown_text(config.corner(TT), {"cell_x": two_changes()}, {}, [], [], [],
+                                      "Written by `pytest` at commit here.", "every")
+    lines = text.splitlines()
+    table = lines[lines.index("## Longest settling") + 2:]
+    assert table[:3] == ["| cell | t90 | change | net |", "|---|---:|---|---|",
+                         "| cell_x | 40 us | cell_x B 01 to 00 | net1 |"]
+    assert lines[-1] == "Written by `pytest` at commit here."
+

@@ -134,6 +134,14 @@ def test_fixed_net_that_also_takes_current_passes_its_tags_on():
                                   abs=1e-24)
 
 
+def test_branch_from_a_net_to_itself_takes_no_share():
+    # a gate-drain branch whose gate and drain are both on VSS carries current that never leaves VSS
+    branch_list = [("channel", "VDD", "VSS", 1e-12), ("igd", "VSS", "VSS", 1e-12)]
+    parts = split.trace(branch_list, {"VDD", "VSS"}, ["VSS"])
+    assert parts == pytest.approx({"channel": 1e-12, "igs": 0.0, "igd": 0.0, "igb": 0.0, "junction": 0.0},
+                                  rel=1e-12, abs=1e-24)
+
+
 @pytest.mark.parametrize("branch_list, sinks, words", [
     ([("channel", "VDD", "n1", float("nan"))], ["VSS"], "channel current from VDD to n1 is nan"),
     ([("diode", "VDD", "n1", 1e-12)], ["VSS"], "unknown component diode"),
