@@ -70,8 +70,9 @@ def summary(data):
 
 # TEXT
 
-def csv_text(tables, footer):
-    return results.csv_text(HEADER, [[row[column] for column in HEADER] for _, rows in tables for row in rows], footer)
+def csv_text(tables):
+    """The header and the rows; the command and commit are in the Markdown report beside it."""
+    return results.csv_text(HEADER, [[row[column] for column in HEADER] for _, rows in tables for row in rows])
 
 
 def markdown_text(corner, tables, footer, results_dir):
@@ -92,7 +93,7 @@ def markdown_text(corner, tables, footer, results_dir):
         f"the same paper rank input vectors both ways. Figures carry {LEAKAGE_DIGITS} significant digits.",
         "",
         f"The CSV file beside this report holds the same rows under the header `{','.join(HEADER)}`. "
-        f"Its last line is a comment starting with `#` that names the command and commit.",
+        f"The last line of this report names the command and commit that wrote both.",
     ]
     titles = ["when", "total (pW)", *[f"{PART_TITLES[part]} (pA)" for part in PART_COLUMNS], "gate ratio", "rank"]
     columns = ["when", "total_pW", *PART_COLUMNS.values(), "gate_ratio", "rank"]
@@ -142,7 +143,7 @@ def write_report(corner, cells_results, markdown_path, csv_path, command, result
     footer = f"Written by `{command}` {proof.provenance(config.ROOT, outputs)}."
     shown = config.shown(results_dir if results_dir is not None else results.folder(corner.name))
     markdown = results.write_output(markdown_path, markdown_text(corner, tables, footer, shown))
-    table = results.write_output(csv_path, csv_text(tables, footer))
+    table = results.write_output(csv_path, csv_text(tables))
     return markdown, table
 
 

@@ -343,13 +343,13 @@ def write(data, file, partial=False):
     return write_output(file, json.dumps(data, indent=1) + "\n")
 
 
-def csv_text(header, rows, footer):
-    """A CSV table with its header, and a last comment line that holds the footer."""
+def csv_text(header, rows, footer=None):
+    """A CSV table with its header, and where a footer is given a last comment line that holds it."""
     stream = io.StringIO()
     writer = csv.writer(stream, lineterminator="\n")
     writer.writerow(header)
     writer.writerows(rows)
-    return stream.getvalue() + f"# {footer}\n"
+    return stream.getvalue() + (f"# {footer}\n" if footer is not None else "")
 
 
 def copy_built(entries, missing, error):

@@ -413,12 +413,13 @@ def committed_paths(corner_name):
     return folder / f"settling_{corner_name}.md", folder / f"settling_{corner_name}.csv"
 
 
-def csv_text(models, footer):
+def csv_text(models):
+    """The header and one row per figure; the command and commit are in the Markdown report beside it."""
     rows = [[data["cell"], "+".join(found["inputs"]), found["from"], found["to"], net]
             + [f"{found['nets'][net][key]:.6g}" for key in HEADER[5:]]
             for data in models.values() for found in data["transitions"] for net in data["internal_nets"]
             if found["nets"][net]["due"]]
-    return results.csv_text(HEADER, rows, footer)
+    return results.csv_text(HEADER, rows)
 
 
 def _seconds(value):
@@ -452,7 +453,7 @@ def markdown_text(corner, models, proved, rows, checks, notes, footer, which):
         f"a band around its final DC value, from the 50 % point of the ramp. The band is 10 % of the net's DC "
         f"excursion and never under 1 mV. A net has a figure where its largest departure from the final DC value "
         f"reaches 10 mV. The CSV file beside this report holds every figure of the model under the header "
-        f"`{','.join(HEADER)}`, with a last comment line starting with `#` that names the command and commit.",
+        f"`{','.join(HEADER)}`. The last line of this report names the command and commit that wrote both.",
         "",
         f"The proof ran `decks/cell_settling.sp` in ngspice for "
         f"{'every change of the model' if which == 'every' else 'the committed sample of stackleak.toml'}. "
@@ -570,7 +571,7 @@ def prove_settling(corner, names, command, which="every", jobs=None, runs=None, 
     outputs = [markdown_path, csv_path, *committed_paths(corner.name)]
     footer = f"Written by `{command}` {provenance(config.ROOT, outputs)}."
     results.write_output(markdown_path, markdown_text(corner, models, proved, rows, checks, notes, footer, which))
-    results.write_output(csv_path, csv_text(models, footer))
+    results.write_output(csv_path, csv_text(models))
 
     missed = [row for row in rows + checks if row["miss"]]
     figures = sum(row["figure"] == "t90" for row in rows)

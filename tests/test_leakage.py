@@ -47,8 +47,7 @@ def inverter():
 
 
 def read_csv(path):
-    lines = path.read_text().splitlines()
-    return list(csv.DictReader(line for line in lines if not line.startswith("#")))
+    return list(csv.DictReader(path.read_text().splitlines()))
 
 
 def markdown_rows(path):
@@ -128,7 +127,7 @@ def test_csv_header_and_one_row_per_state(tmp_path):
     assert [(row["cell"], row["when"]) for row in rows] == (
         [(NAND3, liberty.when_of(["A", "B", "C"], state["label"])) for state in nand3()["states"]]
         + [(INV, "!A"), (INV, "A")])
-    assert len(lines) == 1 + 8 + 2 + 1
+    assert len(lines) == 1 + 8 + 2           # the header and the rows, no comment line
 
 
 def test_one_row_against_a_hand_reading(tmp_path):
@@ -215,7 +214,9 @@ def test_report_is_built_under_build_and_names_command_and_commit(build):
     assert markdown.read_text().startswith(f"# Standby leakage at {TT}\n")
     footer = rf"Written by `{re.escape(COMMAND)}` at commit [0-9a-f]+( with uncommitted changes)?\."
     assert re.fullmatch(footer, markdown.read_text().splitlines()[-1])
-    assert re.fullmatch("# " + footer, table.read_text().splitlines()[-1])
+    # the command and commit of the CSV are in the Markdown report alone
+    assert "The last line of this report names the command and commit that wrote both." in markdown.read_text()
+    assert not any(line.startswith("#") for line in table.read_text().splitlines())
 
 
 def test_report_update_copies_nothing_while_a_leakage_file_is_missing(build, tmp_path, capsys):

@@ -1,4 +1,5 @@
 import copy
+import csv
 import shutil
 import tomllib
 from pathlib import Path
@@ -319,4 +320,19 @@ def test_longest_settling_row_gives_the_time_change_and_net():
     assert table[:3] == ["| cell | t90 | change | net |", "|---|---:|---|---|",
                          "| cell_x | 40 us | cell_x B 01 to 00 | net1 |"]
     assert lines[-1] == "Written by `pytest` at commit here."
+
+
+def test_csv_is_its_header_and_rows_only():
+    lines = settle_proof.csv_text({"cell_x": two_changes()}).splitlines()
+    assert lines[0] == ",".join(settle_proof.HEADER)
+    rows = list(csv.DictReader(lines))
+    assert [(row["input"], row["from"], row["to"], row["net"], row["t90_s"]) for row in rows] == [
+        ("A", "01", "11", "Y", "1e-11"), ("A", "01", "11", "net1", "3.5e-05"),
+        ("B", "01", "00", "Y", "1.2e-11"), ("B", "01", "00", "net1", "4e-05")]
+    assert not any(line.startswith("#") for line in lines)
+    # the command and commit are in the Markdown report instead, on its last line
+    text = settle_proof.markdown_text(config.corner(TT), {"cell_x": two_changes()}, {}, [], [], [],
+                                      "Written by `pytest` at commit here.", "every")
+    assert "The last line of this report names the command and commit that wrote both." in text
+    assert text.splitlines()[-1] == "Written by `pytest` at commit here."
 

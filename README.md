@@ -31,7 +31,7 @@ Each corner's library also holds `cmp4`, the 4-bit comparator of `blocks/cmp4/cm
 
 Everything else the specification asks for is listed in `signoff/pending`. The table store is described in `doc/tables.rst`, the leakage parts in `doc/components.rst`, the proof and the Liberty playback in `doc/proof.rst`, the settling times in `doc/settling.rst`, the comparison with the kit's leakage in `doc/kit.rst` and the comparator macro in `doc/macro.rst`.
 
-The committed `reports/` hold, per corner, the proof report, the leakage report, the settling report, the playback report, the kit comparison and the comparator report, and once the comparator search at larger widths. The kit comparison gives the median error against the kit's shipped leakage, which must be at most 40 %, with a histogram of the errors. Its CSV (`reports/kit_CORNER.csv`) has the header `cell,when,stackleak_pW,kit_pW,error_pct`. The leakage CSV (`reports/leakage_CORNER.csv`) is meant as reference data for power tools: one row per state under the header `cell,when,total_pW,channel_pA,igs_pA,igd_pA,igb_pA,junction_pA,gate_ratio,rank`, with a last comment line (`# Written by ...`) that names the command and commit.
+The committed `reports/` hold, per corner, the proof report, the leakage report, the settling report, the playback report, the kit comparison and the comparator report, and once the comparator search at larger widths. The kit comparison gives the median error against the kit's shipped leakage, which must be at most 40 %, with a histogram of the errors. Its CSV (`reports/kit_CORNER.csv`) has the header `cell,when,stackleak_pW,kit_pW,error_pct`. The leakage CSV (`reports/leakage_CORNER.csv`) is meant as reference data for power tools: one row per state under the header `cell,when,total_pW,channel_pA,igs_pA,igd_pA,igb_pA,junction_pA,gate_ratio,rank` and nothing else, so that a plain CSV reader takes it. The last line of the Markdown report beside it names the command and commit that wrote both.
 
 ## Set-up
 
@@ -67,7 +67,7 @@ Both create `.venv` with the pinned packages of `pyproject.toml` on first use. W
 
 The comparator CSV (`reports/cmp4_CORNER.csv`) holds one row per vector under the header `vector,when,macro_pW,ngspice_pW,error_pct`, with the ngspice figure where the vector was proved.
 
-The settling CSV (`reports/settling_CORNER.csv`) holds one row per figure under the header `cell,input,from,to,net,dc_before_V,dc_after_V,peak_V,t90_s,slope_s_per_V`, where `input` names the inputs that change, joined by `+`. A net whose peak departure from its final DC value stays under 10 mV has no row. Its last line is a comment that names the command and commit.
+The settling CSV (`reports/settling_CORNER.csv`) holds one row per figure under the header `cell,input,from,to,net,dc_before_V,dc_after_V,peak_V,t90_s,slope_s_per_V`, where `input` names the inputs that change, joined by `+`. A net whose peak departure from its final DC value stays under 10 mV has no row. It holds the header and rows only, and the last line of the Markdown report beside it names the command and commit.
 
 Only the two update targets write outside `build/`, so a build leaves `git status` clean. `-j` defaults to the number of cores, and each ngspice session runs one thread. Every command exits with 0 when all passed, 1 on a proof miss and 2 on an input or tool error or a crash.
 
