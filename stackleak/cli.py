@@ -175,7 +175,7 @@ def cmd_proof(args):
         if not args.cell:
             status = max(status, _prove_block(args, corner))
         status = max(status, settle_proof.prove_settling(corner, args.cell or names, args.command_line, args.settling,
-                                                         args.jobs, partial=bool(args.cell)))
+                                                         args.jobs, partial=bool(args.cell), results_dir=args.results))
         status = max(status, _play(args, corner))
         if not args.cell:
             status = max(status, kit.compare(corner.name, args.command_line, own=[block.NAME]))
@@ -246,7 +246,8 @@ def parser():
                               help="prove this cell only, repeatable (default: every characterised cell)")
             step.add_argument("--runs", help="root of the ngspice run folders (default build/runs/proof)")
         if name in ("proof", "proof-states"):
-            step.add_argument("--results", help="folder of model results (default build/results/CORNER)")
+            step.add_argument("--results", help="folder of model results, with the settling results of proof "
+                                                "under its settling/ (default build/results/CORNER)")
             step.add_argument("--report", help="report path (default under build/)")
         if name == "scale":
             step.add_argument("--limit", type=_count("--limit"), default=search.NODE_LIMIT,

@@ -522,14 +522,19 @@ def markdown_text(corner, models, proved, rows, checks, notes, footer, which):
 # PROOF
 
 def prove_settling(corner, names, command, which="every", jobs=None, runs=None, selfcheck=True, partial=False,
-                   report=print):
+                   results_dir=None, report=print):
     """Prove the model's settling results of the named cells against ngspice. Returns 0, or 1 on a miss.
 
     partial marks a proof of some cells only, whose report stays out of the corner's reports.
+    results_dir is the folder of the corner's model results (default build/results/CORNER): the
+    model's settling results are read from its settling/stack and the reference's written to its
+    settling/ngspice.
     """
     runs = Path(runs) if runs is not None else config.build_dir() / "runs" / "settling" / corner.name
+    settling_dir = Path(results_dir) / "settling" if results_dir is not None else None
     sample = sample_changes(names) if which == "sample" or selfcheck else []
-    models = {name: results.read_settling(results.settling_path(corner.name, name, "stack"), name, corner, "stack")
+    models = {name: results.read_settling(results.settling_path(corner.name, name, "stack", settling_dir), name,
+                                          corner, "stack")
               for name in names}
     if which == "sample":
         changes = sample
@@ -548,7 +553,7 @@ def prove_settling(corner, names, command, which="every", jobs=None, runs=None, 
     start = time.perf_counter()
     proved = references(corner, changes, jobs, runs, REFERENCE_TOLERANCES, EDGE_STEP, "reference")
     for cell, data in proved.items():
-        results.write_settling(data, results.settling_path(corner.name, cell, "ngspice"))
+        results.write_settling(data, results.settling_path(corner.name, cell, "ngspice", settling_dir))
     rows = [row for cell, data in proved.items() for row in compare(models[cell], data)]
 
     checks, notes = [], []

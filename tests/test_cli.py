@@ -33,10 +33,11 @@ def settling(monkeypatch):
 
     tests/test_settle_proof.py tests the proof itself, and CI runs it on the committed sample.
     """
-    status = {"code": 0, "calls": []}
+    status = {"code": 0, "calls": [], "results": []}
 
-    def fake(corner, names, command, which="every", jobs=None, partial=False, **given):
+    def fake(corner, names, command, which="every", jobs=None, partial=False, results_dir=None, **given):
         status["calls"].append((corner.name, list(names), which, jobs))
+        status["results"].append(results_dir)
         for path in settle_proof.report_paths(corner.name, partial or which == "sample"):
             results.write_output(path, f"{path.name} of {corner.name}\n")
         return status["code"]
@@ -177,6 +178,21 @@ def test_proof_pass_is_zero_and_the_footer_names_the_command(references, tmp_pat
     report = (tmp_path / "proof.md").read_text()
     assert "0 of 15 figures missed" in report
     assert f"Written by `{shlex.join(['python', '-m', 'stackleak.cli', *argv])}` at commit " in report
+
+
+def test_results_option_moves_the_state_and_the_settling_results(build, monkeypatch, settling, tmp_path):
+    given = []
+
+    def prove(corner, command, results_dir=None, **rest):
+        given.append(results_dir)
+        return 0
+
+    monkeypatch.setattr(proof, "prove", prove)
+    folder = str(tmp_path / "results")
+    assert cli.main(["proof", "--corner", TT, "--cell", NAND3, "-j", "1", "--results", folder]) == 0
+    assert given == [folder] and settling["results"] == [folder]
+    assert cli.main(["proof", "--corner", TT, "--cell", NAND3, "-j", "1"]) == 0
+    assert given[1:] == [None] and settling["results"][1:] == [None]
 
 
 def test_proof_of_some_cells_reports_under_build_proof(references, tmp_path, build):

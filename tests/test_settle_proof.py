@@ -273,6 +273,13 @@ def test_every_change_proof_fails_on_a_model_that_skipped_a_change(build):
         settle.prove_settling(config.corner(TT), ["sg13g2_inv_1"], "test", "every", jobs=1)
 
 
+def test_model_settling_results_come_from_the_given_results_folder(build, tmp_path):
+    given = tmp_path / "results"
+    with pytest.raises(results.ResultsError, match=f"^{given / 'settling' / 'stack' / 'sg13g2_inv_1.json'}: "):
+        settle_proof.prove_settling(config.corner(TT), ["sg13g2_inv_1"], "pytest", "every", jobs=1,
+                                    results_dir=given)
+
+
 # SAMPLE
 
 def test_sample_of_a_named_cell_is_exactly_its_committed_changes():
