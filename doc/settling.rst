@@ -71,7 +71,7 @@ Proof
 
 The self-check reruns the committed sample at reltol 1e-8 and vntol 1e-11 with a 2.5 ps edge step, and one nand3 change with abstol 1e-16 as well, and each t90 must agree with the normal run within 1 %. A sample that holds no change of the cells named is an error, so neither the sample proof nor the self-check can pass on nothing.
 
-The model results are read from ``build/results/CORNER/settling/stack/`` and the reference results written beside them under ``ngspice/``; ``proof --results FOLDER``, which gives the state proof its model results, moves both to ``FOLDER/settling/``.
+The model results are read from ``build/results/CORNER/settling/stack/`` and the reference results written beside them under ``ngspice/``; ``proof --results FOLDER``, which gives the state proof its model results, moves both to ``FOLDER/settling/``. Each change's runs sit under ``build/runs/settling/CORNER/KIND/CELL/FROM_to_TO/SPAN/``. Once the figures are compared, the raw files of every change that passed are removed, and the deck and log stay. Those of a change that missed, and all of them when a run fails, are kept.
 
 Results
 -------

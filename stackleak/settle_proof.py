@@ -257,6 +257,33 @@ def run_transition(ports, corner, transition, run_dir, tolerances=REFERENCE_TOLE
                            f"{span_name(span)} settles")
 
 
+# RAW FILES
+# A proof of every change at tt_1p20V_27C left 1,004 raw files, 494 MiB, so they are kept only
+# where a change missed or its run failed. A failed run raises before any is removed.
+
+KINDS = ("reference", "selfcheck", "selfcheck_abstol")     # run folders under the runs root
+
+
+def run_root(runs, kind, cell, before, after):
+    """The folder of one change's runs, one subfolder a span."""
+    return Path(runs) / kind / cell / f"{before}_to_{after}"
+
+
+def drop_raw(runs, changes):
+    """Remove the raw files of every span of every kind of run of the (cell, before, after) changes.
+
+    Returns the number of files removed.
+    """
+    removed = 0
+    for cell, before, after in changes:
+        for kind in KINDS:
+            for name in (OP_RAW, TRAN_RAW):
+                for path in run_root(runs, kind, cell, before, after).glob(f"*/{name}"):
+                    path.unlink()
+                    removed += 1
+    return removed
+
+
 # FIGURES
 
 T90_BOUND = 0.05                # of the reference t90
@@ -372,7 +399,7 @@ def _reference_job(cell, corner_name, before, after, run_dir, tolerances, edge_s
 def references(corner, changes, jobs, runs, tolerances, edge_step, kind):
     """{cell: ngspice settling results} of (cell, before, after) changes, one ngspice run per worker."""
     found = parallel(_reference_job, [((cell, before, after), (cell, corner.name, before, after,
-                                                                Path(runs) / kind / cell / f"{before}_to_{after}",
+                                                                run_root(runs, kind, cell, before, after),
                                                                 tolerances, edge_step))
                                       for cell, before, after in changes], jobs)
     data = {}
@@ -579,9 +606,14 @@ def prove_settling(corner, names, command, which="every", jobs=None, runs=None, 
     results.write_output(csv_path, csv_text(models))
 
     missed = [row for row in rows + checks if row["miss"]]
+    kept = {row["change"] for row in missed}
+    passed = [entry for entry in dict.fromkeys(list(changes) + sample)
+              if str(change(entry[0], models[entry[0]]["inputs"], entry[1], entry[2])) not in kept]
+    drop_raw(runs, passed)
     figures = sum(row["figure"] == "t90" for row in rows)
     report(f"settling proof {corner.name}: {len(changes)} changes, {figures} t90 figures, {len(checks)} self-check "
-           f"figures, {len(missed)} missed, {time.perf_counter() - start:.1f} s, {config.shown(markdown_path)}")
+           f"figures, {len(missed)} missed, raw files kept for {len(kept)} changes, "
+           f"{time.perf_counter() - start:.1f} s, {config.shown(markdown_path)}")
     for row in missed:
         report(f"settling proof {corner.name}: miss, {row['figure']} {describe(row)}")
     return 1 if missed else 0

@@ -9,6 +9,7 @@ import pytest
 from stackleak import config, proof, results, waveform
 from stackleak import settle_proof as settle
 from stackleak import settle_proof
+from stackleak import settle as model_settle
 from test_proof import PACKAGE, import_graph, reached
 
 CASES = Path(__file__).parent / "cases"
@@ -343,3 +344,44 @@ def test_csv_is_its_header_and_rows_only():
     assert "The last line of this report names the command and commit that wrote both." in text
     assert text.splitlines()[-1] == "Written by `pytest` at commit here."
 
+
+# RAW FILES
+
+@pytest.fixture(scope="module")
+def inv_tables(cell_tables):
+    """inv_1 and its tables, taken before a test moves the build folder away from them."""
+    cells, found = cell_tables(["sg13g2_inv_1"], config.corner(TT))
+    return cells["sg13g2_inv_1"], found
+
+
+def test_raw_files_stay_only_for_a_missed_change_and_results_come_from_the_given_folder(inv_tables, build,
+                                                                                        tmp_path):
+    # inv_1 both ways, with the model's t90 of 0 to 1 raised 20 % so that change misses
+    corner = config.corner(TT)
+    cell, found = inv_tables
+    model = model_settle.settle_cell(cell, found, corner, [model_settle.change_of(cell, "0", "1"),
+                                                            model_settle.change_of(cell, "1", "0")])
+    model["transitions"][0]["nets"]["Y"]["t90_s"] *= 1.2
+    given = tmp_path / "results"
+    results.write_settling(model, results.settling_path(TT, cell.name, "stack", given / "settling"))
+    runs = tmp_path / "runs"
+    stale = runs / "reference" / cell.name / "1_to_0" / "10ms"
+    stale.mkdir(parents=True)
+    (stale / settle.TRAN_RAW).write_text("left by an earlier proof\n")
+
+    lines = []
+    status = settle.prove_settling(corner, [cell.name], "pytest", "every", jobs=2, runs=runs, selfcheck=False,
+                                   partial=True, results_dir=given, report=lines.append)
+    assert status == 1
+    assert "1 missed, raw files kept for 1 changes" in lines[0]
+    assert lines[1].startswith(f"settling proof {TT}: miss, t90 sg13g2_inv_1 A 0 to 1 Y: ")
+
+    missed, passed = runs / "reference" / cell.name / "0_to_1", runs / "reference" / cell.name / "1_to_0"
+    assert sorted(path.name for path in missed.glob("*/*.raw")) == [settle.OP_RAW, settle.TRAN_RAW]
+    assert not list(passed.glob("*/*.raw"))
+    assert {path.name for path in passed.glob("*/*")} == {".spiceinit", "deck.sp", "ngspice.log"}
+    # the reference results are written beside the model results that were read, none under build/
+    reference = results.read_settling(results.settling_path(TT, cell.name, "ngspice", given / "settling"),
+                                      cell.name, corner, "ngspice")
+    assert [(change["from"], change["to"]) for change in reference["transitions"]] == [("0", "1"), ("1", "0")]
+    assert not (build / "results").exists()
