@@ -257,6 +257,33 @@ def run_transition(ports, corner, transition, run_dir, tolerances=REFERENCE_TOLE
                            f"{span_name(span)} settles")
 
 
+# RAW FILES
+# A proof of every change at tt_1p20V_27C left 1,004 raw files, 494 MiB, so they are kept only
+# where a change missed or its run failed. A failed run raises before any is removed.
+
+KINDS = ("reference", "selfcheck", "selfcheck_abstol")     # run folders under the runs root
+
+
+def run_root(runs, kind, cell, before, after):
+    """The folder of one change's runs, one subfolder a span."""
+    return Path(runs) / kind / cell / f"{before}_to_{after}"
+
+
+def drop_raw(runs, changes):
+    """Remove the raw files of every span of every kind of run of the (cell, before, after) changes.
+
+    Returns the number of files removed.
+    """
+    removed = 0
+    for cell, before, after in changes:
+        for kind in KINDS:
+            for name in (OP_RAW, TRAN_RAW):
+                for path in run_root(runs, kind, cell, before, after).glob(f"*/{name}"):
+                    path.unlink()
+                    removed += 1
+    return removed
+
+
 # FIGURES
 
 T90_BOUND = 0.05                # of the reference t90
@@ -372,7 +399,7 @@ def _reference_job(cell, corner_name, before, after, run_dir, tolerances, edge_s
 def references(corner, changes, jobs, runs, tolerances, edge_step, kind):
     """{cell: ngspice settling results} of (cell, before, after) changes, one ngspice run per worker."""
     found = parallel(_reference_job, [((cell, before, after), (cell, corner.name, before, after,
-                                                                Path(runs) / kind / cell / f"{before}_to_{after}",
+                                                                run_root(runs, kind, cell, before, after),
                                                                 tolerances, edge_step))
                                       for cell, before, after in changes], jobs)
     data = {}
@@ -380,6 +407,15 @@ def references(corner, changes, jobs, runs, tolerances, edge_step, kind):
         settlings = [found[key] for key in changes if key[0] == cell]
         data[cell] = reference_data(cell_ports(cell), corner, settlings, tolerances, edge_step)
     return data
+
+
+def sample_changes(names):
+    """The committed sample's (cell, before, after) changes of the named cells; none is an error."""
+    found = [entry for entry in config.settling_changes("sample") if entry[0] in names]
+    if not found:
+        raise SettleProofError(f"settling proof: settling.sample of {config.CONFIG.name} holds no change of "
+                               f"{', '.join(names)}, so nothing of theirs would be proved or self-checked")
+    return found
 
 
 def subset(data, changes):
@@ -404,12 +440,13 @@ def committed_paths(corner_name):
     return folder / f"settling_{corner_name}.md", folder / f"settling_{corner_name}.csv"
 
 
-def csv_text(models, footer):
+def csv_text(models):
+    """The header and one row per figure; the command and commit are in the Markdown report beside it."""
     rows = [[data["cell"], "+".join(found["inputs"]), found["from"], found["to"], net]
             + [f"{found['nets'][net][key]:.6g}" for key in HEADER[5:]]
             for data in models.values() for found in data["transitions"] for net in data["internal_nets"]
             if found["nets"][net]["due"]]
-    return results.csv_text(HEADER, rows, footer)
+    return results.csv_text(HEADER, rows)
 
 
 def _seconds(value):
@@ -443,7 +480,7 @@ def markdown_text(corner, models, proved, rows, checks, notes, footer, which):
         f"a band around its final DC value, from the 50 % point of the ramp. The band is 10 % of the net's DC "
         f"excursion and never under 1 mV. A net has a figure where its largest departure from the final DC value "
         f"reaches 10 mV. The CSV file beside this report holds every figure of the model under the header "
-        f"`{','.join(HEADER)}`, with a last comment line starting with `#` that names the command and commit.",
+        f"`{','.join(HEADER)}`. The last line of this report names the command and commit that wrote both.",
         "",
         f"The proof ran `decks/cell_settling.sp` in ngspice for "
         f"{'every change of the model' if which == 'every' else 'the committed sample of stackleak.toml'}. "
@@ -512,15 +549,20 @@ def markdown_text(corner, models, proved, rows, checks, notes, footer, which):
 # PROOF
 
 def prove_settling(corner, names, command, which="every", jobs=None, runs=None, selfcheck=True, partial=False,
-                   report=print):
+                   results_dir=None, report=print):
     """Prove the model's settling results of the named cells against ngspice. Returns 0, or 1 on a miss.
 
     partial marks a proof of some cells only, whose report stays out of the corner's reports.
+    results_dir is the folder of the corner's model results (default build/results/CORNER): the
+    model's settling results are read from its settling/stack and the reference's written to its
+    settling/ngspice.
     """
     runs = Path(runs) if runs is not None else config.build_dir() / "runs" / "settling" / corner.name
-    models = {name: results.read_settling(results.settling_path(corner.name, name, "stack"), name, corner, "stack")
+    settling_dir = Path(results_dir) / "settling" if results_dir is not None else None
+    sample = sample_changes(names) if which == "sample" or selfcheck else []
+    models = {name: results.read_settling(results.settling_path(corner.name, name, "stack", settling_dir), name,
+                                          corner, "stack")
               for name in names}
-    sample = [entry for entry in config.settling_changes("sample") if entry[0] in names]
     if which == "sample":
         changes = sample
     elif which == "every":
@@ -538,7 +580,7 @@ def prove_settling(corner, names, command, which="every", jobs=None, runs=None, 
     start = time.perf_counter()
     proved = references(corner, changes, jobs, runs, REFERENCE_TOLERANCES, EDGE_STEP, "reference")
     for cell, data in proved.items():
-        results.write_settling(data, results.settling_path(corner.name, cell, "ngspice"))
+        results.write_settling(data, results.settling_path(corner.name, cell, "ngspice", settling_dir))
     rows = [row for cell, data in proved.items() for row in compare(models[cell], data)]
 
     checks, notes = [], []
@@ -561,12 +603,17 @@ def prove_settling(corner, names, command, which="every", jobs=None, runs=None, 
     outputs = [markdown_path, csv_path, *committed_paths(corner.name)]
     footer = f"Written by `{command}` {provenance(config.ROOT, outputs)}."
     results.write_output(markdown_path, markdown_text(corner, models, proved, rows, checks, notes, footer, which))
-    results.write_output(csv_path, csv_text(models, footer))
+    results.write_output(csv_path, csv_text(models))
 
     missed = [row for row in rows + checks if row["miss"]]
+    kept = {row["change"] for row in missed}
+    passed = [entry for entry in dict.fromkeys(list(changes) + sample)
+              if str(change(entry[0], models[entry[0]]["inputs"], entry[1], entry[2])) not in kept]
+    drop_raw(runs, passed)
     figures = sum(row["figure"] == "t90" for row in rows)
     report(f"settling proof {corner.name}: {len(changes)} changes, {figures} t90 figures, {len(checks)} self-check "
-           f"figures, {len(missed)} missed, {time.perf_counter() - start:.1f} s, {config.shown(markdown_path)}")
+           f"figures, {len(missed)} missed, raw files kept for {len(kept)} changes, "
+           f"{time.perf_counter() - start:.1f} s, {config.shown(markdown_path)}")
     for row in missed:
         report(f"settling proof {corner.name}: miss, {row['figure']} {describe(row)}")
     return 1 if missed else 0

@@ -5,13 +5,16 @@ import shlex
 import stat
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 import pytest
 
-from stackleak import block, block_proof, cli, config, kit, leakage, playback, proof, results, settle_proof, table_study
+from stackleak import (block, block_proof, cli, config, kit, leakage, netlist, playback, proof, results, settle_proof,
+                       table_study, tables)
 
 RUNS = config.build_dir() / "runs" / "test_cli"
+TABLES = config.build_dir() / "tables"          # the tables of make tables, before a test moves the build
 CASES = Path(__file__).parent / "cases"
 TT = "tt_1p20V_27C"
 NAND3 = "sg13g2_nand3_1"
@@ -30,10 +33,11 @@ def settling(monkeypatch):
 
     tests/test_settle_proof.py tests the proof itself, and CI runs it on the committed sample.
     """
-    status = {"code": 0, "calls": []}
+    status = {"code": 0, "calls": [], "results": []}
 
-    def fake(corner, names, command, which="every", jobs=None, partial=False, **given):
+    def fake(corner, names, command, which="every", jobs=None, partial=False, results_dir=None, **given):
         status["calls"].append((corner.name, list(names), which, jobs))
+        status["results"].append(results_dir)
         for path in settle_proof.report_paths(corner.name, partial or which == "sample"):
             results.write_output(path, f"{path.name} of {corner.name}\n")
         return status["code"]
@@ -154,9 +158,9 @@ def mode(path):
 
 # PROOF
 
-def test_proof_miss_is_one_and_names_the_state(references, tmp_path, capsys):
+def test_proof_miss_is_one_and_names_the_state(references, tmp_path, build, capsys):
     write_models(references, tmp_path / "results", raise_011, cells=[NAND3])
-    argv = proof_args(tmp_path, "--report", str(tmp_path / "proof.md"), "--runs", str(RUNS / "command_miss"))
+    argv = proof_args(tmp_path, "--report", str(tmp_path / "proof.md"), "--runs", str(tmp_path / "runs"))
     assert cli.main(argv) == 1
     out = capsys.readouterr().out
     assert "MISS sg13g2_nand3_1 state 011 (!A&B&C) leakage model 149.2 pA reference" in out
@@ -166,14 +170,29 @@ def test_proof_miss_is_one_and_names_the_state(references, tmp_path, capsys):
     assert "2 °C" in report
 
 
-def test_proof_pass_is_zero_and_the_footer_names_the_command(references, tmp_path, capsys):
+def test_proof_pass_is_zero_and_the_footer_names_the_command(references, tmp_path, build, capsys):
     write_models(references, tmp_path / "results", cells=[NAND3])
-    argv = proof_args(tmp_path, "--report", str(tmp_path / "proof.md"), "--runs", str(RUNS / "command_pass"))
+    argv = proof_args(tmp_path, "--report", str(tmp_path / "proof.md"), "--runs", str(tmp_path / "runs"))
     assert cli.main(argv) == 0
     assert "MISS" not in capsys.readouterr().out
     report = (tmp_path / "proof.md").read_text()
     assert "0 of 15 figures missed" in report
     assert f"Written by `{shlex.join(['python', '-m', 'stackleak.cli', *argv])}` at commit " in report
+
+
+def test_results_option_moves_the_state_and_the_settling_results(build, monkeypatch, settling, tmp_path):
+    given = []
+
+    def prove(corner, command, results_dir=None, **rest):
+        given.append(results_dir)
+        return 0
+
+    monkeypatch.setattr(proof, "prove", prove)
+    folder = str(tmp_path / "results")
+    assert cli.main(["proof", "--corner", TT, "--cell", NAND3, "-j", "1", "--results", folder]) == 0
+    assert given == [folder] and settling["results"] == [folder]
+    assert cli.main(["proof", "--corner", TT, "--cell", NAND3, "-j", "1"]) == 0
+    assert given[1:] == [None] and settling["results"][1:] == [None]
 
 
 def test_proof_of_some_cells_reports_under_build_proof(references, tmp_path, build):
@@ -185,13 +204,13 @@ def test_proof_of_some_cells_reports_under_build_proof(references, tmp_path, bui
     assert not (build / "reports").exists()
 
 
-def test_node_error_of_millivolts_is_shown_in_summary_and_report(references, tmp_path, capsys):
+def test_node_error_of_millivolts_is_shown_in_summary_and_report(references, tmp_path, build, capsys):
     def shift_net2(model):
         state = next(state for state in model["states"] if state["label"] == "000")
         state["nodes"]["net2"] += 2e-3
 
     write_models(references, tmp_path / "results", shift_net2, cells=[NAND3])
-    argv = proof_args(tmp_path, "--report", str(tmp_path / "proof.md"), "--runs", str(RUNS / "millivolt"))
+    argv = proof_args(tmp_path, "--report", str(tmp_path / "proof.md"), "--runs", str(tmp_path / "runs"))
     assert cli.main(argv) == 0
     out = capsys.readouterr().out
     assert re.search(r"sg13g2_nand3_1: 8 states, 8 pass, 0 miss, worst leakage .*, worst node 0\.\d+ at 000, "
@@ -421,6 +440,25 @@ def test_a_miss_at_either_corner_is_one(build, monkeypatch, step, missed):
     monkeypatch.setattr(proof, "prove", fake_prove)
     assert cli.main([step, "-j", "1"]) == 1
     assert seen == [(TT, step == "proof"), (SS, step == "proof")]
+
+
+# SOLVE
+
+def test_solve_loads_each_table_once_per_corner(build, monkeypatch):
+    # inv_1 and nand2_1 share both their device types.
+    names = ["sg13g2_inv_1", "sg13g2_nand2_1"]
+    monkeypatch.setattr(config, "characterised", lambda data=None: {TT: names})
+    (build / "tables").mkdir(parents=True)
+    (build / "tables" / TT).symlink_to(TABLES / TT)
+    monkeypatch.setattr(tables, "_LOADED", {})
+    monkeypatch.setattr(tables, "LOADS", Counter())
+    per_cell = [tables.table_path(dtype, config.corner(TT)) for cell in netlist.read_cells(names=names).values()
+                for dtype in cell.device_types()]
+    assert len(per_cell) == 4 and len(set(per_cell)) == 2
+    assert cli.main(["solve", "--corner", TT, "-j", "1"]) == 0
+    assert tables.LOADS == {path: 1 for path in per_cell}
+    for name in names:
+        assert results.read(results.path(TT, name), name, config.corner(TT), "stack")["cell"] == name
 
 
 # STATE PROOF AND LIBRARY

@@ -1,4 +1,7 @@
+import copy
+import csv
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -6,6 +9,7 @@ import pytest
 from stackleak import config, proof, results, waveform
 from stackleak import settle_proof as settle
 from stackleak import settle_proof
+from stackleak import settle as model_settle
 from test_proof import PACKAGE, import_graph, reached
 
 CASES = Path(__file__).parent / "cases"
@@ -268,3 +272,116 @@ def test_every_change_proof_fails_on_a_model_that_skipped_a_change(build):
     with pytest.raises(settle.SettleProofError,
                        match=r"sg13g2_inv_1: the model results lack 1 single-input changes, sg13g2_inv_1 A 1 to 0 among"):
         settle.prove_settling(config.corner(TT), ["sg13g2_inv_1"], "test", "every", jobs=1)
+
+
+def test_model_settling_results_come_from_the_given_results_folder(build, tmp_path):
+    given = tmp_path / "results"
+    with pytest.raises(results.ResultsError, match=f"^{given / 'settling' / 'stack' / 'sg13g2_inv_1.json'}: "):
+        settle_proof.prove_settling(config.corner(TT), ["sg13g2_inv_1"], "pytest", "every", jobs=1,
+                                    results_dir=given)
+
+
+# SAMPLE
+
+def test_sample_of_a_named_cell_is_exactly_its_committed_changes():
+    committed = [tuple(entry) for entry in tomllib.loads(config.CONFIG.read_text())["settling"]["sample"]]
+    nand3 = [entry for entry in committed if entry[0] == "sg13g2_nand3_1"]
+    assert nand3 == [("sg13g2_nand3_1", "111", "000"), ("sg13g2_nand3_1", "000", "100"),
+                     ("sg13g2_nand3_1", "100", "000")]
+    assert settle_proof.sample_changes(["sg13g2_nand3_1"]) == nand3
+    every = list(config.characterised()[TT])
+    assert settle_proof.sample_changes(every) == committed
+
+
+def test_sample_without_a_change_of_the_named_cells_is_an_error(build, monkeypatch):
+    with pytest.raises(settle_proof.SettleProofError,
+                       match=r"^settling proof: settling\.sample of stackleak\.toml holds no change of cell_x, "
+                             r"cell_y, so nothing"):
+        settle_proof.sample_changes(["cell_x", "cell_y"])
+    # the proof stops on it before it reads a result or runs ngspice, with or without the self-check
+    monkeypatch.setattr(config, "settling_changes", lambda kind: [("sg13g2_inv_1", "1", "0")])
+    for which, selfcheck in (("sample", False), ("sample", True), ("every", True)):
+        with pytest.raises(settle_proof.SettleProofError, match="holds no change of sg13g2_nand3_1"):
+            settle_proof.prove_settling(config.corner(TT), ["sg13g2_nand3_1"], "pytest", which, jobs=1,
+                                        selfcheck=selfcheck)
+    assert not (build / "runs").exists()
+
+
+# REPORT
+
+def two_changes():
+    """cell_x with A 01 to 11 (net1 35 us) and then B 01 to 00 (net1 40 us)."""
+    data = settling("stack", {"Y": net_figure(1.2, 0.0, 1.2, 10e-12), "net1": net_figure(0.0, 0.067, -0.4, 35e-6)})
+    second = copy.deepcopy(data["transitions"][0])
+    second.update({"inputs": ["B"], "from": "01", "to": "00"})
+    second["nets"]["net1"] = net_figure(0.0, 0.067, -0.4, 40e-6)
+    second["nets"]["Y"] = net_figure(1.2, 0.0, 1.2, 12e-12)
+    data["transitions"].append(second)
+    return results.check_settling(data, "case")
+
+
+def test_longest_settling_row_gives_the_time_change_and_net():
+    text = settle_proof.markdown_text(config.corner(TT), {"cell_x": two_changes()}, {}, [], [], [],
+                                      "Written by `pytest` at commit here.", "every")
+    lines = text.splitlines()
+    table = lines[lines.index("## Longest settling") + 2:]
+    assert table[:3] == ["| cell | t90 | change | net |", "|---|---:|---|---|",
+                         "| cell_x | 40 us | cell_x B 01 to 00 | net1 |"]
+    assert lines[-1] == "Written by `pytest` at commit here."
+
+
+def test_csv_is_its_header_and_rows_only():
+    lines = settle_proof.csv_text({"cell_x": two_changes()}).splitlines()
+    assert lines[0] == ",".join(settle_proof.HEADER)
+    rows = list(csv.DictReader(lines))
+    assert [(row["input"], row["from"], row["to"], row["net"], row["t90_s"]) for row in rows] == [
+        ("A", "01", "11", "Y", "1e-11"), ("A", "01", "11", "net1", "3.5e-05"),
+        ("B", "01", "00", "Y", "1.2e-11"), ("B", "01", "00", "net1", "4e-05")]
+    assert not any(line.startswith("#") for line in lines)
+    # the command and commit are in the Markdown report instead, on its last line
+    text = settle_proof.markdown_text(config.corner(TT), {"cell_x": two_changes()}, {}, [], [], [],
+                                      "Written by `pytest` at commit here.", "every")
+    assert "The last line of this report names the command and commit that wrote both." in text
+    assert text.splitlines()[-1] == "Written by `pytest` at commit here."
+
+
+# RAW FILES
+
+@pytest.fixture(scope="module")
+def inv_tables(cell_tables):
+    """inv_1 and its tables, taken before a test moves the build folder away from them."""
+    cells, found = cell_tables(["sg13g2_inv_1"], config.corner(TT))
+    return cells["sg13g2_inv_1"], found
+
+
+def test_raw_files_stay_only_for_a_missed_change_and_results_come_from_the_given_folder(inv_tables, build,
+                                                                                        tmp_path):
+    # inv_1 both ways, with the model's t90 of 0 to 1 raised 20 % so that change misses
+    corner = config.corner(TT)
+    cell, found = inv_tables
+    model = model_settle.settle_cell(cell, found, corner, [model_settle.change_of(cell, "0", "1"),
+                                                            model_settle.change_of(cell, "1", "0")])
+    model["transitions"][0]["nets"]["Y"]["t90_s"] *= 1.2
+    given = tmp_path / "results"
+    results.write_settling(model, results.settling_path(TT, cell.name, "stack", given / "settling"))
+    runs = tmp_path / "runs"
+    stale = runs / "reference" / cell.name / "1_to_0" / "10ms"
+    stale.mkdir(parents=True)
+    (stale / settle.TRAN_RAW).write_text("left by an earlier proof\n")
+
+    lines = []
+    status = settle.prove_settling(corner, [cell.name], "pytest", "every", jobs=2, runs=runs, selfcheck=False,
+                                   partial=True, results_dir=given, report=lines.append)
+    assert status == 1
+    assert "1 missed, raw files kept for 1 changes" in lines[0]
+    assert lines[1].startswith(f"settling proof {TT}: miss, t90 sg13g2_inv_1 A 0 to 1 Y: ")
+
+    missed, passed = runs / "reference" / cell.name / "0_to_1", runs / "reference" / cell.name / "1_to_0"
+    assert sorted(path.name for path in missed.glob("*/*.raw")) == [settle.OP_RAW, settle.TRAN_RAW]
+    assert not list(passed.glob("*/*.raw"))
+    assert {path.name for path in passed.glob("*/*")} == {".spiceinit", "deck.sp", "ngspice.log"}
+    # the reference results are written beside the model results that were read, none under build/
+    reference = results.read_settling(results.settling_path(TT, cell.name, "ngspice", given / "settling"),
+                                      cell.name, corner, "ngspice")
+    assert [(change["from"], change["to"]) for change in reference["transitions"]] == [("0", "1"), ("1", "0")]
+    assert not (build / "results").exists()
