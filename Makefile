@@ -23,7 +23,7 @@ endef
 export REQUIREMENTS
 
 .PHONY: venv tables solve settle block lib lib-update proof proof-states playback kit report-update scale \
-	scale-update proof-block test clean
+	scale-update proof-block bench test clean
 
 venv: $(VENV)/.installed
 
@@ -59,6 +59,11 @@ proof: venv
 .NOTPARALLEL: report-update
 report-update: lib settle proof
 	$(PYTHON) -m stackleak.cli report-update $(corner_arg)
+
+# A measurement on the cores it is given, not run by CI. It builds every table again under build/bench/,
+# so report-update does not run it and copies the report of the last full run instead.
+bench: venv
+	$(PYTHON) -m stackleak.cli bench $(corner_arg) -j $(JOBS) $(if $(filter sample,$(SETTLING)),--sample)
 
 # The block proof alone, the command of the pin_order_reversed fault
 proof-block: venv

@@ -5,8 +5,8 @@ import sys
 import time
 import traceback
 
-from . import (block, block_proof, config, kit, leakage, liberty, netlist, playback, proof, results, scale, search,
-               settle, settle_proof, split, stack, tables, waveform)
+from . import (bench, block, block_proof, config, kit, leakage, liberty, netlist, playback, proof, results, scale,
+               search, settle, settle_proof, split, stack, tables, waveform)
 from .ngspice import SpiceError
 
 PASS, MISS, ERROR = 0, 1, 2
@@ -16,7 +16,7 @@ KNOWN_ERRORS = (config.ConfigError, netlist.NetlistError, stack.SolveError, tabl
                 liberty.LibertyError, proof.ProofError, results.ResultsError, split.SplitError,
                 leakage.LeakageError, settle.SettleError, settle_proof.SettleProofError, waveform.WaveformError,
                 kit.KitError, playback.PlaybackError, block.BlockError, block_proof.BlockProofError,
-                search.SearchError, scale.ScaleError)
+                search.SearchError, scale.ScaleError, bench.BenchError)
 
 
 def _corners(args):
@@ -195,12 +195,21 @@ def cmd_kit(args):
 def cmd_report_update(args):
     names = [corner.name for corner, _ in _corners(args)]
     missing = (settle_proof.missing_reports(names) + kit.missing_reports(names) + playback.missing_reports(names)
-               + block_proof.missing_reports(names))
+               + block_proof.missing_reports(names) + bench.missing_reports(names))
     copied = leakage.update_reports(names, missing)
     copied += settle_proof.update_reports(names) + kit.update_reports(names) + playback.update_reports(names)
-    copied += block_proof.update_reports(names)
+    copied += block_proof.update_reports(names) + bench.update_reports(names)
     for name, path in copied:
         print(f"report-update {name}: refreshed {path}")
+    return PASS
+
+
+def cmd_bench(args):
+    for corner, names in _corners(args):
+        def solve(corner=corner):
+            cmd_solve(argparse.Namespace(corner=corner.name, jobs=args.jobs))
+
+        bench.run(corner, names, args.command_line, args.jobs, "sample" if args.sample else "every", solve)
     return PASS
 
 
@@ -227,12 +236,14 @@ def parser():
              ("lib", cmd_lib),
              ("lib-update", cmd_lib_update), ("proof", cmd_proof), ("proof-states", cmd_proof_states),
              ("playback", cmd_playback), ("kit", cmd_kit), ("report-update", cmd_report_update),
-             ("scale", cmd_scale), ("scale-update", cmd_scale_update), ("proof-block", cmd_proof_block))
+             ("scale", cmd_scale), ("scale-update", cmd_scale_update), ("proof-block", cmd_proof_block),
+             ("bench", cmd_bench))
     for name, func in steps:
         step = sub.add_parser(name)
         step.add_argument("--corner", help="one corner of stackleak.toml (default: every characterised corner)")
-        step.add_argument("-j", "--jobs", type=_count("-j"), default=os.cpu_count(),
-                          help="ngspice sessions at once")
+        # A measurement takes its workers from the cores it may run on, not from the whole machine.
+        workers = len(os.sched_getaffinity(0)) if name == "bench" else os.cpu_count()
+        step.add_argument("-j", "--jobs", type=_count("-j"), default=workers, help="ngspice sessions at once")
         if name in ("proof", "proof-states", "playback"):
             step.add_argument("--cell", action="append",
                               help="prove this cell only, repeatable (default: every characterised cell)")
@@ -253,6 +264,9 @@ def parser():
         if name in ("proof", "proof-block"):
             step.add_argument("--vectors", choices=("every", "sample"), default="every",
                               help="block vectors to prove: all of them, or the CI sample")
+        if name == "bench":
+            step.add_argument("--sample", action="store_true",
+                              help="time the committed sample of settling changes only, for a quick run")
         step.set_defaults(func=func)
     return top
 

@@ -2,7 +2,8 @@ import os
 
 import pytest
 
-from stackleak import block_proof, config, kit, leakage, liberty, netlist, playback, proof, settle_proof, stack, tables
+from stackleak import (bench, block_proof, config, kit, leakage, liberty, netlist, playback, proof, settle_proof, stack,
+                       tables)
 from stackleak.config import ConfigError, corner, kit_root
 
 TT = "tt_1p20V_27C"
@@ -81,6 +82,7 @@ def build(tmp_path, monkeypatch, umask):
                                                              tmp_path / "reports" / f"kit_{name}.csv"))
     monkeypatch.setattr(block_proof, "committed_report",
                         lambda name, suffix="md": tmp_path / "reports" / f"cmp4_{name}.{suffix}")
+    monkeypatch.setattr(bench, "committed_report", lambda name: tmp_path / "reports" / f"speed_{name}.md")
     return tmp_path / "build"
 
 

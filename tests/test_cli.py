@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from stackleak import block, block_proof, cli, config, kit, leakage, playback, proof, results, settle_proof
+from stackleak import bench, block, block_proof, cli, config, kit, leakage, playback, proof, results, settle_proof
 
 RUNS = config.build_dir() / "runs" / "test_cli"
 CASES = Path(__file__).parent / "cases"
@@ -274,7 +274,9 @@ def test_full_proof_report_and_update(references, build, tmp_path, capsys):
     assert mode(built) == 0o644
 
     leakage.build_report(TT, "python -m stackleak.cli lib")
+    results.write_output(bench.report_path(TT), "speed report\n")
     assert cli.main(["report-update", "--corner", TT]) == 0
+    assert (tmp_path / "reports" / f"speed_{TT}.md").read_text() == "speed report\n"
     copied = tmp_path / "reports" / f"proof_{TT}.md"
     assert copied.read_text() == text
     assert mode(copied) == 0o644
@@ -324,7 +326,7 @@ def test_report_update_copies_nothing_when_one_corner_is_missing(build, tmp_path
         path.write_text(f"{path.name}\n")
     for name in (TT, SS):
         playback.report_path(name).write_text(f"playback of {name}\n")
-        for path in kit.paths(name) + block_proof.default_reports(name, "every"):
+        for path in [*kit.paths(name), *block_proof.default_reports(name, "every"), bench.report_path(name)]:
             path.write_text(f"{path.name}\n")
     assert cli.main(["report-update"]) == 2
     assert f"proof_{SS}.md: no built proof report; run make proof" in capsys.readouterr().err
@@ -339,16 +341,18 @@ def test_report_update_copies_nothing_when_one_corner_is_missing(build, tmp_path
     assert (tmp_path / "reports" / f"kit_{TT}.csv").read_text() == f"kit_{TT}.csv\n"
     assert not (tmp_path / "reports" / f"kit_{TT}.svg").exists()
     assert (tmp_path / "reports" / f"cmp4_{SS}.csv").read_text() == f"cmp4_{SS}.csv\n"
+    assert (tmp_path / "reports" / f"speed_{SS}.md").read_text() == f"speed_{SS}.md\n"
 
 
-@pytest.mark.parametrize("missing", ["playback", "kit", "cmp4"])
-def test_report_update_needs_the_playback_kit_and_block_reports(build, tmp_path, monkeypatch, capsys, missing):
+@pytest.mark.parametrize("missing", ["playback", "kit", "cmp4", "speed"])
+def test_report_update_needs_the_playback_kit_block_and_speed_reports(build, tmp_path, monkeypatch, capsys, missing):
     monkeypatch.setattr(config, "characterised", lambda: {TT: [NAND3]})
     for path in [proof.report_path(TT), *leakage.report_paths(TT), *settle_proof.report_paths(TT),
-                 playback.report_path(TT), *kit.paths(TT), *block_proof.default_reports(TT, "every")]:
+                 playback.report_path(TT), *kit.paths(TT), *block_proof.default_reports(TT, "every"),
+                 bench.report_path(TT)]:
         results.write_output(path, f"{path.name}\n")
     gone = {"playback": playback.report_path(TT), "kit": kit.paths(TT)[1],
-            "cmp4": block_proof.default_reports(TT, "every")[1]}[missing]
+            "cmp4": block_proof.default_reports(TT, "every")[1], "speed": bench.report_path(TT)}[missing]
     gone.unlink()
     assert cli.main(["report-update"]) == 2
     assert f"{gone.name}: no built {missing} report" in capsys.readouterr().err

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from stackleak import block_proof, cli, config, kit, leakage, liberty, playback, proof, results, settle_proof
+from stackleak import bench, block_proof, cli, config, kit, leakage, liberty, playback, proof, results, settle_proof
 from stackleak.leakage import LeakageError
 from stackleak.results import ResultsError
 
@@ -225,13 +225,13 @@ def test_report_update_copies_nothing_while_a_leakage_file_is_missing(build, tmp
     built_proof.write_text("proof report\n")
     built_markdown.write_text("leakage report\n")
     for path in [*settle_proof.report_paths(TT), playback.report_path(TT), *kit.paths(TT),
-                 *block_proof.default_reports(TT, "every")]:
+                 *block_proof.default_reports(TT, "every"), bench.report_path(TT)]:
         path.write_text(f"{path.name}\n")
     assert cli.main(["report-update", "--corner", TT]) == 2
     err = capsys.readouterr().err
     assert f"{built_table}: no built leakage report; run make lib" in err
     assert "leakage_tt_1p20V_27C.md" not in err and "proof_" not in err and "settling_" not in err
-    assert "playback_" not in err and "kit_" not in err and "cmp4_" not in err
+    assert "playback_" not in err and "kit_" not in err and "cmp4_" not in err and "speed_" not in err
     assert not (tmp_path / "reports").exists()
 
     built_table.write_text("cell,when\n")
