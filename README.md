@@ -58,7 +58,7 @@ Both create `.venv` with the pinned packages of `pyproject.toml` on first use. W
 | `make kit` | the comparison of the built library with the kit's shipped leakage |
 | `make lib-update` | `make lib`, then copies the Liberty to `lib/` |
 | `make report-update` | `make lib`, `make settle` and `make proof`, then copies the proof, leakage, settling, playback, kit, comparator and speed reports to `reports/`, and fails without copying any where one is not built (the speed report comes from an earlier `make bench`) |
-| `make bench` | builds every table of the corner again under `build/bench/`, and times the tables, the solve against the state proof's operating points and the settling model against the settling proof's transients, into `build/reports/speed_CORNER.md` (with `SETTLING=sample` only the committed sample of changes, into `build/bench/`) |
+| `make bench` | builds every table of the corner again under `build/bench/`, and times the tables, the solve against the state proof's operating points and the settling model against the settling proof's transients, into `build/reports/speed_CORNER.md` (with `SETTLING=sample` only the committed sample of changes, into `build/bench/`). At tt_1p20V_27C with `SETTLING=sample` it took 21 minutes of CPU at 36d04ee, 18 of them in the tables |
 | `make scale` | `make block`, then the search on the comparator at 16 and 32 bits (16 minutes of CPU at 4d8631f, with the random search) |
 | `make scale-update` | `make scale`, then copies its report to `reports/` |
 | `make test` | tables, then pytest |
