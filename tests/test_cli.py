@@ -10,8 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from stackleak import (block, block_proof, cli, config, kit, leakage, netlist, playback, proof, results, settle_proof,
-                       table_study, tables)
+from stackleak import (bench, block, block_proof, cli, config, kit, leakage, netlist, playback, proof, results,
+                       settle_proof, table_study, tables)
 
 RUNS = config.build_dir() / "runs" / "test_cli"
 TABLES = config.build_dir() / "tables"          # the tables of make tables, before a test moves the build
@@ -298,8 +298,10 @@ def test_full_proof_report_and_update(references, build, tmp_path, capsys):
     assert not (tmp_path / "reports").exists()
     study = table_study.report_path(TT)
     study.write_text("# Off-grid error of the device tables\n")
+    results.write_output(bench.report_path(TT), "speed report\n")
     assert cli.main(["report-update", "--corner", TT]) == 0
     assert (tmp_path / "reports" / study.name).read_text() == study.read_text()
+    assert (tmp_path / "reports" / f"speed_{TT}.md").read_text() == "speed report\n"
     copied = tmp_path / "reports" / f"proof_{TT}.md"
     assert copied.read_text() == text
     assert mode(copied) == 0o644
@@ -349,7 +351,8 @@ def test_report_update_copies_nothing_when_one_corner_is_missing(build, tmp_path
         path.write_text(f"{path.name}\n")
     for name in (TT, SS):
         playback.report_path(name).write_text(f"playback of {name}\n")
-        for path in [*kit.paths(name), *block_proof.default_reports(name, "every"), table_study.report_path(name)]:
+        for path in [*kit.paths(name), *block_proof.default_reports(name, "every"), table_study.report_path(name),
+                     bench.report_path(name)]:
             path.write_text(f"{path.name}\n")
     assert cli.main(["report-update"]) == 2
     assert f"proof_{SS}.md: no built proof report; run make proof" in capsys.readouterr().err
@@ -365,16 +368,18 @@ def test_report_update_copies_nothing_when_one_corner_is_missing(build, tmp_path
     assert not (tmp_path / "reports" / f"kit_{TT}.svg").exists()
     assert (tmp_path / "reports" / f"cmp4_{SS}.csv").read_text() == f"cmp4_{SS}.csv\n"
     assert (tmp_path / "reports" / f"table_study_{TT}.md").read_text() == f"table_study_{TT}.md\n"
+    assert (tmp_path / "reports" / f"speed_{SS}.md").read_text() == f"speed_{SS}.md\n"
 
 
-@pytest.mark.parametrize("missing", ["playback", "kit", "cmp4"])
-def test_report_update_needs_the_playback_kit_and_block_reports(build, tmp_path, monkeypatch, capsys, missing):
+@pytest.mark.parametrize("missing", ["playback", "kit", "cmp4", "speed"])
+def test_report_update_needs_the_playback_kit_block_and_speed_reports(build, tmp_path, monkeypatch, capsys, missing):
     monkeypatch.setattr(config, "characterised", lambda: {TT: [NAND3]})
     for path in [proof.report_path(TT), *leakage.report_paths(TT), *settle_proof.report_paths(TT),
-                 playback.report_path(TT), *kit.paths(TT), *block_proof.default_reports(TT, "every")]:
+                 playback.report_path(TT), *kit.paths(TT), *block_proof.default_reports(TT, "every"),
+                 bench.report_path(TT)]:
         results.write_output(path, f"{path.name}\n")
     gone = {"playback": playback.report_path(TT), "kit": kit.paths(TT)[1],
-            "cmp4": block_proof.default_reports(TT, "every")[1]}[missing]
+            "cmp4": block_proof.default_reports(TT, "every")[1], "speed": bench.report_path(TT)}[missing]
     gone.unlink()
     assert cli.main(["report-update"]) == 2
     assert f"{gone.name}: no built {missing} report" in capsys.readouterr().err
