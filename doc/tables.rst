@@ -1,9 +1,30 @@
 Device tables
 =============
 
-A device table holds the currents and the charge of one device type at one corner as cubic tensor splines over the absolute drain, gate and source voltages, with the body on its rail. Two ngspice sessions sweep the type (``decks/device_sweep.sp``): the grid, and a band of points next to the diagonal Vd = Vs. The values are put back on their real terminals, and the splines are fitted, checked and stored as one ``.npz`` file. The stack solver and the transient solver read nothing else.
+A device table holds the currents and the charge of one device type at one corner as cubic tensor splines over the absolute drain, gate and source voltages, with the body on its rail. One ngspice session sweeps the type (``decks/device_sweep.sp``). It runs the grid, then loads by ``source`` three more circuits of the same device into the same session and sweeps each of them: a band of points next to the diagonal Vd = Vs, the channel 1 uV off the diagonal at every grid source point, and the charge sub-grid. The values are put back on their real terminals, and the splines are fitted, checked and stored as one ``.npz`` file. The stack solver and the transient solver read nothing else.
 
-The drain and source axes are equal, with 5 mV steps within 150 mV of each rail, 25 mV steps between and beyond the rails, and ends 0.6 V past each rail (145 points at tt). The gate axis steps 50 mV from -0.3 V to VDD + 0.3 V (37 points). A table of format 4 holds 777,925 grid points.
+The drain and source axes are equal, with 10 mV steps within 150 mV of each rail, 50 mV steps between the rails, 25 mV steps beyond them, and ends 0.6 V past each rail (97 points at tt). The gate axis steps 50 mV from -0.3 V to VDD + 0.3 V (37 points). Each plot is freed once written (``destroy all``), so a session stays near 20 MiB whatever its length.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sweep
+     - points at tt
+     - saved at each point
+   * - grid
+     - 97 x 37 x 97 = 348,133
+     - node voltages, the four source currents, PSP's parts and its own terminal currents
+   * - band
+     - 35 offsets x 37 x 49 = 63,455
+     - node voltages, ``ids``, ``sdint`` and the 13 capacitances of the charge matrix
+   * - diagonal
+     - 37 x 97 = 3,589
+     - node voltages, ``ids`` and ``sdint``
+   * - charge sub-grid
+     - 49 x 37 x 49 = 88,837
+     - node voltages, ``sdint`` and the 13 capacitances
+
+The grid leaves the capacitances out, because saving them cost a quarter of its time, and takes the charge from its own sub-grid instead.
 
 Stored forms
 ------------
@@ -37,7 +58,7 @@ Avalanche current leaves PSP's drain, which is the real source wherever PSP has 
 Diagonal band
 -------------
 
-The PMOS channel form dips by about 0.8 % at Vds = 0 over less than the 5 mV step, and the 25 mV steps do not see the dip at all. A spline over Vd and Vs therefore missed the drain current next to the diagonal by up to 2.2 % between grid points (design review B6 and its review). The second session sweeps the channel at 29 drain-source offsets within 100 mV (1 uV and +/-0.25 mV to +/-100 mV, finest near zero) for every gate and source point, and its form is splined over (Vds, Vg, Vs). The band spline alone gives the channel form for |Vds| up to 60 mV, and a smooth step hands over to the grid spline at 100 mV. The band sweep agrees with the grid sweep only to the solver's tolerance, so the grid checks and the load's sample check read the grid spline alone, and the band has a sample of its own.
+The PMOS channel form dips by about 0.8 % at Vds = 0 over a few millivolts, which a spline over Vd and Vs cannot follow between grid points. A spline over Vd and Vs alone missed the drain current next to the diagonal by up to 2.2 % (design review B6 and its review). The band sweeps the channel at 35 drain-source offsets within 100 mV (1 uV and +/-0.25 mV to +/-100 mV, finest near zero) for every gate point and for the charge sub-grid's source points (every 50 mV), and its form is splined over (Vds, Vg, Vs). The band spline alone gives the channel form for |Vds| up to 60 mV, and a smooth step hands over to the grid spline at 100 mV. The grid spline takes its own diagonal from the diagonal sweep at every grid source point. The band agrees with the grid only to the solver's tolerance, so the grid checks and the load's sample check read the grid spline alone, and the band has a sample of its own.
 
 Charge
 ------
@@ -64,12 +85,14 @@ The transient solver needs dQ/dV of the drain, gate and source charge on the dra
      - -csg - cgsol
      - css + cgsol + cjs
 
-The body is on a rail, so its charge and voltage never enter. The matrix is splined on a sub-grid of the sweep with points at least 48 mV apart (every 50 mV at tt, 49 x 37 x 49). A device in inversion changes its charge within a few Vt of Vds = 0 as well, where that grid missed a 260 nm NMOS by 0.77 % of the row. The band sweep therefore also gives the matrix at 25 of its offsets (1 uV and 5 to 100 mV either side), splined over (Vds, Vg, Vs) with the sub-grid's source points, and blended in with the same weight as the channel. The table step checks the blended matrix at every sweep point to 0.5 % of the largest entry of its row.
+The body is on a rail, so its charge and voltage never enter, and the sweeps save only the 13 capacitances above. The matrix is splined on its own sub-grid, the grid points at least 48 mV apart (every 50 mV at tt, 49 x 37 x 49). A device in inversion changes its charge within a few Vt of Vds = 0 as well, where that grid missed a 260 nm NMOS by 0.77 % of the row. The band therefore also gives the matrix at 25 of its offsets (1 uV and 5 to 100 mV either side), splined over (Vds, Vg, Vs) on the sub-grid's source points, and blended in with the same weight as the channel. The table step checks the blended matrix at every point of the charge sub-grid and at every band point inside the drain axis, all 35 offsets, to 0.5 % of the largest entry of its row. The off-grid charge is measured by the study below.
 
 Packing
 -------
 
-The current coefficient array (145 x 37 x 145 x 11 float64 at tt, 68 MB) is stored quantity by quantity, and the band and charge coefficients in the same way. Each 64-bit word is XORed with its neighbour along the source axis, the eight byte planes are separated, and the result is deflated at zlib level 6. Neighbouring coefficients of a smooth form share their sign, exponent and leading mantissa bytes, so those planes compress well where raw doubles compress by about a quarter only. The packing is exact for every bit pattern, and a CRC-32 of the unpacked coefficients is stored beside them.
+Each coefficient array is stored quantity by quantity. The current and band coefficients are first rounded to whole multiples of 2^-60 of the power of two above each quantity's largest magnitude, which moves a form by at most 2^-61 of its scale. The charge coefficients keep 23 bits of mantissa (float32), far below the 0.5 % that the charge is held to. Rounding each current coefficient's mantissa to 44 bits was tried first, and missed the point check's floor of 1e-27 A on an ss PMOS at the VDD rail, because where a junction current passes zero its form is a difference of coefficients near 0.1. Every check below reads the rounded coefficients.
+
+Each 64-bit word then has its neighbour along the source axis subtracted (modulo 2^64), the eight byte planes are separated, and the result is deflated at zlib level 1. Neighbouring coefficients of a smooth form differ in their low bytes only, so the high planes are nearly all zero, and the rounding leaves the lowest planes of small quantities zero. The packing is exact for every bit pattern, and a CRC-32 of the unpacked coefficients is stored beside them.
 
 Checks
 ------
@@ -79,34 +102,102 @@ The table step stops with an error that names the device type, the grid point an
 - the rebuilt terminal currents against PSP's own terminal currents (to rounding) and against the source currents (1e-6 relative plus 1e-15 A) at every grid point,
 - every stored form against its spline at every grid point (1e-12 of the form's largest magnitude),
 - the packed coefficients unpacking to themselves, bit for bit,
-- every part and every terminal current from the unpacked splines against the sweep at every grid point.
+- every part and every terminal current from the stored splines against the sweep at every grid point,
+- the charge as above.
 
-The last check holds a part within 1e-9 of its value plus 1e-9 of its asinh scale, and a terminal current within 1e-9 of the summed magnitudes of its parts, each plus 1e-27 A. Both are needed. ``igidl`` and ``iavld`` have the same terminal rows, so only the part check sees the two exchanged, while the terminal check is the tighter one where every part is near zero. On the four tt tables of the nand3_1 and nor4_2 types the worst grid point used 0.014 to 0.039 of these bounds (``grid_ratio`` in each table, written by ``make test`` at the commit of this note).
+The fourth check holds a part within 1e-9 of its value plus 1e-9 of its asinh scale, and a terminal current within 1e-9 of the summed magnitudes of its parts, each plus 1e-27 A. Both are needed. ``igidl`` and ``iavld`` have the same terminal rows, so only the part check sees the two exchanged, while the terminal check is the tighter one where every part is near zero. The worst grid point of the tt tables used 0.008 to 0.042 of these bounds and of the ss tables 0.044 to 0.80, the ss PMOS types highest (``grid_ratio`` in each table, ``make tables`` at 30350aa).
 
-Each table keeps the raw parts and source currents of 512 grid points of its own sweep: the eight corners of the grid and a draw with a fixed seed. A load decodes the coefficients, checks their CRC and then repeats the part and terminal check at those points. A table written by other code, a file that does not unzip, or one that lacks a field is refused with its path. A separate sweep cannot serve as this sample, because each dc point starts Newton from the previous one. A sub-grid sweep of the nand3 types gave parts that differ from the full sweep by up to 1.7e-18 A.
+Each table keeps the raw parts and source currents of 512 grid points of its own sweep, the eight corners of the grid and a draw with a fixed seed, and the charge matrix of 512 points of its charge sub-grid. A load decodes the coefficients, checks their CRC and then repeats the part, terminal and charge checks at those points. A table written by other code, a file that does not unzip, or one that lacks a field is refused with its path. A separate sweep cannot serve as this sample, because each dc point starts Newton from the previous one. A sub-grid sweep of the nand3 types gave parts that differ from the full sweep by up to 1.7e-18 A.
+
+Off-grid error
+--------------
+
+``make table-study`` sweeps the nand3_1 NMOS and PMOS types of each corner at 2,000 points drawn with a fixed seed, 1,000 over the whole table box and 1,000 with the drain and the source each within 150 mV of a rail, and compares every terminal current and charge row with the stored table (``stackleak/table_study.py``). A current's error is over the larger of the swept current and 1 fA, and the reference is PSP's own terminal current at the applied point. The committed ``reports/table_study_CORNER.md`` give each figure with the point where it occurs.
+
+The figures before this table design (format 4, 5 mV rail bands and 25 mV between, the band on every grid source point, ``make table-study`` at 1b00593 on the tables of b339371) and after it (format 5, ``make table-study`` at 11f8df8), worst and p99 in %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - type and corner
+     - drain
+     - gate
+     - source
+     - body
+     - worst charge row
+   * - NMOS tt, before
+     - 0.16 / 0.063
+     - 1.7 / 0.34
+     - 0.19 / 0.063
+     - 1.1 / 0.40
+     - 0.11
+   * - NMOS tt, after
+     - 0.24 / 0.097
+     - 1.7 / 0.44
+     - 0.24 / 0.10
+     - 6.4 / 1.5
+     - 0.11
+   * - PMOS tt, before
+     - 3.7 / 0.19
+     - 7.3 / 0.84
+     - 16 / 0.23
+     - 0.18 / 0.057
+     - 0.14
+   * - PMOS tt, after
+     - 42 / 0.23
+     - 9.9 / 0.99
+     - 16 / 0.34
+     - 0.40 / 0.11
+     - 0.14
+   * - NMOS ss, before
+     - 0.16 / 0.025
+     - 0.81 / 0.20
+     - 0.098 / 0.024
+     - 1.4 / 0.21
+     - 0.057
+   * - NMOS ss, after
+     - 0.16 / 0.042
+     - 0.81 / 0.23
+     - 0.099 / 0.043
+     - 1.4 / 0.19
+     - 0.057
+   * - PMOS ss, before
+     - 0.31 / 0.018
+     - 19 / 0.68
+     - 0.10 / 0.018
+     - 0.40 / 0.019
+     - 0.068
+   * - PMOS ss, after
+     - 1.2 / 0.036
+     - 19 / 0.88
+     - 0.14 / 0.035
+     - 0.40 / 0.019
+     - 0.068
+
+Every worst figure above 2 % is a current under 3 fA, where the error is below 0.5 fA: the tt PMOS drain at 0.26 fA (0.11 fA off), its source at 1.0 fA next to the diagonal, the tt NMOS body at 1.1 fA with the source 0.23 V below VSS, and the ss PMOS gate at 0.26 fA. The largest change is the tt NMOS body current, whose p99 rose from 0.40 % to 1.5 %, from the junction current beyond the rails where the rail band no longer reaches. The charge rows did not move, because the charge sub-grid kept its points. A trial build of the two study types with 50 mV drain and source steps from 0.2 V past each rail onwards (not committed) raised the tt NMOS body p99 to 12 %, so the 25 mV steps reach to the axis ends.
 
 Folders and budget
 ------------------
 
-Tables are stored as ``build/tables/CORNER/CODE/TYPE.npz``. ``CODE`` is a hash of the format number, the sweep template, the source of the form and packing functions, the form scales, the corner and its axes. ``TYPE`` is a hash of the device key and its instance parameters. A folder of older code in a corner's folder, and any loose file there, is removed when the tables of that corner are next built, so a stale table never outlives a change and never takes disk.
+Tables are stored as ``build/tables/CORNER/CODE/TYPE.npz``. ``CODE`` is a hash of the format number, the sweep template, the source of the form, rounding and packing functions, the saved vectors, the form scales, the corner and its axes. ``TYPE`` is a hash of the device key and its instance parameters. A folder of older code in a corner's folder, and any loose file there, is removed when the tables of that corner are next built, so a stale table never outlives a change and never takes disk. Each process loads a table once and keeps it (``tables.loaded``), so the solve, the settling runs and the study read each table once a process, not once a cell.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - limit
-     - measured at tt
+     - measured
    * - one table
-     - 40 MiB
-     - 37.7 to 38.8 MiB (make tables at commit d1505dc)
+     - 15 MiB (``test_tables_fit_the_store_budget``)
+     - 13.4 to 14.0 MiB at tt, 12.4 to 12.9 MiB at ss (``make tables`` at 30350aa)
    * - the tables of one corner
-     - 400 MiB
-     - 345 MiB for the nine types of the plan
+     - 135 MiB
+     - 124 MiB at tt, 115 MiB at ss
+   * - grid, band, diagonal and charge points of one session at tt
+     - 503,914 (``test_session_points_at_tt``)
+     - the same
    * - decoding and the sample checks
      - 5 s CPU per load (test bound)
      - held by ``test_evaluation_and_load_time``
-   * - one ``currents()`` call
-     - 1 ms CPU (test bound)
-     - held by ``test_evaluation_and_load_time``
 
-Of a table, the packed current splines take 30.2 to 31.3 MiB, the charge matrix on its grid 4.2 to 4.3 MiB, the charge band 2.2 MiB and the channel band 1.0 MiB (three of the nine tt tables, read from their files).
+Of a tt table, the packed current splines take 10.7 to 11.1 MiB, the charge matrix on its sub-grid 1.5 to 1.6 MiB, the charge band 0.8 MiB and the channel band 0.3 MiB (read from the nine files). The CPU of a table is in the speed report of ``make bench`` (``reports/speed_CORNER.md``).

@@ -72,7 +72,7 @@ The settling CSV (`reports/settling_CORNER.csv`) holds one row per figure under 
 
 Only the two update targets write outside `build/`, so a build leaves `git status` clean. `-j` defaults to the number of cores, and each ngspice session runs one thread. Every command exits with 0 when all passed, 1 on a proof miss and 2 on an input or tool error or a crash.
 
-The device tables take 345 MiB under `build/tables/` for the nine types of tt_1p20V_27C (37.7 to 38.8 MiB each, 777,925 grid points) and 307 MiB for those of ss_1p08V_125C (33.7 to 34.6 MiB each, 695,835 grid points), from `make tables` at commit 062a280. Every ngspice run keeps its folder under `build/runs/`, where the settling proof keeps the raw files of a change only where it missed or its run failed (a proof of every change at tt_1p20V_27C had left 1,004 of them, 494 MiB). A table left by older code is removed when the tables of its corner are next built.
+The device tables take 124 MiB under `build/tables/` for the nine types of tt_1p20V_27C (13.4 to 14.0 MiB each, 348,133 grid points) and 115 MiB for those of ss_1p08V_125C (12.4 to 12.9 MiB each, 315,875 grid points), from `make tables` at commit 30350aa. Each type takes one ngspice session. Every ngspice run keeps its folder under `build/runs/`, where the settling proof keeps the raw files of a change only where it missed or its run failed (a proof of every change at tt_1p20V_27C had left 1,004 of them, 494 MiB). A table left by older code is removed when the tables of its corner are next built.
 
 ## Sign-off
 
