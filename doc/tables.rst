@@ -110,3 +110,34 @@ Tables are stored as ``build/tables/CORNER/CODE/TYPE.npz``. ``CODE`` is a hash o
      - held by ``test_evaluation_and_load_time``
 
 Of a table, the packed current splines take 30.2 to 31.3 MiB, the charge matrix on its grid 4.2 to 4.3 MiB, the charge band 2.2 MiB and the channel band 1.0 MiB (three of the nine tt tables, read from their files).
+
+Evaluation
+----------
+
+``DeviceTable.currents``, ``parts`` and ``capacitance`` evaluate one point in Python. The stack solver and the transient solver instead evaluate every device of a cell in one call of a small C kernel, ``stackleak/kernel.c``, through ``stackleak/kernel.py``: the current spline with its slopes, the band spline and its blend, the forms to the parts as ``part_currents`` gives them, ``COMBINE`` and the shunt, and in a second call the charge matrices with their band. The kernel adds each device's currents, Jacobian and charge into the residual, the Jacobian, the row scales, the rail currents and the charge and coupling matrices of the cell through index arrays that ``stack.Network`` makes once a cell, in the device and terminal order of the Python loops. A point outside a table makes the kernel name the device, and Python then evaluates that device to raise the table's own error, which names the device, the net and the voltage. Laws that are not device tables (the tests' closed forms) keep their own evaluation.
+
+gcc compiles the kernel at first use with ``-O3 -ffp-contract=off`` and no ``-march``, in about 2 s, into ``build/kernel/kernel-HASH.so``, where the hash covers the source, the flags and the compiler's version line, and each process loads it once through ctypes. A missing gcc or a failed build is an error (``KernelError``, a ``TableError``) that names the compiler and its message; there is no fallback.
+
+numba 0.68.1 was measured against it before the choice, on the nand3_1 at tt on one loaded core of this machine. A numba version of the current part alone (no band, no charge) compiled in 8.9 s of CPU in a process without its cache (0.03 s from the cache, plus 0.8 s to import numba), and took 100 us a cell call; passing the typed lists of the tables' arrays to an empty numba function already took 28 us. The C kernel takes 28 us a cell call for the currents with its Python around it (18 us in C) and 16 us for the charge (6 us in C), where the Python evaluation took 1.2 ms and 0.6 ms. numba with llvmlite would also add 208 MB to the venv.
+
+The two evaluations sum the same terms in another order, so they differ by rounding. ``tests/test_tables.py`` holds them together at 1,000 points of a synthetic table of each polarity and of the four nand3_1 and nor4_2 tables at tt, with the grid corners, the first and last interval of every axis and points next to the diagonal in the band, in its blend and past it: a current within 1e-12 of its terminal's summed part magnitudes, a Jacobian entry within 1e-12 of its terminal's summed part slopes (each part's slope taken as its largest over Vd, Vg and Vs, and the channel's with the two terms its slope is the difference of), a charge entry within 1e-12 of itself, each with a floor of 1e-27 A, 1e-27 A/V or 1e-30 F. The worst point used 0.36 of these bounds. A Jacobian entry can differ by more than 1e-12 of itself: in reverse at 2.4 V the channel's slope is the difference of two terms 40 times its size, so the rounding of the form's slope (1.2e-14 of it in the Python evaluation against an extended-precision sum) grows there, and the two evaluations were 2.7e-12 of the entry apart.
+
+Over the 181 changes of ``make settle`` at tt the figures of both agree within 1.5e-11 of t90 and 4.8e-10 of the slope, with the same steps, rejections and Newton iterations in every change (``tests/test_settle.py`` holds three changes of the nand3_1 to 1e-9). The settling proof of all 181 changes against ngspice missed none of its 624 t90 figures, and its CSV came out the same to the last printed digit. Measured by ``time.process_time`` per change, on two pinned cores of a loaded machine and with the ngspice references run on the same cores (CPU of the ngspice processes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - Python evaluation (b339371)
+     - compiled kernel
+   * - settling model, 181 changes at tt
+     - 621 s CPU, 3.4 s a change, 10.8 s at most
+     - 42.7 s CPU, 0.24 s a change, 0.69 s at most
+   * - against the ngspice references (1,587 s CPU)
+     - 0.39
+     - 0.027
+   * - DC solves of every state, both corners, table loads apart
+     - 4.7 s CPU
+     - 0.75 s CPU
+
+``make solve`` took 72 to 80 s before and 64 to 94 s after on the same cores: 64 s of it is loading the tables again for each cell, and the solves themselves are the last row above.

@@ -196,15 +196,14 @@ def flipped(state, pins):
 class Transient:
     """KCL with node charge over the internal nets of a cell while some inputs ramp together."""
 
-    def __init__(self, cell, tables, vdd, before, pins):
+    def __init__(self, cell, tables, vdd, before, pins, compiled=None):
         after = flipped(before, pins)
         self.cell = cell
         self.tables = tables
         self.pins = list(pins)
         self.levels = [(vdd * before[pin], vdd * after[pin]) for pin in pins]
-        self.network = stack.Network(cell, tables, vdd, after)
+        self.network = stack.Network(cell, tables, vdd, after, self.pins, compiled)
         self.index = self.network.index
-        self.column = {pin: k for k, pin in enumerate(self.pins)}
         self.charged = None                             # (t, x, C, K) of the last charge evaluation
 
     def inputs(self, t):
@@ -219,31 +218,19 @@ class Transient:
             t_then, x_then, capacitance, coupling = self.charged
             if t_then == t and np.max(np.abs(x - x_then), initial=0.0) <= CHARGE_REUSE:
                 return current, jac, capacitance, coupling
-        n = len(x)
-        capacitance = np.zeros((n, n))
-        coupling = np.zeros((n, len(self.pins)))
-        for dev in self.cell.devices:
-            volts, where = self.network.point(dev, x)
-            matrix = self.tables[dev.type].capacitance(*volts, **where)
-            controls = (dev.drain, dev.gate, dev.source)
-            for a, net in enumerate(controls):
-                row = self.index.get(net)
-                if row is None:
-                    continue
-                for b, other in enumerate(controls):
-                    if other in self.index:
-                        capacitance[row, self.index[other]] += matrix[a, b]
-                    elif other in self.column:
-                        coupling[row, self.column[other]] += matrix[a, b]
+        capacitance, coupling = self.network.charge(x)
         self.charged = (t, x.copy(), capacitance, coupling)
         return current, jac, capacitance, coupling
 
 
-def settle_transition(cell, tables, vdd, before, pins, dc):
-    """Waveforms and figures of one input change; dc maps a state label to its solved nets."""
+def settle_transition(cell, tables, vdd, before, pins, dc, compiled=None):
+    """Waveforms and figures of one input change; dc maps a state label to its solved nets.
+
+    compiled is that of stack.Network.
+    """
     after = flipped(before, pins)
     name = results.transition_name(cell.name, pins, label(cell, before), label(cell, after))
-    system = Transient(cell, tables, vdd, before, pins)
+    system = Transient(cell, tables, vdd, before, pins, compiled)
     nets = system.network.unknowns
     start_dc = np.array([dc[label(cell, before)][net] for net in nets])
     final_dc = np.array([dc[label(cell, after)][net] for net in nets])

@@ -3,9 +3,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import split
+from . import kernel, split
 from .netlist import RAILS
 from .results import SCHEMA, gate_part
+from .tables import DeviceTable
 
 RESIDUAL_LIMIT = 1e-15          # A at every solved node
 NEWTON_ITERATIONS = 50
@@ -135,18 +136,29 @@ def start_point(cell, state, vdd):
 # KCL
 
 class Network:
-    """KCL of one cell in one input state over its internal nets."""
+    """KCL of one cell in one input state over its internal nets.
 
-    def __init__(self, cell, tables, vdd, state):
+    pins are inputs that ramp, whose charge coupling charge() returns. With compiled unset the
+    compiled kernel evaluates the devices when every table is a DeviceTable, and each table's own
+    Python evaluation does otherwise (the laws of the tests); compiled=False asks for the Python
+    evaluation of DeviceTables too.
+    """
+
+    def __init__(self, cell, tables, vdd, state, pins=(), compiled=None):
         self.cell = cell
         self.tables = tables
         self.vdd = vdd
         self.state = state
+        self.pins = list(pins)
+        self.column = {pin: k for k, pin in enumerate(self.pins)}
         self.unknowns = list(cell.internal_nets)
         self.index = {net: k for k, net in enumerate(self.unknowns)}
         self.fixed = {"VDD": vdd, "VSS": 0.0}
         for pin in cell.inputs:
             self.fixed[pin] = vdd * state[pin]
+        if compiled is None:
+            compiled = all(isinstance(tables[dev.type], DeviceTable) for dev in cell.devices)
+        self.kernel = kernel.CellKernel(cell, tables, self.index, self.fixed, pins) if compiled else None
 
     def voltage(self, net, x):
         if net in self.index:
@@ -168,7 +180,11 @@ class Network:
         return found
 
     def evaluate(self, x):
-        """Residual (current out of each node into the devices), its Jacobian and the rail currents."""
+        """Residual (current out of each node into the devices), its Jacobian, the largest Jacobian entry
+        of each row and the currents into the cell at its fixed nets."""
+        if self.kernel is not None:
+            residual, jac, scale, into = self.kernel.currents(x, self.fixed)
+            return residual, jac, scale, dict(zip(self.kernel.into_nets, into.tolist()))
         n = len(self.unknowns)
         residual = np.zeros(n)
         jac = np.zeros((n, n))
@@ -192,9 +208,31 @@ class Network:
                     into[net] = into.get(net, 0.0) + current[t]
         return residual, jac, scale, into
 
+    def charge(self, x):
+        """dQ/dV of the node charge on the unknowns (n, n) and on the ramped pins (n, pins) at x."""
+        if self.kernel is not None:
+            return self.kernel.charge(x, self.fixed)
+        n = len(x)
+        capacitance = np.zeros((n, n))
+        coupling = np.zeros((n, len(self.pins)))
+        for dev in self.cell.devices:
+            volts, where = self.point(dev, x)
+            matrix = self.tables[dev.type].capacitance(*volts, **where)
+            controls = (dev.drain, dev.gate, dev.source)
+            for a, net in enumerate(controls):
+                row = self.index.get(net)
+                if row is None:
+                    continue
+                for b, other in enumerate(controls):
+                    if other in self.index:
+                        capacitance[row, self.index[other]] += matrix[a, b]
+                    elif other in self.column:
+                        coupling[row, self.column[other]] += matrix[a, b]
+        return capacitance, coupling
 
-def solve_state(cell, tables, vdd, state):
-    network = Network(cell, tables, vdd, state)
+
+def solve_state(cell, tables, vdd, state, compiled=None):
+    network = Network(cell, tables, vdd, state, compiled=compiled)
     start = start_point(cell, state, vdd)
     x0 = np.array([start[net] for net in network.unknowns])
     where = f"{cell.name} state {label(cell, state)}"

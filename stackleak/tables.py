@@ -1068,7 +1068,11 @@ class TensorSpline:
 
 
 class DeviceTable:
-    """Interpolated currents of one device type at one corner."""
+    """Interpolated currents of one device type at one corner.
+
+    Its methods evaluate one point in Python. The solvers evaluate all devices of a cell at once in
+    the compiled kernel of stackleak.kernel, which the tests hold to these methods.
+    """
 
     def __init__(self, key, corner, polarity, vt, axes, knots, coefs, charge=None, band=None, charge_band=None):
         self.key = key
@@ -1078,6 +1082,7 @@ class DeviceTable:
         self.axes = axes
         label = f"table {key} at {corner}"
         self.label = label
+        self._compiled = None           # this table in the kernel of stackleak.kernel, made at its first use
         self.current_spline = TensorSpline(axes, knots, coefs, label)
         if coefs.shape[3] != len(STORED):
             raise TableError(f"{label}: stored quantities do not match this version of stackleak")

@@ -235,6 +235,37 @@ def test_single_changes_cover_every_state_and_pin(nand3):
     assert len({(stack.label(cell, state), pins) for state, pins in changes}) == 24
 
 
+# The compiled kernel evaluates the devices in another order of sums than the Python evaluation, so
+# Newton's last updates differ by rounding. The figures of both agree far within this bound.
+COMPILED_RTOL = 1e-9
+
+
+@pytest.mark.parametrize("before, after", [("111", "000"), ("000", "100"), ("011", "001")])
+def test_compiled_settling_matches_the_python_evaluation(nand3, before, after):
+    cell, found = nand3
+    corner = config.corner(TT)
+    runs = {}
+    for compiled in (False, True):
+        dc = {stack.label(cell, state): stack.solve_state(cell, found, corner.vdd, state, compiled=compiled).nodes
+              for state in stack.states(cell)}
+        state, pins = settle.change_of(cell, before, after)
+        runs[compiled] = dc, settle.settle_transition(cell, found, corner.vdd, state, pins, dc, compiled=compiled)
+    for label_, nodes in runs[False][0].items():
+        assert runs[True][0][label_] == pytest.approx(nodes, rel=1e-12, abs=1e-15), label_
+    plain, ours = runs[False][1], runs[True][1]
+    due = 0
+    for net, figure in plain["figures"].items():
+        theirs, mine = figure.fields(), ours["figures"][net].fields()
+        assert mine["due"] == theirs["due"], net
+        due += theirs["due"]
+        for name, value in theirs.items():
+            if isinstance(value, float):
+                assert mine[name] == pytest.approx(value, rel=COMPILED_RTOL), (net, name)
+    assert due >= 2
+    print(f"{before} to {after}: {ours['run'].steps} steps, Python {plain['wall_s']:.2f} s, "
+          f"compiled {ours['wall_s']:.2f} s")
+
+
 # CORNER
 
 def quiet_chunk(cell_name, corner_name, pairs):

@@ -1,3 +1,4 @@
+import math
 import re
 import resource
 import time
@@ -8,7 +9,7 @@ import numpy as np
 import pytest
 from scipy.interpolate import NdBSpline
 
-from stackleak import config, netlist, split, tables
+from stackleak import config, kernel, netlist, split, stack, tables
 from stackleak.ngspice import SpiceError, read_raw, render, run_deck
 
 CASES = Path(__file__).parent / "cases"
@@ -1459,3 +1460,218 @@ def test_sub_axis_of_the_channel_axis_steps_50_mv():
     assert np.allclose(np.diff(picked), 0.05, rtol=0, atol=1e-12)
     assert len(picked) == 49
     assert np.array_equal(tables.sub_axis(tables.gate_axis(1.2)), np.arange(37))
+
+
+# COMPILED EVALUATION
+# The kernel of stackleak/kernel.c against the Python evaluation of the same table. Both sum the same
+# spline terms and parts in another order, so they agree to rounding, bounded here at 1e-12 of the
+# magnitude that the rounding scales with:
+# - a current: of its terminal's summed part magnitudes, as the table's own point checks bound a
+#   terminal, because the parts cancel in the sum;
+# - a Jacobian entry: of its terminal's summed part slopes, each part's slope taken as its largest over
+#   Vd, Vg and Vs, since a part's slope along a voltage it hardly depends on is rounding of its spline
+#   terms, which scale with its slope along the others (a PMOS overlap current: 7.6e-23 A/V on Vd beside
+#   4.1e-12 A/V on Vg, the two evaluations 7.5e-24 A/V apart). The channel's slope on Vd and Vs is the
+#   difference of two terms, the form's slope times I and I e^-x / Vt over 1 - e^-x, which in reverse at
+#   2.4 V are 40 times its size, so its magnitude is taken with the second term twice;
+# - a charge entry: of its own value.
+# Each has an absolute floor for values near zero, where the spline terms themselves cancel: 1e-27 A
+# for a current, 1e-27 A/V for a Jacobian entry and 1e-30 F for a charge entry.
+KERNEL_RTOL = 1e-12
+KERNEL_FLOORS = {"current": 1e-27, "Jacobian": 1e-27, "charge": 1e-30}
+
+
+def kernel_scales(table, point):
+    """The magnitudes above: (4,) for the currents and (4, 3) for the Jacobian, from the Python evaluation."""
+    values, gradients = table._parts(*point, None, None)
+    combine = np.abs(tables.COMBINE)
+    slopes = np.abs(gradients).max(axis=1)
+    x = table.polarity * (point[0] - point[2]) / table.vt
+    quotient = math.exp(table.current_spline.evaluate(point)[0, 0])
+    slopes[0] += 2 * quotient * math.exp(-x) / table.vt
+    current = combine @ np.abs(values) + tables.CHANNEL_SHUNT * abs(point[0] - point[2])
+    return current, np.repeat((combine @ slopes + tables.CHANNEL_SHUNT)[:, None], 3, axis=1)
+
+
+def kernel_misses(name, ours, theirs, scale):
+    """Ratio of each difference to its bound."""
+    scale = np.abs(theirs) if scale is None else np.maximum(scale, np.abs(theirs))
+    return np.abs(np.asarray(ours) - theirs) / (KERNEL_RTOL * scale + KERNEL_FLOORS[name])
+
+
+def kernel_points(drain, gate, count, seed):
+    """count points over a table's axes (drain and source alike): the eight corners, points in the
+    first and last interval of each axis, points within 0.12 V of the diagonal, so that the band, the
+    blend and the grid beyond it all show, and points anywhere."""
+    rng = np.random.default_rng(seed)
+
+    def draw(axis, size):
+        pick = rng.integers(0, 3, size)
+        last = rng.uniform(axis[-2], axis[-1], size)
+        first = rng.uniform(axis[0], axis[1], size)
+        anywhere = rng.uniform(axis[0], axis[-1], size)
+        return np.where(pick == 0, last, np.where(pick == 1, first, anywhere))
+
+    corners = [(d, g, s) for d in drain[[0, -1]] for g in gate[[0, -1]] for s in drain[[0, -1]]]
+    share = (count - len(corners)) // 2
+    spread = np.column_stack([draw(drain, share), draw(gate, share), draw(drain, share)])
+    source = rng.uniform(drain[0], drain[-1], count - len(corners) - share)
+    near = np.clip(source + rng.uniform(-0.12, 0.12, len(source)), drain[0], drain[-1])
+    diagonal = np.column_stack([near, draw(gate, len(source)), source])
+    return np.vstack([np.array(corners), spread, diagonal])
+
+
+def check_kernel(table, points, label):
+    """The compiled and the Python evaluation of a table at points, in the bounds above."""
+    current, jac, charge = kernel.compiled(table).points(points)
+    plain = [(table.currents(*point), table.capacitance(*point), kernel_scales(table, point)) for point in points]
+    expected = {"current": (np.array([found[0][0] for found in plain]), np.array([found[2][0] for found in plain])),
+                "Jacobian": (np.array([found[0][1] for found in plain]), np.array([found[2][1] for found in plain])),
+                "charge": (np.array([found[1] for found in plain]), None)}
+    for name, ours in (("current", current), ("Jacobian", jac), ("charge", charge)):
+        theirs, scale = expected[name]
+        ratio = kernel_misses(name, ours, theirs, scale)
+        worst = np.unravel_index(np.argmax(ratio), ratio.shape)
+        print(f"{label}: {name} within {ratio[worst]:.2g} of its bound, worst relative to its own value "
+              f"{np.max(np.abs(ours - theirs) / np.maximum(np.abs(theirs), 1e-300)):.1e}")
+        assert ratio[worst] <= 1, (f"{label}: {name} {worst} at {points[worst[0]]} is {ours[worst]!r}, "
+                                   f"the Python evaluation gives {theirs[worst]!r}")
+
+
+def band_weights(points):
+    return np.array([tables.band_window(vd - vs)[0] for vd, _, vs in points])
+
+
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_compiled_evaluation_matches_python_on_a_synthetic_table(polarity):
+    table = synthetic_table(polarity, tilted=True)
+    points = kernel_points(DRAIN, GATE, 1000, seed=11)
+    weights = band_weights(points)
+    assert np.sum(weights == 1) >= 100 and np.sum((weights > 0) & (weights < 1)) >= 50 and np.sum(weights == 0) >= 200
+    for axis, values in ((0, DRAIN), (1, GATE), (2, DRAIN)):
+        assert np.sum(points[:, axis] > values[-2]) >= 100 and np.sum(points[:, axis] < values[1]) >= 100
+    check_kernel(table, points, f"synthetic polarity {polarity}")
+
+
+@pytest.mark.slow
+def test_compiled_evaluation_matches_python_on_the_built_tables(built):
+    _, loaded = built
+    for (cell, polarity), table in loaded.items():
+        points = kernel_points(table.axes[0], table.axes[1], 1000, seed=12)
+        assert np.sum(band_weights(points) > 0) >= 300
+        check_kernel(table, points, f"{cell} polarity {polarity}")
+
+
+def test_compiled_evaluation_without_band_or_charge():
+    table = synthetic_table(1, band=False)
+    points = kernel_points(DRAIN, GATE, 200, seed=13)
+    current, jac = kernel.compiled(table).points(points, charge=False)
+    for point, ours, ours_jac in zip(points, current, jac):
+        theirs, theirs_jac = table.currents(*point)
+        scales = kernel_scales(table, point)
+        assert np.all(kernel_misses("current", ours, theirs, scales[0]) <= 1), point
+        assert np.all(kernel_misses("Jacobian", ours_jac, theirs_jac, scales[1]) <= 1), point
+    bare = tables.DeviceTable("synthetic", "tt", 1, VT, AXES, table.current_spline.knots, table.current_spline.coefs)
+    with pytest.raises(tables.TableError, match="holds no charge matrix"):
+        kernel.compiled(bare).points(points[:3])
+
+
+def synthetic_cell(tilted=False):
+    """A NAND2 of synthetic tables with one inner net, whose inputs A and B ramp in the tests."""
+    nmos = netlist.DeviceType("sg13_lv_nmos", 740e-9, 130e-9, 1, 2.5e-13, 2.5e-13, 2.2e-6, 2.2e-6, 1)
+    pmos = netlist.DeviceType("sg13_lv_pmos", 1.12e-6, 130e-9, 1, 3.8e-13, 3.8e-13, 2.9e-6, 2.9e-6, 1)
+    devices = [netlist.Device("XP0", "Y", "A", "VDD", "VDD", pmos), netlist.Device("XP1", "Y", "B", "VDD", "VDD", pmos),
+               netlist.Device("XN0", "Y", "A", "net1", "VSS", nmos), netlist.Device("XN1", "net1", "B", "VSS", "VSS", nmos)]
+    cell = netlist.Cell("synthetic_nand2", ["A", "B", "Y", "VDD", "VSS"], devices, inputs=["A", "B"], outputs=["Y"])
+    return cell, {nmos: synthetic_table(1, tilted=tilted), pmos: synthetic_table(-1, tilted=tilted)}
+
+
+def test_compiled_cell_matches_python_assembly():
+    cell, found = synthetic_cell(tilted=True)
+    compiled = stack.Network(cell, found, 1.2, {"A": 1, "B": 0}, pins=["B"])
+    plain = stack.Network(cell, found, 1.2, {"A": 1, "B": 0}, pins=["B"], compiled=False)
+    assert compiled.kernel is not None and plain.kernel is None
+    rng = np.random.default_rng(14)
+    for x in [np.array([1.2, 0.03]), np.array([0.05, 0.0]), np.array([1.19, 1.4])] + list(rng.uniform(-0.2, 1.4, (20, 2))):
+        for network in (compiled, plain):
+            network.fixed["B"] = 0.7
+        ours, theirs = compiled.evaluate(x), plain.evaluate(x)
+        # The tables' own bounds are checked above, so the sums of the cell are held to 1e-10 of their
+        # largest device current or Jacobian entry.
+        current, jac = np.abs(ours[0]).max(), np.abs(ours[1]).max()
+        for name, a, b, size in zip(("residual", "Jacobian", "scale"), ours[:3], theirs[:3], (current, jac, jac)):
+            assert a.shape == b.shape and np.allclose(a, b, rtol=1e-10, atol=1e-10 * size), (name, x)
+        assert list(ours[3]) == list(theirs[3]) == ["A", "VDD", "B", "VSS"]
+        assert np.allclose(list(ours[3].values()), list(theirs[3].values()), rtol=1e-10, atol=1e-27), x
+        for name, a, b in zip(("capacitance", "coupling"), compiled.charge(x), plain.charge(x)):
+            assert a.shape == b.shape and np.allclose(a, b, rtol=KERNEL_RTOL, atol=KERNEL_FLOORS["charge"]), (name, x)
+
+
+@pytest.mark.parametrize("point, terminal, net, device", [
+    ((1.4 + 1e-9, 0.5, 0.5), "drain", "Y", "XP0"),
+    ((-0.2 - 1e-9, 0.5, 0.5), "drain", "Y", "XP0"),
+    ((0.5, 1.3 + 1e-9, 0.5), "gate", "A", "XP0"),
+    ((0.5, -0.1 - 1e-9, 0.5), "gate", "A", "XP0"),
+    ((0.5, 0.5, 1.4 + 1e-9), "source", "net1", "XN0"),
+    ((0.5, 0.5, float("nan")), "source", "net1", "XN0"),
+])
+def test_compiled_query_outside_an_axis_names_device_net_and_voltage(point, terminal, net, device):
+    # Y and A are the drain and gate of XP0 and XN0, and net1 the source of XN0: the first device
+    # outside its axes is named.
+    cell, found = synthetic_cell()
+    network = stack.Network(cell, found, 1.2, {"A": 1, "B": 1}, pins=["A"])
+    assert network.kernel is not None
+    network.fixed["A"] = point[1]
+    x = np.array([point[0], point[2]])
+    for evaluate in (network.evaluate, network.charge):
+        with pytest.raises(tables.TableRangeError) as info:
+            evaluate(x)
+        message = str(info.value)
+        assert f"{device} of synthetic_nand2" in message and f"{terminal} net {net}" in message, message
+        assert f"{point[('drain', 'gate', 'source').index(terminal)]:.6g} V" in message
+    with pytest.raises(tables.TableRangeError, match=f"{terminal} net {terminal} at"):
+        kernel.compiled(found[cell.devices[2].type]).points([point])
+
+
+def test_kernel_is_built_under_the_build_folder(build):
+    path = kernel.build()
+    assert path.parent == build / "kernel" and path.suffix == ".so" and path.is_file()
+    assert kernel.build() == path
+    assert not list(Path(kernel.SOURCE).parent.glob("*.so"))
+
+
+def test_missing_compiler_is_an_error(build):
+    with pytest.raises(kernel.KernelError, match="no-such-gcc is not on PATH"):
+        kernel.build(compiler="no-such-gcc")
+
+
+def test_failed_compile_is_an_error(build, tmp_path):
+    source = tmp_path / "broken.c"
+    source.write_text("int cell_currents(void) { return undeclared; }\n")
+    with pytest.raises(kernel.KernelError, match=r"gcc failed on .*broken.c \(exit 1\): .*undeclared"):
+        kernel.build(source=source)
+    assert not list((build / "kernel").glob("*.so"))
+
+
+# The kernel a cell call: CPU time, with bounds about five times what one loaded core gave
+# (35 us for the currents and 15 us for the charge of the six devices of a nand3).
+CELL_CURRENTS_CPU = 200e-6
+CELL_CHARGE_CPU = 100e-6
+
+
+@pytest.mark.slow
+def test_compiled_cell_evaluation_time(cell_tables):
+    cells, found = cell_tables(["sg13g2_nand3_1"], config.corner(TT))
+    cell = cells["sg13g2_nand3_1"]
+    network = stack.Network(cell, found, 1.2, {"A": 1, "B": 1, "C": 0}, pins=["C"])
+    points = np.random.default_rng(15).uniform(0.0, 1.2, size=(2000, len(network.unknowns)))
+    start = time.process_time()
+    for x in points:
+        network.evaluate(x)
+    currents = (time.process_time() - start) / len(points)
+    start = time.process_time()
+    for x in points:
+        network.charge(x)
+    charge = (time.process_time() - start) / len(points)
+    print(f"nand3 compiled: currents {currents * 1e6:.0f} us, charge {charge * 1e6:.0f} us CPU a call")
+    assert currents <= CELL_CURRENTS_CPU and charge <= CELL_CHARGE_CPU

@@ -35,7 +35,7 @@ The committed `reports/` hold, per corner, the proof report, the leakage report,
 
 ## Set-up
 
-The machine needs ngspice 45 with the kit's PSP 103 OSDI models, the ihp-sg13g2 kit under `PDK_ROOT`, OpenSTA (`sta`), Yosys and Python 3.11. The kit's Liberty tables are read by our own small reader in `stackleak/kit.py` rather than by the liberty-parser package, because that package is GPL-licensed and the comparison needs only cells, pins, functions and `leakage_power` groups. On a fresh machine:
+The machine needs ngspice 45 with the kit's PSP 103 OSDI models, the ihp-sg13g2 kit under `PDK_ROOT`, OpenSTA (`sta`), Yosys, Python 3.11 and gcc. The kit's Liberty tables are read by our own small reader in `stackleak/kit.py` rather than by the liberty-parser package, because that package is GPL-licensed and the comparison needs only cells, pins, functions and `leakage_power` groups. On a fresh machine:
 
 ```
 make lib      # tables, state solve, state proof and Liberty for the characterised corners
@@ -72,6 +72,8 @@ The settling CSV (`reports/settling_CORNER.csv`) holds one row per figure under 
 Only the two update targets write outside `build/`, so a build leaves `git status` clean. `-j` defaults to the number of cores, and each ngspice session runs one thread. Every command exits with 0 when all passed, 1 on a proof miss and 2 on an input or tool error or a crash.
 
 The device tables take 345 MiB under `build/tables/` for the nine types of tt_1p20V_27C (37.7 to 38.8 MiB each, 777,925 grid points) and 307 MiB for those of ss_1p08V_125C (33.7 to 34.6 MiB each, 695,835 grid points), from `make tables` at commit 062a280. Every ngspice run keeps its folder under `build/runs/`. A table left by older code is removed when the tables of its corner are next built.
+
+The solvers evaluate the device tables in a small C kernel, `stackleak/kernel.c`, which gcc compiles at first use into `build/kernel/` and Python loads through ctypes; without gcc, or where the build fails, the first solve stops with an error that names it. One call evaluates every device of a cell. C was chosen over numba 0.68 on measurements of the nand3_1 at tt: the C kernel takes 28 us of CPU a cell call with its Python around it, where numba spent as much on passing the tables' arrays to an empty function; gcc builds the kernel in 2 s once a build folder, where numba compiled a part of it in 9 s in every process without its cache; and numba would add 208 MB to the venv. With it the settling model takes 0.24 s of CPU a change at tt, 0.027 of the ngspice references (`doc/tables.rst`, Evaluation).
 
 ## Sign-off
 
