@@ -403,16 +403,19 @@ def report_text(corner, found, command, origin):
         f"| solve and state proof of every cell at this corner | {duration(proof_cpu)} "
         f"| {PROOF_CPU / 60:g} min for every cell and corner | {proof_cpu / PROOF_CPU:.2f} "
         f"| {within(proof_cpu, PROOF_CPU)} |",
-        f"| settling model, most CPU of {len(changes)} changes | {duration(worst_change['model_cpu'])} "
-        f"({worst_change['change']}) | {SETTLE_CPU:g} s a change | {worst_change['model_cpu'] / SETTLE_CPU:.2f} "
-        f"| {within(worst_change['model_cpu'], SETTLE_CPU)} |",
+        f"| settling model, CPU a change over {len(changes)} changes | {duration(change_model / len(changes))} "
+        f"| {SETTLE_CPU:g} s a change | {change_model / len(changes) / SETTLE_CPU:.2f} "
+        f"| {within(change_model / len(changes), SETTLE_CPU)} |",
+        f"| settling model, most CPU of one change | {duration(worst_change['model_cpu'])} "
+        f"({worst_change['change']}) | none given | | |",
         f"| settling model against the ngspice transient | {duration(change_model / len(changes))} against "
         f"{duration(change_spice / len(changes))} a change | at most {SETTLE_SHARE:g} | {change_ratio:.3g} "
         f"| {within(change_ratio, SETTLE_SHARE)} |",
         "",
         f"The solve and state proof row adds the CPU of one `solve` of the corner, table loads included, to that "
         f"of the ngspice operating points. Its budget holds every corner together, so the figures of the corners "
-        f"add. The per-state row times `stack.solve_state` alone, with the tables loaded beforehand, against the "
+        f"add. The settling budget is a sum over the changes of both corners and netlists, so it is held by the "
+        f"CPU a change over all of them, and the change that takes most is given beside it. The per-state row times `stack.solve_state` alone, with the tables loaded beforehand, against the "
         f"state proof's ngspice sessions, one a cell, whose CPU includes starting ngspice and loading the models. "
         f"The settling rows time `settle.settle_transition` of {which} ({len(changes)} changes), with the DC "
         f"solves of its states left out, against the settling proof's transients of the same changes, every "

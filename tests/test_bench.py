@@ -49,8 +49,10 @@ def test_report_gives_every_figure_with_its_budget_and_ratio(measured):
         "| solve a state against a direct ngspice operating point | 5 ms against 100 ms a state | none given | 0.05 | |"
     assert row(text, "solve and state proof of every cell at this corner") == \
         "| solve and state proof of every cell at this corner | 31.0 s | 2 min for every cell and corner | 0.26 | yes |"
-    assert row(text, "settling model, most CPU of 3 changes") == \
-        "| settling model, most CPU of 3 changes | 300 ms (sg13g2_nand3_1 A+B+C 111 to 000) | 0.5 s a change | 0.60 | yes |"
+    assert row(text, "settling model, CPU a change over 3 changes") == \
+        "| settling model, CPU a change over 3 changes | 200 ms | 0.5 s a change | 0.40 | yes |"
+    assert row(text, "settling model, most CPU of one change") == \
+        "| settling model, most CPU of one change | 300 ms (sg13g2_nand3_1 A+B+C 111 to 000) | none given | | |"
     assert row(text, "settling model against the ngspice transient") == \
         "| settling model against the ngspice transient | 200 ms against 3.3 s a change | at most 0.1 | 0.06 | yes |"
     assert row(text, "lv_nmos w0.74u l0.13u ng1") == \
@@ -86,7 +88,8 @@ def test_worst_table_and_change_do_not_depend_on_their_order(measured):
     reordered["tables"].reverse()
     reordered["settling"].reverse()
     again = text_of(reordered)
-    for figure in ("table step, most CPU of 2 tables", "table size, largest of 2", "settling model, most CPU of 3 changes"):
+    for figure in ("table step, most CPU of 2 tables", "table size, largest of 2",
+                   "settling model, most CPU of one change"):
         assert row(again, figure) == row(text, figure)
 
 
@@ -103,7 +106,7 @@ def test_budgets_hold_at_their_limit_and_fail_just_past_it(measured, past, verdi
         change.update(model_cpu=bench.SETTLE_CPU + past, spice_cpu=5.0)
     text = text_of(measured)
     for figure in ("table step, most CPU of 2 tables", "table size, largest of 2",
-                   "solve and state proof of every cell at this corner", "settling model, most CPU of 3 changes",
+                   "solve and state proof of every cell at this corner", "settling model, CPU a change over 3 changes",
                    "settling model against the ngspice transient"):
         assert row(text, figure).endswith(f"| {verdict} |"), figure
 
