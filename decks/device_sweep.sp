@@ -34,7 +34,7 @@ XD d g s b @MODEL@ @PARAMS@
 * The band, the diagonal and the charge sub-grid are circuits of their own, loaded into this
 * session by source, because a drain source that could switch between them and the grid would
 * leave Vd and Vs of the grid up to 2 ulp apart, where PSP gives a channel current that the grid
-* has not. Each plot is freed once written, which holds the session to about 20 MiB.
+* has not. Each plot is freed once written, so the session holds no more memory than it starts with.
 set num_threads=1
 set filetype=binary
 

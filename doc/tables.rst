@@ -3,7 +3,7 @@ Device tables
 
 A device table holds the currents and the charge of one device type at one corner as cubic tensor splines over the absolute drain, gate and source voltages, with the body on its rail. One ngspice session sweeps the type (``decks/device_sweep.sp``). It runs the grid, then loads by ``source`` three more circuits of the same device into the same session and sweeps each of them: a band of points next to the diagonal Vd = Vs, the channel 1 uV off the diagonal at every grid source point, and the charge sub-grid. The values are put back on their real terminals, and the splines are fitted, checked and stored as one ``.npz`` file. The stack solver and the transient solver read nothing else.
 
-The drain and source axes are equal, with 10 mV steps within 150 mV of each rail, 50 mV steps between the rails, 25 mV steps beyond them, and ends 0.6 V past each rail (97 points at tt). The gate axis steps 50 mV from -0.3 V to VDD + 0.3 V (37 points). Each plot is freed once written (``destroy all``), so a session stays near 20 MiB whatever its length.
+The drain and source axes are equal, with 10 mV steps within 150 mV of each rail, 50 mV steps between the rails, 25 mV steps beyond them, and ends 0.6 V past each rail (97 points at tt). The gate axis steps 50 mV from -0.3 V to VDD + 0.3 V (37 points). Each plot is freed once written (``destroy all``), so a session's resident memory stays at what it needs to start, 83 MiB at its peak at tt, whatever its length.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The drain and source axes are equal, with 10 mV steps within 150 mV of each rail
      - 97 x 37 x 97 = 348,133
      - node voltages, the four source currents, PSP's parts and its own terminal currents
    * - band
-     - 35 offsets x 37 x 49 = 63,455
+     - 35 offsets x 37 x 61 = 78,995
      - node voltages, ``ids``, ``sdint`` and the 13 capacitances of the charge matrix
    * - diagonal
      - 37 x 97 = 3,589
@@ -58,7 +58,7 @@ Avalanche current leaves PSP's drain, which is the real source wherever PSP has 
 Diagonal band
 -------------
 
-The PMOS channel form dips by about 0.8 % at Vds = 0 over a few millivolts, which a spline over Vd and Vs cannot follow between grid points. A spline over Vd and Vs alone missed the drain current next to the diagonal by up to 2.2 % (design review B6 and its review). The band sweeps the channel at 35 drain-source offsets within 100 mV (1 uV and +/-0.25 mV to +/-100 mV, finest near zero) for every gate point and for the charge sub-grid's source points (every 50 mV), and its form is splined over (Vds, Vg, Vs). The band spline alone gives the channel form for |Vds| up to 60 mV, and a smooth step hands over to the grid spline at 100 mV. The grid spline takes its own diagonal from the diagonal sweep at every grid source point. The band agrees with the grid only to the solver's tolerance, so the grid checks and the load's sample check read the grid spline alone, and the band has a sample of its own.
+The PMOS channel form dips by about 0.8 % at Vds = 0 over a few millivolts, which a spline over Vd and Vs cannot follow between grid points. A spline over Vd and Vs alone missed the drain current next to the diagonal by up to 2.2 % (design review B6 and its review). The band sweeps the channel at 35 drain-source offsets within 100 mV (1 uV and +/-0.25 mV to +/-100 mV, finest near zero) for every gate point and for 61 source points at tt, the charge sub-grid's (every 50 mV) and a point midway between each two of them within 150 mV either side of a rail, and its form is splined over (Vds, Vg, Vs). With the 50 mV points alone the band missed a moderately inverted channel next to the diagonal by up to 0.17 % midway between them near a rail (the review of this format below), where the midpoints brought it to 0.08 %. The band spline alone gives the channel form for |Vds| up to 60 mV, and a smooth step hands over to the grid spline at 100 mV. The grid spline takes its own diagonal from the diagonal sweep at every grid source point. The band agrees with the grid only to the solver's tolerance, so the grid checks and the load's sample check read the grid spline alone, and the band has a sample of its own.
 
 Charge
 ------
@@ -85,12 +85,12 @@ The transient solver needs dQ/dV of the drain, gate and source charge on the dra
      - -csg - cgsol
      - css + cgsol + cjs
 
-The body is on a rail, so its charge and voltage never enter, and the sweeps save only the 13 capacitances above. The matrix is splined on its own sub-grid, the grid points at least 48 mV apart (every 50 mV at tt, 49 x 37 x 49). A device in inversion changes its charge within a few Vt of Vds = 0 as well, where that grid missed a 260 nm NMOS by 0.77 % of the row. The band therefore also gives the matrix at 25 of its offsets (1 uV and 5 to 100 mV either side), splined over (Vds, Vg, Vs) on the sub-grid's source points, and blended in with the same weight as the channel. The table step checks the blended matrix at every point of the charge sub-grid and at every band point inside the drain axis, all 35 offsets, to 0.5 % of the largest entry of its row. The off-grid charge is measured by the study below.
+The body is on a rail, so its charge and voltage never enter, and the sweeps save only the 13 capacitances above. The matrix is splined on its own sub-grid, the grid points at least 48 mV apart (every 50 mV at tt, 49 x 37 x 49). A device in inversion changes its charge within a few Vt of Vds = 0 as well, where that grid missed a 260 nm NMOS by 0.77 % of the row. The band therefore also gives the matrix at 25 of its offsets (1 uV and 5 to 100 mV either side), splined over (Vds, Vg, Vs) on those of its source points that the sub-grid has, and blended in with the same weight as the channel. The table step checks the blended matrix at every point of the charge sub-grid and at every band point inside the drain axis, all 35 offsets, to 0.5 % of the largest entry of its row. The off-grid charge is measured by the study below.
 
 Packing
 -------
 
-Each coefficient array is stored quantity by quantity. The current and band coefficients are first rounded to whole multiples of 2^-60 of the power of two above each quantity's largest magnitude, which moves a form by at most 2^-61 of its scale. The charge coefficients keep 23 bits of mantissa (float32), far below the 0.5 % that the charge is held to. Rounding each current coefficient's mantissa to 44 bits was tried first, and missed the point check's floor of 1e-27 A on an ss PMOS at the VDD rail, because where a junction current passes zero its form is a difference of coefficients near 0.1. Every check below reads the rounded coefficients.
+Each coefficient array is stored quantity by quantity. The current and band coefficients are first rounded to whole multiples of 2^-60 of the power of two above each quantity's largest magnitude, which moves a form by at most 2^-61 of its scale. The junction forms reach coefficients of 10 to 12 at ss, where that step would move a body current, the sum of two junctions, by a fifth of the point check's floor, so their step is at most 2^-60 itself (1.3e-29 A a junction on its 3e-11 A scale). The charge coefficients keep 23 bits of mantissa (float32), far below the 0.5 % that the charge is held to. Rounding each current coefficient's mantissa to 44 bits was tried first, and missed the point check's floor of 1e-27 A on an ss PMOS at the VDD rail, because where a junction current passes zero its form is a difference of coefficients near 0.1. Every check below reads the rounded coefficients.
 
 Each 64-bit word then has its neighbour along the source axis subtracted (modulo 2^64), the eight byte planes are separated, and the result is deflated at zlib level 1. Neighbouring coefficients of a smooth form differ in their low bytes only, so the high planes are nearly all zero, and the rounding leaves the lowest planes of small quantities zero. The packing is exact for every bit pattern, and a CRC-32 of the unpacked coefficients is stored beside them.
 
@@ -194,7 +194,7 @@ Tables are stored as ``build/tables/CORNER/CODE/TYPE.npz``. ``CODE`` is a hash o
      - 135 MiB
      - 124 MiB at tt, 115 MiB at ss
    * - grid, band, diagonal and charge points of one session at tt
-     - 503,914 (``test_session_points_at_tt``)
+     - 519,554 (``test_session_points_at_tt``)
      - the same
    * - decoding and the sample checks
      - 5 s CPU per load (test bound)
@@ -231,4 +231,4 @@ Over the 181 changes of ``make settle`` at tt the figures of both agree within 1
      - 4.7 s CPU
      - 0.75 s CPU
 
-``make solve`` took 72 to 80 s before and 64 to 94 s after on the same cores: 64 s of it is loading the tables again for each cell, and the solves themselves are the last row above.
+With the table cache as well, a solve of both corners (``python -m stackleak.cli solve -j 1``) took 17.2 s of CPU against 70.3 s before this format, the kernel and the cache (medians of three paired whole-process runs on one pinned core, this commit's code against b339371's with its own tables).

@@ -49,13 +49,16 @@ POINT_ATOL = 1e-27
 PACK_LEVEL = 1
 # Coefficients are rounded before they are checked against the grid and stored, so every check
 # reads the stored ones. The coefficients of a current form are rounded to whole multiples of
-# 2^-CURRENT_BITS of the power of two above their largest magnitude. That moves a form by at most
-# 2^-61 of its scale and a junction current by at most 5.2e-29 A on its 3e-11 A asinh scale, about a
-# twentieth of the point check's floor. Rounding the mantissa of each coefficient instead (to 44
+# 2^-CURRENT_BITS of the power of two above their largest magnitude, which moves a form by at most
+# 2^-61 of its scale. The junction forms reach coefficients of 10 to 12 at ss, where that step
+# would move a junction current by 2e-28 A on its 3e-11 A scale and a body current, the sum of two
+# junctions, by a fifth of the point check's floor of 1e-27 A, so their step is at most
+# JUNCTION_STEP (1.3e-29 A a junction). Rounding the mantissa of each coefficient instead (to 44
 # bits) missed that floor where a junction current passes zero, because there the form is a
 # difference of coefficients near 0.1. The charge keeps 23 bits of mantissa (float32), far below
 # its 0.5 %.
 CURRENT_BITS = 60
+JUNCTION_STEP = 2.0 ** -60
 CHARGE_BITS = 23
 
 # AXES
@@ -248,7 +251,7 @@ def render_sweep(dtype, corner, axes, template_path=TEMPLATE):
 
     The session sweeps the grid, then the band with the drain at BAND_OFFSETS from the source,
     then the channel next to the diagonal at every source point, then the charge sub-grid, each
-    over every gate point. The band and the charge sub-grid take the charge sub-grid's source points.
+    over every gate point. The charge sub-grid takes its own source points, and the band those of band_axes.
     """
     if not template_path.is_file():
         raise TableError(f"{template_path}: sweep template is missing")
@@ -257,6 +260,7 @@ def render_sweep(dtype, corner, axes, template_path=TEMPLATE):
         raise TableError(f"{dtype.key}: drain and source axes differ in length")
     index = charge_axes(axes)
     charge_drain, charge_source = drain[index[0]], source[index[2]]
+    band_source = band_axes(axes, corner.vdd)[2]
     last, charge_last = len(drain) - 1, len(charge_drain) - 1
     diagonal = f"{DIAGONAL_OFFSET!r}"
     fields = {
@@ -276,14 +280,15 @@ def render_sweep(dtype, corner, axes, template_path=TEMPLATE):
         "DIAGONAL_SAVE": _save(dtype, DIAGONAL_VECTORS),
         "CHARGE_SAVE": _save(dtype, CHARGE_VECTORS),
         "GRID_STEPS": _gate_steps(gate, f"dc vxd 0 {last} 1 vxs 0 {last} 1", raw_name),
-        "BAND_STEPS": _gate_steps(gate, f"dc vxs 0 {charge_last} 1 vxd 0 {len(BAND_OFFSETS) - 1} 1", band_name),
+        "BAND_STEPS": _gate_steps(gate, f"dc vxs 0 {len(band_source) - 1} 1 vxd 0 {len(BAND_OFFSETS) - 1} 1",
+                                  band_name),
         "DIAGONAL_STEPS": _gate_steps(gate, f"dc vxs 0 {last} 1", diagonal_name),
         "CHARGE_STEPS": _gate_steps(gate, f"dc vxd 0 {charge_last} 1 vxs 0 {charge_last} 1", charge_name),
     }
     sources = {
         "deck.sp": (f"pwl(v(xd), {_pwl(drain)})", f"pwl(v(xs), {_pwl(source)})"),
-        BAND_CIRCUIT: (f"pwl(v(xs), {_pwl(charge_source)}) + pwl(v(xd), {_pwl(BAND_OFFSETS)})",
-                       f"pwl(v(xs), {_pwl(charge_source)})"),
+        BAND_CIRCUIT: (f"pwl(v(xs), {_pwl(band_source)}) + pwl(v(xd), {_pwl(BAND_OFFSETS)})",
+                       f"pwl(v(xs), {_pwl(band_source)})"),
         DIAGONAL_CIRCUIT: (f"pwl(v(xs), {_pwl(source)}) + {diagonal}", f"pwl(v(xs), {_pwl(source)})"),
         CHARGE_CIRCUIT: (f"pwl(v(xd), {_pwl(charge_drain)})", f"pwl(v(xs), {_pwl(charge_source)})"),
     }
@@ -303,10 +308,11 @@ def code_hash(corner, axes, template_path=TEMPLATE):
     digest.update(f"format {FORMAT}\n".encode())
     digest.update(template_path.read_bytes())
     # The fitted forms are part of what a table means, so their code and scales enter the hash.
-    for form in (channel_quotient, channel_form, current_form, fit_splines, quantize, round_mantissa, charge_matrix, sub_axis,
+    for form in (channel_quotient, channel_form, current_form, fit_splines, quantize, current_steps, round_mantissa,
+                 band_axes, charge_matrix, sub_axis,
                  fit_charge, band_forms, band_window, fit_band, charge_on_grid, stored_parts, part_currents, pack):
         digest.update(inspect.getsource(form).encode())
-    digest.update(f"{PARTS} {STORED} {CHARGE_ENTRIES} {CURRENT_BITS} {CHARGE_BITS}\n".encode())
+    digest.update(f"{PARTS} {STORED} {CHARGE_ENTRIES} {CURRENT_BITS} {JUNCTION_STEP!r} {CHARGE_BITS}\n".encode())
     digest.update(f"{DIAGONAL_OFFSET!r} {CHARGE_SPACING!r} {BAND_OFFSETS!r} {BAND_FULL!r} {BAND_EDGE!r} "
                   f"{CHARGE_OFFSETS!r}\n".encode())
     digest.update(np.ascontiguousarray(FORM_SCALES, dtype="<f8").tobytes())
@@ -372,12 +378,12 @@ def run_sweep(dtype, corner, axes, run_dir, label=None):
     check_threads(cpu, wall, label)
 
     grid = collect_sweep(run_dir, dtype, axes, label)
-    grid["band"] = collect_band(run_dir, dtype, axes, label)
+    grid["band"] = collect_band(run_dir, dtype, axes, corner.vdd, label)
     grid["diagonal"] = collect_diagonal(run_dir, dtype, axes, label)
     grid["charge"] = collect_charge(run_dir, dtype, axes, label)
     index = charge_axes(axes)
     points = {"grid": len(axes[0]) * len(axes[1]) * len(axes[2]),
-              "band": len(BAND_OFFSETS) * len(axes[1]) * len(index[2]),
+              "band": len(BAND_OFFSETS) * len(axes[1]) * len(band_axes(axes, corner.vdd)[2]),
               "diagonal": len(axes[1]) * len(axes[2]),
               "charge": len(index[0]) * len(axes[1]) * len(index[2])}
     return grid, {"wall": wall, "cpu": cpu, "points": points, "rss": after.ru_maxrss}
@@ -451,9 +457,17 @@ def collect_charge(run_dir, dtype, axes, label):
     return charge_matrix(real_caps(found, sigma < 0))
 
 
-def band_axes(axes):
-    """(offset, gate, source) axes of the band sweep, on the charge sub-grid's source points."""
-    return np.array(BAND_OFFSETS), axes[1], axes[2][charge_axes(axes)[2]]
+def band_axes(axes, vdd):
+    """(offset, gate, source) axes of the band sweep: the charge sub-grid's source points, and within
+    RAIL_BAND either side of each rail a point midway between each two of them."""
+    # At 50 mV alone the band missed a moderately inverted channel next to the diagonal by up to 0.17 %
+    # midway between its source points near a rail, where the stack nodes sit; the midpoints bring that
+    # to 0.08 % for 3 % more points a session.
+    source = axes[2][charge_axes(axes)[2]]
+    near = [(rail - RAIL_BAND - 1e-9, rail + RAIL_BAND + 1e-9) for rail in (0.0, vdd)]
+    middle = [round((low + high) / 2, 12) for low, high in zip(source[:-1], source[1:])
+              if any(start <= low and high <= stop for start, stop in near)]
+    return np.array(BAND_OFFSETS), axes[1], np.array(sorted(list(source) + middle))
 
 
 def collect_offsets(run_dir, dtype, gate, source, offsets, name, wanted, label):
@@ -489,10 +503,10 @@ def collect_offsets(run_dir, dtype, gate, source, offsets, name, wanted, label):
     return channel, found
 
 
-def collect_band(run_dir, dtype, axes, label):
+def collect_band(run_dir, dtype, axes, vdd, label):
     """Channel current (offset, gate, source) and charge matrix (offset, gate, source, entry) with the
     drain at each BAND_OFFSETS above the source, on the real terminals."""
-    offsets, gate, source = band_axes(axes)
+    offsets, gate, source = band_axes(axes, vdd)
     channel, found = collect_offsets(run_dir, dtype, gate, source, offsets, band_name, BAND_VECTORS, label)
     caps = np.stack([real_caps(vectors, vectors["sdint"] < 0) for vectors in found], axis=1)
     return channel, charge_matrix(caps)
@@ -687,14 +701,22 @@ def fit_splines(axes, values):
     return knots, np.ascontiguousarray(coefs)
 
 
-def quantize(coefs, bits):
+def quantize(coefs, bits, largest_step=None):
     """Coefficients (..., quantity) rounded to whole multiples of 2^-bits of the power of two above each
-    quantity's largest magnitude. The steps are powers of two, so the rounding is exact."""
+    quantity's largest magnitude, or of largest_step (per quantity, a power of two) where that is finer.
+    The steps are powers of two, so the rounding is exact."""
     coefs = np.asarray(coefs, dtype=float)
     largest = np.max(np.abs(coefs.reshape(-1, coefs.shape[-1])), axis=0)
     _, exponent = np.frexp(np.where(largest > 0, largest, 1.0))
     step = np.ldexp(1.0, exponent - bits)
+    if largest_step is not None:
+        step = np.minimum(step, largest_step)
     return np.round(coefs / step) * step
+
+
+def current_steps():
+    """The largest rounding step of each stored current form: JUNCTION_STEP for the junctions."""
+    return np.array([JUNCTION_STEP if name in ("ijs", "ijd") else np.inf for name in STORED])
 
 
 def round_mantissa(array, bits):
@@ -767,7 +789,7 @@ def fit_table(parts, diagonal, axes, polarity, vt, label):
     forms[..., 0] = channel_form(merged[..., 0], diagonal, axes, polarity, vt, label)
     forms[..., 1:] = current_form(merged[..., 1:])
     knots, coefs = fit_splines(axes, forms)
-    coefs = quantize(coefs, CURRENT_BITS)
+    coefs = quantize(coefs, CURRENT_BITS, current_steps())
     on_grid = evaluate_on_grid(axes, knots, coefs)
     return knots, coefs, check_grid_fit(forms, on_grid, STORED, label), on_grid
 
@@ -810,10 +832,11 @@ def charge_axes(axes):
     return [sub_axis(axis) for axis in axes]
 
 
-def fit_charge(matrix, band_matrix, axes, label):
+def fit_charge(matrix, band_matrix, axes, band_source, label):
     """Splines of the charge matrix on the sub-grid and in its band, checked at every sub-grid point.
 
-    matrix is the charge sub-grid's sweep and band_matrix the band's, both on the sub-grid's source points.
+    matrix is the charge sub-grid's sweep and band_matrix the band's on its source points band_source,
+    of which the charge band keeps those of the sub-grid.
     Returns (sub-grid axes, knots, coefficients), (band axes, knots, coefficients) and the worst
     error over the row scale.
     """
@@ -823,7 +846,10 @@ def fit_charge(matrix, band_matrix, axes, label):
     coefs = round_mantissa(coefs, CHARGE_BITS)
     offsets = [BAND_OFFSETS.index(offset) for offset in CHARGE_OFFSETS]
     near_axes = (np.array(CHARGE_OFFSETS), axes[1], sub_axes[2])
-    band_knots, band_coefs = fit_splines(near_axes, band_matrix[offsets])
+    kept = np.searchsorted(band_source, sub_axes[2])
+    if not np.array_equal(band_source[np.minimum(kept, len(band_source) - 1)], sub_axes[2]):
+        raise TableError(f"{label}: the band's source points do not hold every source point of the charge sub-grid")
+    band_knots, band_coefs = fit_splines(near_axes, band_matrix[np.ix_(offsets, range(len(axes[1])), kept)])
     band_coefs = round_mantissa(band_coefs, CHARGE_BITS)
     on_grid = charge_on_grid(sub_axes, (sub_axes, knots, coefs), (near_axes, band_knots, band_coefs))
     worst = check_charge(matrix, on_grid, sub_axes, label)
@@ -894,13 +920,13 @@ def evaluate_points(knots, coefs, points, chunk=4096):
     return found
 
 
-def check_charge_band(band_matrix, axes, charge, charge_band, label):
+def check_charge_band(band_matrix, axes, swept_band, charge, charge_band, label):
     """The blended charge splines against the band sweep at every band point inside the drain axis.
 
     The band's own spline holds only some offsets and the sub-grid's source points, so this is
     where it is checked between them.
     """
-    offsets, gate, source = np.meshgrid(*band_axes(axes), indexing="ij")
+    offsets, gate, source = np.meshgrid(*swept_band, indexing="ij")
     points = np.stack([source + offsets, gate, source], axis=-1).reshape(-1, 3)
     matrices = band_matrix.reshape(-1, len(CHARGE_ENTRIES))
     inside = (points[:, 0] >= axes[0][0]) & (points[:, 0] <= axes[0][-1])
@@ -1074,12 +1100,13 @@ def build_table(dtype, corner, position="1/1", report=progress, axes=None):
 
     # BAND AND CHARGE
     band_channel, band_charge = grid["band"]
-    swept_band = band_axes(axes)
+    swept_band = band_axes(axes, corner.vdd)
     band_knots, band_coefs, near_forms = fit_band(band_channel, swept_band, dtype.polarity, vt, label)
     band_index = band_sample_index(near_forms.shape)
     (charge_grid, charge_knots, charge_coefs), charge_band, charge_fit = fit_charge(grid["charge"], band_charge, axes,
-                                                                                 label)
-    band_fit = check_charge_band(band_charge, axes, (charge_grid, charge_knots, charge_coefs), charge_band, label)
+                                                                                 swept_band[2], label)
+    band_fit = check_charge_band(band_charge, axes, swept_band, (charge_grid, charge_knots, charge_coefs), charge_band,
+                                 label)
     charge_fit = max(charge_fit, band_fit * CHARGE_TOLERANCE)
     charge_index = sample_index(grid["charge"].shape[:3])
     sample_charge = grid["charge"][tuple(charge_index.T)]

@@ -232,7 +232,7 @@ def law_caps(vd, vg, vs):
 
 
 def law_band_charge():
-    offset, gate, source = mesh(tables.band_axes(AXES))
+    offset, gate, source = mesh(tables.band_axes(AXES, 1.2))
     return tables.charge_matrix(law_caps(source + offset, gate, source))
 
 
@@ -241,7 +241,7 @@ def synthetic_table(polarity, band=True, tilted=False):
     knots, coefs, _, _ = tables.fit_table(parts, law_diagonal(polarity), AXES, polarity, VT, "synthetic")
     sub_axes = [axis[index] for axis, index in zip(AXES, tables.charge_axes(AXES))]
     charge, charge_band, _ = tables.fit_charge(tables.charge_matrix(law_caps(*mesh(sub_axes))), law_band_charge(), AXES,
-                                               "synthetic")
+                                               tables.band_axes(AXES, 1.2)[2], "synthetic")
     return tables.DeviceTable("synthetic", "tt", polarity, VT, AXES, knots, coefs, charge,
                               synthetic_band(polarity, tilted) if band else None, charge_band)
 
@@ -578,6 +578,27 @@ def test_quantizing_keeps_large_coefficients_and_bounds_small_ones(order):
     assert 3e-11 * steps[id(junction)] / 2 <= 0.06 * tables.POINT_ATOL
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_junction_forms_round_no_coarser_than_their_step(order):
+    junction = np.array([11.7, -10.3, 0.1 + 3e-19, 2e-19])
+    channel = np.array([-105.46492769138845, -6.99, -30.1, -7.5])
+    columns = [junction, channel]
+    coefs = np.stack([columns[k] for k in order], axis=-1)
+    steps = np.array([tables.JUNCTION_STEP if k == 0 else np.inf for k in order])
+    stored = tables.quantize(coefs, tables.CURRENT_BITS, steps)
+    junction_column, channel_column = order.index(0), order.index(1)
+    assert np.all(np.abs(stored[:, junction_column] - junction) <= tables.JUNCTION_STEP / 2)
+    assert stored[3, junction_column] == 0.0 and stored[2, junction_column] == round(junction[2] / tables.JUNCTION_STEP) \
+        * tables.JUNCTION_STEP
+    # a coarser quantity keeps its own step, 2^(7 - 60) for a largest magnitude of 105
+    assert np.all(np.abs(stored[:, channel_column] - channel) <= 2.0 ** (7 - tables.CURRENT_BITS) / 2)
+    assert np.array_equal(tables.quantize(stored, tables.CURRENT_BITS, steps), stored)
+    names = dict(zip(tables.STORED, tables.current_steps()))
+    assert names["ijs"] == names["ijd"] == tables.JUNCTION_STEP and names["igb"] == np.inf
+    # two junctions on the body move it by a fortieth of the point check's floor at most
+    assert 2 * 3e-11 * tables.JUNCTION_STEP / 2 <= 0.03 * tables.POINT_ATOL
+
+
 def test_rounding_outside_the_mantissa_fails():
     with pytest.raises(tables.TableError, match="1 to 52 mantissa bits, not 53"):
         tables.round_mantissa(np.ones(3), 53)
@@ -808,10 +829,11 @@ def test_one_session_sweeps_grid_band_diagonal_and_charge_in_turn():
     assert [float(lines[k].split("=")[1]) for k in steps] == 4 * list(axes[1])
     last, offsets = len(axes[0]) - 1, len(tables.BAND_OFFSETS) - 1
     charge_last = len(tables.charge_axes(axes)[0]) - 1
-    assert (last, offsets, charge_last) == (96, 34, 48)
+    band_last = len(tables.band_axes(axes, 1.2)[2]) - 1
+    assert (last, offsets, charge_last, band_last) == (96, 34, 48, 60)
     for index, k in enumerate(steps):
         sweep, name = [(f"dc vxd 0 {last} 1 vxs 0 {last} 1", tables.raw_name),
-                       (f"dc vxs 0 {charge_last} 1 vxd 0 {offsets} 1", tables.band_name),
+                       (f"dc vxs 0 {band_last} 1 vxd 0 {offsets} 1", tables.band_name),
                        (f"dc vxs 0 {last} 1", tables.diagonal_name),
                        (f"dc vxd 0 {charge_last} 1 vxs 0 {charge_last} 1", tables.charge_name)][index // 37]
         assert lines[k + 1:k + 4] == [sweep, f"write {name(index % 37)}", "destroy all"]
@@ -832,10 +854,11 @@ def test_each_circuit_maps_its_own_points():
     assert pwl_points(source_line(files["deck.sp"])) == [("xs", list(range(97)), list(axes[2]))]
     index = tables.charge_axes(axes)
     band = drain_line(files[tables.BAND_CIRCUIT])
+    sources = list(tables.band_axes(axes, 1.2)[2])
     assert " + " in band
-    assert pwl_points(band) == [("xs", list(range(49)), list(axes[2][index[2]])),
+    assert pwl_points(band) == [("xs", list(range(61)), sources),
                                 ("xd", list(range(len(tables.BAND_OFFSETS))), list(tables.BAND_OFFSETS))]
-    assert pwl_points(source_line(files[tables.BAND_CIRCUIT])) == [("xs", list(range(49)), list(axes[2][index[2]]))]
+    assert pwl_points(source_line(files[tables.BAND_CIRCUIT])) == [("xs", list(range(61)), sources)]
     diagonal = drain_line(files[tables.DIAGONAL_CIRCUIT])
     assert diagonal.endswith(" + 1e-06") and pwl_points(diagonal) == [("xs", list(range(97)), list(axes[2]))]
     assert pwl_points(drain_line(files[tables.CHARGE_CIRCUIT])) == [("xd", list(range(49)), list(axes[0][index[0]]))]
@@ -1023,7 +1046,7 @@ def write_band(folder, dtype, axes=SMALL, shift=None):
     """
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "ngspice.log").write_text("Note: No compatibility mode selected!\n")
-    offsets, gate, source = tables.band_axes(axes)
+    offsets, gate, source = tables.band_axes(axes, 1.2)
     instance = tables.instance_name(dtype)
     for k, voltage in enumerate(gate):
         vs = np.tile(source, len(offsets))
@@ -1042,7 +1065,7 @@ def write_band(folder, dtype, axes=SMALL, shift=None):
 
 def test_collect_reads_a_good_band(tmp_path):
     dtype = nand3_types()[-1]
-    channel, charge = tables.collect_band(write_band(tmp_path / "band", dtype), dtype, SMALL, "synthetic")
+    channel, charge = tables.collect_band(write_band(tmp_path / "band", dtype), dtype, SMALL, 1.2, "synthetic")
     assert channel.shape == (len(tables.BAND_OFFSETS), 2, 3)
     assert charge.shape == (len(tables.BAND_OFFSETS), 2, 3, 9)
     caps = dict(zip(tables.CAPS, 1e-16 * np.arange(1, len(tables.CAPS) + 1)))
@@ -1088,10 +1111,10 @@ def test_band_point_with_vds_off_fails_naming_file_and_point(tmp_path, factor, f
     shift = (1, offset, 1, factor * (1e-12 + 1e-12 * 0.02))
     folder = write_band(tmp_path / "band", dtype, shift=shift)
     if not fails:
-        tables.collect_band(folder, dtype, SMALL, "synthetic")
+        tables.collect_band(folder, dtype, SMALL, 1.2, "synthetic")
         return
     with pytest.raises(tables.TableError, match=r"Vds is 0.02.* V in .*band1.raw at Vs 0.6 V, offset 0.02 V") as caught:
-        tables.collect_band(folder, dtype, SMALL, "synthetic")
+        tables.collect_band(folder, dtype, SMALL, 1.2, "synthetic")
     assert str(folder / "band1.raw") in str(caught.value)
 
 
@@ -1121,7 +1144,7 @@ def test_damaged_band_raw_fails(tmp_path, damage, message):
     if damage in ("no_sdint", "count", "sdint_zero"):
         write_raw(raw, vectors)
     with pytest.raises(tables.TableError, match=message):
-        tables.collect_band(folder, dtype, SMALL, "synthetic")
+        tables.collect_band(folder, dtype, SMALL, 1.2, "synthetic")
 
 
 # NGSPICE SWEEPS AND BUILT TABLES
@@ -1175,7 +1198,7 @@ def test_table_build_runs_one_session_and_loads(tmp_path, monkeypatch):
     path, summary = tables.build_table(dtype, corner, report=lines.append, axes=SMALL_BOX)
     assert len(sessions) == 1
     assert path == tables.table_path(dtype, corner, SMALL_BOX) and path.is_file()
-    assert "676 grid, 980 band, 52 diagonal and 196 charge points in one session" in summary
+    assert "676 grid, 1,400 band, 52 diagonal and 196 charge points in one session" in summary
     assert not list(sessions[0].glob("*.raw"))
     with np.load(path) as data:
         assert np.array_equal(data["charge_band_offsets"], np.array(tables.CHARGE_OFFSETS))
@@ -1193,9 +1216,24 @@ def test_table_build_runs_one_session_and_loads(tmp_path, monkeypatch):
 def test_session_points_at_tt():
     axes = tables.corner_axes(config.corner(TT))
     index = tables.charge_axes(axes)
-    counts = (len(axes[0]) * len(axes[1]) * len(axes[2]), len(tables.BAND_OFFSETS) * len(axes[1]) * len(index[2]),
+    band = tables.band_axes(axes, 1.2)
+    counts = (len(axes[0]) * len(axes[1]) * len(axes[2]), len(band[0]) * len(band[1]) * len(band[2]),
               len(axes[1]) * len(axes[2]), len(index[0]) * len(axes[1]) * len(index[2]))
-    assert counts == (348_133, 63_455, 3_589, 88_837)
+    assert counts == (348_133, 78_995, 3_589, 88_837) and sum(counts) == 519_554
+
+
+def test_band_adds_midpoints_within_the_rail_bands_only():
+    axes = tables.corner_axes(config.corner(TT))
+    offsets, gate, source = tables.band_axes(axes, 1.2)
+    steps = np.round(np.diff(source), 9)
+    near = (np.minimum(np.abs(source[:-1]), np.abs(source[:-1] - 1.2)) < 0.15 - 1e-9) | \
+           (np.minimum(np.abs(source[1:]), np.abs(source[1:] - 1.2)) < 0.15 - 1e-9)
+    assert np.all(steps[near] == 0.025) and np.all(steps[~near] == 0.05)
+    assert near.sum() == 24 and {0.0, 0.025, 1.175, 1.2, -0.125, 1.325} <= set(np.round(source, 9))
+    assert 0.175 not in np.round(source, 9) and -0.175 not in np.round(source, 9)
+    sub = axes[2][tables.charge_axes(axes)[2]]
+    assert set(sub) <= set(source) and np.array_equal(gate, axes[1])
+    assert list(offsets) == list(tables.BAND_OFFSETS)
 
 
 @pytest.mark.slow
