@@ -446,3 +446,63 @@ The macro was reviewed while it was being built, by one reviewer with only the r
 
 The reviewer also found sound the bus Liberty with its type group, the playback through bus pins (the model value exactly at five vectors), the mapping onto a library that already holds ``cmp4``, and the area from the LEF sizes. It did not run OpenSTA on the ss library, other corners, flat runs of the wider comparators or signoff.
 
+
+Review of table format 5
+------------------------
+
+The table format of one session a type (``doc/tables.rst``) was reviewed after it was built, by one reviewer with only the requirement, the plan and the built tables, who worked cases in ngspice at both corners against single operating points of each device and read nothing of our tests. It found sound the session deck (each raw file holds exactly its sweep's vectors, and a failed ``source`` is caught by its error line and by the node check), the off-grid charge (about 45,000 points between sub-grid points on eight tables, worst row error 0.21 %, none above 0.5 %), the compiled evaluation against the Python one (about 95,000 points, within 0.28 of the bounds of ``doc/tables.rst``, Evaluation) and the stack-node biases with the gates at the rails (at most 0.033 % on the NMOS and 0.105 % on the PMOS drain current at tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 8 34
+
+   * - #
+     - finding
+     - case
+     - severity
+     - where it stands
+   * - T1
+     - with the band on 50 mV source points alone, the channel next to the diagonal was off midway between them, and no check looked there
+     - nand3_1 NMOS at Vd 0.07 V, Vg 0.525 V, Vs 0.075 V: 0.173 % off ngspice (-7.672e-08 A); nand3_1 PMOS at 1.115, 0.7, 1.125 V: 0.116 %. On a band point the error is zero
+     - medium
+     - the band takes a point midway between each two of its source points within 150 mV either side of a rail (61 at tt, 3 % more points a session), which brought the worst drain error over the reviewer's fine scan of the nand3_1 types at tt (about 60,000 points a type above 1 pA, rerun on the built tables at c7227c4) from 0.173 % to 0.076 % on the NMOS and from 0.161 % to 0.128 % on the PMOS, the p99 from 0.100 % to 0.049 % and from 0.095 % to 0.044 %. ``test_band_adds_midpoints_within_the_rail_bands_only`` holds the points, and the off-grid study's rail draw measures the error
+   * - T2
+     - the rounding of the junction forms did not fit the point check's floor with the margin the comment claimed
+     - the ss PMOS junction coefficients reach 10 to 12, so the 2^-60 relative step moved a body current, the sum of two junctions, by up to 4.2e-28 A against the floor of 1e-27 A (the ss nand3_1 PMOS table at 0.80 of its bound, 0.68 unrounded)
+     - low
+     - the junction forms round no coarser than 2^-60 itself (``test_junction_forms_round_no_coarser_than_their_step``), and the comment and ``doc/tables.rst`` give the figure
+   * - T3
+     - a table takes about twice the plan's 20 s of CPU
+     - the nand3_1 NMOS session at tt took 36.2 s on one core: grid 21.8 s, band 5.1 s, diagonal 0.5 s, charge sub-grid 6.9 s, at 62.6 us and 2.92 Newton iterations a grid point, the same cost a point as the older 5 mV grid
+     - high
+     - not met, and measured in ``reports/speed_CORNER.md``: 43.1 to 46.7 s a table at tt and 36.4 to 40.4 s at ss (``make bench`` at c7227c4 with 2 workers, on a machine shared with other runs). In paired whole-process runs on one pinned core a tt table took 43.5 s against 110.3 s for the format before it, 0.39 of its cost where the row asks for a third. A thinner grid missed the off-grid study: 100 mV gate steps beyond the rails raised the tt NMOS p99 drain error from 0.097 % to 0.69 %, and 50 mV drain and source steps beyond 0.2 V past the rails its body p99 to 12 %. The miss cannot stand in ``signoff/pending``, whose lock takes only its listed rows (signoff's lock check failed on a ``budget:table-cpu`` row at 1c2cd04), so it stands in the speed report's row and here
+   * - T4
+     - the off-grid study and speed reports that the table note cites were not committed
+     - ``git ls-files reports`` had neither
+     - medium
+     - ``make report-update`` copies both, and they are committed with this issue
+   * - T5
+     - three figures of the table note were wrong or stale
+     - the session points added up to 504,014, not 503,914; the note gave the solve as table loads for each cell after the cache had removed them; the session's 20 MiB was ngspice's own program size, where its peak resident memory is 83 MiB
+     - low
+     - corrected in ``doc/tables.rst``
+
+The budget of the later release
+-------------------------------
+
+U3 of the fourth review found that the plan's budget left out the extracted and IO libraries. The plan now budgets each library, and this issue measured the rows that the schematic library can fill.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 8 34
+
+   * - #
+     - finding
+     - case
+     - severity
+     - where it stands
+   * - U3
+     - the budget left out the later release
+     - 30 MOS types at 2 corners at the old 540,000 points are 15 min of tables on 2 cores against a 5 min row, and a thick-oxide table at the core spacing has about 8 times the points, which puts CI at about 63 min before two more signoff runs
+     - high
+     - the rows that the schematic library fills are measured in ``reports/speed_CORNER.md`` (``make bench`` at c7227c4, 2 workers on a shared machine) and by CI. A table takes 43.1 to 46.7 s of CPU at tt and 36.4 to 40.4 s at ss against its 20 s row (T3, not met), and 12.7 to 14.3 MiB against 15 MiB. The settling model takes 273 ms a change at tt and 230 ms at ss against 0.5 s, 0.033 and 0.038 of the ngspice transient against 0.1. The solve and state proof take 12.2 s at tt and 9.5 s at ss against 2 min for every library and corner. CI on two pinned cores at 1c2cd04 (one commit before the band midpoints of T1, on the same machine as other runs) took venv 33 s, test 940 s, lib 34 s, settle 111 s, proof 401 s and signoff 330 s, 31 min against the plan's 40, where the same CI of b339371 took 55 min (test 1588 s, lib 85 s, settle 866 s, proof 318 s, signoff 439 s). The test step holds the 18 tables, which took 12.6 min of it (356 s at tt and 400 s at ss) against the 6 min row for 16 types at 2 corners, as T3 measures. The extracted and IO rows cannot be measured until those libraries are built (``scope:extracted``, ``scope:io-cells``)

@@ -58,7 +58,7 @@ Avalanche current leaves PSP's drain, which is the real source wherever PSP has 
 Diagonal band
 -------------
 
-The PMOS channel form dips by about 0.8 % at Vds = 0 over a few millivolts, which a spline over Vd and Vs cannot follow between grid points. A spline over Vd and Vs alone missed the drain current next to the diagonal by up to 2.2 % (design review B6 and its review). The band sweeps the channel at 35 drain-source offsets within 100 mV (1 uV and +/-0.25 mV to +/-100 mV, finest near zero) for every gate point and for 61 source points at tt, the charge sub-grid's (every 50 mV) and a point midway between each two of them within 150 mV either side of a rail, and its form is splined over (Vds, Vg, Vs). With the 50 mV points alone the band missed a moderately inverted channel next to the diagonal by up to 0.17 % midway between them near a rail (the review of this format below), where the midpoints brought it to 0.08 %. The band spline alone gives the channel form for |Vds| up to 60 mV, and a smooth step hands over to the grid spline at 100 mV. The grid spline takes its own diagonal from the diagonal sweep at every grid source point. The band agrees with the grid only to the solver's tolerance, so the grid checks and the load's sample check read the grid spline alone, and the band has a sample of its own.
+The PMOS channel form dips by about 0.8 % at Vds = 0 over a few millivolts, which a spline over Vd and Vs cannot follow between grid points. A spline over Vd and Vs alone missed the drain current next to the diagonal by up to 2.2 % (design review B6 and its review). The band sweeps the channel at 35 drain-source offsets within 100 mV (1 uV and +/-0.25 mV to +/-100 mV, finest near zero) for every gate point and for 61 source points at tt, the charge sub-grid's (every 50 mV) and a point midway between each two of them within 150 mV either side of a rail, and its form is splined over (Vds, Vg, Vs). With the 50 mV points alone the band missed a moderately inverted channel next to the diagonal by up to 0.17 % midway between them near a rail (the review of this format below), where the midpoints brought the worst to 0.076 % on the NMOS and 0.128 % on the PMOS of the nand3_1 at tt (the review of this format, its scan rerun on the built tables). The band spline alone gives the channel form for |Vds| up to 60 mV, and a smooth step hands over to the grid spline at 100 mV. The grid spline takes its own diagonal from the diagonal sweep at every grid source point. The band agrees with the grid only to the solver's tolerance, so the grid checks and the load's sample check read the grid spline alone, and the band has a sample of its own.
 
 Charge
 ------
@@ -105,7 +105,7 @@ The table step stops with an error that names the device type, the grid point an
 - every part and every terminal current from the stored splines against the sweep at every grid point,
 - the charge as above.
 
-The fourth check holds a part within 1e-9 of its value plus 1e-9 of its asinh scale, and a terminal current within 1e-9 of the summed magnitudes of its parts, each plus 1e-27 A. Both are needed. ``igidl`` and ``iavld`` have the same terminal rows, so only the part check sees the two exchanged, while the terminal check is the tighter one where every part is near zero. The worst grid point of the tt tables used 0.008 to 0.042 of these bounds and of the ss tables 0.044 to 0.80, the ss PMOS types highest (``grid_ratio`` in each table, ``make tables`` at 30350aa).
+The fourth check holds a part within 1e-9 of its value plus 1e-9 of its asinh scale, and a terminal current within 1e-9 of the summed magnitudes of its parts, each plus 1e-27 A. Both are needed. ``igidl`` and ``iavld`` have the same terminal rows, so only the part check sees the two exchanged, while the terminal check is the tighter one where every part is near zero. The worst grid point of the tt tables used 0.008 to 0.016 of these bounds and of the ss tables 0.010 to 0.68, the ss PMOS types highest, at the body current on the VDD rail (``grid_ratio`` in each table, ``make tables`` at c7227c4).
 
 Each table keeps the raw parts and source currents of 512 grid points of its own sweep, the eight corners of the grid and a draw with a fixed seed, and the charge matrix of 512 points of its charge sub-grid. A load decodes the coefficients, checks their CRC and then repeats the part, terminal and charge checks at those points. A table written by other code, a file that does not unzip, or one that lacks a field is refused with its path. A separate sweep cannot serve as this sample, because each dc point starts Newton from the previous one. A sub-grid sweep of the nand3 types gave parts that differ from the full sweep by up to 1.7e-18 A.
 
@@ -114,7 +114,7 @@ Off-grid error
 
 ``make table-study`` sweeps the nand3_1 NMOS and PMOS types of each corner at 2,000 points drawn with a fixed seed, 1,000 over the whole table box and 1,000 with the drain and the source each within 150 mV of a rail, and compares every terminal current and charge row with the stored table (``stackleak/table_study.py``). A current's error is over the larger of the swept current and 1 fA, and the reference is PSP's own terminal current at the applied point. The committed ``reports/table_study_CORNER.md`` give each figure with the point where it occurs.
 
-The figures before this table design (format 4, 5 mV rail bands and 25 mV between, the band on every grid source point, ``make table-study`` at 1b00593 on the tables of b339371) and after it (format 5, ``make table-study`` at 11f8df8), worst and p99 in %:
+The figures before this table design (format 4, 5 mV rail bands and 25 mV between, the band on every grid source point, ``make table-study`` at 1b00593 on the tables of b339371) and after it (format 5, ``make table-study`` at c7227c4), worst and p99 in %:
 
 .. list-table::
    :header-rows: 1
@@ -156,9 +156,9 @@ The figures before this table design (format 4, 5 mV rail bands and 25 mV betwee
      - 1.4 / 0.21
      - 0.057
    * - NMOS ss, after
-     - 0.16 / 0.042
+     - 0.16 / 0.040
      - 0.81 / 0.23
-     - 0.099 / 0.043
+     - 0.099 / 0.042
      - 1.4 / 0.19
      - 0.057
    * - PMOS ss, before
@@ -170,7 +170,7 @@ The figures before this table design (format 4, 5 mV rail bands and 25 mV betwee
    * - PMOS ss, after
      - 1.2 / 0.036
      - 19 / 0.88
-     - 0.14 / 0.035
+     - 0.14 / 0.033
      - 0.40 / 0.019
      - 0.068
 
@@ -189,10 +189,10 @@ Tables are stored as ``build/tables/CORNER/CODE/TYPE.npz``. ``CODE`` is a hash o
      - measured
    * - one table
      - 15 MiB (``test_tables_fit_the_store_budget``)
-     - 13.4 to 14.0 MiB at tt, 12.4 to 12.9 MiB at ss (``make tables`` at 30350aa)
+     - 13.5 to 14.3 MiB at tt, 12.7 to 12.9 MiB at ss (``make tables`` at c7227c4)
    * - the tables of one corner
      - 135 MiB
-     - 124 MiB at tt, 115 MiB at ss
+     - 125 MiB at tt, 116 MiB at ss
    * - grid, band, diagonal and charge points of one session at tt
      - 519,554 (``test_session_points_at_tt``)
      - the same
@@ -200,7 +200,7 @@ Tables are stored as ``build/tables/CORNER/CODE/TYPE.npz``. ``CODE`` is a hash o
      - 5 s CPU per load (test bound)
      - held by ``test_evaluation_and_load_time``
 
-Of a tt table, the packed current splines take 10.7 to 11.1 MiB, the charge matrix on its sub-grid 1.5 to 1.6 MiB, the charge band 0.8 MiB and the channel band 0.3 MiB (read from the nine files). The CPU of a table is in the speed report of ``make bench`` (``reports/speed_CORNER.md``).
+Of a tt table, the packed current splines take 10.7 to 11.3 MiB, the charge matrix on its sub-grid 1.5 to 1.6 MiB, the charge band 0.8 MiB and the channel band 0.4 MiB (read from the nine files). The CPU of a table is in the speed report of ``make bench`` (``reports/speed_CORNER.md``).
 
 Evaluation
 ----------

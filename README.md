@@ -31,7 +31,7 @@ Each corner's library also holds `cmp4`, the 4-bit comparator of `blocks/cmp4/cm
 
 Everything else the specification asks for is listed in `signoff/pending`. The table store is described in `doc/tables.rst`, the leakage parts in `doc/components.rst`, the proof and the Liberty playback in `doc/proof.rst`, the settling times in `doc/settling.rst`, the comparison with the kit's leakage in `doc/kit.rst` and the comparator macro in `doc/macro.rst`.
 
-The committed `reports/` hold, per corner, the proof report, the leakage report, the settling report, the playback report, the kit comparison and the comparator report, and once the comparator search at larger widths. The kit comparison gives the median error against the kit's shipped leakage, which must be at most 40 %, with a histogram of the errors. Its CSV (`reports/kit_CORNER.csv`) has the header `cell,when,stackleak_pW,kit_pW,error_pct`. The leakage CSV (`reports/leakage_CORNER.csv`) is meant as reference data for power tools: one row per state under the header `cell,when,total_pW,channel_pA,igs_pA,igd_pA,igb_pA,junction_pA,gate_ratio,rank` and nothing else, so that a plain CSV reader takes it. The last line of the Markdown report beside it names the command and commit that wrote both.
+The committed `reports/` hold, per corner, the proof report, the leakage report, the settling report, the playback report, the kit comparison, the comparator report, the off-grid error of the device tables (`make table-study`) and the speed report (`make bench`), and once the comparator search at larger widths. The kit comparison gives the median error against the kit's shipped leakage, which must be at most 40 %, with a histogram of the errors. Its CSV (`reports/kit_CORNER.csv`) has the header `cell,when,stackleak_pW,kit_pW,error_pct`. The leakage CSV (`reports/leakage_CORNER.csv`) is meant as reference data for power tools: one row per state under the header `cell,when,total_pW,channel_pA,igs_pA,igd_pA,igb_pA,junction_pA,gate_ratio,rank` and nothing else, so that a plain CSV reader takes it. The last line of the Markdown report beside it names the command and commit that wrote both.
 
 ## Set-up
 
@@ -59,7 +59,7 @@ Both create `.venv` with the pinned packages of `pyproject.toml` on first use. W
 | `make lib-update` | `make lib`, then copies the Liberty to `lib/` |
 | `make report-update` | `make lib`, `make settle`, `make proof` and `make table-study`, then copies the proof, leakage, settling, playback, kit, comparator, off-grid study and speed reports to `reports/`, and fails without copying any where one is not built (the speed report comes from an earlier `make bench`) |
 | `make table-study` | tables, then each table of one NMOS and one PMOS type (those of sg13g2_nand3_1) against an ngspice sweep of 2,000 random points, report under `build/reports/` |
-| `make bench` | builds every table of the corner again under `build/bench/`, and times the tables, the solve against the state proof's operating points and the settling model against the settling proof's transients, into `build/reports/speed_CORNER.md` (with `SETTLING=sample` only the committed sample of changes, into `build/bench/`). At tt_1p20V_27C with `SETTLING=sample` it took 21 minutes of CPU at 36d04ee, 18 of them in the tables |
+| `make bench` | builds every table of the corner again under `build/bench/`, and times the tables, the solve against the state proof's operating points and the settling model against the settling proof's transients, into `build/reports/speed_CORNER.md` (with `SETTLING=sample` only the committed sample of changes, into `build/bench/`). A full run at tt_1p20V_27C took 33 minutes of CPU at c7227c4, 25 of them in the ngspice transients and 7 in the tables |
 | `make scale` | `make block`, then the search on the comparator at 16 and 32 bits (16 minutes of CPU at 4d8631f, with the random search) |
 | `make scale-update` | `make scale`, then copies its report to `reports/` |
 | `make test` | tables, then pytest |
@@ -72,7 +72,7 @@ The settling CSV (`reports/settling_CORNER.csv`) holds one row per figure under 
 
 Only the two update targets write outside `build/`, so a build leaves `git status` clean. `-j` defaults to the number of cores, and each ngspice session runs one thread. Every command exits with 0 when all passed, 1 on a proof miss and 2 on an input or tool error or a crash.
 
-The device tables take 124 MiB under `build/tables/` for the nine types of tt_1p20V_27C (13.4 to 14.0 MiB each, 348,133 grid points) and 115 MiB for those of ss_1p08V_125C (12.4 to 12.9 MiB each, 315,875 grid points), from `make tables` at commit 30350aa. Each type takes one ngspice session. Every ngspice run keeps its folder under `build/runs/`, where the settling proof keeps the raw files of a change only where it missed or its run failed (a proof of every change at tt_1p20V_27C had left 1,004 of them, 494 MiB). A table left by older code is removed when the tables of its corner are next built.
+The device tables take 125 MiB under `build/tables/` for the nine types of tt_1p20V_27C (13.5 to 14.3 MiB each, 348,133 grid points) and 116 MiB for those of ss_1p08V_125C (12.7 to 12.9 MiB each, 315,875 grid points), from `make tables` at commit c7227c4. Each type takes one ngspice session. A table takes 43 to 47 s of CPU at tt in `make bench` at c7227c4, about twice the plan's 20 s, which is not met yet (`doc/design_review.rst`, T3). Every ngspice run keeps its folder under `build/runs/`, where the settling proof keeps the raw files of a change only where it missed or its run failed (a proof of every change at tt_1p20V_27C had left 1,004 of them, 494 MiB). A table left by older code is removed when the tables of its corner are next built.
 
 The solvers evaluate the device tables in a small C kernel, `stackleak/kernel.c`, which gcc compiles at first use into `build/kernel/` and Python loads through ctypes; without gcc, or where the build fails, the first solve stops with an error that names it. One call evaluates every device of a cell. C was chosen over numba 0.68 on measurements of the nand3_1 at tt: the C kernel takes 28 us of CPU a cell call with its Python around it, where numba spent as much on passing the tables' arrays to an empty function; gcc builds the kernel in 2 s once a build folder, where numba compiled a part of it in 9 s in every process without its cache; and numba would add 208 MB to the venv. With it the settling model takes 0.24 s of CPU a change at tt, 0.027 of the ngspice references (`doc/tables.rst`, Evaluation).
 
