@@ -26,7 +26,7 @@ A block is parked in one vector at every corner. The least vector of each corner
 
 Each vector was run as an operating point of `build/cmp4/ss_1p08V_125C/cmp4.sp`, the mapped netlist on the kit's cell SPICE, through `decks/block_vectors.sp` (reltol 1e-05, abstol 1e-15, vntol 1e-09, gmin 1e-15). Its total leakage (the VDD current plus the currents into inputs held high) must agree with the macro within 5 % or 10 pA, and its output levels with the macro's logic.
 
-256 of 256 vectors were run (all of them). 256 pass and 0 miss. The worst leakage error, as a share of its bound, is 0.000249 at 00100000 (-0.00125 %, -0.153 pA).
+256 of 256 vectors were run (all of them). 256 pass and 0 miss. The worst leakage error, as a share of its bound, is 0.00025 at 00100000 (-0.00125 %, -0.154 pA).
 
 The committed sample (8 vectors) was rerun with reltol 1e-06, abstol 1e-16 and vntol 1e-10, and must agree within 1 %. The worst is 0.000 of that bound, at 10000101, and 0 missed.
 
@@ -34,7 +34,7 @@ Where gmin and source stepping both fail, ngspice falls back to a transient oper
 
 ## Speed
 
-In this run the macro model took 54 µs of CPU a vector (the least of three passes over all 256 vectors) and ngspice 0.256 s a vector (65.56 s of CPU for 256 operating points, in sessions that include loading the models), so the model is 4,755 times faster.
+In this run the macro model took 78 µs of CPU a vector (the least of three passes over all 256 vectors) and ngspice 0.309 s a vector (79.12 s of CPU for 256 operating points, in sessions that include loading the models), so the model is 3,938 times faster.
 
 ## Every vector
 
@@ -59,4 +59,4 @@ Macro leakage in pW. Every vector is also in the CSV beside this report, with th
 | 1110 | 11392.3 | 11466.8 | 11515.4 | 12437.2 | 12117.8 | 12192.3 | 12240.9 | 13162.7 | 13167.9 | 13242.4 | 13291.0 | 14212.8 | 14519.0 | 14593.5 | 16062.0 | 15508.6 |
 | 1111 | 12373.3 | 12060.7 | 12417.7 | 12200.2 | 13098.8 | 12786.2 | 13143.2 | 12925.7 | 14148.9 | 13836.3 | 14193.3 | 13975.8 | 15500.0 | 15187.4 | 17404.4 | 16730.3 |
 
-Written by `python -m stackleak.cli proof-block -j 7 --vectors every` at commit fa55705.
+Written by `python -m stackleak.cli proof -j 4 --settling every --vectors every` at commit c7227c4.

@@ -26,7 +26,7 @@ A block is parked in one vector at every corner. The least vector of each corner
 
 Each vector was run as an operating point of `build/cmp4/tt_1p20V_27C/cmp4.sp`, the mapped netlist on the kit's cell SPICE, through `decks/block_vectors.sp` (reltol 1e-05, abstol 1e-15, vntol 1e-09, gmin 1e-15). Its total leakage (the VDD current plus the currents into inputs held high) must agree with the macro within 5 % or 10 pA, and its output levels with the macro's logic.
 
-256 of 256 vectors were run (all of them). 256 pass and 0 miss. The worst leakage error, as a share of its bound, is 4.31e-05 at 00110011 (-0.000216 %, -0.00596 pA).
+256 of 256 vectors were run (all of them). 256 pass and 0 miss. The worst leakage error, as a share of its bound, is 4.36e-05 at 00110011 (-0.000218 %, -0.00602 pA).
 
 The committed sample (8 vectors) was rerun with reltol 1e-06, abstol 1e-16 and vntol 1e-10, and must agree within 1 %. The worst is 0.000 of that bound, at 11111111, and 0 missed.
 
@@ -34,7 +34,7 @@ Where gmin and source stepping both fail, ngspice falls back to a transient oper
 
 ## Speed
 
-In this run the macro model took 46 µs of CPU a vector (the least of three passes over all 256 vectors) and ngspice 0.296 s a vector (75.68 s of CPU for 256 operating points, in sessions that include loading the models), so the model is 6,468 times faster.
+In this run the macro model took 89 µs of CPU a vector (the least of three passes over all 256 vectors) and ngspice 0.316 s a vector (80.99 s of CPU for 256 operating points, in sessions that include loading the models), so the model is 3,545 times faster.
 
 ## Every vector
 
@@ -51,7 +51,7 @@ Macro leakage in pW. Every vector is also in the CSV beside this report, with th
 | 0110 | 2963.9 | 2952.0 | 2928.3 | 2991.1 | 3234.8 | 3222.9 | 3342.9 | 3244.9 | 3040.7 | 3028.8 | 3009.6 | 3056.2 | 3096.1 | 3084.2 | 3065.0 | 3111.6 |
 | 0111 | 3059.9 | 3021.8 | 3035.2 | 3013.3 | 3330.9 | 3292.7 | 3461.1 | 3400.8 | 3132.2 | 3098.6 | 3112.0 | 3094.6 | 3187.6 | 3154.0 | 3167.4 | 3150.0 |
 | 1000 | 2905.4 | 2968.2 | 2932.9 | 2921.0 | 2953.0 | 3015.9 | 2980.5 | 2968.6 | 3324.9 | 3226.9 | 3191.6 | 3179.7 | 2972.6 | 3019.3 | 2983.9 | 2972.0 |
-| 1001 | 3012.3 | 2990.4 | 3029.0 | 2990.8 | 3059.9 | 3038.0 | 3076.6 | 3038.4 | 3443.1 | 3382.8 | 3283.1 | 3249.5 | 3075.1 | 3057.7 | 3075.5 | 3041.9 |
+| 1001 | 3012.3 | 2990.4 | 3029.0 | 2990.8 | 3059.9 | 3038.0 | 3076.6 | 3038.4 | 3443.1 | 3382.8 | 3283.1 | 3249.5 | 3075.1 | 3057.7 | 3075.5 | 3041.8 |
 | 1010 | 2958.1 | 2946.1 | 2922.4 | 2985.3 | 3005.7 | 2993.8 | 2970.1 | 3032.9 | 3233.9 | 3222.0 | 3342.0 | 3244.0 | 3020.9 | 3008.9 | 2989.7 | 3036.3 |
 | 1011 | 3054.1 | 3016.0 | 3029.4 | 3007.5 | 3101.8 | 3063.6 | 3077.0 | 3055.1 | 3330.0 | 3291.8 | 3460.1 | 3399.9 | 3112.4 | 3078.8 | 3092.1 | 3074.8 |
 | 1100 | 2918.6 | 2981.5 | 2946.1 | 2934.2 | 2991.3 | 3054.2 | 3018.9 | 3006.9 | 2996.2 | 3059.1 | 3023.8 | 3011.8 | 3410.8 | 3312.9 | 3277.6 | 3265.6 |
@@ -59,4 +59,4 @@ Macro leakage in pW. Every vector is also in the CSV beside this report, with th
 | 1110 | 2971.3 | 2959.4 | 2935.7 | 2998.5 | 3044.0 | 3032.1 | 3008.4 | 3071.3 | 3048.9 | 3037.0 | 3013.3 | 3076.2 | 3319.9 | 3307.9 | 3427.9 | 3330.0 |
 | 1111 | 3067.4 | 3029.2 | 3042.6 | 3020.7 | 3140.1 | 3102.0 | 3115.3 | 3093.4 | 3145.0 | 3106.9 | 3120.2 | 3098.3 | 3415.9 | 3377.8 | 3546.1 | 3485.8 |
 
-Written by `python -m stackleak.cli proof-block -j 7 --vectors every` at commit fa55705.
+Written by `python -m stackleak.cli proof -j 4 --settling every --vectors every` at commit c7227c4.

@@ -23,7 +23,7 @@ Our library also holds cmp4, our own macro, which has no counterpart in the kit'
 | sg13g2_a21oi_1 | 8 | 0.57 % | `A1&!A2&!B1` | -2.28 % | 253.576 | 259.487 |
 | sg13g2_o21ai_1 | 8 | 0.94 % | `!A1&!A2&!B1` | -1.54 % | 108.599 | 110.302 |
 | sg13g2_mux2_1 | 8 | 0.94 % | `!A0&A1&!S` | -1.27 % | 820.594 | 831.179 |
-| sg13g2_xor2_1 | 4 | 1.01 % | `!A&B` | -1.19 % | 683.281 | 691.5 |
+| sg13g2_xor2_1 | 4 | 1.01 % | `!A&B` | -1.19 % | 683.28 | 691.5 |
 | sg13g2_inv_1 | 2 | 1.11 % | `!A` | -1.72 % | 132.957 | 135.288 |
 | sg13g2_buf_1 | 2 | 0.88 % | `A` | -0.94 % | 489.795 | 494.464 |
 | sg13g2_nand2_1 | 4 | 2.36 % | `!A&!B` | -3.32 % | 44.0325 | 45.5462 |
@@ -49,4 +49,4 @@ The signed errors are counted in bins with edges at -100, -40, -20, -10, -5, 0, 
 
 The CSV file beside this report holds every state under the header `cell,when,stackleak_pW,kit_pW,error_pct`, with values in pW. Its last line is a comment starting with `#` that names the command and commit.
 
-Written by `python -m stackleak.cli proof -j 7 --settling every --vectors every` at commit df15da1.
+Written by `python -m stackleak.cli proof -j 4 --settling every --vectors every` at commit c7227c4.

@@ -26,7 +26,7 @@ Our library also holds cmp4, our own macro, which has no counterpart in the kit'
 | sg13g2_xor2_1 | 4 | 0.67 % | `A&B` | +1.32 % | 197.177 | 194.606 |
 | sg13g2_inv_1 | 2 | 2.51 % | `A` | +3.61 % | 85.4458 | 82.469 |
 | sg13g2_buf_1 | 2 | 1.29 % | `!A` | +1.51 % | 115.715 | 113.99 |
-| sg13g2_nand2_1 | 4 | 2.84 % | `A&!B` | -6.90 % | 40.3628 | 43.355 |
+| sg13g2_nand2_1 | 4 | 2.84 % | `A&!B` | -6.90 % | 40.3627 | 43.355 |
 
 ## Histogram
 
@@ -49,4 +49,4 @@ The signed errors are counted in bins with edges at -100, -40, -20, -10, -5, 0, 
 
 The CSV file beside this report holds every state under the header `cell,when,stackleak_pW,kit_pW,error_pct`, with values in pW. Its last line is a comment starting with `#` that names the command and commit.
 
-Written by `python -m stackleak.cli proof -j 7 --settling every --vectors every` at commit df15da1.
+Written by `python -m stackleak.cli proof -j 4 --settling every --vectors every` at commit c7227c4.

@@ -17,4 +17,4 @@ The macro cmp4 was played through its bus pins in all 256 vectors, and compared 
 | sg13g2_nand2_1 | 4 | 4 | 0 | 2.59e-05 at 01 (+0.000204 %, +0.000259 pA) |
 | cmp4 | 256 | 256 | 0 | 0.000294 at 00010001 (-0.00147 %, -0.199 pA) |
 
-Written by `python -m stackleak.cli proof -j 7 --settling every --vectors every` at commit df15da1.
+Written by `python -m stackleak.cli proof -j 4 --settling every --vectors every` at commit c7227c4.

@@ -15,6 +15,6 @@ The macro cmp4 was played through its bus pins in all 256 vectors, and compared 
 | sg13g2_inv_1 | 2 | 2 | 0 | 2.92e-06 at 0 (+8.18e-05 %, +2.92e-05 pA) |
 | sg13g2_buf_1 | 2 | 2 | 0 | 2.58e-06 at 0 (-2.67e-05 %, -2.58e-05 pA) |
 | sg13g2_nand2_1 | 4 | 4 | 0 | 4e-05 at 11 (+0.000281 %, +0.0004 pA) |
-| cmp4 | 256 | 256 | 0 | 6.44e-05 at 01010100 (-0.000322 %, -0.00924 pA) |
+| cmp4 | 256 | 256 | 0 | 6.63e-05 at 11111101 (-0.000331 %, -0.00933 pA) |
 
-Written by `python -m stackleak.cli proof -j 7 --settling every --vectors every` at commit df15da1.
+Written by `python -m stackleak.cli proof -j 4 --settling every --vectors every` at commit c7227c4.

@@ -8,15 +8,15 @@ The model's least-leakage state must be the reference's, or lie within the leaka
 
 | cell | states | pass | miss | worst leakage error | worst node error | worst ratio error | worst sum error | ranking |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_nand3_1 | 8 | 8 | 0 | 2.91e-06 at 010 (-7e-05 %, -2.91e-05 pA) | 1.18e-05 at 110, net2 (-0.0977 µV) | 0.0231 at 010 (0.349 against 0.3495) | 1.67e-06 at 010 (-1.7e-07 %) | least 000 in both, 20 pairs, 0 misordered |
-| sg13g2_nor4_2 | 16 | 16 | 0 | 9.66e-06 at 1011 (-4.83e-05 %, -0.000199 pA) | 2.14e-05 at 1101, net3 (-0.018 µV) | 0.00137 at 1101 (0.07953 against 0.07954) | 2.09e-07 at 0111 (+2.1e-08 %) | least 1111 in both, 104 pairs, 0 misordered |
-| sg13g2_a21oi_1 | 8 | 8 | 0 | 2.57e-06 at 111 (+1.28e-05 %, +3.67e-05 pA) | 1.11e-05 at 100, net1 (-0.0918 µV) | 6.3e-06 at 110 (0.008788 against 0.008788) | 2.23e-07 at 000 (+2.2e-08 %) | least 000 in both, 24 pairs, 0 misordered |
-| sg13g2_o21ai_1 | 8 | 8 | 0 | 1.05e-05 at 110 (+5.27e-05 %, +0.00012 pA) | 1.92e-05 at 111, net14 (+0.0336 µV) | 1.21e-05 at 000 (0.1884 against 0.1884) | 5.94e-07 at 110 (+5.9e-08 %) | least 000 in both, 25 pairs, 0 misordered |
-| sg13g2_mux2_1 | 8 | 8 | 0 | 1.77e-06 at 110 (+8.85e-06 %, +7.18e-05 pA) | 1.11e-05 at 010, net3 (-0.0919 µV) | 3.88e-06 at 100 (0.02128 against 0.02128) | 1.63e-07 at 100 (-1.6e-08 %) | least 000 in both, 23 pairs, 0 misordered |
-| sg13g2_xor2_1 | 4 | 4 | 0 | 2.23e-06 at 11 (-1.12e-05 %, -0.000128 pA) | 1.11e-05 at 01, net3 (-0.0919 µV) | 5.27e-06 at 10 (0.02456 against 0.02456) | 5.69e-08 at 10 (-5.7e-09 %) | least 00 in both, 5 pairs, 0 misordered |
-| sg13g2_inv_1 | 2 | 2 | 0 | 2.86e-07 at 1 (+1.43e-06 %, +6.3e-06 pA) | 4.44e-12 at 0, Y (-2.22e-10 µV) | 2.78e-07 at 1 (0.009694 against 0.009694) | 2.18e-07 at 0 (-2.2e-08 %) | least 0 in both, 1 pair, 0 misordered |
-| sg13g2_buf_1 | 2 | 2 | 0 | 1.99e-06 at 1 (+9.93e-06 %, +4.5e-05 pA) | 3.11e-10 at 0, net1 (+1.55e-08 µV) | 5.31e-07 at 1 (0.01978 against 0.01978) | 7e-08 at 1 (+7e-09 %) | least 1 in both, 1 pair, 0 misordered |
-| sg13g2_nand2_1 | 4 | 4 | 0 | 1.34e-06 at 10 (-1.2e-05 %, -1.34e-05 pA) | 1.11e-05 at 10, net1 (-0.0919 µV) | 1.1e-05 at 10 (0.0529 against 0.0529) | 5.43e-07 at 00 (-5.4e-08 %) | least 00 in both, 5 pairs, 0 misordered |
+| sg13g2_nand3_1 | 8 | 8 | 0 | 9.99e-06 at 101 (-8.65e-05 %, -9.99e-05 pA) | 0.000159 at 101, net2 (-1.32 µV) | 0.0231 at 010 (0.349 against 0.3495) | 1.85e-06 at 000 (-1.9e-07 %) | least 000 in both, 20 pairs, 0 misordered |
+| sg13g2_nor4_2 | 16 | 16 | 0 | 1.24e-05 at 1011 (-6.18e-05 %, -0.000254 pA) | 7.66e-05 at 1110, net1 (+0.675 µV) | 0.00137 at 1101 (0.07953 against 0.07954) | 1.25e-07 at 0111 (-1.2e-08 %) | least 1111 in both, 104 pairs, 0 misordered |
+| sg13g2_a21oi_1 | 8 | 8 | 0 | 8.66e-06 at 100 (-4.33e-05 %, -0.000102 pA) | 0.000159 at 100, net1 (-1.32 µV) | 6.48e-06 at 110 (0.008788 against 0.008788) | 5.3e-07 at 000 (-5.3e-08 %) | least 000 in both, 24 pairs, 0 misordered |
+| sg13g2_o21ai_1 | 8 | 8 | 0 | 1.05e-05 at 110 (+5.27e-05 %, +0.00012 pA) | 7.09e-05 at 001, net1 (-0.676 µV) | 1.22e-05 at 000 (0.1884 against 0.1884) | 6.06e-07 at 110 (+6.1e-08 %) | least 000 in both, 25 pairs, 0 misordered |
+| sg13g2_mux2_1 | 8 | 8 | 0 | 1.92e-06 at 010 (-9.58e-06 %, -7.28e-05 pA) | 0.000159 at 101, net1 (-1.32 µV) | 3.82e-06 at 100 (0.02128 against 0.02128) | 1.77e-07 at 100 (-1.8e-08 %) | least 000 in both, 23 pairs, 0 misordered |
+| sg13g2_xor2_1 | 4 | 4 | 0 | 4.2e-06 at 01 (-2.1e-05 %, -0.000133 pA) | 0.000159 at 01, net3 (-1.32 µV) | 5.17e-06 at 11 (0.01211 against 0.01211) | 1.14e-07 at 00 (-1.1e-08 %) | least 00 in both, 5 pairs, 0 misordered |
+| sg13g2_inv_1 | 2 | 2 | 0 | 2.86e-07 at 1 (+1.43e-06 %, +6.3e-06 pA) | 4.44e-12 at 0, Y (-2.22e-10 µV) | 2.78e-07 at 1 (0.009694 against 0.009694) | 2.1e-07 at 0 (-2.1e-08 %) | least 0 in both, 1 pair, 0 misordered |
+| sg13g2_buf_1 | 2 | 2 | 0 | 1.99e-06 at 1 (+9.93e-06 %, +4.5e-05 pA) | 3.11e-10 at 0, net1 (+1.55e-08 µV) | 5.31e-07 at 1 (0.01978 against 0.01978) | 7.22e-08 at 1 (+7.2e-09 %) | least 1 in both, 1 pair, 0 misordered |
+| sg13g2_nand2_1 | 4 | 4 | 0 | 1.02e-05 at 10 (-9.13e-05 %, -0.000102 pA) | 0.000159 at 10, net1 (-1.32 µV) | 4.58e-06 at 10 (0.0529 against 0.0529) | 6.96e-07 at 00 (+7e-08 %) | least 00 in both, 5 pairs, 0 misordered |
 
 ## Reference self-check
 
@@ -24,4 +24,4 @@ The first, middle and last state of every cell (25 states) were rerun with relto
 
 The worst agreement is 0.000 of its bound, at sg13g2_mux2_1 state 100 (gate ratio nominal 0.021281 tight 0.021281 bound 0.0002128). 0 of 137 figures missed.
 
-Written by `python -m stackleak.cli proof -j 7 --settling every --vectors every` at commit df15da1.
+Written by `python -m stackleak.cli proof -j 4 --settling every --vectors every` at commit c7227c4.
