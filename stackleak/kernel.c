@@ -1,13 +1,3 @@
-/* Compiled evaluation of the device tables of stackleak/tables.py, built by stackleak/kernel.py.
- *
- * It does what TensorSpline.evaluate, DeviceTable._parts, currents and capacitance do in Python, for
- * every device of a cell in one call, and adds the currents and charge into the cell's matrices as
- * stack.Network.evaluate and settle.Transient.step_terms do. The constants and the layout of the stored
- * quantities come from tables.py through the structs below; kernel.py checks the layout it assumes.
- *
- * A point outside a spline's axis returns the device's number plus one, so that Python can repeat that
- * device's evaluation and raise the error that names its device and net.
- */
 #include <math.h>
 
 #define MAX_QUANTITIES 16

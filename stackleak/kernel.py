@@ -1,12 +1,3 @@
-"""Compiled evaluation of the device tables: stackleak/kernel.c, built by gcc at first use.
-
-The kernel evaluates every device of a cell in one call: the tensor splines, the band blending, the
-forms-to-current conversion, COMBINE and the shunt, and the cell's residual, Jacobian and charge
-matrices through index arrays made once a cell. The library is built under build/kernel/, named by
-a hash of its source, flags and compiler, and loaded once a process. A missing gcc or a failed build
-is an error. A point outside a table is handed back to the device's Python evaluation, which raises
-the error that names the device and net.
-"""
 import ctypes
 import functools
 import hashlib
