@@ -16,7 +16,7 @@ where V holds the internal nets, U the inputs, I the device currents out of each
 - Integration is BDF2 with variable steps. The same weights differentiate V and U, so a fixed capacitance passes the input's charge exactly. The first step after each break point (the two ends of the ramp) is a backward Euler step of 0.1 ps, and neither the predictor nor the error estimate reaches back across a break point, because the inputs' slope jumps there.
 - The local error is estimated from the difference between the corrector and a quadratic predictor, scaled by the step over the last three steps, and held below 1 uV plus 1e-5 of the voltage. The step grows by at most two times a step, from 1 ps up to 1 ms, and is held to 5 ps across the ramp.
 - Each step is a Newton solve with the analytic current Jacobian and C over the step (the slopes of C are left out), with every update clipped to 0.1 V and at most 50 iterations, as in the DC solver. The charge matrices are evaluated again only where an iterate has moved more than 1 mV. A failed solve takes a quarter of the step.
-- The currents, their Jacobian and the charge matrices of all devices of the cell come from one call each of the compiled kernel of ``doc/tables.rst`` (Evaluation). Over the 181 changes at tt the model takes 0.24 s of CPU a change, 0.027 of the CPU of the ngspice references.
+- The currents, their Jacobian and the charge matrices of all devices of the cell come from one call each of the compiled kernel of ``doc/tables.rst`` (Evaluation). In ``make bench`` at c7227c4 the model took 273 ms of CPU a change at tt and 230 ms at ss, 0.033 and 0.038 of the CPU of the ngspice transients of the same changes (``reports/speed_CORNER.md``).
 - A run stops with an error after 20,000 accepted steps, 2,000 rejected ones or 1 s of circuit time. A voltage outside a table axis is the table's error, which names the device, the net and the voltage.
 
 Figure

@@ -213,7 +213,7 @@ numba 0.68.1 was measured against it before the choice, on the nand3_1 at tt on 
 
 The two evaluations sum the same terms in another order, so they differ by rounding. ``tests/test_tables.py`` holds them together at 1,000 points of a synthetic table of each polarity and of the four nand3_1 and nor4_2 tables at tt, with the grid corners, the first and last interval of every axis and points next to the diagonal in the band, in its blend and past it: a current within 1e-12 of its terminal's summed part magnitudes, a Jacobian entry within 1e-12 of its terminal's summed part slopes (each part's slope taken as its largest over Vd, Vg and Vs, and the channel's with the two terms its slope is the difference of), a charge entry within 1e-12 of itself, each with a floor of 1e-27 A, 1e-27 A/V or 1e-30 F. The worst point used 0.36 of these bounds. A Jacobian entry can differ by more than 1e-12 of itself: in reverse at 2.4 V the channel's slope is the difference of two terms 40 times its size, so the rounding of the form's slope (1.2e-14 of it in the Python evaluation against an extended-precision sum) grows there, and the two evaluations were 2.7e-12 of the entry apart.
 
-Over the 181 changes of ``make settle`` at tt the figures of both agree within 1.5e-11 of t90 and 4.8e-10 of the slope, with the same steps, rejections and Newton iterations in every change (``tests/test_settle.py`` holds three changes of the nand3_1 to 1e-9). The settling proof of all 181 changes against ngspice missed none of its 624 t90 figures, and its CSV came out the same to the last printed digit. Measured by ``time.process_time`` per change, on two pinned cores of a loaded machine and with the ngspice references run on the same cores (CPU of the ngspice processes):
+Over the 181 changes of ``make settle`` at tt the figures of both agree within 1.5e-11 of t90 and 4.8e-10 of the slope, with the same steps, rejections and Newton iterations in every change (``tests/test_settle.py`` holds three changes of the nand3_1 to 1e-9). The settling proof of all 181 changes against ngspice missed none of its 624 t90 figures, and its CSV came out the same to the last printed digit. Measured by ``time.process_time`` per change, on two pinned cores of a loaded machine and with the ngspice references run on the same cores (CPU of the ngspice processes), on the format-4 tables of b339371, before and after the kernel (99f4156):
 
 .. list-table::
    :header-rows: 1

@@ -70,7 +70,7 @@ The comparator CSV (`reports/cmp4_CORNER.csv`) holds one row per vector under th
 
 The settling CSV (`reports/settling_CORNER.csv`) holds one row per figure under the header `cell,input,from,to,net,dc_before_V,dc_after_V,peak_V,t90_s,slope_s_per_V`, where `input` names the inputs that change, joined by `+`. A net whose peak departure from its final DC value stays under 10 mV has no row. It holds the header and rows only, and the last line of the Markdown report beside it names the command and commit.
 
-Only the two update targets write outside `build/`, so a build leaves `git status` clean. `-j` defaults to the number of cores, and each ngspice session runs one thread. Every command exits with 0 when all passed, 1 on a proof miss and 2 on an input or tool error or a crash.
+Only the update targets (`lib-update`, `report-update` and `scale-update`) write outside `build/`, so a build leaves `git status` clean. `-j` defaults to the number of cores, and each ngspice session runs one thread. Every command exits with 0 when all passed, 1 on a proof miss and 2 on an input or tool error or a crash.
 
 The device tables take 125 MiB under `build/tables/` for the nine types of tt_1p20V_27C (13.5 to 14.3 MiB each, 348,133 grid points) and 116 MiB for those of ss_1p08V_125C (12.7 to 12.9 MiB each, 315,875 grid points), from `make tables` at commit c7227c4. Each type takes one ngspice session. A table takes 43 to 47 s of CPU at tt in `make bench` at c7227c4, about twice the plan's 20 s, which is not met yet (`doc/design_review.rst`, T3). Every ngspice run keeps its folder under `build/runs/`, where the settling proof keeps the raw files of a change only where it missed or its run failed (a proof of every change at tt_1p20V_27C had left 1,004 of them, 494 MiB). A table left by older code is removed when the tables of its corner are next built.
 
