@@ -1,7 +1,8 @@
 PYTHON_SYS ?= python3
 VENV ?= .venv
 PYTHON = $(VENV)/bin/python
-JOBS ?= $(shell nproc)
+# nproc would take the OMP_NUM_THREADS that this file exports as the count of cores.
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 CORNER ?=
 # every: every change that make settle ran; sample: the committed CI sample of stackleak.toml
 SETTLING ?= every
