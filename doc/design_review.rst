@@ -505,4 +505,4 @@ U3 of the fourth review found that the plan's budget left out the extracted and 
      - the budget left out the later release
      - 30 MOS types at 2 corners at the old 540,000 points are 15 min of tables on 2 cores against a 5 min row, and a thick-oxide table at the core spacing has about 8 times the points, which puts CI at about 63 min before two more signoff runs
      - high
-     - the rows that the schematic library fills are measured in ``reports/speed_CORNER.md`` (``make bench`` at c7227c4, 2 workers on a shared machine) and by CI. A table takes 43.1 to 46.7 s of CPU at tt and 36.4 to 40.4 s at ss against its 20 s row (T3, not met), and 12.7 to 14.3 MiB against 15 MiB. The settling model takes 273 ms a change at tt and 230 ms at ss against 0.5 s, 0.033 and 0.038 of the ngspice transient against 0.1. The solve and state proof take 12.2 s at tt and 9.5 s at ss against 2 min for every library and corner. CI on two pinned cores at 1c2cd04 (one commit before the band midpoints of T1, on the same machine as other runs) took venv 33 s, test 940 s, lib 34 s, settle 111 s, proof 401 s and signoff 330 s, 31 min against the plan's 40, where the same CI of b339371 took 55 min (test 1588 s, lib 85 s, settle 866 s, proof 318 s, signoff 439 s). The test step holds the 18 tables, which took 12.6 min of it (356 s at tt and 400 s at ss) against the 6 min row for 16 types at 2 corners, as T3 measures. The extracted and IO rows cannot be measured until those libraries are built (``scope:extracted``, ``scope:io-cells``)
+     - the rows that the schematic library fills are measured in ``reports/speed_CORNER.md`` (``make bench`` at c7227c4, 2 workers on a shared machine) and by CI. A table takes 43.1 to 46.7 s of CPU at tt and 36.4 to 40.4 s at ss against its 20 s row (T3, not met), and 12.7 to 14.3 MiB against 15 MiB. The settling model takes 273 ms a change at tt and 230 ms at ss against 0.5 s, 0.033 and 0.038 of the ngspice transient against 0.1. The solve and state proof take 12.2 s at tt and 9.5 s at ss against 2 min for every library and corner. CI on two pinned cores at 68810e9 took venv 30 s, test 584 s, lib 27 s, settle 61 s, proof 225 s and signoff 305 s, 21 min against the plan's 40, where the same CI of b339371 took 55 min (venv 24 s, test 1588 s, lib 85 s, settle 866 s, proof 318 s, signoff 439 s), both with other runs on the machine. The test step holds the 18 tables, which took 6.9 min of it (211 s at tt and 204 s at ss) against the 6 min row for 16 types at 2 corners (T3). Runs of CI before 68810e9 had every step on one worker, because make counted the cores with the ``OMP_NUM_THREADS`` that it exports The extracted and IO rows cannot be measured until those libraries are built (``scope:extracted``, ``scope:io-cells``)
