@@ -183,8 +183,11 @@ class CompiledTable:
             target.knots[axis] = knots.ctypes.data
             target.low[axis], target.high[axis] = spline.limits[axis]
 
-    def points(self, points, charge=True):
-        """Currents (N, 4), Jacobians (N, 4, 3) and, with charge, charge matrices (N, 3, 3) at points (N, 3)."""
+    def points(self, points, charge=True, device=None):
+        """Currents (N, 4), Jacobians (N, 4, 3) and, with charge, charge matrices (N, 3, 3) at points (N, 3).
+
+        device names the caller in the error of a point outside the table.
+        """
         points = _array(points).reshape(-1, 3)
         count = len(points)
         current = np.empty((count, TERMINALS))
@@ -197,9 +200,9 @@ class CompiledTable:
         if failed:
             point = points[failed - 1]
             # The Python evaluation raises the error that names the axis and voltage.
-            self.table.currents(*point)
+            self.table.currents(*point, device=device)
             if charge:
-                self.table.capacitance(*point)
+                self.table.capacitance(*point, device=device)
             raise KernelError(f"{self.table.label}: the compiled evaluation failed at Vd {point[0]:g} V, "
                               f"Vg {point[1]:g} V, Vs {point[2]:g} V (code {code.value}) where the Python one passes")
         return (current, jac, matrices) if charge else (current, jac)

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import config, netlist, proof, results, tables
+from . import config, kernel, netlist, proof, results, tables
 from .ngspice import SpiceError, check_log, render, run_deck
 from .tables import CAPS, NODES, PSP_VALUES, SOURCES, TERMINALS, TableError
 
@@ -56,16 +56,13 @@ def check_points(points, axes, label):
 # SWEEP
 
 def render_points(dtype, corner, points):
-    def pwl(values):
-        return ", ".join(f"{k}, {float(v)!r}" for k, v in enumerate(values))
-
-    instance = tables.instance_name(dtype)
-    save = list(NODES) + list(SOURCES) + [f"@{instance}[{name}]" for name in PSP_VALUES]
     fields = {
         "KEY": dtype.key, "CORNER": corner.name, "MODELS": corner.models, "TEMP": f"{corner.temp:g}",
-        "DRAIN_PWL": pwl(points[:, 0]), "GATE_PWL": pwl(points[:, 1]), "SOURCE_PWL": pwl(points[:, 2]),
+        "DRAIN_PWL": tables.pwl_text(points[:, 0]), "GATE_PWL": tables.pwl_text(points[:, 1]),
+        "SOURCE_PWL": tables.pwl_text(points[:, 2]),
         "BODY": "0" if dtype.polarity > 0 else f"{corner.vdd!r}", "MODEL": dtype.model,
-        "PARAMS": dtype.instance_params(), "SAVE": " ".join(save), "LAST": str(len(points) - 1),
+        "PARAMS": dtype.instance_params(), "SAVE": tables.save_text(dtype, NODES + SOURCES + PSP_VALUES),
+        "LAST": str(len(points) - 1),
     }
     return render(TEMPLATE.read_text(), fields, TEMPLATE)
 
@@ -102,12 +99,10 @@ def sweep_points(dtype, corner, points, run_dir, label):
 # ERRORS
 
 def table_values(table, points, device):
-    currents = np.empty((len(points), len(TERMINALS)))
-    charge = np.empty((len(points), 9))
-    for row, point in enumerate(points):
-        currents[row] = table.currents(*point, device=device)[0]
-        charge[row] = table.capacitance(*point, device=device).ravel()
-    return currents, charge
+    """Currents (points, 4) and charge matrices (points, 9) of the table, from the compiled evaluation
+    that the solvers use."""
+    currents, _, charge = kernel.compiled(table).points(points, device=device)
+    return currents, charge.reshape(len(currents), -1)
 
 
 def current_errors(ours, swept):

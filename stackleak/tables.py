@@ -66,9 +66,7 @@ OVERSHOOT = 0.6                     # drain and source beyond each rail, V
 RAIL_BAND = 0.15
 FINE_STEP = 0.01
 MID_STEP = 0.05
-OUTER_STEP = 0.025                  # up to OUTER_BAND past each rail
-OUTER_BAND = 0.6
-FAR_STEP = 0.05                     # from OUTER_BAND past each rail to the axis end
+OUTER_STEP = 0.025
 GATE_OVERSHOOT = 0.3
 GATE_STEP = 0.05
 DIAGONAL_OFFSET = 1e-6              # V, drain above source where the diagonal is measured
@@ -160,13 +158,12 @@ def channel_axis(vdd):
     """Drain and source voltages: fine near each rail, coarse between and beyond."""
     if vdd <= 2 * RAIL_BAND:
         raise TableError(f"VDD {vdd} V leaves no room between the two {RAIL_BAND} V rail bands")
-    segments = ((-OVERSHOOT, -OUTER_BAND, FAR_STEP), (-OUTER_BAND, 0.0, OUTER_STEP), (0.0, RAIL_BAND, FINE_STEP),
+    segments = ((-OVERSHOOT, 0.0, OUTER_STEP), (0.0, RAIL_BAND, FINE_STEP),
                 (RAIL_BAND, vdd - RAIL_BAND, MID_STEP), (vdd - RAIL_BAND, vdd, FINE_STEP),
-                (vdd, vdd + OUTER_BAND, OUTER_STEP), (vdd + OUTER_BAND, vdd + OVERSHOOT, FAR_STEP))
+                (vdd, vdd + OVERSHOOT, OUTER_STEP))
     points = []
     for start, stop, step in segments:
-        if stop > start:
-            points += _segment(start, stop, step)
+        points += _segment(start, stop, step)
     points.append(round(vdd + OVERSHOOT, 12))
     return np.array(points)
 
@@ -195,7 +192,7 @@ def instance_name(dtype):
     return f"n.xd.n{dtype.model}"
 
 
-def _pwl(values):
+def pwl_text(values):
     return ", ".join(f"{k}, {float(v)!r}" for k, v in enumerate(values))
 
 
@@ -226,7 +223,8 @@ DIAGONAL_VECTORS = NODES + ("ids", "sdint")
 CHARGE_VECTORS = NODES + ("sdint",) + CAPS
 
 
-def _save(dtype, names):
+def save_text(dtype, names):
+    """The save list of a sweep: node voltages and source currents as named, PSP values of the device."""
     instance = instance_name(dtype)
     return " ".join(name if name.startswith(("v(", "i(")) else f"@{instance}[{name}]" for name in names)
 
@@ -275,10 +273,10 @@ def render_sweep(dtype, corner, axes, template_path=TEMPLATE):
         "BAND_CIRCUIT": BAND_CIRCUIT,
         "DIAGONAL_CIRCUIT": DIAGONAL_CIRCUIT,
         "CHARGE_CIRCUIT": CHARGE_CIRCUIT,
-        "GRID_SAVE": _save(dtype, GRID_VECTORS),
-        "BAND_SAVE": _save(dtype, BAND_VECTORS),
-        "DIAGONAL_SAVE": _save(dtype, DIAGONAL_VECTORS),
-        "CHARGE_SAVE": _save(dtype, CHARGE_VECTORS),
+        "GRID_SAVE": save_text(dtype, GRID_VECTORS),
+        "BAND_SAVE": save_text(dtype, BAND_VECTORS),
+        "DIAGONAL_SAVE": save_text(dtype, DIAGONAL_VECTORS),
+        "CHARGE_SAVE": save_text(dtype, CHARGE_VECTORS),
         "GRID_STEPS": _gate_steps(gate, f"dc vxd 0 {last} 1 vxs 0 {last} 1", raw_name),
         "BAND_STEPS": _gate_steps(gate, f"dc vxs 0 {len(band_source) - 1} 1 vxd 0 {len(BAND_OFFSETS) - 1} 1",
                                   band_name),
@@ -286,11 +284,11 @@ def render_sweep(dtype, corner, axes, template_path=TEMPLATE):
         "CHARGE_STEPS": _gate_steps(gate, f"dc vxd 0 {charge_last} 1 vxs 0 {charge_last} 1", charge_name),
     }
     sources = {
-        "deck.sp": (f"pwl(v(xd), {_pwl(drain)})", f"pwl(v(xs), {_pwl(source)})"),
-        BAND_CIRCUIT: (f"pwl(v(xs), {_pwl(band_source)}) + pwl(v(xd), {_pwl(BAND_OFFSETS)})",
-                       f"pwl(v(xs), {_pwl(band_source)})"),
-        DIAGONAL_CIRCUIT: (f"pwl(v(xs), {_pwl(source)}) + {diagonal}", f"pwl(v(xs), {_pwl(source)})"),
-        CHARGE_CIRCUIT: (f"pwl(v(xd), {_pwl(charge_drain)})", f"pwl(v(xs), {_pwl(charge_source)})"),
+        "deck.sp": (f"pwl(v(xd), {pwl_text(drain)})", f"pwl(v(xs), {pwl_text(source)})"),
+        BAND_CIRCUIT: (f"pwl(v(xs), {pwl_text(band_source)}) + pwl(v(xd), {pwl_text(BAND_OFFSETS)})",
+                       f"pwl(v(xs), {pwl_text(band_source)})"),
+        DIAGONAL_CIRCUIT: (f"pwl(v(xs), {pwl_text(source)}) + {diagonal}", f"pwl(v(xs), {pwl_text(source)})"),
+        CHARGE_CIRCUIT: (f"pwl(v(xd), {pwl_text(charge_drain)})", f"pwl(v(xs), {pwl_text(charge_source)})"),
     }
     files = {}
     for name, (drain_voltage, source_voltage) in sources.items():
@@ -386,7 +384,7 @@ def run_sweep(dtype, corner, axes, run_dir, label=None):
               "band": len(BAND_OFFSETS) * len(axes[1]) * len(band_axes(axes, corner.vdd)[2]),
               "diagonal": len(axes[1]) * len(axes[2]),
               "charge": len(index[0]) * len(axes[1]) * len(index[2])}
-    return grid, {"wall": wall, "cpu": cpu, "points": points, "rss": after.ru_maxrss}
+    return grid, {"wall": wall, "cpu": cpu, "points": points}
 
 
 def check_threads(cpu, wall, label):
@@ -450,11 +448,7 @@ def collect_charge(run_dir, dtype, axes, label):
     index = charge_axes(axes)
     sub_axes = (axes[0][index[0]], axes[1], axes[2][index[2]])
     found = collect_sweep(run_dir, dtype, sub_axes, label, CHARGE_VECTORS, charge_name)
-    sigma = found["sdint"]
-    if not np.all((sigma == 1) | (sigma == -1)):
-        bad = _point(np.argmax((sigma != 1) & (sigma != -1)), sigma.shape)
-        raise TableError(f"{label}: sdint is {float(sigma[bad]):g} at charge point {bad}, not +1 or -1")
-    return charge_matrix(real_caps(found, sigma < 0))
+    return charge_matrix(real_caps(found, swapped(found["sdint"], label, "charge point")))
 
 
 def band_axes(axes, vdd):
@@ -557,6 +551,14 @@ def fit_band(band_channel, swept_axes, polarity, vt, label):
 
 # FRAME
 
+def swapped(sigma, label, where):
+    """Where PSP has exchanged drain and source (sdint -1); an sdint other than +1 or -1 is an error."""
+    if not np.all((sigma == 1) | (sigma == -1)):
+        bad = _point(np.argmax((sigma != 1) & (sigma != -1)), sigma.shape)
+        raise TableError(f"{label}: sdint is {float(sigma[bad]):g} at {where} {bad}, not +1 or -1")
+    return sigma < 0
+
+
 def real_caps(found, swap):
     """PSP's capacitances in CAPS order on the last axis, on the real drain and source where swap is set."""
     caps = {name: found[name] for name in CAPS}
@@ -573,10 +575,7 @@ def real_frame(grid, polarity, label):
     quantities on the last axis.
     """
     sigma = grid["sdint"]
-    if not np.all((sigma == 1) | (sigma == -1)):
-        bad = _point(np.argmax((sigma != 1) & (sigma != -1)), sigma.shape)
-        raise TableError(f"{label}: sdint is {float(sigma[bad]):g} at grid point {bad}, not +1 or -1")
-    swap = sigma < 0
+    swap = swapped(sigma, label, "grid point")
 
     parts = {"channel": polarity * sigma * grid["ids"], "igb": polarity * grid["igb"]}
     for source_name, drain_name in SWAPPED_CURRENTS:
@@ -883,59 +882,21 @@ def check_charge(matrix, rebuilt, axes, label):
         * CHARGE_TOLERANCE
 
 
-def basis_rows(knots, values):
-    """First coefficient index (points,) and the four cubic B-spline values (points, 4) at each value."""
-    knots = np.asarray(knots, dtype=float)
-    values = np.asarray(values, dtype=float)
-    count = len(knots) - 4
-    m = np.clip(np.searchsorted(knots, values, side="right") - 1, 3, count - 1)
-    basis = np.zeros((len(values), 4))
-    basis[:, 0] = 1.0
-    left = np.zeros((len(values), 4))
-    right = np.zeros((len(values), 4))
-    for j in range(1, 4):
-        left[:, j] = values - knots[m + 1 - j]
-        right[:, j] = knots[m + j] - values
-        saved = np.zeros(len(values))
-        for r in range(j):
-            temp = basis[:, r] / (right[:, r + 1] + left[:, j - r])
-            basis[:, r] = saved + right[:, r + 1] * temp
-            saved = left[:, j - r] * temp
-        basis[:, j] = saved
-    return m - 3, basis
+def check_charge_band(table, band_matrix, axes, swept_band, label):
+    """The stored table's charge against the band sweep at every band point inside the drain axis.
 
-
-def evaluate_points(knots, coefs, points, chunk=4096):
-    """Tensor spline values (points, quantities) at points (points, 3), in chunks to bound memory."""
-    points = np.asarray(points, dtype=float)
-    found = np.empty((len(points), coefs.shape[-1]))
-    local = np.arange(4)
-    for first in range(0, len(points), chunk):
-        block = points[first:first + chunk]
-        rows = [basis_rows(knot, block[:, axis]) for axis, knot in enumerate(knots)]
-        (a, wa), (b, wb), (c, wc) = rows
-        gathered = coefs[(a[:, None] + local)[:, :, None, None], (b[:, None] + local)[:, None, :, None],
-                         (c[:, None] + local)[:, None, None, :]]
-        found[first:first + chunk] = np.einsum("pi,pj,pk,pijke->pe", wa, wb, wc, gathered, optimize=True)
-    return found
-
-
-def check_charge_band(band_matrix, axes, swept_band, charge, charge_band, label):
-    """The blended charge splines against the band sweep at every band point inside the drain axis.
-
-    The band's own spline holds only some offsets and the sub-grid's source points, so this is
-    where it is checked between them.
+    The charge band's own spline holds only some offsets and the sub-grid's source points, so this is
+    where it is checked between them. The charge comes from the compiled evaluation that the solvers use.
     """
+    from .kernel import compiled          # here, because the kernel module imports this one
+
     offsets, gate, source = np.meshgrid(*swept_band, indexing="ij")
     points = np.stack([source + offsets, gate, source], axis=-1).reshape(-1, 3)
     matrices = band_matrix.reshape(-1, len(CHARGE_ENTRIES))
     inside = (points[:, 0] >= axes[0][0]) & (points[:, 0] <= axes[0][-1])
     points, matrices = points[inside], matrices[inside]
-    found = evaluate_points(charge[1], charge[2], points)
-    vds = points[:, 0] - points[:, 2]
-    weight = np.vectorize(lambda value: band_window(value)[0], otypes=[float])(vds)[:, None]
-    near = evaluate_points(charge_band[1], charge_band[2], np.column_stack([vds, points[:, 1:]]))
-    return check_charge_points(matrices, found + weight * (near - found), points, label)
+    _, _, found = compiled(table).points(points, device=label)
+    return check_charge_points(matrices, found.reshape(len(points), -1), points, label)
 
 
 def check_charge_points(matrices, rebuilt, points, label):
@@ -1105,9 +1066,6 @@ def build_table(dtype, corner, position="1/1", report=progress, axes=None):
     band_index = band_sample_index(near_forms.shape)
     (charge_grid, charge_knots, charge_coefs), charge_band, charge_fit = fit_charge(grid["charge"], band_charge, axes,
                                                                                  swept_band[2], label)
-    band_fit = check_charge_band(band_charge, axes, swept_band, (charge_grid, charge_knots, charge_coefs), charge_band,
-                                 label)
-    charge_fit = max(charge_fit, band_fit * CHARGE_TOLERANCE)
     charge_index = sample_index(grid["charge"].shape[:3])
     sample_charge = grid["charge"][tuple(charge_index.T)]
 
@@ -1126,6 +1084,7 @@ def build_table(dtype, corner, position="1/1", report=progress, axes=None):
     check_sample(table, index, sample_parts, label)
     check_charge_sample(table, charge_index, sample_charge, label)
     check_band_sample(table, band_index, near_forms[tuple(band_index.T)], label)
+    charge_fit = max(charge_fit, check_charge_band(table, band_charge, axes, swept_band, label) * CHARGE_TOLERANCE)
 
     arrays = {
         "drain_axis": axes[0], "gate_axis": axes[1], "source_axis": axes[2],
