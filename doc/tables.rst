@@ -112,7 +112,7 @@ Each table keeps the raw parts and source currents of 512 grid points of its own
 Off-grid error
 --------------
 
-``make table-study`` sweeps the nand3_1 NMOS and PMOS types of each corner at 2,000 points drawn with a fixed seed, 1,000 over the whole table box and 1,000 with the drain and the source each within 150 mV of a rail, and compares every terminal current and charge row with the stored table (``stackleak/table_study.py``). A current's error is over the larger of the swept current and 1 fA, and the reference is PSP's own terminal current at the applied point. The committed ``reports/table_study_CORNER.md`` give each figure with the point where it occurs.
+``make table-study`` sweeps the nand3_1 NMOS and PMOS types of each corner at 2,000 points drawn with a fixed seed, 1,000 over the whole table box and 1,000 with the drain and the source each within 150 mV of a rail, and compares every terminal current and charge row with the stored table as the solvers evaluate it, through the compiled kernel (``stackleak/table_study.py``). A current's error is over the larger of the swept current and 1 fA, and the reference is PSP's own terminal current at the applied point. The committed ``reports/table_study_CORNER.md`` give each figure with the point where it occurs.
 
 The figures before this table design (format 4, 5 mV rail bands and 25 mV between, the band on every grid source point, ``make table-study`` at 1b00593 on the tables of b339371) and after it (format 5, ``make table-study`` at c7227c4), worst and p99 in %:
 

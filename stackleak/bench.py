@@ -121,7 +121,7 @@ def _settle_model(folder, cell_name, corner_name, pairs):
     with build_folder(folder):
         corner = config.corner(corner_name)
         cell = netlist.read_cells(names=[cell_name])[cell_name]
-        loaded = {dtype: tables.load_table(dtype, corner) for dtype in cell.device_types()}
+        loaded = {dtype: tables.loaded(dtype, corner) for dtype in cell.device_types()}
         dc = {stack.label(cell, state): stack.solve_state(cell, loaded, corner.vdd, state).nodes
               for state in stack.states(cell)}
         found = {}
@@ -172,7 +172,7 @@ def solve_states(corner, names):
     """{cell: (states, CPU of stack.solve_state summed over them)}, tables loaded beforehand."""
     found = {}
     for cell in netlist.read_cells(names=list(names)).values():
-        loaded = {dtype: tables.load_table(dtype, corner) for dtype in cell.device_types()}
+        loaded = {dtype: tables.loaded(dtype, corner) for dtype in cell.device_types()}
         count, cpu = 0, 0.0
         for state in stack.states(cell):
             start = time.process_time()
@@ -415,7 +415,8 @@ def report_text(corner, found, command, origin):
         f"The solve and state proof row adds the CPU of one `solve` of the corner, table loads included, to that "
         f"of the ngspice operating points. Its budget holds every corner together, so the figures of the corners "
         f"add. The settling budget is a sum over the changes of both corners and netlists, so it is held by the "
-        f"CPU a change over all of them, and the change that takes most is given beside it. The per-state row times `stack.solve_state` alone, with the tables loaded beforehand, against the "
+        f"CPU a change over all of them, and the change that takes most is given beside it. The per-state row "
+        f"times `stack.solve_state` alone, with the tables loaded beforehand, against the "
         f"state proof's ngspice sessions, one a cell, whose CPU includes starting ngspice and loading the models. "
         f"The settling rows time `settle.settle_transition` of {which} ({len(changes)} changes), with the DC "
         f"solves of its states left out, against the settling proof's transients of the same changes, every "

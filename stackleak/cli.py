@@ -248,9 +248,9 @@ def parser():
     for name, func in steps:
         step = sub.add_parser(name)
         step.add_argument("--corner", help="one corner of stackleak.toml (default: every characterised corner)")
-        # A measurement takes its workers from the cores it may run on, not from the whole machine.
-        workers = len(os.sched_getaffinity(0)) if name == "bench" else os.cpu_count()
-        step.add_argument("-j", "--jobs", type=_count("-j"), default=workers, help="ngspice sessions at once")
+        # the cores this process may run on, which taskset narrows, not the whole machine
+        step.add_argument("-j", "--jobs", type=_count("-j"), default=len(os.sched_getaffinity(0)),
+                          help="ngspice sessions at once")
         if name in ("proof", "proof-states", "playback"):
             step.add_argument("--cell", action="append",
                               help="prove this cell only, repeatable (default: every characterised cell)")

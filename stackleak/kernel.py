@@ -198,14 +198,19 @@ class CompiledTable:
                                         jac.ctypes.data, matrices.ctypes.data if charge else None,
                                         ctypes.byref(code))
         if failed:
-            point = points[failed - 1]
-            # The Python evaluation raises the error that names the axis and voltage.
-            self.table.currents(*point, device=device)
-            if charge:
-                self.table.capacitance(*point, device=device)
-            raise KernelError(f"{self.table.label}: the compiled evaluation failed at Vd {point[0]:g} V, "
-                              f"Vg {point[1]:g} V, Vs {point[2]:g} V (code {code.value}) where the Python one passes")
+            python_error(self.table, points[failed - 1].tolist(), charge, {"device": device},
+                         f"compiled evaluation (code {code.value})")
         return (current, jac, matrices) if charge else (current, jac)
+
+
+def python_error(table, volts, charge, where, what):
+    """Evaluate in Python a point that the kernel refused, which raises the table's error that names the
+    device, net and voltage; where that passes, the refusal is an error of its own."""
+    table.currents(*volts, **where)
+    if charge:
+        table.capacitance(*volts, **where)
+    raise KernelError(f"{where.get('device') or table.label}: the {what} failed at Vd {volts[0]:g} V, "
+                      f"Vg {volts[1]:g} V, Vs {volts[2]:g} V where the Python one passes")
 
 
 def compiled(table):
@@ -288,12 +293,7 @@ class CellKernel:
         dev = self.devices[failed - 1]
         volts = self.voltages[self.arrays[0][3 * (failed - 1):3 * failed]].tolist()
         where = {"device": f"{dev.name} of {self.cell.name}", "nets": (dev.drain, dev.gate, dev.source)}
-        table = self.tables[failed - 1]
-        if kind == "charge":
-            table.capacitance(*volts, **where)
-        table.currents(*volts, **where)
-        raise KernelError(f"{where['device']}: the compiled {kind} evaluation failed at Vd {volts[0]:g} V, "
-                          f"Vg {volts[1]:g} V, Vs {volts[2]:g} V where the Python one passes")
+        python_error(self.tables[failed - 1], volts, kind == "charge", where, f"compiled {kind} evaluation")
 
     def currents(self, x, fixed):
         """Residual (n), Jacobian (n, n), the largest Jacobian entry of each row (n) and the current into

@@ -1129,8 +1129,8 @@ def build_table(dtype, corner, position="1/1", report=progress, axes=None):
 
     points = timing["points"]
     summary = (f"{short}: {points['grid']:,} grid, {points['band']:,} band, {points['diagonal']:,} diagonal and "
-               f"{points['charge']:,} charge points in one session of {timing['cpu']:.0f} s CPU, fit {fit_cpu:.0f} s CPU, rebuild {rebuild['ratio']:.2f} of "
-               f"tolerance, charge within {charge_fit:.1e} of its rows, {path.stat().st_size / 2 ** 20:.1f} MiB")
+               f"{points['charge']:,} charge points in one session of {timing['cpu']:.0f} s CPU, fit {fit_cpu:.0f} s "
+               f"CPU, rebuild {rebuild['ratio']:.2f} of tolerance, charge within {charge_fit:.1e} of its rows, {path.stat().st_size / 2 ** 20:.1f} MiB")
     return path, summary
 
 
